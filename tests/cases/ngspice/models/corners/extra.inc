@@ -1,0 +1,1 @@
+r8 out 0 100k

@@ -1,0 +1,1 @@
+r9 out 0 10k
