@@ -20,7 +20,7 @@ ERROR_PREFIX = "kisetta_error"
 _NAME = r"[A-Za-z_][A-Za-z0-9_.:]*"
 _FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _FIGURE = re.compile(rf"^\s*(?:const\.)?({_NAME})\s*=(.*)$")
-_MEAS_REPORT = re.compile(rf"^({_NAME})( *)=  \S+(?:\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")
+_MEAS_REPORT = re.compile(rf"^({_NAME})( *)=  \S+(?:\s+targ=\s*\S+\s+trig=\s*\S+|\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
 
 _BAD = re.compile(
     r"error|timestep too small|singular matrix|no convergence|aborted|doanalyses"

@@ -1,0 +1,25 @@
+* kisetta %{cell} %{corner} %{view} constraint search %{title}
+.lib "%{models}" %{section}
+.include "%{netlist}"
+.temp %{temperature}
+
+vpwr vpwr 0 %{vdd}
+xdut %{connections} %{cell}
+cq q 0 %{load}
+
+* clock and data are rewritten by alter before every run; the data pulse is
+* the sum of two ramps so that overlapping edges give a runt, not a moved edge
+vclk clk 0 pwl(0 0 1n 0)
+vd1 d dm pwl(0 0 1n 0)
+vd2 dm 0 pwl(0 0 1n 0)
+
+.control
+set noaskquit
+%{declarations}
+let vdd = %{vdd}
+let pushout = %{pushout}
+let tmax = %{tmax}
+%{jobs}
+echo "kisetta_done"
+.endc
+.end

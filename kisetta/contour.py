@@ -1,0 +1,135 @@
+from dataclasses import dataclass, field
+
+from .deck import CONTOUR_OFFSETS
+
+MAX_BRACKET = 0.1e-12
+RELAXED_TOLERANCE = 0.1e-12
+MAX_RISE = 1e-12
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Search:
+    name: str
+    passing: float
+    failing: float
+    valid: bool
+    shifts: int
+
+    @property
+    def width(self):
+        return abs(self.passing - self.failing)
+
+
+@dataclass
+class ArcPoint:
+    """one pulse arc at one slew pair, in seconds"""
+    job: str
+    arc: str
+    clk_slew: float
+    data_slew: float
+    reference: float
+    reference_doubled: float
+    setup_asymptote: float
+    hold_asymptote: float
+    knee_offset: float
+    contour: list = field(default_factory=list)
+    searches: dict = field(default_factory=dict)
+    transients: int = 0
+
+    @property
+    def knee_setup(self):
+        return self.setup_asymptote + self.knee_offset
+
+    @property
+    def knee_hold(self):
+        return self.hold_asymptote + self.knee_offset
+
+    @property
+    def largest_rise(self):
+        return largest_rise(self.contour)
+
+    def liberty(self):
+        """(setup table, setup value, hold table, hold value) for this pulse
+
+        A rising pulse is set up by a rising D edge and held by the falling
+        return edge, so it fills setup rise_constraint and hold fall_constraint.
+        """
+        if self.arc == "rise":
+            return ("rise_constraint", self.knee_setup, "fall_constraint", self.knee_hold)
+        return ("fall_constraint", self.knee_setup, "rise_constraint", self.knee_hold)
+
+
+def largest_rise(points):
+    """largest growth of the needed setup as the hold grows, over traced points"""
+    ordered = sorted(points, key=lambda point: point[1])
+    rise = 0.0
+    lowest = None
+    for setup, _hold in ordered:
+        if lowest is not None:
+            rise = max(rise, setup - lowest)
+        lowest = setup if lowest is None else min(lowest, setup)
+    return rise
+
+
+def _figure(figures, name):
+    if name not in figures:
+        raise SearchError(f"figure {name} is missing from the deck output")
+    return figures[name]
+
+
+def _search(figures, job, suffix):
+    name = f"{job}_{suffix}"
+    search = Search(name=name,
+                    passing=_figure(figures, f"{name}_pass"),
+                    failing=_figure(figures, f"{name}_fail"),
+                    valid=_figure(figures, f"{name}_valid") == 1,
+                    shifts=int(_figure(figures, f"{name}_shifts")))
+    if not search.valid:
+        raise SearchError(f"{name}: the bracket was never valid")
+    if search.width > MAX_BRACKET * (1 + 1e-6):
+        raise SearchError(f"{name}: final bracket {search.width * 1e12:.4f} ps is wider "
+                          f"than {MAX_BRACKET * 1e12:.1f} ps")
+    return search
+
+
+def arc_point(figures, job, arc, clk_slew, data_slew, full):
+    """collect one job's figures from a finished deck and check them"""
+    if isinstance(figures, list):
+        figures = dict(figures)
+    reference = _figure(figures, f"{job}_ref")
+    doubled = _figure(figures, f"{job}_ref2")
+    if not reference > 0:
+        raise SearchError(f"{job}: reference delay {reference} is not positive")
+    if abs(doubled - reference) >= RELAXED_TOLERANCE:
+        raise SearchError(f"{job}: doubling the relaxed skew moved the reference delay by "
+                          f"{abs(doubled - reference) * 1e12:.3f} ps")
+    searches = {}
+    for suffix in ("sa", "ha", "knee"):
+        searches[suffix] = _search(figures, job, suffix)
+    point = ArcPoint(job=job, arc=arc, clk_slew=clk_slew, data_slew=data_slew,
+                     reference=reference, reference_doubled=doubled,
+                     setup_asymptote=searches["sa"].passing,
+                     hold_asymptote=searches["ha"].passing,
+                     knee_offset=searches["knee"].passing,
+                     searches=searches,
+                     transients=int(_figure(figures, f"{job}_count")))
+    if full:
+        contour = []
+        for offset in CONTOUR_OFFSETS:
+            tag = f"{offset * 1e12:.0f}"
+            held = _search(figures, job, f"hs{tag}")
+            setup = _search(figures, job, f"sh{tag}")
+            searches[f"hs{tag}"] = held
+            searches[f"sh{tag}"] = setup
+            contour.append((point.setup_asymptote + offset, held.passing))
+            contour.append((setup.passing, point.hold_asymptote + offset))
+        point.contour = sorted(contour)
+        rise = largest_rise(point.contour + [(point.setup_asymptote, float("inf"))])
+        if rise > MAX_RISE:
+            raise SearchError(f"{job}: the contour rises by {rise * 1e12:.3f} ps, "
+                              f"more than {MAX_RISE * 1e12:.0f} ps")
+    return point

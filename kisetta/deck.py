@@ -1,0 +1,257 @@
+import hashlib
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+RESOLUTION = 5e-14
+MAX_STEPS = 18
+MAX_SHIFTS = 2
+CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
+NEIGHBOUR_WIDTH = 150e-12
+KNEE_WIDTH = 30e-12
+FIRST_KNEE_PASS = 300e-12
+LOAD = 0.0005e-12
+TMAX = 5e-12
+TSTEP = "1p"
+
+# port names of the testbench nets
+BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
+
+class DeckError(Exception):
+    pass
+
+
+class DeckTemplate(Template):
+    # nutmeg uses $& for vector values, so placeholders are %{name}
+    delimiter = "%"
+    pattern = r"""
+    %(?:
+      (?P<escaped>%) |
+      {(?P<braced>[a-z_][a-z0-9_]*)} |
+      (?P<named>(?!)) |
+      (?P<invalid>(?!))
+    )
+    """
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise DeckError(f"deck template {path} is missing")
+    return DeckTemplate(path.read_text())
+
+
+def render(template_name, **values):
+    try:
+        return template(template_name).substitute(values)
+    except KeyError as missing:
+        raise DeckError(f"template {template_name} needs {missing}") from None
+
+
+def indent(text, spaces=2):
+    pad = " " * spaces
+    return "\n".join(pad + line if line else line for line in text.splitlines())
+
+
+def ramp(slew_ns):
+    """full-swing ramp time in seconds for a 20-80% slew in ns"""
+    return slew_ns / 0.6 * 1e-9
+
+
+def relaxed_skew(clk_slew_ns, data_slew_ns):
+    return max(1e-9, max(ramp(clk_slew_ns), ramp(data_slew_ns)) + 0.5e-9)
+
+
+@dataclass
+class Job:
+    """one pulse arc at one slew pair"""
+    name: str
+    arc: str
+    clk_slew: float
+    data_slew: float
+    full: bool = False
+    neighbour: "Job | None" = None
+    knee_seed: tuple | None = None
+    searches: list = field(default_factory=list)
+
+    @property
+    def relaxed(self):
+        return relaxed_skew(self.clk_slew, self.data_slew)
+
+
+class ConstraintDeck:
+    """renders one ngspice deck that searches several pulse arcs of one cell"""
+
+    def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
+                 pdk_root, pushout=0.10, load=LOAD, tmax=TMAX, connections=None,
+                 ports=None, title=""):
+        self.cell = cell
+        self.corner = corner
+        self.view = view
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.temperature = temperature
+        self.section = section
+        self.models = str(Path(pdk_root) / "sky130A" / MODELS)
+        self.pushout = pushout
+        self.load = load
+        self.tmax = tmax
+        self.ports = ports or ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+        self.connections = connections or BENCH_NETS
+        self.title = title
+        self.jobs = []
+        self.vectors = ["e_count"]
+
+    def add(self, job):
+        if job.arc not in ("rise", "fall"):
+            raise DeckError(f"unknown pulse arc {job.arc!r}")
+        if any(j.name == job.name for j in self.jobs):
+            raise DeckError(f"job {job.name} appears twice")
+        self.jobs.append(job)
+        return job
+
+    def vector(self, name):
+        if name not in self.vectors:
+            self.vectors.append(name)
+        return name
+
+    def _stimulus(self, search):
+        return render("stimulus.inc", search=search, tstep=TSTEP)
+
+    def _evaluate(self, search, arc):
+        judge = template(f"judge_{arc}.inc").template
+        text = render("evaluate.inc", search=search,
+                      stimulus=indent(self._stimulus(search)),
+                      judge=indent(judge.rstrip("\n")))
+        return text
+
+    def _reference(self, job, suffix, skew):
+        result = self.vector(f"r_{job.name}_{suffix}")
+        lines = [f"let e_ts = {skew:.6e}", f"let e_th = {skew:.6e}", "let e_settle = 3e-9"]
+        lines.append(render("reference.inc", search=f"{job.name}_{suffix}",
+                            stimulus=self._stimulus(f"{job.name}_{suffix}"),
+                            qedge="rise" if job.arc == "rise" else "fall",
+                            result=result))
+        return "\n".join(lines)
+
+    def _bisect(self, job, suffix, pass_end, fail_end, setup_skew, hold_skew):
+        search = f"{job.name}_{suffix}"
+        result = self.vector(f"r_{search}")
+        job.searches.append(suffix)
+        for vec in ("b_pass", "b_fail", "b_width", "b_dir", "b_steps", "b_shifts",
+                    "b_phase", "b_k", "b_valid", "b_failseen", "b_x"):
+            self.vector(vec)
+        return render("bisect.inc", search=search, result=result,
+                      pass_end=pass_end, fail_end=fail_end,
+                      setup_skew=setup_skew, hold_skew=hold_skew,
+                      resolution=f"{RESOLUTION:.3e}", max_steps=MAX_STEPS,
+                      max_shifts=MAX_SHIFTS,
+                      evaluate=indent(self._evaluate(search, job.arc)))
+
+    def _job_constants(self, job):
+        clk = ramp(job.clk_slew)
+        data = ramp(job.data_slew)
+        a0 = 0.1e-9
+        a1 = a0 + clk
+        b0 = a1 + 1e-9
+        b1 = b0 + clk
+        t0 = b1 + 0.2e-9
+        if job.arc == "rise":
+            v0, v1 = 0.0, self.vdd
+        else:
+            v0, v1 = self.vdd, 0.0
+        values = {"e_ch": clk / 2, "e_dh": data / 2, "e_a0": a0, "e_a1": a1,
+                  "e_b0": b0, "e_b1": b1, "e_t0": t0, "e_v0": v0, "e_v1": v1,
+                  "e_v2": v0 - v1, "e_half": self.vdd / 2}
+        lines = []
+        for name, value in values.items():
+            self.vector(name)
+            lines.append(f"let {name} = {value:.9e}")
+        return "\n".join(lines)
+
+    def _job(self, job):
+        relaxed = job.relaxed
+        relaxed_text = f"{relaxed:.6e}"
+        parts = [f"* job {job.name}: D {job.arc}, CLK slew {job.clk_slew} ns, "
+                 f"D slew {job.data_slew} ns", self._job_constants(job)]
+        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_t1s",
+                     "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
+                     "e_tlast", "e_tj", "e_ok", "e_tf", "e_tail"):
+            self.vector(name)
+
+        # reference delay, and the same with the relaxed skew doubled
+        parts.append(self._reference(job, "ref", relaxed))
+        parts.append(self._reference(job, "ref2", 2 * relaxed))
+        parts.append(f"let e_ref = r_{job.name}_ref")
+        parts.append("let e_settle = 4 * e_ref")
+
+        # asymptotes, each with the other skew relaxed
+        near = job.neighbour
+        if near is None:
+            sa_pass, sa_fail = relaxed_text, f"-{relaxed_text}"
+            ha_pass, ha_fail = relaxed_text, f"-{relaxed_text}"
+        else:
+            sa_pass = f"min_of(r_{near.name}_sa + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
+            sa_fail = f"r_{near.name}_sa - {NEIGHBOUR_WIDTH:.3e}"
+            ha_pass = f"min_of(r_{near.name}_ha + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
+            ha_fail = f"r_{near.name}_ha - {NEIGHBOUR_WIDTH:.3e}"
+        parts.append(self._clamped("b_seed", sa_pass))
+        parts.append(self._bisect(job, "sa", "b_seed", sa_fail, "b_x", relaxed_text))
+        parts.append(self._clamped("b_seed", ha_pass))
+        parts.append(self._bisect(job, "ha", "b_seed", ha_fail, relaxed_text, "b_x"))
+        sa = f"r_{job.name}_sa"
+        ha = f"r_{job.name}_ha"
+
+        # contour points: hold searched at fixed setup offsets, then the reverse
+        if job.full:
+            for offset in CONTOUR_OFFSETS:
+                tag = f"{offset * 1e12:.0f}"
+                parts.append(self._bisect(job, f"hs{tag}", relaxed_text, f"{ha} - 5e-12",
+                                          f"{sa} + {offset:.3e}", "b_x"))
+                parts.append(self._bisect(job, f"sh{tag}", relaxed_text, f"{sa} - 5e-12",
+                                          "b_x", f"{ha} + {offset:.3e}"))
+
+        # knee on the diagonal from the corner of the asymptotes
+        if job.knee_seed is not None:
+            knee_pass, knee_fail = job.knee_seed
+        elif near is None:
+            knee_pass, knee_fail = f"{FIRST_KNEE_PASS:.3e}", "0"
+        else:
+            knee_pass = f"r_{near.name}_knee + {KNEE_WIDTH:.3e}"
+            knee_fail = f"r_{near.name}_knee - {KNEE_WIDTH:.3e}"
+        parts.append(self._bisect(job, "knee", knee_pass, knee_fail,
+                                  f"{sa} + b_x", f"{ha} + b_x"))
+        parts.append(f'echo "{job.name}_count = $&e_count"')
+        return "\n".join(parts)
+
+    def _clamped(self, name, expression):
+        """nutmeg has no min(); expand min_of(a, b) into an if"""
+        self.vector(name)
+        if not expression.startswith("min_of("):
+            return f"let {name} = {expression}"
+        inner = expression[len("min_of("):-1]
+        first, second = [part.strip() for part in inner.rsplit(",", 1)]
+        return "\n".join([f"let {name} = {first}", f"if {name} gt {second}",
+                          f"  let {name} = {second}", "end"])
+
+    def text(self):
+        if not self.jobs:
+            raise DeckError("a deck needs at least one job")
+        jobs = "\n\n".join(self._job(job) for job in self.jobs)
+        declarations = "\n".join(f"let {name} = 0" for name in self.vectors)
+        nets = [self.connections[port] for port in self.ports]
+        return render("dff_constraint.sp", cell=self.cell, corner=self.corner,
+                      view=self.view, title=self.title, models=self.models,
+                      section=self.section, netlist=self.netlist.name,
+                      temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
+                      connections=" ".join(nets), load=f"{self.load:.6e}",
+                      declarations=declarations, pushout=f"{self.pushout:g}",
+                      tmax=f"{self.tmax:.3e}", jobs=jobs)
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
