@@ -28,6 +28,8 @@ THRESHOLD_KEYS = (
     "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
 )
 CONDITION_KEYS = ("name", "voltage", "process", "temperature", "tree_type")
+# the kit stage spells these keys its own way
+HEADER_ALIASES = {"library": "name", "lu_table_templates": "templates"}
 
 RESULT_KEYS = {"cell", "corner", "configuration", "view", "area", "pg_pins", "pins", "timing"}
 OPTIONAL_RESULT_KEYS = {"pushout_pct", "ff", "latch"}
@@ -174,6 +176,14 @@ def _header_template_block(name, template):
 
 
 def _header_blocks(header):
+    if not isinstance(header, dict):
+        _fail("header", "expected a mapping")
+    header = dict(header)
+    for alias, key in HEADER_ALIASES.items():
+        if alias in header:
+            if key in header:
+                _fail("header", f"both {alias} and {key} given")
+            header[key] = header.pop(alias)
     _require(header, HEADER_KEYS, "header")
     _reject_unknown(header, HEADER_KEYS, "header")
     if header["time_unit"] != "1ns":
@@ -230,15 +240,20 @@ def _header_blocks(header):
     waveform = header["driver_waveform"]
     waveform_keys = ("index_1", "index_2", "values", "driver_waveform_name")
     _require(waveform, waveform_keys, "header driver_waveform")
-    _reject_unknown(waveform, waveform_keys, "header driver_waveform")
+    _reject_unknown(waveform, waveform_keys + ("template",), "header driver_waveform")
     templates = header["templates"]
     if not isinstance(templates, dict):
         _fail("header", "templates must be a mapping")
-    waveform_templates = sorted(name for name, template in templates.items()
-                                if isinstance(template, dict) and template.get("variable_2") == "normalized_voltage")
-    if not waveform_templates:
-        _fail("header templates", "no template with variable_2 normalized_voltage for the driver waveform")
-    waveform_template = waveform_templates[0]
+    if waveform.get("template") is not None:
+        waveform_template = _name(waveform["template"], "header driver_waveform template")
+        if waveform_template not in templates:
+            _fail("header templates", f"no template {waveform_template} for the driver waveform")
+    else:
+        waveform_templates = sorted(name for name, template in templates.items()
+                                    if isinstance(template, dict) and template.get("variable_2") == "normalized_voltage")
+        if not waveform_templates:
+            _fail("header templates", "no template with variable_2 normalized_voltage for the driver waveform")
+        waveform_template = waveform_templates[0]
     index_1 = _index(waveform["index_1"], "driver_waveform index_1")
     index_2 = _index(waveform["index_2"], "driver_waveform index_2")
     table = _table(waveform["values"], len(index_1), len(index_2), "driver_waveform values")

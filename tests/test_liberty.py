@@ -281,6 +281,32 @@ def test_bad_header_is_refused(tmp_path, garble):
         write_library(results(), facts, tmp_path / "bad.lib", "pytest")
 
 
+def test_kit_spelling_of_header_keys(tmp_path):
+    facts = header()
+    facts["library"] = facts.pop("name")
+    facts["lu_table_templates"] = facts.pop("templates")
+    facts["driver_waveform"]["template"] = "driver_waveform_template"
+    first = write_library(results(), header(), tmp_path / "a.lib", "pytest").read_text()
+    second = write_library(results(), facts, tmp_path / "b.lib", "pytest").read_text()
+    assert first == second
+
+
+def both_spellings(facts):
+    facts["library"] = facts["name"]
+
+
+def unknown_waveform_template(facts):
+    facts["driver_waveform"]["template"] = "waveform_template"
+
+
+@pytest.mark.parametrize("garble", [both_spellings, unknown_waveform_template])
+def test_bad_kit_spelling_is_refused(tmp_path, garble):
+    facts = header()
+    garble(facts)
+    with pytest.raises(ValueError):
+        write_library(results(), facts, tmp_path / "bad.lib", "pytest")
+
+
 def test_limits_pass_just_inside(tmp_path):
     cell_results = results()
     setup = arc(cell_results, "setup_rising")
