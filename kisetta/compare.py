@@ -1,0 +1,381 @@
+import json
+import math
+import os
+import statistics
+from pathlib import Path
+
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from . import kit
+
+VIEWS = ("plain", "extracted")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_BOUNDS = {"extracted": 0.10, "plain": 0.25}
+VIEW_PREFERENCE = ("extracted", "plain")
+CONSTRAINT_BOUND = 0.25
+CONSTRAINT_FLOOR_NS = 0.010
+CAPACITANCE_FACTOR = 1.35
+INDEX_TOLERANCE = 1e-6
+
+# Liberty table filled by each pulse: a rising D pulse sets up on its rising
+# edge and is held by its falling return edge, and a falling pulse the reverse.
+CONSTRAINT_ARCS = {
+    "setup_rise": {"timing_type": "setup_rising", "table": "rise_constraint",
+                   "pulse": "rise", "side": "setup"},
+    "setup_fall": {"timing_type": "setup_rising", "table": "fall_constraint",
+                   "pulse": "fall", "side": "setup"},
+    "hold_rise": {"timing_type": "hold_rising", "table": "rise_constraint",
+                  "pulse": "fall", "side": "hold"},
+    "hold_fall": {"timing_type": "hold_rising", "table": "fall_constraint",
+                  "pulse": "rise", "side": "hold"},
+}
+POINT_NUMBERS = ("clk_slew", "data_slew", "setup_asymptote", "hold_asymptote",
+                 "knee_setup", "knee_hold")
+
+
+class CompareError(Exception):
+    pass
+
+
+# checks
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CompareError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _mapping(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise CompareError(f"{where} has no {key}")
+    return data[key]
+
+
+def _index(values, where):
+    if not isinstance(values, list) or not values:
+        raise CompareError(f"{where} is not a list of numbers: {values!r}")
+    return [_number(value, f"{where}[{i}]") for i, value in enumerate(values)]
+
+
+def _grid(rows, shape, where):
+    if not isinstance(rows, list) or len(rows) != shape[0]:
+        raise CompareError(f"{where} does not have {shape[0]} rows")
+    grid = []
+    for i, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != shape[1]:
+            raise CompareError(f"{where} row {i} does not have {shape[1]} values")
+        grid.append([_number(value, f"{where}[{i}][{j}]") for j, value in enumerate(row)])
+    return grid
+
+
+def _same_index(ours, theirs, where):
+    if len(ours) != len(theirs) or not all(
+            math.isclose(a, b, rel_tol=INDEX_TOLERANCE, abs_tol=0.0)
+            for a, b in zip(ours, theirs)):
+        raise CompareError(f"{where} is {ours}, the kit's is {theirs}")
+
+
+def _median(values, where):
+    if not values:
+        raise CompareError(f"no values to take the median of for {where}")
+    return statistics.median(values)
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path} is missing; run the stage that writes it first")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CompareError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise CompareError(f"{path} does not hold a JSON object")
+    return data
+
+
+def _check_identity(data, expected, path):
+    for key, value in expected.items():
+        found = data.get(key)
+        if found != value:
+            raise CompareError(f"{path} is for {key} {found!r}, expected {value!r}")
+
+
+# kit tables
+
+def _kit_arcs(kit_cell, timing_type, pin):
+    timing = _mapping(kit_cell, "timing", "kit cell")
+    if not isinstance(timing, list):
+        raise CompareError("kit cell timing is not a list")
+    found = [arc for arc in timing
+             if isinstance(arc, dict) and arc.get("timing_type") == timing_type
+             and arc.get("pin") == pin]
+    if len(found) != 1:
+        raise CompareError(f"kit cell has {len(found)} {timing_type} arcs on pin {pin}, expected one")
+    return found[0]
+
+
+def _kit_table(arc, name, where):
+    tables = _mapping(arc, "tables", where)
+    table = _mapping(tables, name, where)
+    index_1 = _index(_mapping(table, "index_1", f"{name} of {where}"), f"kit {name} index_1")
+    index_2 = _index(_mapping(table, "index_2", f"{name} of {where}"), f"kit {name} index_2")
+    values = _grid(_mapping(table, "values", f"{name} of {where}"),
+                   (len(index_1), len(index_2)), f"kit {name} of {where}")
+    return index_1, index_2, values
+
+
+# delays
+
+def delay_errors(delays, kit_cell, output="Q"):
+    """relative errors of the four CLK to output tables against the kit's"""
+    tables = _mapping(delays, "tables", "delay results")
+    index_1 = _index(_mapping(tables, "index_1", "delay tables"), "delay index_1")
+    index_2 = _index(_mapping(tables, "index_2", "delay tables"), "delay index_2")
+    arc = _kit_arcs(kit_cell, "rising_edge", output)
+    where = f"rising_edge arc of {output}"
+
+    medians = {}
+    errors = []
+    worst = None
+    for name in DELAY_TABLES:
+        kit_1, kit_2, kit_values = _kit_table(arc, name, where)
+        _same_index(index_1, kit_1, f"{name} index_1 (input slew)")
+        _same_index(index_2, kit_2, f"{name} index_2 (load)")
+        ours = _grid(_mapping(tables, name, "delay tables"), (len(index_1), len(index_2)),
+                     f"delay table {name}")
+        table_errors = []
+        for i, row in enumerate(ours):
+            for j, value in enumerate(row):
+                reference = kit_values[i][j]
+                if reference == 0:
+                    raise CompareError(f"kit {name} is zero at row {i} column {j}, so the "
+                                       f"relative error is undefined")
+                error = abs(value - reference) / abs(reference)
+                table_errors.append(error)
+                if worst is None or error > worst["error"]:
+                    worst = {"table": name, "row": i, "column": j, "input_slew": index_1[i],
+                             "load": index_2[j], "ours": value, "kit": reference,
+                             "error": error}
+        medians[name] = _median(table_errors, name)
+        errors.extend(table_errors)
+    return {"medians": medians, "pooled": _median(errors, "the pooled delay tables"),
+            "worst": worst, "errors": errors}
+
+
+def capacitance_ratios(delays, kit_cell):
+    """ours over the kit's rise and fall capacitance of each input pin"""
+    ours = _mapping(delays, "capacitance", "delay results")
+    if not isinstance(ours, dict) or not ours:
+        raise CompareError("delay results hold no pin capacitances")
+    pins = _mapping(kit_cell, "pins", "kit cell")
+    ratios = {}
+    for pin in sorted(ours):
+        kit_pin = pins.get(pin) if isinstance(pins, dict) else None
+        if not isinstance(kit_pin, dict):
+            raise CompareError(f"kit cell has no pin {pin}")
+        ratios[pin] = {}
+        for edge in ("rise", "fall"):
+            key = f"{edge}_capacitance"
+            value = _number(_mapping(ours[pin], key, f"capacitance of {pin}"), f"{key} of {pin}")
+            reference = _number(_mapping(kit_pin, key, f"kit pin {pin}"), f"kit {key} of {pin}")
+            if reference <= 0:
+                raise CompareError(f"kit {key} of {pin} is {reference}, not positive")
+            ratios[pin][edge] = value / reference
+    return ratios
+
+
+# constraints
+
+def _point_lookup(points):
+    if not isinstance(points, list):
+        raise CompareError("constraint points are not a list")
+    checked = []
+    for n, point in enumerate(points):
+        where = f"constraint point {n}"
+        if not isinstance(point, dict):
+            raise CompareError(f"{where} is not an object")
+        arc = _mapping(point, "arc", where)
+        if arc not in ("rise", "fall"):
+            raise CompareError(f"{where} has arc {arc!r}, expected rise or fall")
+        record = {"arc": arc}
+        for key in POINT_NUMBERS:
+            record[key] = _number(_mapping(point, key, where), f"{key} of {where}")
+        checked.append(record)
+    return checked
+
+
+def _find_point(points, pulse, clk_slew, data_slew):
+    found = [point for point in points if point["arc"] == pulse
+             and math.isclose(point["clk_slew"], clk_slew, rel_tol=INDEX_TOLERANCE)
+             and math.isclose(point["data_slew"], data_slew, rel_tol=INDEX_TOLERANCE)]
+    if not found:
+        raise CompareError(f"no {pulse} pulse point at CLK {clk_slew} ns, D {data_slew} ns")
+    if len(found) > 1:
+        raise CompareError(f"{len(found)} {pulse} pulse points at CLK {clk_slew} ns, "
+                           f"D {data_slew} ns")
+    return found[0]
+
+
+def constraint_errors(points, kit_cell, data="D"):
+    """asymptote errors of the four setup and hold arcs at the kit's slew pairs"""
+    checked = _point_lookup(points)
+    result = {}
+    for name, mapping in CONSTRAINT_ARCS.items():
+        arc = _kit_arcs(kit_cell, mapping["timing_type"], data)
+        where = f"{mapping['timing_type']} arc of {data}"
+        clk_index, data_index, kit_values = _kit_table(arc, mapping["table"], where)
+        side = mapping["side"]
+        rows = []
+        for i, clk_slew in enumerate(clk_index):
+            for j, data_slew in enumerate(data_index):
+                point = _find_point(checked, mapping["pulse"], clk_slew, data_slew)
+                ours_ns = point[f"{side}_asymptote"] * 1e9
+                reference = kit_values[i][j]
+                rows.append({
+                    "clk_slew": clk_slew, "data_slew": data_slew,
+                    "ours": ours_ns, "kit": reference,
+                    "error": abs(ours_ns - reference) / max(abs(reference), CONSTRAINT_FLOOR_NS),
+                    "signed_ps": (ours_ns - reference) * 1e3,
+                    "knee_offset_ps": (point[f"knee_{side}"] - point[f"{side}_asymptote"]) * 1e12,
+                })
+        errors = [row["error"] for row in rows]
+        median = _median(errors, name)
+        result[name] = {"timing_type": mapping["timing_type"], "table": mapping["table"],
+                        "pulse": mapping["pulse"], "points": rows, "errors": errors,
+                        "median": median, "bound": CONSTRAINT_BOUND,
+                        "meets": median <= CONSTRAINT_BOUND}
+    return result
+
+
+# view choice
+
+def choose_view(delay_medians):
+    """the netlist view the library is written from, by pooled delay median"""
+    if not isinstance(delay_medians, dict):
+        raise CompareError("delay medians are not a mapping of view to median")
+    medians = {}
+    for view in VIEW_PREFERENCE:
+        if view not in delay_medians:
+            raise CompareError(f"no pooled delay median for the {view} view")
+        medians[view] = _number(delay_medians[view], f"pooled delay median of the {view} view")
+    for view in VIEW_PREFERENCE:
+        if medians[view] <= DELAY_BOUNDS[view]:
+            return view
+    summary = ", ".join(f"{view} {100 * medians[view]:.5f}% (bound {100 * DELAY_BOUNDS[view]:g}%)"
+                        for view in VIEW_PREFERENCE)
+    raise CompareError(f"neither view meets its delay bound: {summary}")
+
+
+# figures
+
+def histogram(errors, path, title):
+    """error distribution in percent with the median marked"""
+    if not isinstance(errors, list) or not errors:
+        raise CompareError(f"no errors to plot for {title}")
+    percent = [100 * _number(value, f"error {i} of {title}") for i, value in enumerate(errors)]
+    median = statistics.median(percent)
+
+    figure = Figure(figsize=(5, 3), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.hist(percent, bins=max(5, min(40, len(percent) // 4)), color="0.6", edgecolor="0.3")
+    axes.axvline(median, color="tab:red", linewidth=1.5, label=f"median {median:.2f}%")
+    axes.set_xlabel("error (%)")
+    axes.set_ylabel("points")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    return path
+
+
+# one cell
+
+def _constraint_file(folder, cell):
+    for tag in ("grid", "kit"):
+        path = folder / f"{cell}.{tag}.json"
+        if path.exists():
+            return path
+    return None
+
+
+def _write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(temporary, path)
+
+
+def compare_cell(cell, corner, results_root="build/results", out=None,
+                 figures="reports/figures", kit_cell=None, output="Q", data="D"):
+    """compare both views of one cell against the kit and write CELL.compare.json"""
+    root = Path(results_root)
+    figures = Path(figures)
+    out = root / corner / f"{cell}.compare.json" if out is None else Path(out)
+    if kit_cell is None:
+        try:
+            kit_cell = kit.read_kit_cell(cell, corner)
+        except kit.KitError as error:
+            raise CompareError(f"cannot read the kit tables of {cell}: {error}") from error
+
+    # errors of every view
+    found = {}
+    for view in VIEWS:
+        folder = root / corner / view
+        identity = {"cell": cell, "corner": corner, "view": view}
+        delay_path = folder / f"{cell}.delays.json"
+        delays = read_results(delay_path)
+        _check_identity(delays, identity, delay_path)
+        entry = {"delay_path": delay_path, "delays": delay_errors(delays, kit_cell, output),
+                 "capacitance": capacitance_ratios(delays, kit_cell)}
+        constraint_path = _constraint_file(folder, cell)
+        if constraint_path is not None:
+            results = read_results(constraint_path)
+            _check_identity(results, identity, constraint_path)
+            entry["constraint_path"] = constraint_path
+            entry["pushout"] = _number(_mapping(results, "pushout", str(constraint_path)),
+                                       f"pushout of {constraint_path}")
+            entry["constraints"] = constraint_errors(
+                _mapping(results, "points", str(constraint_path)), kit_cell, data)
+        found[view] = entry
+
+    chosen = choose_view({view: entry["delays"]["pooled"] for view, entry in found.items()})
+
+    # report and figures
+    report = {"cell": cell, "corner": corner, "chosen_view": chosen, "views": {}}
+    for view, entry in found.items():
+        stem = f"{cell}_{corner}_{view}"
+        delays = entry["delays"]
+        delay_figure = histogram(delays["errors"], figures / f"{stem}_delays.png",
+                                 f"{cell} {corner} {view}: delay error")
+        section = {
+            "delays": {"source": str(entry["delay_path"]), "medians": delays["medians"],
+                       "pooled": delays["pooled"], "bound": DELAY_BOUNDS[view],
+                       "meets": delays["pooled"] <= DELAY_BOUNDS[view],
+                       "worst": delays["worst"], "histogram": str(delay_figure)},
+            "capacitance": {"ratios": entry["capacitance"], "signoff_factor": CAPACITANCE_FACTOR},
+        }
+        if "constraints" in entry:
+            arcs = {}
+            for name, arc in entry["constraints"].items():
+                picture = histogram(arc["errors"], figures / f"{stem}_constraints_{name}.png",
+                                    f"{cell} {corner} {view}: {name} asymptote error")
+                arcs[name] = {key: arc[key] for key in
+                              ("timing_type", "table", "pulse", "points", "median", "bound", "meets")}
+                arcs[name]["histogram"] = str(picture)
+            section["constraints"] = {"characterised": True,
+                                      "source": str(entry["constraint_path"]),
+                                      "pushout": entry["pushout"], "arcs": arcs}
+        else:
+            section["constraints"] = {
+                "characterised": False,
+                "note": f"no {cell}.grid.json or {cell}.kit.json under {root / corner / view}"}
+        report["views"][view] = section
+
+    _write_json(out, report)
+    return out

@@ -1,0 +1,474 @@
+import copy
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kisetta import kit
+from kisetta.compare import (CompareError, capacitance_ratios, choose_view, compare_cell,
+                             constraint_errors, delay_errors, histogram, read_results)
+
+CASES = Path(__file__).parent / "cases" / "compare"
+CELL = "synthetic_dfxtp"
+KIT = json.loads((CASES / "kit_synthetic.json").read_text())
+PLAIN = CASES / "results" / "tt" / "plain"
+EXTRACTED = CASES / "results" / "tt" / "extracted"
+
+
+def kit_cell():
+    return copy.deepcopy(KIT)
+
+
+def plain_delays():
+    return read_results(PLAIN / f"{CELL}.delays.json")
+
+
+def extracted_delays():
+    return read_results(EXTRACTED / f"{CELL}.delays.json")
+
+
+def plain_points():
+    return read_results(PLAIN / f"{CELL}.grid.json")["points"]
+
+
+def kit_arc(cell, timing_type):
+    (found,) = [arc for arc in cell["timing"] if arc["timing_type"] == timing_type]
+    return found
+
+
+def results_tree(tmp_path):
+    root = tmp_path / "results"
+    shutil.copytree(CASES / "results", root)
+    return root
+
+
+def one_row_kit(values_by_table, index_2):
+    """kit cell with a single CLK slew row in every setup, hold and delay table"""
+    cell = kit_cell()
+    for arc in cell["timing"]:
+        for name, table in arc["tables"].items():
+            if "index_2" in table and (arc["timing_type"], name) in values_by_table:
+                table["index_1"] = table["index_1"][:1]
+                table["index_2"] = index_2
+                table["values"] = [values_by_table[(arc["timing_type"], name)]]
+    return cell
+
+
+# delays
+
+def test_delay_errors_synthetic():
+    errors = delay_errors(plain_delays(), kit_cell())
+    assert errors["medians"] == pytest.approx(
+        {"cell_rise": 0.20, "cell_fall": 0.10, "rise_transition": 0.30, "fall_transition": 0.15})
+    assert errors["pooled"] == pytest.approx(0.175)
+    assert len(errors["errors"]) == 4 * 3 * 4
+    worst = errors["worst"]
+    assert (worst["table"], worst["row"], worst["column"]) == ("rise_transition", 1, 2)
+    assert (worst["input_slew"], worst["load"]) == (0.2, 0.02)
+    assert worst["error"] == pytest.approx(0.45)
+
+    extracted = delay_errors(extracted_delays(), kit_cell())
+    assert extracted["pooled"] == pytest.approx(0.09)
+    assert extracted["medians"]["cell_fall"] == pytest.approx(0.06)
+    assert (extracted["worst"]["table"], extracted["worst"]["row"],
+            extracted["worst"]["column"]) == ("cell_fall", 2, 0)
+
+
+@pytest.mark.parametrize("early, late, expected", [(0.9, 0.8, "cell_rise"), (0.8, 0.9, "fall_transition")])
+def test_delay_worst_either_order(early, late, expected):
+    delays = plain_delays()
+    reference = kit_arc(KIT, "rising_edge")["tables"]
+    delays["tables"]["cell_rise"][0][0] = reference["cell_rise"]["values"][0][0] * (1 + early)
+    delays["tables"]["fall_transition"][2][3] = reference["fall_transition"]["values"][2][3] * (1 - late)
+    worst = delay_errors(delays, kit_cell())["worst"]
+    assert worst["table"] == expected
+    assert worst["error"] == pytest.approx(max(early, late))
+
+
+def test_delay_three_point_median():
+    cell = one_row_kit({("rising_edge", name): [0.2, 0.4, 0.5]
+                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+                       [0.001, 0.01, 0.1])
+    delays = {"tables": {"index_1": [0.01], "index_2": [0.001, 0.01, 0.1],
+                         "cell_rise": [[0.21, 0.3, 0.6]], "cell_fall": [[0.2, 0.4, 0.5]],
+                         "rise_transition": [[0.1, 0.4, 0.5]], "fall_transition": [[0.2, 0.44, 0.45]]}}
+    errors = delay_errors(delays, cell)
+    # cell_rise errors are 5%, 25% and 20%
+    assert errors["medians"]["cell_rise"] == pytest.approx(0.20)
+    assert errors["medians"]["cell_fall"] == 0.0
+    assert errors["medians"]["rise_transition"] == 0.0
+    assert errors["medians"]["fall_transition"] == pytest.approx(0.10)
+    # six zeros, then 5%, so the pooled median is 2.5%
+    assert errors["pooled"] == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("key, position, scale", [
+    ("index_1", 1, 1 + 2e-6), ("index_1", 2, 1 - 2e-6), ("index_2", 3, 1.01), ("index_2", 0, 0.5)])
+def test_delay_grid_differs(key, position, scale):
+    delays = plain_delays()
+    delays["tables"][key][position] *= scale
+    with pytest.raises(CompareError, match=key):
+        delay_errors(delays, kit_cell())
+
+
+def test_delay_grid_within_tolerance():
+    delays = plain_delays()
+    delays["tables"]["index_1"][1] *= 1 + 5e-7
+    delays["tables"]["index_2"][3] *= 1 - 5e-7
+    assert delay_errors(delays, kit_cell())["pooled"] == pytest.approx(0.175)
+
+
+def test_delay_grid_size_differs():
+    delays = plain_delays()
+    delays["tables"]["index_2"] = delays["tables"]["index_2"][:3]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        delays["tables"][name] = [row[:3] for row in delays["tables"][name]]
+    with pytest.raises(CompareError, match="index_2"):
+        delay_errors(delays, kit_cell())
+
+
+def test_delay_garbled_tables():
+    short = plain_delays()
+    short["tables"]["cell_fall"][1].pop()
+    with pytest.raises(CompareError, match="row 1"):
+        delay_errors(short, kit_cell())
+    text = plain_delays()
+    text["tables"]["rise_transition"][0][0] = "0.3"
+    with pytest.raises(CompareError, match="finite"):
+        delay_errors(text, kit_cell())
+    missing = plain_delays()
+    del missing["tables"]["fall_transition"]
+    with pytest.raises(CompareError, match="fall_transition"):
+        delay_errors(missing, kit_cell())
+    with pytest.raises(CompareError, match="tables"):
+        delay_errors({"cell": CELL}, kit_cell())
+
+
+def test_delay_kit_without_arc():
+    cell = kit_cell()
+    cell["timing"] = [arc for arc in cell["timing"] if arc["timing_type"] != "rising_edge"]
+    with pytest.raises(CompareError, match="rising_edge"):
+        delay_errors(plain_delays(), cell)
+
+
+def test_real_kit_index():
+    reference = kit.read_kit_cell("sky130_fd_sc_hd__dfxtp_1", "tt")
+    tables = kit_arc(reference, "rising_edge")["tables"]
+    delays = {"tables": {"index_1": list(tables["cell_rise"]["index_1"]),
+                         "index_2": list(tables["cell_rise"]["index_2"])}}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        delays["tables"][name] = [[value * 1.1 for value in row] for row in tables[name]["values"]]
+    errors = delay_errors(delays, reference)
+    assert len(errors["errors"]) == 196
+    assert errors["pooled"] == pytest.approx(0.1)
+
+    delays["tables"]["index_2"][6] *= 1.001
+    with pytest.raises(CompareError, match="index_2"):
+        delay_errors(delays, reference)
+
+
+# constraints
+
+def test_pulse_to_table_mapping():
+    errors = constraint_errors(plain_points(), kit_cell())
+    assert {name: arc["median"] for name, arc in errors.items()} == pytest.approx(
+        {"setup_rise": 0.06, "setup_fall": 0.20, "hold_rise": 0.10, "hold_fall": 0.30})
+    assert {name: (arc["timing_type"], arc["table"], arc["pulse"]) for name, arc in errors.items()} == {
+        "setup_rise": ("setup_rising", "rise_constraint", "rise"),
+        "setup_fall": ("setup_rising", "fall_constraint", "fall"),
+        "hold_rise": ("hold_rising", "rise_constraint", "fall"),
+        "hold_fall": ("hold_rising", "fall_constraint", "rise"),
+    }
+
+    swapped = plain_points()
+    for point in swapped:
+        point["arc"] = {"rise": "fall", "fall": "rise"}[point["arc"]]
+    medians = {name: arc["median"] for name, arc in constraint_errors(swapped, kit_cell()).items()}
+    for name, median in {"setup_rise": 0.06, "setup_fall": 0.20, "hold_rise": 0.10, "hold_fall": 0.30}.items():
+        assert not math.isclose(medians[name], median, rel_tol=0.05)
+
+
+def test_constraint_points_and_knee():
+    errors = constraint_errors(plain_points(), kit_cell())
+    rows = errors["setup_rise"]["points"]
+    assert [(row["clk_slew"], row["data_slew"]) for row in rows] == [
+        (0.01, 0.01), (0.01, 0.5), (0.01, 1.5), (0.5, 0.01), (0.5, 0.5), (0.5, 1.5)]
+    # CLK 0.5 ns, D 0.01 ns: kit -0.020 ns, ours 7% more negative
+    assert rows[3]["kit"] == -0.020
+    assert rows[3]["signed_ps"] == pytest.approx(-1.4)
+    assert rows[3]["error"] == pytest.approx(0.07)
+    assert all(row["knee_offset_ps"] == pytest.approx(15.0) for row in rows)
+    assert all(row["knee_offset_ps"] == pytest.approx(25.0) for row in errors["hold_rise"]["points"])
+    assert [arc["meets"] for arc in errors.values()] == [True, True, True, False]
+
+
+def three_point_setup_kit(values):
+    return one_row_kit({("setup_rising", "rise_constraint"): values,
+                        ("setup_rising", "fall_constraint"): [0.1, 0.2, 0.3],
+                        ("hold_rising", "rise_constraint"): [-0.1, -0.2, -0.3],
+                        ("hold_rising", "fall_constraint"): [-0.15, -0.25, -0.35]},
+                       [0.01, 0.5, 1.5])
+
+
+def three_points(setups):
+    points = []
+    for data, setup in zip([0.01, 0.5, 1.5], setups):
+        for arc in ("rise", "fall"):
+            value = setup if arc == "rise" else 0.2e-9
+            points.append({"arc": arc, "clk_slew": 0.01, "data_slew": data,
+                           "setup_asymptote": value, "hold_asymptote": -0.2e-9,
+                           "knee_setup": value + 1e-11, "knee_hold": -0.19e-9})
+    return points
+
+
+def test_constraint_three_point_median():
+    # errors 20%, 30% on the 10 ps floor and 10%
+    errors = constraint_errors(three_points([0.12e-9, 5e-12, -45e-12]), three_point_setup_kit([0.1, 0.002, -0.05]))
+    assert errors["setup_rise"]["errors"] == pytest.approx([0.20, 0.30, 0.10])
+    assert errors["setup_rise"]["median"] == pytest.approx(0.20)
+    assert [row["signed_ps"] for row in errors["setup_rise"]["points"]] == pytest.approx([20.0, 3.0, 5.0])
+
+
+def test_constraint_floor():
+    errors = constraint_errors(three_points([5e-12, 5e-12, 15e-12]), three_point_setup_kit([0.002, -0.002, 0.012]))
+    # 3 ps and 7 ps over the floor, then 3 ps over a 12 ps kit value
+    assert errors["setup_rise"]["errors"] == pytest.approx([0.30, 0.70, 0.25])
+
+
+@pytest.mark.parametrize("ours, meets", [(0.1250000125e-9, False), (0.1249999875e-9, True)])
+def test_constraint_bound_is_a_flag(ours, meets):
+    errors = constraint_errors(three_points([ours, ours, ours]), three_point_setup_kit([0.1, 0.1, 0.1]))
+    assert errors["setup_rise"]["median"] == pytest.approx(0.25, rel=1e-6)
+    assert errors["setup_rise"]["meets"] is meets
+
+
+def test_constraint_missing_pair():
+    points = [point for point in plain_points()
+              if not (point["arc"] == "fall" and point["clk_slew"] == 0.5 and point["data_slew"] == 1.5)]
+    with pytest.raises(CompareError, match="no fall pulse point at CLK 0.5 ns, D 1.5 ns"):
+        constraint_errors(points, kit_cell())
+
+
+def test_constraint_duplicate_pair():
+    points = plain_points()
+    points.append(copy.deepcopy(points[0]))
+    with pytest.raises(CompareError, match="2 rise pulse points"):
+        constraint_errors(points, kit_cell())
+
+
+def test_constraint_garbled_points():
+    empty = plain_points()
+    empty[2]["setup_asymptote"] = None
+    with pytest.raises(CompareError, match="setup_asymptote of constraint point 2"):
+        constraint_errors(empty, kit_cell())
+    wrong_arc = plain_points()
+    wrong_arc[0]["arc"] = "both"
+    with pytest.raises(CompareError, match="arc 'both'"):
+        constraint_errors(wrong_arc, kit_cell())
+    missing = plain_points()
+    del missing[4]["knee_hold"]
+    with pytest.raises(CompareError, match="knee_hold"):
+        constraint_errors(missing, kit_cell())
+    with pytest.raises(CompareError, match="not a list"):
+        constraint_errors({"points": []}, kit_cell())
+
+
+def test_real_kit_constraint_pairs():
+    reference = kit.read_kit_cell("sky130_fd_sc_hd__dfxtp_1", "tt")
+    setup = kit_arc(reference, "setup_rising")["tables"]
+    hold = kit_arc(reference, "hold_rising")["tables"]
+    points = []
+    for i, clk in enumerate(setup["rise_constraint"]["index_1"]):
+        for j, data in enumerate(setup["rise_constraint"]["index_2"]):
+            for arc, setup_table, hold_table in (("rise", "rise_constraint", "fall_constraint"),
+                                                 ("fall", "fall_constraint", "rise_constraint")):
+                setup_value = setup[setup_table]["values"][i][j] * 1e-9
+                hold_value = hold[hold_table]["values"][i][j] * 1e-9
+                points.append({"arc": arc, "clk_slew": clk, "data_slew": data,
+                               "setup_asymptote": setup_value, "hold_asymptote": hold_value,
+                               "knee_setup": setup_value + 2e-11, "knee_hold": hold_value + 2e-11})
+    errors = constraint_errors(points, reference)
+    for arc in errors.values():
+        assert len(arc["points"]) == 9
+        assert arc["median"] == pytest.approx(0.0, abs=1e-9)
+
+
+# capacitance
+
+def test_capacitance_ratios():
+    ratios = capacitance_ratios(plain_delays(), kit_cell())
+    assert sorted(ratios) == ["CLK", "D"]
+    assert ratios["CLK"] == pytest.approx({"rise": 1.2, "fall": 0.75})
+    assert ratios["D"] == pytest.approx({"rise": 1.5, "fall": 1.2})
+
+
+def test_capacitance_missing():
+    cell = kit_cell()
+    del cell["pins"]["D"]["fall_capacitance"]
+    with pytest.raises(CompareError, match="fall_capacitance"):
+        capacitance_ratios(plain_delays(), cell)
+    delays = plain_delays()
+    delays["capacitance"]["SCE"] = {"rise_capacitance": 0.001, "fall_capacitance": 0.001}
+    with pytest.raises(CompareError, match="no pin SCE"):
+        capacitance_ratios(delays, kit_cell())
+
+
+# view choice
+
+@pytest.mark.parametrize("medians, chosen", [
+    ({"plain": 0.30, "extracted": 0.05}, "extracted"),
+    ({"extracted": 0.05, "plain": 0.30}, "extracted"),
+    ({"plain": 0.05, "extracted": 0.20}, "plain"),
+    ({"extracted": 0.20, "plain": 0.05}, "plain"),
+    ({"plain": 0.01, "extracted": 0.09}, "extracted"),
+    ({"extracted": 0.1, "plain": 0.3}, "extracted"),
+    ({"extracted": 0.1000001, "plain": 0.2}, "plain"),
+    ({"extracted": 0.3, "plain": 0.25}, "plain"),
+])
+def test_choose_view(medians, chosen):
+    assert choose_view(medians) == chosen
+
+
+@pytest.mark.parametrize("medians", [
+    {"extracted": 0.1000001, "plain": 0.2500001},
+    {"plain": 0.2500001, "extracted": 0.1000001},
+])
+def test_choose_view_neither(medians):
+    with pytest.raises(CompareError) as error:
+        choose_view(medians)
+    assert "extracted 10.00001%" in str(error.value)
+    assert "plain 25.00001%" in str(error.value)
+
+
+@pytest.mark.parametrize("medians", [{"plain": 0.05}, {"extracted": 0.05}, {}, {"plain": 0.05, "extracted": None},
+                                     {"plain": float("nan"), "extracted": 0.05}])
+def test_choose_view_missing(medians):
+    with pytest.raises(CompareError):
+        choose_view(medians)
+
+
+# histogram
+
+def test_histogram(tmp_path):
+    path = histogram([0.05, 0.1, 0.2, 0.15, 0.4], tmp_path / "figures" / "errors.png", "synthetic errors")
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 60_000
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")], [0.1, "0.2"]])
+def test_histogram_bad_input(tmp_path, errors):
+    with pytest.raises(CompareError):
+        histogram(errors, tmp_path / "bad.png", "synthetic errors")
+    assert not (tmp_path / "bad.png").exists()
+
+
+# one cell
+
+def test_compare_cell(tmp_path):
+    root = results_tree(tmp_path)
+    figures = tmp_path / "figures"
+    out = compare_cell(CELL, "tt", results_root=root, figures=figures, kit_cell=kit_cell())
+    assert out == root / "tt" / f"{CELL}.compare.json"
+    report = json.loads(out.read_text())
+    assert report["chosen_view"] == "extracted"
+
+    plain = report["views"]["plain"]
+    assert plain["delays"]["pooled"] == pytest.approx(0.175)
+    assert (plain["delays"]["bound"], plain["delays"]["meets"]) == (0.25, True)
+    assert plain["constraints"]["characterised"] is True
+    assert plain["constraints"]["pushout"] == 0.1
+    assert {name: arc["median"] for name, arc in plain["constraints"]["arcs"].items()} == pytest.approx(
+        {"setup_rise": 0.06, "setup_fall": 0.20, "hold_rise": 0.10, "hold_fall": 0.30})
+    assert plain["constraints"]["arcs"]["hold_fall"]["meets"] is False
+    assert plain["capacitance"]["ratios"]["D"]["rise"] == pytest.approx(1.5)
+    assert plain["capacitance"]["signoff_factor"] == 1.35
+
+    extracted = report["views"]["extracted"]
+    assert extracted["delays"]["pooled"] == pytest.approx(0.09)
+    assert (extracted["delays"]["bound"], extracted["delays"]["meets"]) == (0.1, True)
+    assert extracted["constraints"]["characterised"] is False
+    assert "arcs" not in extracted["constraints"]
+
+    names = sorted(path.name for path in figures.iterdir())
+    assert names == sorted([f"{CELL}_tt_plain_delays.png", f"{CELL}_tt_extracted_delays.png"]
+                           + [f"{CELL}_tt_plain_constraints_{arc}.png"
+                              for arc in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")])
+    assert all(path.stat().st_size < 60_000 for path in figures.iterdir())
+    assert plain["delays"]["histogram"] == str(figures / f"{CELL}_tt_plain_delays.png")
+
+
+def test_compare_cell_kit_pairs_file(tmp_path):
+    root = results_tree(tmp_path)
+    folder = root / "tt" / "plain"
+    (folder / f"{CELL}.grid.json").rename(folder / f"{CELL}.kit.json")
+    out = compare_cell(CELL, "tt", results_root=root, out=tmp_path / "report.json",
+                       figures=tmp_path / "figures", kit_cell=kit_cell())
+    report = json.loads(out.read_text())
+    assert report["views"]["plain"]["constraints"]["source"].endswith(f"{CELL}.kit.json")
+
+
+@pytest.mark.parametrize("view", ["plain", "extracted"])
+def test_compare_cell_missing_delays(tmp_path, view):
+    root = results_tree(tmp_path)
+    (root / "tt" / view / f"{CELL}.delays.json").unlink()
+    with pytest.raises(CompareError, match=f"{view}/{CELL}.delays.json is missing"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=kit_cell())
+    assert not (root / "tt" / f"{CELL}.compare.json").exists()
+
+
+@pytest.mark.parametrize("name", [f"plain/{CELL}.delays.json", f"plain/{CELL}.grid.json",
+                                  f"extracted/{CELL}.delays.json"])
+def test_compare_cell_truncated(tmp_path, name):
+    root = results_tree(tmp_path)
+    path = root / "tt" / name
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(CompareError, match="not valid JSON"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=kit_cell())
+
+
+def test_compare_cell_garbled(tmp_path):
+    root = results_tree(tmp_path)
+    path = root / "tt" / "plain" / f"{CELL}.grid.json"
+    data = json.loads(path.read_text())
+    data["points"][5]["data_slew"] = "fast"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CompareError, match="data_slew of constraint point 5"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=kit_cell())
+
+    path.write_text("[]\n")
+    with pytest.raises(CompareError, match="JSON object"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=kit_cell())
+
+
+def test_compare_cell_wrong_view(tmp_path):
+    root = results_tree(tmp_path)
+    path = root / "tt" / "extracted" / f"{CELL}.delays.json"
+    data = json.loads(path.read_text())
+    data["view"] = "plain"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CompareError, match="view 'plain', expected 'extracted'"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=kit_cell())
+
+
+def test_compare_cell_no_view_meets(tmp_path):
+    root = results_tree(tmp_path)
+    path = root / "tt" / "extracted" / f"{CELL}.delays.json"
+    data = json.loads(path.read_text())
+    data["tables"] = plain_delays()["tables"]
+    path.write_text(json.dumps(data))
+    cell = kit_cell()
+    for table in kit_arc(cell, "rising_edge")["tables"].values():
+        table["values"] = [[value * 0.5 for value in row] for row in table["values"]]
+    with pytest.raises(CompareError, match="neither view meets"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures", kit_cell=cell)
+    assert not (root / "tt" / f"{CELL}.compare.json").exists()
+
+
+def test_compare_cell_unknown_kit_cell(tmp_path):
+    root = results_tree(tmp_path)
+    with pytest.raises(CompareError, match="cannot read the kit tables"):
+        compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures")
