@@ -313,7 +313,7 @@ def _write_json(path, data):
 
 def compare_cell(cell, corner, results_root="build/results", out=None,
                  figures="reports/figures", kit_cell=None, output="Q", data="D"):
-    """compare both views of one cell against the kit and write CELL.compare.json"""
+    """compare both views of one cell against the kit, write CELL.compare.json and return its content"""
     root = Path(results_root)
     figures = Path(figures)
     out = root / corner / f"{cell}.compare.json" if out is None else Path(out)
@@ -378,4 +378,4 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
         report["views"][view] = section
 
     _write_json(out, report)
-    return out
+    return report

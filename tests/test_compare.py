@@ -370,9 +370,8 @@ def test_histogram_bad_input(tmp_path, errors):
 def test_compare_cell(tmp_path):
     root = results_tree(tmp_path)
     figures = tmp_path / "figures"
-    out = compare_cell(CELL, "tt", results_root=root, figures=figures, kit_cell=kit_cell())
-    assert out == root / "tt" / f"{CELL}.compare.json"
-    report = json.loads(out.read_text())
+    report = compare_cell(CELL, "tt", results_root=root, figures=figures, kit_cell=kit_cell())
+    assert json.loads((root / "tt" / f"{CELL}.compare.json").read_text()) == report
     assert report["chosen_view"] == "extracted"
 
     plain = report["views"]["plain"]
@@ -404,9 +403,9 @@ def test_compare_cell_kit_pairs_file(tmp_path):
     root = results_tree(tmp_path)
     folder = root / "tt" / "plain"
     (folder / f"{CELL}.grid.json").rename(folder / f"{CELL}.kit.json")
-    out = compare_cell(CELL, "tt", results_root=root, out=tmp_path / "report.json",
-                       figures=tmp_path / "figures", kit_cell=kit_cell())
-    report = json.loads(out.read_text())
+    compare_cell(CELL, "tt", results_root=root, out=tmp_path / "report.json",
+                 figures=tmp_path / "figures", kit_cell=kit_cell())
+    report = json.loads((tmp_path / "report.json").read_text())
     assert report["views"]["plain"]["constraints"]["source"].endswith(f"{CELL}.kit.json")
 
 
