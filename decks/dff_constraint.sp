@@ -15,6 +15,7 @@ vd2 dm 0 pwl(0 0 1n 0)
 
 .control
 set noaskquit
+set num_threads=1
 %{declarations}
 let vdd = %{vdd}
 let pushout = %{pushout}

@@ -13,6 +13,7 @@ vd d 0 pwl(0 0 1n 0)
 
 .control
 set noaskquit
+set num_threads=1
 let vdd = %{vdd}
 let tmax = %{tmax}
 let d_value = 0

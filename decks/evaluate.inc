@@ -4,7 +4,7 @@ if (e_ts + e_th) le 0
   echo "status %{search} ts $&e_ts th $&e_th empty window"
 else
 %{stimulus}
-  let e_tj = e_tclk + (1 + pushout) * e_ref
+  let e_tj = e_edge + (1 + pushout) * e_ref
   meas tran e_vj find v(q) at=$&e_tj
 %{judge}
   destroy all

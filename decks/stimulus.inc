@@ -2,6 +2,7 @@ let e_tclk = e_t0 + 1e-11 + e_ch
 if (e_ts + e_dh) gt e_ch
   let e_tclk = e_t0 + 1e-11 + e_ts + e_dh
 end
+let e_edge = e_tclk
 let e_t1s = e_tclk - e_ts - e_dh
 let e_t1e = e_tclk - e_ts + e_dh
 let e_t2s = e_tclk + e_th - e_dh

@@ -12,10 +12,13 @@ MAX_SHIFTS = 2
 CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 NEIGHBOUR_WIDTH = 150e-12
 KNEE_WIDTH = 30e-12
+ACCEPTED_RISE = 1e-12
 FIRST_KNEE_PASS = 300e-12
 LOAD = 0.0005e-12
 TMAX = 5e-12
 TSTEP = "1p"
+INIT_RAMP = 0.01 / 0.6 * 1e-9
+INIT_HIGH = 0.5e-9
 
 # port names of the testbench nets
 BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -155,10 +158,12 @@ class ConstraintDeck:
     def _job_constants(self, job):
         clk = ramp(job.clk_slew)
         data = ramp(job.data_slew)
+        # the first clock pulse only loads the opposite value, so it keeps a
+        # fast edge whatever the slew under test and the window stays short
         a0 = 0.1e-9
-        a1 = a0 + clk
-        b0 = a1 + 1e-9
-        b1 = b0 + clk
+        a1 = a0 + INIT_RAMP
+        b0 = a1 + INIT_HIGH
+        b1 = b0 + INIT_RAMP
         t0 = b1 + 0.2e-9
         if job.arc == "rise":
             v0, v1 = 0.0, self.vdd
@@ -178,7 +183,7 @@ class ConstraintDeck:
         relaxed_text = f"{relaxed:.6e}"
         parts = [f"* job {job.name}: D {job.arc}, CLK slew {job.clk_slew} ns, "
                  f"D slew {job.data_slew} ns", self._job_constants(job)]
-        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_t1s",
+        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
                      "e_tlast", "e_tj", "e_ok", "e_tf", "e_tail"):
             self.vector(name)
@@ -207,13 +212,18 @@ class ConstraintDeck:
         ha = f"r_{job.name}_ha"
 
         # contour points: hold searched at fixed setup offsets, then the reverse
+        # the contour falls, so each point's passing end is the point before it
+        # plus the accepted rise
         if job.full:
+            hold_pass = setup_pass = relaxed_text
             for offset in CONTOUR_OFFSETS:
                 tag = f"{offset * 1e12:.0f}"
-                parts.append(self._bisect(job, f"hs{tag}", relaxed_text, f"{ha} - 5e-12",
+                parts.append(self._bisect(job, f"hs{tag}", hold_pass, f"{ha} - 5e-12",
                                           f"{sa} + {offset:.3e}", "b_x"))
-                parts.append(self._bisect(job, f"sh{tag}", relaxed_text, f"{sa} - 5e-12",
+                parts.append(self._bisect(job, f"sh{tag}", setup_pass, f"{sa} - 5e-12",
                                           "b_x", f"{ha} + {offset:.3e}"))
+                hold_pass = f"r_{job.name}_hs{tag} + {ACCEPTED_RISE:.3e}"
+                setup_pass = f"r_{job.name}_sh{tag} + {ACCEPTED_RISE:.3e}"
 
         # knee on the diagonal from the corner of the asymptotes
         if job.knee_seed is not None:

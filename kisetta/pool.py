@@ -101,7 +101,8 @@ def run_many(jobs, workers=None, root=Path("build/runs"), progress=True):
     if not jobs:
         return []
     count = min(worker_count(workers), len(jobs))
-    root = Path(root)
+    # one set of worker folders per calling process, so two runs never share one
+    root = Path(root) / f"p{os.getpid()}"
     bar = _Progress(len(jobs), progress)
     if count == 1:
         return _run_inline(jobs, root / "w0", bar)

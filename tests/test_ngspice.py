@@ -347,9 +347,9 @@ def test_run_many_keeps_order(tmp_path, cache, capsys):
     jobs = [{"deck_text": numbered(i), "cache_dir": cache} for i in range(5)]
     results = run_many(jobs, workers=2, root=tmp_path)
     assert [result.get("job") for result in results] == [0, 1, 2, 3, 4]
-    assert results[0].folder == tmp_path / "w0"
-    assert results[1].folder == tmp_path / "w1"
-    assert {result.folder for result in results} == {tmp_path / "w0", tmp_path / "w1"}
+    assert results[0].folder == tmp_path / f"p{os.getpid()}" / "w0"
+    assert results[1].folder == tmp_path / f"p{os.getpid()}" / "w1"
+    assert {result.folder for result in results} == {tmp_path / f"p{os.getpid()}" / "w0", tmp_path / f"p{os.getpid()}" / "w1"}
     assert "5/5" in capsys.readouterr().err
 
 
@@ -357,7 +357,7 @@ def test_run_many_one_worker(tmp_path, cache, capsys):
     jobs = [{"deck_text": numbered(i), "cache_dir": cache} for i in range(2)]
     results = run_many(jobs, workers=1, root=tmp_path, progress=False)
     assert [result.get("job") for result in results] == [0, 1]
-    assert {result.folder for result in results} == {tmp_path / "w0"}
+    assert {result.folder for result in results} == {tmp_path / f"p{os.getpid()}" / "w0"}
     assert capsys.readouterr().err == ""
 
 
@@ -410,4 +410,4 @@ def test_run_many_uses_env_workers(tmp_path, cache, monkeypatch):
     monkeypatch.setenv("KISETTA_WORKERS", "2")
     jobs = [{"deck_text": numbered(i), "cache_dir": cache} for i in range(3)]
     results = run_many(jobs, root=tmp_path, progress=False)
-    assert {result.folder for result in results} == {tmp_path / "w0", tmp_path / "w1"}
+    assert {result.folder for result in results} == {tmp_path / f"p{os.getpid()}" / "w0", tmp_path / f"p{os.getpid()}" / "w1"}

@@ -1,0 +1,47 @@
+PYTHON ?= python3
+KISETTA = $(PYTHON) -m kisetta
+CELLS = sky130_fd_sc_hd__dfxtp_1
+CORNER = tt
+CELL_FLAGS = $(addprefix --cell ,$(CELLS))
+PACKAGES = numpy scipy matplotlib liberty-parser pytest
+
+.PHONY: all setup tools sample lib merge report unit checks signoff test pending clean
+
+all: setup sample
+
+setup: tools
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
+
+tools:
+	@for tool in ngspice sta yosys magic signoff git patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# the default sample: dfxtp_1 at tt, from the kit to a checked library
+sample:
+	$(KISETTA) all $(CELL_FLAGS) --corner $(CORNER)
+
+merge:
+	$(KISETTA) merge $(CELL_FLAGS) --corner $(CORNER)
+
+# refresh the committed Liberty samples from a fresh build
+lib: sample
+	mkdir -p lib/$(CORNER)
+	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
+
+unit:
+	$(PYTHON) -m pytest -q
+
+checks: sample
+	$(KISETTA) path $(CELL_FLAGS) --corner $(CORNER)
+
+signoff: sample
+	signoff run signoff/dfxtp_1_tt.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit checks signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+OFF_GRID_BOUND = 3e-12
+REBUILT_FRACTION = 0.01
+REBUILT_FLOOR = 0.5e-12
+
+# off the grid in both axes, and one pair in the last interval of each axis
+OFF_GRID_PAIRS = [(0.03, 0.07), (0.35, 0.75), (0.07, 1.25), (1.25, 0.3), (1.2, 1.3)]
+
+# which OpenSTA figure each pulse's knee is written to
+WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",
+           ("fall", "setup"): "setup_fall", ("fall", "hold"): "hold_rise"}
+
+
+class CheckFailed(Exception):
+    pass
+
+
+def _by_pair(points):
+    table = {}
+    for point in points:
+        key = (point["arc"], point["clk_slew"], point["data_slew"])
+        if key in table:
+            raise CheckFailed(f"slew pair {key} was measured twice")
+        table[key] = point
+    return table
+
+
+def off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
+    """direct knees against the values OpenSTA reads from the written library
+
+    points are point records (seconds), written is one dict per pair of the
+    OpenSTA figures in ns, in the order of pairs. Returns the rows and the worst.
+    """
+    if len(written) != len(pairs):
+        raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(pairs)} pairs")
+    measured = _by_pair(points)
+    rows = []
+    for (clk, data), figures in zip(pairs, written):
+        for arc in ("rise", "fall"):
+            key = (arc, clk, data)
+            if key not in measured:
+                raise CheckFailed(f"no direct {arc} knee at CLK {clk} ns, D {data} ns")
+            point = measured[key]
+            for kind in ("setup", "hold"):
+                name = WRITTEN[(arc, kind)]
+                if name not in figures:
+                    raise CheckFailed(f"OpenSTA gave no {name} at CLK {clk} ns, D {data} ns")
+                direct = point[f"knee_{kind}"]
+                library = figures[name] * 1e-9
+                rows.append({"clk_slew": clk, "data_slew": data, "pulse": arc,
+                             "figure": name, "direct": direct, "library": library,
+                             "error": library - direct})
+    if not rows:
+        raise CheckFailed("no off-grid pair was checked")
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    passed = abs(worst["error"]) <= bound
+    return rows, worst, passed
+
+
+def rebuilt_tolerance(value):
+    return max(REBUILT_FRACTION * abs(value), REBUILT_FLOOR)
+
+
+def knee_against_library(points, cell_results):
+    """rerun knees against the committed library and the CLK to Q table
+
+    Returns a list of failure messages; an empty list means the knees agree.
+    """
+    failures = []
+    constraint = {group["timing_type"]: group for group in cell_results["timing"]
+                  if group["timing_type"] in ("setup_rising", "hold_rising")}
+    for kind in ("setup_rising", "hold_rising"):
+        if kind not in constraint:
+            raise CheckFailed(f"the library has no {kind} group")
+    for point in points:
+        clk, data = point["clk_slew"], point["data_slew"]
+        for kind, table in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            group = constraint[table]
+            name = WRITTEN[(point["arc"], kind)]
+            sense = "rise_constraint" if name.endswith("rise") else "fall_constraint"
+            value = _at(group, sense, clk, data) * 1e-9
+            measured = point[f"knee_{kind}"]
+            if abs(measured - value) > rebuilt_tolerance(value):
+                failures.append(f"D {point['arc']} pulse {kind} at CLK {clk} ns, D {data} ns: "
+                                f"rerun {measured * 1e12:.2f} ps, library {value * 1e12:.2f} ps")
+        sense = "cell_rise" if point["arc"] == "rise" else "cell_fall"
+        delay = _clock_to_q(cell_results, sense, clk)
+        if abs(point["reference"] - delay) > rebuilt_tolerance(delay):
+            failures.append(f"D {point['arc']} pulse reference delay {point['reference'] * 1e12:.2f} ps "
+                            f"differs from {sense} {delay * 1e12:.2f} ps at CLK {clk} ns")
+    return failures
+
+
+def _at(group, sense, clk, data):
+    try:
+        row = [round(x, 9) for x in group["index_1"]].index(round(clk, 9))
+        column = [round(x, 9) for x in group["index_2"]].index(round(data, 9))
+    except ValueError:
+        raise CheckFailed(f"CLK {clk} ns, D {data} ns is not a grid point of the library") from None
+    return group[sense][row][column]
+
+
+def _clock_to_q(cell_results, sense, clk):
+    for group in cell_results["timing"]:
+        if group["timing_type"] == "rising_edge":
+            try:
+                row = [round(x, 9) for x in group["index_1"]].index(round(clk, 9))
+            except ValueError:
+                raise CheckFailed(f"CLK slew {clk} ns is not on the delay grid") from None
+            if round(group["index_2"][0], 9) != 0.0005:
+                raise CheckFailed("the first load of the delay table is not 0.0005 pF")
+            return group[sense][row][0] * 1e-9
+    raise CheckFailed("the library has no rising_edge group")

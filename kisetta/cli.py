@@ -1,0 +1,213 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import flow, kit
+from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, CheckFailed, knee_against_library,
+                     off_grid_errors)
+from .contour import SearchError
+from .deck import DeckError
+from .ngspice import RunError
+
+DEFAULT_CELL = "sky130_fd_sc_hd__dfxtp_1"
+COMMITTED = Path("lib")
+
+
+def _pair(text):
+    try:
+        clk, data = (float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"slew pair {text!r} is not CLK,D in ns") from None
+    return clk, data
+
+
+def _cells(args):
+    return args.cell or [DEFAULT_CELL]
+
+
+def command_extract(args):
+    for cell in _cells(args):
+        flow.check_cell(cell)
+        print(flow.extract(cell))
+
+
+def command_delays(args):
+    for cell in _cells(args):
+        for view, path in flow.delay_tables(cell, args.corner, views=args.view or flow.VIEWS,
+                                            workers=args.workers).items():
+            print(f"{view}: {path}")
+
+
+def command_constraints(args):
+    for cell in _cells(args):
+        view = args.view or flow.chosen_view(cell, args.corner)
+        if args.pairs == "kit":
+            pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
+            full = []
+            tag = "kit"
+        else:
+            pairs = None
+            full = None
+            tag = "grid"
+        print(flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=full,
+                               workers=args.workers, tag=tag))
+
+
+def command_compare(args):
+    from .compare import compare_cell
+
+    for cell in _cells(args):
+        summary = compare_cell(cell, args.corner)
+        print(json.dumps({"cell": cell, "chosen_view": summary["chosen_view"]}))
+
+
+def command_lib(args):
+    for cell in _cells(args):
+        print(flow.write_cell_library(cell, args.corner))
+
+
+def command_merge(args):
+    print(flow.merge(args.corner, _cells(args)))
+
+
+def command_check_lib(args):
+    from .stacheck import sta_read, yosys_map
+
+    path = flow.merged_path(args.corner)
+    if not path.is_file():
+        raise flow.FlowError(f"{path} is missing; run kisetta merge first")
+    sta_read([path])
+    print(f"OpenSTA read {path} with no warning")
+    yosys_map([path])
+    print(f"Yosys mapped sta/regs.v with {path}")
+
+
+def command_offgrid(args):
+    from .stacheck import sta_constraints
+
+    cell = _cells(args)[0]
+    view = flow.chosen_view(cell, args.corner)
+    out = flow.constraints(cell, args.corner, view, pairs=OFF_GRID_PAIRS, full_pairs=[],
+                           workers=args.workers, tag="offgrid", chain=False)
+    points = flow.read_json(out)["points"]
+    library = flow.merged_path(args.corner)
+    written = sta_constraints(library, cell, "D", "CLK", OFF_GRID_PAIRS)
+    rows, worst, passed = off_grid_errors(points, written, OFF_GRID_PAIRS)
+    summary = {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
+               "bound": OFF_GRID_BOUND, "rows": rows, "worst": worst, "passed": passed}
+    flow._write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    for row in rows:
+        print(f"CLK {row['clk_slew']:5.2f} D {row['data_slew']:5.2f} D {row['pulse']:4s} "
+              f"{row['figure']:10s} direct {row['direct'] * 1e12:9.2f} ps  library "
+              f"{row['library'] * 1e12:9.2f} ps  error {row['error'] * 1e12:+7.2f} ps")
+    print(f"worst off-grid error {abs(worst['error']) * 1e12:.2f} ps "
+          f"({worst['figure']} at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
+          f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+    if not passed:
+        raise CheckFailed("off-grid check failed: the written library misses the direct "
+                          "bisection by more than the bound")
+
+
+def command_knees(args):
+    from .liberty import read_library
+
+    cell = _cells(args)[0]
+    library = Path(args.against)
+    if not library.is_file():
+        raise CheckFailed(f"knee check failed: {library} is missing")
+    results = read_library(library, cell)
+    view = results["view"]
+    try:
+        out = flow.constraints(cell, args.corner, view, pairs=[args.pair], full_pairs=[],
+                               workers=1, tag="knees", chain=False, progress=False)
+    except SearchError as error:
+        raise CheckFailed(f"knee check failed: {error}") from None
+    points = flow.read_json(out)["points"]
+    failures = knee_against_library(points, results)
+    for point in points:
+        print(f"D {point['arc']} at CLK {point['clk_slew']} ns, D {point['data_slew']} ns: "
+              f"setup {point['knee_setup'] * 1e12:.2f} ps, hold {point['knee_hold'] * 1e12:.2f} ps, "
+              f"reference {point['reference'] * 1e12:.2f} ps")
+    if failures:
+        for failure in failures:
+            print(failure)
+        raise CheckFailed(f"knee check failed: {len(failures)} figures differ from {library}")
+    print(f"knees agree with {library}")
+
+
+def command_report(args):
+    from .report import write_report
+
+    for cell in _cells(args):
+        print(write_report(cell, args.corner))
+
+
+def command_convergence(args):
+    for cell in _cells(args):
+        view = args.view or flow.chosen_view(cell, args.corner)
+        print(flow.convergence(cell, args.corner, view, workers=args.workers))
+
+
+def command_all(args):
+    """the default sample: one cell at one corner, from the kit to a checked library"""
+    cells = _cells(args)
+    for cell in cells:
+        flow.delay_tables(cell, args.corner, workers=args.workers)
+    command_compare(args)
+    for cell in cells:
+        view = flow.chosen_view(cell, args.corner)
+        other = [v for v in flow.VIEWS if v != view][0]
+        flow.constraints(cell, args.corner, view, workers=args.workers)
+        kit_pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
+        flow.constraints(cell, args.corner, other, pairs=kit_pairs, full_pairs=[],
+                         workers=args.workers, tag="kit")
+    command_compare(args)
+    command_lib(args)
+    command_merge(args)
+    command_check_lib(args)
+    command_offgrid(args)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kisetta", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def add(name, function, help_text):
+        sub = commands.add_parser(name, help=help_text)
+        sub.add_argument("--cell", action="append", help="cell name (default: dfxtp_1)")
+        sub.add_argument("--corner", default="tt")
+        sub.add_argument("--workers", type=int, default=None)
+        sub.set_defaults(function=function)
+        return sub
+
+    add("extract", command_extract, "write the extracted view with signoff extract")
+    sub = add("delays", command_delays, "CLK to Q tables and pin capacitances")
+    sub.add_argument("--view", action="append", choices=flow.VIEWS)
+    sub = add("constraints", command_constraints, "setup-hold contours and knees")
+    sub.add_argument("--view", choices=flow.VIEWS)
+    sub.add_argument("--pairs", choices=("grid", "kit"), default="grid")
+    add("compare", command_compare, "errors against the kit tables and the view choice")
+    add("lib", command_lib, "write the Liberty file of each cell")
+    add("merge", command_merge, "merge the cell libraries of a corner")
+    add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
+    add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
+    sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
+    sub.add_argument("--pair", type=_pair, required=True)
+    sub.add_argument("--against", required=True)
+    add("report", command_report, "write the short report of each cell")
+    sub = add("convergence", command_convergence, "one contour at several maximum steps")
+    sub.add_argument("--view", choices=flow.VIEWS)
+    add("all", command_all, "the default sample, from the kit to a checked library")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.function(args)
+    except (flow.FlowError, kit.KitError, RunError, SearchError, DeckError,
+            CheckFailed) as error:
+        print(f"kisetta {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

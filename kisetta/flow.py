@@ -1,0 +1,362 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from . import kit
+from .contour import arc_point
+from .deck import ConstraintDeck, Job
+from .ngspice import run_many
+from .tables import DelayDeck
+
+BUILD = Path("build")
+SIGNOFF_CONFIG = Path("signoff/dfxtp_1_tt.toml")
+CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 1.0, 1.5]
+KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
+ARCS = ("rise", "fall")
+VIEWS = ("plain", "extracted")
+
+# the cell's role in the testbench, by storage kind
+FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "data": "D", "output": "Q"}}
+
+
+class FlowError(Exception):
+    pass
+
+
+def check_cell(cell):
+    if cell not in FLOPS:
+        raise FlowError(f"cell {cell} has no testbench yet (built: {', '.join(FLOPS)})")
+
+
+def extracted_dir():
+    return BUILD / "extracted"
+
+
+def extract(cell, config=SIGNOFF_CONFIG):
+    """the extracted view comes from signoff extract of the kit's layout"""
+    target = extracted_dir() / f"{cell}.spice"
+    if target.is_file():
+        return target
+    extracted_dir().mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "extract", str(config), cell, "--to", str(extracted_dir())]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise FlowError(f"signoff extract failed for {cell}: {done.stdout}{done.stderr}")
+    return target
+
+
+def netlist(cell, view):
+    """write the cell's subcircuit for the decks to include"""
+    if view == "extracted":
+        extract(cell)
+    text = kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir())
+    folder = BUILD / "netlists" / view
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.spice"
+    if not path.is_file() or path.read_text() != text + "\n":
+        path.write_text(text + "\n")
+    return path
+
+
+def results_dir(corner, view):
+    path = BUILD / "results" / corner / view
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def _write_json(path, data):
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(temporary, path)
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing; run the stage that writes it first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path} is not valid JSON: {error}") from None
+
+
+def _ports(cell, view):
+    return kit.ports(kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir()))
+
+
+def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
+    """CLK to Q tables and pin capacitances on the kit's 7 by 7 grid"""
+    check_cell(cell)
+    corner = kit.corner(corner_name)
+    header = kit.read_header(corner_name)
+    template = header["lu_table_templates"]["del_1_7_7"]
+    reference = kit.read_kit_cell(cell, corner_name)
+    slews, loads = _delay_index(reference)
+    decks, jobs = [], []
+    for view in views:
+        path = netlist(cell, view)
+        deck = DelayDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                         corner.section, kit.kit_root().parent, slews, loads,
+                         ports=_ports(cell, view))
+        decks.append((view, deck))
+        jobs.append({"deck_text": deck.text(), "files": [path], "required": deck.required()})
+    if len(template["index_1"]) != len(slews):
+        raise FlowError("the delay template and the kit tables disagree on the grid size")
+    results = run_many(jobs, workers=workers, progress=progress)
+    written = {}
+    for (view, deck), result in zip(decks, results):
+        tables, capacitance = deck.tables(result.figures)
+        data = {"cell": cell, "corner": corner_name, "view": view, "tables": tables,
+                "capacitance": capacitance, "deck": result.key}
+        out = results_dir(corner_name, view) / f"{cell}.delays.json"
+        _write_json(out, data)
+        written[view] = out
+    return written
+
+
+def _delay_index(kit_cell):
+    for group in kit_cell["timing"]:
+        if group["timing_type"] == "rising_edge":
+            table = group["tables"]["cell_rise"]
+            return table["index_1"], table["index_2"]
+    raise FlowError("the kit cell has no rising_edge table to take the grid from")
+
+
+def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True):
+    """jobs grouped into decks
+
+    On a grid each deck holds one arc and clock slew row, and every point seeds
+    its brackets from the one before. Scattered pairs (chain false) go into one
+    deck per arc with wide brackets.
+    """
+    groups = []
+    if not chain:
+        for arc in arcs:
+            jobs = [Job(f"{arc[0]}x{n}", arc, clk, data, full=(clk, data) in full_pairs)
+                    for n, (clk, data) in enumerate(pairs)]
+            groups.append((arc, None, jobs))
+        return groups
+    rows = {}
+    for clk, data in pairs:
+        rows.setdefault(clk, []).append(data)
+    for arc in arcs:
+        for row, clk in enumerate(sorted(rows)):
+            jobs = []
+            previous = None
+            for column, data in enumerate(sorted(rows[clk])):
+                name = f"{arc[0]}{row}{column}"
+                job = Job(name, arc, clk, data, full=(clk, data) in full_pairs,
+                          neighbour=previous)
+                jobs.append(job)
+                previous = job
+            groups.append((arc, clk, jobs))
+    return groups
+
+
+def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
+                progress=True, tag="grid", pushout=0.10, chain=True):
+    """knees, asymptotes and contours of both D pulses at each slew pair"""
+    check_cell(cell)
+    corner = kit.corner(corner_name)
+    if pairs is None:
+        pairs = [(c, d) for c in CONSTRAINT_INDEX for d in CONSTRAINT_INDEX]
+    if full_pairs is None:
+        full_pairs = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
+    path = netlist(cell, view)
+    ports = _ports(cell, view)
+    decks, jobs = [], []
+    for arc, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain):
+        title = f"D {arc} CLK {clk} ns" if clk is not None else f"D {arc} scattered pairs"
+        deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                              corner.section, kit.kit_root().parent, pushout=pushout,
+                              ports=ports, title=title)
+        for job in group:
+            deck.add(job)
+        text = deck.text()
+        decks.append(group)
+        jobs.append({"deck_text": text, "files": [path]})
+    results = run_many(jobs, workers=workers, progress=progress)
+    points = []
+    for group, result in zip(decks, results):
+        for job in group:
+            point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
+                              job.data_slew, job.full)
+            points.append(point_record(point, result.key))
+    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
+            "points": points}
+    out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
+    _write_json(out, data)
+    return out
+
+
+def point_record(point, key):
+    return {"arc": point.arc, "clk_slew": point.clk_slew, "data_slew": point.data_slew,
+            "reference": point.reference, "reference_doubled": point.reference_doubled,
+            "setup_asymptote": point.setup_asymptote, "hold_asymptote": point.hold_asymptote,
+            "knee_offset": point.knee_offset, "knee_setup": point.knee_setup,
+            "knee_hold": point.knee_hold, "contour": point.contour,
+            "largest_rise": point.largest_rise if point.contour else None,
+            "transients": point.transients, "deck": key,
+            "brackets": {name: [s.failing, s.passing, s.shifts]
+                         for name, s in point.searches.items()}}
+
+
+def constraint_tables(points, index=None, value="knee"):
+    """setup_rising and hold_rising tables in ns from a list of point records"""
+    if index is None:
+        index = sorted({p["clk_slew"] for p in points})
+    data_index = sorted({p["data_slew"] for p in points})
+    lookup = {}
+    for p in points:
+        key = (p["arc"], p["clk_slew"], p["data_slew"])
+        if key in lookup:
+            raise FlowError(f"slew pair {key} appears twice")
+        lookup[key] = p
+    setup = {"rise_constraint": [], "fall_constraint": []}
+    hold = {"rise_constraint": [], "fall_constraint": []}
+    for clk in index:
+        rows = {name: [] for name in ("sr", "sf", "hr", "hf")}
+        for data in data_index:
+            for arc in ARCS:
+                if (arc, clk, data) not in lookup:
+                    raise FlowError(f"no {arc} point at CLK {clk} ns, D {data} ns")
+            rise = lookup[("rise", clk, data)]
+            fall = lookup[("fall", clk, data)]
+            if value == "knee":
+                rise_setup, rise_hold = rise["knee_setup"], rise["knee_hold"]
+                fall_setup, fall_hold = fall["knee_setup"], fall["knee_hold"]
+            else:
+                rise_setup, rise_hold = rise["setup_asymptote"], rise["hold_asymptote"]
+                fall_setup, fall_hold = fall["setup_asymptote"], fall["hold_asymptote"]
+            # a rising pulse sets up on D rising and is held by D falling
+            rows["sr"].append(rise_setup * 1e9)
+            rows["hf"].append(rise_hold * 1e9)
+            rows["sf"].append(fall_setup * 1e9)
+            rows["hr"].append(fall_hold * 1e9)
+        setup["rise_constraint"].append(rows["sr"])
+        setup["fall_constraint"].append(rows["sf"])
+        hold["rise_constraint"].append(rows["hr"])
+        hold["fall_constraint"].append(rows["hf"])
+    return list(index), data_index, setup, hold
+
+
+def lib_dir(corner_name):
+    path = BUILD / "lib" / corner_name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def merged_path(corner_name):
+    return lib_dir(corner_name) / f"kisetta_sky130_fd_sc_hd__{corner_name}.lib"
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise FlowError(f"git rev-parse failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def generator(command):
+    return f"{command} at commit {commit()}"
+
+
+def chosen_view(cell, corner_name):
+    compare = read_json(BUILD / "results" / corner_name / f"{cell}.compare.json")
+    view = compare.get("chosen_view")
+    if view not in VIEWS:
+        raise FlowError(f"{cell} {corner_name}: the comparison names no netlist view")
+    return view
+
+
+def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
+    """the measured tables of one cell in the Liberty writer's form"""
+    check_cell(cell)
+    pins = FLOPS[cell]
+    delays = read_json(results_dir(corner_name, view) / f"{cell}.delays.json")
+    grid = read_json(results_dir(corner_name, view) / f"{cell}.{grid_tag}.json")
+    if grid["pushout"] != pushout:
+        raise FlowError(f"{cell}: constraints were searched at pushout {grid['pushout']}")
+    tables = delays["tables"]
+    capacitance = delays["capacitance"]
+    clk_index, data_index, setup, hold = constraint_tables(grid["points"])
+    timing = [
+        {"pin": pins["output"], "related_pin": pins["clock"], "timing_type": "rising_edge",
+         "timing_sense": "non_unate", "index_1": tables["index_1"],
+         "index_2": tables["index_2"],
+         **{name: tables[name] for name in ("cell_rise", "cell_fall", "rise_transition",
+                                            "fall_transition")}},
+        {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "setup_rising",
+         "index_1": clk_index, "index_2": data_index, **setup},
+        {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "hold_rising",
+         "index_1": clk_index, "index_2": data_index, **hold},
+    ]
+    return {
+        "cell": cell, "corner": corner_name, "configuration": "nominal", "view": view,
+        "pushout_pct": pushout * 100, "area": kit.lef_area(cell),
+        "pg_pins": {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell",
+                    "VNB": "pwell"},
+        "ff": {"state": ["IQ", "IQ_N"], "clocked_on": pins["clock"],
+               "next_state": pins["data"]},
+        "pins": {
+            pins["clock"]: {"direction": "input", "clock": True, **capacitance[pins["clock"]]},
+            pins["data"]: {"direction": "input", **capacitance[pins["data"]]},
+            pins["output"]: {"direction": "output", "function": "IQ",
+                             "max_capacitance": max(tables["index_2"]),
+                             "max_transition": max(tables["index_1"])},
+        },
+        "timing": timing,
+    }
+
+
+def write_cell_library(cell, corner_name, view=None):
+    from .liberty import write_library
+
+    view = view or chosen_view(cell, corner_name)
+    results = cell_results(cell, corner_name, view)
+    header = kit.read_header(corner_name)
+    path = lib_dir(corner_name) / f"{cell}.lib"
+    write_library(results, header, path,
+                  generator(f"kisetta lib --cell {cell} --corner {corner_name} (view {view})"))
+    return path
+
+
+def merge(corner_name, cells):
+    from .liberty import merge_libraries
+
+    paths = [lib_dir(corner_name) / f"{cell}.lib" for cell in cells]
+    for path in paths:
+        if not path.is_file():
+            raise FlowError(f"{path} is missing; write the cell library first")
+    return merge_libraries(paths, merged_path(corner_name),
+                           generator(f"kisetta merge --corner {corner_name}"))
+
+
+def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12), pair=(0.01, 0.01),
+                workers=None, progress=True):
+    """the same full contour at several maximum timesteps, to fix the step"""
+    check_cell(cell)
+    corner = kit.corner(corner_name)
+    path = netlist(cell, view)
+    ports = _ports(cell, view)
+    jobs, names = [], []
+    for step in steps:
+        deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                              corner.section, kit.kit_root().parent, ports=ports, tmax=step,
+                              title=f"maximum step {step * 1e12:g} ps")
+        for arc in ARCS:
+            deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
+        jobs.append({"deck_text": deck.text(), "files": [path]})
+    results = run_many(jobs, workers=workers, progress=progress)
+    runs = []
+    for step, result in zip(steps, results):
+        for arc in ARCS:
+            point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
+            runs.append({"tmax": step, **point_record(point, result.key)})
+    data = {"cell": cell, "corner": corner_name, "view": view, "pair": list(pair),
+            "runs": runs}
+    out = results_dir(corner_name, view) / f"{cell}.convergence.json"
+    _write_json(out, data)
+    return out

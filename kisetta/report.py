@@ -1,0 +1,217 @@
+import json
+from pathlib import Path
+
+from . import flow
+
+ARC_NAMES = {"setup_rise": "setup rise_constraint (D rise pulse)",
+             "setup_fall": "setup fall_constraint (D fall pulse)",
+             "hold_rise": "hold rise_constraint (D fall pulse)",
+             "hold_fall": "hold fall_constraint (D rise pulse)"}
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+def _ps(seconds):
+    return f"{seconds * 1e12:.2f}"
+
+
+def _pct(fraction):
+    return f"{fraction * 100:.1f}%"
+
+
+def _short(key):
+    return key[:12]
+
+
+def _views(compare, lines):
+    lines += ["## Netlist views", ""]
+    lines.append("Both views were characterised on the kit's 7 by 7 grid of input slew and "
+                 "load. The median is the pooled median of |ours - kit| / |kit| over the four "
+                 "CLK to Q tables (196 points).")
+    lines.append("")
+    lines.append("| View | cell_rise | cell_fall | rise_transition | fall_transition | "
+                 "pooled | bound | meets |")
+    lines.append("|---|---|---|---|---|---|---|---|")
+    for view, section in compare["views"].items():
+        delays = section["delays"]
+        medians = delays["medians"]
+        lines.append(f"| {view} | {_pct(medians['cell_rise'])} | {_pct(medians['cell_fall'])} | "
+                     f"{_pct(medians['rise_transition'])} | {_pct(medians['fall_transition'])} | "
+                     f"{_pct(delays['pooled'])} | {_pct(delays['bound'])} | "
+                     f"{'yes' if delays['meets'] else 'no'} |")
+    lines.append("")
+    lines.append(f"The library is written from the **{compare['chosen_view']}** view: the "
+                 "extracted view is taken when it meets its 10% bound, else the plain view "
+                 "when it meets 25%.")
+    lines.append("")
+    lines.append("| View | pin | rise capacitance ratio | fall capacitance ratio |")
+    lines.append("|---|---|---|---|")
+    for view, section in compare["views"].items():
+        for pin, ratio in section["capacitance"]["ratios"].items():
+            lines.append(f"| {view} | {pin} | {ratio['rise']:.3f} | {ratio['fall']:.3f} |")
+    lines.append("")
+    for view, section in compare["views"].items():
+        picture = Path(section["delays"]["histogram"]).name
+        lines.append(f"![{view} delay errors](figures/{picture})")
+    lines.append("")
+
+
+def _constraints(compare, lines):
+    lines += ["## Constraints against the kit", ""]
+    lines.append("The kit's constraint tables are independent values, so the comparison uses "
+                 "our asymptotes (each skew bisected with the other relaxed) at the kit's 9 slew "
+                 "pairs. The error is |ours - kit| / max(|kit|, 10 ps), reported against 25% and "
+                 "not gated. The knee, which is what the library holds, lies above the "
+                 "asymptote by the offset shown. All constraints were searched with a 0.0005 pF "
+                 "load on Q.")
+    lines.append("")
+    for view, section in compare["views"].items():
+        constraints = section["constraints"]
+        if not constraints["characterised"]:
+            lines.append(f"The {view} view has no constraint results: {constraints['note']}.")
+            lines.append("")
+            continue
+        lines.append(f"### {view} view ({Path(constraints['source']).name})")
+        lines.append("")
+        lines.append("| Arc | median error | meets 25% | worst error (ps) | knee offset range (ps) |")
+        lines.append("|---|---|---|---|---|")
+        for name, arc in constraints["arcs"].items():
+            worst = max(arc["points"], key=lambda p: abs(p["signed_ps"]))
+            offsets = [p["knee_offset_ps"] for p in arc["points"]]
+            lines.append(f"| {ARC_NAMES[name]} | {_pct(arc['median'])} | "
+                         f"{'yes' if arc['meets'] else 'no'} | {worst['signed_ps']:+.1f} at "
+                         f"CLK {worst['clk_slew']}, D {worst['data_slew']} | "
+                         f"{min(offsets):.1f} to {max(offsets):.1f} |")
+        lines.append("")
+        for name, arc in constraints["arcs"].items():
+            lines.append(f"![{view} {name}](figures/{Path(arc['histogram']).name})")
+        lines.append("")
+
+
+def _contours(grid, lines):
+    lines += ["## Contours", ""]
+    lines.append("Full contours were traced at the kit's 9 slew pairs and knees alone at the "
+                 "other 40. The largest rise is the most that the needed setup grows as the "
+                 "hold grows along a traced contour; up to 1 ps is accepted.")
+    lines.append("")
+    lines.append("| D pulse | CLK slew (ns) | D slew (ns) | setup asymptote (ps) | hold asymptote (ps) "
+                 "| knee setup (ps) | knee hold (ps) | largest rise (ps) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
+    decks = set()
+    for point in grid["points"]:
+        decks.add(point["deck"])
+        if point.get("largest_rise") is None:
+            continue
+        lines.append(f"| {point['arc']} | {point['clk_slew']} | {point['data_slew']} | "
+                     f"{_ps(point['setup_asymptote'])} | {_ps(point['hold_asymptote'])} | "
+                     f"{_ps(point['knee_setup'])} | {_ps(point['knee_hold'])} | "
+                     f"{_ps(point['largest_rise'])} |")
+    lines.append("")
+    counts = {}
+    for point in grid["points"]:
+        counts[point["deck"]] = max(counts.get(point["deck"], 0), point["transients"])
+    lines.append(f"The grid took {sum(counts.values())} transients in {len(decks)} decks.")
+    lines.append("")
+
+
+def _offgrid(offgrid, lines):
+    lines += ["## Off-grid check", ""]
+    if offgrid is None:
+        lines.append("No off-grid result was found; run `kisetta offgrid`.")
+        lines.append("")
+        return
+    lines.append("Knees were bisected directly at slew pairs that the grid never saw and "
+                 "compared with the values OpenSTA reads from the written library at the same "
+                 "slews. The bound is 3 ps.")
+    lines.append("")
+    lines.append("| CLK slew (ns) | D slew (ns) | D pulse | figure | direct (ps) | library (ps) | error (ps) |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for row in offgrid["rows"]:
+        lines.append(f"| {row['clk_slew']} | {row['data_slew']} | {row['pulse']} | {row['figure']} | "
+                     f"{_ps(row['direct'])} | {_ps(row['library'])} | {row['error'] * 1e12:+.2f} |")
+    worst = offgrid["worst"]
+    lines.append("")
+    lines.append(f"Worst off-grid error: {abs(worst['error']) * 1e12:.2f} ps ({worst['figure']} "
+                 f"at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
+                 f"{'within' if offgrid['passed'] else 'outside'} the 3 ps bound.")
+    lines.append("")
+
+
+def _convergence(convergence, lines):
+    lines += ["## Maximum timestep", ""]
+    if convergence is None:
+        lines.append("No convergence run was found; run `kisetta convergence`.")
+        lines.append("")
+        return
+    lines.append(f"The same full contour at CLK {convergence['pair'][0]} ns and D "
+                 f"{convergence['pair'][1]} ns was traced at several maximum timesteps "
+                 f"({convergence['view']} view). The step is the largest one where halving it "
+                 "moves each knee by less than 0.3 ps.")
+    lines.append("")
+    lines.append("| D pulse | maximum step (ps) | setup asymptote (ps) | hold asymptote (ps) | "
+                 "knee setup (ps) | knee hold (ps) | largest rise (ps) |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for run in convergence["runs"]:
+        lines.append(f"| {run['arc']} | {run['tmax'] * 1e12:g} | {_ps(run['setup_asymptote'])} | "
+                     f"{_ps(run['hold_asymptote'])} | {_ps(run['knee_setup'])} | "
+                     f"{_ps(run['knee_hold'])} | {_ps(run['largest_rise'])} |")
+    lines.append("")
+
+
+def _path(path, lines):
+    lines += ["## Timed path", ""]
+    if path is None:
+        lines.append("No timed-path result was found; run `kisetta path`.")
+        lines.append("")
+        return
+    lines.append("A dfxtp_1 to dfxtp_1 path through a 0.005 pF wire was timed by OpenSTA from "
+                 "the written library and simulated in ngspice. The bound is 10%.")
+    lines.append("")
+    lines.append("| clock slew (ns) | data edge | figure | OpenSTA (ns) | ngspice (ns) | error |")
+    lines.append("|---|---|---|---|---|---|")
+    for row in path["rows"]:
+        lines.append(f"| {row['clock_slew']} | {row['edge']} | {row['figure']} | {row['sta']:.4f} | "
+                     f"{row['spice']:.4f} | {_pct(row['error'])} |")
+    lines.append("")
+
+
+def write_report(cell, corner, out=None):
+    results = flow.BUILD / "results" / corner
+    compare = _load(results / f"{cell}.compare.json")
+    if compare is None:
+        raise flow.FlowError(f"{results / (cell + '.compare.json')} is missing; run kisetta compare")
+    view = compare["chosen_view"]
+    grid = _load(results / view / f"{cell}.grid.json")
+    if grid is None:
+        raise flow.FlowError(f"the {view} grid results of {cell} are missing")
+    offgrid = _load(results / f"{cell}.offgrid.json")
+    convergence = _load(results / view / f"{cell}.convergence.json")
+    path = _load(results / f"{cell}.path.json")
+
+    short = cell.replace("sky130_fd_sc_hd__", "")
+    lines = [f"# {short} at {corner}", ""]
+    lines.append(f"Generated by `kisetta report` at commit {flow.commit()} from the results in "
+                 f"build/results/{corner}; each figure below comes from that build. "
+                 f"Constraint decks: {', '.join(sorted({_short(p['deck']) for p in grid['points']}))}.")
+    lines.append("")
+    lines.append(f"Setup and hold are the knee of the setup-hold contour under a "
+                 f"{grid['pushout'] * 100:g}% CLK to Q pushout: the knee pair is bisected on the "
+                 "diagonal from the corner of the two asymptotes, and every data window with at "
+                 "least the knee setup and at least the knee hold passes where the contour "
+                 "falls.")
+    lines.append("")
+    _views(compare, lines)
+    _constraints(compare, lines)
+    _contours(grid, lines)
+    _offgrid(offgrid, lines)
+    _convergence(convergence, lines)
+    _path(path, lines)
+    out = Path(out or Path("reports") / f"{short}_{corner}.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip() + "\n")
+    return out
