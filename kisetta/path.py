@@ -193,6 +193,11 @@ def parse_sta_report(report, clock_slews):
     if done != [len(slews)]:
         raise PathError(f"OpenSTA report ends with {done} points, expected [{len(slews)}]")
 
+    extra = set(values) - {(index, edge, figure) for index in range(len(slews))
+                           for edge in EDGES for figure in FIGURES}
+    if extra:
+        raise PathError(f"OpenSTA printed points that were not asked for: {sorted(extra)}")
+
     rows = []
     for index, slew in enumerate(slews):
         for edge in EDGES:
@@ -202,10 +207,6 @@ def parse_sta_report(report, clock_slews):
                     raise PathError(f"OpenSTA printed no {figure} for point {index} {edge}")
                 row[figure] = values[(index, edge, figure)]
             rows.append(row)
-    extra = set(values) - {(index, edge, figure) for index in range(len(slews))
-                           for edge in EDGES for figure in FIGURES}
-    if extra:
-        raise PathError(f"OpenSTA printed points that were not asked for: {sorted(extra)}")
     return rows
 
 

@@ -1,0 +1,379 @@
+import bisect
+import copy
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kisetta import kit
+from kisetta.liberty import write_library
+from kisetta.ngspice import RunError
+from kisetta.path import (CELL, PathError, compare_path, parse_sta_report, path_deck,
+                          path_netlist, spice_names, spice_path, spice_rows, sta_path,
+                          timed_path)
+
+CASES = Path(__file__).parent / "cases"
+RESULTS = json.loads((CASES / "liberty" / "dfxtp_1_synthetic.json").read_text())
+HEADER = json.loads((CASES / "liberty" / "header_tt.json").read_text())
+REPORT = (CASES / "path" / "sta_report.txt").read_text()
+TOLERANCE = 2e-6
+
+
+def rows(values):
+    """rows from {(slew, edge): (arrival, transition)}"""
+    return [{"clock_slew": slew, "edge": edge, "arrival": arrival, "transition": transition}
+            for (slew, edge), (arrival, transition) in values.items()]
+
+
+SPICE = {(0.05, "rise"): (0.30, 0.090), (0.05, "fall"): (0.32, 0.070),
+         (0.5, "rise"): (0.36, 0.100), (0.5, "fall"): (0.38, 0.080)}
+
+
+def scaled(changes):
+    """OpenSTA rows equal to SPICE except the named figures, scaled by the given factor"""
+    values = {}
+    for key, (arrival, transition) in SPICE.items():
+        arrival *= changes.get((*key, "arrival"), 1.0)
+        transition *= changes.get((*key, "transition"), 1.0)
+        values[key] = (arrival, transition)
+    return rows(values)
+
+
+def bilinear(index_1, index_2, table, x, y):
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("path_liberty")
+    return write_library(copy.deepcopy(RESULTS), copy.deepcopy(HEADER), folder / "dfxtp_1.lib",
+                         "pytest")
+
+
+@pytest.fixture(scope="module")
+def plain_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("path_netlist") / f"{CELL}.spice"
+    path.write_text(kit.read_subcircuit(CELL, "plain") + "\n")
+    return path
+
+
+# comparison
+
+def test_equal_sides_pass():
+    table, worst, passed = compare_path(rows(SPICE), rows(SPICE))
+    assert passed
+    assert len(table) == 8
+    assert worst["error"] == 0
+    assert [(row["clock_slew"], row["edge"], row["figure"]) for row in table[:4]] == [
+        (0.05, "rise", "arrival"), (0.05, "rise", "transition"),
+        (0.05, "fall", "arrival"), (0.05, "fall", "transition")]
+
+
+@pytest.mark.parametrize("factor", [1.1001, 0.8999])
+def test_just_past_bound_fails(factor):
+    table, worst, passed = compare_path(scaled({(0.5, "fall", "transition"): factor}),
+                                        rows(SPICE))
+    assert not passed
+    assert (worst["clock_slew"], worst["edge"], worst["figure"]) == (0.5, "fall", "transition")
+    assert worst["error"] == pytest.approx(abs(factor - 1))
+    assert worst["spice"] == 0.080
+
+
+@pytest.mark.parametrize("factor", [1.0999, 0.9001])
+def test_just_inside_bound_passes(factor):
+    _, worst, passed = compare_path(scaled({(0.05, "rise", "arrival"): factor}), rows(SPICE))
+    assert passed
+    assert (worst["clock_slew"], worst["edge"], worst["figure"]) == (0.05, "rise", "arrival")
+
+
+def test_bound_is_an_argument():
+    _, _, passed = compare_path(scaled({(0.05, "rise", "arrival"): 1.06}), rows(SPICE),
+                                bound=0.05)
+    assert not passed
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 1.05), (1.05, 1.02)])
+def test_worst_is_the_largest_error(first, second):
+    changes = {(0.05, "fall", "arrival"): first, (0.5, "rise", "transition"): second}
+    _, worst, _ = compare_path(scaled(changes), rows(SPICE))
+    expected = (0.05, "fall", "arrival") if first > second else (0.5, "rise", "transition")
+    assert (worst["clock_slew"], worst["edge"], worst["figure"]) == expected
+    assert worst["error"] == pytest.approx(0.05)
+
+
+def test_worst_does_not_depend_on_row_order():
+    changes = {(0.05, "fall", "arrival"): 0.97, (0.5, "rise", "transition"): 1.04}
+    forward = compare_path(scaled(changes), rows(SPICE))[1]
+    backward = compare_path(scaled(changes)[::-1], rows(SPICE)[::-1])[1]
+    assert forward == backward
+    assert (forward["clock_slew"], forward["figure"]) == (0.5, "transition")
+
+
+@pytest.mark.parametrize("side", ["sta", "spice"])
+@pytest.mark.parametrize("figure", ["arrival", "transition"])
+def test_missing_figure_fails(side, figure):
+    broken = rows(SPICE)
+    del broken[2][figure]
+    sides = {"sta": broken, "spice": rows(SPICE)} if side == "sta" else \
+        {"sta": rows(SPICE), "spice": broken}
+    with pytest.raises(PathError, match="missing"):
+        compare_path(sides["sta"], sides["spice"])
+
+
+@pytest.mark.parametrize("value", [0.0, -0.3])
+def test_non_positive_spice_figure_fails(value):
+    broken = rows(SPICE)
+    broken[1]["arrival"] = value
+    with pytest.raises(PathError, match="not positive"):
+        compare_path(rows(SPICE), broken)
+
+
+def test_point_only_on_one_side_fails():
+    with pytest.raises(PathError, match="other points"):
+        compare_path(rows(SPICE)[:3], rows(SPICE))
+    extra = rows(SPICE) + [{"clock_slew": 1.0, "edge": "rise", "arrival": 0.4,
+                            "transition": 0.1}]
+    with pytest.raises(PathError, match="other points"):
+        compare_path(rows(SPICE), extra)
+
+
+@pytest.mark.parametrize("change", [
+    {"arrival": "0.3"}, {"arrival": math.nan}, {"transition": math.inf}, {"arrival": True},
+    {"edge": "up"}, {"clock_slew": "0.05"}, {"arrival": None},
+])
+def test_garbled_row_fails(change):
+    broken = rows(SPICE)
+    broken[0].update(change)
+    with pytest.raises(PathError):
+        compare_path(broken, rows(SPICE))
+    with pytest.raises(PathError):
+        compare_path(rows(SPICE), broken)
+
+
+@pytest.mark.parametrize("broken", [[], "rows", {"clock_slew": 0.05}, [None], [{"edge": "rise"}],
+                                    None])
+def test_garbled_rows_fail(broken):
+    with pytest.raises(PathError):
+        compare_path(broken, rows(SPICE))
+
+
+def test_repeated_point_fails():
+    with pytest.raises(PathError, match="twice"):
+        compare_path(rows(SPICE) + rows(SPICE)[:1], rows(SPICE))
+
+
+@pytest.mark.parametrize("bound", [0, -0.1, math.nan])
+def test_bad_bound_fails(bound):
+    with pytest.raises(PathError, match="bound"):
+        compare_path(rows(SPICE), rows(SPICE), bound=bound)
+
+
+# OpenSTA report
+
+def test_report_rows():
+    parsed = parse_sta_report(REPORT, (0.05, 0.5))
+    assert parsed[0] == {"clock_slew": 0.05, "edge": "rise", "arrival": 0.320371,
+                         "transition": 0.093391}
+    assert parsed[3] == {"clock_slew": 0.5, "edge": "fall", "arrival": 0.390415,
+                         "transition": 0.084171}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("kisetta path points: 2", "", "points"),
+    ("kisetta path points: 2", "kisetta path points: 3", "points"),
+    ("kisetta path 1 fall transition 0.084171\n", "", "no transition"),
+    ("arrival 0.341919", "arrival 0.34.1919", "unparsed"),
+    ("arrival 0.341919", "arrival inf", "not a number"),
+    ("arrival 0.341919", "arrival", "unparsed"),
+    ("kisetta path 0 rise arrival", "kisetta path 0 up arrival", "unparsed"),
+    ("kisetta path 1 rise arrival", "kisetta path 0 rise arrival", "twice"),
+    ("kisetta path 1 rise arrival", "kisetta path 2 rise arrival", "not asked for"),
+])
+def test_garbled_report_fails(old, new, message):
+    assert old in REPORT
+    with pytest.raises(PathError, match=message):
+        parse_sta_report(REPORT.replace(old, new), (0.05, 0.5))
+
+
+def test_empty_report_fails():
+    with pytest.raises(PathError):
+        parse_sta_report("", (0.05, 0.5))
+
+
+def test_netlist_chains_the_flops():
+    text = path_netlist(CELL)
+    assert f"{CELL} ff1 (.CLK(CLK), .D(D), .Q(n1));" in text
+    assert f"{CELL} ff2 (.CLK(CLK), .D(n1), .Q(Q));" in text
+    with pytest.raises(PathError):
+        path_netlist("dfxtp 1")
+
+
+# OpenSTA on a written library
+
+def _arc():
+    return next(arc for arc in RESULTS["timing"] if arc["timing_type"] == "rising_edge")
+
+
+@pytest.mark.parametrize("wire_load", [0.005, 0.1])
+def test_sta_matches_the_tables(library, wire_load):
+    # 0.07 ns is off the grid, 1.2 ns and a 0.1 pF wire lie in the last intervals
+    slews = (0.07, 1.2)
+    arc = _arc()
+    capacitance = RESULTS["pins"]["D"]
+    found = sta_path(library, CELL, slews, wire_load)
+    assert [(row["clock_slew"], row["edge"]) for row in found] == [
+        (0.07, "rise"), (0.07, "fall"), (1.2, "rise"), (1.2, "fall")]
+    for row in found:
+        load = wire_load + capacitance[f"{row['edge']}_capacitance"]
+        other = wire_load + capacitance["fall_capacitance" if row["edge"] == "rise"
+                                        else "rise_capacitance"]
+        delay = arc[f"cell_{row['edge']}"]
+        slew = arc[f"{row['edge']}_transition"]
+        expected = bilinear(arc["index_1"], arc["index_2"], delay, row["clock_slew"], load)
+        assert row["arrival"] == pytest.approx(expected, abs=TOLERANCE)
+        assert row["transition"] == pytest.approx(
+            bilinear(arc["index_1"], arc["index_2"], slew, row["clock_slew"], load),
+            abs=TOLERANCE)
+        # the pin capacitance of the other edge moves the arrival by far more than the tolerance
+        wrong = bilinear(arc["index_1"], arc["index_2"], delay, row["clock_slew"], other)
+        assert abs(wrong - expected) > 20 * TOLERANCE
+
+
+def test_sta_missing_library_fails(tmp_path):
+    with pytest.raises(PathError, match="missing"):
+        sta_path(tmp_path / "none.lib", CELL, (0.05,), 0.005)
+
+
+def test_sta_garbled_library_fails(library, tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(library.read_text().replace("cell (", "cell ((", 1))
+    with pytest.raises(PathError):
+        sta_path(garbled, CELL, (0.05,), 0.005)
+
+
+def test_sta_unknown_cell_fails(library):
+    with pytest.raises(PathError, match="not found"):
+        sta_path(library, "sky130_fd_sc_hd__dfxtp_9", (0.05,), 0.005)
+
+
+def test_sta_without_opensta_fails(library, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathError, match="not on PATH"):
+        sta_path(library, CELL, (0.05,), 0.005)
+
+
+@pytest.mark.parametrize("slews, load", [((), 0.005), ((0.05, -0.1), 0.005), ((0.05, 0.05), 0.005),
+                                         ("0.05", 0.005), ((0.05,), -0.001),
+                                         ((0.05,), math.nan)])
+def test_sta_bad_arguments_fail(library, slews, load):
+    with pytest.raises(PathError):
+        sta_path(library, CELL, slews, load)
+
+
+# ngspice deck
+
+def _pwl(text, source):
+    values = re.search(rf"alter @{source}\[pwl\] = \[ (.*) \]", text).group(1).split()
+    return list(zip(map(float, values[0::2]), map(float, values[1::2])))
+
+
+def _crossings(points, level):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1 and min(v0, v1) <= level <= max(v0, v1):
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), v1 > v0))
+    return found
+
+
+def test_deck_two_flops_and_wire(plain_netlist):
+    text = path_deck(CELL, plain_netlist, "tt", (0.05, 0.5), 0.005)
+    assert text.startswith("* kisetta")
+    assert "xff1 clk d 0 0 vpwr vpwr n1 sky130_fd_sc_hd__dfxtp_1" in text
+    assert "xff2 clk n1 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1" in text
+    assert "cwire n1 0 5.000000e-15" in text
+    assert f'.include "{plain_netlist.name}"' in text
+    assert f'.lib "{kit.model_library()}" tt' in text
+    assert "set num_threads=1" in text
+    assert text.count("\ntran ") == 2
+    assert text.count("meas tran") == 12
+    assert text.rstrip().endswith('echo "kisetta_done"\n.endc\n.end')
+
+
+@pytest.mark.parametrize("slew", [0.05, 0.5])
+def test_deck_data_settles_well_ahead_of_the_edges(plain_netlist, slew):
+    text = path_deck(CELL, plain_netlist, "tt", (slew,), 0.005)
+    clock = _pwl(text, "vclk")
+    data = _pwl(text, "vd")
+    rises = [time for time, rising in _crossings(clock, 0.9) if rising]
+    data_edges = _crossings(data, 0.9)
+    assert [rising for _, rising in data_edges] == [True, False]
+    assert len(rises) == 3
+    # D rises before the second clock edge and falls before the third
+    for (time, _), edge in zip(data_edges, rises[1:]):
+        assert edge - time > 1e-9
+    for (time, _), edge in zip(data_edges, rises[:2]):
+        assert time - edge > 0.4e-9
+    ramp = slew / 0.6 * 1e-9
+    assert clock[2][0] - clock[1][0] == pytest.approx(ramp)
+    edge_rise = float(re.search(r"p_rise50 - (\S+)", text).group(1))
+    assert edge_rise == pytest.approx(rises[1])
+
+
+def test_deck_unknown_port_fails(tmp_path):
+    netlist = tmp_path / "odd.spice"
+    netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q RESET_B\n.ends\n")
+    with pytest.raises(PathError, match="RESET_B"):
+        path_deck(CELL, netlist, "tt", (0.05,), 0.005)
+
+
+def test_deck_missing_inputs_fail(plain_netlist, tmp_path):
+    with pytest.raises(PathError, match="missing"):
+        path_deck(CELL, tmp_path / "none.spice", "tt", (0.05,), 0.005)
+    with pytest.raises(PathError, match="not found"):
+        path_deck("sky130_fd_sc_hd__dfxtp_9", plain_netlist, "tt", (0.05,), 0.005)
+    with pytest.raises(PathError, match="nokit"):
+        path_deck(CELL, plain_netlist, "nokit", (0.05,), 0.005)
+    with pytest.raises(PathError):
+        path_deck(CELL, plain_netlist, "tt", (0.05,), -0.005)
+
+
+def test_spice_rows_in_ns():
+    figures = [(name, (number + 1) * 1e-10) for number, name in
+               enumerate(spice_names((0.05, 0.5)))]
+    found = spice_rows(figures, (0.05, 0.5))
+    assert found[0] == {"clock_slew": 0.05, "edge": "rise", "arrival": pytest.approx(0.1),
+                        "transition": pytest.approx(0.2)}
+    assert found[3]["edge"] == "fall"
+    assert found[3]["transition"] == pytest.approx(0.8)
+    with pytest.raises(PathError, match="did not print path1_transition_fall"):
+        spice_rows(figures[:-1], (0.05, 0.5))
+    with pytest.raises(PathError, match="twice"):
+        spice_rows(figures + figures[:1], (0.05, 0.5))
+
+
+def test_timed_path_runs_both_sides(library, plain_netlist, tmp_path, monkeypatch):
+    # the run folder and cache go under tmp_path
+    monkeypatch.chdir(tmp_path)
+    table, worst, passed = timed_path(library, plain_netlist)
+    assert len(table) == 8
+    assert worst in table
+    assert passed == (worst["error"] <= 0.10)
+    for row in table:
+        assert row["spice"] > 0
+        if row["figure"] == "arrival":
+            assert 0.1 < row["spice"] < 1.0
+    assert (tmp_path / "build" / "runs" / "path" / "deck.log").is_file()
+
+
+def test_spice_failure_is_an_error(plain_netlist, tmp_path):
+    # a 10 pF wire keeps n1 from reaching 20% within the run, so the meas lines fail
+    with pytest.raises(RunError, match="measure  p_rise50"):
+        spice_path(CELL, plain_netlist, "tt", (0.05,), 10.0, folder=tmp_path / "run",
+                   use_cache=False)
