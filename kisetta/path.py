@@ -79,7 +79,8 @@ def _run(index, slew, vdd):
     clock_ramp = ramp(slew)
     gap = 1.5e-9 + 2 * clock_ramp
 
-    # the first edge sets ff1 to 0, then ff1/Q rises on the second and falls on the third
+    # The first edge sets ff1 to 0, then ff1/Q rises on the second and falls on the third.
+    # D moves a quarter gap after an edge, far from both the setup and the hold window.
     clock = _edges(vdd, 0.0, [gap, 2 * gap, 3 * gap], [1.5 * gap, 2.5 * gap], clock_ramp)
     data = _edges(vdd, 0.0, [1.25 * gap], [2.25 * gap], ramp(DATA_RAMP_SLEW))
     stop = 3.5 * gap + clock_ramp
