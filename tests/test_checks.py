@@ -1,0 +1,303 @@
+import copy
+
+import pytest
+
+from kisetta.checks import OFF_GRID_PAIRS, CheckFailed, knee_against_library, off_grid_errors
+from kisetta.flow import CONSTRAINT_INDEX
+
+PS = 1e-12
+PAIRS = [(0.03, 0.07), (1.2, 1.3)]
+
+# the four figures in the order off_grid_errors writes its rows for one pair
+ROW_ORDER = [("rise", "setup", "setup_rise"), ("rise", "hold", "hold_fall"),
+             ("fall", "setup", "setup_fall"), ("fall", "hold", "hold_rise")]
+
+
+# off-grid knees against OpenSTA
+
+def direct_knee(arc, kind, n):
+    """in ps, every knee different"""
+    return {"setup": 110.0, "hold": -40.0}[kind] + (35.0 if arc == "fall" else 0.0) + 7.0 * n
+
+
+def direct_points(pairs=PAIRS):
+    points = []
+    for n, (clk, data) in enumerate(pairs):
+        for arc in ("rise", "fall"):
+            points.append({"arc": arc, "clk_slew": clk, "data_slew": data,
+                           "knee_setup": direct_knee(arc, "setup", n) * PS,
+                           "knee_hold": direct_knee(arc, "hold", n) * PS})
+    return points
+
+
+def opensta(errors=None, pairs=PAIRS):
+    """OpenSTA figures in ns, off the direct knees by the given errors in ps"""
+    errors = errors or {}
+    written = []
+    for n, _ in enumerate(pairs):
+        figures = {}
+        for arc, kind, name in ROW_ORDER:
+            figures[name] = (direct_knee(arc, kind, n) + errors.get((n, name), 0.0)) * 1e-3
+        written.append(figures)
+    return written
+
+
+def test_exact_library():
+    rows, worst, passed = off_grid_errors(direct_points(), opensta(), PAIRS)
+    assert passed
+    assert len(rows) == 8
+    assert [(row["pulse"], row["figure"]) for row in rows[:4]] == \
+        [(arc, name) for arc, _, name in ROW_ORDER]
+    assert all(abs(row["error"]) < 1e-18 for row in rows)
+    assert rows[1]["direct"] == pytest.approx(-40 * PS)
+    assert rows[1]["library"] == pytest.approx(-40 * PS)
+
+
+def test_row_fields():
+    rows, _, _ = off_grid_errors(direct_points(), opensta({(1, "setup_fall"): 1.25}), PAIRS)
+    row = rows[6]
+    assert (row["clk_slew"], row["data_slew"], row["pulse"], row["figure"]) == \
+        (1.2, 1.3, "fall", "setup_fall")
+    assert row["direct"] == pytest.approx(152 * PS)
+    assert row["library"] == pytest.approx(153.25 * PS)
+    assert row["error"] == pytest.approx(1.25 * PS)
+
+
+@pytest.mark.parametrize("errors, figure, error", [
+    ({(0, "setup_rise"): 2.5, (1, "hold_rise"): -1.0}, "setup_rise", 2.5),
+    ({(0, "setup_rise"): 1.0, (1, "hold_rise"): -2.5}, "hold_rise", -2.5),
+    ({(0, "setup_rise"): -2.5, (1, "hold_rise"): 1.0}, "setup_rise", -2.5),
+    ({(0, "setup_rise"): -1.0, (1, "hold_rise"): 2.5}, "hold_rise", 2.5),
+])
+def test_worst_either_order(errors, figure, error):
+    rows, worst, passed = off_grid_errors(direct_points(), opensta(errors), PAIRS)
+    assert passed
+    assert worst["figure"] == figure
+    assert worst["error"] == pytest.approx(error * PS)
+    assert worst is (rows[0] if figure == "setup_rise" else rows[-1])
+
+
+@pytest.mark.parametrize("error, passed", [(2.999, True), (3.001, False), (-2.999, True),
+                                           (-3.001, False)])
+def test_bound(error, passed):
+    _, worst, result = off_grid_errors(direct_points(), opensta({(1, "hold_fall"): error}),
+                                       PAIRS)
+    assert result is passed
+    assert worst["figure"] == "hold_fall"
+
+
+def test_bound_argument():
+    _, _, passed = off_grid_errors(direct_points(), opensta({(0, "setup_fall"): 1.5}), PAIRS,
+                                   bound=1.4 * PS)
+    assert not passed
+
+
+def test_hold_mapping_pinned():
+    # a library with the two hold tables swapped: each D pulse's hold knee lands
+    # in the other table, which a swapped mapping would read back as exact
+    written = opensta()
+    for n, figures in enumerate(written):
+        figures["hold_fall"] = direct_knee("fall", "hold", n) * 1e-3
+        figures["hold_rise"] = direct_knee("rise", "hold", n) * 1e-3
+    rows, worst, passed = off_grid_errors(direct_points(), written, PAIRS)
+    assert not passed
+    assert abs(worst["error"]) == pytest.approx(35 * PS)
+    assert {(row["pulse"], row["figure"]) for row in rows if abs(row["error"]) > PS} == \
+        {("rise", "hold_fall"), ("fall", "hold_rise")}
+
+
+def test_setup_mapping_pinned():
+    written = opensta()
+    for n, figures in enumerate(written):
+        figures["setup_rise"] = direct_knee("fall", "setup", n) * 1e-3
+        figures["setup_fall"] = direct_knee("rise", "setup", n) * 1e-3
+    _, worst, passed = off_grid_errors(direct_points(), written, PAIRS)
+    assert not passed
+    assert worst["figure"] in ("setup_rise", "setup_fall")
+
+
+def test_missing_pulse():
+    points = [p for p in direct_points() if not (p["arc"] == "fall" and p["clk_slew"] == 1.2)]
+    with pytest.raises(CheckFailed, match="no direct fall knee at CLK 1.2 ns, D 1.3 ns"):
+        off_grid_errors(points, opensta(), PAIRS)
+
+
+@pytest.mark.parametrize("name", ["setup_rise", "hold_fall", "setup_fall", "hold_rise"])
+def test_missing_opensta_figure(name):
+    written = opensta()
+    del written[1][name]
+    with pytest.raises(CheckFailed, match=f"OpenSTA gave no {name} at CLK 1.2 ns"):
+        off_grid_errors(direct_points(), written, PAIRS)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_count_mismatch(count):
+    written = (opensta() * 2)[:count]
+    with pytest.raises(CheckFailed, match=f"OpenSTA gave {count} results for 2 pairs"):
+        off_grid_errors(direct_points(), written, PAIRS)
+
+
+def test_point_measured_twice():
+    points = direct_points()
+    with pytest.raises(CheckFailed, match="measured twice"):
+        off_grid_errors(points + [dict(points[2])], opensta(), PAIRS)
+
+
+def test_no_pairs():
+    with pytest.raises(CheckFailed, match="no off-grid pair"):
+        off_grid_errors(direct_points(), [], [])
+
+
+def test_pairs_interpolate_off_the_grid():
+    last = (CONSTRAINT_INDEX[-2], CONSTRAINT_INDEX[-1])
+    for clk, data in OFF_GRID_PAIRS:
+        assert clk not in CONSTRAINT_INDEX and data not in CONSTRAINT_INDEX
+    assert any(last[0] < clk < last[1] for clk, _ in OFF_GRID_PAIRS)
+    assert any(last[0] < data < last[1] for _, data in OFF_GRID_PAIRS)
+    assert any(last[0] < clk < last[1] and last[0] < data < last[1]
+               for clk, data in OFF_GRID_PAIRS)
+
+
+# rerun knees against a library
+
+CLK_INDEX = [0.01, 0.5, 1.5]
+DATA_INDEX = [0.01, 0.5, 1.5]
+DELAY_SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
+DELAY_LOADS = [0.0005, 0.0016, 0.005, 0.0155, 0.048, 0.149, 0.46]
+
+
+def constraint_table(base):
+    return [[base + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]
+
+
+def library():
+    """a cell in the Liberty writer's form, times in ns"""
+    return {"timing": [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+         "index_1": DELAY_SLEWS, "index_2": DELAY_LOADS,
+         "cell_rise": [[0.3 + 0.02 * i + 0.05 * j for j in range(7)] for i in range(7)],
+         "cell_fall": [[0.35 + 0.02 * i + 0.05 * j for j in range(7)] for i in range(7)]},
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+         "index_1": CLK_INDEX, "index_2": DATA_INDEX,
+         "rise_constraint": constraint_table(0.15), "fall_constraint": constraint_table(0.25)},
+        {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising",
+         "index_1": CLK_INDEX, "index_2": DATA_INDEX,
+         "rise_constraint": constraint_table(-0.06), "fall_constraint": constraint_table(0.02)},
+    ]}
+
+
+def rerun(arc, clk, data):
+    """a rerun point that agrees with library() exactly, in seconds"""
+    i, j = CLK_INDEX.index(clk), DATA_INDEX.index(data)
+    if arc == "rise":
+        setup, hold = constraint_table(0.15)[i][j], constraint_table(0.02)[i][j]
+        reference = 0.3 + 0.02 * DELAY_SLEWS.index(clk)
+    else:
+        setup, hold = constraint_table(0.25)[i][j], constraint_table(-0.06)[i][j]
+        reference = 0.35 + 0.02 * DELAY_SLEWS.index(clk)
+    return {"arc": arc, "clk_slew": clk, "data_slew": data, "knee_setup": setup * 1e-9,
+            "knee_hold": hold * 1e-9, "reference": reference * 1e-9}
+
+
+def reruns():
+    return [rerun(arc, clk, data) for arc in ("rise", "fall")
+            for clk, data in ((0.01, 0.5), (1.5, 1.5))]
+
+
+def test_rerun_agrees():
+    assert knee_against_library(reruns(), library()) == []
+
+
+# tolerance is max(1 %, 0.5 ps) of the library value
+@pytest.mark.parametrize("field, scale, ok", [
+    ("knee_setup", 1.0099, True), ("knee_setup", 1.0101, False),
+    ("knee_setup", 0.9901, True), ("knee_setup", 0.9899, False),
+])
+def test_rerun_fraction(field, scale, ok):
+    points = [rerun("rise", 0.01, 0.5)]
+    assert points[0]["knee_setup"] == pytest.approx(151 * PS)
+    points[0][field] *= scale
+    failures = knee_against_library(points, library())
+    assert (failures == []) is ok
+    if not ok:
+        assert len(failures) == 1 and "D rise pulse setup at CLK 0.01 ns, D 0.5 ns" in failures[0]
+
+
+@pytest.mark.parametrize("arc, shift, ok", [
+    ("rise", 0.49, True), ("rise", 0.51, False), ("rise", -0.51, False),
+    ("fall", 0.49, True), ("fall", -0.49, True), ("fall", -0.51, False),
+])
+def test_rerun_floor(arc, shift, ok):
+    # hold knees of 42 ps and -38 ps, where 1 % is below the 0.5 ps floor
+    point = rerun(arc, 1.5, 1.5)
+    assert abs(point["knee_hold"]) < 50 * PS
+    point["knee_hold"] += shift * PS
+    failures = knee_against_library([point], library())
+    assert (failures == []) is ok
+    if not ok:
+        assert failures[0].startswith(f"D {arc} pulse hold at CLK 1.5 ns, D 1.5 ns")
+
+
+def test_rerun_hold_mapping():
+    # a rise pulse is held by the falling D edge, so hold_rising rise_constraint
+    # must not be what it is compared with
+    cell = library()
+    hold = cell["timing"][2]
+    hold["rise_constraint"], hold["fall_constraint"] = hold["fall_constraint"], hold["rise_constraint"]
+    failures = knee_against_library(reruns(), cell)
+    assert len(failures) == 4
+    assert all(" hold " in failure for failure in failures)
+
+
+def test_rerun_setup_mapping():
+    cell = library()
+    setup = cell["timing"][1]
+    setup["rise_constraint"], setup["fall_constraint"] = setup["fall_constraint"], setup["rise_constraint"]
+    failures = knee_against_library(reruns(), cell)
+    assert len(failures) == 4
+    assert all(" setup " in failure for failure in failures)
+
+
+@pytest.mark.parametrize("row, column, table", [(0, 1, "cell_rise"), (1, 0, "cell_rise"),
+                                                (0, 0, "cell_fall")])
+def test_reference_from_another_entry(row, column, table):
+    point = rerun("rise", 0.01, 0.5)
+    point["reference"] = library()["timing"][0][table][row][column] * 1e-9
+    failures = knee_against_library([point], library())
+    assert len(failures) == 1
+    assert "reference delay" in failures[0] and "cell_rise" in failures[0]
+
+
+@pytest.mark.parametrize("shift, ok", [(2.99, True), (3.01, False)])
+def test_reference_tolerance(shift, ok):
+    # the CLK 0.01 ns rise entry is 300 ps, so 1 % is 3 ps
+    point = rerun("rise", 0.01, 0.5)
+    point["reference"] += shift * PS
+    assert (knee_against_library([point], library()) == []) is ok
+
+
+@pytest.mark.parametrize("clk, data, message", [
+    (0.01, 0.25, "CLK 0.01 ns, D 0.25 ns is not a grid point"),
+    (0.25, 0.5, "CLK 0.25 ns, D 0.5 ns is not a grid point"),
+    (0.5, 0.5, "CLK slew 0.5 ns is not on the delay grid"),
+])
+def test_pair_off_the_grid(clk, data, message):
+    point = rerun("rise", 0.01, 0.5)
+    point["clk_slew"], point["data_slew"] = clk, data
+    with pytest.raises(CheckFailed, match=message):
+        knee_against_library([point], library())
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising", "rising_edge"])
+def test_library_group_missing(timing_type):
+    cell = library()
+    cell["timing"] = [group for group in cell["timing"] if group["timing_type"] != timing_type]
+    with pytest.raises(CheckFailed, match=f"no {timing_type} group"):
+        knee_against_library(reruns(), cell)
+
+
+def test_delay_table_first_load():
+    cell = copy.deepcopy(library())
+    cell["timing"][0]["index_2"] = [0.001] + DELAY_LOADS[1:]
+    with pytest.raises(CheckFailed, match="not 0.0005 pF"):
+        knee_against_library(reruns(), cell)

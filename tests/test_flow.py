@@ -1,0 +1,153 @@
+import random
+
+import pytest
+
+from kisetta.deck import ConstraintDeck
+from kisetta.flow import FlowError, constraint_jobs, constraint_tables
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CLK_SLEWS = [0.01, 1.5]
+DATA_SLEWS = [0.01, 0.5, 1.5]
+PS = 1e-12
+
+
+# point records on a 2 by 3 grid, every value different
+
+def knee(kind, arc, i, j):
+    """in ps: setup in the 100s, hold in the 200s, fall pulses 50 ps above rise"""
+    base = {"setup": 100, "hold": 200}[kind] + (50 if arc == "fall" else 0)
+    return base + 10 * i + j
+
+
+def records(shuffle=True):
+    points = []
+    for arc in ("rise", "fall"):
+        for i, clk in enumerate(CLK_SLEWS):
+            for j, data in enumerate(DATA_SLEWS):
+                setup, hold = knee("setup", arc, i, j) * PS, knee("hold", arc, i, j) * PS
+                points.append({"arc": arc, "clk_slew": clk, "data_slew": data,
+                               "knee_setup": setup, "knee_hold": hold,
+                               "setup_asymptote": setup - 15.5 * PS,
+                               "hold_asymptote": hold - 17.5 * PS,
+                               "knee_offset": 15.5 * PS})
+    if shuffle:
+        random.Random(7).shuffle(points)
+    return points
+
+
+def expected(kind, arc, offset=0.0):
+    return [[(knee(kind, arc, i, j) - offset) * 1e-3 for j in range(3)] for i in range(2)]
+
+
+def test_table_orientation():
+    clk_index, data_index, setup, hold = constraint_tables(records())
+    assert clk_index == CLK_SLEWS
+    assert data_index == DATA_SLEWS
+    table = setup["rise_constraint"]
+    assert len(table) == 2 and all(len(row) == 3 for row in table)
+    # row = CLK slew, column = D slew
+    assert table[0][2] == pytest.approx(0.102)
+    assert table[1][0] == pytest.approx(0.110)
+    assert table == [pytest.approx(row) for row in expected("setup", "rise")]
+
+
+def test_pulse_mapping_and_units():
+    _, _, setup, hold = constraint_tables(records())
+    assert setup["rise_constraint"] == [pytest.approx(row) for row in expected("setup", "rise")]
+    assert hold["fall_constraint"] == [pytest.approx(row) for row in expected("hold", "rise")]
+    assert setup["fall_constraint"] == [pytest.approx(row) for row in expected("setup", "fall")]
+    assert hold["rise_constraint"] == [pytest.approx(row) for row in expected("hold", "fall")]
+    assert hold["rise_constraint"][1][1] == pytest.approx(0.261)
+
+
+def test_asymptote_tables():
+    _, _, setup, hold = constraint_tables(records(), value="asymptote")
+    assert setup["rise_constraint"] == [pytest.approx(row)
+                                        for row in expected("setup", "rise", 15.5)]
+    assert hold["fall_constraint"] == [pytest.approx(row)
+                                       for row in expected("hold", "rise", 17.5)]
+
+
+def test_input_order_does_not_matter():
+    assert constraint_tables(records(shuffle=False)) == constraint_tables(records())
+
+
+@pytest.mark.parametrize("arc, clk, data", [("rise", 1.5, 0.5), ("fall", 0.01, 1.5)])
+def test_missing_point(arc, clk, data):
+    points = [p for p in records()
+              if (p["arc"], p["clk_slew"], p["data_slew"]) != (arc, clk, data)]
+    assert len(points) == 11
+    with pytest.raises(FlowError, match=f"no {arc} point at CLK {clk} ns, D {data} ns"):
+        constraint_tables(points)
+
+
+def test_index_beyond_points():
+    with pytest.raises(FlowError, match="no rise point at CLK 0.5 ns"):
+        constraint_tables(records(), index=[0.01, 0.5, 1.5])
+
+
+def test_duplicate_point():
+    points = records()
+    repeat = dict(next(p for p in points if p["arc"] == "fall" and p["clk_slew"] == 1.5))
+    repeat["knee_setup"] += 1 * PS
+    with pytest.raises(FlowError, match="appears twice"):
+        constraint_tables(points + [repeat])
+
+
+# constraint jobs
+
+PAIRS = [(1.5, 0.5), (0.01, 1.5), (0.01, 0.01), (1.5, 0.01), (0.01, 0.5), (1.5, 1.5)]
+FULL = {(0.01, 0.01), (1.5, 1.5)}
+
+
+def test_rows_chained_by_data_slew():
+    groups = constraint_jobs(CELL, PAIRS, FULL)
+    assert [(arc, clk) for arc, clk, _ in groups] == [("rise", 0.01), ("rise", 1.5),
+                                                      ("fall", 0.01), ("fall", 1.5)]
+    for arc, clk, jobs in groups:
+        assert [job.data_slew for job in jobs] == DATA_SLEWS
+        assert all(job.clk_slew == clk and job.arc == arc for job in jobs)
+        assert jobs[0].neighbour is None
+        for before, job in zip(jobs, jobs[1:]):
+            assert job.neighbour is before
+    names = [job.name for _, _, jobs in groups for job in jobs]
+    assert names == ["r00", "r01", "r02", "r10", "r11", "r12",
+                     "f00", "f01", "f02", "f10", "f11", "f12"]
+
+
+def test_full_flags_at_listed_pairs():
+    groups = constraint_jobs(CELL, PAIRS, FULL)
+    full = {(job.arc, job.clk_slew, job.data_slew) for _, _, jobs in groups
+            for job in jobs if job.full}
+    assert full == {(arc, clk, data) for arc in ("rise", "fall") for clk, data in FULL}
+
+
+def test_one_deck_per_arc_without_chain():
+    groups = constraint_jobs(CELL, PAIRS, FULL, chain=False)
+    assert [(arc, clk) for arc, clk, _ in groups] == [("rise", None), ("fall", None)]
+    for arc, _, jobs in groups:
+        assert [(job.clk_slew, job.data_slew) for job in jobs] == PAIRS
+        assert all(job.neighbour is None and job.knee_seed is None for job in jobs)
+        assert all(job.arc == arc for job in jobs)
+        assert [job.full for job in jobs] == [pair in FULL for pair in PAIRS]
+        assert len({job.name for job in jobs}) == len(PAIRS)
+
+
+@pytest.mark.parametrize("chain", [True, False])
+def test_groups_render(chain):
+    for arc, _, jobs in constraint_jobs(CELL, PAIRS, FULL, chain=chain):
+        deck = ConstraintDeck(CELL, "tt", "plain", f"/nonexistent/{CELL}.spice", 1.8, 25, "tt",
+                              "/opt/pdk", arc=arc, state_net="a_891_413")
+        for job in jobs:
+            deck.add(job)
+        text = deck.text()
+        sections = text.split("\n* job ")[1:]
+        assert [section.split(":")[0] for section in sections] == [job.name for job in jobs]
+        for job, section in zip(jobs, sections):
+            assert section.startswith(f"{job.name}: D {arc}")
+            others = {f"r_{other.name}_" for other in jobs if other is not job}
+            read = {other for other in others if other in section}
+            if chain and job.neighbour is not None:
+                assert read == {f"r_{job.neighbour.name}_"}
+            else:
+                assert read == set()
