@@ -7,6 +7,12 @@ vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
 cq q 0 %{load}
 
+* the operating point holds the opposite value in the slave latch, with
+* every internal node settled; a first clock pulse instead left the
+* extracted view's stack nodes settling for nanoseconds, which moved the
+* reference delay when the relaxed skew was doubled
+.nodeset v(xdut.%{state_net})=%{q_start}
+
 * clock and data are rewritten by alter before every run; the data pulse is
 * the sum of two ramps so that overlapping edges give a runt, not a moved edge
 vclk clk 0 pwl(0 0 1n 0)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .deck import CONTOUR_OFFSETS
+from .deck import CONTOUR_OFFSETS, relaxed_skew
 
 MAX_BRACKET = 0.1e-12
 RELAXED_TOLERANCE = 0.1e-12
@@ -52,6 +52,14 @@ class ArcPoint:
     def largest_rise(self):
         return largest_rise(self.contour)
 
+    @property
+    def largest_hold_rise(self):
+        return largest_hold_rise(self.contour)
+
+    @property
+    def knee_excess(self):
+        return knee_excess(self.contour, self.knee_setup, self.knee_hold)
+
     def liberty(self):
         """(setup table, setup value, hold table, hold value) for this pulse
 
@@ -73,6 +81,27 @@ def largest_rise(points):
             rise = max(rise, setup - lowest)
         lowest = setup if lowest is None else min(lowest, setup)
     return rise
+
+
+def largest_hold_rise(points):
+    """largest growth of the needed hold as the setup grows"""
+    return largest_rise([(hold, setup) for setup, hold in points])
+
+
+def knee_excess(points, knee_setup, knee_hold):
+    """how far a traced point reaches into the quadrant the knee promises
+
+    Every contour point is a least passing pair, so a point with at least the
+    knee setup that needs more than the knee hold, or the reverse, is a window
+    above the knee that fails.
+    """
+    excess = 0.0
+    for setup, hold in points:
+        if setup >= knee_setup:
+            excess = max(excess, hold - knee_hold)
+        if hold >= knee_hold:
+            excess = max(excess, setup - knee_setup)
+    return excess
 
 
 def _figure(figures, name):
@@ -127,9 +156,14 @@ def arc_point(figures, job, arc, clk_slew, data_slew, full):
             searches[f"sh{tag}"] = setup
             contour.append((point.setup_asymptote + offset, held.passing))
             contour.append((setup.passing, point.hold_asymptote + offset))
+        # the asymptotes are traced points too, each at the other skew relaxed
+        relaxed = relaxed_skew(clk_slew, data_slew)
+        contour.append((point.setup_asymptote, relaxed))
+        contour.append((relaxed, point.hold_asymptote))
         point.contour = sorted(contour)
-        rise = largest_rise(point.contour + [(point.setup_asymptote, float("inf"))])
-        if rise > MAX_RISE:
-            raise SearchError(f"{job}: the contour rises by {rise * 1e12:.3f} ps, "
-                              f"more than {MAX_RISE * 1e12:.0f} ps")
+        excess = point.knee_excess
+        if excess > MAX_RISE:
+            raise SearchError(f"{job}: a traced point needs {excess * 1e12:.3f} ps more than "
+                              f"the knee in one skew while it has more in the other, "
+                              f"beyond {MAX_RISE * 1e12:.0f} ps")
     return point

@@ -12,13 +12,11 @@ MAX_SHIFTS = 2
 CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 NEIGHBOUR_WIDTH = 150e-12
 KNEE_WIDTH = 30e-12
-ACCEPTED_RISE = 1e-12
 FIRST_KNEE_PASS = 300e-12
 LOAD = 0.0005e-12
 TMAX = 5e-12
 TSTEP = "1p"
-INIT_RAMP = 0.01 / 0.6 * 1e-9
-INIT_HIGH = 0.5e-9
+START = 0.2e-9
 
 # port names of the testbench nets
 BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -90,8 +88,12 @@ class ConstraintDeck:
     """renders one ngspice deck that searches several pulse arcs of one cell"""
 
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
-                 pdk_root, pushout=0.10, load=LOAD, tmax=TMAX, connections=None,
-                 ports=None, title=""):
+                 pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
+                 connections=None, ports=None, title=""):
+        if arc not in ("rise", "fall"):
+            raise DeckError(f"unknown pulse arc {arc!r}")
+        self.arc = arc
+        self.state_net = state_net
         self.cell = cell
         self.corner = corner
         self.view = view
@@ -110,8 +112,8 @@ class ConstraintDeck:
         self.vectors = ["e_count"]
 
     def add(self, job):
-        if job.arc not in ("rise", "fall"):
-            raise DeckError(f"unknown pulse arc {job.arc!r}")
+        if job.arc != self.arc:
+            raise DeckError(f"a D {self.arc} deck cannot hold the D {job.arc} job {job.name}")
         if any(j.name == job.name for j in self.jobs):
             raise DeckError(f"job {job.name} appears twice")
         self.jobs.append(job)
@@ -158,19 +160,11 @@ class ConstraintDeck:
     def _job_constants(self, job):
         clk = ramp(job.clk_slew)
         data = ramp(job.data_slew)
-        # the first clock pulse only loads the opposite value, so it keeps a
-        # fast edge whatever the slew under test and the window stays short
-        a0 = 0.1e-9
-        a1 = a0 + INIT_RAMP
-        b0 = a1 + INIT_HIGH
-        b1 = b0 + INIT_RAMP
-        t0 = b1 + 0.2e-9
         if job.arc == "rise":
             v0, v1 = 0.0, self.vdd
         else:
             v0, v1 = self.vdd, 0.0
-        values = {"e_ch": clk / 2, "e_dh": data / 2, "e_a0": a0, "e_a1": a1,
-                  "e_b0": b0, "e_b1": b1, "e_t0": t0, "e_v0": v0, "e_v1": v1,
+        values = {"e_ch": clk / 2, "e_dh": data / 2, "e_t0": START, "e_v0": v0, "e_v1": v1,
                   "e_v2": v0 - v1, "e_half": self.vdd / 2}
         lines = []
         for name, value in values.items():
@@ -183,7 +177,7 @@ class ConstraintDeck:
         relaxed_text = f"{relaxed:.6e}"
         parts = [f"* job {job.name}: D {job.arc}, CLK slew {job.clk_slew} ns, "
                  f"D slew {job.data_slew} ns", self._job_constants(job)]
-        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_t1s",
+        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
                      "e_tlast", "e_tj", "e_ok", "e_tf", "e_tail"):
             self.vector(name)
@@ -212,18 +206,13 @@ class ConstraintDeck:
         ha = f"r_{job.name}_ha"
 
         # contour points: hold searched at fixed setup offsets, then the reverse
-        # the contour falls, so each point's passing end is the point before it
-        # plus the accepted rise
         if job.full:
-            hold_pass = setup_pass = relaxed_text
             for offset in CONTOUR_OFFSETS:
                 tag = f"{offset * 1e12:.0f}"
-                parts.append(self._bisect(job, f"hs{tag}", hold_pass, f"{ha} - 5e-12",
+                parts.append(self._bisect(job, f"hs{tag}", relaxed_text, f"{ha} - 5e-12",
                                           f"{sa} + {offset:.3e}", "b_x"))
-                parts.append(self._bisect(job, f"sh{tag}", setup_pass, f"{sa} - 5e-12",
+                parts.append(self._bisect(job, f"sh{tag}", relaxed_text, f"{sa} - 5e-12",
                                           "b_x", f"{ha} + {offset:.3e}"))
-                hold_pass = f"r_{job.name}_hs{tag} + {ACCEPTED_RISE:.3e}"
-                setup_pass = f"r_{job.name}_sh{tag} + {ACCEPTED_RISE:.3e}"
 
         # knee on the diagonal from the corner of the asymptotes
         if job.knee_seed is not None:
@@ -260,6 +249,8 @@ class ConstraintDeck:
                       temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
                       connections=" ".join(nets), load=f"{self.load:.6e}",
                       declarations=declarations, pushout=f"{self.pushout:g}",
+                      q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
+                      state_net=self.state_net,
                       tmax=f"{self.tmax:.3e}", jobs=jobs)
 
 

@@ -16,8 +16,9 @@ KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
 
-# the cell's role in the testbench, by storage kind
-FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "data": "D", "output": "Q"}}
+# testbench pins of each flip-flop, and the slave latch net whose level equals Q
+FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "data": "D", "output": "Q",
+                                     "state_net": "a_891_413"}}
 
 
 class FlowError(Exception):
@@ -83,6 +84,17 @@ def read_json(path):
 
 def _ports(cell, view):
     return kit.ports(kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir()))
+
+
+def state_net(cell, view):
+    """the slave latch net as this view spells it (the plain view adds a '#')"""
+    wanted = FLOPS[cell]["state_net"]
+    text = kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir())
+    names = {token for line in text.splitlines()[1:] for token in line.split()[1:5]}
+    found = sorted(name for name in names if kit.net(name) == wanted)
+    if len(found) != 1:
+        raise FlowError(f"{cell} {view}: the slave latch net {wanted} is not in the netlist")
+    return found[0]
 
 
 def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
@@ -169,8 +181,8 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     for arc, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain):
         title = f"D {arc} CLK {clk} ns" if clk is not None else f"D {arc} scattered pairs"
         deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                              corner.section, kit.kit_root().parent, pushout=pushout,
-                              ports=ports, title=title)
+                              corner.section, kit.kit_root().parent, arc,
+                              state_net(cell, view), pushout=pushout, ports=ports, title=title)
         for job in group:
             deck.add(job)
         text = deck.text()
@@ -197,6 +209,8 @@ def point_record(point, key):
             "knee_offset": point.knee_offset, "knee_setup": point.knee_setup,
             "knee_hold": point.knee_hold, "contour": point.contour,
             "largest_rise": point.largest_rise if point.contour else None,
+            "largest_hold_rise": point.largest_hold_rise if point.contour else None,
+            "knee_excess": point.knee_excess if point.contour else None,
             "transients": point.transients, "deck": key,
             "brackets": {name: [s.failing, s.passing, s.shifts]
                          for name, s in point.searches.items()}}
@@ -343,18 +357,19 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12), pair=(0
     ports = _ports(cell, view)
     jobs, names = [], []
     for step in steps:
-        deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                              corner.section, kit.kit_root().parent, ports=ports, tmax=step,
-                              title=f"maximum step {step * 1e12:g} ps")
         for arc in ARCS:
+            deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                                  corner.section, kit.kit_root().parent, arc,
+                                  state_net(cell, view), ports=ports, tmax=step,
+                                  title=f"D {arc} maximum step {step * 1e12:g} ps")
             deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
-        jobs.append({"deck_text": deck.text(), "files": [path]})
+            jobs.append({"deck_text": deck.text(), "files": [path]})
+            names.append((step, arc))
     results = run_many(jobs, workers=workers, progress=progress)
     runs = []
-    for step, result in zip(steps, results):
-        for arc in ARCS:
-            point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
-            runs.append({"tmax": step, **point_record(point, result.key)})
+    for (step, arc), result in zip(names, results):
+        point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
+        runs.append({"tmax": step, **point_record(point, result.key)})
     data = {"cell": cell, "corner": corner_name, "view": view, "pair": list(pair),
             "runs": runs}
     out = results_dir(corner_name, view) / f"{cell}.convergence.json"
