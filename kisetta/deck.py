@@ -179,7 +179,7 @@ class ConstraintDeck:
                  f"D slew {job.data_slew} ns", self._job_constants(job)]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
-                     "e_tlast", "e_tj", "e_ok", "e_tf", "e_tail"):
+                     "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail"):
             self.vector(name)
 
         # reference delay, and the same with the relaxed skew doubled
