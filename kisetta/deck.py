@@ -10,7 +10,8 @@ RESOLUTION = 5e-14
 MAX_STEPS = 18
 MAX_SHIFTS = 2
 CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
-NEIGHBOUR_WIDTH = 150e-12
+NEIGHBOUR_WIDTH = 40e-12
+CONTOUR_MARGIN = 20e-12
 KNEE_WIDTH = 30e-12
 FIRST_KNEE_PASS = 300e-12
 LOAD = 0.0005e-12
@@ -206,13 +207,23 @@ class ConstraintDeck:
         ha = f"r_{job.name}_ha"
 
         # contour points: hold searched at fixed setup offsets, then the reverse
+        # after the first offset, each contour search passes near the point
+        # before it; the bracket is kept at least CONTOUR_MARGIN wide because
+        # the contour need not fall (slow clock edges make it rise)
         if job.full:
+            previous = None
             for offset in CONTOUR_OFFSETS:
                 tag = f"{offset * 1e12:.0f}"
-                parts.append(self._bisect(job, f"hs{tag}", relaxed_text, f"{ha} - 5e-12",
-                                          f"{sa} + {offset:.3e}", "b_x"))
-                parts.append(self._bisect(job, f"sh{tag}", relaxed_text, f"{sa} - 5e-12",
-                                          "b_x", f"{ha} + {offset:.3e}"))
+                for suffix, fail, setup, hold in (
+                        (f"hs{tag}", f"{ha} - 5e-12", f"{sa} + {offset:.3e}", "b_x"),
+                        (f"sh{tag}", f"{sa} - 5e-12", "b_x", f"{ha} + {offset:.3e}")):
+                    if previous is None:
+                        parts.append(self._clamped("b_seed", relaxed_text))
+                    else:
+                        parts.append(self._seed_after(f"r_{job.name}_{suffix[:2]}{previous}",
+                                                      fail))
+                    parts.append(self._bisect(job, suffix, "b_seed", fail, setup, hold))
+                previous = tag
 
         # knee on the diagonal from the corner of the asymptotes
         if job.knee_seed is not None:
@@ -226,6 +237,13 @@ class ConstraintDeck:
                                   f"{sa} + b_x", f"{ha} + b_x"))
         parts.append(f'echo "{job.name}_count = $&e_count"')
         return "\n".join(parts)
+
+    def _seed_after(self, previous, fail):
+        self.vector("b_seed")
+        return "\n".join([f"let b_seed = {previous} + {CONTOUR_MARGIN:.3e}",
+                          f"if b_seed lt ({fail} + {CONTOUR_MARGIN:.3e})",
+                          f"  let b_seed = {fail} + {CONTOUR_MARGIN:.3e}",
+                          "end"])
 
     def _clamped(self, name, expression):
         """nutmeg has no min(); expand min_of(a, b) into an if"""

@@ -207,13 +207,13 @@ def test_neighbour_brackets():
     deck, _, _ = two_job_deck()
     text = deck.text()
     ends = search_ends(text)
-    assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 1.500e-10")
-    assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 1.500e-10")
+    assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 4.000e-11")
+    assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 4.000e-11")
     assert ends["r01_knee"][:2] == ("r_r00_knee + 3.000e-11", "r_r00_knee - 3.000e-11")
-    assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 1.500e-10",
+    assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 4.000e-11",
                                           "if b_seed gt 1.333333e-09",
                                           "  let b_seed = 1.333333e-09", "end"]
-    assert seed_lines(text, "r01_ha")[0] == "let b_seed = r_r00_ha + 1.500e-10"
+    assert seed_lines(text, "r01_ha")[0] == "let b_seed = r_r00_ha + 4.000e-11"
 
     # the neighbour's results are set before the brackets that read them
     lines = text.splitlines()
