@@ -28,6 +28,12 @@ lib: sample
 	mkdir -p lib/$(CORNER)
 	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
 
+# the short report, with the convergence run that fixes the maximum step
+report: sample
+	$(KISETTA) convergence $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) path $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) report $(CELL_FLAGS) --corner $(CORNER)
+
 unit:
 	$(PYTHON) -m pytest -q
 

@@ -1,0 +1,120 @@
+import pytest
+
+from kisetta.deck import template
+from kisetta.ngspice import run_deck
+
+VDD = 1.8
+TCLK = 2e-9
+REF = 300e-12
+TEND = 5e-9
+
+
+def judge_deck(arc, q_points):
+    """the pass rule of the constraint decks applied to a Q wave drawn by a source"""
+    judge = template(f"judge_{arc}.inc").template
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in q_points)
+    return f"""* judge rule on a drawn output
+vq q 0 pwl({pwl})
+rq q 0 1k
+.control
+set noaskquit
+set num_threads=1
+let vdd = {VDD}
+let pushout = 0.1
+let e_tclk = {TCLK}
+let e_edge = {TCLK}
+let e_ref = {REF}
+let e_ok = 0
+let e_in = 0
+let e_tf = 0
+let e_tail = 0
+let e_tj = 0
+tran 1p {TEND} 0 5p
+let e_tj = e_edge + (1 + pushout) * e_ref
+meas tran e_vj find v(q) at=$&e_tj
+{judge}
+echo "ok = $&e_ok"
+echo "kisetta_done"
+.endc
+.end
+"""
+
+
+def rising(delay, ramp=20e-12, after=()):
+    """Q crossing 50% at TCLK + delay, then the listed (time, level) points"""
+    cross = TCLK + delay
+    points = [(0, 0), (cross - ramp / 2, 0), (cross + ramp / 2, VDD)]
+    points += list(after)
+    return points
+
+
+def falling(delay, ramp=20e-12, after=()):
+    cross = TCLK + delay
+    points = [(0, VDD), (cross - ramp / 2, VDD), (cross + ramp / 2, 0)]
+    points += list(after)
+    return points
+
+
+def judged(tmp_path, arc, points):
+    result = run_deck(judge_deck(arc, points), tmp_path / "run", use_cache=False,
+                      required=["ok"])
+    return result.get("ok")
+
+
+@pytest.mark.parametrize("arc,shape", [("rise", rising), ("fall", falling)])
+def test_pushout_just_inside_passes(tmp_path, arc, shape):
+    assert judged(tmp_path, arc, shape(1.09 * REF)) == 1
+
+
+@pytest.mark.parametrize("arc,shape", [("rise", rising), ("fall", falling)])
+def test_pushout_just_past_fails(tmp_path, arc, shape):
+    assert judged(tmp_path, arc, shape(1.11 * REF)) == 0
+
+
+def test_output_that_falls_back_before_the_window_end_fails(tmp_path):
+    # captured in time, then lost 1.5 ns later, as a hold failure seen late
+    back = [(TCLK + 1.8e-9, VDD), (TCLK + 1.85e-9, 0.0)]
+    assert judged(tmp_path, "rise", rising(REF, after=back)) == 0
+
+
+def test_output_that_dips_out_of_its_rail_band_fails(tmp_path):
+    # a dip to 85% of VDD after settling is outside the 10% band
+    dip = [(TCLK + 1e-9, VDD), (TCLK + 1.05e-9, 0.85 * VDD), (TCLK + 1.1e-9, VDD)]
+    assert judged(tmp_path, "rise", rising(REF, after=dip)) == 0
+
+
+def test_output_that_dips_inside_its_rail_band_passes(tmp_path):
+    dip = [(TCLK + 1e-9, VDD), (TCLK + 1.05e-9, 0.95 * VDD), (TCLK + 1.1e-9, VDD)]
+    assert judged(tmp_path, "rise", rising(REF, after=dip)) == 1
+
+
+def test_falling_output_that_rises_back_fails(tmp_path):
+    back = [(TCLK + 1.8e-9, 0.0), (TCLK + 1.85e-9, VDD)]
+    assert judged(tmp_path, "fall", falling(REF, after=back)) == 0
+
+
+def test_output_that_never_moves_fails(tmp_path):
+    assert judged(tmp_path, "rise", [(0, 0), (TEND, 0)]) == 0
+    assert judged(tmp_path, "fall", [(0, VDD), (TEND, VDD)]) == 0
+
+
+def test_overlapping_data_edges_form_a_runt(tmp_path):
+    """two ramps 1 ns apart with 2.5 ns full swing peak at 1.8 V * 1/2.5"""
+    deck = """* runt of two summed ramps
+vd1 d dm pwl(0 0 1n 0 3.5n 1.8)
+vd2 dm 0 pwl(0 0 2n 0 4.5n -1.8)
+rd d 0 1k
+.control
+set noaskquit
+tran 1p 6n 0 5p
+let peak = vecmax(v(d))
+let final = v(d)[length(time)-1]
+echo "peak = $&peak"
+echo "final = $&final"
+echo "kisetta_done"
+.endc
+.end
+"""
+    result = run_deck(deck, tmp_path / "run", use_cache=False, required=["peak", "final"])
+    assert result.get("peak") == pytest.approx(1.8 * 1.0 / 2.5, abs=1e-3)
+    assert result.get("final") == pytest.approx(0.0, abs=1e-6)
