@@ -12,8 +12,8 @@ MAX_SHIFTS = 2
 CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 NEIGHBOUR_WIDTH = 40e-12
 CONTOUR_MARGIN = 20e-12
-KNEE_WIDTH = 30e-12
-FIRST_KNEE_PASS = 300e-12
+KNEE_WIDTH = 60e-12
+FIRST_KNEE_PASS = 100e-12
 LOAD = 0.0005e-12
 TMAX = 5e-12
 TSTEP = "1p"
@@ -195,10 +195,12 @@ class ConstraintDeck:
             sa_pass, sa_fail = relaxed_text, f"-{relaxed_text}"
             ha_pass, ha_fail = relaxed_text, f"-{relaxed_text}"
         else:
-            sa_pass = f"min_of(r_{near.name}_sa + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
-            sa_fail = f"r_{near.name}_sa - {NEIGHBOUR_WIDTH:.3e}"
-            ha_pass = f"min_of(r_{near.name}_ha + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
-            ha_fail = f"r_{near.name}_ha - {NEIGHBOUR_WIDTH:.3e}"
+            sa_seed = self._predicted(job, "sa")
+            ha_seed = self._predicted(job, "ha")
+            sa_pass = f"min_of({sa_seed} + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
+            sa_fail = f"{sa_seed} - {NEIGHBOUR_WIDTH:.3e}"
+            ha_pass = f"min_of({ha_seed} + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
+            ha_fail = f"{ha_seed} - {NEIGHBOUR_WIDTH:.3e}"
         parts.append(self._clamped("b_seed", sa_pass))
         parts.append(self._bisect(job, "sa", "b_seed", sa_fail, "b_x", relaxed_text))
         parts.append(self._clamped("b_seed", ha_pass))
@@ -229,14 +231,28 @@ class ConstraintDeck:
         if job.knee_seed is not None:
             knee_pass, knee_fail = job.knee_seed
         elif near is None:
-            knee_pass, knee_fail = f"{FIRST_KNEE_PASS:.3e}", "0"
+            # the knee moves away from the corner as the data ramp slows,
+            # because a narrow pulse of slow edges never reaches the rail
+            knee_pass = f"{FIRST_KNEE_PASS + 0.5 * ramp(job.data_slew):.3e}"
+            knee_fail = "0"
         else:
-            knee_pass = f"r_{near.name}_knee + {KNEE_WIDTH:.3e}"
-            knee_fail = f"r_{near.name}_knee - {KNEE_WIDTH:.3e}"
+            seed = self._predicted(job, "knee")
+            knee_pass = f"{seed} + {KNEE_WIDTH:.3e}"
+            knee_fail = f"{seed} - {KNEE_WIDTH:.3e}"
         parts.append(self._bisect(job, "knee", knee_pass, knee_fail,
                                   f"{sa} + b_x", f"{ha} + b_x"))
         parts.append(f'echo "{job.name}_count = $&e_count"')
         return "\n".join(parts)
+
+    def _predicted(self, job, suffix):
+        """the result of the point before, or a straight line through the two before"""
+        near = job.neighbour
+        if near.neighbour is None or near.data_slew == near.neighbour.data_slew:
+            return f"r_{near.name}_{suffix}"
+        far = near.neighbour
+        slope = (job.data_slew - near.data_slew) / (near.data_slew - far.data_slew)
+        return (f"(r_{near.name}_{suffix} + (r_{near.name}_{suffix} - r_{far.name}_{suffix})"
+                f" * {slope:.6g})")
 
     def _seed_after(self, previous, fail):
         self.vector("b_seed")

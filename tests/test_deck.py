@@ -200,7 +200,8 @@ def test_first_job_brackets():
     assert ends["r00_sa"][:2] == ("b_seed", "-1.000000e-09")
     assert ends["r00_ha"][:2] == ("b_seed", "-1.000000e-09")
     assert "let b_seed = 1.000000e-09" in seed_lines(text, "r00_sa")
-    assert ends["r00_knee"][:2] == ("3.000e-10", "0")
+    # 100 ps plus half the 16.7 ps full ramp of a 0.01 ns D slew
+    assert ends["r00_knee"][:2] == ("1.083e-10", "0")
 
 
 def test_neighbour_brackets():
@@ -209,7 +210,7 @@ def test_neighbour_brackets():
     ends = search_ends(text)
     assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 4.000e-11")
     assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 4.000e-11")
-    assert ends["r01_knee"][:2] == ("r_r00_knee + 3.000e-11", "r_r00_knee - 3.000e-11")
+    assert ends["r01_knee"][:2] == ("r_r00_knee + 6.000e-11", "r_r00_knee - 6.000e-11")
     assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 4.000e-11",
                                           "if b_seed gt 1.333333e-09",
                                           "  let b_seed = 1.333333e-09", "end"]
@@ -220,6 +221,18 @@ def test_neighbour_brackets():
     for suffix in ("sa", "ha", "knee"):
         assigned = lines.index(f"let r_r00_{suffix} = b_pass")
         assert assigned < ends[f"r01_{suffix}"][2]
+
+
+def test_third_job_extrapolates_from_the_two_before():
+    deck, _, second = two_job_deck()
+    third = deck.add(Job("r02", "rise", 0.01, 1.5, neighbour=second))
+    ends = search_ends(deck.text())
+    # D slews 0.01, 0.5, 1.5: the line through the two before, one step of 1.0/0.49 ahead
+    line = "(r_r01_knee + (r_r01_knee - r_r00_knee) * 2.04082)"
+    assert ends["r02_knee"][:2] == (f"{line} + 6.000e-11", f"{line} - 6.000e-11")
+    line = "(r_r01_sa + (r_r01_sa - r_r00_sa) * 2.04082)"
+    assert ends["r02_sa"][1] == f"{line} - 4.000e-11"
+    assert third.neighbour is second
 
 
 def test_knee_seed_overrides_neighbour():

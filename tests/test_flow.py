@@ -148,6 +148,10 @@ def test_groups_render(chain):
             others = {f"r_{other.name}_" for other in jobs if other is not job}
             read = {other for other in others if other in section}
             if chain and job.neighbour is not None:
-                assert read == {f"r_{job.neighbour.name}_"}
+                # the point before, and the one before that for a straight-line seed
+                before = {f"r_{job.neighbour.name}_"}
+                if job.neighbour.neighbour is not None:
+                    before.add(f"r_{job.neighbour.neighbour.name}_")
+                assert read == before
             else:
                 assert read == set()
