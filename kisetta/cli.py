@@ -136,6 +136,31 @@ def command_knees(args):
     print(f"knees agree with {library}")
 
 
+def command_path(args):
+    from .path import BOUND, PathError, timed_path
+
+    cell = _cells(args)[0]
+    view = flow.chosen_view(cell, args.corner)
+    library = flow.merged_path(args.corner)
+    try:
+        rows, worst, passed = timed_path(library, flow.netlist(cell, view), args.corner,
+                                         cell=cell)
+    except PathError as error:
+        raise CheckFailed(f"timed-path check failed: {error}") from None
+    flow._write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
+                     {"cell": cell, "corner": args.corner, "view": view,
+                      "library": str(library), "bound": BOUND, "rows": rows,
+                      "worst": worst, "passed": passed})
+    for row in rows:
+        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
+              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
+              f"error {row['error'] * 100:.2f}%")
+    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
+    if not passed:
+        raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
+                          "than the bound")
+
+
 def command_report(args):
     from .report import write_report
 
@@ -195,6 +220,7 @@ def parser():
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, required=True)
     sub.add_argument("--against", required=True)
+    add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
     add("report", command_report, "write the short report of each cell")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
