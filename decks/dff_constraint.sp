@@ -7,10 +7,8 @@ vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
 cq q 0 %{load}
 
-* the operating point holds the opposite value in the slave latch, with
-* every internal node settled; a first clock pulse instead left the
-* extracted view's stack nodes settling for nanoseconds, which moved the
-* reference delay when the relaxed skew was doubled
+* the slave latch starts at the stored value, so the first clock pulse
+* loads it again without a Q edge
 .nodeset v(xdut.%{state_net})=%{q_start}
 
 * clock and data are rewritten by alter before every run; the data pulse is

@@ -14,7 +14,7 @@ if e_t2e gt e_last
   let e_last = e_t2e
 end
 let e_tend = e_last + e_settle
-alter @vclk[pwl] = [ 0 0 $&e_c0 0 $&e_c1 $&vdd ]
+alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 0 $&e_c0 0 $&e_c1 $&vdd ]
 alter @vd1[pwl] = [ 0 $&e_v0 $&e_t1s $&e_v0 $&e_t1e $&e_v1 ]
 alter @vd2[pwl] = [ 0 0 $&e_t2s 0 $&e_t2e $&e_v2 ]
 tran %{tstep} $&e_tend 0 $&tmax
@@ -23,8 +23,8 @@ if e_tlast lt (e_tend * (1 - 1e-5))
   echo "kisetta_error %{search} transient stopped at $&e_tlast before $&e_tend"
   quit
 end
-let e_q0 = v(q)[0]
+meas tran e_q0 find v(q) at=$&e_t0
 if abs(e_q0 - e_v0) gt (0.1 * vdd)
-  echo "kisetta_error %{search} Q started at $&e_q0 V, not at the stored $&e_v0 V"
+  echo "kisetta_error %{search} Q holds $&e_q0 V before the first data edge, not the stored $&e_v0 V"
   quit
 end

@@ -2,8 +2,12 @@ OFF_GRID_BOUND = 3e-12
 REBUILT_FRACTION = 0.01
 REBUILT_FLOOR = 0.5e-12
 
-# off the grid in both axes, and one pair in the last interval of each axis
-OFF_GRID_PAIRS = [(0.03, 0.07), (0.35, 0.75), (0.07, 1.25), (1.25, 0.3), (1.2, 1.3)]
+# the midpoint of every interval of the constraint index, paired on the
+# diagonal and on the anti-diagonal, so each interval of each axis is met at
+# a fast and at a slow slew of the other axis and no pair lies on the grid
+MIDPOINTS = [0.03, 0.075, 0.175, 0.375, 0.625, 0.875, 1.25]
+OFF_GRID_PAIRS = sorted({(m, m) for m in MIDPOINTS}
+                        | {(m, n) for m, n in zip(MIDPOINTS, reversed(MIDPOINTS))})
 
 # which OpenSTA figure each pulse's knee is written to
 WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",

@@ -115,14 +115,11 @@ def command_knees(args):
     cell = _cells(args)[0]
     library = Path(args.against)
     if not library.is_file():
-        raise CheckFailed(f"knee check failed: {library} is missing")
+        raise CheckFailed(f"the library {library} is missing")
     results = read_library(library, cell)
     view = results["view"]
-    try:
-        out = flow.constraints(cell, args.corner, view, pairs=[args.pair], full_pairs=[],
-                               workers=1, tag="knees", chain=False, progress=False)
-    except SearchError as error:
-        raise CheckFailed(f"knee check failed: {error}") from None
+    out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
+                           workers=1, tag="knees", chain=False, progress=False)
     points = flow.read_json(out)["points"]
     failures = knee_against_library(points, results)
     for point in points:
@@ -184,9 +181,10 @@ def command_all(args):
         view = flow.chosen_view(cell, args.corner)
         other = [v for v in flow.VIEWS if v != view][0]
         flow.constraints(cell, args.corner, view, workers=args.workers)
+        # the other view is compared with the kit by its asymptotes alone
         kit_pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
         flow.constraints(cell, args.corner, other, pairs=kit_pairs, full_pairs=[],
-                         workers=args.workers, tag="kit")
+                         workers=args.workers, tag="kit", knee=False)
     command_compare(args)
     command_lib(args)
     command_merge(args)
@@ -218,7 +216,7 @@ def parser():
     add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
     add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
-    sub.add_argument("--pair", type=_pair, required=True)
+    sub.add_argument("--pair", type=_pair, action="append", required=True)
     sub.add_argument("--against", required=True)
     add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
     add("report", command_report, "write the short report of each cell")

@@ -30,8 +30,9 @@ CONSTRAINT_ARCS = {
     "hold_fall": {"timing_type": "hold_rising", "table": "fall_constraint",
                   "pulse": "rise", "side": "hold"},
 }
-POINT_NUMBERS = ("clk_slew", "data_slew", "setup_asymptote", "hold_asymptote",
-                 "knee_setup", "knee_hold")
+POINT_NUMBERS = ("clk_slew", "data_slew", "setup_asymptote", "hold_asymptote")
+# the other netlist view is searched for its asymptotes only, without a knee
+KNEE_NUMBERS = ("knee_setup", "knee_hold")
 
 
 class CompareError(Exception):
@@ -202,6 +203,9 @@ def _point_lookup(points):
         record = {"arc": arc}
         for key in POINT_NUMBERS:
             record[key] = _number(_mapping(point, key, where), f"{key} of {where}")
+        for key in KNEE_NUMBERS:
+            value = _mapping(point, key, where)
+            record[key] = None if value is None else _number(value, f"{key} of {where}")
         checked.append(record)
     return checked
 
@@ -238,7 +242,8 @@ def constraint_errors(points, kit_cell, data="D"):
                     "ours": ours_ns, "kit": reference,
                     "error": abs(ours_ns - reference) / max(abs(reference), CONSTRAINT_FLOOR_NS),
                     "signed_ps": (ours_ns - reference) * 1e3,
-                    "knee_offset_ps": (point[f"knee_{side}"] - point[f"{side}_asymptote"]) * 1e12,
+                    "knee_offset_ps": (None if point[f"knee_{side}"] is None else
+                                       (point[f"knee_{side}"] - point[f"{side}_asymptote"]) * 1e12),
                 })
         errors = [row["error"] for row in rows]
         median = _median(errors, name)

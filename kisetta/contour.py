@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .deck import CONTOUR_OFFSETS, relaxed_skew
+from .deck import ABOVE_WINDOWS, CONTOUR_OFFSETS, relaxed_skew
 
 MAX_BRACKET = 0.1e-12
 RELAXED_TOLERANCE = 0.1e-12
@@ -42,10 +42,14 @@ class ArcPoint:
 
     @property
     def knee_setup(self):
+        if self.knee_offset is None:
+            return None
         return self.setup_asymptote + self.knee_offset
 
     @property
     def knee_hold(self):
+        if self.knee_offset is None:
+            return None
         return self.hold_asymptote + self.knee_offset
 
     @property
@@ -58,6 +62,8 @@ class ArcPoint:
 
     @property
     def knee_excess(self):
+        if self.knee_offset is None:
+            return None
         return knee_excess(self.contour, self.knee_setup, self.knee_hold)
 
     def liberty(self):
@@ -125,7 +131,7 @@ def _search(figures, job, suffix):
     return search
 
 
-def arc_point(figures, job, arc, clk_slew, data_slew, full):
+def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
     """collect one job's figures from a finished deck and check them"""
     if isinstance(figures, list):
         figures = dict(figures)
@@ -137,15 +143,19 @@ def arc_point(figures, job, arc, clk_slew, data_slew, full):
         raise SearchError(f"{job}: doubling the relaxed skew moved the reference delay by "
                           f"{abs(doubled - reference) * 1e12:.3f} ps")
     searches = {}
-    for suffix in ("sa", "ha", "knee"):
+    for suffix in ("sa", "ha") + (("knee",) if knee else ()):
         searches[suffix] = _search(figures, job, suffix)
     point = ArcPoint(job=job, arc=arc, clk_slew=clk_slew, data_slew=data_slew,
                      reference=reference, reference_doubled=doubled,
                      setup_asymptote=searches["sa"].passing,
                      hold_asymptote=searches["ha"].passing,
-                     knee_offset=searches["knee"].passing,
+                     knee_offset=searches["knee"].passing if knee else None,
                      searches=searches,
                      transients=int(_figure(figures, f"{job}_count")))
+    if knee:
+        for number in range(1, ABOVE_WINDOWS + 1):
+            if _figure(figures, f"{job}_above{number}") != 1:
+                raise SearchError(f"{job}: window {number} above the knee fails")
     if full:
         contour = []
         for offset in CONTOUR_OFFSETS:
@@ -162,7 +172,7 @@ def arc_point(figures, job, arc, clk_slew, data_slew, full):
         contour.append((relaxed, point.hold_asymptote))
         point.contour = sorted(contour)
         excess = point.knee_excess
-        if excess > MAX_RISE:
+        if excess is not None and excess > MAX_RISE:
             raise SearchError(f"{job}: a traced point needs {excess * 1e12:.3f} ps more than "
                               f"the knee in one skew while it has more in the other, "
                               f"beyond {MAX_RISE * 1e12:.0f} ps")

@@ -13,11 +13,16 @@ CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 NEIGHBOUR_WIDTH = 40e-12
 CONTOUR_MARGIN = 20e-12
 KNEE_WIDTH = 60e-12
+RAMP_SHARE = 0.25
+ABOVE_KNEE = 200e-12
+ABOVE_WINDOWS = 4
 FIRST_KNEE_PASS = 100e-12
 LOAD = 0.0005e-12
 TMAX = 5e-12
 TSTEP = "1p"
-START = 0.2e-9
+INIT_RAMP = 0.01 / 0.6 * 1e-9
+INIT_HIGH = 0.5e-9
+INIT_GAP = 1e-9
 
 # port names of the testbench nets
 BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -78,6 +83,7 @@ class Job:
     full: bool = False
     neighbour: "Job | None" = None
     knee_seed: tuple | None = None
+    knee: bool = True
     searches: list = field(default_factory=list)
 
     @property
@@ -90,11 +96,12 @@ class ConstraintDeck:
 
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
-                 connections=None, ports=None, title=""):
+                 connections=None, ports=None, title="", init_gap=INIT_GAP):
         if arc not in ("rise", "fall"):
             raise DeckError(f"unknown pulse arc {arc!r}")
         self.arc = arc
         self.state_net = state_net
+        self.init_gap = init_gap
         self.cell = cell
         self.corner = corner
         self.view = view
@@ -161,11 +168,19 @@ class ConstraintDeck:
     def _job_constants(self, job):
         clk = ramp(job.clk_slew)
         data = ramp(job.data_slew)
+        # a first clock pulse with fast edges loads the stored value; it ends a
+        # fixed gap before the first input edge, because a floating stack node
+        # of the master keeps the level that pulse leaves, unlike the operating point
+        a0 = 0.1e-9
+        a1 = a0 + INIT_RAMP
+        b0 = a1 + INIT_HIGH
+        b1 = b0 + INIT_RAMP
         if job.arc == "rise":
             v0, v1 = 0.0, self.vdd
         else:
             v0, v1 = self.vdd, 0.0
-        values = {"e_ch": clk / 2, "e_dh": data / 2, "e_t0": START, "e_v0": v0, "e_v1": v1,
+        values = {"e_ch": clk / 2, "e_dh": data / 2, "e_a0": a0, "e_a1": a1, "e_b0": b0,
+                  "e_b1": b1, "e_t0": b1 + self.init_gap, "e_v0": v0, "e_v1": v1,
                   "e_v2": v0 - v1, "e_half": self.vdd / 2}
         lines = []
         for name, value in values.items():
@@ -195,12 +210,15 @@ class ConstraintDeck:
             sa_pass, sa_fail = relaxed_text, f"-{relaxed_text}"
             ha_pass, ha_fail = relaxed_text, f"-{relaxed_text}"
         else:
+            # a wider step in data slew moves the point further
+            step = RAMP_SHARE * abs(ramp(job.data_slew) - ramp(near.data_slew))
+            width = NEIGHBOUR_WIDTH + step
             sa_seed = self._predicted(job, "sa")
             ha_seed = self._predicted(job, "ha")
-            sa_pass = f"min_of({sa_seed} + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
-            sa_fail = f"{sa_seed} - {NEIGHBOUR_WIDTH:.3e}"
-            ha_pass = f"min_of({ha_seed} + {NEIGHBOUR_WIDTH:.3e}, {relaxed_text})"
-            ha_fail = f"{ha_seed} - {NEIGHBOUR_WIDTH:.3e}"
+            sa_pass = f"min_of({sa_seed} + {width:.3e}, {relaxed_text})"
+            sa_fail = f"{sa_seed} - {width:.3e}"
+            ha_pass = f"min_of({ha_seed} + {width:.3e}, {relaxed_text})"
+            ha_fail = f"{ha_seed} - {width:.3e}"
         parts.append(self._clamped("b_seed", sa_pass))
         parts.append(self._bisect(job, "sa", "b_seed", sa_fail, "b_x", relaxed_text))
         parts.append(self._clamped("b_seed", ha_pass))
@@ -227,6 +245,10 @@ class ConstraintDeck:
                     parts.append(self._bisect(job, suffix, "b_seed", fail, setup, hold))
                 previous = tag
 
+        if not job.knee:
+            parts.append(f'echo "{job.name}_count = $&e_count"')
+            return "\n".join(parts)
+
         # knee on the diagonal from the corner of the asymptotes
         if job.knee_seed is not None:
             knee_pass, knee_fail = job.knee_seed
@@ -237,10 +259,22 @@ class ConstraintDeck:
             knee_fail = "0"
         else:
             seed = self._predicted(job, "knee")
-            knee_pass = f"{seed} + {KNEE_WIDTH:.3e}"
-            knee_fail = f"{seed} - {KNEE_WIDTH:.3e}"
+            width = KNEE_WIDTH + RAMP_SHARE * abs(ramp(job.data_slew) - ramp(near.data_slew))
+            knee_pass = f"{seed} + {width:.3e}"
+            knee_fail = f"{seed} - {width:.3e}"
         parts.append(self._bisect(job, "knee", knee_pass, knee_fail,
                                   f"{sa} + b_x", f"{ha} + b_x"))
+
+        # windows above the knee, away from the traced points, must pass too
+        knee = f"r_{job.name}_knee"
+        windows = [(f"{sa} + {knee} + {ABOVE_KNEE:.3e}", f"{ha} + {knee}"),
+                   (f"{sa} + {knee}", f"{ha} + {knee} + {ABOVE_KNEE:.3e}"),
+                   (relaxed_text, f"{ha} + {knee}"),
+                   (f"{sa} + {knee}", relaxed_text)]
+        for number, (setup, hold) in enumerate(windows, 1):
+            search = f"{job.name}_above{number}"
+            parts.append(render("probe.inc", search=search, setup_skew=setup,
+                                hold_skew=hold, evaluate=self._evaluate(search, job.arc)))
         parts.append(f'echo "{job.name}_count = $&e_count"')
         return "\n".join(parts)
 

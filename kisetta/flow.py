@@ -11,7 +11,7 @@ from .tables import DelayDeck
 
 BUILD = Path("build")
 SIGNOFF_CONFIG = Path("signoff/dfxtp_1_tt.toml")
-CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 1.0, 1.5]
+CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
@@ -135,7 +135,7 @@ def _delay_index(kit_cell):
     raise FlowError("the kit cell has no rising_edge table to take the grid from")
 
 
-def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True):
+def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     """jobs grouped into decks
 
     On a grid each deck holds one arc and clock slew row, and every point seeds
@@ -145,7 +145,8 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True):
     groups = []
     if not chain:
         for arc in arcs:
-            jobs = [Job(f"{arc[0]}x{n}", arc, clk, data, full=(clk, data) in full_pairs)
+            jobs = [Job(f"{arc[0]}x{n}", arc, clk, data, full=(clk, data) in full_pairs,
+                        knee=knee)
                     for n, (clk, data) in enumerate(pairs)]
             groups.append((arc, None, jobs))
         return groups
@@ -159,7 +160,7 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True):
             for column, data in enumerate(sorted(rows[clk])):
                 name = f"{arc[0]}{row}{column}"
                 job = Job(name, arc, clk, data, full=(clk, data) in full_pairs,
-                          neighbour=previous)
+                          neighbour=previous, knee=knee)
                 jobs.append(job)
                 previous = job
             groups.append((arc, clk, jobs))
@@ -167,7 +168,7 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True):
 
 
 def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
-                progress=True, tag="grid", pushout=0.10, chain=True):
+                progress=True, tag="grid", pushout=0.10, chain=True, knee=True):
     """knees, asymptotes and contours of both D pulses at each slew pair"""
     check_cell(cell)
     corner = kit.corner(corner_name)
@@ -178,7 +179,8 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     path = netlist(cell, view)
     ports = _ports(cell, view)
     decks, jobs = [], []
-    for arc, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain):
+    for arc, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain,
+                                           knee=knee):
         title = f"D {arc} CLK {clk} ns" if clk is not None else f"D {arc} scattered pairs"
         deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                               corner.section, kit.kit_root().parent, arc,
@@ -193,7 +195,7 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     for group, result in zip(decks, results):
         for job in group:
             point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
-                              job.data_slew, job.full)
+                              job.data_slew, job.full, knee=job.knee)
             points.append(point_record(point, result.key))
     data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
             "points": points}
@@ -348,30 +350,47 @@ def merge(corner_name, cells):
                            generator(f"kisetta merge --corner {corner_name}"))
 
 
-def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12), pair=(0.01, 0.01),
+def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
+                pairs=((0.01, 0.01), (1.5, 1.5)), gaps=(0.5e-9, 1e-9, 2e-9, 4e-9),
                 workers=None, progress=True):
-    """the same full contour at several maximum timesteps, to fix the step"""
+    """the same full contour at several maximum timesteps, to fix the step, and
+    the knee at several gaps after the first clock pulse, to fix the start"""
     check_cell(cell)
     corner = kit.corner(corner_name)
     path = netlist(cell, view)
     ports = _ports(cell, view)
     jobs, names = [], []
-    for step in steps:
+    for pair in pairs:
+        for step in steps:
+            for arc in ARCS:
+                deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,
+                                      corner.temperature, corner.section,
+                                      kit.kit_root().parent, arc, state_net(cell, view),
+                                      ports=ports, tmax=step,
+                                      title=f"D {arc} maximum step {step * 1e12:g} ps")
+                deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
+                jobs.append({"deck_text": deck.text(), "files": [path]})
+                names.append(("step", step, arc, pair))
+    for gap in gaps:
         for arc in ARCS:
             deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                                   corner.section, kit.kit_root().parent, arc,
-                                  state_net(cell, view), ports=ports, tmax=step,
-                                  title=f"D {arc} maximum step {step * 1e12:g} ps")
-            deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
+                                  state_net(cell, view), ports=ports, init_gap=gap,
+                                  title=f"D {arc} start gap {gap * 1e9:g} ns")
+            deck.add(Job(f"{arc[0]}g", arc, pairs[0][0], pairs[0][1]))
             jobs.append({"deck_text": deck.text(), "files": [path]})
-            names.append((step, arc))
+            names.append(("gap", gap, arc, pairs[0]))
     results = run_many(jobs, workers=workers, progress=progress)
-    runs = []
-    for (step, arc), result in zip(names, results):
-        point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
-        runs.append({"tmax": step, **point_record(point, result.key)})
-    data = {"cell": cell, "corner": corner_name, "view": view, "pair": list(pair),
-            "runs": runs}
+    runs, starts = [], []
+    for (kind, value, arc, pair), result in zip(names, results):
+        if kind == "step":
+            point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
+            runs.append({"tmax": value, **point_record(point, result.key)})
+        else:
+            point = arc_point(result.figures, f"{arc[0]}g", arc, pair[0], pair[1], False)
+            starts.append({"gap": value, **point_record(point, result.key)})
+    data = {"cell": cell, "corner": corner_name, "view": view, "pairs": [list(p) for p in pairs],
+            "runs": runs, "starts": starts}
     out = results_dir(corner_name, view) / f"{cell}.convergence.json"
     _write_json(out, data)
     return out

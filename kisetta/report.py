@@ -82,11 +82,13 @@ def _constraints(compare, lines):
         lines.append("|---|---|---|---|---|")
         for name, arc in constraints["arcs"].items():
             worst = max(arc["points"], key=lambda p: abs(p["signed_ps"]))
-            offsets = [p["knee_offset_ps"] for p in arc["points"]]
+            offsets = [p["knee_offset_ps"] for p in arc["points"]
+                       if p["knee_offset_ps"] is not None]
+            spread = (f"{min(offsets):.1f} to {max(offsets):.1f}" if offsets
+                      else "no knee searched")
             lines.append(f"| {ARC_NAMES[name]} | {_pct(arc['median'])} | "
                          f"{'yes' if arc['meets'] else 'no'} | {worst['signed_ps']:+.1f} at "
-                         f"CLK {worst['clk_slew']}, D {worst['data_slew']} | "
-                         f"{min(offsets):.1f} to {max(offsets):.1f} |")
+                         f"CLK {worst['clk_slew']}, D {worst['data_slew']} | {spread} |")
         lines.append("")
         for name, arc in constraints["arcs"].items():
             lines.append(f"![{view} {name}](figures/{Path(arc['histogram']).name})")
@@ -143,23 +145,36 @@ def _offgrid(offgrid, lines):
 
 
 def _convergence(convergence, lines):
-    lines += ["## Maximum timestep", ""]
+    lines += ["## Maximum timestep and start", ""]
     if convergence is None:
         lines.append("No convergence run was found; run `kisetta convergence`.")
         lines.append("")
         return
-    lines.append(f"The same full contour at CLK {convergence['pair'][0]} ns and D "
-                 f"{convergence['pair'][1]} ns was traced at several maximum timesteps "
-                 f"({convergence['view']} view). The step is the largest one where halving it "
+    lines.append(f"Full contours were traced at several maximum timesteps in the "
+                 f"{convergence['view']} view. The step is the largest one where halving it "
                  "moves each knee by less than 0.3 ps.")
     lines.append("")
-    lines.append("| D pulse | maximum step (ps) | setup asymptote (ps) | hold asymptote (ps) | "
-                 "knee setup (ps) | knee hold (ps) | largest rise (ps) |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| D pulse | CLK, D slew (ns) | maximum step (ps) | setup asymptote (ps) | "
+                 "hold asymptote (ps) | knee setup (ps) | knee hold (ps) | largest rise (ps) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for run in convergence["runs"]:
-        lines.append(f"| {run['arc']} | {run['tmax'] * 1e12:g} | {_ps(run['setup_asymptote'])} | "
+        lines.append(f"| {run['arc']} | {run['clk_slew']}, {run['data_slew']} | "
+                     f"{run['tmax'] * 1e12:g} | {_ps(run['setup_asymptote'])} | "
                      f"{_ps(run['hold_asymptote'])} | {_ps(run['knee_setup'])} | "
                      f"{_ps(run['knee_hold'])} | {_ps(run['largest_rise'])} |")
+    lines.append("")
+    lines.append("A first clock pulse with fast edges loads the stored value before the data "
+                 "pulse. Its end lies a fixed gap before the first input edge, because a "
+                 "floating stack node of the master keeps the level that pulse leaves. The "
+                 "gap is the shortest one after which the knee no longer moves.")
+    lines.append("")
+    lines.append("| D pulse | gap (ns) | reference (ps) | setup asymptote (ps) | hold asymptote (ps) "
+                 "| knee setup (ps) | knee hold (ps) |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for run in convergence["starts"]:
+        lines.append(f"| {run['arc']} | {run['gap'] * 1e9:g} | {_ps(run['reference'])} | "
+                     f"{_ps(run['setup_asymptote'])} | {_ps(run['hold_asymptote'])} | "
+                     f"{_ps(run['knee_setup'])} | {_ps(run['knee_hold'])} |")
     lines.append("")
 
 

@@ -186,6 +186,8 @@ def job_figures(job="r00", full=False, reference=300 * PS, doubled=300.03 * PS):
     put_search(figures, f"{job}_sa", SA)
     put_search(figures, f"{job}_ha", HA)
     put_search(figures, f"{job}_knee", KNEE)
+    for number in range(1, 5):
+        figures[f"{job}_above{number}"] = 1
     if full:
         for offset, fall in zip(OFFSETS, FALLING):
             put_search(figures, f"{job}_hs{offset}", HA + fall * PS)
@@ -195,6 +197,32 @@ def job_figures(job="r00", full=False, reference=300 * PS, doubled=300.03 * PS):
 
 def point(figures, arc="rise", full=False):
     return arc_point(figures, "r00", arc, 0.01, 0.5, full)
+
+
+@pytest.mark.parametrize("number", [1, 2, 3, 4])
+def test_failing_window_above_the_knee_is_an_error(number):
+    figures = job_figures()
+    figures[f"r00_above{number}"] = 0
+    with pytest.raises(SearchError, match=f"window {number} above the knee"):
+        point(figures)
+
+
+def test_missing_window_above_the_knee_is_an_error():
+    figures = job_figures()
+    del figures["r00_above3"]
+    with pytest.raises(SearchError, match="r00_above3"):
+        point(figures)
+
+
+def test_asymptotes_without_a_knee():
+    figures = job_figures()
+    for suffix in ("pass", "fail", "valid", "shifts"):
+        del figures[f"r00_knee_{suffix}"]
+    for number in range(1, 5):
+        del figures[f"r00_above{number}"]
+    result = arc_point(figures, "r00", "rise", 0.01, 0.5, False, knee=False)
+    assert result.setup_asymptote == SA and result.hold_asymptote == HA
+    assert result.knee_setup is None and result.knee_hold is None
 
 
 def test_arc_point_fields():

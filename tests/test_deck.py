@@ -208,13 +208,15 @@ def test_neighbour_brackets():
     deck, _, _ = two_job_deck()
     text = deck.text()
     ends = search_ends(text)
-    assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 4.000e-11")
-    assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 4.000e-11")
-    assert ends["r01_knee"][:2] == ("r_r00_knee + 6.000e-11", "r_r00_knee - 6.000e-11")
-    assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 4.000e-11",
+    # D ramps of 16.67 and 833.33 ps: a quarter of the 816.67 ps step widens
+    # the 40 ps asymptote and 60 ps knee half-widths by 204.17 ps
+    assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 2.442e-10")
+    assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 2.442e-10")
+    assert ends["r01_knee"][:2] == ("r_r00_knee + 2.642e-10", "r_r00_knee - 2.642e-10")
+    assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 2.442e-10",
                                           "if b_seed gt 1.333333e-09",
                                           "  let b_seed = 1.333333e-09", "end"]
-    assert seed_lines(text, "r01_ha")[0] == "let b_seed = r_r00_ha + 4.000e-11"
+    assert seed_lines(text, "r01_ha")[0] == "let b_seed = r_r00_ha + 2.442e-10"
 
     # the neighbour's results are set before the brackets that read them
     lines = text.splitlines()
@@ -228,10 +230,11 @@ def test_third_job_extrapolates_from_the_two_before():
     third = deck.add(Job("r02", "rise", 0.01, 1.5, neighbour=second))
     ends = search_ends(deck.text())
     # D slews 0.01, 0.5, 1.5: the line through the two before, one step of 1.0/0.49 ahead
+    # the 1666.67 ps ramp step adds 416.67 ps to each half-width
     line = "(r_r01_knee + (r_r01_knee - r_r00_knee) * 2.04082)"
-    assert ends["r02_knee"][:2] == (f"{line} + 6.000e-11", f"{line} - 6.000e-11")
+    assert ends["r02_knee"][:2] == (f"{line} + 4.767e-10", f"{line} - 4.767e-10")
     line = "(r_r01_sa + (r_r01_sa - r_r00_sa) * 2.04082)"
-    assert ends["r02_sa"][1] == f"{line} - 4.000e-11"
+    assert ends["r02_sa"][1] == f"{line} - 4.567e-10"
     assert third.neighbour is second
 
 
