@@ -184,7 +184,7 @@ def command_all(args):
         # the other view is compared with the kit by its asymptotes alone
         kit_pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
         flow.constraints(cell, args.corner, other, pairs=kit_pairs, full_pairs=[],
-                         workers=args.workers, tag="kit", knee=False)
+                         workers=args.workers, tag="kit", knee=False, strict=False)
     command_compare(args)
     command_lib(args)
     command_merge(args)

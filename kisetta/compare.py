@@ -222,9 +222,17 @@ def _find_point(points, pulse, clk_slew, data_slew):
     return found[0]
 
 
-def constraint_errors(points, kit_cell, data="D"):
-    """asymptote errors of the four setup and hold arcs at the kit's slew pairs"""
+def constraint_errors(points, kit_cell, data="D", failed=()):
+    """asymptote errors of the four setup and hold arcs at the kit's slew pairs
+
+    failed lists the points whose own checks stopped them, as {arc, clk_slew,
+    data_slew, error}; they are carried as misses instead of errors.
+    """
     checked = _point_lookup(points)
+    misses = {}
+    for miss in failed:
+        key = (miss["arc"], round(float(miss["clk_slew"]), 9), round(float(miss["data_slew"]), 9))
+        misses[key] = str(miss["error"])
     result = {}
     for name, mapping in CONSTRAINT_ARCS.items():
         arc = _kit_arcs(kit_cell, mapping["timing_type"], data)
@@ -232,8 +240,14 @@ def constraint_errors(points, kit_cell, data="D"):
         clk_index, data_index, kit_values = _kit_table(arc, mapping["table"], where)
         side = mapping["side"]
         rows = []
+        missed = []
         for i, clk_slew in enumerate(clk_index):
             for j, data_slew in enumerate(data_index):
+                key = (mapping["pulse"], round(clk_slew, 9), round(data_slew, 9))
+                if key in misses:
+                    missed.append({"clk_slew": clk_slew, "data_slew": data_slew,
+                                   "error": misses[key]})
+                    continue
                 point = _find_point(checked, mapping["pulse"], clk_slew, data_slew)
                 ours_ns = point[f"{side}_asymptote"] * 1e9
                 reference = kit_values[i][j]
@@ -250,7 +264,7 @@ def constraint_errors(points, kit_cell, data="D"):
         result[name] = {"timing_type": mapping["timing_type"], "table": mapping["table"],
                         "pulse": mapping["pulse"], "points": rows, "errors": errors,
                         "median": median, "bound": CONSTRAINT_BOUND,
-                        "meets": median <= CONSTRAINT_BOUND}
+                        "meets": median <= CONSTRAINT_BOUND, "missed": missed}
     return result
 
 
@@ -346,7 +360,8 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             entry["pushout"] = _number(_mapping(results, "pushout", str(constraint_path)),
                                        f"pushout of {constraint_path}")
             entry["constraints"] = constraint_errors(
-                _mapping(results, "points", str(constraint_path)), kit_cell, data)
+                _mapping(results, "points", str(constraint_path)), kit_cell, data,
+                failed=results.get("failed", []))
         found[view] = entry
 
     chosen = choose_view({view: entry["delays"]["pooled"] for view, entry in found.items()})
@@ -371,7 +386,8 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
                 picture = histogram(arc["errors"], figures / f"{stem}_constraints_{name}.png",
                                     f"{cell} {corner} {view}: {name} asymptote error")
                 arcs[name] = {key: arc[key] for key in
-                              ("timing_type", "table", "pulse", "points", "median", "bound", "meets")}
+                              ("timing_type", "table", "pulse", "points", "median", "bound",
+                               "meets", "missed")}
                 arcs[name]["histogram"] = str(picture)
             section["constraints"] = {"characterised": True,
                                       "source": str(entry["constraint_path"]),

@@ -37,6 +37,9 @@ class ArcPoint:
     hold_asymptote: float
     knee_offset: float
     contour: list = field(default_factory=list)
+    # points where the setup was searched at a fixed hold, and the reverse
+    setup_searched: list = field(default_factory=list)
+    hold_searched: list = field(default_factory=list)
     searches: dict = field(default_factory=dict)
     transients: int = 0
 
@@ -54,11 +57,11 @@ class ArcPoint:
 
     @property
     def largest_rise(self):
-        return largest_rise(self.contour)
+        return largest_rise(self.setup_searched)
 
     @property
     def largest_hold_rise(self):
-        return largest_hold_rise(self.contour)
+        return largest_hold_rise(self.hold_searched)
 
     @property
     def knee_excess(self):
@@ -157,20 +160,19 @@ def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
             if _figure(figures, f"{job}_above{number}") != 1:
                 raise SearchError(f"{job}: window {number} above the knee fails")
     if full:
-        contour = []
         for offset in CONTOUR_OFFSETS:
             tag = f"{offset * 1e12:.0f}"
             held = _search(figures, job, f"hs{tag}")
             setup = _search(figures, job, f"sh{tag}")
             searches[f"hs{tag}"] = held
             searches[f"sh{tag}"] = setup
-            contour.append((point.setup_asymptote + offset, held.passing))
-            contour.append((setup.passing, point.hold_asymptote + offset))
+            point.hold_searched.append((point.setup_asymptote + offset, held.passing))
+            point.setup_searched.append((setup.passing, point.hold_asymptote + offset))
         # the asymptotes are traced points too, each at the other skew relaxed
         relaxed = relaxed_skew(clk_slew, data_slew)
-        contour.append((point.setup_asymptote, relaxed))
-        contour.append((relaxed, point.hold_asymptote))
-        point.contour = sorted(contour)
+        point.setup_searched.append((point.setup_asymptote, relaxed))
+        point.hold_searched.append((relaxed, point.hold_asymptote))
+        point.contour = sorted(point.setup_searched + point.hold_searched)
         excess = point.knee_excess
         if excess is not None and excess > MAX_RISE:
             raise SearchError(f"{job}: a traced point needs {excess * 1e12:.3f} ps more than "

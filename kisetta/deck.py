@@ -22,7 +22,7 @@ TMAX = 5e-12
 TSTEP = "1p"
 INIT_RAMP = 0.01 / 0.6 * 1e-9
 INIT_HIGH = 0.5e-9
-INIT_GAP = 1e-9
+INIT_GAP = 0.5e-9
 
 # port names of the testbench nets
 BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -96,12 +96,14 @@ class ConstraintDeck:
 
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
-                 connections=None, ports=None, title="", init_gap=INIT_GAP):
+                 connections=None, ports=None, title="", init_gap=INIT_GAP,
+                 init_high=INIT_HIGH):
         if arc not in ("rise", "fall"):
             raise DeckError(f"unknown pulse arc {arc!r}")
         self.arc = arc
         self.state_net = state_net
         self.init_gap = init_gap
+        self.init_high = init_high
         self.cell = cell
         self.corner = corner
         self.view = view
@@ -173,7 +175,7 @@ class ConstraintDeck:
         # of the master keeps the level that pulse leaves, unlike the operating point
         a0 = 0.1e-9
         a1 = a0 + INIT_RAMP
-        b0 = a1 + INIT_HIGH
+        b0 = a1 + self.init_high
         b1 = b0 + INIT_RAMP
         if job.arc == "rise":
             v0, v1 = 0.0, self.vdd

@@ -4,8 +4,8 @@ import subprocess
 from pathlib import Path
 
 from . import kit
-from .contour import arc_point
-from .deck import ConstraintDeck, Job
+from .contour import SearchError, arc_point
+from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import run_many
 from .tables import DelayDeck
 
@@ -168,7 +168,7 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
 
 
 def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
-                progress=True, tag="grid", pushout=0.10, chain=True, knee=True):
+                progress=True, tag="grid", pushout=0.10, chain=True, knee=True, strict=True):
     """knees, asymptotes and contours of both D pulses at each slew pair"""
     check_cell(cell)
     corner = kit.corner(corner_name)
@@ -191,14 +191,22 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
         decks.append(group)
         jobs.append({"deck_text": text, "files": [path]})
     results = run_many(jobs, workers=workers, progress=progress)
-    points = []
+    points, failed = [], []
     for group, result in zip(decks, results):
         for job in group:
-            point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
-                              job.data_slew, job.full, knee=job.knee)
+            try:
+                point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
+                                  job.data_slew, job.full, knee=job.knee)
+            except SearchError as error:
+                # a comparison-only run keeps the other points and lists the miss
+                if strict:
+                    raise
+                failed.append({"arc": job.arc, "clk_slew": job.clk_slew,
+                               "data_slew": job.data_slew, "error": str(error)})
+                continue
             points.append(point_record(point, result.key))
     data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "points": points}
+            "points": points, "failed": failed}
     out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
     _write_json(out, data)
     return out
@@ -351,8 +359,8 @@ def merge(corner_name, cells):
 
 
 def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
-                pairs=((0.01, 0.01), (1.5, 1.5)), gaps=(0.5e-9, 1e-9, 2e-9, 4e-9),
-                workers=None, progress=True):
+                pairs=((0.01, 0.01), (1.5, 1.5)), gaps=(0.2e-9, 0.5e-9, 1e-9, 2e-9),
+                highs=(0.3e-9, 0.5e-9, 1e-9, 2e-9), workers=None, progress=True):
     """the same full contour at several maximum timesteps, to fix the step, and
     the knee at several gaps after the first clock pulse, to fix the start"""
     check_cell(cell)
@@ -371,15 +379,19 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
                 deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
                 jobs.append({"deck_text": deck.text(), "files": [path]})
                 names.append(("step", step, arc, pair))
-    for gap in gaps:
+    starts = [(gap, INIT_HIGH) for gap in gaps]
+    starts += [(INIT_GAP, high) for high in highs if high != INIT_HIGH]
+    for gap, high in starts:
         for arc in ARCS:
             deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                                   corner.section, kit.kit_root().parent, arc,
                                   state_net(cell, view), ports=ports, init_gap=gap,
-                                  title=f"D {arc} start gap {gap * 1e9:g} ns")
+                                  init_high=high,
+                                  title=f"D {arc} first pulse {high * 1e9:g} ns high, "
+                                        f"{gap * 1e9:g} ns before the data")
             deck.add(Job(f"{arc[0]}g", arc, pairs[0][0], pairs[0][1]))
             jobs.append({"deck_text": deck.text(), "files": [path]})
-            names.append(("gap", gap, arc, pairs[0]))
+            names.append(("gap", (gap, high), arc, pairs[0]))
     results = run_many(jobs, workers=workers, progress=progress)
     runs, starts = [], []
     for (kind, value, arc, pair), result in zip(names, results):
@@ -388,7 +400,8 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
             runs.append({"tmax": value, **point_record(point, result.key)})
         else:
             point = arc_point(result.figures, f"{arc[0]}g", arc, pair[0], pair[1], False)
-            starts.append({"gap": value, **point_record(point, result.key)})
+            starts.append({"gap": value[0], "high": value[1],
+                           **point_record(point, result.key)})
     data = {"cell": cell, "corner": corner_name, "view": view, "pairs": [list(p) for p in pairs],
             "runs": runs, "starts": starts}
     out = results_dir(corner_name, view) / f"{cell}.convergence.json"

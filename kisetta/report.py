@@ -91,6 +91,11 @@ def _constraints(compare, lines):
                          f"CLK {worst['clk_slew']}, D {worst['data_slew']} | {spread} |")
         lines.append("")
         for name, arc in constraints["arcs"].items():
+            for miss in arc.get("missed", []):
+                lines.append(f"- {ARC_NAMES[name]} at CLK {miss['clk_slew']} ns, D "
+                             f"{miss['data_slew']} ns is left out: {miss['error']}.")
+        lines.append("")
+        for name, arc in constraints["arcs"].items():
             lines.append(f"![{view} {name}](figures/{Path(arc['histogram']).name})")
         lines.append("")
 
@@ -166,13 +171,16 @@ def _convergence(convergence, lines):
     lines.append("A first clock pulse with fast edges loads the stored value before the data "
                  "pulse. Its end lies a fixed gap before the first input edge, because a "
                  "floating stack node of the master keeps the level that pulse leaves. The "
-                 "gap is the shortest one after which the knee no longer moves.")
+                 "level also depends on how long the pulse stays high, so the written setup "
+                 "belongs to a first pulse of the high time used here (0.5 ns); the table "
+                 "shows how far other high times and gaps move it.")
     lines.append("")
-    lines.append("| D pulse | gap (ns) | reference (ps) | setup asymptote (ps) | hold asymptote (ps) "
-                 "| knee setup (ps) | knee hold (ps) |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| D pulse | high time (ns) | gap (ns) | reference (ps) | setup asymptote (ps) "
+                 "| hold asymptote (ps) | knee setup (ps) | knee hold (ps) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for run in convergence["starts"]:
-        lines.append(f"| {run['arc']} | {run['gap'] * 1e9:g} | {_ps(run['reference'])} | "
+        lines.append(f"| {run['arc']} | {run['high'] * 1e9:g} | {run['gap'] * 1e9:g} | "
+                     f"{_ps(run['reference'])} | "
                      f"{_ps(run['setup_asymptote'])} | {_ps(run['hold_asymptote'])} | "
                      f"{_ps(run['knee_setup'])} | {_ps(run['knee_hold'])} |")
     lines.append("")
