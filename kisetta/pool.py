@@ -12,7 +12,8 @@ def worker_count(workers=None):
     if workers is None:
         text = os.environ.get("KISETTA_WORKERS", "").strip()
         if not text:
-            return os.cpu_count() or 1
+            # the cores this process may run on, which taskset or a container can limit
+            return len(os.sched_getaffinity(0)) or 1
         try:
             workers = int(text)
         except ValueError:
