@@ -43,9 +43,12 @@ checks: sample
 signoff: sample
 	signoff run signoff/dfxtp_1_tt.toml
 
+# accuracy gates (kit median, unseen points, timed paths) may never stand on the list
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@if grep -E '^[^ ]*:(reference|arcs)([: ]|$$)|^kisetta:(path|timed_path)' signoff/pending; then \
+	  echo "an accuracy gate stands on signoff/pending"; exit 1; fi
 
 test: unit checks signoff pending
 

@@ -63,13 +63,13 @@ Findings of the plan
    * - DR-10
      - Deck-changing faults rebuilt the whole CI sample inside signoff's fault copies.
      - high
-     - Both deck faults are command entries that rerun the two knees at CLK 0.01 ns and D 0.01 ns with one worker (``kisetta knees``).
+     - Both deck faults are command entries that rerun the knees of both pulses at CLK 0.01 ns / D 0.01 ns and CLK 1.5 ns / D 0.5 ns with one worker (``kisetta knees``).
      - signoff/dfxtp_1_tt.toml; the recorded runs are in the closing section of this file.
    * - DR-11
      - On the kit's 3 by 3 index, D rise setup missed interpolation by 9 to 16 ps.
      - high
-     - The constraint index is 0.01, 0.05, 0.1, 0.25, 0.5, 1.0 and 1.5 ns on both axes.
-     - ``kisetta offgrid`` (5 pairs off the grid, 3 ps bound), run by CI.
+     - The constraint index is 0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0 and 1.5 ns on both axes (0.75 ns from R-9).
+     - ``kisetta offgrid`` (13 pairs off the grid, 3 ps bound), run by CI.
    * - DR-12
      - A real 0.43 ps dip and a 0.31 ps step dependence failed a strict monotonic check.
      - high
@@ -89,7 +89,98 @@ Findings of the plan
 Changes made while building dfxtp_1
 -----------------------------------
 
-REVIEW
+The changes C1 to C6 were given with the specification and the plan to a reviewer who had no part in them, who ran short ngspice decks of their own against them (R-1 to R-9). C7 and the first pulse's high time went to a second reviewer (R-10 to R-13). C1 as first built is shown with the fix that R-1 forced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After a first clock pulse 0.2 ns before the data, the extracted view's reference CLK to Q delay kept moving (271.43 to 271.98 ps for 0.5 to 8 ns after the pulse), so doubling the relaxed skew moved it by 0.155 ps, past the plan's 0.1 ps.
+     - high
+     - First built as an operating-point start with no clock pulse, which R-1 broke. Now the first pulse ends a fixed gap before the first input edge, so every run of a search sees the same history.
+     - The relaxed-skew check in every search (``contour.arc_point``).
+   * - R-1
+     - The master feedback node a_561_413 floats while CLK is low. The operating point puts it at 1.80 V, a clock pulse leaves it at 1.09 V, so the D fall setup asymptote at 0.01/0.01 was 107.67 ps from the operating point and 113.69 ps after a pulse, 6 ps optimistic.
+     - high
+     - A first pulse with 16.7 ps edges, 0.5 ns high, ending 0.5 ns before the first input edge; the nodeset on the slave latch net makes it reload the stored value without a Q edge, and Q is checked just before the first data edge. The floating node's level also depends on how long that pulse stays high: the D fall setup asymptote at 0.01/0.01 was 113.50, 113.65, 113.86 and 114.01 ps after 0.3, 0.5, 1 and 2 ns high, so the written setup belongs to a 0.5 ns first high phase and the report states it.
+     - The start table of ``kisetta convergence`` in reports/dfxtp_1_tt.md (gaps of 0.2 to 2 ns, high times of 0.3 to 2 ns).
+   * - R-2
+     - The start check compares Q with the pulsed pin's start level, which is wrong for edfxtp_1 DE rise when !D&Q and sdfxtp_1 SCE when D&!SCD, and blind on dlclkp_1, whose GCLK is low in both latch states. The other cells need their own storage nets (a_1108_47# on dfrtp_4, a_1349_413# on sdfxtp_1, a_791_264# on edfxtp_1).
+     - medium
+     - Each arc must carry its stored value, nodeset net and checked net.
+     - Not built: the kisetta:cell rows of signoff/pending carry the rule.
+   * - C2
+     - At CLK 1.5 ns, D 0.01 ns, D rise, the hold needed grows with setup (122.7 ps at 43.8 ps setup, 129.5 ps relaxed), a 6.7 ps rise that the plan's 1 ps rule would stop the grid on.
+     - high
+     - Both rises are reported, and the error is a traced point that reaches more than 1 ps into the quadrant the knee promises (``contour.knee_excess``).
+     - tests/test_contour.py (0.9 ps accepted, 1.1 ps rejected, in both skews).
+   * - R-3
+     - At C2's pair the knee is safe: no window above it failed for setups from 43.8 ps to 24 ns.
+     - low
+     - None needed.
+     - The reviewer's run.
+   * - R-4
+     - At slow data slews the knee lies 245 to 699 ps from the asymptotes, so no traced point falls in its quadrant, and the 40 knee-only pairs trace no contour at all.
+     - medium
+     - Every knee is followed by four windows above it: 200 ps more setup, 200 ps more hold, and each skew relaxed; any failing window is an error. Windows between 200 ps and the relaxed skew are not run, so a failure there stays unseen.
+     - tests/test_contour.py (each failing window, a missing one); the unseen band is named in the closing note.
+   * - C3, R-5
+     - One convergence pair may not speak for slow slews.
+     - low
+     - The convergence run traces 0.01/0.01 and 1.5/1.5 at 10, 5 and 2.5 ps, on the extracted view that the library is written from.
+     - The convergence table in reports/dfxtp_1_tt.md.
+   * - C4, R-6
+     - The chosen view's 8 by 8 grid, the other view's asymptotes at the kit's 9 pairs and the off-grid pairs may leave too little of the 60 minutes once the sigma proofs are added.
+     - medium
+     - CI searches the other view's asymptotes only (no knee). The 2-core CI time is measured and recorded in the README; no ceiling on planned transients was added, because every search is already limited by its step and shift counts.
+     - README.
+   * - C5, R-7
+     - The wrong-edge fault at CLK 0.01 ns moves the reference by 8.33 ps but the knees by about 0.8 ps, inside their tolerance, so only the reference comparison caught it.
+     - medium
+     - Both deck faults rerun the knees at 0.01/0.01 and at 1.5/0.5 ns, where the clock ramp start lies 1.25 ns before its 50% point.
+     - signoff/dfxtp_1_tt.toml; the recorded fault runs below.
+   * - R-8
+     - The committed wrong-edge patch named vectors that C1 had removed, and with lib/ empty the knee command printed the expected text on a clean tree too.
+     - medium
+     - The patch was rewritten, the library is committed, and a missing library or a search error prints its own message; the fault entries match only "knee check failed".
+     - The recorded fault runs below.
+   * - C6, R-9
+     - The off-grid pairs skipped CLK 0.1 to 0.25 and 0.5 to 1.0 ns. At CLK 0.01 ns the D rise knee setup at D 0.75 ns missed interpolation between 0.5 and 1.0 ns by 5.1 ps, and at D 0.01 ns the knee hold at CLK 0.75 ns by 3.1 ps.
+     - high
+     - 0.75 ns is added to both axes of the constraint index, and the check runs at the midpoint of every interval, paired on the diagonal and the anti-diagonal (13 pairs).
+     - ``kisetta offgrid`` in CI; its table in reports/dfxtp_1_tt.md.
+
+   * - C7
+     - In the plain view at CLK 1.5 ns the reference delay creeps with the relaxed skew (D rise 286.73, 286.83, 286.94 ps at 3, 6 and 12 ns), so doubling it moved the reference by 0.102 ps at D 0.01 and 0.5 ns and stopped the run.
+     - high
+     - The other view, searched only for its asymptotes at the kit's 9 pairs, lists a point that fails its own checks as a miss with its message; the library view stays strict, and no library is written from a grid that lists a failure.
+     - tests/test_compare.py (one miss, rise and fall misses in both orders, a point both measured and missed, every point missed); tests/test_flow.py (no library from a failed grid).
+   * - R-10
+     - The two missed plain points are the worst of their arcs (setup rise +88 ps, hold fall -97 ps when bisected directly), so the medians over the rest read 29.7% and 18.3% against 40.0% and 18.9% over all nine, and hold fall read as meeting 25%. The reviewer proposed a signed check that accepts a rise of up to 0.5 ps.
+     - medium
+     - An arc with a missed point now reads undecided, never met. The signed check was not adopted, because it would widen the plan's 0.1 ps bound for one sign; the two points stay listed misses.
+     - tests/test_compare.py; the pending row kisetta:plain:relaxed_skew.
+   * - R-11
+     - The library view's margin is wide at tt (largest change 0.006 ps over the 128 points), but with the kit's tt models at 125 C the same pair drifts 0.055 ps, with ff models at 1.95 V and 125 C 0.079 ps, and 0.108 ps after a 5 ns first high phase, which would stop a strict library run.
+     - high (next release)
+     - None yet: tt at 25 C is the only corner built.
+     - The kisetta:corner rows of signoff/pending carry the figures.
+   * - R-12
+     - A register in a design is clocked high for half a period. After 5, 10, 20 and 50 ns high the D fall setup at 0.01/0.01 is 114.29, 114.38, 114.47 and 114.56 ps against 113.65 ps after the bench's 0.5 ns, so the written setup is 0.64 ps optimistic for a 5 ns high phase (0.37 ps at 1.5/0.01, 0.60 ps at 0.01/1.5); holds did not move.
+     - medium
+     - Kept at 0.5 ns, stated in the report and the README. A 5 ns first high phase costs about 1,300 CPU-seconds more on the grid.
+     - The pending row kisetta:contour:first_high_phase.
+   * - R-13
+     - The comparison-only mode had no tests, a miss that duplicated a measured point removed it silently, and nothing stopped a library from a grid that carried failures.
+     - medium
+     - All three are now errors or tested (see C7).
+     - tests/test_compare.py, tests/test_flow.py.
 
 Review cases against the plan
 -----------------------------

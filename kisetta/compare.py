@@ -245,6 +245,10 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
             for j, data_slew in enumerate(data_index):
                 key = (mapping["pulse"], round(clk_slew, 9), round(data_slew, 9))
                 if key in misses:
+                    if any(point["arc"] == key[0] and round(point["clk_slew"], 9) == key[1]
+                           and round(point["data_slew"], 9) == key[2] for point in checked):
+                        raise CompareError(f"{mapping['pulse']} pulse at CLK {clk_slew} ns, "
+                                           f"D {data_slew} ns is both measured and missed")
                     missed.append({"clk_slew": clk_slew, "data_slew": data_slew,
                                    "error": misses[key]})
                     continue
@@ -260,11 +264,15 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
                                        (point[f"knee_{side}"] - point[f"{side}_asymptote"]) * 1e12),
                 })
         errors = [row["error"] for row in rows]
+        if not errors:
+            raise CompareError(f"{name}: every kit slew pair was missed")
         median = _median(errors, name)
         result[name] = {"timing_type": mapping["timing_type"], "table": mapping["table"],
                         "pulse": mapping["pulse"], "points": rows, "errors": errors,
                         "median": median, "bound": CONSTRAINT_BOUND,
-                        "meets": median <= CONSTRAINT_BOUND, "missed": missed}
+                        # with points missed the bound is undecided, never met
+                        "meets": None if missed else median <= CONSTRAINT_BOUND,
+                        "missed": missed}
     return result
 
 

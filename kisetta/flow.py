@@ -303,6 +303,9 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     grid = read_json(results_dir(corner_name, view) / f"{cell}.{grid_tag}.json")
     if grid["pushout"] != pushout:
         raise FlowError(f"{cell}: constraints were searched at pushout {grid['pushout']}")
+    if grid.get("failed"):
+        raise FlowError(f"{cell}: {len(grid['failed'])} points of the {view} grid failed "
+                        f"their checks, so no library is written from it")
     tables = delays["tables"]
     capacitance = delays["capacitance"]
     clk_index, data_index, setup, hold = constraint_tables(grid["points"])

@@ -86,8 +86,9 @@ def _constraints(compare, lines):
                        if p["knee_offset_ps"] is not None]
             spread = (f"{min(offsets):.1f} to {max(offsets):.1f}" if offsets
                       else "no knee searched")
+            meets = {True: "yes", False: "no", None: "undecided"}[arc["meets"]]
             lines.append(f"| {ARC_NAMES[name]} | {_pct(arc['median'])} | "
-                         f"{'yes' if arc['meets'] else 'no'} | {worst['signed_ps']:+.1f} at "
+                         f"{meets} | {worst['signed_ps']:+.1f} at "
                          f"CLK {worst['clk_slew']}, D {worst['data_slew']} | {spread} |")
         lines.append("")
         for name, arc in constraints["arcs"].items():

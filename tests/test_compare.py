@@ -471,3 +471,54 @@ def test_compare_cell_unknown_kit_cell(tmp_path):
     root = results_tree(tmp_path)
     with pytest.raises(CompareError, match="cannot read the kit tables"):
         compare_cell(CELL, "tt", results_root=root, figures=tmp_path / "figures")
+
+
+# points that failed their own checks in a comparison-only run
+
+def without(points, arc, data):
+    return [p for p in points if not (p["arc"] == arc and p["data_slew"] == data)]
+
+
+def miss(arc, data, clk=0.01):
+    return {"arc": arc, "clk_slew": clk, "data_slew": data, "error": f"{arc} {data} moved"}
+
+
+def test_one_miss_is_listed_and_left_out_of_the_median():
+    points = without(three_points([0.12e-9, 5e-12, -45e-12]), "rise", 0.5)
+    errors = constraint_errors(points, three_point_setup_kit([0.1, 0.002, -0.05]),
+                               failed=[miss("rise", 0.5)])
+    arc = errors["setup_rise"]
+    assert arc["errors"] == pytest.approx([0.20, 0.10])
+    assert arc["missed"] == [{"clk_slew": 0.01, "data_slew": 0.5, "error": "rise 0.5 moved"}]
+    # a missed point leaves the bound undecided, never met
+    assert arc["meets"] is None
+    assert errors["setup_fall"]["missed"] == [] and errors["setup_fall"]["meets"] is not None
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_rise_and_fall_misses_in_both_orders(order):
+    points = three_points([0.12e-9, 5e-12, -45e-12])
+    points = without(without(points, "rise", 1.5), "fall", 0.01)
+    failed = [miss("rise", 1.5), miss("fall", 0.01)]
+    if order[0] == "fall":
+        failed.reverse()
+    errors = constraint_errors(points, three_point_setup_kit([0.1, 0.002, -0.05]), failed=failed)
+    assert [m["data_slew"] for m in errors["setup_rise"]["missed"]] == [1.5]
+    assert [m["data_slew"] for m in errors["hold_fall"]["missed"]] == [1.5]
+    assert [m["data_slew"] for m in errors["setup_fall"]["missed"]] == [0.01]
+    assert [m["data_slew"] for m in errors["hold_rise"]["missed"]] == [0.01]
+    assert errors["setup_rise"]["errors"] == pytest.approx([0.20, 0.30])
+
+
+def test_a_miss_that_is_also_measured_raises():
+    points = three_points([0.12e-9, 5e-12, -45e-12])
+    with pytest.raises(CompareError, match="both measured and missed"):
+        constraint_errors(points, three_point_setup_kit([0.1, 0.002, -0.05]),
+                          failed=[miss("rise", 0.5)])
+
+
+def test_every_point_missed_raises():
+    points = [p for p in three_points([0.12e-9, 5e-12, -45e-12]) if p["arc"] == "fall"]
+    failed = [miss("rise", data) for data in (0.01, 0.5, 1.5)]
+    with pytest.raises(CompareError, match="every kit slew pair was missed"):
+        constraint_errors(points, three_point_setup_kit([0.1, 0.002, -0.05]), failed=failed)

@@ -1,8 +1,10 @@
+import json
 import random
 
 import pytest
 
 from kisetta.deck import ConstraintDeck
+from kisetta import flow
 from kisetta.flow import FlowError, constraint_jobs, constraint_tables
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -155,3 +157,15 @@ def test_groups_render(chain):
                 assert read == before
             else:
                 assert read == set()
+
+
+def test_no_library_from_a_grid_with_failed_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    folder = tmp_path / "results" / "tt" / "extracted"
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.delays.json").write_text(json.dumps({"tables": {}, "capacitance": {}}))
+    grid = {"pushout": 0.10, "points": [],
+            "failed": [{"arc": "rise", "clk_slew": 1.5, "data_slew": 0.01, "error": "moved"}]}
+    (folder / f"{CELL}.grid.json").write_text(json.dumps(grid))
+    with pytest.raises(flow.FlowError, match="1 points of the extracted grid failed"):
+        flow.cell_results(CELL, "tt", "extracted")
