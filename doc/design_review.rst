@@ -204,3 +204,25 @@ Review cases against the plan
      - high
      - Compare the written sigma with the run's regression estimate (fitted sensitivities times the known device sigmas plus residual variance), and print the plain standard deviation beside it.
      - Not built: kisetta:proof:sigma_placement.
+
+Fault runs
+----------
+
+Each planted fault was run once by ``signoff run signoff/dfxtp_1_tt.toml`` at commit 6a57605 before it was relied on. The library values are those of lib/tt/sky130_fd_sc_hd__dfxtp_1.lib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 52 26
+
+   * - Fault
+     - What moved
+     - Bound passed
+   * - pulse_tables_swapped
+     - The rebuilt library holds setup rise_constraint 0.1644 ns and setup fall_constraint 0.1054 ns at CLK 0.01 ns / D 0.01 ns, the committed one the reverse; the hold tables swap likewise.
+     - rebuilt (1% or 0.5 ps)
+   * - pushout_wrong_clock_edge
+     - Reference delay of the D rise pulse 280.50 ps against cell_rise 271.45 ps at CLK 0.01 ns, and 1744.27 ps against 493.99 ps at CLK 1.5 ns; D rise hold at CLK 1.5 ns / D 0.5 ns 121.93 ps against 134.60 ps.
+     - reference against the CLK to Q table, and the knees (1% or 0.5 ps)
+   * - master_d_nfet_length_doubled
+     - D rise setup 128.92 ps against 105.42 ps at CLK 0.01 ns / D 0.01 ns, and 313.96 ps against 298.15 ps at CLK 1.5 ns / D 0.5 ns; D fall hold 8.48 ps against 19.19 ps.
+     - the knees (1% or 0.5 ps)

@@ -38,7 +38,21 @@ The written setup and hold of each D pulse are the knee of its contour, bisected
 
 ## Results of the default sample
 
-FIGURES
+The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` at commit 7239662 to 029211b on this machine (deck keys in reports/dfxtp_1_tt.md, which holds the full tables).
+
+| Figure | Result | Bound |
+|---|---|---|
+| pooled median error of the CLK to Q delay and slew tables against the kit, extracted view | 5.6% (cell_rise 3.1%, cell_fall 3.8%, rise_transition 14.6%, fall_transition 4.5%) | 10% |
+| the same, plain view | 23.9% (28.4%, 37.9%, 13.6%, 15.0%) | 25% |
+| netlist view the library is written from | extracted | |
+| worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.81 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
+| worst timed-path error, OpenSTA against ngspice | 3.2% (rise transition at the capture D pin) | 10% |
+| constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.9%, hold fall 5.6% | reported against 25% |
+| `signoff run signoff/dfxtp_1_tt.toml` | SIGNOFF PASS, with the three planted faults caught | |
+
+The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
+
+CI_TIME
 
 ## Layout
 
