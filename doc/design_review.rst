@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any deck was written (DR-1 to DR-14), and the changes made while dfxtp_1 was built at tt were given to a reviewer who had no part in them (R-1 onwards). The review cases raised against the plan after it was written are I-1 and I-2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row where its part is not built yet.
+Findings DR-1 to DR-14 were raised against the plan before any deck was written. The changes made while dfxtp_1 was built at tt were given to reviewers who had no part in them, who tried to break them with worked cases (R-1 onwards). The review cases raised against the plan after it was written are I-1 and I-2. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or the pending row where its part is not built yet.
 
 Findings of the plan
 --------------------

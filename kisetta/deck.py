@@ -1,4 +1,3 @@
-import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -322,7 +321,3 @@ class ConstraintDeck:
                       q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
                       state_net=self.state_net,
                       tmax=f"{self.tmax:.3e}", jobs=jobs)
-
-
-def digest(text):
-    return hashlib.sha256(text.encode()).hexdigest()
