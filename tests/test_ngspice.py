@@ -393,7 +393,8 @@ def test_run_many_empty(tmp_path):
 
 def test_worker_count(monkeypatch):
     monkeypatch.delenv("KISETTA_WORKERS", raising=False)
-    assert pool.worker_count() == os.cpu_count()
+    # the cores this process may use, which taskset can limit below os.cpu_count()
+    assert pool.worker_count() == len(os.sched_getaffinity(0))
     assert pool.worker_count(1) == 1
     monkeypatch.setenv("KISETTA_WORKERS", "3")
     assert pool.worker_count() == 3
