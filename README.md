@@ -50,9 +50,11 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.9%, hold fall 5.6% | reported against 25% |
 | `signoff run signoff/dfxtp_1_tt.toml` | SIGNOFF PASS, with the three planted faults caught | |
 
+signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
+
 The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
 
-CI_TIME
+`.ci/run` in a fresh clone of commit 548d6e8, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 30 min 51 s, of which the sample's characterisation took about 24 minutes and `signoff run` about 4.
 
 ## Layout
 
