@@ -54,7 +54,7 @@ signoff computes the kit median of the delay and slew tables on its own (5.56%, 
 
 The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
 
-`.ci/run` in a fresh clone of commit 548d6e8, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 30 min 51 s, of which the sample's characterisation took about 24 minutes and `signoff run` about 4.
+`.ci/run` in a fresh clone of commit 548d6e8, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 30 min 51 s; signoff's fault checks took 192 s of that.
 
 ## Layout
 
