@@ -6,12 +6,13 @@ from pathlib import Path
 from . import flow, kit
 from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, CheckFailed, knee_against_library,
                      off_grid_errors)
+from .compare import CompareError
 from .contour import SearchError
 from .deck import DeckError
 from .ngspice import RunError
+from .stacheck import CheckError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfxtp_1"
-COMMITTED = Path("lib")
 
 
 def _pair(text):
@@ -43,7 +44,7 @@ def command_constraints(args):
     for cell in _cells(args):
         view = args.view or flow.chosen_view(cell, args.corner)
         if args.pairs == "kit":
-            pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
+            pairs = flow.KIT_PAIRS
             full = []
             tag = "kit"
         else:
@@ -96,7 +97,7 @@ def command_offgrid(args):
     rows, worst, passed = off_grid_errors(points, written, OFF_GRID_PAIRS)
     summary = {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
                "bound": OFF_GRID_BOUND, "rows": rows, "worst": worst, "passed": passed}
-    flow._write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
     for row in rows:
         print(f"CLK {row['clk_slew']:5.2f} D {row['data_slew']:5.2f} D {row['pulse']:4s} "
               f"{row['figure']:10s} direct {row['direct'] * 1e12:9.2f} ps  library "
@@ -144,7 +145,7 @@ def command_path(args):
                                          cell=cell)
     except PathError as error:
         raise CheckFailed(f"timed-path check failed: {error}") from None
-    flow._write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
                      {"cell": cell, "corner": args.corner, "view": view,
                       "library": str(library), "bound": BOUND, "rows": rows,
                       "worst": worst, "passed": passed})
@@ -182,8 +183,7 @@ def command_all(args):
         other = [v for v in flow.VIEWS if v != view][0]
         flow.constraints(cell, args.corner, view, workers=args.workers)
         # the other view is compared with the kit by its asymptotes alone
-        kit_pairs = [(c, d) for c in flow.KIT_CONSTRAINT_INDEX for d in flow.KIT_CONSTRAINT_INDEX]
-        flow.constraints(cell, args.corner, other, pairs=kit_pairs, full_pairs=[],
+        flow.constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS, full_pairs=[],
                          workers=args.workers, tag="kit", knee=False, strict=False)
     command_compare(args)
     command_lib(args)
@@ -230,8 +230,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.function(args)
-    except (flow.FlowError, kit.KitError, RunError, SearchError, DeckError,
-            CheckFailed) as error:
+    except (flow.FlowError, kit.KitError, RunError, SearchError, DeckError, CheckFailed,
+            CheckError, CompareError) as error:
         print(f"kisetta {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

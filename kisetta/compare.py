@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import statistics
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import kit
+from .flow import write_json
 
 VIEWS = ("plain", "extracted")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -331,13 +331,6 @@ def _constraint_file(folder, cell):
     return None
 
 
-def _write_json(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    os.replace(temporary, path)
-
-
 def compare_cell(cell, corner, results_root="build/results", out=None,
                  figures="reports/figures", kit_cell=None, output="Q", data="D"):
     """compare both views of one cell against the kit, write CELL.compare.json and return its content"""
@@ -406,5 +399,5 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
                 "note": f"no {cell}.grid.json or {cell}.kit.json under {root / corner / view}"}
         report["views"][view] = section
 
-    _write_json(out, report)
+    write_json(out, report)
     return report

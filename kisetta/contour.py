@@ -69,16 +69,6 @@ class ArcPoint:
             return None
         return knee_excess(self.contour, self.knee_setup, self.knee_hold)
 
-    def liberty(self):
-        """(setup table, setup value, hold table, hold value) for this pulse
-
-        A rising pulse is set up by a rising D edge and held by the falling
-        return edge, so it fills setup rise_constraint and hold fall_constraint.
-        """
-        if self.arc == "rise":
-            return ("rise_constraint", self.knee_setup, "fall_constraint", self.knee_hold)
-        return ("fall_constraint", self.knee_setup, "rise_constraint", self.knee_hold)
-
 
 def largest_rise(points):
     """largest growth of the needed setup as the hold grows, over traced points"""

@@ -13,6 +13,7 @@ BUILD = Path("build")
 SIGNOFF_CONFIG = Path("signoff/dfxtp_1_tt.toml")
 CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
+KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
 
@@ -66,7 +67,9 @@ def results_dir(corner, view):
     return path
 
 
-def _write_json(path, data):
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(path.suffix + ".tmp")
     temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     os.replace(temporary, path)
@@ -122,7 +125,7 @@ def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
         data = {"cell": cell, "corner": corner_name, "view": view, "tables": tables,
                 "capacitance": capacitance, "deck": result.key}
         out = results_dir(corner_name, view) / f"{cell}.delays.json"
-        _write_json(out, data)
+        write_json(out, data)
         written[view] = out
     return written
 
@@ -175,7 +178,7 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     if pairs is None:
         pairs = [(c, d) for c in CONSTRAINT_INDEX for d in CONSTRAINT_INDEX]
     if full_pairs is None:
-        full_pairs = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
+        full_pairs = KIT_PAIRS
     path = netlist(cell, view)
     ports = _ports(cell, view)
     decks, jobs = [], []
@@ -208,7 +211,7 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
             "points": points, "failed": failed}
     out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
-    _write_json(out, data)
+    write_json(out, data)
     return out
 
 
@@ -408,5 +411,5 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
     data = {"cell": cell, "corner": corner_name, "view": view, "pairs": [list(p) for p in pairs],
             "runs": runs, "starts": starts}
     out = results_dir(corner_name, view) / f"{cell}.convergence.json"
-    _write_json(out, data)
+    write_json(out, data)
     return out

@@ -335,11 +335,3 @@ def test_missing_contour_figure():
     with pytest.raises(SearchError, match="r00_sh100_pass"):
         point(figures, full=True)
     assert point(figures, full=False).contour == []
-
-
-def test_liberty_mapping():
-    rise = point(job_figures(), arc="rise")
-    fall = point(job_figures(), arc="fall")
-    assert rise.liberty() == ("rise_constraint", rise.knee_setup, "fall_constraint", rise.knee_hold)
-    assert fall.liberty() == ("fall_constraint", fall.knee_setup, "rise_constraint", fall.knee_hold)
-    assert rise.knee_setup != rise.knee_hold
