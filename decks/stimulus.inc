@@ -7,6 +7,11 @@ let e_t1s = e_tclk - e_ts - e_dh
 let e_t1e = e_tclk - e_ts + e_dh
 let e_t2s = e_tclk + e_th - e_dh
 let e_t2e = e_tclk + e_th + e_dh
+* an empty data window runs too, with the two ramps cancelling so D holds its start level
+if (e_ts + e_th) le 0
+  let e_t2s = e_t1s
+  let e_t2e = e_t1e
+end
 let e_c0 = e_tclk - e_ch
 let e_c1 = e_tclk + e_ch
 let e_last = e_c1

@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
-from .deck import ABOVE_WINDOWS, CONTOUR_OFFSETS, relaxed_skew
+from .deck import ABOVE_WINDOWS, CONTOUR_OFFSETS, MAX_BRACKET, relaxed_skew
 
-MAX_BRACKET = 0.1e-12
 RELAXED_TOLERANCE = 0.1e-12
 MAX_RISE = 1e-12
 
@@ -17,7 +16,8 @@ class Search:
     passing: float
     failing: float
     valid: bool
-    shifts: int
+    misses: int
+    steps: int
 
     @property
     def width(self):
@@ -115,7 +115,8 @@ def _search(figures, job, suffix):
                     passing=_figure(figures, f"{name}_pass"),
                     failing=_figure(figures, f"{name}_fail"),
                     valid=_figure(figures, f"{name}_valid") == 1,
-                    shifts=int(_figure(figures, f"{name}_shifts")))
+                    misses=int(_figure(figures, f"{name}_misses")),
+                    steps=int(_figure(figures, f"{name}_steps")))
     if not search.valid:
         raise SearchError(f"{name}: the bracket was never valid")
     if search.width > MAX_BRACKET * (1 + 1e-6):

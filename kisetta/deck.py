@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -5,9 +6,11 @@ from string import Template
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MODELS = "libs.tech/combined/sky130.lib.spice"
 
-RESOLUTION = 5e-14
-MAX_STEPS = 18
-MAX_SHIFTS = 2
+MAX_BRACKET = 0.1e-12
+MARGIN = 0.05e-12
+PAST_ROOT = 0.045e-12
+FIGURE_BAND = 0.9
+MAX_SLEW = 1.5
 CONTOUR_OFFSETS = (5e-12, 10e-12, 20e-12, 50e-12, 100e-12)
 NEIGHBOUR_WIDTH = 40e-12
 CONTOUR_MARGIN = 20e-12
@@ -72,6 +75,14 @@ def relaxed_skew(clk_slew_ns, data_slew_ns):
     return max(1e-9, max(ramp(clk_slew_ns), ramp(data_slew_ns)) + 0.5e-9)
 
 
+# every bracket lies inside plus or minus the relaxed skew of its pair
+WIDEST = 2 * relaxed_skew(MAX_SLEW, MAX_SLEW)
+HALVINGS = math.ceil(math.log2(WIDEST / MAX_BRACKET))
+# at worst two secant steps that shrink the bracket by the margin alone, then a midpoint
+MAX_STEPS = 3 * HALVINGS
+MAX_MISSES = HALVINGS
+
+
 @dataclass
 class Job:
     """one pulse arc at one slew pair"""
@@ -81,7 +92,8 @@ class Job:
     data_slew: float
     full: bool = False
     neighbour: "Job | None" = None
-    knee_seed: tuple | None = None
+    # predicted value and half-width of the sa, ha or knee search, from the caller
+    seeds: dict = field(default_factory=dict)
     knee: bool = True
     searches: list = field(default_factory=list)
 
@@ -96,10 +108,11 @@ class ConstraintDeck:
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
                  connections=None, ports=None, title="", init_gap=INIT_GAP,
-                 init_high=INIT_HIGH):
+                 init_high=INIT_HIGH, secant=True):
         if arc not in ("rise", "fall"):
             raise DeckError(f"unknown pulse arc {arc!r}")
         self.arc = arc
+        self.secant = secant
         self.state_net = state_net
         self.init_gap = init_gap
         self.init_high = init_high
@@ -152,18 +165,22 @@ class ConstraintDeck:
                             result=result))
         return "\n".join(lines)
 
-    def _bisect(self, job, suffix, pass_end, fail_end, setup_skew, hold_skew):
+    def _bisect(self, job, suffix, pass_end, fail_end, pass_limit, fail_limit, setup_skew,
+                hold_skew):
         search = f"{job.name}_{suffix}"
         result = self.vector(f"r_{search}")
         job.searches.append(suffix)
-        for vec in ("b_pass", "b_fail", "b_width", "b_dir", "b_steps", "b_shifts",
-                    "b_phase", "b_k", "b_valid", "b_failseen", "b_x"):
+        for vec in ("b_pass", "b_fail", "b_plim", "b_flim", "b_dir", "b_fpass", "b_ffail",
+                    "b_phase", "b_failseen", "b_misses", "b_k", "b_nsec", "b_last",
+                    "b_valid", "b_width", "b_w0", "b_mode", "b_r", "b_x", "b_grow", "b_g", "b_gp", "b_gf"):
             self.vector(vec)
         return render("bisect.inc", search=search, result=result,
-                      pass_end=pass_end, fail_end=fail_end,
-                      setup_skew=setup_skew, hold_skew=hold_skew,
-                      resolution=f"{RESOLUTION:.3e}", max_steps=MAX_STEPS,
-                      max_shifts=MAX_SHIFTS,
+                      pass_end=pass_end, fail_end=fail_end, pass_limit=pass_limit,
+                      fail_limit=fail_limit, setup_skew=setup_skew, hold_skew=hold_skew,
+                      resolution=f"{MAX_BRACKET * (1 + 1e-9):.9e}",
+                      margin=f"{MARGIN:.3e}", offset=f"{PAST_ROOT:.3e}", band=FIGURE_BAND,
+                      secant=1 if self.secant else 0, max_steps=MAX_STEPS,
+                      max_misses=MAX_MISSES,
                       evaluate=indent(self._evaluate(search, job.arc)))
 
     def _job_constants(self, job):
@@ -196,7 +213,7 @@ class ConstraintDeck:
                  f"D slew {job.data_slew} ns", self._job_constants(job)]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
-                     "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail"):
+                     "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig"):
             self.vector(name)
 
         # reference delay, and the same with the relaxed skew doubled
@@ -207,23 +224,21 @@ class ConstraintDeck:
 
         # asymptotes, each with the other skew relaxed
         near = job.neighbour
-        if near is None:
-            sa_pass, sa_fail = relaxed_text, f"-{relaxed_text}"
-            ha_pass, ha_fail = relaxed_text, f"-{relaxed_text}"
-        else:
-            # a wider step in data slew moves the point further
-            step = RAMP_SHARE * abs(ramp(job.data_slew) - ramp(near.data_slew))
-            width = NEIGHBOUR_WIDTH + step
-            sa_seed = self._predicted(job, "sa")
-            ha_seed = self._predicted(job, "ha")
-            sa_pass = f"min_of({sa_seed} + {width:.3e}, {relaxed_text})"
-            sa_fail = f"{sa_seed} - {width:.3e}"
-            ha_pass = f"min_of({ha_seed} + {width:.3e}, {relaxed_text})"
-            ha_fail = f"{ha_seed} - {width:.3e}"
-        parts.append(self._clamped("b_seed", sa_pass))
-        parts.append(self._bisect(job, "sa", "b_seed", sa_fail, "b_x", relaxed_text))
-        parts.append(self._clamped("b_seed", ha_pass))
-        parts.append(self._bisect(job, "ha", "b_seed", ha_fail, relaxed_text, "b_x"))
+        ends = {}
+        for suffix in ("sa", "ha"):
+            if suffix in job.seeds:
+                ends[suffix] = self._seeded(job.seeds[suffix])
+            elif near is not None:
+                # a wider step in data slew moves the point further
+                step = RAMP_SHARE * abs(ramp(job.data_slew) - ramp(near.data_slew))
+                ends[suffix] = self._seeded((self._predicted(job, suffix),
+                                             NEIGHBOUR_WIDTH + step))
+            else:
+                ends[suffix] = (relaxed_text, f"-{relaxed_text}")
+        parts.append(self._bisect(job, "sa", *ends["sa"], relaxed_text, f"-{relaxed_text}",
+                                  "b_x", relaxed_text))
+        parts.append(self._bisect(job, "ha", *ends["ha"], relaxed_text, f"-{relaxed_text}",
+                                  relaxed_text, "b_x"))
         sa = f"r_{job.name}_sa"
         ha = f"r_{job.name}_ha"
 
@@ -239,31 +254,44 @@ class ConstraintDeck:
                         (f"hs{tag}", f"{ha} - 5e-12", f"{sa} + {offset:.3e}", "b_x"),
                         (f"sh{tag}", f"{sa} - 5e-12", "b_x", f"{ha} + {offset:.3e}")):
                     if previous is None:
-                        parts.append(self._clamped("b_seed", relaxed_text))
+                        self.vector("b_seed")
+                        parts.append(f"let b_seed = {relaxed_text}")
                     else:
                         parts.append(self._seed_after(f"r_{job.name}_{suffix[:2]}{previous}",
                                                       fail))
-                    parts.append(self._bisect(job, suffix, "b_seed", fail, setup, hold))
+                    parts.append(self._bisect(job, suffix, "b_seed", fail, relaxed_text,
+                                              f"-{relaxed_text}", setup, hold))
                 previous = tag
 
         if not job.knee:
             parts.append(f'echo "{job.name}_count = $&e_count"')
             return "\n".join(parts)
 
-        # knee on the diagonal from the corner of the asymptotes
-        if job.knee_seed is not None:
-            knee_pass, knee_fail = job.knee_seed
+        # knee on the diagonal from the corner of the asymptotes; it passes
+        # wherever both skews reach the relaxed one, and the failing end starts
+        # where the data window is empty if the corner itself has none
+        for name in ("b_kpass", "b_kfail"):
+            self.vector(name)
+        parts.append("\n".join([
+            f"let b_kpass = {relaxed_text} - {sa}",
+            f"if {ha} lt {sa}",
+            f"  let b_kpass = {relaxed_text} - {ha}",
+            "end",
+            "let b_kfail = 0",
+            f"if ({sa} + {ha}) lt 0",
+            f"  let b_kfail = -({sa} + {ha}) / 2",
+            "end"]))
+        if "knee" in job.seeds:
+            knee_pass, knee_fail = self._seeded(job.seeds["knee"])
         elif near is None:
             # the knee moves away from the corner as the data ramp slows,
             # because a narrow pulse of slow edges never reaches the rail
-            knee_pass = f"{FIRST_KNEE_PASS + 0.5 * ramp(job.data_slew):.3e}"
-            knee_fail = "0"
+            knee_pass = f"b_kfail + {FIRST_KNEE_PASS + 0.5 * ramp(job.data_slew):.3e}"
+            knee_fail = "b_kfail"
         else:
-            seed = self._predicted(job, "knee")
             width = KNEE_WIDTH + RAMP_SHARE * abs(ramp(job.data_slew) - ramp(near.data_slew))
-            knee_pass = f"{seed} + {width:.3e}"
-            knee_fail = f"{seed} - {width:.3e}"
-        parts.append(self._bisect(job, "knee", knee_pass, knee_fail,
+            knee_pass, knee_fail = self._seeded((self._predicted(job, "knee"), width))
+        parts.append(self._bisect(job, "knee", knee_pass, knee_fail, "b_kpass", "b_kfail",
                                   f"{sa} + b_x", f"{ha} + b_x"))
 
         # windows above the knee, away from the traced points, must pass too
@@ -296,15 +324,15 @@ class ConstraintDeck:
                           f"  let b_seed = {fail} + {CONTOUR_MARGIN:.3e}",
                           "end"])
 
-    def _clamped(self, name, expression):
-        """nutmeg has no min(); expand min_of(a, b) into an if"""
-        self.vector(name)
-        if not expression.startswith("min_of("):
-            return f"let {name} = {expression}"
-        inner = expression[len("min_of("):-1]
-        first, second = [part.strip() for part in inner.rsplit(",", 1)]
-        return "\n".join([f"let {name} = {first}", f"if {name} gt {second}",
-                          f"  let {name} = {second}", "end"])
+    @staticmethod
+    def _seeded(seed):
+        """passing and failing ends of a prediction plus or minus a half-width"""
+        prediction, half_width = seed
+        if not half_width > 0:
+            raise DeckError(f"a seed half-width must be positive, got {half_width}")
+        if not isinstance(prediction, str):
+            prediction = f"{prediction:.9e}"
+        return f"({prediction}) + {half_width:.3e}", f"({prediction}) - {half_width:.3e}"
 
     def text(self):
         if not self.jobs:

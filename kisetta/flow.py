@@ -225,7 +225,7 @@ def point_record(point, key):
             "largest_hold_rise": point.largest_hold_rise if point.contour else None,
             "knee_excess": point.knee_excess if point.contour else None,
             "transients": point.transients, "deck": key,
-            "brackets": {name: [s.failing, s.passing, s.shifts]
+            "brackets": {name: [s.failing, s.passing, s.misses, s.steps]
                          for name, s in point.searches.items()}}
 
 
