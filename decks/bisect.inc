@@ -8,9 +8,15 @@ if b_plim lt b_flim
   let b_dir = -1
 end
 
-* start inside the unseeded bracket
+* a start bracket that crosses a limit is moved back inside, keeping its width
+let b_width = abs(b_pass - b_fail)
+if (b_fail - b_flim) * b_dir lt 0
+  let b_fail = b_flim
+  let b_pass = b_flim + b_dir * b_width
+end
 if (b_pass - b_plim) * b_dir gt 0
   let b_pass = b_plim
+  let b_fail = b_plim - b_dir * b_width
 end
 if (b_fail - b_flim) * b_dir lt 0
   let b_fail = b_flim
@@ -29,8 +35,7 @@ let b_k = 0
 let b_nsec = 0
 let b_last = 0
 let b_valid = 0
-let b_width = abs(b_pass - b_fail)
-let b_w0 = b_width
+let b_w0 = 0
 while 1
   let b_width = abs(b_pass - b_fail)
   if b_phase eq 2
@@ -51,6 +56,11 @@ while 1
       end
       let b_nsec = 0
       let b_w0 = b_width
+    end
+
+    * a bracket within twice the resolution closes at its midpoint
+    if b_width le (2 * %{resolution})
+      let b_mode = 0
     end
 
     * regula falsi on the figure, placed just past the predicted root on the
@@ -103,11 +113,11 @@ while 1
   let e_ts = %{setup_skew}
   let e_th = %{hold_skew}
 %{evaluate}
-  if abs(e_fig) gt 2
+  if abs(e_fig) gt 3
     echo "kisetta_error %{search} figure $&e_fig at $&b_x is outside the rails"
     quit
   end
-  if abs(e_fig) le 2
+  if abs(e_fig) le 3
   else
     echo "kisetta_error %{search} figure at $&b_x is not a number"
     quit
@@ -153,6 +163,7 @@ while 1
     else
       let b_ffail = b_g
       let b_phase = 2
+      let b_w0 = abs(b_pass - b_fail)
     end
   end
 
@@ -163,6 +174,7 @@ while 1
       let b_phase = 1
       if b_failseen eq 1
         let b_phase = 2
+        let b_w0 = abs(b_pass - b_fail)
       end
     else
       if (b_plim - b_pass) * b_dir le 1e-16
@@ -190,4 +202,6 @@ echo "%{search}_fail = $&b_fail"
 echo "%{search}_valid = $&b_valid"
 echo "%{search}_misses = $&b_misses"
 echo "%{search}_steps = $&b_k"
+let b_width = abs(b_pass - b_fail)
+echo "%{search}_width = $&b_width"
 let %{result} = b_pass

@@ -2,4 +2,19 @@ let e_in = (time ge e_tclk) * (v(q) le 0.1 * vdd)
 let e_tf = vecmin(time + 1 - e_in)
 let e_tail = vecmax(v(q) - 10 * (time lt e_tf))
 let e_ok = (e_vj le 0.5 * vdd) * (e_tf lt 0.5) * (e_tail le 0.1 * vdd)
+* the figure is the level margin at the pushout time in half swings; a point
+* that fails with a level margin of zero or more takes the least of the three
+* margins instead, so the figure's sign always agrees with the pass rule
 let e_fig = (0.5 * vdd - e_vj) / (0.5 * vdd)
+if e_ok eq 0
+  if e_fig ge 0
+    let e_margin = (0.1 * vdd - vecmin(v(q) + 10 * (time lt e_tclk))) / (0.5 * vdd)
+    if e_margin lt e_fig
+      let e_fig = e_margin
+    end
+    let e_margin = (0.1 * vdd - e_tail) / (0.5 * vdd)
+    if e_margin lt e_fig
+      let e_fig = e_margin
+    end
+  end
+end

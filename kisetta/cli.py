@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import flow, kit
+from . import bench, flow, kit
 from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, CheckFailed, knee_against_library,
                      off_grid_errors)
 from .compare import CompareError
@@ -172,6 +172,11 @@ def command_convergence(args):
         print(flow.convergence(cell, args.corner, view, workers=args.workers))
 
 
+def command_bench(args):
+    bench.run(args.cell, args.corner, args.view, seed=args.seed, seeded=args.seeded,
+              error_sigma=args.error_sigma, half_width=args.half_width)
+
+
 def command_all(args):
     """the default sample: one cell at one corner, from the kit to a checked library"""
     cells = _cells(args)
@@ -223,6 +228,19 @@ def parser():
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
     add("all", command_all, "the default sample, from the kit to a checked library")
+
+    # one worker only, so bench takes no --workers
+    sub = commands.add_parser("bench", help="cost of the knee search, secant against bisection")
+    sub.add_argument("--cell", default=DEFAULT_CELL)
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--view", choices=flow.VIEWS, default="extracted")
+    sub.add_argument("--seed", type=int, default=1, help="seed of the seeded draws")
+    sub.add_argument("--seeded", type=int, default=20, help="number of seeded knees")
+    sub.add_argument("--error-sigma", type=float, default=25.0,
+                     help="sigma of the seed errors in ps")
+    sub.add_argument("--half-width", type=float, default=50.0,
+                     help="half-width of the seeded brackets in ps")
+    sub.set_defaults(function=command_bench)
     return top
 
 
@@ -231,7 +249,7 @@ def main(argv=None):
     try:
         args.function(args)
     except (flow.FlowError, kit.KitError, RunError, SearchError, DeckError, CheckFailed,
-            CheckError, CompareError) as error:
+            CheckError, CompareError, bench.BenchError) as error:
         print(f"kisetta {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

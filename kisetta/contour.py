@@ -119,9 +119,12 @@ def _search(figures, job, suffix):
                     steps=int(_figure(figures, f"{name}_steps")))
     if not search.valid:
         raise SearchError(f"{name}: the bracket was never valid")
-    if search.width > MAX_BRACKET * (1 + 1e-6):
-        raise SearchError(f"{name}: final bracket {search.width * 1e12:.4f} ps is wider "
-                          f"than {MAX_BRACKET * 1e12:.1f} ps")
+    # echo prints six digits, so the width computed in the deck is checked too
+    width = _figure(figures, f"{name}_width")
+    if max(width, search.width - 1e-5 * max(abs(search.passing), abs(search.failing))) \
+            > MAX_BRACKET * (1 + 1e-6):
+        raise SearchError(f"{name}: final bracket {max(width, search.width) * 1e12:.4f} ps is "
+                          f"wider than {MAX_BRACKET * 1e12:.1f} ps")
     return search
 
 

@@ -80,6 +80,7 @@ WIDEST = 2 * relaxed_skew(MAX_SLEW, MAX_SLEW)
 HALVINGS = math.ceil(math.log2(WIDEST / MAX_BRACKET))
 # at worst two secant steps that shrink the bracket by the margin alone, then a midpoint
 MAX_STEPS = 3 * HALVINGS
+# doubling a start bracket of 0.1 ps this often spans the widest one
 MAX_MISSES = HALVINGS
 
 
@@ -207,13 +208,15 @@ class ConstraintDeck:
         return "\n".join(lines)
 
     def _job(self, job):
+        job.searches = []
         relaxed = job.relaxed
         relaxed_text = f"{relaxed:.6e}"
         parts = [f"* job {job.name}: D {job.arc}, CLK slew {job.clk_slew} ns, "
-                 f"D slew {job.data_slew} ns", self._job_constants(job)]
+                 f"D slew {job.data_slew} ns", self._job_constants(job), "let e_count = 0"]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
-                     "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig"):
+                     "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig",
+                     "e_margin"):
             self.vector(name)
 
         # reference delay, and the same with the relaxed skew doubled
@@ -328,8 +331,10 @@ class ConstraintDeck:
     def _seeded(seed):
         """passing and failing ends of a prediction plus or minus a half-width"""
         prediction, half_width = seed
-        if not half_width > 0:
-            raise DeckError(f"a seed half-width must be positive, got {half_width}")
+        # the miss count assumes a start bracket at least as wide as the final one
+        if not half_width >= MAX_BRACKET / 2:
+            raise DeckError(f"a seed half-width must be at least {MAX_BRACKET / 2:.1e} s, "
+                            f"got {half_width}")
         if not isinstance(prediction, str):
             prediction = f"{prediction:.9e}"
         return f"({prediction}) + {half_width:.3e}", f"({prediction}) - {half_width:.3e}"
@@ -349,3 +354,19 @@ class ConstraintDeck:
                       q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
                       state_net=self.state_net,
                       tmax=f"{self.tmax:.3e}", jobs=jobs)
+
+    def load_text(self):
+        """the same deck with no job, which loads the models and the cell and runs no transient"""
+        # batch ngspice exits 1 when the control section runs no analysis, so this
+        # deck prints the done line itself and quits before the end of the section
+        declarations = "\n".join(f"let {name} = 0" for name in self.vectors)
+        nets = [self.connections[port] for port in self.ports]
+        return render("dff_constraint.sp", cell=self.cell, corner=self.corner,
+                      view=self.view, title=self.title, models=self.models,
+                      section=self.section, netlist=self.netlist.name,
+                      temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
+                      connections=" ".join(nets), load=f"{self.load:.6e}",
+                      declarations=declarations, pushout=f"{self.pushout:g}",
+                      q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
+                      state_net=self.state_net,
+                      tmax=f"{self.tmax:.3e}", jobs='echo "kisetta_done"\nquit')

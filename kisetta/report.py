@@ -103,9 +103,12 @@ def _constraints(compare, lines):
 
 def _contours(grid, lines):
     lines += ["## Contours", ""]
-    lines.append("Full contours were traced at the kit's 9 slew pairs and knees alone at the "
-                 "other 40. The largest rise is the most that the needed setup grows as the "
-                 "hold grows along a traced contour; up to 1 ps is accepted.")
+    pairs = {(point["clk_slew"], point["data_slew"]) for point in grid["points"]}
+    full = {(point["clk_slew"], point["data_slew"]) for point in grid["points"]
+            if point["contour"]}
+    lines.append(f"Full contours were traced at the kit's {len(full)} slew pairs and knees alone "
+                 f"at the other {len(pairs - full)}. The largest rise is the most that the needed "
+                 "setup grows as the hold grows along a traced contour; up to 1 ps is accepted.")
     lines.append("")
     lines.append("| D pulse | CLK slew (ns) | D slew (ns) | setup asymptote (ps) | hold asymptote (ps) "
                  "| knee setup (ps) | knee hold (ps) | largest rise (ps) |")
@@ -122,7 +125,7 @@ def _contours(grid, lines):
     lines.append("")
     counts = {}
     for point in grid["points"]:
-        counts[point["deck"]] = max(counts.get(point["deck"], 0), point["transients"])
+        counts[point["deck"]] = counts.get(point["deck"], 0) + point["transients"]
     lines.append(f"The grid took {sum(counts.values())} transients in {len(decks)} decks.")
     lines.append("")
 

@@ -34,7 +34,7 @@ The stages can also be run one at a time with `python3 -m kisetta STAGE` (extrac
 
 A deck is rendered from the templates in decks/ and runs in one ngspice session that loops over slew pairs and bisection steps in its .control section. Pass and fail are judged inside the deck from measurements that cannot fail. A point passes when the CLK to Q delay is at most 1.1 times the reference delay (10% pushout, declared in the library as violation_delay_degrade_pct) and Q stays within 10% of its new rail from capture until the last input edge plus four reference delays. Each bisection ends with a bracket of at most 0.1 ps. The maximum timestep is 5 ps, the largest step where halving it moved each knee by less than 0.3 ps in the convergence run recorded in the report.
 
-The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 40.
+The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
 ## Results of the default sample
 
