@@ -9,7 +9,7 @@ import numpy
 from . import flow, kit
 from .checks import CheckFailed
 from .contour import SearchError, arc_point
-from .deck import ConstraintDeck, Job
+from .deck import MAX_BRACKET, ConstraintDeck, Job
 from .ngspice import RunError, ngspice_version, run_deck
 
 METHODS = ("secant", "bisection")
@@ -251,8 +251,8 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
         raise BenchError("--seeded needs at least one seeded knee")
     if error_sigma < 0:
         raise BenchError("--error-sigma cannot be negative")
-    if not half_width > 0:
-        raise BenchError("--half-width must be positive")
+    if not half_width >= MAX_BRACKET / 2 * 1e12:
+        raise BenchError(f"--half-width must be at least {MAX_BRACKET / 2 * 1e12:g} ps")
     corner = kit.corner(corner_name)
     netlist = flow.netlist(cell, view)
     setup = Setup(cell, corner, view, netlist, flow._ports(cell, view),

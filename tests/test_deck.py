@@ -2,7 +2,9 @@ import re
 
 import pytest
 
+from kisetta import deck as decks
 from kisetta.deck import ConstraintDeck, DeckError, DeckTemplate, Job, relaxed_skew, render, template
+from kisetta.ngspice import run_deck
 from kisetta.tables import DelayDeck
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -83,18 +85,25 @@ def declarations(lines):
 
 
 def search_ends(text):
-    """pass and fail expressions of every search, by search name"""
+    """pass and fail expressions of every search, by search name, with the line"""
+    return {name: (good, bad, index) for name, (good, bad, _, _, index)
+            in search_starts(text).items()}
+
+
+def search_starts(text):
+    """pass and fail ends and pass and fail limits of every search, with the line"""
     lines = text.splitlines()
-    ends = {}
+    starts = {}
     for index, line in enumerate(lines):
         if line.startswith("* search "):
             name = line.split()[2]
-            pass_line, fail_line = lines[index + 1], lines[index + 2]
-            assert pass_line.startswith("let b_pass = ")
-            assert fail_line.startswith("let b_fail = ")
-            ends[name] = (pass_line[len("let b_pass = "):], fail_line[len("let b_fail = "):],
-                          index)
-    return ends
+            values = []
+            for offset, vector in enumerate(("b_pass", "b_fail", "b_plim", "b_flim"), 1):
+                assert lines[index + offset].startswith(f"let {vector} = ")
+                values.append(lines[index + offset][len(f"let {vector} = "):])
+            starts[name] = (*values, index)
+    return starts
+
 
 
 def seed_lines(text, search):
@@ -144,8 +153,95 @@ def test_declarations_cover_the_bisection():
     deck, _, _ = two_job_deck()
     declared = declarations(control_lines(deck.text()))
     for name in ("b_pass", "b_fail", "b_x", "b_valid", "b_failseen", "e_ok", "e_count",
-                 "r_r00_sa", "r_r00_knee", "r_r01_ha", "r_r00_sh100", "vdd", "pushout", "tmax"):
+                 "r_r00_sa", "r_r00_knee", "r_r01_ha", "r_r00_sh100", "vdd", "pushout", "tmax",
+                 "b_plim", "b_flim", "b_fpass", "b_ffail", "b_misses", "b_k", "b_nsec",
+                 "b_last", "b_width", "b_w0", "b_mode", "b_r", "b_grow", "b_g", "b_gp",
+                 "b_gf", "b_kpass", "b_kfail", "e_fig", "e_margin"):
         assert name in declared
+
+
+def test_dropped_new_declarations_are_found():
+    deck, _, _ = two_job_deck()
+    dropped = ("let b_w0 = 0", "let b_fpass = 0", "let b_kfail = 0", "let e_fig = 0")
+    lines = [line for line in control_lines(deck.text()) if line not in dropped]
+    uses, _ = vector_uses(lines)
+    declared = declarations(lines)
+    assert {"b_w0", "b_fpass", "b_kfail", "e_fig"} <= {name for _, name in uses
+                                                        if name not in declared}
+
+
+@pytest.mark.parametrize("secant, mode", [(True, "1"), (False, "0")])
+def test_secant_switch(secant, mode):
+    deck = constraint_deck(secant=secant)
+    deck.add(Job("r00", "rise", 0.01, 0.01, full=True))
+    blocks = deck.text().split("\n* search ")[1:]
+    assert len(blocks) == 13
+    for block in blocks:
+        # the first choice of mode in each search is the switch
+        first = next(line.strip() for line in block.splitlines()
+                     if line.strip().startswith("let b_mode = "))
+        assert first == f"let b_mode = {mode}"
+
+
+def test_search_constants_in_the_deck():
+    deck, _, _ = two_job_deck()
+    text = deck.text()
+    searches = len(search_starts(text))
+    assert text.count("if b_width le 1.000000001e-13\n") == searches
+    assert text.count("if b_k ge 48\n") == searches
+    assert text.count("if b_misses gt 16\n") == searches
+    assert text.count("let b_x = b_fail + b_dir * 5.000e-14\n") == searches
+    assert text.count("let b_x = b_r - b_dir * 4.500e-14\n") == searches
+    assert text.count("if abs(b_fpass) lt 0.9\n") == searches
+    assert text.count("if b_width le (2 * 1.000000001e-13)\n") == searches
+    assert text.count("if abs(e_fig) gt 3\n") == searches
+    for search in search_starts(text):
+        assert f'echo "{search}_width = $&b_width"' in text
+
+
+def job_sections(text):
+    """the lines of every job, by job name"""
+    sections = {}
+    for section in text.split("\n* job ")[1:]:
+        lines = section.splitlines()
+        sections[lines[0].split(":")[0]] = lines[1:]
+    return sections
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_every_job_counts_its_own_transients(arc):
+    deck, _, _ = two_job_deck(arc)
+    sections = job_sections(deck.text())
+    assert sorted(sections) == sorted(job.name for job in deck.jobs)
+    for name, lines in sections.items():
+        resets = [i for i, line in enumerate(lines) if line == "let e_count = 0"]
+        trans = [i for i, line in enumerate(lines) if line.strip().startswith("tran ")]
+        count = lines.index(f'echo "{name}_count = $&e_count"')
+        assert len(resets) == 1 and resets[0] < trans[0] and trans[-1] < count, name
+
+
+def test_evaluate_sets_the_figure_before_the_judge():
+    lines = [line.strip() for line in template("evaluate.inc").template.splitlines()]
+    judge = lines.index("%{judge}")
+    assert lines.index("let e_fig = 10") < lines.index("%{stimulus}") < judge
+    assert lines.index("let e_ok = 0") < judge
+    # 10 is outside the rails of bisect.inc, so a judge that sets no figure stops the search
+    assert "if abs(e_fig) gt 3" in template("bisect.inc").template
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_every_judge_sets_the_figure(arc):
+    deck, _, _ = two_job_deck(arc)
+    lines = control_lines(deck.text())
+    starts = [i for i, line in enumerate(lines) if line.startswith("* evaluate ")]
+    for start in starts:
+        end = lines.index("destroy all", start)
+        block = lines[start:end]
+        reset = block.index("let e_fig = 10")
+        judge = next(i for i, line in enumerate(block) if line.startswith("let e_ok = ("))
+        assert reset < judge < block.index("let e_fig = (e_vj - 0.5 * vdd) / (0.5 * vdd)"
+                                           if arc == "rise" else
+                                           "let e_fig = (0.5 * vdd - e_vj) / (0.5 * vdd)")
 
 
 @pytest.mark.parametrize("arc, stored", [("rise", 0.0), ("fall", 1.8)])
@@ -196,33 +292,33 @@ def test_deck_without_jobs():
 def test_first_job_brackets():
     deck, _, _ = two_job_deck()
     text = deck.text()
-    ends = search_ends(text)
-    assert ends["r00_sa"][:2] == ("b_seed", "-1.000000e-09")
-    assert ends["r00_ha"][:2] == ("b_seed", "-1.000000e-09")
-    assert "let b_seed = 1.000000e-09" in seed_lines(text, "r00_sa")
-    # 100 ps plus half the 16.7 ps full ramp of a 0.01 ns D slew
-    assert ends["r00_knee"][:2] == ("1.083e-10", "0")
+    starts = search_starts(text)
+    # the unseeded asymptotes start on their limits, plus and minus the relaxed skew
+    for search in ("r00_sa", "r00_ha"):
+        assert starts[search][:4] == ("1.000000e-09", "-1.000000e-09", "1.000000e-09",
+                                      "-1.000000e-09")
+    # 100 ps plus half the 16.7 ps full ramp of a 0.01 ns D slew, from the empty window
+    assert starts["r00_knee"][:4] == ("b_kfail + 1.083e-10", "b_kfail", "b_kpass", "b_kfail")
 
 
 def test_neighbour_brackets():
     deck, _, _ = two_job_deck()
     text = deck.text()
-    ends = search_ends(text)
+    starts = search_starts(text)
     # D ramps of 16.67 and 833.33 ps: a quarter of the 816.67 ps step widens
     # the 40 ps asymptote and 60 ps knee half-widths by 204.17 ps
-    assert ends["r01_sa"][:2] == ("b_seed", "r_r00_sa - 2.442e-10")
-    assert ends["r01_ha"][:2] == ("b_seed", "r_r00_ha - 2.442e-10")
-    assert ends["r01_knee"][:2] == ("r_r00_knee + 2.642e-10", "r_r00_knee - 2.642e-10")
-    assert seed_lines(text, "r01_sa") == ["let b_seed = r_r00_sa + 2.442e-10",
-                                          "if b_seed gt 1.333333e-09",
-                                          "  let b_seed = 1.333333e-09", "end"]
-    assert seed_lines(text, "r01_ha")[0] == "let b_seed = r_r00_ha + 2.442e-10"
+    assert starts["r01_sa"][:4] == ("(r_r00_sa) + 2.442e-10", "(r_r00_sa) - 2.442e-10",
+                                    "1.333333e-09", "-1.333333e-09")
+    assert starts["r01_ha"][:4] == ("(r_r00_ha) + 2.442e-10", "(r_r00_ha) - 2.442e-10",
+                                    "1.333333e-09", "-1.333333e-09")
+    assert starts["r01_knee"][:4] == ("(r_r00_knee) + 2.642e-10", "(r_r00_knee) - 2.642e-10",
+                                      "b_kpass", "b_kfail")
 
     # the neighbour's results are set before the brackets that read them
     lines = text.splitlines()
     for suffix in ("sa", "ha", "knee"):
         assigned = lines.index(f"let r_r00_{suffix} = b_pass")
-        assert assigned < ends[f"r01_{suffix}"][2]
+        assert assigned < starts[f"r01_{suffix}"][4]
 
 
 def test_third_job_extrapolates_from_the_two_before():
@@ -232,17 +328,134 @@ def test_third_job_extrapolates_from_the_two_before():
     # D slews 0.01, 0.5, 1.5: the line through the two before, one step of 1.0/0.49 ahead
     # the 1666.67 ps ramp step adds 416.67 ps to each half-width
     line = "(r_r01_knee + (r_r01_knee - r_r00_knee) * 2.04082)"
-    assert ends["r02_knee"][:2] == (f"{line} + 4.767e-10", f"{line} - 4.767e-10")
+    assert ends["r02_knee"][:2] == (f"({line}) + 4.767e-10", f"({line}) - 4.767e-10")
     line = "(r_r01_sa + (r_r01_sa - r_r00_sa) * 2.04082)"
-    assert ends["r02_sa"][1] == f"{line} - 4.567e-10"
+    assert ends["r02_sa"][:2] == (f"({line}) + 4.567e-10", f"({line}) - 4.567e-10")
     assert third.neighbour is second
 
 
-def test_knee_seed_overrides_neighbour():
+def test_seeds_override_neighbour():
     deck, _, second = two_job_deck()
-    second.knee_seed = ("1.230e-10", "9.870e-11")
-    ends = search_ends(deck.text())
-    assert ends["r01_knee"][:2] == ("1.230e-10", "9.870e-11")
+    second.seeds = {"sa": (1.5e-10, 2e-11), "ha": ("r_r00_ha", 3e-11),
+                    "knee": (1.23e-10, 9.87e-11)}
+    text = deck.text()
+    starts = search_starts(text)
+    # prediction plus and minus the half-width, inside the usual limits
+    assert starts["r01_sa"][:4] == ("(1.500000000e-10) + 2.000e-11",
+                                    "(1.500000000e-10) - 2.000e-11",
+                                    "1.333333e-09", "-1.333333e-09")
+    assert starts["r01_ha"][:4] == ("(r_r00_ha) + 3.000e-11", "(r_r00_ha) - 3.000e-11",
+                                    "1.333333e-09", "-1.333333e-09")
+    assert starts["r01_knee"][:4] == ("(1.230000000e-10) + 9.870e-11",
+                                      "(1.230000000e-10) - 9.870e-11", "b_kpass", "b_kfail")
+
+
+def test_seeds_of_a_first_job():
+    deck = constraint_deck()
+    deck.add(Job("r00", "rise", 0.01, 0.01, seeds={"ha": (-2e-11, 5e-12)}))
+    starts = search_starts(deck.text())
+    assert starts["r00_ha"][:4] == ("(-2.000000000e-11) + 5.000e-12",
+                                    "(-2.000000000e-11) - 5.000e-12",
+                                    "1.000000e-09", "-1.000000e-09")
+    # the others keep their unseeded starts
+    assert starts["r00_sa"][:2] == ("1.000000e-09", "-1.000000e-09")
+    assert starts["r00_knee"][:2] == ("b_kfail + 1.083e-10", "b_kfail")
+
+
+@pytest.mark.parametrize("suffix", ["sa", "ha", "knee"])
+@pytest.mark.parametrize("half_width", [0.0, -1e-12, float("nan")])
+def test_seed_half_width_not_positive(suffix, half_width):
+    deck = constraint_deck()
+    deck.add(Job("r00", "rise", 0.01, 0.01, seeds={suffix: (1e-10, half_width)}))
+    with pytest.raises(DeckError, match="seed half-width must be"):
+        deck.text()
+
+
+@pytest.mark.parametrize("suffix", ["sa", "ha", "knee"])
+@pytest.mark.parametrize("half_width", [1e-15, 0.049e-12])
+def test_seed_narrower_than_the_final_bracket_is_refused(suffix, half_width):
+    # MAX_MISSES doubles a start bracket of 0.1 ps out to the widest one, and no narrower
+    deck = constraint_deck()
+    deck.add(Job("r00", "rise", 0.01, 0.01, seeds={suffix: (1e-10, half_width)}))
+    with pytest.raises(DeckError, match="seed half-width must be at least 5.0e-14 s"):
+        deck.text()
+
+
+@pytest.mark.parametrize("suffix", ["sa", "ha", "knee"])
+def test_seed_as_wide_as_the_final_bracket(suffix):
+    deck = constraint_deck()
+    deck.add(Job("r00", "rise", 0.01, 0.01, seeds={suffix: (1e-10, 0.05e-12)}))
+    starts = search_starts(deck.text())
+    assert starts[f"r00_{suffix}"][:2] == ("(1.000000000e-10) + 5.000e-14",
+                                           "(1.000000000e-10) - 5.000e-14")
+
+
+def test_text_twice():
+    deck, first, second = two_job_deck()
+    text = deck.text()
+    assert deck.text() == text
+    tags = ["5", "10", "20", "50", "100"]
+    assert first.searches == ["sa", "ha"] + [f"{kind}{tag}" for tag in tags
+                                            for kind in ("hs", "sh")] + ["knee"]
+    assert second.searches == ["sa", "ha", "knee"]
+
+
+def knee_limit_lines(text, job):
+    lines = text.splitlines()
+    index = lines.index(f"* search {job}_knee")
+    return lines[index - 8:index]
+
+
+def test_knee_limits():
+    deck, _, _ = two_job_deck()
+    # passing wherever both skews reach the relaxed one, failing at the corner or at
+    # the empty window
+    assert knee_limit_lines(deck.text(), "r01") == [
+        "let b_kpass = 1.333333e-09 - r_r01_sa",
+        "if r_r01_ha lt r_r01_sa",
+        "  let b_kpass = 1.333333e-09 - r_r01_ha",
+        "end",
+        "let b_kfail = 0",
+        "if (r_r01_sa + r_r01_ha) lt 0",
+        "  let b_kfail = -(r_r01_sa + r_r01_ha) / 2",
+        "end"]
+
+
+@pytest.mark.parametrize("sa, ha, kpass, kfail", [
+    (120e-12, 40e-12, 0.96e-9, 0.0),
+    (40e-12, 120e-12, 0.96e-9, 0.0),
+    (-300e-12, 100e-12, 1.3e-9, 100e-12),
+    (100e-12, -100e-12, 1.1e-9, 0.0),
+    (-1e-9, -1e-9, 2e-9, 1e-9),
+])
+def test_knee_limits_in_ngspice(tmp_path, sa, ha, kpass, kfail):
+    deck = constraint_deck()
+    deck.add(Job("r00", "rise", 0.01, 0.01))
+    limits_text = "\n".join(knee_limit_lines(deck.text(), "r00"))
+    # at kpass both skews reach the relaxed one; kfail is the corner of the
+    # asymptotes, or the empty data window where the corner has none
+    text = f"""* knee limits
+v1 a 0 1
+r1 a 0 1k
+.control
+set noaskquit
+set numdgt=15
+let r_r00_sa = {sa:.9e}
+let r_r00_ha = {ha:.9e}
+let b_kpass = 0
+let b_kfail = 0
+{limits_text}
+print b_kpass b_kfail
+tran 1n 10n
+echo "kisetta_done"
+.endc
+.end
+"""
+    result = run_deck(text, tmp_path, use_cache=False)
+    assert result.get("b_kpass") == pytest.approx(kpass, rel=1e-9, abs=0)
+    assert result.get("b_kfail") == pytest.approx(kfail, rel=1e-9, abs=1e-24)
+    assert min(sa, ha) + kpass == pytest.approx(1e-9, rel=1e-9)
+    assert sa + ha + 2 * kfail == pytest.approx(max(sa + ha, 0), rel=1e-9, abs=1e-24)
 
 
 def test_contour_only_for_full_jobs():
@@ -268,13 +481,130 @@ def test_relaxed_skew(clk, data, skew):
     assert Job("r00", "rise", clk, data).relaxed == pytest.approx(skew, rel=1e-6)
 
 
+# an empty data window is simulated too
+
+OPENERS = ("if ", "while ", "repeat", "dowhile ", "foreach ")
+
+
+def nesting(lines):
+    """the open blocks at every line of a control section"""
+    stack, depths = [], []
+    for line in lines:
+        if line == "end":
+            stack.pop()
+        depths.append(tuple(stack))
+        if line.startswith(OPENERS):
+            stack.append(line)
+    return depths
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_every_evaluation_runs_a_transient(arc):
+    deck, _, _ = two_job_deck(arc)
+    lines = control_lines(deck.text())
+    depths = nesting(lines)
+    starts = [i for i, line in enumerate(lines) if line.startswith("* evaluate ")]
+    # 13 searches and 4 windows above the knee in the first job, 3 and 4 in the second
+    assert len(starts) == 24
+    for start in starts:
+        end = lines.index("destroy all", start)
+        block = range(start, end)
+        trans = [i for i in block if lines[i].startswith("tran ")]
+        assert len(trans) == 1, lines[start]
+        # no branch opened inside the evaluation holds the transient
+        assert depths[trans[0]] == depths[start], lines[start]
+        assert not any(lines[i] == "else" and depths[i] == depths[start] for i in block)
+
+
+def test_evaluate_template_has_no_branch():
+    text = template("evaluate.inc").template
+    words = {line.split()[0] for line in text.splitlines() if line.strip()}
+    assert not words & {"if", "else", "while", "end", "quit"}
+    assert "%{stimulus}" in text
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_empty_window_puts_the_hold_ramp_on_the_setup_ramp(arc):
+    deck, _, _ = two_job_deck(arc)
+    lines = control_lines(deck.text())
+    alters = [i for i, line in enumerate(lines) if line.startswith("alter @vd2[pwl]")]
+    # every evaluation and the two reference runs of each job
+    assert len(alters) == 24 + 4
+    for alter in alters:
+        start = max(i for i in range(alter) if lines[i] == "let e_t2e = e_tclk + e_th + e_dh")
+        body = [line for line in lines[start + 1:alter] if not line.startswith("*")]
+        assert body[:4] == ["if (e_ts + e_th) le 0", "let e_t2s = e_t1s",
+                            "let e_t2e = e_t1e", "end"]
+        assert not any(line.startswith(("let e_t1s", "let e_t1e", "let e_t2s", "let e_t2e"))
+                       for line in body[4:])
+        assert lines[alter] == "alter @vd2[pwl] = [ 0 0 $&e_t2s 0 $&e_t2e $&e_v2 ]"
+        assert lines[alter - 1] == "alter @vd1[pwl] = [ 0 $&e_v0 $&e_t1s $&e_v0 $&e_t1e $&e_v1 ]"
+
+
+def job_constants(text, job):
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith(f"* job {job}:"))
+    constants = []
+    for line in lines[index + 1:]:
+        if line.startswith("let e_ts"):
+            return constants
+        constants.append(line)
+    raise AssertionError(f"no constants for {job}")
+
+
+def stimulus_run(folder, arc, data_slew, skews):
+    """the largest distance of D from its start level in each run, with a resistor
+    in place of the cell and Q held at the stored level by a source"""
+    deck = constraint_deck(arc)
+    deck.add(Job("r00", arc, 0.01, data_slew))
+    text = deck.text()
+    wiring = [line for line in template("dff_constraint.sp").template.splitlines()
+              if line.split()[:1] in (["vclk"], ["vd1"], ["vd2"])]
+    assert len(wiring) == 3
+    stored = 0.0 if arc == "rise" else 1.8
+    runs = []
+    for number, (setup, hold) in enumerate(skews):
+        runs += [f"let e_ts = {setup:.6e}", f"let e_th = {hold:.6e}",
+                 render("stimulus.inc", search=f"w{number}", tstep=decks.TSTEP),
+                 "let e_away = vecmax(abs(v(d) - e_v0))",
+                 f'echo "away{number} = $&e_away"', "destroy all"]
+    control = "\n".join([f"let {name} = 0" for name in deck.vectors]
+                        + ["let vdd = 1.8", f"let tmax = {decks.TMAX:.3e}",
+                           "let e_settle = 0.3e-9"]
+                        + job_constants(text, "r00") + runs)
+    bench = "\n".join(["* stimulus on resistors", *wiring, "rclk clk 0 1k", "rd d 0 1k",
+                       f"vq q 0 {stored:g}", "rq q 0 1k", ".control", "set noaskquit",
+                       "set num_threads=1", control, 'echo "kisetta_done"', ".endc", ".end",
+                       ""])
+    result = run_deck(bench, folder, use_cache=False)
+    return [result.get(f"away{number}") for number in range(len(skews))]
+
+
+EMPTY = [(100e-12, -150e-12), (-50e-12, -50e-12), (-300e-12, 250e-12), (50e-12, -50e-12),
+         (1e-9, -1e-9)]
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+@pytest.mark.parametrize("data_slew", [0.01, 0.5])
+def test_empty_window_holds_d(tmp_path, arc, data_slew):
+    just_open = [(50e-12, -49e-12), (-49e-12, 50e-12)]
+    away = stimulus_run(tmp_path, arc, data_slew, EMPTY + just_open)
+    for skews, distance in zip(EMPTY, away):
+        assert distance <= 1e-6, skews
+    # 1 ps of window leaves a runt of the slope times 1 ps
+    runt = 1.8 * 1e-12 / (data_slew / 0.6 * 1e-9)
+    assert away[len(EMPTY):] == [pytest.approx(runt, rel=0.01)] * 2
+    assert min(away[len(EMPTY):]) > 1e-3
+
+
 # templates
 
 def test_template_missing_value():
     with pytest.raises(DeckError, match="bisect.inc needs 'evaluate'"):
         render("bisect.inc", search="s", result="r_s", pass_end="1", fail_end="0",
-               setup_skew="b_x", hold_skew="0", resolution="5e-14", max_steps=18,
-               max_shifts=2)
+               pass_limit="1", fail_limit="0", setup_skew="b_x", hold_skew="0",
+               resolution="1e-13", margin="5e-14", offset="4.5e-14", band=0.9, secant=1,
+               max_steps=48, max_misses=16)
 
 
 def test_template_missing_file():

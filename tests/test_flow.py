@@ -3,6 +3,7 @@ import random
 
 import pytest
 
+from kisetta.contour import ArcPoint, Search
 from kisetta.deck import ConstraintDeck
 from kisetta import flow
 from kisetta.flow import FlowError, constraint_jobs, constraint_tables
@@ -129,7 +130,7 @@ def test_one_deck_per_arc_without_chain():
     assert [(arc, clk) for arc, clk, _ in groups] == [("rise", None), ("fall", None)]
     for arc, _, jobs in groups:
         assert [(job.clk_slew, job.data_slew) for job in jobs] == PAIRS
-        assert all(job.neighbour is None and job.knee_seed is None for job in jobs)
+        assert all(job.neighbour is None and job.seeds == {} for job in jobs)
         assert all(job.arc == arc for job in jobs)
         assert [job.full for job in jobs] == [pair in FULL for pair in PAIRS]
         assert len({job.name for job in jobs}) == len(PAIRS)
@@ -157,6 +158,28 @@ def test_groups_render(chain):
                 assert read == before
             else:
                 assert read == set()
+
+
+def test_jobs_start_unseeded():
+    for _, _, jobs in constraint_jobs(CELL, PAIRS, FULL):
+        assert all(job.seeds == {} for job in jobs)
+        # jobs do not share one seed dictionary
+        assert len({id(job.seeds) for job in jobs}) == len(jobs)
+
+
+def test_point_record_brackets():
+    searches = {"sa": Search("r00_sa", 120 * PS, 119.93 * PS, True, 1, 14),
+                "knee": Search("r00_knee", 20 * PS, 19.95 * PS, True, 0, 2)}
+    point = ArcPoint(job="r00", arc="rise", clk_slew=0.01, data_slew=0.5, reference=300 * PS,
+                     reference_doubled=300 * PS, setup_asymptote=120 * PS,
+                     hold_asymptote=40 * PS, knee_offset=20 * PS, searches=searches,
+                     transients=40)
+    record = flow.point_record(point, "key")
+    assert record["brackets"] == {"sa": [119.93 * PS, 120 * PS, 1, 14],
+                                  "knee": [19.95 * PS, 20 * PS, 0, 2]}
+    # each job counts its own transients, so a deck's total is the sum over its points
+    assert (record["transients"], record["deck"]) == (40, "key")
+    json.dumps(record)
 
 
 def test_no_library_from_a_grid_with_failed_points(tmp_path, monkeypatch):

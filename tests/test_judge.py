@@ -29,11 +29,14 @@ let e_in = 0
 let e_tf = 0
 let e_tail = 0
 let e_tj = 0
+let e_fig = 0
+let e_margin = 0
 tran 1p {TEND} 0 5p
 let e_tj = e_edge + (1 + pushout) * e_ref
 meas tran e_vj find v(q) at=$&e_tj
 {judge}
 echo "ok = $&e_ok"
+echo "fig = $&e_fig"
 echo "kisetta_done"
 .endc
 .end
@@ -55,10 +58,17 @@ def falling(delay, ramp=20e-12, after=()):
     return points
 
 
-def judged(tmp_path, arc, points):
+def judgement(tmp_path, arc, points):
+    """pass or fail, and the figure, whose sign agrees with it"""
     result = run_deck(judge_deck(arc, points), tmp_path / "run", use_cache=False,
-                      required=["ok"])
-    return result.get("ok")
+                      required=["ok", "fig"])
+    ok, figure = result.get("ok"), result.get("fig")
+    assert (figure >= 0) == (ok == 1), (ok, figure)
+    return ok, figure
+
+
+def judged(tmp_path, arc, points):
+    return judgement(tmp_path, arc, points)[0]
 
 
 @pytest.mark.parametrize("arc,shape", [("rise", rising), ("fall", falling)])
@@ -94,8 +104,71 @@ def test_falling_output_that_rises_back_fails(tmp_path):
 
 
 def test_output_that_never_moves_fails(tmp_path):
-    assert judged(tmp_path, "rise", [(0, 0), (TEND, 0)]) == 0
-    assert judged(tmp_path, "fall", [(0, VDD), (TEND, VDD)]) == 0
+    # a level margin of -1 is kept, though the highest level misses 90% by more
+    assert judgement(tmp_path / "rise", "rise", [(0, 0), (TEND, 0)]) == (0, -1.0)
+    assert judgement(tmp_path / "fall", "fall", [(0, VDD), (TEND, VDD)]) == (0, -1.0)
+
+
+# figures in half swings of 0.9 V, with Q read at the pushout time of 2.33 ns. A ramp
+# of 100 ps that crosses 50% at 2.3 ns is at 80% of its swing then, and one that
+# crosses at 2.36 ns is at 20%.
+
+SLOW = 100e-12
+
+
+def on_time(arc, after=()):
+    shape = rising if arc == "rise" else falling
+    return shape(REF, ramp=SLOW, after=after)
+
+
+def away(arc, share):
+    """the level a share of the swing away from the start level"""
+    return share * VDD if arc == "rise" else (1 - share) * VDD
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_passing_figure_is_the_level_margin(tmp_path, arc):
+    # 1.44 V against 0.9 V for a rise, 0.36 V against 0.9 V for a fall
+    ok, figure = judgement(tmp_path, arc, on_time(arc))
+    assert ok == 1
+    assert figure == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_late_output_keeps_its_negative_level_margin(tmp_path, arc):
+    # 0.36 V against 0.9 V for a rise, 1.44 V for a fall
+    shape = rising if arc == "rise" else falling
+    ok, figure = judgement(tmp_path, arc, shape(1.2 * REF, ramp=SLOW))
+    assert ok == 0
+    assert figure == pytest.approx(-0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+@pytest.mark.parametrize("share, back, margin", [
+    # lost 1.5 ns later to 65% of the swing, 1.17 V against 1.62 V for a rise
+    (0.65, False, -0.5),
+    # a dip to 85%, 1.53 V against 1.62 V for a rise, before Q returns to the rail
+    (0.85, True, -0.1)])
+def test_late_loss_takes_the_tail_margin(tmp_path, arc, share, back, margin):
+    # the level margin is 0.6 and the highest level margin 0.2
+    loss = [(TCLK + 1.8e-9, away(arc, 1.0)), (TCLK + 1.85e-9, away(arc, share))]
+    if back:
+        loss.append((TCLK + 1.9e-9, away(arc, 1.0)))
+    ok, figure = judgement(tmp_path, arc, on_time(arc, after=loss))
+    assert ok == 0
+    assert figure == pytest.approx(margin, abs=1e-6)
+
+
+@pytest.mark.parametrize("arc", ["rise", "fall"])
+def test_output_short_of_the_rail_band_takes_the_highest_level_margin(tmp_path, arc):
+    # Q moves 80% of the swing by 2.31 ns and stays there. The level margin at 2.33 ns
+    # is 0.6, the highest level is 1.44 V against 1.62 V for a rise, and the tail is
+    # never reached.
+    points = [(0, away(arc, 0.0)), (TCLK + 0.25e-9, away(arc, 0.0)),
+              (TCLK + 0.31e-9, away(arc, 0.8))]
+    ok, figure = judgement(tmp_path, arc, points)
+    assert ok == 0
+    assert figure == pytest.approx(-0.2, abs=1e-6)
 
 
 def test_overlapping_data_edges_form_a_runt(tmp_path):
