@@ -21,6 +21,7 @@ FIGURE_NAMES = {"setup_asymptote": "setup asymptote", "hold_asymptote": "hold as
 UNSEEDED_CASE = ("arc", "clk_slew", "data_slew")
 SEEDED_CASE = ("draw",)
 RUNS = flow.BUILD / "runs" / "bench"
+LOAD_RUNS = 5
 
 
 class BenchError(Exception):
@@ -266,8 +267,14 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
 
     # model load
     load_deck = setup.deck("rise", "secant", "model load only")
-    load_result, load_cpu = measured_run(load_deck.load_text(), netlist, RUNS / "load")
-    print(f"model load: {load_cpu:.2f} CPU-s, subtracted from every deck", flush=True)
+    # the load alone varies by a few CPU-s from run to run, so its median is taken
+    loads = []
+    for number in range(LOAD_RUNS):
+        load_result, cpu = measured_run(load_deck.load_text(), netlist, RUNS / "load")
+        loads.append(cpu)
+    load_cpu = median(loads)
+    print(f"model load: {load_cpu:.2f} CPU-s (median of {', '.join(f'{c:.2f}' for c in loads)}), "
+          f"subtracted from every deck", flush=True)
 
     # unseeded knees
     cases = bench_cases()
@@ -315,7 +322,7 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
                             [r for r in seeded_records if r["method"] == "bisection"],
                             SEEDED_CASE)}
     data = {"cell": cell, "corner": corner_name, "view": view, "commit": commit,
-            "ngspice": version, "options": options, "load_cpu": load_cpu,
+            "ngspice": version, "options": options, "load_cpu": load_cpu, "load_runs": loads,
             "load_deck": load_result.key, "draws": draws, "unseeded": unseeded,
             "seeded": seeded_records, "failed": failed, "summary": summaries,
             "pairs": pair_costs(unseeded, flow.KIT_PAIRS), "agreement": agreements,
