@@ -205,10 +205,95 @@ Review cases against the plan
      - Compare the written sigma with the run's regression estimate (fitted sensitivities times the known device sigmas plus residual variance), and print the plain standard deviation beside it.
      - Not built: kisetta:proof:sigma_placement.
 
+Search cost, seeds and the CI plan
+----------------------------------
+
+Findings DR-15 to DR-19 were raised against the plan's changes to the search and the CI plan. Their fixes were then given, as built, with the specification and the plan to a reviewer who had no part in them, who ran the search template in ngspice on drawn figures with no device models (S-1 to S-6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - A secant guess confined to the middle half of the bracket shrinks it at most fourfold a step, and near the root an accurate guess falls outside the middle half, so midpoints follow and the search costs what bisection costs.
+     - high
+     - decks/bisect.inc takes the regula falsi point (Illinois rule) anywhere at least 0.05 ps inside the bracket, placed 0.045 ps past the predicted root on the side of the farther end. A midpoint follows two steps that together failed to halve the bracket. The step cap is 48, three steps for each of the 16 halvings of the widest bracket (6 ns), and reaching it stops the run.
+     - tests/test_contour.py runs the template in ngspice on drawn figures: an accurate guess closes the bracket in one more step, a root within 0.05 ps of an end is moved to 0.05 ps inside, figures flat on one side and a pure step on the widest bracket end below the cap, and a replay of the rule in Python matches every probe point. ``kisetta bench`` at commit d013b0b (reports/bench_tt.md): median 47.5 transients per unseeded knee against 55 for the plain bisection on the same brackets, and the 9 kit pairs of both pulses agree with the bisection within 0.089 ps; tests/test_agreement.py runs both searches at CLK 0.01 ns, D 0.01 ns in the plain view and holds them to 0.2 ps.
+   * - DR-16
+     - A bracket end at an empty data window had no transient and no figure, so a secant step there had nothing to interpolate, and the knee's offset-0 end at CLK 0.01, D 0.5 ns was empty too.
+     - high
+     - Every bracket end runs a transient. At an empty window stimulus.inc places the hold ramp on the setup ramp, so the two cancel and D holds its start level. The knee's failing limit is -(sa + ha)/2 where sa + ha is negative, else 0.
+     - tests/test_deck.py (D held within 1 uV for an empty window, rise and fall, and departing at 1 ps of window; the knee limits evaluated in ngspice).
+   * - DR-17
+     - Seed brackets of a few ps that shift by their own width twice reach only 25 to 35 ps, against a knee spread of about 25 ps under outlier stress, so a 50-sample pool would stop on its first miss.
+     - high
+     - A seeded search starts at the prediction plus or minus a half-width that the caller gives (at least 0.05 ps). An end that misses becomes the other end and the bracket doubles toward the unseeded limit; a start bracket that crosses a limit is moved inside with its width kept; a limit that misses stops the run. Each job keeps its own asymptote searches.
+     - tests/test_contour.py (misses once and twice at either end, in both directions, the clamp at a limit, a limit that misses); ``kisetta bench`` runs 20 seeded knees with errors drawn from a 25 ps normal distribution and a 50 ps half-width: median 33 transients against 42 for the bisection. One of them (D rise, CLK 0.01 ns, D 1.5 ns) put the hold asymptote 0.241 ps from the bisection's, past 0.2 ps, because pass and fail interleave within about 0.3 ps there (pending row kisetta:bench:seeded_agreement).
+   * - DR-18
+     - The CI plan projected from 0.36 CPU-s a transient came to about 82 minutes on 2 cores.
+     - high
+     - The README holds a table of CI's parts with their transients, the CPU-s per transient that ``kisetta bench`` measured at the slews each part runs, and the projected minutes, beside the measured CI time.
+     - The README's CI plan table and measured CI time; the projection of about 64 minutes stands on signoff/pending as kisetta:ci:projection.
+   * - DR-19
+     - signoff's [[rebuilt]] entry named every committed tt library while CI rebuilds only dfxtp_1.
+     - high
+     - [[rebuilt]] names lib/tt/sky130_fd_sc_hd__dfxtp_1.lib alone. The sigma variants are not built yet.
+     - signoff/dfxtp_1_tt.toml; the sigma part stands on signoff/pending (kisetta:configuration rows).
+   * - S-1
+     - The first commit of the new search left the tests of the old one in place: 48 of them failed and nothing tested the new rule.
+     - high
+     - The ngspice tests of the search were ported and the step rule, doubling, limits and cap were given tests of their own.
+     - tests/test_contour.py, tests/test_deck.py, tests/test_flow.py.
+   * - S-2
+     - The targets of 32 transients per unseeded knee and 16 per seeded knee cannot be met by this rule. An end figure that sits at a rail gives no more than a midpoint, so a 2.7 to 6 ns bracket is halved until an end enters the figure's transition, which is 1 to 50 ps wide on the cell. A seeded knee has 12 fixed transients and at least two steps per search, 18 in all.
+     - medium
+     - None in the rule. The measured medians stand on signoff/pending with the figures of ``kisetta bench``.
+     - ``kisetta bench`` at commit d013b0b; the pending rows kisetta:bench:unseeded_knee_transients and kisetta:bench:seeded_knee_transients.
+   * - S-3
+     - A failing point where Q passes half swing at the pushout time and then falls back has a positive figure, so every later step is a midpoint (14 to 17 steps on a drawn case against 9 to 13 without such points).
+     - medium
+     - A failing point whose level margin is zero or more takes the least of the three margins of the pass rule (level at the pushout time, highest level against 90%, tail against 90%). The reviewer's rule, the least margin at every point, was tried first on 10 unseeded knees at five slew pairs of the cell and cost 64 to 81 transients a knee against 33 to 54, because a passing point's tail margin sits near zero at slow clock edges and pulls every secant guess onto the passing end.
+     - tests/test_judge.py (figure of a passing output, of a late loss, of an output that never reaches 90%, both senses).
+   * - S-4
+     - A seeded bracket lying wholly past a limit stopped the deck with "bracket starts empty", losing every sample of that deck (a knee seed of -8 ps plus or minus 5 ps at CLK 1.5, D 0.01 ns).
+     - medium
+     - The start bracket is moved inside the limit with its width kept, and the doubling goes on from there.
+     - tests/test_contour.py (a start bracket wholly past either limit, and one wider than both).
+   * - S-5
+     - ``echo`` prints six significant digits, so a converged 0.0999 ps bracket straddling 1 ns read as 0.105 ps and was rejected.
+     - low
+     - Each search prints the width computed in the deck, and kisetta.contour checks that width and the printed ends less one unit of their sixth digit.
+     - tests/test_contour.py (brackets straddling 100 ps and 1 ns).
+   * - T-1
+     - The template never reset the figure before a point, so a judge that set none ran on with the previous point's figure (11 midpoints and a result on a drawn case).
+     - medium
+     - evaluate.inc sets the figure out of range before the judge, so a judge without a figure stops the search.
+     - tests/test_contour.py, tests/test_deck.py.
+   * - T-2
+     - The width against which two secant steps are judged was taken before any miss, so after a doubling the first two steps were judged against the narrower start (10 ps bracket, a third secant step at 159.85 ps where a midpoint at 154.95 ps was due).
+     - low
+     - The width is taken when the search enters its step phase.
+     - tests/test_contour.py (the replay of the rule after a miss).
+   * - T-3
+     - Rendering a deck twice listed every search twice on its jobs.
+     - low
+     - Each job's list of searches is cleared when it is rendered.
+     - tests/test_deck.py.
+   * - S-6
+     - The 16 misses reach the widest bracket only from a start of 0.1 ps; a half-width of 0.005 ps stopped after 17 misses short of the root.
+     - low
+     - A half-width below 0.05 ps is refused when the deck is written.
+     - tests/test_deck.py (0.049 ps refused, 0.05 ps accepted).
+
 Fault runs
 ----------
 
-Each planted fault was run once by ``signoff run signoff/dfxtp_1_tt.toml`` at commit 6a57605 before it was relied on. The library values are those of lib/tt/sky130_fd_sc_hd__dfxtp_1.lib.
+Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml`` at commit 6a57605 before it was relied on. After the search change all three were run again by the same command at commit d013b0b against the library rebuilt with the secant search, and each still failed its check; the figures below are from that second run. The library values are those of lib/tt/sky130_fd_sc_hd__dfxtp_1.lib.
 
 .. list-table::
    :header-rows: 1
@@ -218,11 +303,11 @@ Each planted fault was run once by ``signoff run signoff/dfxtp_1_tt.toml`` at co
      - What moved
      - Bound passed
    * - pulse_tables_swapped
-     - The rebuilt library holds setup rise_constraint 0.1644 ns and setup fall_constraint 0.1054 ns at CLK 0.01 ns / D 0.01 ns, the committed one the reverse; the hold tables swap likewise.
+     - The rebuilt library holds setup rise_constraint 0.1644 ns and setup fall_constraint 0.1054 ns at CLK 0.01 ns / D 0.01 ns, the committed one the reverse; the hold tables swap likewise (0.0192 and -0.0014 ns).
      - rebuilt (1% or 0.5 ps)
    * - pushout_wrong_clock_edge
-     - Reference delay of the D rise pulse 280.50 ps against cell_rise 271.45 ps at CLK 0.01 ns, and 1744.27 ps against 493.99 ps at CLK 1.5 ns; D rise hold at CLK 1.5 ns / D 0.5 ns 121.93 ps against 134.60 ps.
+     - Reference delay of the D rise pulse 280.50 ps against cell_rise 271.45 ps at CLK 0.01 ns, and 1744.27 ps against 493.99 ps at CLK 1.5 ns; D rise hold at CLK 1.5 ns / D 0.5 ns 121.88 ps against 134.61 ps.
      - reference against the CLK to Q table, and the knees (1% or 0.5 ps)
    * - master_d_nfet_length_doubled
-     - D rise setup 128.92 ps against 105.42 ps at CLK 0.01 ns / D 0.01 ns, and 313.96 ps against 298.15 ps at CLK 1.5 ns / D 0.5 ns; D fall hold 8.48 ps against 19.19 ps.
+     - D rise setup 128.95 ps against 105.41 ps at CLK 0.01 ns / D 0.01 ns, and 313.99 ps against 298.13 ps at CLK 1.5 ns / D 0.5 ns; D fall hold 8.53 ps against 19.23 ps.
      - the knees (1% or 0.5 ps)

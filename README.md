@@ -15,7 +15,7 @@ On a fresh machine, from the repository root:
 
 `make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, the merged library build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib and the results under build/results/tt. `make lib` refreshes the committed sample in lib/, `make report` writes reports/dfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, compare, constraints, lib, merge, check-lib, offgrid, path, knees, convergence, report, all); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, compare, constraints, lib, merge, check-lib, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
 
 ## Tools
 
@@ -32,29 +32,72 @@ The stages can also be run one at a time with `python3 -m kisetta STAGE` (extrac
 
 ## Method
 
-A deck is rendered from the templates in decks/ and runs in one ngspice session that loops over slew pairs and bisection steps in its .control section. Pass and fail are judged inside the deck from measurements that cannot fail. A point passes when the CLK to Q delay is at most 1.1 times the reference delay (10% pushout, declared in the library as violation_delay_degrade_pct) and Q stays within 10% of its new rail from capture until the last input edge plus four reference delays. Each bisection ends with a bracket of at most 0.1 ps. The maximum timestep is 5 ps, the largest step where halving it moved each knee by less than 0.3 ps in the convergence run recorded in the report.
+A deck is rendered from the templates in decks/ and runs in one ngspice session that loops over slew pairs and search steps in its .control section. Pass and fail are judged inside the deck from measurements that cannot fail. A point passes when the CLK to Q delay is at most 1.1 times the reference delay (10% pushout, declared in the library as violation_delay_degrade_pct) and Q stays within 10% of its new rail from capture until the last input edge plus four reference delays. The maximum timestep is 5 ps, the largest step where halving it moved each knee by less than 0.3 ps in the convergence run recorded in the report.
+
+Every search keeps a passing and a failing skew and ends when they lie at most 0.1 ps apart. Both ends are simulated first, also where the data window is empty (the two data ramps then cancel and D holds its start level). Each step takes its point from a continuous figure measured at the two ends, the Q level at the pushout time in half swings. A point that fails with Q past half swing there (Q falls back, or never reaches 90%) takes its most negative margin instead, so the figure's sign always agrees with the pass rule, which never reads it.
+
+| Step | Rule |
+|---|---|
+| secant | regula falsi with the Illinois rule, interpolating the inverse hyperbolic tangent of the figure where both ends lie within 0.9 of half swing |
+| placement | 0.045 ps past the predicted root on the side of the farther end, and at least 0.05 ps inside the bracket |
+| midpoint | after two steps that together failed to halve the bracket, when the end figures do not differ in sign, and once the bracket is within 0.2 ps |
+| step cap | 48, three steps for each halving of the widest bracket (6 ns at 1.5 ns slews); reaching it stops the run |
+
+A search starts from the bracket that its caller gives: the unseeded bracket (plus and minus the relaxed skew for an asymptote, from the empty window to both skews relaxed for the knee), a straight line through the two points before it on a grid row, or a prediction plus or minus a half-width. An end that misses becomes the other end and the bracket doubles toward the unseeded limit, at most 16 times; a limit that misses stops the run. The knee's failing end starts at the offset -(setup asymptote + hold asymptote)/2 where that sum is negative, because the data window is empty below it. A plain midpoint bisection on the same brackets is kept for `kisetta bench`, which runs both searches side by side.
 
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
 ## Results of the default sample
 
-The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` at commit 7239662 to 029211b on this machine (deck keys in reports/dfxtp_1_tt.md, which holds the full tables).
+The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` (through `make lib report`) at commit d013b0b on this machine; reports/dfxtp_1_tt.md holds the full tables and the deck keys.
 
 | Figure | Result | Bound |
 |---|---|---|
 | pooled median error of the CLK to Q delay and slew tables against the kit, extracted view | 5.6% (cell_rise 3.1%, cell_fall 3.8%, rise_transition 14.6%, fall_transition 4.5%) | 10% |
 | the same, plain view | 23.9% (28.4%, 37.9%, 13.6%, 15.0%) | 25% |
 | netlist view the library is written from | extracted | |
-| worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.81 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
+| worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.83 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
 | worst timed-path error, OpenSTA against ngspice | 3.2% (rise transition at the capture D pin) | 10% |
-| constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.9%, hold fall 5.6% | reported against 25% |
-| `signoff run signoff/dfxtp_1_tt.toml` | SIGNOFF PASS, with the three planted faults caught | |
+| constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.8%, hold fall 5.7% | reported against 25% |
+| transients of the 8 by 8 constraint grid, both pulses | 6,994 in 16 decks (9,352 with the plain bisection of commit 029211b) | |
+| `signoff run signoff/dfxtp_1_tt.toml` at commit d013b0b | SIGNOFF PASS, with the three planted faults caught (fault checks 169 s) | |
 
 signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
 
 The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
 
-`.ci/run` in a fresh clone of commit 548d6e8, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 30 min 51 s; signoff's fault checks took 192 s of that.
+## Search cost
+
+`kisetta bench` runs one knee per deck, one deck at a time on one core, with both searches on the same brackets: the kit's 9 slew pairs of both D pulses unseeded, and 20 seeded knees whose predictions of the two asymptotes and the knee are off by errors drawn from a normal distribution of 25 ps sigma (PCG64, seed 1), with a half-width of 50 ps. A knee counts every transient of its job: the two references, the four windows above the knee, both ends of each search and the steps. The CPU seconds are those of the ngspice process less a model load of 9.35 CPU-s, the median of five loads that ranged from 8.5 to 10.9 CPU-s. The figures come from `python3 -m kisetta bench` at commit d013b0b (reports/bench_tt.md).
+
+| Figure | Secant steps | Plain bisection | Target |
+|---|---|---|---|
+| median transients per unseeded knee (largest) | 47.5 (55) | 55 (58) | 32 |
+| median transients per seeded knee (largest) | 33 (39) | 42 (44) | 16 |
+| median CPU-s per unseeded knee | 15.7 | 16.1 | |
+| median CPU-s per seeded knee | 10.3 | 13.9 | |
+| median CPU-s per transient, unseeded | 0.316 | 0.293 | |
+| largest difference at the 9 pairs (asymptotes, knee setup and hold) | 0.089 ps | | 0.2 ps |
+| largest difference over the 20 seeded knees | 0.241 ps (hold asymptote, D rise at CLK 0.01 ns, D 1.5 ns) | | 0.2 ps |
+
+Both targets are missed and stand on signoff/pending. The figure at a bracket end that sits at a rail gives no more than a midpoint, and on this cell the figure changes from one rail to the other within 1 to 50 ps of skew, so an unseeded bracket of 2 to 6 ns is halved about ten times before the secant steps can work. A seeded knee has 12 fixed transients and needs at least two steps a search. The secant points near the root also cost more than the bisection's points far from it (their outputs switch late and slowly), so a knee's CPU seconds fall less than its transient count.
+
+At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single skew. One seeded search found a failing point at -499.269 ps while the other found a passing point at -499.414 ps, and the figure there wanders by about 0.005 half swings, which is 0.3 ps of skew. This is the simulation's own resolution at slow data edges (the convergence run moved the knees by up to 0.3 ps between a 5 ps and a 2.5 ps step), not a search error; the case stands on signoff/pending.
+
+## CI plan
+
+The parts are those of the CI plan. The CPU-s per transient are those of the secant search in reports/bench_tt.md at the slews each part runs: the mean over the 9 kit pairs for the 8 by 8 grid, and CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Projected minutes are transients times CPU-s per transient plus a 9.35 CPU-s model load a deck, shared by 2 cores.
+
+| CI part | Built | Knees | Transients | CPU-s per transient | Projected minutes on 2 cores |
+|---|---|---|---|---|---|
+| default sample: constraint grid, other view's asymptotes, off-grid pairs (20 decks) | yes | 128 + 16 + 26 | 8,656 (counted) | 0.320 | 24.6 |
+| default sample: delay tables, timed path, `signoff run` with its faults | yes | | | | in the measured time below |
+| other cells: one grid pair per constrained arc, unseeded | no | 24 | 1,140 (47.5 a knee) | 0.333 | 3.2 |
+| mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 12,936 (33 a seeded knee) | 0.333 | 35.9 |
+| mismatch: device sigmas and the Id-Vg proof | no | | not planned in transients yet | | |
+| statistics: worst-of-N, the papers' figures, the findings list | no | | no ngspice | | |
+
+The built part alone took CI_MEASURED. With the parts not yet built the projection comes to about 64 minutes of ngspice before signoff's checks of the other cells, against 60, so the plan does not fit as it stands; at the seeded target of 16 transients a knee the mismatch part would take 17.4 minutes. The projection stands on signoff/pending.
 
 ## Layout
 
@@ -65,7 +108,7 @@ The written setup belongs to a first clock pulse that stays high 0.5 ns before t
 | sta/ | Tcl and Verilog for the OpenSTA and Yosys checks |
 | signoff/ | the signoff configuration and the pending list |
 | lib/ | committed Liberty samples, generated by `make lib` |
-| reports/ | committed short reports and figures, generated by `make report` |
+| reports/ | committed short reports and figures, generated by `make report` and `kisetta bench` |
 | doc/ | the design review table |
 | tests/ | unit tests, tests/cases (own inputs), tests/fixtures (outside files), tests/faults (planted faults) |
 | build/ | run folders, cache, extracted netlists, results and built libraries (not committed) |
