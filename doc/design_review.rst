@@ -238,7 +238,7 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
      - The CI plan projected from 0.36 CPU-s a transient came to about 82 minutes on 2 cores.
      - high
      - The README holds a table of CI's parts with their transients, the CPU-s per transient that ``kisetta bench`` measured at the slews each part runs, and the projected minutes, beside the measured CI time.
-     - The README's CI plan table and measured CI time; the projection of about 64 minutes stands on signoff/pending as kisetta:ci:projection.
+     - The README's CI plan table and measured CI time; the projection of about 75 minutes stands on signoff/pending as kisetta:ci:projection.
    * - DR-19
      - signoff's [[rebuilt]] entry named every committed tt library while CI rebuilds only dfxtp_1.
      - high
@@ -257,7 +257,7 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
    * - S-3
      - A failing point where Q passes half swing at the pushout time and then falls back has a positive figure, so every later step is a midpoint (14 to 17 steps on a drawn case against 9 to 13 without such points).
      - medium
-     - A failing point whose level margin is zero or more takes the least of the three margins of the pass rule (level at the pushout time, highest level against 90%, tail against 90%). The reviewer's rule, the least margin at every point, was tried first on 10 unseeded knees at five slew pairs of the cell and cost 64 to 81 transients a knee against 33 to 54, because a passing point's tail margin sits near zero at slow clock edges and pulls every secant guess onto the passing end.
+     - A failing point whose level margin is zero or more takes the least of the three margins of the pass rule (level at the pushout time, highest level against 90%, tail against 90%). The reviewer's rule, the least margin at every point, was tried first in a probe of 10 unseeded knees at five slew pairs of the cell, whose decks were not kept, and cost 64 to 81 transients a knee against 33 to 54, because a passing point's tail margin sits near zero at slow clock edges and pulls every secant guess onto the passing end.
      - tests/test_judge.py (figure of a passing output, of a late loss, of an output that never reaches 90%, both senses).
    * - S-4
      - A seeded bracket lying wholly past a limit stopped the deck with "bracket starts empty", losing every sample of that deck (a knee seed of -8 ps plus or minus 5 ps at CLK 1.5, D 0.01 ns).
@@ -267,8 +267,8 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
    * - S-5
      - ``echo`` prints six significant digits, so a converged 0.0999 ps bracket straddling 1 ns read as 0.105 ps and was rejected.
      - low
-     - Each search prints the width computed in the deck, and kisetta.contour checks that width and the printed ends less one unit of their sixth digit.
-     - tests/test_contour.py (brackets straddling 100 ps and 1 ns).
+     - Each search prints the width computed in the deck, and kisetta.contour checks that width and the printed ends less half a unit of each end's sixth digit.
+     - tests/test_contour.py (brackets straddling 100 ps and 1 ns, ends near 100 ps just inside and just past the rounding, ends near 1 ns 0.1099 ps apart refused).
    * - T-1
      - The template never reset the figure before a point, so a judge that set none ran on with the previous point's figure (11 midpoints and a result on a drawn case).
      - medium
@@ -289,6 +289,48 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
      - low
      - A half-width below 0.05 ps is refused when the deck is written.
      - tests/test_deck.py (0.049 ps refused, 0.05 ps accepted).
+
+The built search, its documents and the bench record were then given to a second reviewer who had no part in them, who checked the written figures against the bench record and the deck logs and ran the template on drawn figures (V-1 to V-6). No input was found on which the final step rule fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V-1
+     - The README's CI plan was committed with a placeholder for the measured CI time, and the earlier measurement had been removed with the old figures, so DR-9 and DR-18 cited a time that the README no longer held.
+     - high
+     - ``.ci/run`` was run on a fresh clone under ``taskset -c 0,1`` and its time recorded.
+     - The README's CI plan section.
+   * - V-2
+     - The projection charged no model load to the parts not built, counted 20 decks where 24 ran, left out the 56 transients of the two failed plain jobs, and so came to 64 minutes where its own rule gives more; at 16 transients a seeded knee the plan still does not fit.
+     - medium
+     - Every part carries its deck count (assumed counts are stated), a 9.35 CPU-s load a deck, and every transient that ran.
+     - The README's CI plan table; kisetta:ci:projection.
+   * - V-3
+     - The bench's CPU figures are noisy: three decks of the same work took 14.4 to 21.0 CPU-s, the model loads spread over 2.4 CPU-s, and the methods ran in blocks. The README's claim that the secant's points near the root cost more per transient was not supported (time points per transient agree within 1.4%), and the projection's 0.333 CPU-s at 0.5/0.5 came from two decks where all ten give 0.297.
+     - medium
+     - The claim was removed; the README states the noise, and the per-transient costs are taken over every bench deck at each pair. Interleaving the methods and repeating decks is not built.
+     - The README's Search cost section.
+   * - V-4
+     - The README laid the 0.241 ps disagreement on the convergence run, which moved the knees by at most 0.18 ps and has no run at CLK 0.01, D 1.5 ns.
+     - low
+     - The README cites the deck logs of the seeded draw (pass at -499.173 ps, fail at -499.269 ps, pass at -499.414 ps).
+     - The README's Search cost section; kisetta:bench:seeded_agreement.
+   * - V-5
+     - The width check allowed 1e-5 of the larger end, up to ten units of the sixth printed digit, so printed ends near 999 ps 0.1099 ps apart were accepted.
+     - low
+     - Half a unit of each end's own sixth digit is allowed (S-5 above).
+     - tests/test_contour.py.
+   * - V-6
+     - The trial behind S-3's 64 to 81 transients left no record.
+     - low
+     - S-3 says that the probe's decks were not kept.
+     - This table.
 
 Fault runs
 ----------

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .deck import ABOVE_WINDOWS, CONTOUR_OFFSETS, MAX_BRACKET, relaxed_skew
@@ -109,6 +110,12 @@ def _figure(figures, name):
     return figures[name]
 
 
+def _sixth_digit(value):
+    if value == 0:
+        return 0.0
+    return 10.0 ** (math.floor(math.log10(abs(value))) - 5)
+
+
 def _search(figures, job, suffix):
     name = f"{job}_{suffix}"
     search = Search(name=name,
@@ -119,10 +126,11 @@ def _search(figures, job, suffix):
                     steps=int(_figure(figures, f"{name}_steps")))
     if not search.valid:
         raise SearchError(f"{name}: the bracket was never valid")
-    # echo prints six digits, so the width computed in the deck is checked too
+    # echo prints six digits, so the printed ends may each be half a unit of their
+    # sixth digit off; the width computed in the deck is checked as it is
     width = _figure(figures, f"{name}_width")
-    if max(width, search.width - 1e-5 * max(abs(search.passing), abs(search.failing))) \
-            > MAX_BRACKET * (1 + 1e-6):
+    rounding = 0.5 * (_sixth_digit(search.passing) + _sixth_digit(search.failing))
+    if max(width, search.width - rounding) > MAX_BRACKET * (1 + 1e-6):
         raise SearchError(f"{name}: final bracket {max(width, search.width) * 1e12:.4f} ps is "
                           f"wider than {MAX_BRACKET * 1e12:.1f} ps")
     return search

@@ -825,10 +825,10 @@ def test_bracket_across_a_decade(failing, passing, width, accepted):
             point(figures)
 
 
-@pytest.mark.parametrize("apart, accepted", [(0.1009, True), (0.1011, False)])
+@pytest.mark.parametrize("apart, accepted", [(0.1005, True), (0.1006, False)])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_echoed_ends_allowed_one_unit_in_the_sixth_digit(sign, apart, accepted):
-    # one unit in the sixth digit at 100 ps is 0.001 ps
+def test_echoed_ends_allowed_half_a_unit_of_their_sixth_digit(sign, apart, accepted):
+    # at 100 ps the sixth digit is 0.001 ps, below it 0.0001 ps, so 0.00055 ps in all
     figures = job_figures()
     put_printed(figures, "r00_ha", sign * 100 * PS, sign * (100 - apart) * PS, 0.05 * PS)
     if accepted:
@@ -836,6 +836,15 @@ def test_echoed_ends_allowed_one_unit_in_the_sixth_digit(sign, apart, accepted):
     else:
         with pytest.raises(SearchError, match=f"final bracket {apart:.4f} ps is wider"):
             point(figures)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_echoed_ends_far_apart_near_a_nanosecond_are_refused(sign):
+    # 999.0 and 998.8901 ps are exact to their sixth digit, 0.1099 ps apart
+    figures = job_figures()
+    put_printed(figures, "r00_ha", sign * 999.0 * PS, sign * 998.8901 * PS, 0.05 * PS)
+    with pytest.raises(SearchError, match="final bracket 0.1099 ps is wider"):
+        point(figures)
 
 
 # largest rise

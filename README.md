@@ -80,24 +80,26 @@ The written setup belongs to a first clock pulse that stays high 0.5 ns before t
 | largest difference at the 9 pairs (asymptotes, knee setup and hold) | 0.089 ps | | 0.2 ps |
 | largest difference over the 20 seeded knees | 0.241 ps (hold asymptote, D rise at CLK 0.01 ns, D 1.5 ns) | | 0.2 ps |
 
-Both targets are missed and stand on signoff/pending. The figure at a bracket end that sits at a rail gives no more than a midpoint, and on this cell the figure changes from one rail to the other within 1 to 50 ps of skew, so an unseeded bracket of 2 to 6 ns is halved about ten times before the secant steps can work. A seeded knee has 12 fixed transients and needs at least two steps a search. The secant points near the root also cost more than the bisection's points far from it (their outputs switch late and slowly), so a knee's CPU seconds fall less than its transient count.
+Both targets are missed and stand on signoff/pending. The figure at a bracket end that sits at a rail gives no more than a midpoint, and on this cell the figure changes from one rail to the other within 1 to 50 ps of skew, so an unseeded bracket of 2 to 6 ns is halved about ten times before the secant steps can work. A seeded knee has 12 fixed transients and needs at least two steps a search.
 
-At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single skew. One seeded search found a failing point at -499.269 ps while the other found a passing point at -499.414 ps, and the figure there wanders by about 0.005 half swings, which is 0.3 ps of skew. This is the simulation's own resolution at slow data edges (the convergence run moved the knees by up to 0.3 ps between a 5 ps and a 2.5 ps step), not a search error; the case stands on signoff/pending.
+The CPU figures are far noisier than the transient counts. Three bisection decks that computed the same number of time points within 0.01% took 14.4 to 21.0 CPU-s, the five model loads spread over 2.4 CPU-s, and the two methods ran one after the other rather than interleaved. The difference in CPU-s per knee between the methods is therefore not resolved by this run, and the CPU-s per transient below carry an uncertainty of about 20%.
+
+At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single skew. In the deck logs of seeded draw 4 a hold of -499.173 ps passes, -499.269 ps fails and -499.414 ps passes again, with figures within 0.005 half swings of zero, so pass and fail interleave within about 0.25 ps at that slow data edge and the two searches ended 0.241 ps apart. The 9 unseeded pairs agree within 0.089 ps. The case stands on signoff/pending.
 
 ## CI plan
 
-The parts are those of the CI plan. The CPU-s per transient are those of the secant search in reports/bench_tt.md at the slews each part runs: the mean over the 9 kit pairs for the 8 by 8 grid, and CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Projected minutes are transients times CPU-s per transient plus a 9.35 CPU-s model load a deck, shared by 2 cores.
+The parts are those of the CI plan. The CPU-s per transient come from the bench decks of both methods (reports/bench_tt.md and its record): their mean over the 9 kit pairs for the parts that span the grid, 0.321 CPU-s, and 0.297 CPU-s at CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Each deck adds a model load of 9.35 CPU-s. Projected minutes are the sum shared by 2 cores. The parts not built yet take their knee counts from the CI plan, and their deck counts are assumptions, stated in the table.
 
-| CI part | Built | Knees | Transients | CPU-s per transient | Projected minutes on 2 cores |
-|---|---|---|---|---|---|
-| default sample: constraint grid, other view's asymptotes, off-grid pairs (20 decks) | yes | 128 + 16 + 26 | 8,656 (counted) | 0.320 | 24.6 |
-| default sample: delay tables, timed path, `signoff run` with its faults | yes | | | | in the measured time below |
-| other cells: one grid pair per constrained arc, unseeded | no | 24 | 1,140 (47.5 a knee) | 0.333 | 3.2 |
-| mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 12,936 (33 a seeded knee) | 0.333 | 35.9 |
-| mismatch: device sigmas and the Id-Vg proof | no | | not planned in transients yet | | |
-| statistics: worst-of-N, the papers' figures, the findings list | no | | no ngspice | | |
+| CI part | Built | Knees | Decks | Transients | CPU-s per transient | Projected minutes on 2 cores |
+|---|---|---|---|---|---|---|
+| default sample: constraint grid, other view's asymptotes, off-grid pairs | yes | 128 + 18 + 26 | 24 | 8,712 (counted) | 0.321 | 25.2 |
+| default sample: delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
+| other cells: one grid pair per constrained arc, unseeded | no | 24 | 24 (one an arc) | 1,140 (47.5 a knee) | 0.297 | 4.7 |
+| mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 12,936 (33 a seeded knee) | 0.297 | 35.8 |
+| mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
+| statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-The built part alone took CI_MEASURED. With the parts not yet built the projection comes to about 64 minutes of ngspice before signoff's checks of the other cells, against 60, so the plan does not fit as it stands; at the seeded target of 16 transients a knee the mismatch part would take 17.4 minutes. The projection stands on signoff/pending.
+`.ci/run` in a fresh clone of commit 9509f11, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 34 min 55 s (701 tests, worst off-grid error 2.83 ps, worst timed-path error 3.20%, SIGNOFF PASS with the three faults caught in 160 s). That is 4 minutes more than the 30 min 51 s measured at commit 548d6e8 with the plain bisection, although the grid now takes 25% fewer transients; the run was not repeated, so how much of the difference is the machine's own spread (see the bench's CPU noise above) is not known. Adding the two parts not yet built to the measured time gives about 75 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 59 minutes, a minute inside the limit. The projection stands on signoff/pending.
 
 ## Layout
 
