@@ -342,7 +342,15 @@ class ConstraintDeck:
     def text(self):
         if not self.jobs:
             raise DeckError("a deck needs at least one job")
-        jobs = "\n\n".join(self._job(job) for job in self.jobs)
+        return self._render("\n\n".join(self._job(job) for job in self.jobs))
+
+    def load_text(self):
+        """the same deck with no job, which loads the models and the cell and runs no transient"""
+        # batch ngspice exits 1 when the control section runs no analysis, so this
+        # deck prints the done line itself and quits before the end of the section
+        return self._render('echo "kisetta_done"\nquit')
+
+    def _render(self, jobs):
         declarations = "\n".join(f"let {name} = 0" for name in self.vectors)
         nets = [self.connections[port] for port in self.ports]
         return render("dff_constraint.sp", cell=self.cell, corner=self.corner,
@@ -354,19 +362,3 @@ class ConstraintDeck:
                       q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
                       state_net=self.state_net,
                       tmax=f"{self.tmax:.3e}", jobs=jobs)
-
-    def load_text(self):
-        """the same deck with no job, which loads the models and the cell and runs no transient"""
-        # batch ngspice exits 1 when the control section runs no analysis, so this
-        # deck prints the done line itself and quits before the end of the section
-        declarations = "\n".join(f"let {name} = 0" for name in self.vectors)
-        nets = [self.connections[port] for port in self.ports]
-        return render("dff_constraint.sp", cell=self.cell, corner=self.corner,
-                      view=self.view, title=self.title, models=self.models,
-                      section=self.section, netlist=self.netlist.name,
-                      temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
-                      connections=" ".join(nets), load=f"{self.load:.6e}",
-                      declarations=declarations, pushout=f"{self.pushout:g}",
-                      q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
-                      state_net=self.state_net,
-                      tmax=f"{self.tmax:.3e}", jobs='echo "kisetta_done"\nquit')
