@@ -173,7 +173,8 @@ class ConstraintDeck:
         job.searches.append(suffix)
         for vec in ("b_pass", "b_fail", "b_plim", "b_flim", "b_dir", "b_fpass", "b_ffail",
                     "b_phase", "b_failseen", "b_misses", "b_k", "b_nsec", "b_last",
-                    "b_valid", "b_width", "b_w0", "b_mode", "b_r", "b_x", "b_grow", "b_g", "b_gp", "b_gf"):
+                    "b_valid", "b_width", "b_w0", "b_mode", "b_r", "b_x", "b_grow", "b_g",
+                    "b_gp", "b_gf"):
             self.vector(vec)
         return render("bisect.inc", search=search, result=result,
                       pass_end=pass_end, fail_end=fail_end, pass_limit=pass_limit,

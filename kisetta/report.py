@@ -123,10 +123,8 @@ def _contours(grid, lines):
                      f"{_ps(point['knee_setup'])} | {_ps(point['knee_hold'])} | "
                      f"{_ps(point['largest_rise'])} |")
     lines.append("")
-    counts = {}
-    for point in grid["points"]:
-        counts[point["deck"]] = counts.get(point["deck"], 0) + point["transients"]
-    lines.append(f"The grid took {sum(counts.values())} transients in {len(decks)} decks.")
+    transients = sum(point["transients"] for point in grid["points"])
+    lines.append(f"The grid took {transients} transients in {len(decks)} decks.")
     lines.append("")
 
 

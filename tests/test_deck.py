@@ -363,16 +363,7 @@ def test_seeds_of_a_first_job():
 
 
 @pytest.mark.parametrize("suffix", ["sa", "ha", "knee"])
-@pytest.mark.parametrize("half_width", [0.0, -1e-12, float("nan")])
-def test_seed_half_width_not_positive(suffix, half_width):
-    deck = constraint_deck()
-    deck.add(Job("r00", "rise", 0.01, 0.01, seeds={suffix: (1e-10, half_width)}))
-    with pytest.raises(DeckError, match="seed half-width must be"):
-        deck.text()
-
-
-@pytest.mark.parametrize("suffix", ["sa", "ha", "knee"])
-@pytest.mark.parametrize("half_width", [1e-15, 0.049e-12])
+@pytest.mark.parametrize("half_width", [0.0, -1e-12, float("nan"), 1e-15, 0.049e-12])
 def test_seed_narrower_than_the_final_bracket_is_refused(suffix, half_width):
     # MAX_MISSES doubles a start bracket of 0.1 ps out to the widest one, and no narrower
     deck = constraint_deck()
