@@ -5,7 +5,7 @@ CORNER = tt
 CELL_FLAGS = $(addprefix --cell ,$(CELLS))
 PACKAGES = numpy scipy matplotlib liberty-parser pytest
 
-.PHONY: all setup tools sample lib merge report unit checks signoff test pending clean
+.PHONY: all setup tools sample lib merge pulse-check report unit checks signoff test pending clean
 
 all: setup sample
 
@@ -22,6 +22,10 @@ sample:
 
 merge:
 	$(KISETTA) merge $(CELL_FLAGS) --corner $(CORNER)
+
+# direct runs at the written pulse widths of the cell libraries in build/lib
+pulse-check: merge
+	$(KISETTA) pulse-check $(CELL_FLAGS) --corner $(CORNER)
 
 # refresh the committed Liberty samples from a fresh build
 lib: sample

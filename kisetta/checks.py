@@ -9,6 +9,12 @@ MIDPOINTS = [0.03, 0.075, 0.175, 0.375, 0.625, 0.875, 1.25]
 OFF_GRID_PAIRS = sorted({(m, m) for m in MIDPOINTS}
                         | {(m, n) for m, n in zip(MIDPOINTS, reversed(MIDPOINTS))})
 
+# the pulse width bends where the narrowest pulse becomes as wide as its full
+# ramp, so points are added between 0.1 and 0.25 ns; the off-grid check takes
+# the midpoint of every interval
+PULSE_INDEX = [0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5]
+OFF_GRID_PULSE_SLEWS = [round((low + high) / 2, 6) for low, high in zip(PULSE_INDEX, PULSE_INDEX[1:])]
+
 # which OpenSTA figure each pulse's knee is written to
 WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",
            ("fall", "setup"): "setup_fall", ("fall", "hold"): "hold_rise"}
@@ -58,6 +64,38 @@ def off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
     worst = max(rows, key=lambda row: abs(row["error"]))
     passed = abs(worst["error"]) <= bound
     return rows, worst, passed
+
+
+def pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
+    """direct pulse widths, the larger of the two D edges, against the widths
+    OpenSTA reads from the written library at the same CLK slews"""
+    if len(written) != len(slews):
+        raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(slews)} slews")
+    measured = {}
+    for point in points:
+        key = (point["pulse"], point["arc"], point["clk_slew"])
+        if key in measured:
+            raise CheckFailed(f"pulse width {key} was measured twice")
+        measured[key] = point["width"]
+    rows = []
+    for slew, figures in zip(slews, written):
+        for pulse in ("high", "low"):
+            widths = []
+            for arc in ("rise", "fall"):
+                if (pulse, arc, slew) not in measured:
+                    raise CheckFailed(f"no direct CLK {pulse} pulse width for D {arc} at CLK "
+                                      f"{slew} ns")
+                widths.append(measured[(pulse, arc, slew)])
+            if pulse not in figures:
+                raise CheckFailed(f"OpenSTA gave no {pulse} pulse width at CLK {slew} ns")
+            direct = max(widths)
+            library = figures[pulse] * 1e-9
+            rows.append({"clk_slew": slew, "pulse": pulse, "direct": direct,
+                         "library": library, "error": library - direct})
+    if not rows:
+        raise CheckFailed("no off-grid pulse width was checked")
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    return rows, worst, abs(worst["error"]) <= bound
 
 
 def rebuilt_tolerance(value):

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from . import bench, flow, kit
-from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, CheckFailed, knee_against_library,
-                     off_grid_errors)
+from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, OFF_GRID_PULSE_SLEWS, CheckFailed,
+                     knee_against_library, off_grid_errors, pulse_off_grid_errors)
 from .compare import CompareError
 from .contour import SearchError
 from .deck import DeckError
@@ -55,6 +55,12 @@ def command_constraints(args):
                                workers=args.workers, tag=tag))
 
 
+def command_pulse(args):
+    for cell in _cells(args):
+        view = args.view or flow.chosen_view(cell, args.corner)
+        print(flow.pulse_widths(cell, args.corner, view, workers=args.workers))
+
+
 def command_compare(args):
     from .compare import compare_cell
 
@@ -85,7 +91,7 @@ def command_check_lib(args):
 
 
 def command_offgrid(args):
-    from .stacheck import sta_constraints
+    from .stacheck import sta_constraints, sta_pulse_widths
 
     cell = _cells(args)[0]
     view = flow.chosen_view(cell, args.corner)
@@ -105,9 +111,78 @@ def command_offgrid(args):
     print(f"worst off-grid error {abs(worst['error']) * 1e12:.2f} ps "
           f"({worst['figure']} at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
           f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+
+    # pulse widths, each search from its own limits
+    out = flow.pulse_widths(cell, args.corner, view, index=OFF_GRID_PULSE_SLEWS,
+                            workers=args.workers, tag="pulseoffgrid", chain=False)
+    pulse_points = flow.read_json(out)["points"]
+    written = sta_pulse_widths(library, cell, "CLK", OFF_GRID_PULSE_SLEWS)
+    pulse_rows, pulse_worst, pulse_passed = pulse_off_grid_errors(pulse_points, written,
+                                                                  OFF_GRID_PULSE_SLEWS)
+    summary.update({"pulse_rows": pulse_rows, "pulse_worst": pulse_worst,
+                    "pulse_passed": pulse_passed})
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    for row in pulse_rows:
+        print(f"CLK {row['clk_slew']:6.4f} {row['pulse']:4s} pulse direct "
+              f"{row['direct'] * 1e12:9.2f} ps  library {row['library'] * 1e12:9.2f} ps  "
+              f"error {row['error'] * 1e12:+7.2f} ps")
+    print(f"worst off-grid pulse width error {abs(pulse_worst['error']) * 1e12:.2f} ps "
+          f"({pulse_worst['pulse']} at CLK {pulse_worst['clk_slew']} ns), "
+          f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
     if not passed:
         raise CheckFailed("off-grid check failed: the written library misses the direct "
                           "bisection by more than the bound")
+    if not pulse_passed:
+        raise CheckFailed("off-grid check failed: the written pulse widths miss the direct "
+                          "search by more than the bound")
+
+
+def command_pulse_check(args):
+    from .liberty import read_library
+    from .pulsecheck import CLK_SLEW, PulseCheckError, direct_check
+
+    cell = _cells(args)[0]
+    library = flow.merged_path(args.corner)
+    if not library.is_file():
+        raise CheckFailed(f"the library {library} is missing")
+    results = read_library(library, cell)
+    groups = [group for group in results["timing"] if group["timing_type"] == "min_pulse_width"]
+    if len(groups) != 1:
+        raise CheckFailed(f"{library} has {len(groups)} min_pulse_width groups for {cell}")
+    (group,) = groups
+    index = [round(value, 9) for value in group["index_1"]]
+    if CLK_SLEW not in index:
+        raise CheckFailed(f"CLK slew {CLK_SLEW} ns is not an index point of {library}")
+    column = index.index(CLK_SLEW)
+    written = {"high": group["rise_constraint"][0][column] * 1e-9,
+               "low": group["fall_constraint"][0][column] * 1e-9}
+    view = results["view"]
+    corner = kit.corner(args.corner)
+    path = flow.netlist(cell, view)
+    try:
+        runs, failures = direct_check(cell, corner.name, view, path, corner.vdd,
+                                      corner.temperature, corner.section,
+                                      kit.kit_root().parent, flow.state_net(cell, view),
+                                      flow._ports(cell, view), written,
+                                      flow.BUILD / "runs" / "pulse_check")
+    except PulseCheckError as error:
+        raise CheckFailed(f"pulse width check failed: {error}") from None
+    rows = [{"pulse": pulse, "arc": arc, "run": tag, **value}
+            for (pulse, arc, tag), value in sorted(runs.items())]
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.pulsecheck.json",
+                    {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
+                     "clk_slew": CLK_SLEW, "written": written, "rows": rows,
+                     "failures": failures, "passed": not failures})
+    for row in rows:
+        delay = "no capture" if row["delay"] is None else f"delay {row['delay'] * 1e12:.2f} ps"
+        print(f"CLK {row['pulse']:4s} pulse, D {row['arc']:4s} {row['run']:7s} "
+              f"{row['width'] * 1e12:9.2f} ps: {'passes' if row['passes'] else 'fails'}, {delay}")
+    if failures:
+        for failure in failures:
+            print(failure)
+        raise CheckFailed("pulse width check failed: the written widths disagree with the "
+                          "direct runs")
+    print(f"the written pulse widths at CLK {CLK_SLEW} ns pass and fail 1 ps short")
 
 
 def command_knees(args):
@@ -187,6 +262,7 @@ def command_all(args):
         view = flow.chosen_view(cell, args.corner)
         other = [v for v in flow.VIEWS if v != view][0]
         flow.constraints(cell, args.corner, view, workers=args.workers)
+        flow.pulse_widths(cell, args.corner, view, workers=args.workers)
         # the other view is compared with the kit by its asymptotes alone
         flow.constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS, full_pairs=[],
                          workers=args.workers, tag="kit", knee=False, strict=False)
@@ -194,6 +270,7 @@ def command_all(args):
     command_lib(args)
     command_merge(args)
     command_check_lib(args)
+    command_pulse_check(args)
     command_offgrid(args)
 
 
@@ -215,6 +292,8 @@ def parser():
     sub = add("constraints", command_constraints, "setup-hold contours and knees")
     sub.add_argument("--view", choices=flow.VIEWS)
     sub.add_argument("--pairs", choices=("grid", "kit"), default="grid")
+    sub = add("pulse", command_pulse, "narrowest CLK high and low pulses")
+    sub.add_argument("--view", choices=flow.VIEWS)
     add("compare", command_compare, "errors against the kit tables and the view choice")
     add("lib", command_lib, "write the Liberty file of each cell")
     add("merge", command_merge, "merge the cell libraries of a corner")
@@ -223,6 +302,8 @@ def parser():
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, action="append", required=True)
     sub.add_argument("--against", required=True)
+    add("pulse-check", command_pulse_check,
+        "direct runs at the written pulse widths and 1 ps short of them")
     add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
     add("report", command_report, "write the short report of each cell")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")

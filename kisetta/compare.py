@@ -276,6 +276,49 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
     return result
 
 
+# pulse widths
+
+PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
+
+
+def pulse_errors(points, kit_cell, pin="CLK"):
+    """written pulse widths (the larger of the two D edges) against the kit's
+    min_pulse_width at its own index points, beside the full ramp of each slew"""
+    arc = _kit_arcs(kit_cell, "min_pulse_width", pin)
+    where = f"min_pulse_width arc of {pin}"
+    tables = _mapping(arc, "tables", where)
+    lookup = {}
+    for point in points:
+        key = (point["pulse"], point["arc"], round(_number(point["clk_slew"], "pulse slew"), 9))
+        if key in lookup:
+            raise CompareError(f"pulse width {key} appears twice")
+        lookup[key] = _number(point["width"], f"pulse width {key}")
+    result = {}
+    for pulse, name in PULSE_TABLES.items():
+        table = _mapping(tables, name, f"{name} of {where}")
+        index = _index(_mapping(table, "index_1", f"{name} of {where}"), f"kit {name} index_1")
+        (values,) = _grid(_mapping(table, "values", f"{name} of {where}"), (1, len(index)),
+                          f"kit {name} of {where}")
+        rows = []
+        for slew, reference in zip(index, values):
+            widths = {}
+            for edge in ("rise", "fall"):
+                key = (pulse, edge, round(slew, 9))
+                if key not in lookup:
+                    raise CompareError(f"no CLK {pulse} pulse width for D {edge} at the kit's "
+                                       f"CLK slew {slew} ns")
+                widths[edge] = lookup[key] * 1e9
+            ours = max(widths.values())
+            rows.append({"clk_slew": slew, "ours": ours, "d_rise": widths["rise"],
+                         "d_fall": widths["fall"], "kit": reference,
+                         "full_ramp": slew / 0.6,
+                         "error": abs(ours - reference) / max(abs(reference), CONSTRAINT_FLOOR_NS),
+                         "signed_ps": (ours - reference) * 1e3})
+        result[pulse] = {"table": name, "points": rows,
+                         "median": _median([row["error"] for row in rows], f"{pulse} pulse")}
+    return result
+
+
 # view choice
 
 def choose_view(delay_medians):
@@ -363,6 +406,13 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             entry["constraints"] = constraint_errors(
                 _mapping(results, "points", str(constraint_path)), kit_cell, data,
                 failed=results.get("failed", []))
+        pulse_path = folder / f"{cell}.pulse.json"
+        if pulse_path.exists():
+            results = read_results(pulse_path)
+            _check_identity(results, identity, pulse_path)
+            entry["pulse_path"] = pulse_path
+            entry["pulse"] = pulse_errors(_mapping(results, "points", str(pulse_path)),
+                                          kit_cell)
         found[view] = entry
 
     chosen = choose_view({view: entry["delays"]["pooled"] for view, entry in found.items()})
@@ -397,6 +447,8 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             section["constraints"] = {
                 "characterised": False,
                 "note": f"no {cell}.grid.json or {cell}.kit.json under {root / corner / view}"}
+        if "pulse" in entry:
+            section["pulse"] = {"source": str(entry["pulse_path"]), "pulses": entry["pulse"]}
         report["views"][view] = section
 
     write_json(out, report)

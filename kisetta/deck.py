@@ -106,6 +106,8 @@ class Job:
 class ConstraintDeck:
     """renders one ngspice deck that searches several pulse arcs of one cell"""
 
+    deck_template = "dff_constraint.sp"
+
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
                  connections=None, ports=None, title="", init_gap=INIT_GAP,
@@ -354,7 +356,7 @@ class ConstraintDeck:
     def _render(self, jobs):
         declarations = "\n".join(f"let {name} = 0" for name in self.vectors)
         nets = [self.connections[port] for port in self.ports]
-        return render("dff_constraint.sp", cell=self.cell, corner=self.corner,
+        return render(self.deck_template, cell=self.cell, corner=self.corner,
                       view=self.view, title=self.title, models=self.models,
                       section=self.section, netlist=self.netlist.name,
                       temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",

@@ -3,16 +3,18 @@ import os
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import checks, kit
 from .contour import SearchError, arc_point
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import run_many
+from .pulse import PulseDeck, pulse_jobs, pulse_point, pulse_tables
 from .tables import DelayDeck
 
 BUILD = Path("build")
 SIGNOFF_CONFIG = Path("signoff/dfxtp_1_tt.toml")
 CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
+PULSE_INDEX = checks.PULSE_INDEX
 KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
@@ -215,6 +217,43 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     return out
 
 
+def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=True,
+                 pushout=0.10, tag="pulse", chain=True):
+    """narrowest CLK high and low pulses for both D edges at each CLK slew"""
+    check_cell(cell)
+    corner = kit.corner(corner_name)
+    index = list(index or PULSE_INDEX)
+    path = netlist(cell, view)
+    ports = _ports(cell, view)
+    groups, jobs = [], []
+    for pulse, arc, group in pulse_jobs(index, chain=chain):
+        deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                         corner.section, kit.kit_root().parent, arc, state_net(cell, view),
+                         pushout=pushout, ports=ports, title=f"CLK {pulse} pulse, D {arc}",
+                         pulse=pulse)
+        for job in group:
+            deck.add(job)
+        groups.append(group)
+        jobs.append({"deck_text": deck.text(), "files": [path]})
+    results = run_many(jobs, workers=workers, progress=progress)
+    points = []
+    for group, result in zip(groups, results):
+        for job in group:
+            point = pulse_point(result.figures, job)
+            points.append({"pin": "CLK", "pulse": point.pulse, "arc": point.arc,
+                           "clk_slew": point.clk_slew, "data_slew": point.data_slew,
+                           "reference": point.reference,
+                           "reference_doubled": point.reference_doubled,
+                           "width": point.width, "failing": point.search.failing,
+                           "misses": point.search.misses, "steps": point.search.steps,
+                           "transients": point.transients, "deck": result.key})
+    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
+            "index": index, "points": points}
+    out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
+    write_json(out, data)
+    return out
+
+
 def point_record(point, key):
     return {"arc": point.arc, "clk_slew": point.clk_slew, "data_slew": point.data_slew,
             "reference": point.reference, "reference_doubled": point.reference_doubled,
@@ -309,6 +348,9 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     if grid.get("failed"):
         raise FlowError(f"{cell}: {len(grid['failed'])} points of the {view} grid failed "
                         f"their checks, so no library is written from it")
+    pulse = read_json(results_dir(corner_name, view) / f"{cell}.pulse.json")
+    if pulse["pushout"] != pushout:
+        raise FlowError(f"{cell}: pulse widths were searched at pushout {pulse['pushout']}")
     tables = delays["tables"]
     capacitance = delays["capacitance"]
     clk_index, data_index, setup, hold = constraint_tables(grid["points"])
@@ -322,6 +364,9 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
          "index_1": clk_index, "index_2": data_index, **setup},
         {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "hold_rising",
          "index_1": clk_index, "index_2": data_index, **hold},
+        {"pin": pins["clock"], "related_pin": pins["clock"], "timing_type": "min_pulse_width",
+         "related_output_pin": pins["output"], "index_1": pulse["index"],
+         **pulse_tables(pulse["points"], pulse["index"])},
     ]
     return {
         "cell": cell, "corner": corner_name, "configuration": "nominal", "view": view,

@@ -47,9 +47,12 @@ CONSTRAINT_TABLES = ("fall_constraint", "rise_constraint")
 DELAY_TYPES = {"combinational", "combinational_rise", "combinational_fall", "rising_edge",
                "falling_edge", "preset", "clear", "three_state_enable", "three_state_disable"}
 PAIRED_TYPES = {f"{check}_{edge}" for check in ("setup", "hold") for edge in ("rising", "falling")}
-CONSTRAINT_TYPES = PAIRED_TYPES | {f"{check}_{edge}" for check in ("recovery", "removal")
-                                   for edge in ("rising", "falling")}
-TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"}
+# one-axis constraint tables on the pin's own slew
+PULSE_TYPES = {"min_pulse_width"}
+CONSTRAINT_TYPES = PAIRED_TYPES | PULSE_TYPES | {
+    f"{check}_{edge}" for check in ("recovery", "removal") for edge in ("rising", "falling")}
+TIMING_KEYS = {"pin", "related_pin", "related_output_pin", "timing_type", "timing_sense",
+               "index_1", "index_2"}
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 
 # provenance that Liberty has no attribute for, carried as user-defined cell attributes
@@ -139,7 +142,8 @@ def _index_line(name, values):
 def _table_group(kind, template, index_1, index_2, table):
     lines = [f'{kind} ("{template}") {{']
     lines.append(INDENT + _index_line("index_1", index_1))
-    lines.append(INDENT + _index_line("index_2", index_2))
+    if index_2 is not None:
+        lines.append(INDENT + _index_line("index_2", index_2))
     rows = ['"' + ", ".join(_format(value) for value in row) + '"' for row in table]
     lines.append(INDENT + "values(" + (", \\\n" + 2 * INDENT).join(rows) + ");")
     lines.append("}")
@@ -287,7 +291,14 @@ def _timing_block(arc, pins, pushout, templates):
         _fail("timing", "expected a mapping")
     timing_type = arc.get("timing_type")
     where = f"timing {arc.get('pin')} from {arc.get('related_pin')} {timing_type}"
-    _require(arc, ("pin", "related_pin", "timing_type", "index_1", "index_2"), where)
+    _require(arc, ("pin", "related_pin", "timing_type", "index_1"), where)
+    if timing_type in PULSE_TYPES:
+        if "index_2" in arc:
+            _fail(where, "a pulse width table has one index")
+        if arc["related_pin"] != arc["pin"]:
+            _fail(where, "a pulse width is related to its own pin")
+    else:
+        _require(arc, ("index_2",), where)
     if timing_type in CONSTRAINT_TYPES:
         kinds = CONSTRAINT_TABLES
     elif timing_type in DELAY_TYPES:
@@ -295,8 +306,8 @@ def _timing_block(arc, pins, pushout, templates):
     else:
         _fail(where, f"unsupported timing_type {timing_type!r}")
     _reject_unknown(arc, TIMING_KEYS | set(kinds), where)
-    for key in ("pin", "related_pin"):
-        if arc[key] not in pins:
+    for key in ("pin", "related_pin", "related_output_pin"):
+        if key in arc and arc[key] not in pins:
             _fail(where, f"{key} {arc[key]!r} is not a pin of the cell")
     present = [kind for kind in kinds if kind in arc]
     if not present:
@@ -305,17 +316,28 @@ def _timing_block(arc, pins, pushout, templates):
         _fail(where, "setup and hold groups need both rise_constraint and fall_constraint")
 
     index_1 = _index(arc["index_1"], f"{where} index_1")
-    index_2 = _index(arc["index_2"], f"{where} index_2")
-    if kinds is CONSTRAINT_TABLES:
+    if timing_type in PULSE_TYPES:
+        index_2 = None
+        template = f"constraint_{len(index_1)}_0_1"
+        templates[template] = _template_block(template, ("related_pin_transition",),
+                                              (len(index_1),))
+    elif kinds is CONSTRAINT_TABLES:
+        index_2 = _index(arc["index_2"], f"{where} index_2")
         template = f"vio_{len(index_1)}_{len(index_2)}_1"
         variables = ("related_pin_transition", "constrained_pin_transition")
     else:
+        index_2 = _index(arc["index_2"], f"{where} index_2")
         template = f"del_1_{len(index_1)}_{len(index_2)}"
         variables = ("input_net_transition", "total_output_net_capacitance")
-    templates[template] = _template_block(template, variables, (len(index_1), len(index_2)))
+    if index_2 is not None:
+        templates[template] = _template_block(template, variables,
+                                              (len(index_1), len(index_2)))
 
-    lines = ["timing () {", INDENT + _attribute("related_pin", _quoted(arc["related_pin"])),
-             INDENT + _attribute("timing_type", _quoted(timing_type))]
+    lines = ["timing () {", INDENT + _attribute("related_pin", _quoted(arc["related_pin"]))]
+    if "related_output_pin" in arc:
+        lines.append(INDENT + _attribute("related_output_pin",
+                                         _quoted(arc["related_output_pin"])))
+    lines.append(INDENT + _attribute("timing_type", _quoted(timing_type)))
     if "timing_sense" in arc:
         if arc["timing_sense"] not in TIMING_SENSES:
             _fail(where, f"unknown timing_sense {arc['timing_sense']!r}")
@@ -325,7 +347,10 @@ def _timing_block(arc, pins, pushout, templates):
             _fail(where, "constraint tables need pushout_pct")
         lines.append(INDENT + _attribute("violation_delay_degrade_pct", _format(pushout)))
     for kind in present:
-        table = _table(arc[kind], len(index_1), len(index_2), f"{where} {kind}")
+        if index_2 is None:
+            table = _table(arc[kind], 1, len(index_1), f"{where} {kind}")
+        else:
+            table = _table(arc[kind], len(index_1), len(index_2), f"{where} {kind}")
         lines.append(_indented(_table_group(kind, template, index_1, index_2, table), 1))
     lines.append("}")
     return "\n".join(lines)
@@ -597,9 +622,10 @@ def library_cells(path):
 def _read_timing(group, pin, where):
     timing_type = _attr(group, "timing_type", where)
     arc = {"pin": pin, "related_pin": _attr(group, "related_pin", where), "timing_type": timing_type}
-    timing_sense = _attr(group, "timing_sense", where, required=False)
-    if timing_sense is not None:
-        arc["timing_sense"] = timing_sense
+    for key in ("related_output_pin", "timing_sense"):
+        value = _attr(group, key, where, required=False)
+        if value is not None:
+            arc[key] = value
     kinds = CONSTRAINT_TABLES if timing_type in CONSTRAINT_TYPES else DELAY_TABLES
     where = f"{where} {timing_type}"
     indices = None
@@ -611,7 +637,12 @@ def _read_timing(group, pin, where):
             _fail(where, f"{kind} appears twice")
         table = tables[0]
         index_1 = _values(table, "index_1", where)
-        index_2 = _values(table, "index_2", where)
+        if timing_type in PULSE_TYPES:
+            if table.get_attributes("index_2"):
+                _fail(where, f"{kind} of a pulse width has a second index")
+            index_2 = [None]
+        else:
+            index_2 = _values(table, "index_2", where)
         if len(index_1) != 1 or len(index_2) != 1:
             _fail(where, f"{kind} index is not one list")
         if indices is None:
@@ -619,9 +650,15 @@ def _read_timing(group, pin, where):
         elif indices != (index_1[0], index_2[0]):
             _fail(where, f"{kind} has other indices than the rest of its group")
         arc[kind] = _values(table, "values", where)
+        rows = len(index_1[0]) if index_2[0] is not None else 1
+        columns = len(index_2[0]) if index_2[0] is not None else len(index_1[0])
+        if len(arc[kind]) != rows or any(len(row) != columns for row in arc[kind]):
+            _fail(where, f"{kind} values do not match its index")
     if indices is None:
         _fail(where, "no table")
-    arc["index_1"], arc["index_2"] = indices
+    arc["index_1"] = indices[0]
+    if indices[1] is not None:
+        arc["index_2"] = indices[1]
     pushout = _attr(group, "violation_delay_degrade_pct", where, required=False)
     return arc, None if pushout is None else float(pushout)
 

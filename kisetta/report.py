@@ -188,6 +188,85 @@ def _convergence(convergence, lines):
     lines.append("")
 
 
+def _pulse(compare, pulse, lines):
+    lines += ["## Pulse width", ""]
+    if pulse is None:
+        lines.append("No pulse width results were found; run `kisetta pulse`.")
+        lines.append("")
+        return
+    lines.append("The pulse width is the narrowest CLK pulse, at its 50% points, at which the "
+                 "cell still works under the capture rule. The pulse is the sum of two ramps "
+                 "of the CLK slew, so a pulse narrower than its full ramp is a runt that "
+                 "never reaches the rail, not a pulse with moved edges. A high pulse is judged "
+                 "at the rising edge that starts it, and Q must hold its captured level across "
+                 "the falling edge to the window end. A low pulse is judged at the rising edge "
+                 "that ends it, with D changed a relaxed skew before the falling edge that "
+                 "starts it. D's edge has a 0.01 ns slew and comes a relaxed skew ahead. Each "
+                 "width is bisected in the deck to a bracket of 0.1 ps, for D rise and D fall, "
+                 "and the library holds the larger as min_pulse_width rise_constraint (high) "
+                 "and fall_constraint (low).")
+    lines.append("")
+    decks = sorted({_short(point["deck"]) for point in pulse["points"]})
+    lines.append(f"Widths in ps from the {pulse['view']} view, decks {', '.join(decks)}:")
+    lines.append("")
+    lines.append("| CLK slew (ns) | high, D rise | high, D fall | low, D rise | low, D fall | "
+                 "reference delay, D rise |")
+    lines.append("|---|---|---|---|---|---|")
+    lookup = {(p["pulse"], p["arc"], p["clk_slew"]): p for p in pulse["points"]}
+    for slew in pulse["index"]:
+        cells = [_ps(lookup[(kind, edge, slew)]["width"]) for kind in ("high", "low")
+                 for edge in ("rise", "fall")]
+        reference = _ps(lookup[("high", "rise", slew)]["reference"])
+        lines.append(f"| {slew} | {' | '.join(cells)} | {reference} |")
+    lines.append("")
+    section = compare["views"].get(pulse["view"], {}).get("pulse")
+    if section is None:
+        lines.append("The comparison holds no pulse widths; run `kisetta compare`.")
+        lines.append("")
+        return
+    lines.append("Against the kit's min_pulse_width at its own CLK slews (not gated). The "
+                 "kit's values at 0.5 and 1.5 ns equal the full ramp (slew / 0.6), the "
+                 "narrowest pulse of two ramps that reaches the rail. A written width below "
+                 "its full ramp is a runt whose peak share of the swing is the width over "
+                 "the full ramp, and the cell still captures at it within the pushout.")
+    lines.append("")
+    lines.append("| Pulse | CLK slew (ns) | written (ns) | kit (ns) | full ramp (ns) | "
+                 "peak share | difference (ps) |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for kind, entry in section["pulses"].items():
+        for row in entry["points"]:
+            share = min(1.0, row["ours"] / row["full_ramp"])
+            lines.append(f"| {kind} ({entry['table']}) | {row['clk_slew']} | {row['ours']:.4f} | "
+                         f"{row['kit']:.4f} | {row['full_ramp']:.4f} | {_pct(share)} | "
+                         f"{row['signed_ps']:+.1f} |")
+    lines.append("")
+
+
+def _pulse_check(check, lines):
+    lines += ["### Direct runs at the written widths", ""]
+    if check is None:
+        lines.append("No direct pulse width runs were found; run `kisetta pulse-check`.")
+        lines.append("")
+        return
+    lines.append(f"`kisetta pulse-check` read the written widths at CLK {check['clk_slew']} ns "
+                 "back from the merged library and simulated each pulse again in decks of "
+                 "their own, with CLK driven by one source of plain corners "
+                 "instead of two ramps, and judged the saved Q waveforms in Python. Each "
+                 "pulse must pass at its written width for both D edges and fail 1 ps short "
+                 "of it for at least one. The reference delay is that of a 1 ns pulse.")
+    lines.append("")
+    lines.append("| Pulse | D edge | run | width (ps) | result | CLK to Q (ps) |")
+    lines.append("|---|---|---|---|---|---|")
+    for row in check["rows"]:
+        delay = "no capture" if row["delay"] is None else _ps(row["delay"])
+        lines.append(f"| {row['pulse']} | {row['arc']} | {row['run']} | {_ps(row['width'])} | "
+                     f"{'passes' if row['passes'] else 'fails'} | {delay} |")
+    lines.append("")
+    verdict = "passed" if check["passed"] else "failed: " + "; ".join(check["failures"])
+    lines.append(f"The check {verdict}.")
+    lines.append("")
+
+
 def _path(path, lines):
     lines += ["## Timed path", ""]
     if path is None:
@@ -217,6 +296,8 @@ def write_report(cell, corner, out=None):
     offgrid = _load(results / f"{cell}.offgrid.json")
     convergence = _load(results / view / f"{cell}.convergence.json")
     path = _load(results / f"{cell}.path.json")
+    pulse = _load(results / view / f"{cell}.pulse.json")
+    pulse_check = _load(results / f"{cell}.pulsecheck.json")
 
     short = cell.replace("sky130_fd_sc_hd__", "")
     lines = [f"# {short} at {corner}", ""]
@@ -233,6 +314,8 @@ def write_report(cell, corner, out=None):
     _views(compare, lines)
     _constraints(compare, lines)
     _contours(grid, lines)
+    _pulse(compare, pulse, lines)
+    _pulse_check(pulse_check, lines)
     _offgrid(offgrid, lines)
     _convergence(convergence, lines)
     _path(path, lines)

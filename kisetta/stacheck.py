@@ -159,6 +159,76 @@ def sta_constraints(lib, cell, pin, related_pin, pairs):
     return parse_constraint_report(report, len(lines), pin)
 
 
+def parse_pulse_report(report, count):
+    """high and low pulse widths per slew from the output of pulse_at.tcl"""
+    sections = {}
+    current = None
+    done = False
+    for line in report.splitlines():
+        marker = re.fullmatch(r"kisetta pulse (\d+) (high|low)", line.strip())
+        if marker:
+            key = (int(marker.group(1)), marker.group(2))
+            if key in sections:
+                raise CheckError(f"report section {key} appears twice")
+            current = sections[key] = []
+        elif line.startswith("kisetta pulses done:"):
+            if line.strip() != f"kisetta pulses done: {count}":
+                raise CheckError(f"report ends with {line.strip()!r}, expected {count} slews")
+            current = None
+            done = True
+        elif current is not None:
+            current.append(line)
+    if not done:
+        raise CheckError("report is incomplete")
+    values = []
+    for index in range(count):
+        widths = {}
+        for pulse in ("high", "low"):
+            where = f"slew {index} {pulse} pulse"
+            if (index, pulse) not in sections:
+                raise CheckError(f"{where}: no report")
+            found = [line for line in sections[(index, pulse)] if "required pulse width" in line]
+            if len(found) != 1:
+                raise CheckError(f"{where}: expected one required pulse width line, found "
+                                 f"{len(found)}")
+            match = re.fullmatch(rf"\s*{NUMBER}\s+required pulse width \((high|low)\)\s*",
+                                 found[0])
+            if not match:
+                raise CheckError(f"{where}: cannot parse {found[0]!r}")
+            if match.group(2) != pulse:
+                raise CheckError(f"{where}: the report is for the {match.group(2)} pulse")
+            widths[pulse] = float(match.group(1))
+        values.append(widths)
+    return values
+
+
+def sta_pulse_widths(lib, cell, pin, slews):
+    """high and low min_pulse_width (ns) that OpenSTA takes from lib at each slew of pin"""
+    (lib,) = _existing([lib])
+    for name in (cell, pin):
+        if not isinstance(name, str) or not IDENTIFIER.match(name):
+            raise CheckError(f"not a plain identifier: {name!r}")
+    lines = []
+    for slew in slews:
+        if isinstance(slew, bool) or not isinstance(slew, (int, float)) or not math.isfinite(slew) or slew <= 0:
+            raise CheckError(f"bad slew {slew!r}")
+        lines.append(repr(slew))
+    if not lines:
+        raise CheckError("no slews given")
+    netlist = (f"module kisetta_top ({pin});\n"
+               f"    input {pin};\n"
+               f"    {cell} {INSTANCE} (.{pin}({pin}));\n"
+               "endmodule\n")
+    with tempfile.TemporaryDirectory(prefix="kisetta_sta_") as folder:
+        netlist_path = Path(folder) / "kisetta_top.v"
+        netlist_path.write_text(netlist)
+        report = _sta("pulse_at.tcl", {"KISETTA_LIBERTY": str(lib),
+                                       "KISETTA_NETLIST": str(netlist_path),
+                                       "KISETTA_PIN": pin,
+                                       "KISETTA_SLEWS": "\n".join(lines)})
+    return parse_pulse_report(report, len(lines))
+
+
 def _cell_counts(path):
     try:
         statistics = json.loads(Path(path).read_text())

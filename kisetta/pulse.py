@@ -1,0 +1,184 @@
+from dataclasses import dataclass, field
+
+from .contour import RELAXED_TOLERANCE, SearchError, _figure, _search
+from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, ConstraintDeck, DeckError, ramp,
+                   relaxed_skew, render)
+
+PULSES = ("high", "low")
+# D's edge is a clean step of the first index slew, a relaxed skew from the clock
+DATA_SLEW = 0.01
+
+
+@dataclass
+class PulseJob:
+    """one CLK pulse, high or low, capturing one D edge at one CLK slew"""
+    name: str
+    arc: str
+    pulse: str
+    clk_slew: float
+    data_slew: float = DATA_SLEW
+    neighbour: "PulseJob | None" = None
+    searches: list = field(default_factory=list)
+
+    @property
+    def relaxed(self):
+        return relaxed_skew(self.clk_slew, self.data_slew)
+
+
+@dataclass
+class PulsePoint:
+    job: str
+    arc: str
+    pulse: str
+    clk_slew: float
+    data_slew: float
+    reference: float
+    reference_doubled: float
+    width: float
+    search: object
+    transients: int
+
+
+class PulseDeck(ConstraintDeck):
+    """renders one ngspice deck that searches the narrowest CLK pulse of one kind"""
+
+    deck_template = "dff_pulse.sp"
+
+    def __init__(self, *args, pulse, **options):
+        super().__init__(*args, **options)
+        if pulse not in PULSES:
+            raise DeckError(f"unknown clock pulse {pulse!r}")
+        self.pulse = pulse
+
+    def add(self, job):
+        if job.pulse != self.pulse:
+            raise DeckError(f"a CLK {self.pulse} pulse deck cannot hold the {job.pulse} job "
+                            f"{job.name}")
+        return super().add(job)
+
+    def _stimulus(self, search):
+        return render(f"pulse_{self.pulse}.inc", search=search, tstep="1p")
+
+    def _job_constants(self, job):
+        a0 = 0.1e-9
+        a1 = a0 + INIT_RAMP
+        b0 = a1 + self.init_high
+        b1 = b0 + INIT_RAMP
+        t0 = b1 + self.init_gap
+        if job.arc == "rise":
+            v0, v1 = 0.0, self.vdd
+        else:
+            v0, v1 = self.vdd, 0.0
+        # the second clock ramp takes the first one's swing back
+        second = -self.vdd if self.pulse == "high" else self.vdd
+        values = {"e_ch": ramp(job.clk_slew) / 2, "e_dh": ramp(job.data_slew) / 2,
+                  "e_a0": a0, "e_a1": a1, "e_b0": b0, "e_b1": b1, "e_t0": t0,
+                  "e_t1": t0 + ramp(job.data_slew), "e_rel": job.relaxed, "e_v0": v0,
+                  "e_v1": v1, "e_cv2": second, "e_half": self.vdd / 2}
+        lines = []
+        for name, value in values.items():
+            self.vector(name)
+            lines.append(f"let {name} = {value:.9e}")
+        return "\n".join(lines)
+
+    def _job(self, job):
+        job.searches = []
+        relaxed = f"{job.relaxed:.6e}"
+        parts = [f"* job {job.name}: CLK {self.pulse} pulse, D {job.arc}, CLK slew "
+                 f"{job.clk_slew} ns, D slew {job.data_slew} ns",
+                 self._job_constants(job), "let e_count = 0"]
+        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0",
+                     "e_pw", "e_c0", "e_c1", "e_f0", "e_f1", "e_last", "e_tend", "e_tlast",
+                     "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig", "e_margin"):
+            self.vector(name)
+
+        # reference delay at the relaxed width, and again with the width, D's lead and
+        # the clock phase before the pulse all longer by a relaxed skew
+        parts.append(self._reference(job, "ref", job.relaxed))
+        parts.append(f"let e_rel = {2 * job.relaxed:.9e}")
+        parts.append(self._reference(job, "ref2", 2 * job.relaxed))
+        parts.append(f"let e_rel = {job.relaxed:.9e}")
+        parts.append(f"let e_ref = r_{job.name}_ref")
+        parts.append("let e_settle = 4 * e_ref")
+
+        # at width 0 the two ramps cancel and no clock edge reaches the cell
+        if job.neighbour is None:
+            pass_end, fail_end = relaxed, "0"
+        else:
+            near = job.neighbour
+            step = RAMP_SHARE * abs(ramp(job.clk_slew) - ramp(near.clk_slew))
+            pass_end, fail_end = self._seeded((self._predicted_width(job),
+                                               NEIGHBOUR_WIDTH + step))
+        parts.append(self._bisect(job, "pw", pass_end, fail_end, relaxed, "0", "b_x", "0"))
+        parts.append(f'echo "{job.name}_count = $&e_count"')
+        return "\n".join(parts)
+
+    @staticmethod
+    def _predicted_width(job):
+        """the width of the point before, or a straight line through the two before"""
+        near = job.neighbour
+        if near.neighbour is None or near.clk_slew == near.neighbour.clk_slew:
+            return f"r_{near.name}_pw"
+        far = near.neighbour
+        slope = (job.clk_slew - near.clk_slew) / (near.clk_slew - far.clk_slew)
+        return f"(r_{near.name}_pw + (r_{near.name}_pw - r_{far.name}_pw) * {slope:.6g})"
+
+
+def pulse_jobs(index, arcs=("rise", "fall"), pulses=PULSES, chain=True):
+    """one deck for each pulse and D edge, chained along the CLK slews unless
+    each search is to start from its own limits"""
+    groups = []
+    for pulse in pulses:
+        for arc in arcs:
+            jobs, previous = [], None
+            for column, clk in enumerate(sorted(index)):
+                job = PulseJob(f"{pulse[0]}{arc[0]}{column}", arc, pulse, clk,
+                               neighbour=previous if chain else None)
+                jobs.append(job)
+                previous = job
+            groups.append((pulse, arc, jobs))
+    return groups
+
+
+def pulse_point(figures, job):
+    """collect one job's figures from a finished deck and check them"""
+    if isinstance(figures, list):
+        figures = dict(figures)
+    reference = _figure(figures, f"{job.name}_ref")
+    doubled = _figure(figures, f"{job.name}_ref2")
+    if not reference > 0:
+        raise SearchError(f"{job.name}: reference delay {reference} is not positive")
+    if abs(doubled - reference) >= RELAXED_TOLERANCE:
+        raise SearchError(f"{job.name}: doubling the relaxed width moved the reference delay "
+                          f"by {abs(doubled - reference) * 1e12:.3f} ps")
+    search = _search(figures, job.name, "pw")
+    if not 0 < search.passing <= job.relaxed * (1 + 1e-6):
+        raise SearchError(f"{job.name}: pulse width {search.passing} lies outside "
+                          f"0 to the relaxed width")
+    return PulsePoint(job=job.name, arc=job.arc, pulse=job.pulse, clk_slew=job.clk_slew,
+                      data_slew=job.data_slew, reference=reference,
+                      reference_doubled=doubled, width=search.passing, search=search,
+                      transients=int(_figure(figures, f"{job.name}_count")))
+
+
+def pulse_tables(points, index):
+    """min_pulse_width rise_constraint (high) and fall_constraint (low) in ns, each the
+    larger width of the two D edges"""
+    lookup = {}
+    for point in points:
+        key = (point["pulse"], point["arc"], point["clk_slew"])
+        if key in lookup:
+            raise SearchError(f"pulse width {key} appears twice")
+        lookup[key] = point
+    tables = {}
+    for pulse, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        row = []
+        for clk in index:
+            widths = []
+            for arc in ("rise", "fall"):
+                if (pulse, arc, clk) not in lookup:
+                    raise SearchError(f"no CLK {pulse} pulse width for D {arc} at CLK {clk} ns")
+                widths.append(lookup[(pulse, arc, clk)]["width"])
+            row.append(max(widths) * 1e9)
+        tables[table] = [row]
+    return tables
