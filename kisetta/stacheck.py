@@ -7,7 +7,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from kisetta.liberty import library_cells
+from kisetta import flow, kit
+from kisetta.liberty import library_cells, read_library
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_DIR = ROOT / "sta"
@@ -16,6 +17,23 @@ IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 COMPLAINT = re.compile(r"warning|error", re.IGNORECASE)
 NUMBER = r"(-?\d+\.\d+)"
 INTERNAL_FLOP = re.compile(r"\$_?(\w*dff\w*|\w*dlatch\w*|sr_\w*|ff_?)\Z", re.IGNORECASE)
+
+BESIDE_CELL = "sky130_fd_sc_hd__dfxtp_1"
+# CLK and D slew in ns, a grid point of both libraries. It lies off the
+# diagonal, so a table read with its two indices swapped matches neither library.
+BESIDE_PAIR = (0.5, 1.5)
+BESIDE_TOLERANCE = 0.5e-3
+BESIDE_TIMEOUT = 300
+BESIDE_VALUES = {"setup_rise": ("setup_rising", "rise_constraint"),
+                 "setup_fall": ("setup_rising", "fall_constraint"),
+                 "hold_rise": ("hold_rising", "rise_constraint"),
+                 "hold_fall": ("hold_rising", "fall_constraint")}
+# each order of reading, and the library whose tables OpenSTA must then use
+BESIDE_ORDERS = {"kit_first": (("kit", "kisetta"), "kisetta"),
+                 "kisetta_first": (("kisetta", "kit"), "kit")}
+ORDER_NAMES = {"kit_first": "kit, then Kisetta", "kisetta_first": "Kisetta, then kit"}
+MATCHED = {"kisetta": "Kisetta's table", "kit": "the kit's table", "both": "both tables",
+           "neither": "neither table"}
 
 
 class CheckError(Exception):
@@ -204,3 +222,313 @@ def yosys_map(libs, design="sta/regs.v"):
     from_library = sum(count for name, count in mapped.items() if name in cells)
     if from_library < flops:
         raise CheckError(f"{flops} flip-flops but only {from_library} library cells after mapping")
+
+
+# the dfxtp_1 checks with Kisetta's library read beside the kit's
+
+def map_netlist(libs, folder, cell, design="sta/regs.v"):
+    """regs.v mapped to library cells in folder, every flip-flop mapped to cell"""
+    libs = _existing(libs)
+    design = Path(design)
+    if not design.is_absolute() and not design.exists():
+        design = ROOT / design
+    (design,) = _existing([design])
+    folder = Path(folder)
+    before = folder / "before.json"
+    after = folder / "after.json"
+    netlist = folder / "regs_mapped.v"
+    liberty = " ".join(f'-liberty "{lib}"' for lib in libs)
+    script = folder / "map_netlist.ys"
+    script.write_text(
+        f'read_verilog "{design}"\n'
+        "synth -auto-top\n"
+        f'tee -q -o "{before}" stat -json\n'
+        f"dfflibmap {liberty}\n"
+        f"abc {liberty}\n"
+        "opt_clean\n"
+        "rename -enumerate -pattern flop%\n"
+        f'tee -q -o "{after}" stat -json\n'
+        f'write_verilog -noattr "{netlist}"\n')
+    _run(["yosys", "-q", "-s", str(script)], {"TMPDIR": "/tmp"}, cwd=folder)
+    flops = sum(count for name, count in _cell_counts(before).items() if INTERNAL_FLOP.match(name))
+    mapped = _cell_counts(after)
+    if flops == 0:
+        raise CheckError(f"{design} has no flip-flops to map")
+    if mapped.get(cell, 0) != flops:
+        raise CheckError(f"{flops} flip-flops in {design} but {mapped.get(cell, 0)} {cell} "
+                         f"after mapping ({', '.join(sorted(mapped))})")
+    if not netlist.is_file():
+        raise CheckError(f"Yosys wrote no netlist {netlist}")
+    return netlist
+
+
+def _sta_output(script, variables):
+    """the output and exit code of an OpenSTA run, warnings or not"""
+    if shutil.which("sta") is None:
+        raise CheckError("sta is not on PATH")
+    environment = dict(os.environ)
+    environment.update(variables)
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / script)]
+    try:
+        process = subprocess.run(command, capture_output=True, text=True, env=environment,
+                                 timeout=BESIDE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"sta {script} did not finish in {BESIDE_TIMEOUT} s") from None
+    return process.stdout + process.stderr, process.returncode
+
+
+REPORT_LINE = re.compile(
+    r"\s*(?:|Startpoint: .+|Endpoint: .+|Path Group: .+|Path Type: (?:max|min)"
+    r"|Slew\s+Delay\s+Time\s+Description|-+"
+    rf"|(?:{NUMBER}\s+){{1,3}}(?:[\^v]\s+)?\S.*)\s*")
+
+
+def _single(lines, pattern, where, what):
+    found = [line for line in lines if pattern in line]
+    if len(found) != 1:
+        raise CheckError(f"{where}: expected one {what} line, found {len(found)}")
+    return found[0]
+
+
+def _same_slew(found, wanted, where, what):
+    if abs(float(found) - wanted) > 1e-6:
+        raise CheckError(f"{where}: OpenSTA saw a {what} slew of {found} ns, not the {wanted:g} ns set")
+
+
+def _beside_section(lines, check, edge, endpoint, cell, slews, where):
+    for line in lines:
+        if not REPORT_LINE.fullmatch(line):
+            raise CheckError(f"{where}: unparsed line {line!r}")
+    start = _single(lines, "Startpoint:", where, "Startpoint")
+    if not start.strip().startswith("Startpoint: d (input port"):
+        raise CheckError(f"{where}: the path does not start at the input port d: {start.strip()!r}")
+    instance = endpoint.rsplit("/", 1)[0]
+    end = _single(lines, "Endpoint:", where, "Endpoint")
+    if not end.strip().startswith(f"Endpoint: {instance} (rising edge-triggered flip-flop"):
+        raise CheckError(f"{where}: the path does not end at {instance}: {end.strip()!r}")
+    kind = _single(lines, "Path Type:", where, "Path Type").split(":")[1].strip()
+    if kind != {"setup": "max", "hold": "min"}[check]:
+        raise CheckError(f"{where}: the report is a {kind} path")
+
+    arrival = _single(lines, f" {endpoint} (", where, f"arrival at {endpoint}")
+    match = re.fullmatch(rf"\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+([\^v])\s+"
+                         rf"{re.escape(endpoint)} \((\S+)\)\s*", arrival)
+    if not match:
+        raise CheckError(f"{where}: cannot parse {arrival!r}")
+    if match.group(4) != {"rise": "^", "fall": "v"}[edge]:
+        raise CheckError(f"{where}: the report is for the other edge: {arrival!r}")
+    if match.group(5) != cell:
+        raise CheckError(f"{where}: {endpoint} is a {match.group(5)}, not a {cell}")
+    _same_slew(match.group(1), slews[1], where, "D")
+
+    clocks = [line for line in lines if "clock clk (" in line]
+    if len(clocks) != 2:
+        raise CheckError(f"{where}: expected two clock edge lines, found {len(clocks)}")
+    for line in clocks:
+        match = re.fullmatch(rf"\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+clock clk \(rise edge\)\s*", line)
+        if not match:
+            raise CheckError(f"{where}: cannot parse {line!r}")
+        _same_slew(match.group(1), slews[0], where, "clock")
+    return _section_value(lines, check, where)
+
+
+def parse_beside_report(report, cell, slews):
+    """endpoint, the four figures (ns) and the warning or error lines of one beside_kit.tcl run"""
+    sections = {}
+    current = None
+    libraries = endpoint = None
+    done = False
+    complaints = []
+    for line in report.splitlines():
+        text = line.strip()
+        if COMPLAINT.search(line):
+            complaints.append(text)
+        elif text.startswith("kisetta beside"):
+            if done:
+                raise CheckError(f"marker after the end of the report: {text!r}")
+            current = None
+            check = re.fullmatch(r"kisetta beside check (setup|hold) (rise|fall)", text)
+            libraries_read = re.fullmatch(r"kisetta beside libraries: (\d+)", text)
+            endpoint_found = re.fullmatch(r"kisetta beside endpoint (\S+) (\S+) (\S+)", text)
+            if check:
+                key = f"{check.group(1)}_{check.group(2)}"
+                if endpoint is None:
+                    raise CheckError(f"report section {key} comes before the endpoint")
+                if key in sections:
+                    raise CheckError(f"report section {key} appears twice")
+                current = sections[key] = []
+            elif libraries_read and libraries is None:
+                libraries = int(libraries_read.group(1))
+            elif endpoint_found and endpoint is None:
+                endpoint, pin, reference = endpoint_found.groups()
+                if pin != "D" or reference != cell:
+                    raise CheckError(f"the first stage is pin {pin} of a {reference}, "
+                                     f"not pin D of a {cell}")
+            elif text == "kisetta beside done":
+                done = True
+            else:
+                raise CheckError(f"unexpected marker {text!r}")
+        elif current is not None:
+            current.append(line)
+        elif text:
+            raise CheckError(f"unparsed line {line!r}")
+    if libraries is None:
+        raise CheckError("the report does not say how many libraries were read")
+    if endpoint is None:
+        raise CheckError("the report names no endpoint")
+    if not done:
+        raise CheckError("the report is incomplete")
+    figures = {}
+    for key in BESIDE_VALUES:
+        if key not in sections:
+            raise CheckError(f"{key.replace('_', ' ')}: no report")
+        check, edge = key.split("_")
+        figures[key] = _beside_section(sections[key], check, edge, endpoint, cell, slews,
+                                       key.replace("_", " "))
+    return {"libraries": libraries, "endpoint": endpoint, "figures": figures,
+            "warnings": complaints}
+
+
+def _grid_value(index_1, index_2, values, pair, where):
+    try:
+        row = [round(x, 9) for x in index_1].index(round(pair[0], 9))
+        column = [round(x, 9) for x in index_2].index(round(pair[1], 9))
+    except ValueError:
+        raise CheckError(f"{where}: CLK {pair[0]} ns, D {pair[1]} ns is not a grid point") from None
+    return values[row][column]
+
+
+def _constraint_arc(arcs, pins, timing_type, where):
+    found = [arc for arc in arcs if arc["pin"] == pins["data"]
+             and arc["related_pin"] == pins["clock"] and arc["timing_type"] == timing_type]
+    if len(found) != 1:
+        raise CheckError(f"{where}: {len(found)} {timing_type} groups on {pins['data']}")
+    return found[0]
+
+
+def kit_values(kit_cell, pins, pair, where):
+    """the kit cell's setup and hold at one slew pair (ns), as read by kit.read_kit_cell_file"""
+    values = {}
+    for key, (timing_type, sense) in BESIDE_VALUES.items():
+        arc = _constraint_arc(kit_cell["timing"], pins, timing_type, where)
+        if sense not in arc["tables"] or "index_2" not in arc["tables"][sense]:
+            raise CheckError(f"{where}: {timing_type} has no two-index {sense}")
+        table = arc["tables"][sense]
+        values[key] = _grid_value(table["index_1"], table["index_2"], table["values"], pair,
+                                  f"{where} {timing_type} {sense}")
+    return values
+
+
+def kisetta_values(results, pins, pair, where):
+    """the same from a written library, as read by liberty.read_library"""
+    values = {}
+    for key, (timing_type, sense) in BESIDE_VALUES.items():
+        arc = _constraint_arc(results["timing"], pins, timing_type, where)
+        if sense not in arc:
+            raise CheckError(f"{where}: {timing_type} has no {sense}")
+        values[key] = _grid_value(arc["index_1"], arc["index_2"], arc[sense], pair,
+                                  f"{where} {timing_type} {sense}")
+    return values
+
+
+def beside_decision(runs, tables, tolerance=BESIDE_TOLERANCE):
+    """which library's tables OpenSTA used for each figure of each order
+
+    runs maps each order of BESIDE_ORDERS to its parsed report, tables maps kit
+    and kisetta to their four values, all in ns. Returns the rows and the list
+    of failures; the check passes when that list is empty.
+    """
+    failures = []
+    for key in BESIDE_VALUES:
+        gap = abs(tables["kisetta"][key] - tables["kit"][key])
+        if gap < tolerance:
+            failures.append(f"{key}: the two libraries' tables are {gap * 1e3:.3f} ps apart, "
+                            f"closer than the {tolerance * 1e3:g} ps tolerance")
+    rows = []
+    for order, (_, expected) in BESIDE_ORDERS.items():
+        if order not in runs:
+            raise CheckError(f"no OpenSTA run for order {order}")
+        run = runs[order]
+        for key in BESIDE_VALUES:
+            figure = run["figures"][key]
+            matches = [name for name in ("kisetta", "kit")
+                       if abs(figure - tables[name][key]) <= tolerance]
+            used = matches[0] if len(matches) == 1 else ("both" if matches else "neither")
+            rows.append({"order": order, "value": key, "opensta": figure,
+                         "kisetta": tables["kisetta"][key], "kit": tables["kit"][key],
+                         "used": used})
+            if used != expected:
+                failures.append(f"{ORDER_NAMES[order]}: OpenSTA gave {key} {figure:.6f} ns, "
+                                f"which matches {MATCHED[used]}, not {MATCHED[expected]}")
+    # the kit read first is the use that must be clean; the other order is only listed
+    warnings = runs["kit_first"]["warnings"]
+    if warnings:
+        failures.append(f"{ORDER_NAMES['kit_first']}: OpenSTA printed {len(warnings)} warning "
+                        "lines: " + " | ".join(warnings))
+    return rows, failures
+
+
+def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
+               pair=BESIDE_PAIR, tolerance=BESIDE_TOLERANCE, out=None):
+    """OpenSTA on regs.v with library read after the kit's and before it"""
+    if out is not None:
+        # a run that cannot finish leaves no figures of an older one behind
+        Path(out).unlink(missing_ok=True)
+    (library,) = _existing([library])
+    if cell not in flow.FLOPS:
+        raise CheckError(f"cell {cell} has no pin roles in kisetta.flow.FLOPS")
+    pins = flow.FLOPS[cell]
+    try:
+        kit_library = kit.liberty_path(corner, kit_name)
+        for path in (kit_library, library):
+            unit = kit.read_header_file(path)["time_unit"]
+            if unit != "1ns":
+                raise CheckError(f"{path} has time_unit {unit}, not 1ns")
+        kit_cell = kit.read_kit_cell_file(kit_library, cell)
+        ours = read_library(library, cell)
+    except (kit.KitError, ValueError) as error:
+        raise CheckError(str(error)) from error
+    tables = {"kit": kit_values(kit_cell, pins, pair, f"{cell} of {kit_library}"),
+              "kisetta": kisetta_values(ours, pins, pair, f"{cell} of {library}")}
+    paths = {"kit": kit_library, "kisetta": library}
+
+    outputs = {}
+    with tempfile.TemporaryDirectory(prefix="kisetta_beside_", dir="/tmp") as folder:
+        netlist = map_netlist([kit_library], folder, cell)
+        for order, (names, _) in BESIDE_ORDERS.items():
+            outputs[order] = _sta_output("beside_kit.tcl", {
+                "KISETTA_LIBERTY": "\n".join(str(paths[name]) for name in names),
+                "KISETTA_NETLIST": str(netlist),
+                "KISETTA_CLOCK_SLEW": repr(float(pair[0])),
+                "KISETTA_DATA_SLEW": repr(float(pair[1])),
+            })
+    broken = [f"{order}: sta exited with {code}:\n{output}"
+              for order, (output, code) in outputs.items() if code != 0]
+    if broken:
+        raise CheckError("\n".join(broken))
+
+    runs = {}
+    for order, (output, _) in outputs.items():
+        try:
+            runs[order] = parse_beside_report(output, cell, pair)
+        except CheckError as error:
+            raise CheckError(f"{order}: {error}") from None
+        errors = [line for line in runs[order]["warnings"] if line.lower().startswith("error")]
+        if errors:
+            raise CheckError(f"{order}: OpenSTA reported errors:\n" + "\n".join(errors))
+        if runs[order]["libraries"] != 2:
+            raise CheckError(f"{order}: OpenSTA read {runs[order]['libraries']} libraries, not 2")
+    rows, failures = beside_decision(runs, tables, tolerance)
+
+    summary = {
+        "cell": cell, "corner": corner, "library": str(library), "kit_library": str(kit_library),
+        "clock_slew": pair[0], "data_slew": pair[1], "tolerance": tolerance,
+        "endpoint": runs["kit_first"]["endpoint"], "tables": tables,
+        "orders": {order: {"read": [str(paths[name]) for name in names], "expected": expected,
+                           "figures": runs[order]["figures"], "warnings": runs[order]["warnings"]}
+                   for order, (names, expected) in BESIDE_ORDERS.items()},
+        "rows": rows, "failures": failures, "passed": not failures,
+    }
+    if out is not None:
+        flow.write_json(out, summary)
+    return summary
