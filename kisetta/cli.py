@@ -84,6 +84,32 @@ def command_check_lib(args):
     print(f"Yosys mapped sta/regs.v with {path}")
 
 
+def command_beside(args):
+    from .stacheck import BESIDE_ORDERS, ORDER_NAMES, beside_kit
+
+    cell = _cells(args)[0]
+    library = flow.merged_path(args.corner)
+    if not library.is_file():
+        raise flow.FlowError(f"{library} is missing; run kisetta merge first")
+    summary = beside_kit(library, cell, args.corner,
+                         out=flow.BUILD / "results" / args.corner / f"{cell}.beside.json")
+    for row in summary["rows"]:
+        print(f"{ORDER_NAMES[row['order']]:18s} {row['value']:10s} OpenSTA {row['opensta']:+.6f} ns  "
+              f"Kisetta {row['kisetta']:+.6f} ns  kit {row['kit']:+.6f} ns  used {row['used']}")
+    for order in BESIDE_ORDERS:
+        warnings = summary["orders"][order]["warnings"]
+        print(f"{ORDER_NAMES[order]}: warning lines {len(warnings)}")
+        for line in warnings:
+            print(f"    {line}")
+    if not summary["passed"]:
+        for failure in summary["failures"]:
+            print(failure)
+        raise CheckFailed(f"beside check failed with {library} read beside the kit's "
+                          "library (failures above)")
+    print(f"OpenSTA timed {cell} from {library} when it was read after the kit's library, "
+          "with no warning")
+
+
 def command_offgrid(args):
     from .stacheck import sta_constraints
 
@@ -194,6 +220,7 @@ def command_all(args):
     command_lib(args)
     command_merge(args)
     command_check_lib(args)
+    command_beside(args)
     command_offgrid(args)
 
 
@@ -219,6 +246,7 @@ def parser():
     add("lib", command_lib, "write the Liberty file of each cell")
     add("merge", command_merge, "merge the cell libraries of a corner")
     add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
+    add("beside", command_beside, "OpenSTA times dfxtp_1 with the library read beside the kit's")
     add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, action="append", required=True)

@@ -1,8 +1,10 @@
+import json
+import shutil
 from pathlib import Path
 
 import pytest
 
-from kisetta import flow, stacheck
+from kisetta import cli, flow, stacheck
 from kisetta.liberty import read_library
 from kisetta.stacheck import (BESIDE_CELL, BESIDE_PAIR, CheckError, beside_decision, beside_kit,
                               kisetta_values, parse_beside_report)
@@ -188,6 +190,23 @@ def test_broken_runs_fail(tmp_path, monkeypatch, output, code, match):
 
 
 # real runs of Yosys and OpenSTA
+
+def test_committed_library_fails_on_warning_1111(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    merged = flow.merged_path("tt")
+    shutil.copy(COMMITTED, merged)
+    assert cli.main(["beside", "--corner", "tt"]) == 1
+    printed = capsys.readouterr()
+    assert "beside check failed" in printed.err
+    assert "Warning 1111" in printed.out
+    summary = json.loads((tmp_path / "results" / "tt" / f"{BESIDE_CELL}.beside.json").read_text())
+    assert not summary["passed"]
+    assert [(row["order"], row["used"]) for row in summary["rows"]] == \
+        [("kit_first", "kisetta")] * 4 + [("kisetta_first", "kit")] * 4
+    assert len(summary["failures"]) == 1
+    assert "Warning 1111" in summary["failures"][0]
+    assert "width not found" in summary["failures"][0]
+
 
 def clock_width_library(folder):
     text = COMMITTED.read_text()
