@@ -205,6 +205,44 @@ def _path(path, lines):
     lines.append("")
 
 
+def _beside(beside, lines):
+    lines += ["## Use beside the kit's library", ""]
+    if beside is None:
+        lines.append("No result of the check beside the kit's library was found; run "
+                     "`kisetta beside`.")
+        lines.append("")
+        return
+    from .stacheck import BESIDE_ORDERS, ORDER_NAMES
+
+    used = {"kisetta": "Kisetta's", "kit": "kit's", "both": "both", "neither": "neither"}
+    lines.append(f"OpenSTA read the kit's library and the merged library in both orders and "
+                 f"timed sta/regs.v, mapped to the kit's cells, at CLK {beside['clock_slew']} ns "
+                 f"and D {beside['data_slew']} ns, a grid point of both libraries. A figure is "
+                 f"taken from the table that it matches within {beside['tolerance'] * 1e3:g} ps. "
+                 "Read after the kit's library, Kisetta's tables must give all four figures with "
+                 "no warning. Read before it, the kit's tables must give all four.")
+    lines.append("")
+    lines.append("| Order read | figure | OpenSTA (ns) | Kisetta's table (ns) | kit's table (ns) | "
+                 "used |")
+    lines.append("|---|---|---|---|---|---|")
+    for row in beside["rows"]:
+        lines.append(f"| {ORDER_NAMES[row['order']]} | {row['value']} | {row['opensta']:.6f} | "
+                     f"{row['kisetta']:.6f} | {row['kit']:.6f} | {used[row['used']]} |")
+    lines.append("")
+    lines.append("| Order read | warning lines |")
+    lines.append("|---|---|")
+    for order in BESIDE_ORDERS:
+        lines.append(f"| {ORDER_NAMES[order]} | {len(beside['orders'][order]['warnings'])} |")
+    lines.append("")
+    if beside["passed"]:
+        lines.append("The check passed.")
+    else:
+        lines.append("The check failed:")
+        lines.append("")
+        lines += [f"- {failure}" for failure in beside["failures"]]
+    lines.append("")
+
+
 def write_report(cell, corner, out=None):
     results = flow.BUILD / "results" / corner
     compare = _load(results / f"{cell}.compare.json")
@@ -217,6 +255,7 @@ def write_report(cell, corner, out=None):
     offgrid = _load(results / f"{cell}.offgrid.json")
     convergence = _load(results / view / f"{cell}.convergence.json")
     path = _load(results / f"{cell}.path.json")
+    beside = _load(results / f"{cell}.beside.json")
 
     short = cell.replace("sky130_fd_sc_hd__", "")
     lines = [f"# {short} at {corner}", ""]
@@ -236,6 +275,7 @@ def write_report(cell, corner, out=None):
     _offgrid(offgrid, lines)
     _convergence(convergence, lines)
     _path(path, lines)
+    _beside(beside, lines)
     out = Path(out or Path("reports") / f"{short}_{corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")

@@ -6,6 +6,7 @@ import pytest
 
 from kisetta import cli, flow, stacheck
 from kisetta.liberty import read_library
+from kisetta.report import _beside
 from kisetta.stacheck import (BESIDE_CELL, BESIDE_PAIR, CheckError, beside_decision, beside_kit,
                               kisetta_values, parse_beside_report)
 
@@ -240,3 +241,27 @@ def test_library_with_clock_width_is_read(tmp_path):
     library = clock_width_library(tmp_path)
     summary = beside_kit(library)
     assert summary["passed"]
+
+
+# report section
+
+def test_report_section():
+    tables = {"kisetta": HIGH, "kit": LOW}
+    rows, failures = beside_decision(runs(HIGH, LOW, kisetta_first_warnings=["Warning 1: x"]),
+                                     tables)
+    summary = {"clock_slew": 0.5, "data_slew": 1.5, "tolerance": 0.5e-3, "rows": rows,
+               "failures": failures, "passed": not failures,
+               "orders": {"kit_first": {"warnings": []},
+                          "kisetta_first": {"warnings": ["Warning 1: x"]}}}
+    lines = []
+    _beside(summary, lines)
+    text = "\n".join(lines)
+    assert lines[0] == "## Use beside the kit's library"
+    assert "| kit, then Kisetta | setup_rise | 0.300000 | 0.300000 | 0.100000 | Kisetta's |" in text
+    assert "| Kisetta, then kit | hold_fall | -0.230000 | 0.050000 | -0.230000 | kit's |" in text
+    assert "| kit, then Kisetta | 0 |" in text
+    assert "| Kisetta, then kit | 1 |" in text
+    assert "The check passed." in text
+    lines = []
+    _beside(None, lines)
+    assert "kisetta beside" in "\n".join(lines)
