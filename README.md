@@ -15,7 +15,7 @@ On a fresh machine, from the repository root:
 
 `make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, the merged library build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib and the results under build/results/tt. `make lib` refreshes the committed sample in lib/, `make report` writes reports/dfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, compare, constraints, lib, merge, check-lib, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, compare, constraints, lib, merge, check-lib, beside, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
 
 ## Tools
 
@@ -29,6 +29,28 @@ The stages can also be run one at a time with `python3 -m kisetta STAGE` (extrac
 | Magic | used by `signoff extract` |
 
 `signoff run signoff/dfxtp_1_tt.toml` judges the committed library against fresh ngspice runs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, and no release is cut while that list holds a row.
+
+## Reading Kisetta's library beside the kit's
+
+Kisetta's library holds only the sequential cells that it characterises, so a design is timed with the kit's library for every other cell. The kit's library must be read first and Kisetta's merged library second, because OpenSTA times a cell that both define from the library read last:
+
+```
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib
+read_verilog design.v
+link_design top
+```
+
+The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
+
+`kisetta beside` checks this use on the merged library. Yosys maps sta/regs.v to the kit's cells in a temporary folder, and sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when, with the kit's library read first, all four figures come from Kisetta's tables and OpenSTA prints no warning, and when, with Kisetta's library read first, all four come from the kit's tables. The warnings of that second order are listed but not judged. The figures are written to build/results/CORNER/CELL.beside.json, and the short report shows them in its section Use beside the kit's library.
+
+The committed library fails the check. The figures below (ns) come from `python3 -m kisetta beside` on build/lib/tt, merged from the committed dfxtp_1 library of commit d013b0b. OpenSTA printed warning 1111 twice in each order, because the kit's dfxtp_1 has min_pulse_width groups on CLK and Kisetta's has none. `kisetta all` runs the check right after check-lib, so `make` stops there until Kisetta's dfxtp_1 has that group.
+
+| Order read | setup rise | setup fall | hold rise | hold fall | tables used | warning lines |
+|---|---|---|---|---|---|---|
+| kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 2 |
+| Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 2 |
 
 ## Method
 
