@@ -332,10 +332,85 @@ The built search, its documents and the bench record were then given to a second
      - S-3 says that the probe's decks were not kept.
      - This table.
 
+Pulse width and the reading order
+---------------------------------
+
+The pulse width definition, its Liberty group and the use beside the kit's library were given, with the specification and the plan, to a reviewer who had no part in them (P-1 to P-12). The reviewer ran OpenSTA 3.1 on altered copies of the dfxtp_1 library in both reading orders and ngspice on the pulse decks of the working tree (138 transients), and reasoned the cases of cells that have no decks yet (P-2, P-3, P-4). P-1 to P-3 and P-5 became DR-22 to DR-24 of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - P-1
+     - OpenSTA pairs timing groups by pin, related pin, timing type, ``when``, ``sdf_cond`` and the set of tables, and warns in both orders otherwise. A dfxtp_1 setup group given a ``when`` drew four warnings 1111 in each order and left the kit's setup (0.083787 ns at CLK 0.5, D 0.5 ns) in use with the kit read first. The kit's sdfxtp_1, edfxtp_1 and dfrtp_4 groups have no ``when``.
+     - high
+     - The pairing rule is in the plan (Use beside the kit's library, DR-22). dfxtp_1 has no ``when``, and its groups pair with the kit's. For the cells whose plan writes a ``when`` the kit lacks, the cell's issue decides.
+     - tests/test_beside.py and ``kisetta beside`` on dfxtp_1; pending row kisetta:beside:when_pairing for the other cells.
+   * - P-2
+     - The definition covered flip-flop CLK pulses only: dfrtp_4's RESET_B low pulse, dlxtp_1's GATE high pulse and dlclkp_1's CLK low pulse had no judged edge, delay or data.
+     - high
+     - The plan gives every pulsed pin of the six cells its pulse, judged edge, delay and data, and only the pulses that the kit writes are searched (Pulse widths, DR-23).
+     - Only dfxtp_1 is built; the kisetta:cell rows of signoff/pending name the pulses of the other cells.
+   * - P-3
+     - On dlxtp_1 a capture delay from D includes the 1 ns relaxed skew, so a 10% pushout lets GATE to Q move by about 127 ps.
+     - medium
+     - The pushout applies to the delay from the pulsed pin's judged edge (Pulse widths).
+     - Not built (kisetta:cell:sky130_fd_sc_hd__dlxtp_1).
+   * - P-4
+     - Side inputs were not named: with DE low edfxtp_1 never captures, with SCE high sdfxtp_1 ignores D, and dfrtp_4 needs RESET_B high.
+     - medium
+     - Side inputs sit at the levels that let the cell capture, and the larger width over allowed states is written (Pulse widths).
+     - Not built (the kisetta:cell rows).
+   * - P-5
+     - Interpolating the 8-point index at CLK 0.175 ns gave a high pulse 9.04 ps and a low pulse 7.87 ps wider than the direct search, against the 3 ps off-grid bound, and no check looked there.
+     - medium
+     - The pulse index adds 0.125, 0.15 and 0.175 ns. With 0.175 ns alone added, 0.1375 ns still missed by 3.98 ps, so two more points were added. The off-grid check runs pulse widths at the midpoint of every interval and reads the written ones through OpenSTA (DR-24).
+     - ``kisetta offgrid`` in CI (figures in reports/dfxtp_1_tt.md), tests/test_pulse_sta.py.
+   * - P-6
+     - At CLK 1.5 ns the high pulse is 1.409 ns against a 2.5 ns full ramp, a runt peaking at 56% of VDD, where the kit writes the full ramp.
+     - medium
+     - Not adopted. The width of the two-ramp pulse is what the plan defines and the cell captures at it within the pushout, as signoff's pulse run at CLK 0.01 ns and the direct runs confirm there. The report gives each width's peak share of the swing beside the kit's value and the full ramp.
+     - reports/dfxtp_1_tt.md, section Pulse width.
+   * - P-7
+     - A cell without a group that the kit's cell has draws warning 1111 in both orders, and OpenSTA keeps the earlier library's group, so the order with Kisetta read first was not silent either.
+     - medium
+     - The reading-order test requires no warning in either order.
+     - tests/test_beside.py (``test_decision_fails_on_warnings_in_either_order``, the library with the group taken out).
+   * - P-8
+     - The change said Q must reach its new rail within (1 + p) references, which at CLK 0.01 ns shrinks the pushout to 3.7%.
+     - low
+     - The capture rule bounds Q's 50% crossing, as built; the plan's wording follows it.
+     - The judges of decks/ and ``kisetta.pulsecheck.judge`` (tests/test_pulsecheck.py).
+   * - P-9
+     - violation_delay_degrade_pct written as the kit writes it would misstate another pushout.
+     - low
+     - Already so: it is written from the run's pushout, and the flow refuses pulse results of another pushout.
+     - ``flow.cell_results``.
+   * - P-10
+     - Doubling the width alone does not move the high pulse's reference delay (0.000 ps at all 16 points), since Q settles before the falling edge.
+     - low
+     - The doubled reference run lengthens the width, the data's lead and the clock phase before the pulse together.
+     - ``PulseDeck`` (tests/test_pulse.py).
+   * - P-11
+     - No kit file is named per corner, and the kit ships no hd Liberty at 125 C.
+     - low
+     - The test runs at tt; each corner names its kit file when built, and 125 C has no such test.
+     - The kisetta:corner rows of signoff/pending.
+   * - P-12
+     - The CI plan did not count the pulse searches (418 transients at the time).
+     - low
+     - The README's CI plan table counts the pulse grid, the off-grid pulse widths and the direct runs.
+     - README, CI plan.
+
 Fault runs
 ----------
 
-Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml`` at commit 6a57605 before it was relied on. After the search change all three were run again by the same command at commit d013b0b against the library rebuilt with the secant search, and each still failed its check; the figures below are from that second run. The library values are those of lib/tt/sky130_fd_sc_hd__dfxtp_1.lib.
+Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml`` at commit 6a57605 before it was relied on. After the search change all three were run again by the same command at commit d013b0b against the library rebuilt with the secant search, and each still failed its check; the figures below are from that second run. The library values are those of lib/tt/sky130_fd_sc_hd__dfxtp_1.lib. pulse_width_sense_swapped came with the pulse widths; it was first applied with ``patch -p1`` in a copy of the working tree that became commit 4c687f6, followed by the fault's build and command, and the figures below are from that run; ``signoff run`` at commit cdb5be6 then found all four faults caught (fault checks 159 s).
 
 .. list-table::
    :header-rows: 1
@@ -353,3 +428,7 @@ Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml``
    * - master_d_nfet_length_doubled
      - D rise setup 128.95 ps against 105.41 ps at CLK 0.01 ns / D 0.01 ns, and 313.99 ps against 298.13 ps at CLK 1.5 ns / D 0.5 ns; D fall hold 8.53 ps against 19.23 ps.
      - the knees (1% or 0.5 ps)
+   * - pulse_width_sense_swapped
+     - Rebuilt in a copy of the working tree that became commit 4c687f6: the library's high pulse (rise_constraint) holds 235.21 ps and its low pulse 162.02 ps at CLK 0.01 ns. In the direct runs the high pulse still passed 1 ps short of 235.21 ps for both D edges, and the low pulse failed at 162.02 ps for both (Q never captured).
+     - the direct pulse runs (``make pulse-check``); the rebuilt check fails too
+

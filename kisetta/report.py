@@ -149,6 +149,26 @@ def _offgrid(offgrid, lines):
                  f"at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
                  f"{'within' if offgrid['passed'] else 'outside'} the 3 ps bound.")
     lines.append("")
+    if "pulse_rows" not in offgrid:
+        lines.append("The off-grid result holds no pulse widths; run `kisetta offgrid` again.")
+        lines.append("")
+        return
+    lines.append("Pulse widths were searched directly at the midpoint of every interval of "
+                 "their index, each from its own limits, and the larger of the two D edges was "
+                 "compared with the min_pulse_width that OpenSTA reads from the written library "
+                 "at the same CLK slew.")
+    lines.append("")
+    lines.append("| CLK slew (ns) | pulse | direct (ps) | library (ps) | error (ps) |")
+    lines.append("|---|---|---|---|---|")
+    for row in offgrid["pulse_rows"]:
+        lines.append(f"| {row['clk_slew']} | {row['pulse']} | {_ps(row['direct'])} | "
+                     f"{_ps(row['library'])} | {row['error'] * 1e12:+.2f} |")
+    worst = offgrid["pulse_worst"]
+    lines.append("")
+    lines.append(f"Worst off-grid pulse width error: {abs(worst['error']) * 1e12:.2f} ps "
+                 f"({worst['pulse']} pulse at CLK {worst['clk_slew']} ns), "
+                 f"{'within' if offgrid['pulse_passed'] else 'outside'} the 3 ps bound.")
+    lines.append("")
 
 
 def _convergence(convergence, lines):

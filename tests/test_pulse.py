@@ -395,3 +395,52 @@ def test_reader_refuses_a_garbled_pulse_table(tmp_path, garble, message):
     path.write_text(head + tail.replace(old, new, 1))
     with pytest.raises(ValueError, match="second index|do not match its index"):
         read_library(path)
+
+
+# comparison with the kit
+
+def kit_cell(high=(0.1687, 0.8333, 2.5), low=(0.2082, 0.8333, 2.5)):
+    tables = {name: {"index_1": [0.01, 0.5, 1.5], "values": [list(values)]}
+              for name, values in (("rise_constraint", high), ("fall_constraint", low))}
+    return {"timing": [{"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+                        "tables": tables}]}
+
+
+def kit_points(swap=False):
+    widths = {("high", 0.01): (162e-12, 124e-12), ("low", 0.01): (197e-12, 235e-12),
+              ("high", 0.5): (522e-12, 514e-12), ("low", 0.5): (571e-12, 578e-12),
+              ("high", 1.5): (1409e-12, 1386e-12), ("low", 1.5): (1455e-12, 1462e-12)}
+    found = []
+    for (pulse, slew), (rise, fall) in widths.items():
+        if swap:
+            rise, fall = fall, rise
+        found += [{"pulse": pulse, "arc": "rise", "clk_slew": slew, "width": rise},
+                  {"pulse": pulse, "arc": "fall", "clk_slew": slew, "width": fall}]
+    return found
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_kit_comparison_takes_the_larger_edge(swap):
+    from kisetta.compare import pulse_errors
+    result = pulse_errors(kit_points(swap), kit_cell())
+    high = result["high"]["points"]
+    assert result["high"]["table"] == "rise_constraint"
+    assert [row["ours"] for row in high] == pytest.approx([0.162, 0.522, 1.409])
+    assert high[0]["signed_ps"] == pytest.approx(-6.7)
+    # the error is taken against the larger of the kit's value and 10 ps
+    assert high[0]["error"] == pytest.approx(6.7 / 168.7)
+    assert high[2]["full_ramp"] == pytest.approx(2.5)
+    low = result["low"]["points"]
+    assert [row["ours"] for row in low] == pytest.approx([0.235, 0.578, 1.462])
+
+
+def test_kit_comparison_refuses_gaps():
+    from kisetta.compare import CompareError, pulse_errors
+    points = [p for p in kit_points() if not (p["pulse"] == "low" and p["clk_slew"] == 1.5
+                                              and p["arc"] == "fall")]
+    with pytest.raises(CompareError, match="no CLK low pulse width for D fall"):
+        pulse_errors(points, kit_cell())
+    with pytest.raises(CompareError, match="appears twice"):
+        pulse_errors(kit_points() + kit_points()[:1], kit_cell())
+    with pytest.raises(CompareError, match="0 min_pulse_width arcs"):
+        pulse_errors(kit_points(), {"timing": []})

@@ -15,7 +15,7 @@ On a fresh machine, from the repository root:
 
 `make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, the merged library build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib and the results under build/results/tt. `make lib` refreshes the committed sample in lib/, `make report` writes reports/dfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, compare, constraints, lib, merge, check-lib, beside, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
 
 ## Tools
 
@@ -43,14 +43,18 @@ link_design top
 
 The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
 
-`kisetta beside` checks this use on the merged library. Yosys maps sta/regs.v to the kit's cells in a temporary folder, and sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when, with the kit's library read first, all four figures come from Kisetta's tables and OpenSTA prints no warning, and when, with Kisetta's library read first, all four come from the kit's tables. The warnings of that second order are listed but not judged. The figures are written to build/results/CORNER/CELL.beside.json, and the short report shows them in its section Use beside the kit's library.
+OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree. Kisetta's dfxtp_1 therefore carries every timing group that the kit's has: CLK to Q, setup and hold on D, and min_pulse_width on CLK, none of them with a `when`. The reading order is checked for tt only, the one corner built.
 
-The committed library fails the check. The figures below (ns) come from `python3 -m kisetta beside` on build/lib/tt, merged from the committed dfxtp_1 library of commit d013b0b. OpenSTA printed warning 1111 twice in each order, because the kit's dfxtp_1 has min_pulse_width groups on CLK and Kisetta's has none. `kisetta all` runs the check right after check-lib, so `make` stops there until Kisetta's dfxtp_1 has that group.
+`kisetta beside` checks this use on the merged library. Yosys maps sta/regs.v to the kit's cells in a temporary folder, and sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
+
+The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit cdb5be6, on the library that lib/ holds.
 
 | Order read | setup rise | setup fall | hold rise | hold fall | tables used | warning lines |
 |---|---|---|---|---|---|---|
-| kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 2 |
-| Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 2 |
+| kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 0 |
+| Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 0 |
+
+The library of commit d013b0b, which had no min_pulse_width group, drew warning 1111 twice in each order ("timing group width not found"), and OpenSTA then kept the pulse width check of the library read first.
 
 ## Method
 
@@ -67,11 +71,13 @@ Every search keeps a passing and a failing skew and ends when they lie at most 0
 
 A search starts from the bracket that its caller gives: the unseeded bracket (plus and minus the relaxed skew for an asymptote, from the empty window to both skews relaxed for the knee), a straight line through the two points before it on a grid row, or a prediction plus or minus a half-width. An end that misses becomes the other end and the bracket doubles toward the unseeded limit, at most 16 times; a limit that misses stops the run. The knee's failing end starts at the offset -(setup asymptote + hold asymptote)/2 where that sum is negative, because the data window is empty below it. A plain midpoint bisection on the same brackets is kept for `kisetta bench`, which runs both searches side by side.
 
+The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the cell still works under the capture rule. The pulse is the sum of two ramps of the CLK slew, so a pulse narrower than its full ramp (slew / 0.6) is a runt that never reaches the rail, and not a pulse with moved edges. A high pulse is judged at the rising edge that starts it, and Q must hold its captured level across the falling edge to the window end. A low pulse is judged at the rising edge that ends it, with CLK high from the loading edge and D changed a relaxed skew before the falling edge that starts the pulse. D's edge has a 0.01 ns slew and comes a relaxed skew before the pulse, and it holds its new level. Each width is searched in the deck for D rise and D fall, from width 0 (the two ramps cancel) to the relaxed width, to a bracket of 0.1 ps, and the library holds the larger of the two as the min_pulse_width group on CLK: rise_constraint for the high pulse, fall_constraint for the low pulse. The pulse index is the constraint index with 0.125, 0.15 and 0.175 ns added, because the width bends where it grows as wide as its full ramp. `kisetta pulse-check` reads the written widths at CLK 0.01 ns back from the merged library and runs them again in decks of their own, with CLK driven by one source of plain corners and the saved Q waveforms judged in Python: each pulse must pass at its written width for both D edges and fail 1 ps short of it for at least one.
+
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
 ## Results of the default sample
 
-The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` (through `make lib report`) at commit d013b0b on this machine; reports/dfxtp_1_tt.md holds the full tables and the deck keys.
+The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` (through `make lib report`) on this machine, at commit d013b0b for the rows that commit cdb5be6 left unchanged and at commit cdb5be6 for the pulse widths, the reading order and signoff; reports/dfxtp_1_tt.md holds the full tables and the deck keys.
 
 | Figure | Result | Bound |
 |---|---|---|
@@ -79,10 +85,14 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 | the same, plain view | 23.9% (28.4%, 37.9%, 13.6%, 15.0%) | 25% |
 | netlist view the library is written from | extracted | |
 | worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.83 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
+| worst off-grid pulse width against OpenSTA's reading of the library, 10 CLK slews | 1.55 ps (high pulse at CLK 1.25 ns) | 3 ps |
+| written pulse widths at CLK 0.01 ns, high and low (kit 168.7 and 208.2 ps) | 162.02 and 235.21 ps; both pass in the direct runs and fail 1 ps short | |
+| reading order beside the kit's library | Kisetta's setup and hold in use with the kit's library read first, the kit's with it read second, no warning in either order | |
 | worst timed-path error, OpenSTA against ngspice | 3.2% (rise transition at the capture D pin) | 10% |
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.8%, hold fall 5.7% | reported against 25% |
 | transients of the 8 by 8 constraint grid, both pulses | 6,994 in 16 decks (9,352 with the plain bisection of commit 029211b) | |
-| `signoff run signoff/dfxtp_1_tt.toml` at commit d013b0b | SIGNOFF PASS, with the three planted faults caught (fault checks 169 s) | |
+| transients of the pulse widths, 11 CLK slews, high and low, both D edges | 544 in 4 decks, and 627 in 4 decks at the 10 off-grid slews | |
+| `signoff run signoff/dfxtp_1_tt.toml` at commit cdb5be6 | SIGNOFF PASS, with the four planted faults caught (fault checks 159 s); its pulse runs at CLK 0.01 ns found the cell working at 170.6 and 247.0 ps and disturbed at 113.4 and 164.6 ps (high, low) | |
 
 signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
 
@@ -115,7 +125,8 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | CI part | Built | Knees | Decks | Transients | CPU-s per transient | Projected minutes on 2 cores |
 |---|---|---|---|---|---|---|
 | default sample: constraint grid, other view's asymptotes, off-grid pairs | yes | 128 + 18 + 26 | 24 | 8,712 (counted) | 0.321 | 25.2 |
-| default sample: delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
+| default sample: pulse widths on the grid and at the off-grid slews | yes | | 8 | 1,171 (counted) | 0.321 | 3.8 |
+| default sample: direct pulse runs, the reading order, delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
 | other cells: one grid pair per constrained arc, unseeded | no | 24 | 24 (one an arc) | 1,140 (47.5 a knee) | 0.297 | 4.7 |
 | mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 12,936 (33 a seeded knee) | 0.297 | 35.8 |
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
