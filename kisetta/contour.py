@@ -136,17 +136,23 @@ def _search(figures, job, suffix):
     return search
 
 
-def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
-    """collect one job's figures from a finished deck and check them"""
-    if isinstance(figures, list):
-        figures = dict(figures)
+def references(figures, job, relaxed="skew"):
+    """the reference delay and the one with the relaxed skew or width doubled"""
     reference = _figure(figures, f"{job}_ref")
     doubled = _figure(figures, f"{job}_ref2")
     if not reference > 0:
         raise SearchError(f"{job}: reference delay {reference} is not positive")
     if abs(doubled - reference) >= RELAXED_TOLERANCE:
-        raise SearchError(f"{job}: doubling the relaxed skew moved the reference delay by "
+        raise SearchError(f"{job}: doubling the relaxed {relaxed} moved the reference delay by "
                           f"{abs(doubled - reference) * 1e12:.3f} ps")
+    return reference, doubled
+
+
+def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
+    """collect one job's figures from a finished deck and check them"""
+    if isinstance(figures, list):
+        figures = dict(figures)
+    reference, doubled = references(figures, job)
     searches = {}
     for suffix in ("sa", "ha") + (("knee",) if knee else ()):
         searches[suffix] = _search(figures, job, suffix)

@@ -204,6 +204,9 @@ class ConstraintDeck:
         values = {"e_ch": clk / 2, "e_dh": data / 2, "e_a0": a0, "e_a1": a1, "e_b0": b0,
                   "e_b1": b1, "e_t0": b1 + self.init_gap, "e_v0": v0, "e_v1": v1,
                   "e_v2": v0 - v1, "e_half": self.vdd / 2}
+        return self._constants(values)
+
+    def _constants(self, values):
         lines = []
         for name, value in values.items():
             self.vector(name)

@@ -21,7 +21,8 @@ VIEWS = ("plain", "extracted")
 
 # testbench pins of each flip-flop, and the slave latch net whose level equals Q
 FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "data": "D", "output": "Q",
-                                     "state_net": "a_891_413"}}
+                                     "state_net": "a_891_413",
+                                     "pulses": {"CLK": ["high", "low"]}}}
 
 
 class FlowError(Exception):
@@ -221,12 +222,18 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
                  pushout=0.10, tag="pulse", chain=True):
     """narrowest CLK high and low pulses for both D edges at each CLK slew"""
     check_cell(cell)
+    pins = FLOPS[cell]
+    # the pulse decks drive the clock pin alone
+    if set(pins["pulses"]) != {pins["clock"]}:
+        raise FlowError(f"{cell}: pulse widths of {', '.join(sorted(pins['pulses']))} have no "
+                        f"deck; only the clock's are built")
+    pulses = pins["pulses"][pins["clock"]]
     corner = kit.corner(corner_name)
     index = list(index or PULSE_INDEX)
     path = netlist(cell, view)
     ports = _ports(cell, view)
     groups, jobs = [], []
-    for pulse, arc, group in pulse_jobs(index, chain=chain):
+    for pulse, arc, group in pulse_jobs(index, pulses=pulses, chain=chain):
         deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                          corner.section, kit.kit_root().parent, arc, state_net(cell, view),
                          pushout=pushout, ports=ports, title=f"CLK {pulse} pulse, D {arc}",
@@ -240,7 +247,7 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
     for group, result in zip(groups, results):
         for job in group:
             point = pulse_point(result.figures, job)
-            points.append({"pin": "CLK", "pulse": point.pulse, "arc": point.arc,
+            points.append({"pin": pins["clock"], "pulse": point.pulse, "arc": point.arc,
                            "clk_slew": point.clk_slew, "data_slew": point.data_slew,
                            "reference": point.reference,
                            "reference_doubled": point.reference_doubled,

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .contour import RELAXED_TOLERANCE, SearchError, _figure, _search
+from .contour import SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, ConstraintDeck, DeckError, ramp,
                    relaxed_skew, render)
 
@@ -75,11 +75,7 @@ class PulseDeck(ConstraintDeck):
                   "e_a0": a0, "e_a1": a1, "e_b0": b0, "e_b1": b1, "e_t0": t0,
                   "e_t1": t0 + ramp(job.data_slew), "e_rel": job.relaxed, "e_v0": v0,
                   "e_v1": v1, "e_cv2": second, "e_half": self.vdd / 2}
-        lines = []
-        for name, value in values.items():
-            self.vector(name)
-            lines.append(f"let {name} = {value:.9e}")
-        return "\n".join(lines)
+        return self._constants(values)
 
     def _job(self, job):
         job.searches = []
@@ -144,13 +140,7 @@ def pulse_point(figures, job):
     """collect one job's figures from a finished deck and check them"""
     if isinstance(figures, list):
         figures = dict(figures)
-    reference = _figure(figures, f"{job.name}_ref")
-    doubled = _figure(figures, f"{job.name}_ref2")
-    if not reference > 0:
-        raise SearchError(f"{job.name}: reference delay {reference} is not positive")
-    if abs(doubled - reference) >= RELAXED_TOLERANCE:
-        raise SearchError(f"{job.name}: doubling the relaxed width moved the reference delay "
-                          f"by {abs(doubled - reference) * 1e12:.3f} ps")
+    reference, doubled = references(figures, job.name, "width")
     search = _search(figures, job.name, "pw")
     if not 0 < search.passing <= job.relaxed * (1 + 1e-6):
         raise SearchError(f"{job.name}: pulse width {search.passing} lies outside "

@@ -23,7 +23,6 @@ BESIDE_CELL = "sky130_fd_sc_hd__dfxtp_1"
 # diagonal, so a table read with its two indices swapped matches neither library.
 BESIDE_PAIR = (0.5, 1.5)
 BESIDE_TOLERANCE = 0.5e-3
-BESIDE_TIMEOUT = 300
 BESIDE_VALUES = {"setup_rise": ("setup_rising", "rise_constraint"),
                  "setup_fall": ("setup_rising", "fall_constraint"),
                  "hold_rise": ("hold_rising", "rise_constraint"),
@@ -339,11 +338,7 @@ def _sta_output(script, variables):
     environment = dict(os.environ)
     environment.update(variables)
     command = ["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / script)]
-    try:
-        process = subprocess.run(command, capture_output=True, text=True, env=environment,
-                                 timeout=BESIDE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"sta {script} did not finish in {BESIDE_TIMEOUT} s") from None
+    process = subprocess.run(command, capture_output=True, text=True, env=environment)
     return process.stdout + process.stderr, process.returncode
 
 
