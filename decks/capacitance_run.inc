@@ -1,7 +1,6 @@
 * %{name}: %{pin} rises and falls through a %{slew} ns ramp
 alter cq %{load_farad}
-alter @vclk[pwl] = [ %{clock} ]
-alter @vd[pwl] = [ %{data} ]
+%{sources}
 tran %{tstep} %{stop} 0 $&tmax
 let d_tlast = time[length(time)-1]
 if d_tlast lt (%{stop} * (1 - 1e-5))

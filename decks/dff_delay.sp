@@ -5,7 +5,7 @@
 
 vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
-cq q 0 1f
+%{fixture}
 
 * rewritten by alter before every run
 vclk clk 0 pwl(0 0 1n 0)

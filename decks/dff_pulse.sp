@@ -5,7 +5,7 @@
 
 vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
-cq q 0 %{load}
+%{fixture}
 
 * the slave latch starts at the stored value, so the first clock pulse
 * loads it again without a Q edge

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from .cells import BENCH_NETS, side_sources
+
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MODELS = "libs.tech/combined/sky130.lib.spice"
 
@@ -26,8 +28,6 @@ INIT_RAMP = 0.01 / 0.6 * 1e-9
 INIT_HIGH = 0.5e-9
 INIT_GAP = 0.5e-9
 
-# port names of the testbench nets
-BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 
 
 class DeckError(Exception):
@@ -111,7 +111,7 @@ class ConstraintDeck:
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
                  connections=None, ports=None, title="", init_gap=INIT_GAP,
-                 init_high=INIT_HIGH, secant=True):
+                 init_high=INIT_HIGH, secant=True, sides=()):
         if arc not in ("rise", "fall"):
             raise DeckError(f"unknown pulse arc {arc!r}")
         self.arc = arc
@@ -133,6 +133,8 @@ class ConstraintDeck:
         self.ports = ports or ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
         self.connections = connections or BENCH_NETS
         self.title = title
+        # side inputs held by DC sources while the arc is measured
+        self.sides = tuple(sides)
         self.jobs = []
         self.vectors = ["e_count"]
 
@@ -363,7 +365,9 @@ class ConstraintDeck:
                       view=self.view, title=self.title, models=self.models,
                       section=self.section, netlist=self.netlist.name,
                       temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
-                      connections=" ".join(nets), load=f"{self.load:.6e}",
+                      connections=" ".join(nets),
+                      fixture="\n".join([f"cq q 0 {self.load:.6e}"]
+                                        + side_sources(self.sides, self.vdd)),
                       declarations=declarations, pushout=f"{self.pushout:g}",
                       q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
                       state_net=self.state_net,

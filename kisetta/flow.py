@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from . import checks, kit
+from .cells import CellError, cell_facts
 from .contour import SearchError, arc_point
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import run_many
@@ -19,10 +20,6 @@ KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
 
-# testbench pins of each flip-flop, and the slave latch net whose level equals Q
-FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "data": "D", "output": "Q",
-                                     "state_net": "a_891_413",
-                                     "pulses": {"CLK": ["high", "low"]}}}
 
 
 class FlowError(Exception):
@@ -30,8 +27,11 @@ class FlowError(Exception):
 
 
 def check_cell(cell):
-    if cell not in FLOPS:
-        raise FlowError(f"cell {cell} has no testbench yet (built: {', '.join(FLOPS)})")
+    """the cell's facts, or an error naming the cells that the table holds"""
+    try:
+        return cell_facts(cell)
+    except CellError as error:
+        raise FlowError(str(error)) from None
 
 
 def extracted_dir():
@@ -93,13 +93,13 @@ def _ports(cell, view):
 
 
 def state_net(cell, view):
-    """the slave latch net as this view spells it (the plain view adds a '#')"""
-    wanted = FLOPS[cell]["state_net"]
+    """the stored-value net as this view spells it (the plain view adds a '#')"""
+    wanted = check_cell(cell).state_net
     text = kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir())
     names = {token for line in text.splitlines()[1:] for token in line.split()[1:5]}
     found = sorted(name for name in names if kit.net(name) == wanted)
     if len(found) != 1:
-        raise FlowError(f"{cell} {view}: the slave latch net {wanted} is not in the netlist")
+        raise FlowError(f"{cell} {view}: the stored-value net {wanted} is not in the netlist")
     return found[0]
 
 
@@ -176,7 +176,8 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
 def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
                 progress=True, tag="grid", pushout=0.10, chain=True, knee=True, strict=True):
     """knees, asymptotes and contours of both D pulses at each slew pair"""
-    check_cell(cell)
+    facts = check_cell(cell)
+    sides = facts.arc(facts.data).sides
     corner = kit.corner(corner_name)
     if pairs is None:
         pairs = [(c, d) for c in CONSTRAINT_INDEX for d in CONSTRAINT_INDEX]
@@ -190,7 +191,8 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
         title = f"D {arc} CLK {clk} ns" if clk is not None else f"D {arc} scattered pairs"
         deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                               corner.section, kit.kit_root().parent, arc,
-                              state_net(cell, view), pushout=pushout, ports=ports, title=title)
+                              state_net(cell, view), pushout=pushout, ports=ports, title=title,
+                              sides=sides)
         for job in group:
             deck.add(job)
         text = deck.text()
@@ -221,13 +223,13 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
 def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=True,
                  pushout=0.10, tag="pulse", chain=True):
     """narrowest CLK high and low pulses for both D edges at each CLK slew"""
-    check_cell(cell)
-    pins = FLOPS[cell]
+    facts = check_cell(cell)
     # the pulse decks drive the clock pin alone
-    if set(pins["pulses"]) != {pins["clock"]}:
-        raise FlowError(f"{cell}: pulse widths of {', '.join(sorted(pins['pulses']))} have no "
+    if set(facts.pulses) != {facts.clock}:
+        raise FlowError(f"{cell}: pulse widths of {', '.join(sorted(facts.pulses))} have no "
                         f"deck; only the clock's are built")
-    pulses = pins["pulses"][pins["clock"]]
+    pulses = facts.pulses[facts.clock]
+    sides = facts.arc(facts.data).sides
     corner = kit.corner(corner_name)
     index = list(index or PULSE_INDEX)
     path = netlist(cell, view)
@@ -237,7 +239,7 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
         deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                          corner.section, kit.kit_root().parent, arc, state_net(cell, view),
                          pushout=pushout, ports=ports, title=f"CLK {pulse} pulse, D {arc}",
-                         pulse=pulse)
+                         pulse=pulse, sides=sides)
         for job in group:
             deck.add(job)
         groups.append(group)
@@ -247,7 +249,7 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
     for group, result in zip(groups, results):
         for job in group:
             point = pulse_point(result.figures, job)
-            points.append({"pin": pins["clock"], "pulse": point.pulse, "arc": point.arc,
+            points.append({"pin": facts.clock, "pulse": point.pulse, "arc": point.arc,
                            "clk_slew": point.clk_slew, "data_slew": point.data_slew,
                            "reference": point.reference,
                            "reference_doubled": point.reference_doubled,
@@ -346,8 +348,8 @@ def chosen_view(cell, corner_name):
 
 def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     """the measured tables of one cell in the Liberty writer's form"""
-    check_cell(cell)
-    pins = FLOPS[cell]
+    facts = check_cell(cell)
+    pins = {"clock": facts.clock, "data": facts.data, "output": facts.output}
     delays = read_json(results_dir(corner_name, view) / f"{cell}.delays.json")
     grid = read_json(results_dir(corner_name, view) / f"{cell}.{grid_tag}.json")
     if grid["pushout"] != pushout:
@@ -380,8 +382,7 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
         "pushout_pct": pushout * 100, "area": kit.lef_area(cell),
         "pg_pins": {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell",
                     "VNB": "pwell"},
-        "ff": {"state": ["IQ", "IQ_N"], "clocked_on": pins["clock"],
-               "next_state": pins["data"]},
+        "ff": {"state": ["IQ", "IQ_N"], **facts.ff},
         "pins": {
             pins["clock"]: {"direction": "input", "clock": True, **capacitance[pins["clock"]]},
             pins["data"]: {"direction": "input", **capacitance[pins["data"]]},

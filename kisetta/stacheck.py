@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from kisetta import flow, kit
+from kisetta.cells import CellError, cell_facts
 from kisetta.liberty import library_cells, read_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -542,9 +543,11 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
         # a run that cannot finish leaves no figures of an older one behind
         Path(out).unlink(missing_ok=True)
     (library,) = _existing([library])
-    if cell not in flow.FLOPS:
-        raise CheckError(f"cell {cell} has no pin roles in kisetta.flow.FLOPS")
-    pins = flow.FLOPS[cell]
+    try:
+        facts = cell_facts(cell)
+    except CellError as error:
+        raise CheckError(str(error)) from None
+    pins = {"clock": facts.clock, "data": facts.data, "output": facts.output}
     try:
         kit_library = kit.liberty_path(corner, kit_name)
         for path in (kit_library, library):

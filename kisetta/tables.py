@@ -62,10 +62,14 @@ class DelayDeck:
         stop = 3.5 * gap + clock_ramp
         return render("delay_run.inc", name=self.delay_name(i, j), slew=f"{slew:g}",
                       load=f"{load:g}", load_farad=f"{load * 1e-12:.6e}",
-                      clock=_pwl(clock), data=_pwl(data), tstep=TSTEP, stop=f"{stop:.9e}",
+                      sources=self._sources(clock, data), tstep=TSTEP, stop=f"{stop:.9e}",
                       half=f"{0.5 * self.vdd:.6g}", low=f"{0.2 * self.vdd:.6g}",
                       high=f"{0.8 * self.vdd:.6g}", edge_rise=f"{2 * gap:.9e}",
                       edge_fall=f"{3 * gap:.9e}")
+
+    def _sources(self, clock, data):
+        return "\n".join([f"alter @vclk[pwl] = [ {_pwl(clock)} ]",
+                          f"alter @vd[pwl] = [ {_pwl(data)} ]"])
 
     def _capacitance_run(self, pin):
         edge_ramp = ramp(CAPACITANCE_SLEW)
@@ -76,8 +80,9 @@ class DelayDeck:
         source = "vclk" if pin == "CLK" else "vd"
         return render("capacitance_run.inc", name=f"cap_{pin}", pin=pin,
                       slew=f"{CAPACITANCE_SLEW:g}",
-                      load_farad=f"{CAPACITANCE_LOAD * 1e-12:.6e}", clock=_pwl(clock),
-                      data=_pwl(data), tstep=TSTEP, stop=f"{fall + settle:.9e}",
+                      load_farad=f"{CAPACITANCE_LOAD * 1e-12:.6e}",
+                      sources=self._sources(clock, data), tstep=TSTEP,
+                      stop=f"{fall + settle:.9e}",
                       source=source, rise_from=f"{rise - edge_ramp / 2:.9e}",
                       rise_to=f"{rise + settle:.9e}", fall_from=f"{fall - edge_ramp / 2:.9e}",
                       fall_to=f"{fall + settle:.9e}")
@@ -91,7 +96,7 @@ class DelayDeck:
         return render("dff_delay.sp", cell=self.cell, corner=self.corner, view=self.view,
                       models=self.models, section=self.section, netlist=self.netlist.name,
                       temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
-                      connections=" ".join(nets), tmax=f"{self.tmax:.3e}",
+                      connections=" ".join(nets), fixture="cq q 0 1f", tmax=f"{self.tmax:.3e}",
                       runs="\n\n".join(runs))
 
     def required(self):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from kisetta import cli, flow, stacheck
+from kisetta.cells import cell_facts
 from kisetta.liberty import read_library
 from kisetta.report import _beside
 from kisetta.stacheck import (BESIDE_CELL, BESIDE_PAIR, CheckError, beside_decision, beside_kit,
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "beside"
 REPORT = (CASES / "kit_first.txt").read_text()
 COMMITTED = ROOT / "lib" / "tt" / f"{BESIDE_CELL}.lib"
-PINS = flow.FLOPS[BESIDE_CELL]
+FACTS = cell_facts(BESIDE_CELL)
+PINS = {"clock": FACTS.clock, "data": FACTS.data, "output": FACTS.output}
 PS = 1e-3
 
 # made-up tables in ns, every value of one library above the other's

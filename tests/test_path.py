@@ -328,8 +328,8 @@ def test_deck_data_settles_well_ahead_of_the_edges(plain_netlist, slew):
 
 def test_deck_unknown_port_fails(tmp_path):
     netlist = tmp_path / "odd.spice"
-    netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q RESET_B\n.ends\n")
-    with pytest.raises(PathError, match="RESET_B"):
+    netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR Q SET_B\n.ends\n")
+    with pytest.raises(PathError, match="SET_B"):
         path_deck(CELL, netlist, "tt", (0.05,), 0.005)
 
 

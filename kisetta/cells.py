@@ -1,0 +1,150 @@
+from dataclasses import dataclass, field
+
+from .roles import ROLES
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class ConstraintArc:
+    """one constrained arc: a data pulse (setup and hold) or a single release edge"""
+    name: str
+    kind: str
+    pin: str
+    related: str
+    rule: str
+    # Liberty groups that the arc's values fill
+    groups: tuple
+    when: str = None
+    sdf_cond: str = None
+    # levels of the other inputs while the arc is measured
+    sides: tuple = ()
+    # the delay group, its table and the index axis that the reference delay is
+    # compared with, for the captured edge of each D pulse (DR-20)
+    reference: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    output: str
+    related: str
+    timing_type: str
+    timing_sense: str
+    tables: tuple
+    sides: tuple = ()
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    # pin name and direction, in the order of the kit's subcircuit
+    pins: tuple
+    storage: str
+    clock: str
+    related_edge: str
+    data: str
+    output: str
+    # the net that holds the stored value, named as the plain view names it
+    state_net: str
+    start: str
+    ff: dict
+    constraints: tuple
+    delays: tuple
+    pulses: dict
+    capacitance_pins: tuple
+
+    @property
+    def directions(self):
+        return dict(self.pins)
+
+    @property
+    def roles(self):
+        if self.name not in ROLES:
+            raise CellError(f"{self.name} has no device role table")
+        return ROLES[self.name]
+
+    def arc(self, name):
+        for arc in self.constraints:
+            if arc.name == name:
+                return arc
+        raise CellError(f"{self.name} has no constrained arc {name}")
+
+    def pulse_arcs(self):
+        return [arc for arc in self.constraints if arc.kind == "pulse"]
+
+
+# testbench nets of every pin; supplies tie to the rails
+BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr",
+              "VPWR": "vpwr", "RESET_B": "rb"}
+
+CLOCK_TO_Q = {"rise": ("rising_edge", "CLK", "cell_rise"),
+              "fall": ("rising_edge", "CLK", "cell_fall")}
+
+DFXTP_1 = Cell(
+    name="sky130_fd_sc_hd__dfxtp_1",
+    pins=(("CLK", "input"), ("D", "input"), ("VGND", "ground"), ("VNB", "pwell"),
+          ("VPB", "nwell"), ("VPWR", "power"), ("Q", "output")),
+    storage="flip-flop", clock="CLK", related_edge="rising", data="D", output="Q",
+    state_net="a_891_413",
+    start="a first CLK pulse of fast edges loads the value opposite to the one captured",
+    ff={"clocked_on": "CLK", "next_state": "D"},
+    constraints=(
+        ConstraintArc("D", "pulse", "D", "CLK", "capture", ("setup_rising", "hold_rising"),
+                      reference=CLOCK_TO_Q),
+    ),
+    delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate",
+                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),),
+    pulses={"CLK": ("high", "low")},
+    capacitance_pins=("CLK", "D"),
+)
+
+DFRTP_4 = Cell(
+    name="sky130_fd_sc_hd__dfrtp_4",
+    pins=(("CLK", "input"), ("D", "input"), ("RESET_B", "input"), ("VGND", "ground"),
+          ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "power"), ("Q", "output")),
+    storage="flip-flop", clock="CLK", related_edge="rising", data="D", output="Q",
+    # Q is the slave latch net gated by RESET_B, so the latch net holds Q while
+    # RESET_B is high
+    state_net="a_1108_47",
+    start="a first CLK pulse of fast edges loads the value opposite to the one captured, "
+          "with RESET_B high; the release arcs start from RESET_B low, which clears Q",
+    ff={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    constraints=(
+        ConstraintArc("D", "pulse", "D", "CLK", "capture", ("setup_rising", "hold_rising"),
+                      when="RESET_B", sdf_cond="RESET_B", sides=(("RESET_B", 1),),
+                      reference=CLOCK_TO_Q),
+        ConstraintArc("recovery", "recovery", "RESET_B", "CLK", "capture",
+                      ("recovery_rising",), sides=(("D", 1),),
+                      reference={"rise": ("rising_edge", "CLK", "cell_rise")}),
+        ConstraintArc("removal", "removal", "RESET_B", "CLK", "block", ("removal_rising",),
+                      sides=(("D", 1),),
+                      reference={"rise": ("rising_edge", "CLK", "cell_rise")}),
+    ),
+    delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate",
+                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                     sides=(("RESET_B", 1),)),
+            DelayArc("Q", "RESET_B", "clear", "positive_unate", ("cell_fall", "fall_transition"))),
+    pulses={"CLK": ("high", "low"), "RESET_B": ("low",)},
+    capacitance_pins=("CLK", "D", "RESET_B"),
+)
+
+CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4)}
+
+
+def cell_facts(name):
+    if name not in CELLS:
+        raise CellError(f"cell {name} is not in the table of cell facts "
+                        f"(built: {', '.join(CELLS)})")
+    return CELLS[name]
+
+
+def side_sources(sides, vdd):
+    """DC sources that hold the side inputs, one line each"""
+    lines = []
+    for pin, level in sides:
+        if pin not in BENCH_NETS:
+            raise CellError(f"side input {pin} has no testbench net")
+        lines.append(f"v{BENCH_NETS[pin]} {BENCH_NETS[pin]} 0 {level * vdd:g}")
+    return lines

@@ -1,0 +1,66 @@
+import hashlib
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+from kisetta import cells
+from kisetta.cells import CELLS, CellError, cell_facts, side_sources
+
+CASES = Path(__file__).parent / "cases" / "decks"
+
+
+def legacy_module():
+    spec = importlib.util.spec_from_file_location("render_dfxtp_1", CASES / "render_dfxtp_1.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_dfxtp_1_decks_unchanged():
+    # the keys that the decks had before the table of cell facts
+    recorded = json.loads((CASES / "dfxtp_1_keys.json").read_text())
+    module = legacy_module()
+    assert module.keys(module.legacy_decks()) == recorded
+
+
+def test_a_changed_deck_changes_its_key():
+    module = legacy_module()
+    decks = module.legacy_decks()
+    decks["delay"] = decks["delay"].replace("cq q 0 1f", "cq q 0 2f")
+    recorded = json.loads((CASES / "dfxtp_1_keys.json").read_text())
+    assert module.keys(decks)["delay"] != recorded["delay"]
+
+
+def test_unknown_cell():
+    with pytest.raises(CellError, match="nokit_dff is not in the table"):
+        cell_facts("nokit_dff")
+
+
+def test_side_sources():
+    assert side_sources((("RESET_B", 1),), 1.8) == ["vrb rb 0 1.8"]
+    assert side_sources((("D", 0),), 1.8) == ["vd d 0 0"]
+    with pytest.raises(CellError, match="SCE has no testbench net"):
+        side_sources((("SCE", 0),), 1.8)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_pin_has_a_testbench_net(name):
+    cell = cell_facts(name)
+    assert all(pin in cells.BENCH_NETS for pin, _ in cell.pins)
+    directions = cell.directions
+    assert directions[cell.clock] == "input" and directions[cell.output] == "output"
+    for arc in cell.constraints:
+        assert arc.pin in directions and arc.related in directions
+        assert all(pin in directions for pin, _ in arc.sides)
+    for pin in cell.pulses:
+        assert directions[pin] == "input"
+
+
+def test_arcs_by_name():
+    cell = cell_facts("sky130_fd_sc_hd__dfrtp_4")
+    assert cell.arc("removal").rule == "block"
+    assert [arc.name for arc in cell.pulse_arcs()] == ["D"]
+    with pytest.raises(CellError, match="no constrained arc SCE"):
+        cell.arc("SCE")
