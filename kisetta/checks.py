@@ -20,6 +20,11 @@ WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",
            ("fall", "setup"): "setup_fall", ("fall", "hold"): "hold_rise"}
 
 
+# the delay group and table that a D pulse's reference delay is compared with
+CLOCK_TO_Q = {"rise": ("rising_edge", "CLK", "cell_rise"),
+              "fall": ("rising_edge", "CLK", "cell_fall")}
+
+
 class CheckFailed(Exception):
     pass
 
@@ -102,11 +107,16 @@ def rebuilt_tolerance(value):
     return max(REBUILT_FRACTION * abs(value), REBUILT_FLOOR)
 
 
-def knee_against_library(points, cell_results):
-    """rerun knees against the committed library and the CLK to Q table
+def knee_against_library(points, cell_results, reference=None, notes=None):
+    """rerun knees against the committed library and the arc's reference delay table
 
-    Returns a list of failure messages; an empty list means the knees agree.
+    reference maps each D pulse to the delay group's timing_type, related pin and
+    table that its reference delay is compared with (the CLK to Q tables unless
+    given). Where the related slew is not on that table's grid, the delay is not
+    compared and a line is added to notes. Returns a list of failure messages; an
+    empty list means the knees agree.
     """
+    reference = reference or CLOCK_TO_Q
     failures = []
     constraint = {group["timing_type"]: group for group in cell_results["timing"]
                   if group["timing_type"] in ("setup_rising", "hold_rising")}
@@ -124,8 +134,13 @@ def knee_against_library(points, cell_results):
             if abs(measured - value) > rebuilt_tolerance(value):
                 failures.append(f"D {point['arc']} pulse {kind} at CLK {clk} ns, D {data} ns: "
                                 f"rerun {measured * 1e12:.2f} ps, library {value * 1e12:.2f} ps")
-        sense = "cell_rise" if point["arc"] == "rise" else "cell_fall"
-        delay = _clock_to_q(cell_results, sense, clk)
+        timing_type, related, sense = reference[point["arc"]]
+        delay = _reference_delay(cell_results, timing_type, related, sense, clk)
+        if delay is None:
+            if notes is not None:
+                notes.append(f"D {point['arc']} pulse reference delay not compared: {related} "
+                             f"slew {clk} ns is not on the {timing_type} {sense} grid")
+            continue
         if abs(point["reference"] - delay) > rebuilt_tolerance(delay):
             failures.append(f"D {point['arc']} pulse reference delay {point['reference'] * 1e12:.2f} ps "
                             f"differs from {sense} {delay * 1e12:.2f} ps at CLK {clk} ns")
@@ -141,14 +156,18 @@ def _at(group, sense, clk, data):
     return group[sense][row][column]
 
 
-def _clock_to_q(cell_results, sense, clk):
-    for group in cell_results["timing"]:
-        if group["timing_type"] == "rising_edge":
-            try:
-                row = [round(x, 9) for x in group["index_1"]].index(round(clk, 9))
-            except ValueError:
-                raise CheckFailed(f"CLK slew {clk} ns is not on the delay grid") from None
-            if round(group["index_2"][0], 9) != 0.0005:
-                raise CheckFailed("the first load of the delay table is not 0.0005 pF")
-            return group[sense][row][0] * 1e-9
-    raise CheckFailed("the library has no rising_edge group")
+def _reference_delay(cell_results, timing_type, related, sense, slew):
+    """the table entry at the related slew and the first load, or None off its grid"""
+    groups = [group for group in cell_results["timing"]
+              if group["timing_type"] == timing_type and group["related_pin"] == related]
+    if len(groups) != 1:
+        raise CheckFailed(f"the library has {len(groups)} {timing_type} groups from {related}")
+    (group,) = groups
+    if sense not in group:
+        raise CheckFailed(f"the {timing_type} group from {related} has no {sense} table")
+    rows = [round(x, 9) for x in group["index_1"]]
+    if round(slew, 9) not in rows:
+        return None
+    if round(group["index_2"][0], 9) != 0.0005:
+        raise CheckFailed("the first load of the delay table is not 0.0005 pF")
+    return group[sense][rows.index(round(slew, 9))][0] * 1e-9

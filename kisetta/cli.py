@@ -223,7 +223,12 @@ def command_knees(args):
     out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
                            workers=1, tag="knees", chain=False, progress=False)
     points = flow.read_json(out)["points"]
-    failures = knee_against_library(points, results)
+    facts = flow.check_cell(cell)
+    notes = []
+    failures = knee_against_library(points, results, reference=facts.arc(facts.data).reference,
+                                    notes=notes)
+    for note in notes:
+        print(note)
     for point in points:
         print(f"D {point['arc']} at CLK {point['clk_slew']} ns, D {point['data_slew']} ns: "
               f"setup {point['knee_setup'] * 1e12:.2f} ps, hold {point['knee_hold'] * 1e12:.2f} ps, "

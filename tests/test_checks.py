@@ -279,7 +279,6 @@ def test_reference_tolerance(shift, ok):
 @pytest.mark.parametrize("clk, data, message", [
     (0.01, 0.25, "CLK 0.01 ns, D 0.25 ns is not a grid point"),
     (0.25, 0.5, "CLK 0.25 ns, D 0.5 ns is not a grid point"),
-    (0.5, 0.5, "CLK slew 0.5 ns is not on the delay grid"),
 ])
 def test_pair_off_the_grid(clk, data, message):
     point = rerun("rise", 0.01, 0.5)
@@ -288,11 +287,36 @@ def test_pair_off_the_grid(clk, data, message):
         knee_against_library([point], library())
 
 
-@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising", "rising_edge"])
-def test_library_group_missing(timing_type):
+def test_reference_off_the_delay_grid_is_noted():
+    # CLK 0.5 ns is a constraint grid point that the delay grid lacks
+    point = rerun("rise", 0.01, 0.5)
+    setup = library()["timing"][1]
+    point["clk_slew"] = 0.5
+    row = setup["index_1"].index(0.5)
+    column = setup["index_2"].index(0.5)
+    point["knee_setup"] = setup["rise_constraint"][row][column] * 1e-9
+    point["knee_hold"] = library()["timing"][2]["fall_constraint"][row][column] * 1e-9
+    notes = []
+    assert knee_against_library([point], library(), notes=notes) == []
+    assert notes == ["D rise pulse reference delay not compared: CLK slew 0.5 ns is not on the "
+                     "rising_edge cell_rise grid"]
+
+
+def test_reference_table_from_the_arc():
+    # a reference compared with another group's table must find that group
+    point = rerun("rise", 0.01, 0.5)
+    with pytest.raises(CheckFailed, match="0 clear groups from RESET_B"):
+        knee_against_library([point], library(),
+                             reference={"rise": ("clear", "RESET_B", "cell_fall")})
+
+
+@pytest.mark.parametrize("timing_type, message", [
+    ("setup_rising", "no setup_rising group"), ("hold_rising", "no hold_rising group"),
+    ("rising_edge", "0 rising_edge groups from CLK")])
+def test_library_group_missing(timing_type, message):
     cell = library()
     cell["timing"] = [group for group in cell["timing"] if group["timing_type"] != timing_type]
-    with pytest.raises(CheckFailed, match=f"no {timing_type} group"):
+    with pytest.raises(CheckFailed, match=message):
         knee_against_library(reruns(), cell)
 
 
