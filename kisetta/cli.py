@@ -75,10 +75,11 @@ def command_lib(args):
 
 
 def command_merge(args):
-    print(flow.merge(args.corner, _cells(args)))
+    print(flow.merge(args.corner, _cells(args), committed=args.committed or ()))
 
 
 def command_check_lib(args):
+    from .liberty import library_cells
     from .stacheck import sta_read, yosys_map
 
     path = flow.merged_path(args.corner)
@@ -86,8 +87,21 @@ def command_check_lib(args):
         raise flow.FlowError(f"{path} is missing; run kisetta merge first")
     sta_read([path])
     print(f"OpenSTA read {path} with no warning")
-    yosys_map([path])
-    print(f"Yosys mapped sta/regs.v with {path}")
+    # every cell of the library must serve one of the small designs
+    used = {}
+    for design in ("sta/regs.v", "sta/regs_reset.v"):
+        if design == "sta/regs_reset.v" and not any(
+                "clear" in flow.check_cell(cell).ff for cell in library_cells(path)):
+            print(f"{design} not mapped: no cell of {path} has an asynchronous clear")
+            continue
+        mapped = yosys_map([path], design=design)
+        print(f"Yosys mapped {design} with {path}: "
+              + ", ".join(f"{count} {name}" for name, count in sorted(mapped.items())))
+        for name, count in mapped.items():
+            used[name] = used.get(name, 0) + count
+    unused = sorted(set(library_cells(path)) - set(used))
+    if unused:
+        raise CheckFailed(f"no small design uses {', '.join(unused)} from {path}")
 
 
 def command_beside(args):
@@ -328,7 +342,9 @@ def parser():
     sub.add_argument("--view", choices=flow.VIEWS)
     add("compare", command_compare, "errors against the kit tables and the view choice")
     add("lib", command_lib, "write the Liberty file of each cell")
-    add("merge", command_merge, "merge the cell libraries of a corner")
+    sub = add("merge", command_merge, "merge the cell libraries of a corner")
+    sub.add_argument("--committed", action="append",
+                     help="a cell whose committed library in lib/ is merged as it is")
     add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
     add("beside", command_beside, "OpenSTA times dfxtp_1 with the library read beside the kit's")
     add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
@@ -341,7 +357,9 @@ def parser():
     add("report", command_report, "write the short report of each cell")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
-    add("all", command_all, "the default sample, from the kit to a checked library")
+    sub = add("all", command_all, "the default sample, from the kit to a checked library")
+    sub.add_argument("--committed", action="append",
+                     help="a cell whose committed library in lib/ is merged as it is")
 
     # one worker only, so bench takes no --workers
     sub = commands.add_parser("bench", help="cost of the knee search, secant against bisection")

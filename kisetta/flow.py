@@ -406,15 +406,23 @@ def write_cell_library(cell, corner_name, view=None):
     return path
 
 
-def merge(corner_name, cells):
+COMMITTED = Path("lib")
+
+
+def merge(corner_name, cells, committed=()):
+    """merge the built libraries of cells with the committed libraries of the cells
+    that this build does not write"""
     from .liberty import merge_libraries
 
     paths = [lib_dir(corner_name) / f"{cell}.lib" for cell in cells]
+    paths += [COMMITTED / corner_name / f"{cell}.lib" for cell in committed]
     for path in paths:
         if not path.is_file():
             raise FlowError(f"{path} is missing; write the cell library first")
-    return merge_libraries(paths, merged_path(corner_name),
-                           generator(f"kisetta merge --corner {corner_name}"))
+    command = f"kisetta merge --corner {corner_name}"
+    if committed:
+        command += " with the committed " + ", ".join(committed)
+    return merge_libraries(paths, merged_path(corner_name), generator(command))
 
 
 def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),

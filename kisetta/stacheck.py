@@ -292,6 +292,7 @@ def yosys_map(libs, design="sta/regs.v"):
     from_library = sum(count for name, count in mapped.items() if name in cells)
     if from_library < flops:
         raise CheckError(f"{flops} flip-flops but only {from_library} library cells after mapping")
+    return {name: count for name, count in mapped.items() if name in cells}
 
 
 # the dfxtp_1 checks with Kisetta's library read beside the kit's
