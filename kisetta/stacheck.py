@@ -87,8 +87,9 @@ def _section_value(lines, check, where):
     if not match:
         raise CheckError(f"{where}: cannot parse {found[0]!r}")
     delay = float(match.group(1))
-    # the report subtracts the setup time from the required time and adds the hold time
-    return -delay if check == "setup" else delay
+    # the report subtracts the setup and recovery times from the required time and
+    # adds the hold and removal times
+    return -delay if check in ("setup", "recovery") else delay
 
 
 def _section_edge(lines, pin, edge, where):
@@ -103,12 +104,17 @@ def _section_edge(lines, pin, edge, where):
         raise CheckError(f"{where}: the report is for the other edge: {found[0]!r}")
 
 
-def parse_constraint_report(report, count, pin):
-    """Setup and hold per pair from the output of constraint_at.tcl."""
+SETUP_HOLD = (("setup", "max", ("rise", "fall")), ("hold", "min", ("rise", "fall")))
+RECOVERY_REMOVAL = (("recovery", "max", ("rise",)), ("removal", "min", ("rise",)))
+
+
+def parse_constraint_report(report, count, pin, checks=SETUP_HOLD):
+    """the checks per pair from the output of constraint_at.tcl"""
     sections = {}
     current = None
     for line in report.splitlines():
-        marker = re.fullmatch(r"kisetta pair (\d+) (setup|hold) (rise|fall)", line.strip())
+        marker = re.fullmatch(r"kisetta pair (\d+) (setup|hold|recovery|removal) (rise|fall)",
+                              line.strip())
         if marker:
             key = (int(marker.group(1)), marker.group(2), marker.group(3))
             if key in sections:
@@ -127,8 +133,8 @@ def parse_constraint_report(report, count, pin):
     values = []
     for index in range(count):
         pair = {}
-        for check in ("setup", "hold"):
-            for edge in ("rise", "fall"):
+        for check, _path_delay, edges in checks:
+            for edge in edges:
                 where = f"pair {index} {check} {edge}"
                 if (index, check, edge) not in sections:
                     raise CheckError(f"{where}: no report")
@@ -139,8 +145,9 @@ def parse_constraint_report(report, count, pin):
     return values
 
 
-def sta_constraints(lib, cell, pin, related_pin, pairs):
-    """Setup and hold (ns) that OpenSTA takes from lib for each (related slew, constrained slew) pair."""
+def sta_constraints(lib, cell, pin, related_pin, pairs, checks=SETUP_HOLD, case=()):
+    """the checks (ns) that OpenSTA takes from lib for each (related slew, constrained
+    slew) pair, with the pins of case held at their levels"""
     (lib,) = _existing([lib])
     for name in (cell, pin, related_pin):
         if not isinstance(name, str) or not IDENTIFIER.match(name):
@@ -157,24 +164,31 @@ def sta_constraints(lib, cell, pin, related_pin, pairs):
         lines.append(f"{pair[0]!r} {pair[1]!r}")
     if not lines:
         raise CheckError("no slew pairs given")
+    case = list(case)
+    for side, level in case:
+        if not IDENTIFIER.match(side) or side in (pin, related_pin) or level not in (0, 1):
+            raise CheckError(f"bad side input {side!r} at {level!r}")
+    if not checks:
+        raise CheckError("no checks given")
 
-    netlist = (f"module kisetta_top ({related_pin}, {pin});\n"
-               f"    input {related_pin};\n"
-               f"    input {pin};\n"
-               f"    {cell} {INSTANCE} (.{related_pin}({related_pin}), .{pin}({pin}));\n"
+    ports = [related_pin, pin] + [side for side, _ in case]
+    netlist = (f"module kisetta_top ({', '.join(ports)});\n"
+               + "".join(f"    input {port};\n" for port in ports)
+               + f"    {cell} {INSTANCE} ("
+               + ", ".join(f".{port}({port})" for port in ports) + ");\n"
                "endmodule\n")
+    variables = {"KISETTA_PIN": pin, "KISETTA_RELATED_PIN": related_pin,
+                 "KISETTA_INSTANCE": INSTANCE, "KISETTA_PAIRS": "\n".join(lines),
+                 "KISETTA_CHECKS": " ".join(f"{check} {path_delay} {{{' '.join(edges)}}}"
+                                            for check, path_delay, edges in checks)}
+    if case:
+        variables["KISETTA_CASE"] = " ".join(f"{side} {level}" for side, level in case)
     with tempfile.TemporaryDirectory(prefix="kisetta_sta_") as folder:
         netlist_path = Path(folder) / "kisetta_top.v"
         netlist_path.write_text(netlist)
-        report = _sta("constraint_at.tcl", {
-            "KISETTA_LIBERTY": str(lib),
-            "KISETTA_NETLIST": str(netlist_path),
-            "KISETTA_PIN": pin,
-            "KISETTA_RELATED_PIN": related_pin,
-            "KISETTA_INSTANCE": INSTANCE,
-            "KISETTA_PAIRS": "\n".join(lines),
-        })
-    return parse_constraint_report(report, len(lines), pin)
+        report = _sta("constraint_at.tcl", {"KISETTA_LIBERTY": str(lib),
+                                            "KISETTA_NETLIST": str(netlist_path), **variables})
+    return parse_constraint_report(report, len(lines), pin, checks)
 
 
 def parse_pulse_report(report, count):

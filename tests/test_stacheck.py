@@ -200,3 +200,48 @@ def test_report_garbled_raises(old, new):
 def test_report_with_fewer_pairs_raises():
     with pytest.raises(CheckError):
         parse_constraint_report(REPORT, 2, "D")
+
+
+# recovery and removal, read from the kit's own library at test time
+
+def kit_release_tables():
+    from kisetta import kit
+    cell = kit.read_kit_cell("sky130_fd_sc_hd__dfrtp_4", "tt")
+    tables = {}
+    for group in cell["timing"]:
+        if group["timing_type"] in ("recovery_rising", "removal_rising"):
+            table = group["tables"]["rise_constraint"]
+            tables[group["timing_type"].split("_")[0]] = (table["index_1"], table["index_2"],
+                                                          table["values"])
+    return kit.liberty_path("tt"), tables
+
+
+@pytest.mark.parametrize("pair", [(0.01, 0.01), (0.5, 1.5), (1.5, 0.5),
+                                  (0.2, 0.05), (0.05, 1.2), (1.2, 1.2)])
+def test_recovery_and_removal_interpolate(pair):
+    from kisetta.stacheck import RECOVERY_REMOVAL
+    library, tables = kit_release_tables()
+    # every entry of both 3 by 3 tables differs
+    for _, _, values in tables.values():
+        flat = [value for row in values for value in row]
+        assert len(set(flat)) == 9
+    (read,) = sta_constraints(library, "sky130_fd_sc_hd__dfrtp_4", "RESET_B", "CLK", [pair],
+                              checks=RECOVERY_REMOVAL)
+    for check in ("recovery", "removal"):
+        index_1, index_2, values = tables[check]
+        assert read[f"{check}_rise"] == pytest.approx(
+            bilinear(index_1, index_2, values, *pair), abs=TOLERANCE)
+
+
+def test_side_input_held_by_case_analysis():
+    from kisetta import kit
+    library = kit.liberty_path("tt")
+    (read,) = sta_constraints(library, "sky130_fd_sc_hd__dfrtp_4", "D", "CLK", [(0.5, 0.5)],
+                              case=[("RESET_B", 1)])
+    assert set(read) == {"setup_rise", "setup_fall", "hold_rise", "hold_fall"}
+    with pytest.raises(CheckError, match="bad side input"):
+        sta_constraints(library, "sky130_fd_sc_hd__dfrtp_4", "D", "CLK", [(0.5, 0.5)],
+                        case=[("RESET_B", 2)])
+    with pytest.raises(CheckError, match="bad side input"):
+        sta_constraints(library, "sky130_fd_sc_hd__dfrtp_4", "D", "CLK", [(0.5, 0.5)],
+                        case=[("D", 1)])
