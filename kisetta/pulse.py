@@ -1,17 +1,22 @@
 from dataclasses import dataclass, field
 
+from . import kit
 from .contour import SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, ConstraintDeck, DeckError, ramp,
                    relaxed_skew, render)
+from .ngspice import run_many
 
 PULSES = ("high", "low")
 # D's edge is a clean step of the first index slew, a relaxed skew from the clock
 DATA_SLEW = 0.01
+CLOCK = "CLK"
+RESET = "RESET_B"
 
 
 @dataclass
 class PulseJob:
-    """one CLK pulse, high or low, capturing one D edge at one CLK slew"""
+    """one pulse of the clock or the reset pin at one slew of that pin (clk_slew),
+    judged on one Q edge (arc)"""
     name: str
     arc: str
     pulse: str
@@ -19,6 +24,7 @@ class PulseJob:
     data_slew: float = DATA_SLEW
     neighbour: "PulseJob | None" = None
     searches: list = field(default_factory=list)
+    pin: str = CLOCK
 
     @property
     def relaxed(self):
@@ -43,6 +49,10 @@ class PulseDeck(ConstraintDeck):
     """renders one ngspice deck that searches the narrowest CLK pulse of one kind"""
 
     deck_template = "dff_pulse.sp"
+    pin = CLOCK
+    job_vectors = ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0",
+                   "e_pw", "e_c0", "e_c1", "e_f0", "e_f1", "e_last", "e_tend", "e_tlast",
+                   "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig", "e_margin")
 
     def __init__(self, *args, pulse, **options):
         super().__init__(*args, **options)
@@ -51,10 +61,16 @@ class PulseDeck(ConstraintDeck):
         self.pulse = pulse
 
     def add(self, job):
+        if job.pin != self.pin:
+            raise DeckError(f"a {self.pin} pulse deck cannot hold the {job.pin} job {job.name}")
         if job.pulse != self.pulse:
-            raise DeckError(f"a CLK {self.pulse} pulse deck cannot hold the {job.pulse} job "
-                            f"{job.name}")
+            raise DeckError(f"a {self.pin} {self.pulse} pulse deck cannot hold the {job.pulse} "
+                            f"job {job.name}")
         return super().add(job)
+
+    def _heading(self, job):
+        return (f"* job {job.name}: CLK {self.pulse} pulse, D {job.arc}, CLK slew "
+                f"{job.clk_slew} ns, D slew {job.data_slew} ns")
 
     def _stimulus(self, search):
         return render(f"pulse_{self.pulse}.inc", search=search, tstep="1p")
@@ -80,12 +96,8 @@ class PulseDeck(ConstraintDeck):
     def _job(self, job):
         job.searches = []
         relaxed = f"{job.relaxed:.6e}"
-        parts = [f"* job {job.name}: CLK {self.pulse} pulse, D {job.arc}, CLK slew "
-                 f"{job.clk_slew} ns, D slew {job.data_slew} ns",
-                 self._job_constants(job), "let e_count = 0"]
-        for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0",
-                     "e_pw", "e_c0", "e_c1", "e_f0", "e_f1", "e_last", "e_tend", "e_tlast",
-                     "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig", "e_margin"):
+        parts = [self._heading(job), self._job_constants(job), "let e_count = 0"]
+        for name in self.job_vectors:
             self.vector(name)
 
         # reference delay at the relaxed width, and again with the width, D's lead and
@@ -120,6 +132,47 @@ class PulseDeck(ConstraintDeck):
         return f"(r_{near.name}_pw + (r_{near.name}_pw - r_{far.name}_pw) * {slope:.6g})"
 
 
+class ResetPulseDeck(PulseDeck):
+    """renders one ngspice deck that searches the narrowest RESET_B low pulse that
+    clears a stored high Q"""
+
+    deck_template = "dff_reset_pulse.sp"
+    pin = RESET
+    job_vectors = PulseDeck.job_vectors + ("e_r0", "e_r1")
+
+    def __init__(self, cell, corner, view, netlist, vdd, temperature, section, pdk_root,
+                 state_net, **options):
+        # D holds high throughout, so the loading clock pulse stores the high Q
+        # that the reset clears
+        if "sides" in options:
+            raise DeckError("a reset pulse deck sets its own side inputs (D high)")
+        super().__init__(cell, corner, view, netlist, vdd, temperature, section, pdk_root,
+                         "fall", state_net, pulse="low", sides=(("D", 1),), **options)
+
+    def add(self, job):
+        if job.arc != "fall":
+            raise DeckError(f"a {RESET} pulse clears Q, so the job {job.name} must judge "
+                            f"Q fall, not {job.arc}")
+        return super().add(job)
+
+    def _heading(self, job):
+        return (f"* job {job.name}: {RESET} low pulse, Q stored high, {RESET} slew "
+                f"{job.clk_slew} ns, relaxed with a D slew of {job.data_slew} ns")
+
+    def _stimulus(self, search):
+        return render("pulse_reset_low.inc", search=search, tstep="1p")
+
+    def _job_constants(self, job):
+        a0 = 0.1e-9
+        a1 = a0 + INIT_RAMP
+        b0 = a1 + self.init_high
+        b1 = b0 + INIT_RAMP
+        values = {"e_rh": ramp(job.clk_slew) / 2, "e_a0": a0, "e_a1": a1, "e_b0": b0,
+                  "e_b1": b1, "e_t0": b1 + self.init_gap, "e_rel": job.relaxed,
+                  "e_v0": self.vdd, "e_half": self.vdd / 2}
+        return self._constants(values)
+
+
 def pulse_jobs(index, arcs=("rise", "fall"), pulses=PULSES, chain=True):
     """one deck for each pulse and D edge, chained along the CLK slews unless
     each search is to start from its own limits"""
@@ -134,6 +187,18 @@ def pulse_jobs(index, arcs=("rise", "fall"), pulses=PULSES, chain=True):
                 previous = job
             groups.append((pulse, arc, jobs))
     return groups
+
+
+def reset_pulse_jobs(index, chain=True):
+    """one job per RESET_B slew, all in one deck, chained along the slews unless each
+    search is to start from its own limits"""
+    jobs, previous = [], None
+    for column, slew in enumerate(sorted(index)):
+        job = PulseJob(f"rl{column}", "fall", "low", slew, pin=RESET,
+                       neighbour=previous if chain else None)
+        jobs.append(job)
+        previous = job
+    return jobs
 
 
 def pulse_point(figures, job):
@@ -172,3 +237,43 @@ def pulse_tables(points, index):
             row.append(max(widths) * 1e9)
         tables[table] = [row]
     return tables
+
+
+def pulse_record(point, pin, key):
+    """one point of a pulse width result file"""
+    return {"pin": pin, "pulse": point.pulse, "arc": point.arc, "clk_slew": point.clk_slew,
+            "data_slew": point.data_slew, "reference": point.reference,
+            "reference_doubled": point.reference_doubled, "width": point.width,
+            "failing": point.search.failing, "misses": point.search.misses,
+            "steps": point.search.steps, "transients": point.transients, "deck": key}
+
+
+def reset_pulse_widths(cell, corner_name, view, index=None, workers=None, progress=True,
+                       pushout=0.10, tag="reset_pulse", chain=True):
+    """narrowest RESET_B low pulse at each RESET_B slew, written in the form of the
+    CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q edge"""
+    # flow imports this module, so it is imported here
+    from . import flow
+
+    facts = flow.check_cell(cell)
+    if "low" not in facts.pulses.get(RESET, ()):
+        raise flow.FlowError(f"{cell} has no {RESET} low pulse in its cell facts")
+    corner = kit.corner(corner_name)
+    index = list(index or flow.PULSE_INDEX)
+    path = flow.netlist(cell, view)
+    deck = ResetPulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                          corner.section, kit.kit_root().parent, flow.state_net(cell, view),
+                          pushout=pushout, ports=flow._ports(cell, view),
+                          title=f"{RESET} low pulse, Q stored high")
+    jobs = reset_pulse_jobs(index, chain=chain)
+    for job in jobs:
+        deck.add(job)
+    (result,) = run_many([{"deck_text": deck.text(), "files": [path]}], workers=workers,
+                         progress=progress)
+    points = [pulse_record(pulse_point(result.figures, job), RESET, result.key)
+              for job in jobs]
+    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
+            "index": index, "points": points}
+    out = flow.results_dir(corner_name, view) / f"{cell}.{tag}.json"
+    flow.write_json(out, data)
+    return out
