@@ -224,10 +224,9 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
                  pushout=0.10, tag="pulse", chain=True):
     """narrowest CLK high and low pulses for both D edges at each CLK slew"""
     facts = check_cell(cell)
-    # the pulse decks drive the clock pin alone
-    if set(facts.pulses) != {facts.clock}:
-        raise FlowError(f"{cell}: pulse widths of {', '.join(sorted(facts.pulses))} have no "
-                        f"deck; only the clock's are built")
+    # the reset pin's pulses have their own decks (pulse.reset_pulse_widths)
+    if facts.clock not in facts.pulses:
+        raise FlowError(f"{cell}: the table of cell facts lists no {facts.clock} pulse")
     pulses = facts.pulses[facts.clock]
     sides = facts.arc(facts.data).sides
     corner = kit.corner(corner_name)

@@ -216,9 +216,9 @@ def pulse_point(figures, job):
                       transients=int(_figure(figures, f"{job.name}_count")))
 
 
-def pulse_tables(points, index):
+def pulse_tables(points, index, pulses=PULSES, arcs=("rise", "fall")):
     """min_pulse_width rise_constraint (high) and fall_constraint (low) in ns, each the
-    larger width of the two D edges"""
+    larger width over the output edges searched"""
     lookup = {}
     for point in points:
         key = (point["pulse"], point["arc"], point["clk_slew"])
@@ -227,12 +227,14 @@ def pulse_tables(points, index):
         lookup[key] = point
     tables = {}
     for pulse, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        if pulse not in pulses:
+            continue
         row = []
         for clk in index:
             widths = []
-            for arc in ("rise", "fall"):
+            for arc in arcs:
                 if (pulse, arc, clk) not in lookup:
-                    raise SearchError(f"no CLK {pulse} pulse width for D {arc} at CLK {clk} ns")
+                    raise SearchError(f"no {pulse} pulse width for Q {arc} at slew {clk} ns")
                 widths.append(lookup[(pulse, arc, clk)]["width"])
             row.append(max(widths) * 1e9)
         tables[table] = [row]

@@ -303,8 +303,16 @@ def test_larger_width_of_the_two_edges_in_both_orders():
 def test_missing_width():
     widths = {("high", "rise", 0.01): 162.0, ("high", "fall", 0.01): 124.0,
               ("low", "rise", 0.01): 197.0}
-    with pytest.raises(SearchError, match="no CLK low pulse width for D fall at CLK 0.01 ns"):
+    with pytest.raises(SearchError, match="no low pulse width for Q fall at slew 0.01 ns"):
         pulse_tables(points(widths), [0.01])
+
+
+def test_reset_pulse_table_has_the_low_pulse_of_the_falling_output_only():
+    widths = {("low", "fall", 0.01): 345.0, ("low", "fall", 1.5): 1857.0}
+    tables = pulse_tables(points(widths), [0.01, 1.5], pulses=("low",), arcs=("fall",))
+    assert tables == {"fall_constraint": [[pytest.approx(0.345), pytest.approx(1.857)]]}
+    with pytest.raises(SearchError, match="no low pulse width for Q rise"):
+        pulse_tables(points(widths), [0.01, 1.5], pulses=("low",))
 
 
 def test_duplicate_width():
