@@ -281,9 +281,10 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
 PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
-def pulse_errors(points, kit_cell, pin="CLK"):
-    """written pulse widths (the larger of the two D edges) against the kit's
-    min_pulse_width at its own index points, beside the full ramp of each slew"""
+def pulse_errors(points, kit_cell, pin="CLK", arcs=("rise", "fall")):
+    """written pulse widths (the larger over the output edges) against the kit's
+    min_pulse_width of pin at its own index points, beside the full ramp of each slew;
+    only the pulses that the kit's group has are compared"""
     arc = _kit_arcs(kit_cell, "min_pulse_width", pin)
     where = f"min_pulse_width arc of {pin}"
     tables = _mapping(arc, "tables", where)
@@ -295,6 +296,8 @@ def pulse_errors(points, kit_cell, pin="CLK"):
         lookup[key] = _number(point["width"], f"pulse width {key}")
     result = {}
     for pulse, name in PULSE_TABLES.items():
+        if name not in tables:
+            continue
         table = _mapping(tables, name, f"{name} of {where}")
         index = _index(_mapping(table, "index_1", f"{name} of {where}"), f"kit {name} index_1")
         (values,) = _grid(_mapping(table, "values", f"{name} of {where}"), (1, len(index)),
@@ -302,15 +305,15 @@ def pulse_errors(points, kit_cell, pin="CLK"):
         rows = []
         for slew, reference in zip(index, values):
             widths = {}
-            for edge in ("rise", "fall"):
+            for edge in arcs:
                 key = (pulse, edge, round(slew, 9))
                 if key not in lookup:
-                    raise CompareError(f"no CLK {pulse} pulse width for D {edge} at the kit's "
-                                       f"CLK slew {slew} ns")
+                    raise CompareError(f"no {pin} {pulse} pulse width for Q {edge} at the kit's "
+                                       f"{pin} slew {slew} ns")
                 widths[edge] = lookup[key] * 1e9
             ours = max(widths.values())
-            rows.append({"clk_slew": slew, "ours": ours, "d_rise": widths["rise"],
-                         "d_fall": widths["fall"], "kit": reference,
+            rows.append({"clk_slew": slew, "ours": ours, "d_rise": widths.get("rise"),
+                         "d_fall": widths.get("fall"), "kit": reference,
                          "full_ramp": slew / 0.6,
                          "error": abs(ours - reference) / max(abs(reference), CONSTRAINT_FLOOR_NS),
                          "signed_ps": (ours - reference) * 1e3})

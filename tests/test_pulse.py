@@ -446,9 +446,24 @@ def test_kit_comparison_refuses_gaps():
     from kisetta.compare import CompareError, pulse_errors
     points = [p for p in kit_points() if not (p["pulse"] == "low" and p["clk_slew"] == 1.5
                                               and p["arc"] == "fall")]
-    with pytest.raises(CompareError, match="no CLK low pulse width for D fall"):
+    with pytest.raises(CompareError, match="no CLK low pulse width for Q fall"):
         pulse_errors(points, kit_cell())
     with pytest.raises(CompareError, match="appears twice"):
         pulse_errors(kit_points() + kit_points()[:1], kit_cell())
     with pytest.raises(CompareError, match="0 min_pulse_width arcs"):
         pulse_errors(kit_points(), {"timing": []})
+
+
+def test_kit_comparison_of_the_reset_pulse():
+    from kisetta.compare import pulse_errors
+    kit = {"timing": [{"pin": "RESET_B", "related_pin": "RESET_B",
+                       "timing_type": "min_pulse_width",
+                       "tables": {"fall_constraint": {"index_1": [0.01, 0.5, 1.5],
+                                                      "values": [[0.3214, 0.8333, 2.5]]}}}]}
+    points = [{"pulse": "low", "arc": "fall", "clk_slew": slew, "width": width}
+              for slew, width in ((0.01, 345.21e-12), (0.5, 763.79e-12), (1.5, 1856.57e-12))]
+    result = pulse_errors(points, kit, pin="RESET_B", arcs=("fall",))
+    assert list(result) == ["low"]
+    assert [row["ours"] for row in result["low"]["points"]] == pytest.approx(
+        [0.34521, 0.76379, 1.85657])
+    assert result["low"]["points"][0]["d_rise"] is None
