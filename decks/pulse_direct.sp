@@ -5,7 +5,7 @@
 
 vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
-cq q 0 %{load}
+%{fixture}
 
 .nodeset v(xdut.%{state_net})=%{q_start}
 

@@ -204,7 +204,8 @@ def command_pulse_check(args):
                                       corner.temperature, corner.section,
                                       kit.kit_root().parent, flow.state_net(cell, view),
                                       flow._ports(cell, view), written,
-                                      flow.BUILD / "runs" / "pulse_check")
+                                      flow.BUILD / "runs" / "pulse_check" / cell,
+                                      sides=flow.check_cell(cell).arc("D").sides)
     except PulseCheckError as error:
         raise CheckFailed(f"pulse width check failed: {error}") from None
     rows = [{"pulse": pulse, "arc": arc, "run": tag, **value}

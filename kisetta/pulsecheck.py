@@ -2,6 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cells import side_sources
 from .deck import BENCH_NETS, INIT_RAMP, LOAD, MODELS, TMAX, DeckError, ramp, render
 
 # one slew, where the full ramp (16.7 ps) is a tenth of the narrowest width, so a
@@ -11,7 +12,8 @@ DATA_SLEW = 0.01
 WIDE = 1e-9
 SHORT = 1e-12
 LEAD = 1e-9
-TAIL = 1.5e-9
+# longer than four CLK to Q delays of the slowest cell built (dfrtp_4, 466 ps)
+TAIL = 2.5e-9
 PUSHOUT = 0.10
 BAND = 0.1
 
@@ -70,7 +72,7 @@ def _pwl(points):
 
 
 def deck_text(cell, corner, view, netlist, vdd, temperature, section, pdk_root, arc,
-              state_net, runs, ports, tmax=TMAX):
+              state_net, runs, ports, tmax=TMAX, sides=()):
     lines = []
     for run in runs:
         if run.arc != arc:
@@ -86,7 +88,8 @@ def deck_text(cell, corner, view, netlist, vdd, temperature, section, pdk_root, 
                       models=str(Path(pdk_root) / "sky130A" / MODELS), section=section,
                       netlist=Path(netlist).name, temperature=f"{temperature:g}",
                       vdd=f"{vdd:g}", connections=" ".join(BENCH_NETS[port] for port in ports),
-                      load=f"{LOAD:.6e}", state_net=state_net,
+                      fixture="\n".join([f"cq q 0 {LOAD:.6e}"] + side_sources(sides, vdd)),
+                      state_net=state_net,
                       q_start=f"{0.0 if arc == 'rise' else vdd:g}", runs="\n".join(lines))
     except DeckError as error:
         raise PulseCheckError(str(error)) from None
@@ -214,14 +217,14 @@ def evaluate(runs, folders, vdd):
 
 
 def direct_check(cell, corner, view, netlist, vdd, temperature, section, pdk_root, state_net,
-                 ports, written, folder):
+                 ports, written, folder, sides=()):
     """run both D edges in their own decks and judge each waveform here"""
     from .ngspice import run_deck
 
     runs = plan(written, vdd)
     folders = {arc: Path(folder) / arc for arc in runs}
     texts = {arc: deck_text(cell, corner, view, netlist, vdd, temperature, section, pdk_root,
-                            arc, state_net, arc_runs, ports)
+                            arc, state_net, arc_runs, ports, sides=sides)
              for arc, arc_runs in runs.items()}
     for arc_folder in folders.values():
         for old in arc_folder.glob("*.txt"):
