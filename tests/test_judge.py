@@ -1,7 +1,7 @@
 import pytest
 
 from kisetta.deck import template
-from kisetta.ngspice import run_deck
+from kisetta.ngspice import RunError, run_deck
 
 VDD = 1.8
 TCLK = 2e-9
@@ -9,13 +9,13 @@ REF = 300e-12
 TEND = 5e-9
 
 
-def judge_deck(arc, q_points):
+def judge_deck(arc, q_points, rail=0.0, node="q"):
     """the pass rule of the constraint decks applied to a Q wave drawn by a source"""
     judge = template(f"judge_{arc}.inc").template
     pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in q_points)
     return f"""* judge rule on a drawn output
-vq q 0 pwl({pwl})
-rq q 0 1k
+vq {node} 0 pwl({pwl})
+rq {node} 0 1k
 .control
 set noaskquit
 set num_threads=1
@@ -31,6 +31,8 @@ let e_tail = 0
 let e_tj = 0
 let e_fig = 0
 let e_margin = 0
+let e_dep = 0
+let e_rail = {rail}
 tran 1p {TEND} 0 5p
 let e_tj = e_edge + (1 + pushout) * e_ref
 meas tran e_vj find v(q) at=$&e_tj
@@ -191,3 +193,85 @@ echo "kisetta_done"
     result = run_deck(deck, tmp_path / "run", use_cache=False, required=["peak", "final"])
     assert result.get("peak") == pytest.approx(1.8 * 1.0 / 2.5, abs=1e-3)
     assert result.get("final") == pytest.approx(0.0, abs=1e-6)
+
+
+# block rule: Q stays within 10% of VDD of its old rail from the related edge at 2 ns to
+# the end of the run at 5 ns; the figure is the margin of the largest departure in half
+# swings of 0.9 V
+
+def bumps(*peaks, rail=0.0):
+    """Q at its rail with 50 ps bumps to the listed (time, level) peaks"""
+    points = [(0, rail)]
+    for at, level in peaks:
+        points += [(at - 25e-12, rail), (at, level), (at + 25e-12, rail)]
+    return points + [(TEND, rail)]
+
+
+def blocked(tmp_path, points, rail=0.0):
+    result = run_deck(judge_deck("block", points, rail=rail), tmp_path / "run",
+                      use_cache=False, required=["ok", "fig"])
+    ok, figure = result.get("ok"), result.get("fig")
+    assert (figure >= 0) == (ok == 1), (ok, figure)
+    return ok, figure
+
+
+def test_block_output_at_its_rail_passes(tmp_path):
+    ok, figure = blocked(tmp_path, bumps())
+    assert ok == 1
+    assert figure == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("share, ok, margin", [(0.09, 1, 0.02), (0.11, 0, -0.02)])
+def test_block_bump_either_side_of_the_band(tmp_path, share, ok, margin):
+    assert blocked(tmp_path, bumps((TCLK + 1e-9, share * VDD))) == (
+        ok, pytest.approx(margin, abs=1e-6))
+
+
+@pytest.mark.parametrize("share, ok", [(-0.09, 1), (-0.11, 0)])
+def test_block_undershoot_is_a_departure_too(tmp_path, share, ok):
+    assert blocked(tmp_path, bumps((TCLK + 1e-9, share * VDD)))[0] == ok
+
+
+def test_block_ignores_q_before_the_related_edge(tmp_path):
+    assert blocked(tmp_path, bumps((TCLK - 0.1e-9, 0.5 * VDD))) == (
+        1, pytest.approx(0.2, abs=1e-6))
+
+
+def test_block_bump_just_after_the_related_edge_fails(tmp_path):
+    assert blocked(tmp_path, bumps((TCLK + 30e-12, 0.5 * VDD)))[0] == 0
+
+
+def test_block_output_leaving_at_the_window_end_fails(tmp_path):
+    points = [(0, 0), (TEND - 20e-12, 0), (TEND, 0.2 * VDD)]
+    assert blocked(tmp_path, points) == (0, pytest.approx(-0.2, abs=1e-6))
+
+
+def test_block_captured_output_fails(tmp_path):
+    # Q rises to VDD, so the margin is 0.18 V less 1.8 V
+    assert blocked(tmp_path, rising(REF)) == (0, pytest.approx(-1.8, abs=1e-6))
+
+
+@pytest.mark.parametrize("peaks", [((TCLK + 0.5e-9, 0.05 * VDD), (TCLK + 1.5e-9, 0.15 * VDD)),
+                                   ((TCLK + 0.5e-9, 0.15 * VDD), (TCLK + 1.5e-9, 0.05 * VDD))])
+def test_block_takes_the_largest_departure_in_either_order(tmp_path, peaks):
+    assert blocked(tmp_path, bumps(*peaks)) == (0, pytest.approx(-0.1, abs=1e-6))
+
+
+@pytest.mark.parametrize("share, ok, margin", [(0.95, 1, 0.1), (0.85, 0, -0.1)])
+def test_block_from_the_high_rail(tmp_path, share, ok, margin):
+    points = bumps((TCLK + 1e-9, share * VDD), rail=VDD)
+    assert blocked(tmp_path, points, rail=VDD) == (ok, pytest.approx(margin, abs=1e-6))
+
+
+@pytest.mark.parametrize("dropped", ["let e_tclk = ", "let e_rail = "])
+def test_block_without_its_inputs_fails(tmp_path, dropped):
+    text = "\n".join(line for line in judge_deck("block", bumps()).splitlines()
+                     if not line.startswith(dropped))
+    with pytest.raises(RunError):
+        run_deck(text, tmp_path / "run", use_cache=False, required=["ok", "fig"])
+
+
+def test_block_without_the_output_fails(tmp_path):
+    with pytest.raises(RunError):
+        run_deck(judge_deck("block", bumps(), node="qx"), tmp_path / "run", use_cache=False,
+                 required=["ok", "fig"])
