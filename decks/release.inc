@@ -1,0 +1,30 @@
+* recovery searches set e_ts and removal searches e_th, the other staying 0,
+* so the lead of RESET_B's 50% point over CLK's is the recovery skew
+let e_lead = e_ts - e_th
+let e_tclk = e_t0 + 1e-11 + e_ch
+if (e_lead + e_rh) gt e_ch
+  let e_tclk = e_t0 + 1e-11 + e_lead + e_rh
+end
+let e_edge = e_tclk
+let e_r0 = e_tclk - e_lead - e_rh
+let e_r1 = e_tclk - e_lead + e_rh
+let e_c0 = e_tclk - e_ch
+let e_c1 = e_tclk + e_ch
+let e_last = e_c1
+if e_r1 gt e_last
+  let e_last = e_r1
+end
+let e_tend = e_last + e_settle
+alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 0 $&e_c0 0 $&e_c1 $&vdd ]
+alter @vrb[pwl] = [ 0 0 $&e_r0 0 $&e_r1 $&vdd ]
+tran %{tstep} $&e_tend 0 $&tmax
+let e_tlast = time[length(time)-1]
+if e_tlast lt (e_tend * (1 - 1e-5))
+  echo "kisetta_error %{search} transient stopped at $&e_tlast before $&e_tend"
+  quit
+end
+meas tran e_q0 find v(q) at=$&e_r0
+if abs(e_q0 - e_rail) gt (0.1 * vdd)
+  echo "kisetta_error %{search} Q holds $&e_q0 V before the release, not the cleared $&e_rail V"
+  quit
+end
