@@ -1,11 +1,16 @@
 PYTHON ?= python3
 KISETTA = $(PYTHON) -m kisetta
-CELLS = sky130_fd_sc_hd__dfxtp_1
+# the sample is rebuilt in full by CI; the other cells' committed libraries are
+# merged beside it and rerun at one grid pair of each constrained arc
+SAMPLE = sky130_fd_sc_hd__dfxtp_1
+OTHERS = sky130_fd_sc_hd__dfrtp_4
+CELLS = $(SAMPLE) $(OTHERS)
 CORNER = tt
 CELL_FLAGS = $(addprefix --cell ,$(CELLS))
+SAMPLE_FLAGS = --cell $(SAMPLE) $(addprefix --committed ,$(OTHERS))
 PACKAGES = numpy scipy matplotlib liberty-parser pytest
 
-.PHONY: all setup tools sample lib merge pulse-check report unit checks signoff test pending clean
+.PHONY: all setup tools sample library lib merge pulse-check report unit checks signoff test pending clean
 
 all: setup sample
 
@@ -18,31 +23,37 @@ tools:
 
 # the default sample: dfxtp_1 at tt, from the kit to a checked library
 sample:
+	$(KISETTA) all $(SAMPLE_FLAGS) --corner $(CORNER)
+
+# every cell at tt, from the kit to checked libraries, with the off-grid check of each
+library:
 	$(KISETTA) all $(CELL_FLAGS) --corner $(CORNER)
 
 merge:
-	$(KISETTA) merge $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) merge $(SAMPLE_FLAGS) --corner $(CORNER)
 
-# direct runs at the written pulse widths of the cell libraries in build/lib
+# direct runs at the written pulse widths of the sample's library in build/lib
 pulse-check: merge
-	$(KISETTA) pulse-check $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) pulse-check --cell $(SAMPLE) --corner $(CORNER)
 
-# refresh the committed Liberty samples from a fresh build
-lib: sample
+# refresh the committed Liberty files from a fresh build of every cell
+lib: library
 	mkdir -p lib/$(CORNER)
 	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
 
-# the short report, with the convergence run that fixes the maximum step
-report: sample
-	$(KISETTA) convergence $(CELL_FLAGS) --corner $(CORNER)
-	$(KISETTA) path $(CELL_FLAGS) --corner $(CORNER)
+# the short reports, with the convergence run that fixes the maximum step
+report: library
+	$(KISETTA) convergence --cell $(SAMPLE) --corner $(CORNER)
+	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
 	$(KISETTA) report $(CELL_FLAGS) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q
 
+# the other cells: one grid pair of each constrained arc against the committed library
 checks: sample
-	$(KISETTA) path $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
+	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 0.5,0.5 --against lib/$(CORNER)/$(cell).lib &&) true
 
 signoff: sample
 	signoff run signoff/dfxtp_1_tt.toml

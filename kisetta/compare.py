@@ -276,6 +276,55 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
     return result
 
 
+# recovery and removal
+
+def release_errors(points, kit_cell, pin="RESET_B", failed=()):
+    """recovery and removal against the kit's recovery_rising and removal_rising
+    rise_constraint at its own slew pairs, with the constraint error of the other arcs"""
+    lookup = {}
+    for point in points:
+        key = (point["kind"], round(_number(point["clk_slew"], "release CLK slew"), 9),
+               round(_number(point["reset_slew"], "release slew"), 9))
+        if key in lookup:
+            raise CompareError(f"release point {key} appears twice")
+        lookup[key] = _number(point["value"], f"release value {key}")
+    misses = {(miss["kind"], round(float(miss["clk_slew"]), 9),
+               round(float(miss["reset_slew"]), 9)): str(miss["error"]) for miss in failed}
+    result = {}
+    for kind in ("recovery", "removal"):
+        arc = _kit_arcs(kit_cell, f"{kind}_rising", pin)
+        where = f"{kind}_rising arc of {pin}"
+        clk_index, reset_index, kit_values = _kit_table(arc, "rise_constraint", where)
+        rows, missed = [], []
+        for i, clk in enumerate(clk_index):
+            for j, reset in enumerate(reset_index):
+                key = (kind, round(clk, 9), round(reset, 9))
+                if key in misses:
+                    if key in lookup:
+                        raise CompareError(f"{kind} at CLK {clk} ns, {pin} {reset} ns is both "
+                                           f"measured and missed")
+                    missed.append({"clk_slew": clk, "reset_slew": reset, "error": misses[key]})
+                    continue
+                if key not in lookup:
+                    raise CompareError(f"no {kind} point at CLK {clk} ns, {pin} {reset} ns")
+                ours = lookup[key] * 1e9
+                reference = kit_values[i][j]
+                rows.append({"clk_slew": clk, "reset_slew": reset, "ours": ours,
+                             "kit": reference,
+                             "error": abs(ours - reference) / max(abs(reference),
+                                                                 CONSTRAINT_FLOOR_NS),
+                             "signed_ps": (ours - reference) * 1e3})
+        if not rows:
+            raise CompareError(f"{kind}: every kit slew pair was missed")
+        median = _median([row["error"] for row in rows], kind)
+        result[kind] = {"timing_type": f"{kind}_rising", "table": "rise_constraint",
+                        "points": rows, "errors": [row["error"] for row in rows],
+                        "median": median, "bound": CONSTRAINT_BOUND,
+                        "meets": None if missed else median <= CONSTRAINT_BOUND,
+                        "missed": missed}
+    return result
+
+
 # pulse widths
 
 PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -409,6 +458,16 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             entry["constraints"] = constraint_errors(
                 _mapping(results, "points", str(constraint_path)), kit_cell, data,
                 failed=results.get("failed", []))
+        for tag in ("release", "release_kit"):
+            release_path = folder / f"{cell}.{tag}.json"
+            if release_path.exists():
+                results = read_results(release_path)
+                _check_identity(results, identity, release_path)
+                entry["release_path"] = release_path
+                entry["release"] = release_errors(
+                    _mapping(results, "points", str(release_path)), kit_cell,
+                    failed=results.get("failed", []))
+                break
         pulse_path = folder / f"{cell}.pulse.json"
         if pulse_path.exists():
             results = read_results(pulse_path)
@@ -450,6 +509,16 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             section["constraints"] = {
                 "characterised": False,
                 "note": f"no {cell}.grid.json or {cell}.kit.json under {root / corner / view}"}
+        if "release" in entry:
+            arcs = {}
+            for kind, arc in entry["release"].items():
+                picture = histogram(arc["errors"], figures / f"{stem}_constraints_{kind}.png",
+                                    f"{cell} {corner} {view}: {kind} error")
+                arcs[kind] = {key: arc[key] for key in
+                              ("timing_type", "table", "points", "median", "bound", "meets",
+                               "missed")}
+                arcs[kind]["histogram"] = str(picture)
+            section["release"] = {"source": str(entry["release_path"]), "arcs": arcs}
         if "pulse" in entry:
             section["pulse"] = {"source": str(entry["pulse_path"]), "pulses": entry["pulse"]}
         report["views"][view] = section

@@ -233,8 +233,9 @@ def release_rules(facts):
 
 
 def release_constraints(cell, corner, view, pairs=None, workers=None, progress=True,
-                        tag="release", chain=True):
-    """recovery and removal of RESET_B at each slew pair"""
+                        tag="release", chain=True, strict=True):
+    """recovery and removal of RESET_B at each slew pair; with strict false a point
+    that fails its own checks is listed as a miss and the others are kept"""
     facts = check_cell(cell)
     rules, sides = release_rules(facts)
     corner_name = corner
@@ -258,10 +259,17 @@ def release_constraints(cell, corner, view, pairs=None, workers=None, progress=T
         groups.append(group)
         jobs.append({"deck_text": deck.text(), "files": [path]})
     results = run_many(jobs, workers=workers, progress=progress)
-    points = []
+    points, failed = [], []
     for group, result in zip(groups, results):
         for job in group:
-            point = release_point(result.figures, job)
+            try:
+                point = release_point(result.figures, job)
+            except SearchError as error:
+                if strict:
+                    raise
+                failed.append({"kind": job.kind, "clk_slew": job.clk_slew,
+                               "reset_slew": job.reset_slew, "error": str(error)})
+                continue
             points.append({"job": point.job, "kind": point.kind, "clk_slew": point.clk_slew,
                            "reset_slew": point.reset_slew, "value": point.value,
                            "reference": point.reference,
@@ -270,7 +278,7 @@ def release_constraints(cell, corner, view, pairs=None, workers=None, progress=T
                                                  point.search.misses, point.search.steps]},
                            "transients": point.transients, "deck": result.key})
     data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "points": points}
+            "points": points, "failed": failed}
     out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
     write_json(out, data)
     return out
