@@ -475,6 +475,13 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             entry["pulse_path"] = pulse_path
             entry["pulse"] = pulse_errors(_mapping(results, "points", str(pulse_path)),
                                           kit_cell)
+        reset_path = folder / f"{cell}.reset_pulse.json"
+        if reset_path.exists():
+            results = read_results(reset_path)
+            _check_identity(results, identity, reset_path)
+            entry["reset_pulse_path"] = reset_path
+            entry["reset_pulse"] = pulse_errors(_mapping(results, "points", str(reset_path)),
+                                                kit_cell, pin="RESET_B", arcs=("fall",))
         found[view] = entry
 
     chosen = choose_view({view: entry["delays"]["pooled"] for view, entry in found.items()})
@@ -521,6 +528,9 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             section["release"] = {"source": str(entry["release_path"]), "arcs": arcs}
         if "pulse" in entry:
             section["pulse"] = {"source": str(entry["pulse_path"]), "pulses": entry["pulse"]}
+        if "reset_pulse" in entry:
+            section["reset_pulse"] = {"source": str(entry["reset_pulse_path"]),
+                                      "pulses": entry["reset_pulse"]}
         report["views"][view] = section
 
     write_json(out, report)
