@@ -1,8 +1,11 @@
+import dataclasses
 import re
 
 import pytest
 
+from kisetta import cells
 from kisetta import deck as decks
+from kisetta.cells import DelayArc
 from kisetta.deck import ConstraintDeck, DeckError, DeckTemplate, Job, relaxed_skew, render, template
 from kisetta.ngspice import run_deck
 from kisetta.tables import DelayDeck
@@ -691,3 +694,237 @@ def test_delay_tables_delay_not_positive(value):
     figures["dly_3_5_cell_fall"] = value
     with pytest.raises(DeckError, match="cell_fall at slew 0.122 ns, load 0.149 pF"):
         deck.tables(figures)
+
+
+# delay deck of a cell with a clear arc
+
+RESET_CELL = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def reset_deck(slews=SLEWS, loads=LOADS):
+    return DelayDeck(RESET_CELL, "tt", "plain", NETLIST, 1.8, 25, "tt", "/opt/pdk", slews, loads)
+
+
+def reset_figures(deck):
+    figures = delay_figures(deck)
+    for i in range(7):
+        for j in range(7):
+            figures[f"clr_{i}_{j}_cell_fall"] = (600 + 10 * i + j) * 1e-12
+            figures[f"clr_{i}_{j}_fall_transition"] = (70 + 10 * i + j) * 1e-12
+    figures["cap_RESET_B_rise_capacitance"] = 3.71e-15
+    figures["cap_RESET_B_fall_capacitance"] = 3.62e-15
+    return figures
+
+
+def run_sections(text, prefix):
+    """each run's lines, from its title line to its destroy line"""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith(f"* {prefix}"):
+            current = sections.setdefault(line[2:].split(":")[0], [])
+        if current is not None:
+            current.append(line)
+            if line == "destroy all":
+                current = None
+    return sections
+
+
+def pwl(lines, source):
+    (line,) = [line for line in lines if line.startswith(f"alter @{source}[pwl]")]
+    values = [float(word) for word in line.split("[")[2].strip(" ]").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_reset_deck_runs_and_sources():
+    deck = reset_deck()
+    text = deck.text()
+    assert "%{" not in text
+    lines = text.splitlines()
+    assert lines[lines.index("cq q 0 1f") + 1] == "vrb rb 0 pwl(0 0 1n 0)"
+    assert text.count("\ntran ") == 3 + 2 * 49
+    assert "* cap_RESET_B: RESET_B rises and falls through a 0.1 ns ramp" in text
+    runs = {prefix: run_sections(text, prefix) for prefix in ("cap_", "dly_", "clr_")}
+    assert [len(found) for found in runs.values()] == [3, 49, 49]
+    # every run drives all three inputs
+    for found in runs.values():
+        for lines in found.values():
+            assert [line.split("[")[0] for line in lines if line.startswith("alter @")] == [
+                "alter @vclk", "alter @vd", "alter @vrb"]
+
+
+def test_reset_held_high_for_clock_arc():
+    text = reset_deck().text()
+    for name, lines in run_sections(text, "dly_").items():
+        assert {level for _, level in pwl(lines, "vrb")} == {1.8}, name
+    # CLK and D capacitance runs too; the RESET_B run starts low
+    for name, lines in run_sections(text, "cap_").items():
+        if name == "cap_RESET_B":
+            assert pwl(lines, "vrb")[0] == (0.0, 0.0)
+            assert {level for _, level in pwl(lines, "vclk") + pwl(lines, "vd")} == {0.0}
+        else:
+            assert {level for _, level in pwl(lines, "vrb")} == {1.8}, name
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (3, 5), (6, 6), (6, 0)])
+def test_clear_run_edges(i, j):
+    deck = reset_deck()
+    lines = run_sections(deck.text(), "clr_")[f"clr_{i}_{j}"]
+    assert lines[0] == f"* clr_{i}_{j}: RESET_B fall slew {SLEWS[i]:g} ns, load {LOADS[j]:g} pF"
+    reset = pwl(lines, "vrb")
+    clock = pwl(lines, "vclk")
+    data = pwl(lines, "vd")
+    # RESET_B falls once through the full ramp of the table's slew
+    assert [level for _, level in reset] == [1.8, 1.8, 0.0]
+    start, end = reset[1][0], reset[2][0]
+    assert end - start == pytest.approx(SLEWS[i] / 0.6 * 1e-9, rel=1e-6)
+    edge = (start + end) / 2
+    # D is high before a CLK pulse that ends before RESET_B moves
+    assert data[-1][1] == 1.8 and data[-1][0] < clock[1][0]
+    assert [level for _, level in clock] == [0, 0, 1.8, 1.8, 0]
+    assert clock[-1][0] < start
+    # delay from RESET_B's 50% point, Q high checked where RESET_B starts to fall
+    (subtracted,) = [float(line.split(" - ")[-1]) for line in lines
+                     if line.startswith("let d_value = d_out50 - ")]
+    assert subtracted == pytest.approx(edge, rel=1e-8)
+    assert f"meas tran d_start find v(q) at={start:.9e}" in lines
+    assert "if abs(d_start - 1.8) gt (0.1 * vdd)" in lines
+    assert f"meas tran d_out50 when v(q)=0.9 fall=1 td={start:.9e}" in lines
+    assert f"meas tran d_first when v(q)=1.44 fall=1 td={start:.9e}" in lines
+    assert f"meas tran d_second when v(q)=0.36 fall=1 td={start:.9e}" in lines
+    assert f"alter cq {LOADS[j] * 1e-12:.6e}" in lines
+
+
+def test_reset_tables_and_arcs():
+    deck = reset_deck()
+    figures = reset_figures(deck)
+    tables, capacitance = deck.tables(figures)
+    assert tables["cell_rise"][2][3] == pytest.approx(0.323)
+    assert capacitance["RESET_B"] == pytest.approx({"rise_capacitance": 0.00371,
+                                                    "fall_capacitance": 0.00362})
+    assert set(capacitance) == {"CLK", "D", "RESET_B"}
+    (clear,) = deck.arcs(figures).values()
+    assert {key: clear[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")} == {
+        "pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+        "timing_sense": "positive_unate"}
+    assert (clear["index_1"], clear["index_2"]) == (SLEWS, LOADS)
+    assert set(clear) - {"pin", "related_pin", "timing_type", "timing_sense", "index_1",
+                         "index_2"} == {"cell_fall", "fall_transition"}
+    assert clear["cell_fall"][4][1] == pytest.approx(0.641)
+    assert clear["fall_transition"][1][4] == pytest.approx(0.084)
+    assert deck.arcs(list(figures.items()))["clear"] == clear
+
+
+def test_clock_only_cell_has_no_other_arcs():
+    deck = delay_deck()
+    assert deck.arcs(delay_figures(deck)) == {}
+    assert not any(name.startswith(("clr_", "cap_RESET_B")) for name in deck.required())
+
+
+@pytest.mark.parametrize("name", ["clr_6_6_fall_transition", "clr_0_0_cell_fall",
+                                  "cap_RESET_B_rise_capacitance"])
+def test_reset_missing_figure(name):
+    deck = reset_deck()
+    figures = reset_figures(deck)
+    del figures[name]
+    for read in (deck.tables, deck.arcs):
+        with pytest.raises(DeckError, match=f"first {name}"):
+            read(figures)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_clear_delay_not_positive(value):
+    deck = reset_deck()
+    figures = reset_figures(deck)
+    figures["clr_2_5_cell_fall"] = value
+    with pytest.raises(DeckError, match="cell_fall at slew 0.053 ns, load 0.149 pF"):
+        deck.arcs(figures)
+
+
+def test_delay_deck_unknown_cell():
+    with pytest.raises(DeckError, match="nokit_dff is not in the table"):
+        DelayDeck("nokit_dff", "tt", "plain", NETLIST, 1.8, 25, "tt", "/opt/pdk", SLEWS, LOADS)
+
+
+def changed_cell(monkeypatch, **changes):
+    cell = dataclasses.replace(cells.DFRTP_4, **changes)
+    monkeypatch.setattr("kisetta.tables.cell_facts", lambda name: cell)
+    return cell
+
+
+@pytest.mark.parametrize("tables, sense, match", [
+    (("cell_fall", "rise_transition"), "positive_unate", "not one output edge"),
+    (("cell_fall",), "positive_unate", "not one output edge"),
+    (("cell_fall", "fall_transition"), "non_unate", "names no related edge"),
+])
+def test_clear_arc_refused(monkeypatch, tables, sense, match):
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(clock, DelayArc("Q", "RESET_B", "clear", sense, tables)))
+    with pytest.raises(DeckError, match=match):
+        reset_deck()
+
+
+def test_negative_unate_clear_moves_the_other_way(monkeypatch):
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(clock, DelayArc("Q", "RESET_B", "clear", "negative_unate",
+                                                      ("cell_fall", "fall_transition"))))
+    lines = run_sections(reset_deck().text(), "clr_")["clr_1_1"]
+    assert [level for _, level in pwl(lines, "vrb")] == [0.0, 0.0, 1.8]
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"delays": ()}, "expected one rising_edge arc from CLK, found 0"),
+    ({"capacitance_pins": ("CLK", "Q")}, "capacitance pin Q is not an input"),
+])
+def test_reset_cell_refused(monkeypatch, changes, match):
+    changed_cell(monkeypatch, **changes)
+    with pytest.raises(DeckError, match=match):
+        reset_deck()
+
+
+def test_other_timing_type_refused(monkeypatch):
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(clock, DelayArc("Q", "RESET_B", "preset", "negative_unate",
+                                                      ("cell_rise", "rise_transition"))))
+    with pytest.raises(DeckError, match="no delay run for timing type preset"):
+        reset_deck()
+
+
+def test_input_without_level_refused(monkeypatch):
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(DelayArc(clock.output, clock.related, clock.timing_type,
+                                               clock.timing_sense, clock.tables),))
+    with pytest.raises(DeckError, match="no level for input RESET_B"):
+        reset_deck().text()
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (4, 2)])
+def test_clear_run_in_ngspice(tmp_path, i, j):
+    """a matched line of 100 ps stands in for the cell, so the delay is 100 ps and the
+    fall transition the input slew"""
+    deck = reset_deck()
+    arc = deck.other_arcs[0]
+    bench = "\n".join([
+        "* clear run on a delay line", "vrb rb 0 pwl(0 0 1n 0)", "vclk clk 0 pwl(0 0 1n 0)",
+        "vd d 0 pwl(0 0 1n 0)", "rclk clk 0 1k", "rd d 0 1k",
+        "tline rb 0 q 0 z0=50 td=100p", "rterm q 0 50", "cq q 0 1f", ".control",
+        "set noaskquit", "set num_threads=1", "let vdd = 1.8", "let tmax = 5e-12",
+        "let d_value = 0", "let d_tlast = 0", deck._edge_run(arc, i, j), 'echo "kisetta_done"',
+        ".endc", ".end", ""])
+    name = f"clr_{i}_{j}"
+    result = run_deck(bench, tmp_path, use_cache=False,
+                      required=[f"{name}_cell_fall", f"{name}_fall_transition"])
+    assert result.get(f"{name}_cell_fall") == pytest.approx(100e-12, abs=0.5e-12)
+    assert result.get(f"{name}_fall_transition") == pytest.approx(SLEWS[i] * 1e-9, rel=0.01)
+
+
+def test_clear_run_stops_when_q_is_not_stored(tmp_path):
+    deck = reset_deck()
+    bench = "\n".join([
+        "* clear run with Q held low", "vrb rb 0 pwl(0 0 1n 0)", "vclk clk 0 pwl(0 0 1n 0)",
+        "vd d 0 pwl(0 0 1n 0)", "rclk clk 0 1k", "rd d 0 1k", "rb rb 0 1k", "vq q 0 0",
+        "cq q 0 1f", ".control", "set noaskquit", "set num_threads=1", "let vdd = 1.8",
+        "let tmax = 5e-12", "let d_value = 0", "let d_tlast = 0",
+        deck._edge_run(deck.other_arcs[0], 0, 0), 'echo "kisetta_done"', ".endc", ".end", ""])
+    with pytest.raises(Exception, match="Q holds 0 V before the RESET_B edge"):
+        run_deck(bench, tmp_path, use_cache=False)
