@@ -104,13 +104,13 @@ def state_net(cell, view):
 
 
 def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
-    """CLK to Q tables and pin capacitances on the kit's 7 by 7 grid"""
-    check_cell(cell)
+    """delay tables of every delay arc and pin capacitances on the kit's 7 by 7 grid"""
+    facts = check_cell(cell)
     corner = kit.corner(corner_name)
     header = kit.read_header(corner_name)
     template = header["lu_table_templates"]["del_1_7_7"]
     reference = kit.read_kit_cell(cell, corner_name)
-    slews, loads = _delay_index(reference)
+    slews, loads = _delay_index(reference, facts.delays)
     decks, jobs = [], []
     for view in views:
         path = netlist(cell, view)
@@ -127,18 +127,42 @@ def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
         tables, capacitance = deck.tables(result.figures)
         data = {"cell": cell, "corner": corner_name, "view": view, "tables": tables,
                 "capacitance": capacitance, "deck": result.key}
+        # arcs other than clock to output, by timing type; dfxtp_1 has none
+        arcs = deck.arcs(result.figures)
+        if arcs:
+            data["arcs"] = arcs
         out = results_dir(corner_name, view) / f"{cell}.delays.json"
         write_json(out, data)
         written[view] = out
     return written
 
 
-def _delay_index(kit_cell):
+def _delay_index(kit_cell, arcs=()):
+    """the kit's grid of input slew and load, which every delay arc of the cell must share"""
+    grid = None
     for group in kit_cell["timing"]:
         if group["timing_type"] == "rising_edge":
             table = group["tables"]["cell_rise"]
-            return table["index_1"], table["index_2"]
-    raise FlowError("the kit cell has no rising_edge table to take the grid from")
+            grid = (table["index_1"], table["index_2"])
+            break
+    if grid is None:
+        raise FlowError("the kit cell has no rising_edge table to take the grid from")
+    for arc in arcs:
+        found = [group for group in kit_cell["timing"]
+                 if group["timing_type"] == arc.timing_type
+                 and group.get("related_pin") == arc.related and group.get("pin") == arc.output]
+        if len(found) != 1:
+            raise FlowError(f"the kit cell has {len(found)} {arc.timing_type} groups from "
+                            f"{arc.related} to {arc.output}, expected one")
+        for name in arc.tables:
+            table = found[0]["tables"].get(name)
+            if table is None:
+                raise FlowError(f"the kit's {arc.timing_type} group from {arc.related} has "
+                                f"no {name}")
+            if (table["index_1"], table["index_2"]) != grid:
+                raise FlowError(f"the kit's {arc.timing_type} {name} from {arc.related} is "
+                                f"not on the rising_edge grid")
+    return grid
 
 
 def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):

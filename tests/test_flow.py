@@ -5,7 +5,8 @@ import pytest
 
 from kisetta.contour import ArcPoint, Search
 from kisetta.deck import ConstraintDeck
-from kisetta import flow
+from kisetta import flow, kit
+from kisetta.cells import cell_facts
 from kisetta.flow import FlowError, constraint_jobs, constraint_tables
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -192,3 +193,50 @@ def test_no_library_from_a_grid_with_failed_points(tmp_path, monkeypatch):
     (folder / f"{CELL}.grid.json").write_text(json.dumps(grid))
     with pytest.raises(flow.FlowError, match="1 points of the extracted grid failed"):
         flow.cell_results(CELL, "tt", "extracted")
+
+
+# the grid of the delay arcs
+
+def reset_kit():
+    return kit.read_kit_cell("sky130_fd_sc_hd__dfrtp_4", "tt")
+
+
+def kit_group(kit_cell, timing_type):
+    (group,) = [group for group in kit_cell["timing"] if group["timing_type"] == timing_type]
+    return group
+
+
+def test_delay_index_of_every_arc():
+    reference = reset_kit()
+    rising = kit_group(reference, "rising_edge")["tables"]["cell_rise"]
+    arcs = cell_facts("sky130_fd_sc_hd__dfrtp_4").delays
+    assert flow._delay_index(reference, arcs) == (rising["index_1"], rising["index_2"])
+    assert len(rising["index_1"]) == len(rising["index_2"]) == 7
+    assert flow._delay_index(reference) == flow._delay_index(reference, arcs)
+
+
+@pytest.mark.parametrize("table, axis", [("cell_fall", "index_2"), ("fall_transition", "index_1")])
+def test_delay_index_clear_grid_differs(table, axis):
+    reference = reset_kit()
+    index = kit_group(reference, "clear")["tables"][table][axis]
+    index[3] *= 1.01
+    with pytest.raises(FlowError, match=f"clear {table} from RESET_B is not on the rising_edge"):
+        flow._delay_index(reference, cell_facts("sky130_fd_sc_hd__dfrtp_4").delays)
+
+
+def test_delay_index_missing_clear():
+    arcs = cell_facts("sky130_fd_sc_hd__dfrtp_4").delays
+    reference = reset_kit()
+    del kit_group(reference, "clear")["tables"]["fall_transition"]
+    with pytest.raises(FlowError, match="clear group from RESET_B has no fall_transition"):
+        flow._delay_index(reference, arcs)
+    reference = reset_kit()
+    reference["timing"] = [group for group in reference["timing"]
+                           if group["timing_type"] != "clear"]
+    with pytest.raises(FlowError, match="0 clear groups from RESET_B to Q"):
+        flow._delay_index(reference, arcs)
+    reference = reset_kit()
+    reference["timing"] = [group for group in reference["timing"]
+                           if group["timing_type"] != "rising_edge"]
+    with pytest.raises(FlowError, match="no rising_edge table"):
+        flow._delay_index(reference, arcs)
