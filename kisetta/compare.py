@@ -129,38 +129,103 @@ def _kit_table(arc, name, where):
 
 # delays
 
+def _kit_delay_arcs(kit_cell, output):
+    """the kit's delay groups on the output pin by timing type"""
+    timing = _mapping(kit_cell, "timing", "kit cell")
+    if not isinstance(timing, list):
+        raise CompareError("kit cell timing is not a list")
+    found = {}
+    for arc in timing:
+        if not isinstance(arc, dict) or arc.get("pin") != output:
+            continue
+        tables = arc.get("tables")
+        if not isinstance(tables, dict) or not set(tables) & set(DELAY_TABLES):
+            continue
+        timing_type = arc.get("timing_type")
+        if timing_type in found:
+            raise CompareError(f"kit cell has two {timing_type} arcs on pin {output}")
+        found[timing_type] = arc
+    return found
+
+
+def _table_errors(ours, kit_values, index_1, index_2, label, place):
+    """relative errors of one table, and the worst of them with its place"""
+    errors = []
+    worst = None
+    for i, row in enumerate(ours):
+        for j, value in enumerate(row):
+            reference = kit_values[i][j]
+            if reference == 0:
+                raise CompareError(f"kit {label} is zero at row {i} column {j}, so the "
+                                   f"relative error is undefined")
+            error = abs(value - reference) / abs(reference)
+            errors.append(error)
+            if worst is None or error > worst["error"]:
+                worst = {**place, "row": i, "column": j, "input_slew": index_1[i],
+                         "load": index_2[j], "ours": value, "kit": reference, "error": error}
+    return errors, worst
+
+
 def delay_errors(delays, kit_cell, output="Q"):
-    """relative errors of the four CLK to output tables against the kit's"""
+    """relative errors of every delay table of the cell against the kit's same table
+
+    The clock to output tables sit under "tables" and their medians keep the
+    table names; each other arc sits under "arcs" by timing type, and its
+    medians are named timing type, underscore, table.
+    """
     tables = _mapping(delays, "tables", "delay results")
-    index_1 = _index(_mapping(tables, "index_1", "delay tables"), "delay index_1")
-    index_2 = _index(_mapping(tables, "index_2", "delay tables"), "delay index_2")
+    others = delays.get("arcs", {}) if isinstance(delays, dict) else {}
+    if not isinstance(others, dict):
+        raise CompareError("delay results arcs are not a mapping of timing type to arc")
     arc = _kit_arcs(kit_cell, "rising_edge", output)
-    where = f"rising_edge arc of {output}"
+    kit_others = {timing_type: group for timing_type, group in
+                  _kit_delay_arcs(kit_cell, output).items() if timing_type != "rising_edge"}
+    missing = sorted(set(kit_others) - set(others))
+    if missing:
+        raise CompareError(f"delay results lack the kit's {', '.join(missing)} arc on {output}")
+    unmatched = sorted(set(others) - set(kit_others))
+    if unmatched:
+        raise CompareError(f"the kit has no {', '.join(unmatched)} arc on {output} to compare "
+                           f"with")
+
+    # clock to output, then the other arcs in timing type order
+    work = [("rising_edge", None, tables, arc, DELAY_TABLES)]
+    for timing_type in sorted(others):
+        ours = others[timing_type]
+        group = kit_others[timing_type]
+        where = f"{timing_type} arc of {output}"
+        related = _mapping(ours, "related_pin", f"delay results {where}")
+        if related != group.get("related_pin"):
+            raise CompareError(f"{where} is related to {related}, the kit's to "
+                               f"{group.get('related_pin')}")
+        names = sorted(_mapping(group, "tables", f"kit {where}"))
+        extra = sorted(set(ours) & (set(DELAY_TABLES) - set(names)))
+        if extra:
+            raise CompareError(f"the kit's {where} has no {', '.join(extra)}")
+        work.append((timing_type, f"{timing_type}_", ours, group, names))
 
     medians = {}
     errors = []
     worst = None
-    for name in DELAY_TABLES:
-        kit_1, kit_2, kit_values = _kit_table(arc, name, where)
-        _same_index(index_1, kit_1, f"{name} index_1 (input slew)")
-        _same_index(index_2, kit_2, f"{name} index_2 (load)")
-        ours = _grid(_mapping(tables, name, "delay tables"), (len(index_1), len(index_2)),
-                     f"delay table {name}")
-        table_errors = []
-        for i, row in enumerate(ours):
-            for j, value in enumerate(row):
-                reference = kit_values[i][j]
-                if reference == 0:
-                    raise CompareError(f"kit {name} is zero at row {i} column {j}, so the "
-                                       f"relative error is undefined")
-                error = abs(value - reference) / abs(reference)
-                table_errors.append(error)
-                if worst is None or error > worst["error"]:
-                    worst = {"table": name, "row": i, "column": j, "input_slew": index_1[i],
-                             "load": index_2[j], "ours": value, "kit": reference,
-                             "error": error}
-        medians[name] = _median(table_errors, name)
-        errors.extend(table_errors)
+    for timing_type, prefix, ours, group, names in work:
+        where = f"{timing_type} arc of {output}"
+        label = "delay tables" if prefix is None else f"delay results {where}"
+        index_1 = _index(_mapping(ours, "index_1", label), f"{label} index_1")
+        index_2 = _index(_mapping(ours, "index_2", label), f"{label} index_2")
+        for name in names:
+            kit_1, kit_2, kit_values = _kit_table(group, name, where)
+            key = name if prefix is None else prefix + name
+            _same_index(index_1, kit_1, f"{key} index_1 (input slew)")
+            _same_index(index_2, kit_2, f"{key} index_2 (load)")
+            values = _grid(_mapping(ours, name, label), (len(index_1), len(index_2)),
+                           f"delay table {key}")
+            table_errors, table_worst = _table_errors(
+                values, kit_values, index_1, index_2, f"{key} of {where}",
+                {"timing_type": timing_type, "table": name})
+            if worst is None or table_worst["error"] > worst["error"]:
+                worst = table_worst
+            medians[key] = _median(table_errors, key)
+            errors.extend(table_errors)
     return {"medians": medians, "pooled": _median(errors, "the pooled delay tables"),
             "worst": worst, "errors": errors}
 

@@ -169,6 +169,173 @@ def test_real_kit_index():
         delay_errors(delays, reference)
 
 
+# a cell with a clear arc beside clock to output
+
+SMALL_INDEX = ([0.01], [0.001, 0.01, 0.1])
+SMALL_KIT = {"cell_rise": [0.2, 0.4, 0.5], "cell_fall": [0.3, 0.45, 0.6],
+             "rise_transition": [0.05, 0.08, 0.3], "fall_transition": [0.04, 0.07, 0.25]}
+SMALL_CLEAR = {"cell_fall": [0.1, 0.2, 0.4], "fall_transition": [0.03, 0.06, 0.2]}
+
+
+def small_table(values):
+    return {"index_1": SMALL_INDEX[0], "index_2": SMALL_INDEX[1], "values": [values]}
+
+
+def clear_kit():
+    """a one-row kit cell whose Q has a rising_edge and a clear group"""
+    cell = kit_cell()
+    rising = kit_arc(cell, "rising_edge")
+    rising["tables"] = {name: small_table(values) for name, values in SMALL_KIT.items()}
+    cell["timing"].append({"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+                           "timing_sense": "positive_unate",
+                           "tables": {name: small_table(values)
+                                      for name, values in SMALL_CLEAR.items()}})
+    return cell
+
+
+def clear_delays(rise=1.02, transition=1.06, clear=1.10):
+    """results off the kit by 2% on the delays, 6% on the transitions and 10% on the clear arc"""
+    tables = {"index_1": SMALL_INDEX[0], "index_2": SMALL_INDEX[1]}
+    for name, values in SMALL_KIT.items():
+        scale = rise if name.startswith("cell_") else transition
+        tables[name] = [[value * scale for value in values]]
+    arc = {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+           "timing_sense": "positive_unate", "index_1": SMALL_INDEX[0],
+           "index_2": SMALL_INDEX[1]}
+    for name, values in SMALL_CLEAR.items():
+        arc[name] = [[value * clear for value in values]]
+    return {"tables": tables, "arcs": {"clear": arc}}
+
+
+def test_delay_errors_cover_the_clear_arc():
+    errors = delay_errors(clear_delays(), clear_kit())
+    assert errors["medians"] == pytest.approx({
+        "cell_rise": 0.02, "cell_fall": 0.02, "rise_transition": 0.06, "fall_transition": 0.06,
+        "clear_cell_fall": 0.10, "clear_fall_transition": 0.10})
+    assert len(errors["errors"]) == 18
+    # six 2%, six 6% and six 10%; the clock to output tables alone give 4%
+    assert errors["pooled"] == pytest.approx(0.06)
+    assert errors["worst"]["timing_type"] == "clear"
+
+
+@pytest.mark.parametrize("clock, clear, expected", [(0.9, 0.8, "rising_edge"),
+                                                    (0.8, 0.9, "clear")])
+def test_delay_worst_across_arcs_either_order(clock, clear, expected):
+    delays = clear_delays()
+    delays["tables"]["rise_transition"][0][2] = SMALL_KIT["rise_transition"][2] * (1 + clock)
+    delays["arcs"]["clear"]["cell_fall"][0][1] = SMALL_CLEAR["cell_fall"][1] * (1 - clear)
+    worst = delay_errors(delays, clear_kit())["worst"]
+    assert worst["timing_type"] == expected
+    assert worst["error"] == pytest.approx(max(clock, clear))
+    assert (worst["table"], worst["column"]) == (("rise_transition", 2) if expected == "rising_edge"
+                                                 else ("cell_fall", 1))
+
+
+def lacks_clear(delays):
+    del delays["arcs"]
+
+
+def other_related_pin(delays):
+    delays["arcs"]["clear"]["related_pin"] = "CLK"
+
+
+def no_related_pin(delays):
+    del delays["arcs"]["clear"]["related_pin"]
+
+
+def extra_table(delays):
+    delays["arcs"]["clear"]["cell_rise"] = delays["arcs"]["clear"]["cell_fall"]
+
+
+def missing_table(delays):
+    del delays["arcs"]["clear"]["fall_transition"]
+
+
+def short_clear_row(delays):
+    delays["arcs"]["clear"]["cell_fall"][0].pop()
+
+
+def text_clear_value(delays):
+    delays["arcs"]["clear"]["fall_transition"][0][1] = "0.06"
+
+
+def other_clear_index(delays):
+    delays["arcs"]["clear"]["index_2"] = [0.001, 0.011, 0.1]
+
+
+def arcs_as_list(delays):
+    delays["arcs"] = [delays["arcs"]["clear"]]
+
+
+@pytest.mark.parametrize("garble, match", [
+    (lacks_clear, "lack the kit's clear arc"), (other_related_pin, "related to CLK"),
+    (no_related_pin, "no related_pin"), (extra_table, "has no cell_rise"),
+    (missing_table, "has no fall_transition"), (short_clear_row, "row 0"),
+    (text_clear_value, "finite"), (other_clear_index, "clear_cell_fall index_2"),
+    (arcs_as_list, "not a mapping"),
+])
+def test_delay_clear_arc_refused(garble, match):
+    delays = clear_delays()
+    garble(delays)
+    with pytest.raises(CompareError, match=match):
+        delay_errors(delays, clear_kit())
+
+
+def test_delay_clear_arc_without_kit_arc():
+    cell = clear_kit()
+    cell["timing"] = [arc for arc in cell["timing"] if arc["timing_type"] != "clear"]
+    with pytest.raises(CompareError, match="the kit has no clear arc"):
+        delay_errors(clear_delays(), cell)
+    duplicated = clear_kit()
+    duplicated["timing"].append(copy.deepcopy(kit_arc(duplicated, "clear")))
+    with pytest.raises(CompareError, match="two clear arcs"):
+        delay_errors(clear_delays(), duplicated)
+
+
+def test_real_kit_index_with_clear_arc():
+    reference = kit.read_kit_cell("sky130_fd_sc_hd__dfrtp_4", "tt")
+    rising = kit_arc(reference, "rising_edge")["tables"]
+    clear = kit_arc(reference, "clear")
+    delays = {"tables": {"index_1": list(rising["cell_rise"]["index_1"]),
+                         "index_2": list(rising["cell_rise"]["index_2"])},
+              "arcs": {"clear": {"related_pin": "RESET_B",
+                                 "index_1": list(clear["tables"]["cell_fall"]["index_1"]),
+                                 "index_2": list(clear["tables"]["cell_fall"]["index_2"])}}}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        delays["tables"][name] = [[value * 1.1 for value in row] for row in rising[name]["values"]]
+    for name in ("cell_fall", "fall_transition"):
+        delays["arcs"]["clear"][name] = [[value * 1.3 for value in row]
+                                         for row in clear["tables"][name]["values"]]
+    errors = delay_errors(delays, reference)
+    assert len(errors["errors"]) == 294
+    assert errors["medians"]["clear_fall_transition"] == pytest.approx(0.3)
+    # 196 errors of 10% and 98 of 30%
+    assert errors["pooled"] == pytest.approx(0.1)
+    assert errors["worst"]["timing_type"] == "clear"
+
+
+def test_view_choice_counts_the_clear_arc(tmp_path):
+    """the extracted view meets 10% on clock to output alone but not with its clear arc"""
+    root = results_tree(tmp_path)
+    for view, scales in (("extracted", (1.05, 1.12, 1.2)), ("plain", (1.15, 1.2, 1.2))):
+        path = root / "tt" / view / f"{CELL}.delays.json"
+        data = json.loads(path.read_text())
+        data.update(clear_delays(*scales))
+        path.write_text(json.dumps(data))
+    (root / "tt" / "plain" / f"{CELL}.grid.json").unlink()
+    report = compare_cell(CELL, "tt", results_root=root, out=tmp_path / "report.json",
+                          figures=tmp_path / "figures", kit_cell=clear_kit())
+    extracted = report["views"]["extracted"]["delays"]
+    # clock to output alone: six of 5% and six of 12%, median 8.5%
+    assert extracted["medians"]["cell_rise"] == pytest.approx(0.05)
+    assert extracted["medians"]["fall_transition"] == pytest.approx(0.12)
+    assert extracted["medians"]["clear_cell_fall"] == pytest.approx(0.2)
+    assert extracted["pooled"] == pytest.approx(0.12)
+    assert extracted["meets"] is False
+    assert report["views"]["plain"]["delays"]["pooled"] == pytest.approx(0.2)
+    assert report["chosen_view"] == "plain"
+
+
 # constraints
 
 def test_pulse_to_table_mapping():
