@@ -52,7 +52,7 @@ PULSE_TYPES = {"min_pulse_width"}
 CONSTRAINT_TYPES = PAIRED_TYPES | PULSE_TYPES | {
     f"{check}_{edge}" for check in ("recovery", "removal") for edge in ("rising", "falling")}
 TIMING_KEYS = {"pin", "related_pin", "related_output_pin", "timing_type", "timing_sense",
-               "index_1", "index_2"}
+               "when", "sdf_cond", "index_1", "index_2"}
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 
 # provenance that Liberty has no attribute for, carried as user-defined cell attributes
@@ -60,6 +60,17 @@ CELL_DEFINES = (("kisetta_configuration", "cell", "string"), ("kisetta_view", "c
 PUSHOUT_DEFINE = ("violation_delay_degrade_pct", "timing", "string")
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+# when takes Liberty's boolean operators, sdf_cond the SDF (Verilog) ones; implicit
+# AND by a space is refused in both, so a missing operator reads as garbled
+CONDITION_TOKEN = re.compile(
+    r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>1?'[bB][01]|[01](?![A-Za-z0-9_']))"
+    r"|(?P<operator>===|!==|==|!=|&&|\|\||[!~&|^()]))")
+CONDITION_SYNTAX = {
+    "when": {"unary": {"!"}, "binary": {"&", "|", "^"}, "constants": {"0", "1"}},
+    "sdf_cond": {"unary": {"!", "~"},
+                 "binary": {"&", "|", "^", "&&", "||", "==", "!=", "===", "!=="},
+                 "constants": None},
+}
 GROUP_START = re.compile(r'\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{\s*\Z')
 
 
@@ -286,6 +297,50 @@ def _state_block(kind, state):
     return "\n".join(lines)
 
 
+def _condition(value, key, pins, where):
+    """a when or sdf_cond expression over the cell's pins, refused if garbled"""
+    text = _text(value, f"{where} {key}")
+    syntax = CONDITION_SYNTAX[key]
+    tokens = []
+    position = 0
+    while text[position:].strip():
+        match = CONDITION_TOKEN.match(text, position)
+        if not match:
+            _fail(where, f"{key} {text!r} is garbled at {text[position:].strip()!r}")
+        tokens.append((match.lastgroup, match.group(match.lastgroup)))
+        position = match.end()
+
+    def operand(i):
+        if i >= len(tokens):
+            _fail(where, f"{key} {text!r} ends without an operand")
+        kind, token = tokens[i]
+        if kind == "operator" and token in syntax["unary"]:
+            return operand(i + 1)
+        if token == "(":
+            i = expression(i + 1)
+            if i >= len(tokens) or tokens[i][1] != ")":
+                _fail(where, f"{key} {text!r} has an unclosed parenthesis")
+            return i + 1
+        if kind == "name":
+            if token not in pins:
+                _fail(where, f"{key} {text!r} names {token}, not a pin of the cell")
+            return i + 1
+        if kind == "constant" and (syntax["constants"] is None or token in syntax["constants"]):
+            return i + 1
+        _fail(where, f"{key} {text!r} has {token!r} where an operand belongs")
+
+    def expression(i):
+        i = operand(i)
+        while i < len(tokens) and tokens[i][0] == "operator" and tokens[i][1] in syntax["binary"]:
+            i = operand(i + 1)
+        return i
+
+    end = expression(0)
+    if end != len(tokens):
+        _fail(where, f"{key} {text!r} has {tokens[end][1]!r} after a whole expression")
+    return text
+
+
 def _timing_block(arc, pins, pushout, templates):
     if not isinstance(arc, dict):
         _fail("timing", "expected a mapping")
@@ -342,6 +397,11 @@ def _timing_block(arc, pins, pushout, templates):
         if arc["timing_sense"] not in TIMING_SENSES:
             _fail(where, f"unknown timing_sense {arc['timing_sense']!r}")
         lines.append(INDENT + _attribute("timing_sense", _quoted(arc["timing_sense"])))
+    if "sdf_cond" in arc and "when" not in arc:
+        _fail(where, "sdf_cond without when")
+    for key in ("when", "sdf_cond"):
+        if key in arc:
+            lines.append(INDENT + _attribute(key, _quoted(_condition(arc[key], key, pins, where))))
     if kinds is CONSTRAINT_TABLES:
         if pushout is None:
             _fail(where, "constraint tables need pushout_pct")
@@ -622,7 +682,7 @@ def library_cells(path):
 def _read_timing(group, pin, where):
     timing_type = _attr(group, "timing_type", where)
     arc = {"pin": pin, "related_pin": _attr(group, "related_pin", where), "timing_type": timing_type}
-    for key in ("related_output_pin", "timing_sense"):
+    for key in ("related_output_pin", "timing_sense", "when", "sdf_cond"):
         value = _attr(group, key, where, required=False)
         if value is not None:
             arc[key] = value
@@ -719,6 +779,13 @@ def read_library(path, cell=None):
             if pushout is not None:
                 pushouts.add(pushout)
             timing.append(arc)
+    for arc in timing:
+        arc_where = f"{where} pin {arc['pin']} {arc['timing_type']}"
+        if "sdf_cond" in arc and "when" not in arc:
+            _fail(arc_where, "sdf_cond without when")
+        for key in ("when", "sdf_cond"):
+            if key in arc:
+                _condition(arc[key], key, pins, arc_where)
     if len(pushouts) > 1:
         _fail(where, f"constraint groups disagree on violation_delay_degrade_pct: {sorted(pushouts)}")
     if pushouts:

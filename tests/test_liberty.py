@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from kisetta.liberty import library_cells, merge_libraries, read_library, write_library
+from kisetta.stacheck import sta_read, yosys_map
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 RESULTS = json.loads((CASES / "dfxtp_1_synthetic.json").read_text())
@@ -426,3 +427,198 @@ def test_merge_refuses_garbled_and_missing_input(tmp_path, two_cells):
         merge_libraries([two_cells[0], tmp_path / "missing.lib"], tmp_path / "tt.lib", "pytest")
     with pytest.raises(ValueError):
         merge_libraries([], tmp_path / "tt.lib", "pytest")
+
+
+# a cell with a clear pin
+
+RESET_RESULTS = json.loads((CASES / "dfrtp_4_synthetic.json").read_text())
+
+
+def reset_results():
+    return copy.deepcopy(RESET_RESULTS)
+
+
+def pin_arc(cell_results, pin, timing_type):
+    (found,) = [entry for entry in cell_results["timing"]
+                if entry["pin"] == pin and entry["timing_type"] == timing_type]
+    return found
+
+
+TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+              "fall_constraint")
+
+
+def test_reset_case_values_all_differ():
+    values = [value for entry in RESET_RESULTS["timing"] for key in TABLE_KEYS
+              if key in entry for row in entry[key] for value in row]
+    assert len(values) == 2 * 49 * 4 + 2 * 49 + 2 * 9 + 3 * 11
+    assert len(set(values)) == len(values)
+
+
+def test_reset_round_trip(tmp_path):
+    path = write_library(reset_results(), header(), tmp_path / "dfrtp_4.lib", "pytest")
+    assert canonical(read_library(path)) == canonical(RESET_RESULTS)
+
+
+def test_reset_groups(tmp_path):
+    text = write_library(reset_results(), header(), tmp_path / "dfrtp_4.lib", "pytest").read_text()
+    cell = parse_liberty(text).get_group("cell", "sky130_fd_sc_hd__dfrtp_4")
+    state = cell.get_group("ff", "IQ")
+    assert (state["clear"].value, state["clocked_on"].value, state["next_state"].value) == (
+        "!RESET_B", "CLK", "D")
+
+    def groups(pin):
+        found = {}
+        for group in cell.get_group("pin", pin).get_groups("timing"):
+            found[(group["timing_type"].value, group["related_pin"].value)] = group
+        return found
+
+    def tables(group):
+        return sorted(str(table.group_name) for table in group.groups)
+
+    q = groups("Q")
+    clear = q[("clear", "RESET_B")]
+    assert tables(clear) == ["cell_fall", "fall_transition"]
+    assert clear["timing_sense"].value == "positive_unate"
+    assert clear.get("violation_delay_degrade_pct") is None
+    assert tables(q[("rising_edge", "CLK")]) == ["cell_fall", "cell_rise", "fall_transition",
+                                                 "rise_transition"]
+    reset = groups("RESET_B")
+    for timing_type in ("recovery_rising", "removal_rising"):
+        assert tables(reset[(timing_type, "CLK")]) == ["rise_constraint"]
+        assert reset[(timing_type, "CLK")]["violation_delay_degrade_pct"] == 10.0
+    assert tables(reset[("min_pulse_width", "RESET_B")]) == ["fall_constraint"]
+    for timing_type in ("setup_rising", "hold_rising"):
+        group = groups("D")[(timing_type, "CLK")]
+        assert (group["when"].value, group["sdf_cond"].value) == ("RESET_B", "RESET_B")
+    assert cell.get_group("pin", "RESET_B")["capacitance"] == pytest.approx((0.00377 + 0.00364) / 2)
+
+
+@pytest.mark.parametrize("when, sdf_cond", [
+    ("RESET_B", None), ("!RESET_B", "!RESET_B"), ("RESET_B&!CLK", "RESET_B == 1'b1 && CLK == 1'b0"),
+    ("(RESET_B|D)^Q", "(RESET_B || D) ^ ~Q"), ("!(RESET_B & 1)", "RESET_B !== 'b0"),
+])
+def test_conditions_just_inside(tmp_path, when, sdf_cond):
+    cell_results = reset_results()
+    setup = pin_arc(cell_results, "D", "setup_rising")
+    setup["when"] = when
+    if sdf_cond is None:
+        del setup["sdf_cond"]
+    else:
+        setup["sdf_cond"] = sdf_cond
+    path = write_library(cell_results, header(), tmp_path / "inside.lib", "pytest")
+    assert canonical(read_library(path)) == canonical(cell_results)
+    sta_read([path])
+
+
+@pytest.mark.parametrize("key, value, match", [
+    ("when", "", "not a plain string"),
+    ("when", "   ", "ends without an operand"),
+    ("when", "RESET_B&", "ends without an operand"),
+    ("when", "(RESET_B", "unclosed parenthesis"),
+    ("when", "RESET_B)", "after a whole expression"),
+    ("when", "RESET_B D", "after a whole expression"),
+    ("when", "RESETB", "names RESETB, not a pin"),
+    ("when", "VPWR", "names VPWR, not a pin"),
+    ("when", "RESET_B && D", "'&&' after a whole expression"),
+    ("when", "RESET_B == 1'b1", "'==' after a whole expression"),
+    ("when", "RESET_B & 1'b1", "\"1'b1\" where an operand belongs"),
+    ("when", "~RESET_B", "'~' where an operand belongs"),
+    ("when", 'RESET_B"', "not a plain string"),
+    ("when", True, "not a plain string"),
+    ("sdf_cond", "", "not a plain string"),
+    ("sdf_cond", "RESET_B ==", "ends without an operand"),
+    ("sdf_cond", "RESET_B == 2'b1", "garbled"),
+    ("sdf_cond", "RESET_B = 1'b1", "garbled"),
+    ("sdf_cond", "RESET", "not a pin"),
+])
+def test_bad_conditions_are_refused(tmp_path, key, value, match):
+    cell_results = reset_results()
+    pin_arc(cell_results, "D", "hold_rising")[key] = value
+    with pytest.raises(ValueError, match=match):
+        write_library(cell_results, header(), tmp_path / "bad.lib", "pytest")
+    assert not (tmp_path / "bad.lib").exists()
+
+
+def test_sdf_cond_needs_when(tmp_path):
+    cell_results = reset_results()
+    del pin_arc(cell_results, "D", "setup_rising")["when"]
+    with pytest.raises(ValueError, match="sdf_cond without when"):
+        write_library(cell_results, header(), tmp_path / "bad.lib", "pytest")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('when : "RESET_B";', 'when : "RESET_B &";', "ends without an operand"),
+    ('sdf_cond : "RESET_B";', 'sdf_cond : "RESET_B RESET_B";', "after a whole expression"),
+    ('when : "RESET_B";', 'when : "";', "not a plain string"),
+    ('when : "RESET_B";', 'when : "SET_B";', "names SET_B"),
+    ('when : "RESET_B";', "", "sdf_cond without when"),
+])
+def test_read_refuses_bad_conditions(tmp_path, old, new, match):
+    path = write_library(reset_results(), header(), tmp_path / "dfrtp_4.lib", "pytest")
+    text = path.read_text()
+    assert old in text
+    edited = tmp_path / "edited.lib"
+    edited.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=match):
+        read_library(edited)
+
+
+def test_clear_and_release_tables_in_both_numbers(tmp_path):
+    cell_results = reset_results()
+    clear = pin_arc(cell_results, "Q", "clear")
+    clear["cell_rise"] = copy.deepcopy(clear["cell_fall"])
+    clear["rise_transition"] = copy.deepcopy(clear["fall_transition"])
+    recovery = pin_arc(cell_results, "RESET_B", "recovery_rising")
+    recovery["fall_constraint"] = [[round(value + 0.5, 7) for value in row]
+                                   for row in recovery["rise_constraint"]]
+    path = write_library(cell_results, header(), tmp_path / "four.lib", "pytest")
+    assert canonical(read_library(path)) == canonical(cell_results)
+
+
+def clear_without_tables(cell_results):
+    entry = pin_arc(cell_results, "Q", "clear")
+    del entry["cell_fall"], entry["fall_transition"]
+
+
+def removal_without_tables(cell_results):
+    del pin_arc(cell_results, "RESET_B", "removal_rising")["rise_constraint"]
+
+
+def clear_short_row(cell_results):
+    pin_arc(cell_results, "Q", "clear")["fall_transition"][2].pop()
+
+
+def recovery_constraint_in_clear(cell_results):
+    entry = pin_arc(cell_results, "Q", "clear")
+    entry["rise_constraint"] = entry["cell_fall"]
+
+
+def hold_rise_only(cell_results):
+    del pin_arc(cell_results, "D", "hold_rising")["fall_constraint"]
+
+
+def clear_unknown_sense(cell_results):
+    pin_arc(cell_results, "Q", "clear")["timing_sense"] = "positive"
+
+
+def ff_empty_clear(cell_results):
+    cell_results["ff"]["clear"] = ""
+
+
+@pytest.mark.parametrize("garble", [
+    clear_without_tables, removal_without_tables, clear_short_row, recovery_constraint_in_clear,
+    hold_rise_only, clear_unknown_sense, ff_empty_clear,
+])
+def test_bad_reset_results_are_refused(tmp_path, garble):
+    cell_results = reset_results()
+    garble(cell_results)
+    with pytest.raises(ValueError):
+        write_library(cell_results, header(), tmp_path / "bad.lib", "pytest")
+    assert not (tmp_path / "bad.lib").exists()
+
+
+def test_reset_library_read_by_opensta_and_yosys(tmp_path):
+    path = write_library(reset_results(), header(), tmp_path / "dfrtp_4.lib", "pytest")
+    sta_read([path])
+    yosys_map([path])
