@@ -101,7 +101,9 @@ class DelayDeck:
                 continue
             if arc.timing_type not in ARC_PREFIXES:
                 raise DeckError(f"{self.cell}: no delay run for timing type {arc.timing_type}")
-            if arc.output != facts.output or arc.related not in self.inputs:
+            # the clock and data pins store the value before the related edge
+            if (arc.output != facts.output or arc.related not in self.inputs
+                    or arc.related in (facts.clock, facts.data)):
                 raise DeckError(f"{self.cell}: {arc.timing_type} arc from {arc.related} to "
                                 f"{arc.output} has no testbench")
             _edge_tables(arc)

@@ -890,6 +890,16 @@ def test_other_timing_type_refused(monkeypatch):
         reset_deck()
 
 
+@pytest.mark.parametrize("output, related", [("Q", "D"), ("Q", "CLK"), ("QN", "RESET_B"),
+                                             ("Q", "SET_B")])
+def test_clear_arc_without_testbench_refused(monkeypatch, output, related):
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(clock, DelayArc(output, related, "clear", "positive_unate",
+                                                      ("cell_fall", "fall_transition"))))
+    with pytest.raises(DeckError, match=f"clear arc from {related} to {output} has no testbench"):
+        reset_deck()
+
+
 def test_input_without_level_refused(monkeypatch):
     clock = cells.DFRTP_4.delays[0]
     changed_cell(monkeypatch, delays=(DelayArc(clock.output, clock.related, clock.timing_type,
