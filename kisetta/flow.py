@@ -369,37 +369,81 @@ def chosen_view(cell, corner_name):
     return view
 
 
+def _searched(cell, corner_name, view, tag, pushout, what):
+    data = read_json(results_dir(corner_name, view) / f"{cell}.{tag}.json")
+    if data["pushout"] != pushout:
+        raise FlowError(f"{cell}: {what} were searched at pushout {data['pushout']}")
+    if data.get("failed"):
+        raise FlowError(f"{cell}: {len(data['failed'])} {what} of the {view} view failed "
+                        f"their checks, so no library is written from them")
+    return data
+
+
 def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     """the measured tables of one cell in the Liberty writer's form"""
+    from .release import release_tables
+
     facts = check_cell(cell)
     pins = {"clock": facts.clock, "data": facts.data, "output": facts.output}
     delays = read_json(results_dir(corner_name, view) / f"{cell}.delays.json")
-    grid = read_json(results_dir(corner_name, view) / f"{cell}.{grid_tag}.json")
-    if grid["pushout"] != pushout:
-        raise FlowError(f"{cell}: constraints were searched at pushout {grid['pushout']}")
-    if grid.get("failed"):
-        raise FlowError(f"{cell}: {len(grid['failed'])} points of the {view} grid failed "
-                        f"their checks, so no library is written from it")
-    pulse = read_json(results_dir(corner_name, view) / f"{cell}.pulse.json")
-    if pulse["pushout"] != pushout:
-        raise FlowError(f"{cell}: pulse widths were searched at pushout {pulse['pushout']}")
+    grid = _searched(cell, corner_name, view, grid_tag, pushout, "grid points")
+    pulse = _searched(cell, corner_name, view, "pulse", pushout, "pulse widths")
     tables = delays["tables"]
     capacitance = delays["capacitance"]
     clk_index, data_index, setup, hold = constraint_tables(grid["points"])
+    data_arc = facts.arc(facts.data)
+    conditions = {key: value for key, value in (("when", data_arc.when),
+                                                 ("sdf_cond", data_arc.sdf_cond)) if value}
     timing = [
         {"pin": pins["output"], "related_pin": pins["clock"], "timing_type": "rising_edge",
          "timing_sense": "non_unate", "index_1": tables["index_1"],
          "index_2": tables["index_2"],
          **{name: tables[name] for name in ("cell_rise", "cell_fall", "rise_transition",
                                             "fall_transition")}},
+    ]
+    # delay arcs other than clock to output, as the delay deck wrote them
+    other = [arc for arc in facts.delays if arc.timing_type != "rising_edge"]
+    written = delays.get("arcs", {})
+    for arc in other:
+        if arc.timing_type not in written:
+            raise FlowError(f"{cell}: the delay results hold no {arc.timing_type} arc")
+        timing.append(written[arc.timing_type])
+    timing += [
         {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "setup_rising",
-         "index_1": clk_index, "index_2": data_index, **setup},
+         **conditions, "index_1": clk_index, "index_2": data_index, **setup},
         {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "hold_rising",
-         "index_1": clk_index, "index_2": data_index, **hold},
+         **conditions, "index_1": clk_index, "index_2": data_index, **hold},
+    ]
+    release = [arc for arc in facts.constraints if arc.kind in ("recovery", "removal")]
+    if release:
+        points = _searched(cell, corner_name, view, "release", pushout,
+                           "recovery and removal points")["points"]
+        for kind, table in release_tables(points).items():
+            arc = facts.arc(kind)
+            (group,) = arc.groups
+            timing.append({"pin": arc.pin, "related_pin": arc.related, "timing_type": group,
+                           **table})
+    timing.append(
         {"pin": pins["clock"], "related_pin": pins["clock"], "timing_type": "min_pulse_width",
          "related_output_pin": pins["output"], "index_1": pulse["index"],
-         **pulse_tables(pulse["points"], pulse["index"])},
-    ]
+         **pulse_tables(pulse["points"], pulse["index"])})
+    for pin, pulses in facts.pulses.items():
+        if pin == facts.clock:
+            continue
+        # the reset pin's low pulse clears Q, so its one output edge is a fall
+        reset = _searched(cell, corner_name, view, "reset_pulse", pushout, f"{pin} pulse widths")
+        timing.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
+                       "related_output_pin": pins["output"], "index_1": reset["index"],
+                       **pulse_tables(reset["points"], reset["index"], pulses=pulses,
+                                      arcs=("fall",))})
+    inputs = {}
+    for pin, direction in facts.pins:
+        if direction != "input":
+            continue
+        if pin not in capacitance:
+            raise FlowError(f"{cell}: the delay results hold no capacitance of {pin}")
+        inputs[pin] = {"direction": "input", **({"clock": True} if pin == facts.clock else {}),
+                       **capacitance[pin]}
     return {
         "cell": cell, "corner": corner_name, "configuration": "nominal", "view": view,
         "pushout_pct": pushout * 100, "area": kit.lef_area(cell),
@@ -407,8 +451,7 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
                     "VNB": "pwell"},
         "ff": {"state": ["IQ", "IQ_N"], **facts.ff},
         "pins": {
-            pins["clock"]: {"direction": "input", "clock": True, **capacitance[pins["clock"]]},
-            pins["data"]: {"direction": "input", **capacitance[pins["data"]]},
+            **inputs,
             pins["output"]: {"direction": "output", "function": "IQ",
                              "max_capacitance": max(tables["index_2"]),
                              "max_transition": max(tables["index_1"])},

@@ -191,7 +191,7 @@ def test_no_library_from_a_grid_with_failed_points(tmp_path, monkeypatch):
     grid = {"pushout": 0.10, "points": [],
             "failed": [{"arc": "rise", "clk_slew": 1.5, "data_slew": 0.01, "error": "moved"}]}
     (folder / f"{CELL}.grid.json").write_text(json.dumps(grid))
-    with pytest.raises(flow.FlowError, match="1 points of the extracted grid failed"):
+    with pytest.raises(flow.FlowError, match="1 grid points of the extracted view failed"):
         flow.cell_results(CELL, "tt", "extracted")
 
 
