@@ -103,6 +103,70 @@ def pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
     return rows, worst, abs(worst["error"]) <= bound
 
 
+def release_off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
+    """direct recovery and removal against the values OpenSTA reads from the written
+    library at the same (CLK slew, RESET_B slew) pairs"""
+    if len(written) != len(pairs):
+        raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(pairs)} pairs")
+    measured = {}
+    for point in points:
+        key = (point["kind"], point["clk_slew"], point["reset_slew"])
+        if key in measured:
+            raise CheckFailed(f"release point {key} was measured twice")
+        measured[key] = point["value"]
+    rows = []
+    for (clk, reset), figures in zip(pairs, written):
+        for kind in ("recovery", "removal"):
+            if (kind, clk, reset) not in measured:
+                raise CheckFailed(f"no direct {kind} at CLK {clk} ns, RESET_B {reset} ns")
+            name = f"{kind}_rise"
+            if name not in figures:
+                raise CheckFailed(f"OpenSTA gave no {name} at CLK {clk} ns, RESET_B {reset} ns")
+            direct = measured[(kind, clk, reset)]
+            library = figures[name] * 1e-9
+            rows.append({"clk_slew": clk, "reset_slew": reset, "kind": kind, "direct": direct,
+                         "library": library, "error": library - direct})
+    if not rows:
+        raise CheckFailed("no off-grid release pair was checked")
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    return rows, worst, abs(worst["error"]) <= bound
+
+
+def linear(index, values, x):
+    """a one-axis table at x, straight lines between points and beyond the ends as
+    OpenSTA reads it"""
+    if len(index) != len(values) or len(index) < 2:
+        raise CheckFailed(f"a table of {len(values)} values on an index of {len(index)}")
+    if any(high <= low for low, high in zip(index, index[1:])):
+        raise CheckFailed(f"index not increasing: {index}")
+    k = 0
+    while k < len(index) - 2 and x > index[k + 1]:
+        k += 1
+    share = (x - index[k]) / (index[k + 1] - index[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def reset_pulse_off_grid_errors(points, index, values, slews, bound=OFF_GRID_BOUND):
+    """direct RESET_B low pulse widths against the written fall_constraint (ns) read
+    between its points"""
+    measured = {}
+    for point in points:
+        if point["clk_slew"] in measured:
+            raise CheckFailed(f"RESET_B pulse at {point['clk_slew']} ns was measured twice")
+        measured[point["clk_slew"]] = point["width"]
+    rows = []
+    for slew in slews:
+        if slew not in measured:
+            raise CheckFailed(f"no direct RESET_B pulse width at {slew} ns")
+        library = linear(index, values, slew) * 1e-9
+        rows.append({"slew": slew, "direct": measured[slew], "library": library,
+                     "error": library - measured[slew]})
+    if not rows:
+        raise CheckFailed("no off-grid RESET_B pulse width was checked")
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    return rows, worst, abs(worst["error"]) <= bound
+
+
 def rebuilt_tolerance(value):
     return max(REBUILT_FRACTION * abs(value), REBUILT_FLOOR)
 

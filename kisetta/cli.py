@@ -5,7 +5,8 @@ from pathlib import Path
 
 from . import bench, flow, kit
 from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, OFF_GRID_PULSE_SLEWS, CheckFailed,
-                     knee_against_library, off_grid_errors, pulse_off_grid_errors)
+                     knee_against_library, off_grid_errors, pulse_off_grid_errors,
+                     release_off_grid_errors, reset_pulse_off_grid_errors)
 from .compare import CompareError
 from .contour import SearchError
 from .deck import DeckError
@@ -105,9 +106,13 @@ def command_check_lib(args):
 
 
 def command_beside(args):
-    from .stacheck import BESIDE_ORDERS, ORDER_NAMES, beside_kit
+    from .stacheck import BESIDE_CELL, BESIDE_ORDERS, ORDER_NAMES, beside_kit
 
     cell = _cells(args)[0]
+    # the kit's dfrtp_4 groups carry no when, so the check is built for dfxtp_1 (DR-22)
+    if cell != BESIDE_CELL:
+        raise CheckFailed(f"the reading-order check is built for {BESIDE_CELL} only, "
+                          f"not {cell} (signoff/pending kisetta:beside:when_pairing)")
     library = flow.merged_path(args.corner)
     if not library.is_file():
         raise flow.FlowError(f"{library} is missing; run kisetta merge first")
@@ -131,19 +136,33 @@ def command_beside(args):
 
 
 def command_offgrid(args):
-    from .stacheck import sta_constraints, sta_pulse_widths
+    for cell in _cells(args):
+        _offgrid(cell, args)
 
-    cell = _cells(args)[0]
+
+def _offgrid(cell, args):
+    """direct searches at slews that no grid holds, against the written library"""
+    from .liberty import read_library
+    from .pulse import reset_pulse_widths
+    from .release import release_constraints
+    from .stacheck import RECOVERY_REMOVAL, sta_constraints, sta_pulse_widths
+
+    facts = flow.check_cell(cell)
     view = flow.chosen_view(cell, args.corner)
+    library = flow.merged_path(args.corner)
+    summary = {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
+               "bound": OFF_GRID_BOUND}
+    failed = []
+
+    # knees of both D pulses, with the side inputs held as the arc holds them
+    data_arc = facts.arc(facts.data)
     out = flow.constraints(cell, args.corner, view, pairs=OFF_GRID_PAIRS, full_pairs=[],
                            workers=args.workers, tag="offgrid", chain=False)
     points = flow.read_json(out)["points"]
-    library = flow.merged_path(args.corner)
-    written = sta_constraints(library, cell, "D", "CLK", OFF_GRID_PAIRS)
+    written = sta_constraints(library, cell, facts.data, facts.clock, OFF_GRID_PAIRS,
+                              case=data_arc.sides)
     rows, worst, passed = off_grid_errors(points, written, OFF_GRID_PAIRS)
-    summary = {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
-               "bound": OFF_GRID_BOUND, "rows": rows, "worst": worst, "passed": passed}
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    summary.update({"rows": rows, "worst": worst, "passed": passed})
     for row in rows:
         print(f"CLK {row['clk_slew']:5.2f} D {row['data_slew']:5.2f} D {row['pulse']:4s} "
               f"{row['figure']:10s} direct {row['direct'] * 1e12:9.2f} ps  library "
@@ -151,17 +170,18 @@ def command_offgrid(args):
     print(f"worst off-grid error {abs(worst['error']) * 1e12:.2f} ps "
           f"({worst['figure']} at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
           f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+    if not passed:
+        failed.append("the knees")
 
     # pulse widths, each search from its own limits
     out = flow.pulse_widths(cell, args.corner, view, index=OFF_GRID_PULSE_SLEWS,
                             workers=args.workers, tag="pulseoffgrid", chain=False)
     pulse_points = flow.read_json(out)["points"]
-    written = sta_pulse_widths(library, cell, "CLK", OFF_GRID_PULSE_SLEWS)
+    written = sta_pulse_widths(library, cell, facts.clock, OFF_GRID_PULSE_SLEWS)
     pulse_rows, pulse_worst, pulse_passed = pulse_off_grid_errors(pulse_points, written,
                                                                   OFF_GRID_PULSE_SLEWS)
     summary.update({"pulse_rows": pulse_rows, "pulse_worst": pulse_worst,
                     "pulse_passed": pulse_passed})
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
     for row in pulse_rows:
         print(f"CLK {row['clk_slew']:6.4f} {row['pulse']:4s} pulse direct "
               f"{row['direct'] * 1e12:9.2f} ps  library {row['library'] * 1e12:9.2f} ps  "
@@ -169,26 +189,77 @@ def command_offgrid(args):
     print(f"worst off-grid pulse width error {abs(pulse_worst['error']) * 1e12:.2f} ps "
           f"({pulse_worst['pulse']} at CLK {pulse_worst['clk_slew']} ns), "
           f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
-    if not passed:
-        raise CheckFailed("off-grid check failed: the written library misses the direct "
-                          "bisection by more than the bound")
     if not pulse_passed:
-        raise CheckFailed("off-grid check failed: the written pulse widths miss the direct "
-                          "search by more than the bound")
+        failed.append("the pulse widths")
+
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        out = release_constraints(cell, args.corner, view, pairs=OFF_GRID_PAIRS,
+                                  workers=args.workers, tag="releaseoffgrid", chain=False)
+        release_points = flow.read_json(out)["points"]
+        written = sta_constraints(library, cell, "RESET_B", facts.clock, OFF_GRID_PAIRS,
+                                  checks=RECOVERY_REMOVAL)
+        release_rows, release_worst, release_passed = release_off_grid_errors(
+            release_points, written, OFF_GRID_PAIRS)
+        summary.update({"release_rows": release_rows, "release_worst": release_worst,
+                        "release_passed": release_passed})
+        for row in release_rows:
+            print(f"CLK {row['clk_slew']:5.2f} RESET_B {row['reset_slew']:5.2f} "
+                  f"{row['kind']:8s} direct {row['direct'] * 1e12:9.2f} ps  library "
+                  f"{row['library'] * 1e12:9.2f} ps  error {row['error'] * 1e12:+7.2f} ps")
+        print(f"worst off-grid recovery or removal error "
+              f"{abs(release_worst['error']) * 1e12:.2f} ps ({release_worst['kind']} at CLK "
+              f"{release_worst['clk_slew']} ns, RESET_B {release_worst['reset_slew']} ns), "
+              f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+        if not release_passed:
+            failed.append("recovery and removal")
+
+    if "RESET_B" in facts.pulses:
+        out = reset_pulse_widths(cell, args.corner, view, index=OFF_GRID_PULSE_SLEWS,
+                                 workers=args.workers, tag="resetoffgrid", chain=False)
+        reset_points = flow.read_json(out)["points"]
+        # OpenSTA checks pulse widths on clock pins only, so the written table is read here
+        groups = [group for group in read_library(library, cell)["timing"]
+                  if group["timing_type"] == "min_pulse_width" and group["pin"] == "RESET_B"]
+        if len(groups) != 1 or "fall_constraint" not in groups[0]:
+            raise CheckFailed(f"{library} has no single RESET_B low pulse width for {cell}")
+        (group,) = groups
+        reset_rows, reset_worst, reset_passed = reset_pulse_off_grid_errors(
+            reset_points, group["index_1"], group["fall_constraint"][0], OFF_GRID_PULSE_SLEWS)
+        summary.update({"reset_pulse_rows": reset_rows, "reset_pulse_worst": reset_worst,
+                        "reset_pulse_passed": reset_passed})
+        for row in reset_rows:
+            print(f"RESET_B {row['slew']:6.4f} low pulse direct {row['direct'] * 1e12:9.2f} ps  "
+                  f"library {row['library'] * 1e12:9.2f} ps  error {row['error'] * 1e12:+7.2f} ps")
+        print(f"worst off-grid RESET_B pulse width error {abs(reset_worst['error']) * 1e12:.2f} "
+              f"ps (at {reset_worst['slew']} ns), bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+        if not reset_passed:
+            failed.append("the RESET_B pulse widths")
+
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    if failed:
+        raise CheckFailed(f"off-grid check failed for {cell}: the written library misses the "
+                          f"direct search of {', '.join(failed)} by more than the bound")
 
 
 def command_pulse_check(args):
+    for cell in _cells(args):
+        _pulse_check(cell, args)
+
+
+def _pulse_check(cell, args):
     from .liberty import read_library
     from .pulsecheck import CLK_SLEW, PulseCheckError, direct_check
 
-    cell = _cells(args)[0]
     library = flow.merged_path(args.corner)
     if not library.is_file():
         raise CheckFailed(f"the library {library} is missing")
     results = read_library(library, cell)
-    groups = [group for group in results["timing"] if group["timing_type"] == "min_pulse_width"]
+    facts = flow.check_cell(cell)
+    groups = [group for group in results["timing"] if group["timing_type"] == "min_pulse_width"
+              and group["pin"] == facts.clock]
     if len(groups) != 1:
-        raise CheckFailed(f"{library} has {len(groups)} min_pulse_width groups for {cell}")
+        raise CheckFailed(f"{library} has {len(groups)} min_pulse_width groups on "
+                          f"{facts.clock} of {cell}")
     (group,) = groups
     index = [round(value, 9) for value in group["index_1"]]
     if CLK_SLEW not in index:
@@ -205,7 +276,7 @@ def command_pulse_check(args):
                                       kit.kit_root().parent, flow.state_net(cell, view),
                                       flow._ports(cell, view), written,
                                       flow.BUILD / "runs" / "pulse_check" / cell,
-                                      sides=flow.check_cell(cell).arc("D").sides)
+                                      sides=facts.arc(facts.data).sides)
     except PulseCheckError as error:
         raise CheckFailed(f"pulse width check failed: {error}") from None
     rows = [{"pulse": pulse, "arc": arc, "run": tag, **value}
@@ -299,12 +370,17 @@ def command_bench(args):
 
 
 def command_all(args):
-    """the default sample: one cell at one corner, from the kit to a checked library"""
+    """the cells at one corner, from the kit to checked libraries"""
+    from .pulse import reset_pulse_widths
+    from .release import release_constraints
+    from .stacheck import BESIDE_CELL
+
     cells = _cells(args)
     for cell in cells:
         flow.delay_tables(cell, args.corner, workers=args.workers)
     command_compare(args)
     for cell in cells:
+        facts = flow.check_cell(cell)
         view = flow.chosen_view(cell, args.corner)
         other = [v for v in flow.VIEWS if v != view][0]
         flow.constraints(cell, args.corner, view, workers=args.workers)
@@ -312,12 +388,21 @@ def command_all(args):
         # the other view is compared with the kit by its asymptotes alone
         flow.constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS, full_pairs=[],
                          workers=args.workers, tag="kit", knee=False, strict=False)
+        if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+            release_constraints(cell, args.corner, view, workers=args.workers)
+            release_constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS,
+                                workers=args.workers, tag="release_kit", strict=False)
+        if "RESET_B" in facts.pulses:
+            reset_pulse_widths(cell, args.corner, view, workers=args.workers)
     command_compare(args)
     command_lib(args)
     command_merge(args)
     command_check_lib(args)
     command_pulse_check(args)
-    command_beside(args)
+    if BESIDE_CELL in cells:
+        args.cell = [BESIDE_CELL]
+        command_beside(args)
+        args.cell = cells
     command_offgrid(args)
 
 

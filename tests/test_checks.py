@@ -325,3 +325,70 @@ def test_delay_table_first_load():
     cell["timing"][0]["index_2"] = [0.001] + DELAY_LOADS[1:]
     with pytest.raises(CheckFailed, match="not 0.0005 pF"):
         knee_against_library(reruns(), cell)
+
+
+# recovery and removal off the grid
+
+from kisetta.checks import linear, release_off_grid_errors, reset_pulse_off_grid_errors  # noqa: E402
+
+
+def release_points(recovery=-200e-12, removal=450e-12, pair=(0.3, 0.2)):
+    return [{"kind": "recovery", "clk_slew": pair[0], "reset_slew": pair[1], "value": recovery},
+            {"kind": "removal", "clk_slew": pair[0], "reset_slew": pair[1], "value": removal}]
+
+
+@pytest.mark.parametrize("shift, passed", [(2.99, True), (3.01, False), (-3.01, False)])
+def test_release_bound_just_past(shift, passed):
+    written = [{"recovery_rise": -0.2 + shift * 1e-3, "removal_rise": 0.45}]
+    rows, worst, ok = release_off_grid_errors(release_points(), written, [(0.3, 0.2)])
+    assert ok is passed
+    assert worst["kind"] == "recovery"
+
+
+def test_release_worst_in_both_orders():
+    written = [{"recovery_rise": -0.199, "removal_rise": 0.452}]
+    assert release_off_grid_errors(release_points(), written, [(0.3, 0.2)])[1]["kind"] == "removal"
+    written = [{"recovery_rise": -0.198, "removal_rise": 0.451}]
+    assert release_off_grid_errors(release_points(), written, [(0.3, 0.2)])[1]["kind"] == "recovery"
+
+
+def test_release_missing_and_garbled():
+    with pytest.raises(CheckFailed, match="no direct removal"):
+        release_off_grid_errors(release_points()[:1], [{"recovery_rise": 0, "removal_rise": 0}],
+                                [(0.3, 0.2)])
+    with pytest.raises(CheckFailed, match="OpenSTA gave no removal_rise"):
+        release_off_grid_errors(release_points(), [{"recovery_rise": -0.2}], [(0.3, 0.2)])
+    with pytest.raises(CheckFailed, match="2 results for 1 pairs"):
+        release_off_grid_errors(release_points(), [{}, {}], [(0.3, 0.2)])
+    with pytest.raises(CheckFailed, match="measured twice"):
+        release_off_grid_errors(release_points() * 2, [{}], [(0.3, 0.2)])
+
+
+# a table whose points all differ, read off the grid, in the last interval and past the ends
+INDEX = [0.01, 0.1, 0.5, 1.5]
+VALUES = [0.345, 0.4, 0.76, 1.86]
+
+
+@pytest.mark.parametrize("x, value", [(0.01, 0.345), (0.055, 0.3725), (0.3, 0.58),
+                                      (1.0, 1.31), (1.5, 1.86), (2.0, 2.41), (0.0, 0.345 - 0.055 / 9)])
+def test_linear(x, value):
+    assert linear(INDEX, VALUES, x) == pytest.approx(value, abs=1e-9)
+
+
+def test_linear_garbled():
+    with pytest.raises(CheckFailed, match="3 values on an index of 4"):
+        linear(INDEX, VALUES[:3], 0.3)
+    with pytest.raises(CheckFailed, match="not increasing"):
+        linear([0.01, 0.5, 0.1, 1.5], VALUES, 0.3)
+
+
+def test_reset_pulse_off_grid():
+    points = [{"clk_slew": 0.3, "width": 580.0e-12}, {"clk_slew": 1.0, "width": 1312.0e-12}]
+    rows, worst, passed = reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.3, 1.0])
+    assert [row["error"] for row in rows] == [pytest.approx(0.0, abs=1e-18),
+                                             pytest.approx(-2e-12)]
+    assert worst["slew"] == 1.0 and passed
+    points[0]["width"] = 576.9e-12
+    assert reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.3, 1.0])[2] is False
+    with pytest.raises(CheckFailed, match="no direct RESET_B pulse width at 0.75 ns"):
+        reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.75])
