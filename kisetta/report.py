@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import flow
 
+SAMPLE = "sky130_fd_sc_hd__dfxtp_1"
 ARC_NAMES = {"setup_rise": "setup rise_constraint (D rise pulse)",
              "setup_fall": "setup fall_constraint (D fall pulse)",
              "hold_rise": "hold rise_constraint (D fall pulse)",
@@ -30,18 +31,20 @@ def _short(key):
 
 def _views(compare, lines):
     lines += ["## Netlist views", ""]
+    names = list(next(iter(compare["views"].values()))["delays"]["medians"])
+    described = ("the four CLK to Q tables (196 points)" if len(names) == 4 else
+                 f"the {len(names)} delay and slew tables ({49 * len(names)} points): the "
+                 "four CLK to Q tables and the tables named clear_ of the RESET_B to Q arc")
     lines.append("Both views were characterised on the kit's 7 by 7 grid of input slew and "
-                 "load. The median is the pooled median of |ours - kit| / |kit| over the four "
-                 "CLK to Q tables (196 points).")
+                 "load. The median is the pooled median of |ours - kit| / |kit| over "
+                 f"{described}.")
     lines.append("")
-    lines.append("| View | cell_rise | cell_fall | rise_transition | fall_transition | "
-                 "pooled | bound | meets |")
-    lines.append("|---|---|---|---|---|---|---|---|")
+    lines.append(f"| View | {' | '.join(names)} | pooled | bound | meets |")
+    lines.append("|---|" + "---|" * (len(names) + 3))
     for view, section in compare["views"].items():
         delays = section["delays"]
         medians = delays["medians"]
-        lines.append(f"| {view} | {_pct(medians['cell_rise'])} | {_pct(medians['cell_fall'])} | "
-                     f"{_pct(medians['rise_transition'])} | {_pct(medians['fall_transition'])} | "
+        lines.append(f"| {view} | {' | '.join(_pct(medians[name]) for name in names)} | "
                      f"{_pct(delays['pooled'])} | {_pct(delays['bound'])} | "
                      f"{'yes' if delays['meets'] else 'no'} |")
     lines.append("")
@@ -169,6 +172,41 @@ def _offgrid(offgrid, lines):
                  f"({worst['pulse']} pulse at CLK {worst['clk_slew']} ns), "
                  f"{'within' if offgrid['pulse_passed'] else 'outside'} the 3 ps bound.")
     lines.append("")
+    if "release_rows" in offgrid:
+        lines.append("Recovery and removal were searched directly at the same slew pairs as "
+                     "the knees, with RESET_B's slew in place of D's, and compared with the "
+                     "values OpenSTA reads from the written library.")
+        lines.append("")
+        lines.append("| CLK slew (ns) | RESET_B slew (ns) | arc | direct (ps) | library (ps) | "
+                     "error (ps) |")
+        lines.append("|---|---|---|---|---|---|")
+        for row in offgrid["release_rows"]:
+            lines.append(f"| {row['clk_slew']} | {row['reset_slew']} | {row['kind']} | "
+                         f"{_ps(row['direct'])} | {_ps(row['library'])} | "
+                         f"{row['error'] * 1e12:+.2f} |")
+        worst = offgrid["release_worst"]
+        lines.append("")
+        lines.append(f"Worst off-grid recovery or removal error: {abs(worst['error']) * 1e12:.2f} "
+                     f"ps ({worst['kind']} at CLK {worst['clk_slew']} ns, RESET_B "
+                     f"{worst['reset_slew']} ns), "
+                     f"{'within' if offgrid['release_passed'] else 'outside'} the 3 ps bound.")
+        lines.append("")
+    if "reset_pulse_rows" in offgrid:
+        lines.append("RESET_B low pulse widths were searched directly at the same slews as the "
+                     "CLK pulses and compared with the written table read between its points by "
+                     "a straight line, because OpenSTA checks pulse widths on clock pins only.")
+        lines.append("")
+        lines.append("| RESET_B slew (ns) | direct (ps) | library (ps) | error (ps) |")
+        lines.append("|---|---|---|---|")
+        for row in offgrid["reset_pulse_rows"]:
+            lines.append(f"| {row['slew']} | {_ps(row['direct'])} | {_ps(row['library'])} | "
+                         f"{row['error'] * 1e12:+.2f} |")
+        worst = offgrid["reset_pulse_worst"]
+        lines.append("")
+        lines.append(f"Worst off-grid RESET_B pulse width error: {abs(worst['error']) * 1e12:.2f} "
+                     f"ps (at {worst['slew']} ns), "
+                     f"{'within' if offgrid['reset_pulse_passed'] else 'outside'} the 3 ps bound.")
+        lines.append("")
 
 
 def _convergence(convergence, lines):
@@ -259,6 +297,91 @@ def _pulse(compare, pulse, lines):
             lines.append(f"| {kind} ({entry['table']}) | {row['clk_slew']} | {row['ours']:.4f} | "
                          f"{row['kit']:.4f} | {row['full_ramp']:.4f} | {_pct(share)} | "
                          f"{row['signed_ps']:+.1f} |")
+    lines.append("")
+
+
+def _release(compare, release, lines):
+    lines += ["## Recovery and removal", ""]
+    if release is None:
+        lines.append("No recovery and removal results were found; run `kisetta all`.")
+        lines.append("")
+        return
+    lines.append("Recovery is the least time from RESET_B's 50% rising point to CLK's 50% "
+                 "rising point at which the flip-flop still captures D high under the capture "
+                 "rule. Removal is the least time from CLK's 50% rising point to RESET_B's "
+                 "that keeps Q within 10% of 0 V from the clock edge to the window end (the "
+                 "block rule), with the reference delay of its recovery twin. Both are single "
+                 "searches of RESET_B's release edge, with D held high, to a bracket of 0.1 ps, "
+                 "and are written as recovery_rising and removal_rising rise_constraint.")
+    lines.append("")
+    decks = sorted({_short(point["deck"]) for point in release["points"]})
+    index = sorted({point["reset_slew"] for point in release["points"]})
+    lookup = {(p["kind"], p["clk_slew"], p["reset_slew"]): p for p in release["points"]}
+    for kind in ("recovery", "removal"):
+        lines.append(f"{kind.capitalize()} in ns from the {release['view']} view, rows of CLK "
+                     f"slew by columns of RESET_B slew (ns), decks {', '.join(decks)}:")
+        lines.append("")
+        lines.append("| CLK \\ RESET_B | " + " | ".join(f"{slew:g}" for slew in index) + " |")
+        lines.append("|---|" + "---|" * len(index))
+        for clk in sorted({point["clk_slew"] for point in release["points"]}):
+            lines.append(f"| {clk:g} | " + " | ".join(
+                f"{lookup[(kind, clk, slew)]['value'] * 1e9:.4f}" for slew in index) + " |")
+        lines.append("")
+    lines.append("Against the kit's recovery_rising and removal_rising at its 9 slew pairs "
+                 "(not gated). The error is |ours - kit| / max(|kit|, 10 ps).")
+    lines.append("")
+    lines.append("| View | arc | median error | worst (ps) | missed pairs |")
+    lines.append("|---|---|---|---|---|")
+    for view, section in compare["views"].items():
+        if "release" not in section:
+            continue
+        for kind, arc in section["release"]["arcs"].items():
+            worst = max(arc["points"], key=lambda point: abs(point["signed_ps"]))
+            lines.append(f"| {view} | {kind} | {_pct(arc['median'])} | "
+                         f"{worst['signed_ps']:+.1f} at CLK {worst['clk_slew']}, RESET_B "
+                         f"{worst['reset_slew']} | {len(arc['missed'])} |")
+    lines.append("")
+    for view, section in compare["views"].items():
+        for kind, arc in section.get("release", {}).get("arcs", {}).items():
+            for miss in arc["missed"]:
+                lines.append(f"- {view} view, {kind} at CLK {miss['clk_slew']} ns, RESET_B "
+                             f"{miss['reset_slew']} ns is left out: {miss['error']}.")
+            lines.append(f"![{view} {kind}](figures/{Path(arc['histogram']).name})")
+    lines.append("")
+
+
+def _reset_pulse(compare, reset_pulse, lines):
+    lines += ["## RESET_B pulse width", ""]
+    if reset_pulse is None:
+        lines.append("No RESET_B pulse width results were found; run `kisetta all`.")
+        lines.append("")
+        return
+    lines.append("The RESET_B pulse width is the narrowest RESET_B low pulse, at its 50% "
+                 "points and built from two ramps, that clears Q under the capture rule: Q, "
+                 "stored high, must cross 50% within 1.1 times the RESET_B to Q reference "
+                 "delay after RESET_B's falling edge and stay within 10% of 0 V to the window "
+                 "end across the rising edge, with CLK low and D high. It is written as "
+                 "min_pulse_width fall_constraint on RESET_B.")
+    lines.append("")
+    decks = sorted({_short(point["deck"]) for point in reset_pulse["points"]})
+    lines.append(f"Widths from the {reset_pulse['view']} view, deck {', '.join(decks)}:")
+    lines.append("")
+    lines.append("| RESET_B slew (ns) | width (ps) | full ramp (ps) | RESET_B to Q reference (ps) |")
+    lines.append("|---|---|---|---|")
+    for point in sorted(reset_pulse["points"], key=lambda point: point["clk_slew"]):
+        lines.append(f"| {point['clk_slew']:g} | {_ps(point['width'])} | "
+                     f"{point['clk_slew'] / 0.6 * 1e3:.2f} | {_ps(point['reference'])} |")
+    lines.append("")
+    section = compare["views"].get(reset_pulse["view"], {}).get("reset_pulse")
+    if section is None:
+        lines.append("The comparison holds no RESET_B pulse widths; run `kisetta compare`.")
+        lines.append("")
+        return
+    lines.append("| RESET_B slew (ns) | written (ns) | kit (ns) | difference (ps) |")
+    lines.append("|---|---|---|---|")
+    for row in section["pulses"]["low"]["points"]:
+        lines.append(f"| {row['clk_slew']} | {row['ours']:.4f} | {row['kit']:.4f} | "
+                     f"{row['signed_ps']:+.1f} |")
     lines.append("")
 
 
@@ -359,6 +482,10 @@ def write_report(cell, corner, out=None):
     pulse = _load(results / view / f"{cell}.pulse.json")
     pulse_check = _load(results / f"{cell}.pulsecheck.json")
     beside = _load(results / f"{cell}.beside.json")
+    release = _load(results / view / f"{cell}.release.json")
+    reset_pulse = _load(results / view / f"{cell}.reset_pulse.json")
+    facts = flow.check_cell(cell)
+    arcs = {arc.kind for arc in facts.constraints}
 
     short = cell.replace("sky130_fd_sc_hd__", "")
     lines = [f"# {short} at {corner}", ""]
@@ -371,16 +498,35 @@ def write_report(cell, corner, out=None):
                  "diagonal from the corner of the two asymptotes, and every data window with at "
                  "least the knee setup and at least the knee hold passes where the contour "
                  "falls.")
+    data_arc = facts.arc(facts.data)
+    if data_arc.when:
+        held = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in data_arc.sides)
+        lines.append("")
+        lines.append(f"They are measured with {held} and written with when and sdf_cond "
+                     f"\"{data_arc.when}\".")
     lines.append("")
     _views(compare, lines)
     _constraints(compare, lines)
     _contours(grid, lines)
+    if "recovery" in arcs:
+        _release(compare, release, lines)
     _pulse(compare, pulse, lines)
     _pulse_check(pulse_check, lines)
+    if "RESET_B" in facts.pulses:
+        _reset_pulse(compare, reset_pulse, lines)
     _offgrid(offgrid, lines)
-    _convergence(convergence, lines)
-    _path(path, lines)
-    _beside(beside, lines)
+    if cell == SAMPLE:
+        _convergence(convergence, lines)
+        _path(path, lines)
+        _beside(beside, lines)
+    else:
+        lines += ["## Runs made on dfxtp_1 only", ""]
+        lines.append("The convergence run that fixes the maximum step, the timed flop-to-flop "
+                     "path and the reading order beside the kit's library were run on dfxtp_1 "
+                     "and not on this cell; reports/dfxtp_1_tt.md holds them. The reading "
+                     "order of this cell is open on signoff/pending, because the kit's setup "
+                     "and hold groups carry no `when`.")
+        lines.append("")
     out = Path(out or Path("reports") / f"{short}_{corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")
