@@ -132,7 +132,7 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-`.ci/run` in a fresh clone of commit 9509f11, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 34 min 55 s (701 tests, worst off-grid error 2.83 ps, worst timed-path error 3.20%, SIGNOFF PASS with the three faults caught in 160 s). That is 4 minutes more than the 30 min 51 s measured at commit 548d6e8 with the plain bisection, although the grid now takes 25% fewer transients; the run was not repeated, so how much of the difference is the machine's own spread (see the bench's CPU noise above) is not known. Adding the two parts not yet built to the measured time gives about 75 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 59 minutes, a minute inside the limit. The projection stands on signoff/pending.
+`.ci/run` in a fresh clone of commit d9d0423, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 36 min 10 s (854 tests, worst off-grid error 2.83 ps and 1.55 ps for the pulse widths, worst timed-path error 3.20%, SIGNOFF PASS with the four faults caught in 200 s). The same run at commit 9509f11, before the pulse widths, the direct pulse runs, the reading order and the fourth fault, took 34 min 55 s; the run was not repeated, so how much of the 1 min 15 s is the machine's own spread (see the bench's CPU noise above) is not known. Adding the two parts not yet built to the measured time gives about 77 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 60 minutes, at the limit. The projection stands on signoff/pending.
 
 ## Layout
 
