@@ -53,7 +53,7 @@ unit:
 # the other cells: one grid pair of each constrained arc against the committed library
 checks: sample
 	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
-	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 0.5,0.5 --against lib/$(CORNER)/$(cell).lib &&) true
+	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 1.5,0.5 --all-arcs --against lib/$(CORNER)/$(cell).lib &&) true
 
 signoff: sample
 	signoff run signoff/dfxtp_1_tt.toml

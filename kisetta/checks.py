@@ -211,6 +211,73 @@ def knee_against_library(points, cell_results, reference=None, notes=None):
     return failures
 
 
+def _group(cell_results, pin, timing_type):
+    groups = [group for group in cell_results["timing"]
+              if group["pin"] == pin and group["timing_type"] == timing_type]
+    if len(groups) != 1:
+        raise CheckFailed(f"the library has {len(groups)} {timing_type} groups on {pin}")
+    return groups[0]
+
+
+def _compare(failures, what, measured, value):
+    if abs(measured - value) > rebuilt_tolerance(value):
+        failures.append(f"{what}: rerun {measured * 1e12:.2f} ps, library {value * 1e12:.2f} ps")
+
+
+def _compare_reference(failures, notes, cell_results, reference, what, measured, slew):
+    timing_type, related, sense = reference
+    delay = _reference_delay(cell_results, timing_type, related, sense, slew)
+    if delay is None:
+        notes.append(f"{what} reference delay not compared: {related} slew {slew} ns is not on "
+                     f"the {timing_type} {sense} grid")
+        return
+    if abs(measured - delay) > rebuilt_tolerance(delay):
+        failures.append(f"{what} reference delay {measured * 1e12:.2f} ps differs from "
+                        f"{sense} {delay * 1e12:.2f} ps at {related} {slew} ns")
+
+
+def release_against_library(points, cell_results, reference, notes):
+    """rerun recovery and removal against the library's rise_constraint tables; the
+    recovery reference is compared with its delay table where the grid has the slew"""
+    failures = []
+    for point in points:
+        clk, reset = point["clk_slew"], point["reset_slew"]
+        group = _group(cell_results, "RESET_B", f"{point['kind']}_rising")
+        value = _at(group, "rise_constraint", clk, reset) * 1e-9
+        what = f"{point['kind']} at CLK {clk} ns, RESET_B {reset} ns"
+        _compare(failures, what, point["value"], value)
+        if point["kind"] == "recovery":
+            _compare_reference(failures, notes, cell_results, reference["rise"], what,
+                               point["reference"], clk)
+    return failures
+
+
+def pulses_against_library(points, cell_results, pin, reference, notes):
+    """rerun pulse widths of pin against its min_pulse_width tables: each written width is
+    the larger over the output edges searched"""
+    group = _group(cell_results, pin, "min_pulse_width")
+    index = [round(x, 9) for x in group["index_1"]]
+    widths = {}
+    for point in points:
+        key = (point["pulse"], point["clk_slew"])
+        widths[key] = max(widths.get(key, point["width"]), point["width"])
+    failures = []
+    for (pulse, slew), measured in sorted(widths.items()):
+        sense = {"high": "rise_constraint", "low": "fall_constraint"}[pulse]
+        if sense not in group:
+            raise CheckFailed(f"the {pin} min_pulse_width group has no {sense}")
+        if round(slew, 9) not in index:
+            raise CheckFailed(f"{pin} slew {slew} ns is not an index point of the "
+                              f"min_pulse_width table")
+        value = group[sense][0][index.index(round(slew, 9))] * 1e-9
+        _compare(failures, f"{pin} {pulse} pulse at {slew} ns", measured, value)
+    for point in points:
+        _compare_reference(failures, notes, cell_results, reference[point["arc"]],
+                           f"{pin} {point['pulse']} pulse, Q {point['arc']}", point["reference"],
+                           point["clk_slew"])
+    return failures
+
+
 def _at(group, sense, clk, data):
     try:
         row = [round(x, 9) for x in group["index_1"]].index(round(clk, 9))

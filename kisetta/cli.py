@@ -297,6 +297,42 @@ def _pulse_check(cell, args):
     print(f"the written pulse widths at CLK {CLK_SLEW} ns pass and fail 1 ps short")
 
 
+def _other_arcs_against_library(cell, args, facts, results, view, notes):
+    """recovery, removal and pulse widths rerun at the slews of the given pairs"""
+    from .checks import CLOCK_TO_Q, pulses_against_library, release_against_library
+    from .pulse import reset_pulse_widths
+    from .release import release_constraints
+
+    failures = []
+    slews = sorted({clk for clk, _ in args.pair})
+    out = flow.pulse_widths(cell, args.corner, view, index=slews, workers=1,
+                            tag="pulse_knees", chain=False, progress=False)
+    pulse_points = flow.read_json(out)["points"]
+    failures += pulses_against_library(pulse_points, results, facts.clock, CLOCK_TO_Q, notes)
+    for point in pulse_points:
+        print(f"{facts.clock} {point['pulse']} pulse, D {point['arc']} at {point['clk_slew']} ns: "
+              f"{point['width'] * 1e12:.2f} ps")
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        out = release_constraints(cell, args.corner, view, pairs=args.pair, workers=1,
+                                  tag="release_knees", chain=False, progress=False)
+        release_points = flow.read_json(out)["points"]
+        failures += release_against_library(release_points, results,
+                                            facts.arc("recovery").reference, notes)
+        for point in release_points:
+            print(f"{point['kind']} at CLK {point['clk_slew']} ns, RESET_B "
+                  f"{point['reset_slew']} ns: {point['value'] * 1e12:.2f} ps")
+    if "RESET_B" in facts.pulses:
+        slews = sorted({reset for _, reset in args.pair})
+        out = reset_pulse_widths(cell, args.corner, view, index=slews, workers=1,
+                                 tag="reset_knees", chain=False, progress=False)
+        reset_points = flow.read_json(out)["points"]
+        failures += pulses_against_library(reset_points, results, "RESET_B",
+                                           {"fall": ("clear", "RESET_B", "cell_fall")}, notes)
+        for point in reset_points:
+            print(f"RESET_B low pulse at {point['clk_slew']} ns: {point['width'] * 1e12:.2f} ps")
+    return failures
+
+
 def command_knees(args):
     from .liberty import read_library
 
@@ -313,12 +349,14 @@ def command_knees(args):
     notes = []
     failures = knee_against_library(points, results, reference=facts.arc(facts.data).reference,
                                     notes=notes)
-    for note in notes:
-        print(note)
     for point in points:
         print(f"D {point['arc']} at CLK {point['clk_slew']} ns, D {point['data_slew']} ns: "
               f"setup {point['knee_setup'] * 1e12:.2f} ps, hold {point['knee_hold'] * 1e12:.2f} ps, "
               f"reference {point['reference'] * 1e12:.2f} ps")
+    if args.all_arcs:
+        failures += _other_arcs_against_library(cell, args, facts, results, view, notes)
+    for note in notes:
+        print(note)
     if failures:
         for failure in failures:
             print(failure)
@@ -437,6 +475,8 @@ def parser():
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, action="append", required=True)
     sub.add_argument("--against", required=True)
+    sub.add_argument("--all-arcs", action="store_true",
+                     help="also recovery, removal and the pulse widths, at the pairs' slews")
     add("pulse-check", command_pulse_check,
         "direct runs at the written pulse widths and 1 ps short of them")
     add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")

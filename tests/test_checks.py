@@ -392,3 +392,113 @@ def test_reset_pulse_off_grid():
     assert reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.3, 1.0])[2] is False
     with pytest.raises(CheckFailed, match="no direct RESET_B pulse width at 0.75 ns"):
         reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.75])
+
+
+# the other arcs rerun against a library
+
+from kisetta.checks import CLOCK_TO_Q, pulses_against_library, release_against_library  # noqa: E402
+
+DELAY_GRID = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+
+
+def other_library():
+    index = [0.01, 0.5, 1.5]
+    delays = [[0.3 + 0.01 * i + 0.001 * j for j in range(7)] for i in range(7)]
+    return {"timing": [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+         "index_1": DELAY_GRID, "index_2": [0.0005] + [0.001 * k for k in range(1, 7)],
+         "cell_rise": delays, "cell_fall": [[v + 0.05 for v in row] for row in delays]},
+        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+         "index_1": DELAY_GRID, "index_2": [0.0005] + [0.001 * k for k in range(1, 7)],
+         "cell_fall": [[v + 0.1 for v in row] for row in delays]},
+        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "recovery_rising",
+         "index_1": index, "index_2": index,
+         "rise_constraint": [[-0.2, -0.05, 0.36], [-0.3, -0.2, 0.16], [-0.4, -0.3, 0.02]]},
+        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "removal_rising",
+         "index_1": index, "index_2": index,
+         "rise_constraint": [[0.21, 0.35, 0.57], [0.34, 0.47, 0.69], [0.43, 0.55, 0.76]]},
+        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+         "index_1": index, "rise_constraint": [[0.19, 0.51, 1.39]],
+         "fall_constraint": [[0.23, 0.58, 1.46]]},
+        {"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+         "index_1": index, "fall_constraint": [[0.345, 0.764, 1.857]]},
+    ]}
+
+
+RESET_REFERENCE = {"rise": ("rising_edge", "CLK", "cell_rise")}
+
+
+def release_rerun(kind, value, reference=0.36e-9, clk=1.5, reset=0.5):
+    return {"kind": kind, "clk_slew": clk, "reset_slew": reset, "value": value * 1e-9,
+            "reference": reference}
+
+
+@pytest.mark.parametrize("value, ok", [(-0.30299, True), (-0.30301, False),
+                                       (-0.29701, True), (-0.29699, False)])
+def test_release_rerun_tolerance(value, ok):
+    # the recovery entry at CLK 1.5 ns, RESET_B 0.5 ns is -0.3 ns, so 1 % is 3 ps
+    notes = []
+    failures = release_against_library([release_rerun("recovery", value)], other_library(),
+                                       RESET_REFERENCE, notes)
+    assert (failures == []) is ok
+    assert notes == []
+
+
+def test_release_rerun_reads_each_arc_and_notes_the_delay_grid():
+    notes = []
+    points = [release_rerun("removal", 0.47, clk=0.5, reset=0.5),
+              release_rerun("recovery", -0.2, clk=0.5, reset=0.5)]
+    assert release_against_library(points, other_library(), RESET_REFERENCE, notes) == []
+    assert notes == ["recovery at CLK 0.5 ns, RESET_B 0.5 ns reference delay not compared: "
+                     "CLK slew 0.5 ns is not on the rising_edge cell_rise grid"]
+    points[0]["value"] = -0.2e-9
+    failures = release_against_library(points, other_library(), RESET_REFERENCE, [])
+    assert len(failures) == 1 and failures[0].startswith("removal at CLK 0.5 ns")
+
+
+def test_release_rerun_reference():
+    points = [release_rerun("recovery", -0.3, reference=0.40e-9)]
+    # the cell_rise entry at CLK 1.5 ns and the first load is 0.36 ns
+    failures = release_against_library(points, other_library(), RESET_REFERENCE, [])
+    assert failures == ["recovery at CLK 1.5 ns, RESET_B 0.5 ns reference delay 400.00 ps "
+                        "differs from cell_rise 360.00 ps at CLK 1.5 ns"]
+
+
+def pulse_rerun(pulse, arc, width, slew=1.5, reference=0.36e-9):
+    return {"pulse": pulse, "arc": arc, "clk_slew": slew, "width": width * 1e-12,
+            "reference": reference}
+
+
+@pytest.mark.parametrize("rise, fall", [(1390.0, 1300.0), (1300.0, 1390.0)])
+def test_pulse_rerun_takes_the_larger_edge(rise, fall):
+    points = [pulse_rerun("high", "rise", rise), pulse_rerun("high", "fall", fall, reference=0.41e-9)]
+    assert pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q, []) == []
+    points[0]["width"] = points[1]["width"] = 1300e-12
+    failures = pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q, [])
+    assert failures == ["CLK high pulse at 1.5 ns: rerun 1300.00 ps, library 1390.00 ps"]
+
+
+def test_reset_pulse_rerun_and_its_reference():
+    notes = []
+    points = [pulse_rerun("low", "fall", 764.0, slew=0.5, reference=0.7e-9)]
+    reference = {"fall": ("clear", "RESET_B", "cell_fall")}
+    assert pulses_against_library(points, other_library(), "RESET_B", reference, notes) == []
+    assert notes == ["RESET_B low pulse, Q fall reference delay not compared: RESET_B slew 0.5 ns "
+                     "is not on the clear cell_fall grid"]
+    points = [pulse_rerun("low", "fall", 1857.0, slew=1.5, reference=0.46e-9)]
+    assert pulses_against_library(points, other_library(), "RESET_B", reference, []) == []
+    points[0]["reference"] = 0.5e-9
+    assert len(pulses_against_library(points, other_library(), "RESET_B", reference, [])) == 1
+
+
+def test_pulse_rerun_refusals():
+    with pytest.raises(CheckFailed, match="RESET_B slew 0.3 ns is not an index point"):
+        pulses_against_library([pulse_rerun("low", "fall", 600.0, slew=0.3)], other_library(),
+                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")}, [])
+    with pytest.raises(CheckFailed, match="has no rise_constraint"):
+        pulses_against_library([pulse_rerun("high", "fall", 600.0)], other_library(),
+                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")}, [])
+    library = other_library()
+    library["timing"] = library["timing"][:-1]
+    with pytest.raises(CheckFailed, match="0 min_pulse_width groups on RESET_B"):
+        pulses_against_library([], library, "RESET_B", {}, [])
