@@ -56,7 +56,7 @@ checks: sample
 	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 1.5,0.5 --all-arcs --against lib/$(CORNER)/$(cell).lib &&) true
 
 signoff: sample
-	signoff run signoff/dfxtp_1_tt.toml
+	signoff run signoff/kisetta_tt.toml
 
 # accuracy gates (kit median, unseen points, timed paths) may never stand on the list
 pending:

@@ -12,7 +12,7 @@ from .pulse import PulseDeck, pulse_jobs, pulse_point, pulse_tables
 from .tables import DelayDeck
 
 BUILD = Path("build")
-SIGNOFF_CONFIG = Path("signoff/dfxtp_1_tt.toml")
+SIGNOFF_CONFIG = Path("signoff/kisetta_tt.toml")
 CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
 PULSE_INDEX = checks.PULSE_INDEX

@@ -64,3 +64,14 @@ def test_arcs_by_name():
     assert [arc.name for arc in cell.pulse_arcs()] == ["D"]
     with pytest.raises(CellError, match="no constrained arc SCE"):
         cell.arc("SCE")
+
+
+def test_signoff_configuration_lists_the_cells_of_the_table():
+    import tomllib
+    root = Path(__file__).parent.parent
+    configuration = tomllib.loads((root / "signoff" / "kisetta_tt.toml").read_text())
+    assert configuration["library"]["cells"] == list(CELLS)
+    rebuilt = [entry["committed"] for entry in configuration["rebuilt"]]
+    assert rebuilt == ["lib/tt/sky130_fd_sc_hd__dfxtp_1.lib"]
+    for cell in CELLS:
+        assert (root / "lib" / "tt" / f"{cell}.lib").is_file()

@@ -28,7 +28,7 @@ The stages can also be run one at a time with `python3 -m kisetta STAGE` (extrac
 | Yosys | maps a small registered design with every library written |
 | Magic | used by `signoff extract` |
 
-`signoff run signoff/dfxtp_1_tt.toml` judges the committed library against fresh ngspice runs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, and no release is cut while that list holds a row.
+`signoff run signoff/kisetta_tt.toml` judges the committed library against fresh ngspice runs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, and no release is cut while that list holds a row.
 
 ## Reading Kisetta's library beside the kit's
 
@@ -92,7 +92,7 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.8%, hold fall 5.7% | reported against 25% |
 | transients of the 8 by 8 constraint grid, both pulses | 6,994 in 16 decks (9,352 with the plain bisection of commit 029211b) | |
 | transients of the pulse widths, 11 CLK slews, high and low, both D edges | 544 in 4 decks, and 627 in 4 decks at the 10 off-grid slews | |
-| `signoff run signoff/dfxtp_1_tt.toml` at commit cdb5be6 | SIGNOFF PASS, with the four planted faults caught (fault checks 159 s); its pulse runs at CLK 0.01 ns found the cell working at 170.6 and 247.0 ps and disturbed at 113.4 and 164.6 ps (high, low) | |
+| `signoff run signoff/kisetta_tt.toml` at commit cdb5be6 | SIGNOFF PASS, with the four planted faults caught (fault checks 159 s); its pulse runs at CLK 0.01 ns found the cell working at 170.6 and 247.0 ps and disturbed at 113.4 and 164.6 ps (high, low) | |
 
 signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
 
