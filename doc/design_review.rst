@@ -242,8 +242,13 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
    * - DR-19
      - signoff's [[rebuilt]] entry named every committed tt library while CI rebuilds only dfxtp_1.
      - high
-     - [[rebuilt]] names lib/tt/sky130_fd_sc_hd__dfxtp_1.lib alone. The sigma variants are not built yet.
-     - signoff/dfxtp_1_tt.toml; the sigma part stands on signoff/pending (kisetta:configuration rows).
+     - [[rebuilt]] names lib/tt/sky130_fd_sc_hd__dfxtp_1.lib alone, now that the configuration (signoff/kisetta_tt.toml) judges dfrtp_4's committed library too, which CI reruns at one grid pair of each constrained arc (``kisetta knees --all-arcs``). The sigma variants are not built yet.
+     - tests/test_cells.py (``test_signoff_configuration_lists_the_cells_of_the_table``); ``make checks`` in CI; the sigma part stands on signoff/pending (kisetta:configuration rows).
+   * - DR-20
+     - The knee rerun compared every reference delay with the first rising_edge table at the CLK slew, and stopped at a CLK slew that the delay grid lacks.
+     - medium
+     - Each constrained arc of the table of cell facts (``kisetta.cells``) names the delay group, related pin and table that its reference delay is compared with; a rerun compares each reference with its own table (CLK to Q for the D pulses, the CLK pulses and recovery, RESET_B to Q clear for the RESET_B pulse) and prints a note where that table's grid lacks the related slew.
+     - tests/test_checks.py (``test_reference_table_from_the_arc``, ``test_reference_off_the_delay_grid_is_noted``, ``test_release_rerun_reference``, ``test_reset_pulse_rerun_and_its_reference``); the dfrtp_4 rerun of ``make checks``.
    * - S-1
      - The first commit of the new search left the tests of the old one in place: 48 of them failed and nothing tested the new rule.
      - high
