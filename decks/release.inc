@@ -23,8 +23,9 @@ if e_tlast lt (e_tend * (1 - 1e-5))
   echo "kisetta_error %{search} transient stopped at $&e_tlast before $&e_tend"
   quit
 end
-meas tran e_q0 find v(q) at=$&e_r0
+* Q is gated by RESET_B, so the cleared state is read on the stored-value net
+meas tran e_q0 find v(xdut.%{state_net}) at=$&e_r0
 if abs(e_q0 - e_rail) gt (0.1 * vdd)
-  echo "kisetta_error %{search} Q holds $&e_q0 V before the release, not the cleared $&e_rail V"
+  echo "kisetta_error %{search} the stored-value net holds $&e_q0 V before the release, not the cleared $&e_rail V"
   quit
 end

@@ -247,7 +247,7 @@ def _attempt(setup, method, arc, clk, data, load_cpu, failed, seeds=None, extra=
 
 def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width=50.0):
     """unseeded and seeded knees of both methods, one deck at a time, and their cost"""
-    flow.check_cell(cell)
+    flow.check_no_sides(cell, "kisetta bench")
     if seeded < 1:
         raise BenchError("--seeded needs at least one seeded knee")
     if error_sigma < 0:

@@ -368,6 +368,7 @@ def command_path(args):
     from .path import BOUND, PathError, timed_path
 
     cell = _cells(args)[0]
+    flow.check_no_sides(cell, "the timed path")
     view = flow.chosen_view(cell, args.corner)
     library = flow.merged_path(args.corner)
     try:

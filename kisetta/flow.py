@@ -34,6 +34,16 @@ def check_cell(cell):
         raise FlowError(str(error)) from None
 
 
+def check_no_sides(cell, what):
+    """the runs made on dfxtp_1 alone drive no side inputs"""
+    facts = check_cell(cell)
+    held = [pin for arc in facts.constraints for pin, _ in arc.sides]
+    if held:
+        raise FlowError(f"{what} drives no side inputs, so it cannot run on {cell}, which "
+                        f"needs {', '.join(sorted(set(held)))} held")
+    return facts
+
+
 def extracted_dir():
     return BUILD / "extracted"
 
@@ -496,7 +506,7 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
                 highs=(0.3e-9, 0.5e-9, 1e-9, 2e-9), workers=None, progress=True):
     """the same full contour at several maximum timesteps, to fix the step, and
     the knee at several gaps after the first clock pulse, to fix the start"""
-    check_cell(cell)
+    check_no_sides(cell, "the convergence run")
     corner = kit.corner(corner_name)
     path = netlist(cell, view)
     ports = _ports(cell, view)

@@ -88,7 +88,7 @@ class ReleaseDeck(ConstraintDeck):
         return job
 
     def _stimulus(self, search):
-        return render("release.inc", search=search, tstep=TSTEP)
+        return render("release.inc", search=search, tstep=TSTEP, state_net=self.state_net)
 
     def _reference(self, job, suffix, skew):
         result = self.vector(f"r_{job.name}_{suffix}")

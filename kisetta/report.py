@@ -366,11 +366,13 @@ def _reset_pulse(compare, reset_pulse, lines):
     decks = sorted({_short(point["deck"]) for point in reset_pulse["points"]})
     lines.append(f"Widths from the {reset_pulse['view']} view, deck {', '.join(decks)}:")
     lines.append("")
-    lines.append("| RESET_B slew (ns) | width (ps) | full ramp (ps) | RESET_B to Q reference (ps) |")
-    lines.append("|---|---|---|---|")
+    lines.append("| RESET_B slew (ns) | width (ps) | full ramp (ps) | peak share | "
+                 "RESET_B to Q reference (ps) |")
+    lines.append("|---|---|---|---|---|")
     for point in sorted(reset_pulse["points"], key=lambda point: point["clk_slew"]):
-        lines.append(f"| {point['clk_slew']:g} | {_ps(point['width'])} | "
-                     f"{point['clk_slew'] / 0.6 * 1e3:.2f} | {_ps(point['reference'])} |")
+        full = point["clk_slew"] / 0.6 * 1e-9
+        lines.append(f"| {point['clk_slew']:g} | {_ps(point['width'])} | {_ps(full)} | "
+                     f"{_pct(min(1.0, point['width'] / full))} | {_ps(point['reference'])} |")
     lines.append("")
     section = compare["views"].get(reset_pulse["view"], {}).get("reset_pulse")
     if section is None:

@@ -240,3 +240,11 @@ def test_delay_index_missing_clear():
                            if group["timing_type"] != "rising_edge"]
     with pytest.raises(FlowError, match="no rising_edge table"):
         flow._delay_index(reference, arcs)
+
+
+def test_runs_of_dfxtp_1_alone_refuse_a_cell_with_side_inputs():
+    assert flow.check_no_sides("sky130_fd_sc_hd__dfxtp_1", "x").name == "sky130_fd_sc_hd__dfxtp_1"
+    with pytest.raises(flow.FlowError, match="needs D, RESET_B held"):
+        flow.check_no_sides("sky130_fd_sc_hd__dfrtp_4", "the convergence run")
+    with pytest.raises(flow.FlowError, match="the convergence run drives no side inputs"):
+        flow.convergence("sky130_fd_sc_hd__dfrtp_4", "tt", "extracted")

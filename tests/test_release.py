@@ -197,7 +197,7 @@ def stimulus_run(folder, clk_slew, reset_slew, leads, q_level=0.0):
     runs = []
     for number, (setup, hold) in enumerate(leads):
         runs += [f"let e_ts = {setup:.6e}", f"let e_th = {hold:.6e}",
-                 render("release.inc", search=f"w{number}", tstep=decks.TSTEP),
+                 render("release.inc", search=f"w{number}", tstep=decks.TSTEP, state_net="x"),
                  "meas tran w_clk when v(clk)=0.9 rise=2",
                  "meas tran w_rb when v(rb)=0.9 rise=1",
                  "meas tran w_low find v(rb) at=$&e_b1",
@@ -214,8 +214,10 @@ def stimulus_run(folder, clk_slew, reset_slew, leads, q_level=0.0):
                         + ["let w_lead = 0", "let w_start = 0", "let vdd = 1.8",
                            f"let tmax = {decks.TMAX:.3e}", "let e_settle = 0.3e-9"]
                         + constants + runs)
+    # the stored-value net is node x of a stub in place of the cell
     bench = "\n".join(["* release stimulus on resistors", *wiring, "rclk clk 0 1k",
-                       "rrb rb 0 1k", f"vq q 0 {q_level:g}", "rq q 0 1k", ".control",
+                       "rrb rb 0 1k", ".subckt stub", f"vx x 0 {q_level:g}", "rx x 0 1k",
+                       ".ends", "xdut stub", ".control",
                        "set noaskquit", "set num_threads=1", control, 'echo "kisetta_done"',
                        ".endc", ".end", ""])
     result = run_deck(bench, folder, use_cache=False)
@@ -243,7 +245,7 @@ def test_q_just_inside_the_cleared_band(tmp_path, level):
 
 @pytest.mark.parametrize("level", [0.11 * 1.8, -0.11 * 1.8])
 def test_q_outside_the_cleared_band_stops_the_deck(tmp_path, level):
-    with pytest.raises(RunError, match="before the release, not the cleared"):
+    with pytest.raises(RunError, match="stored-value net holds .* before the release, not the cleared"):
         stimulus_run(tmp_path, 0.01, 0.01, LEADS[:1], q_level=level)
 
 
