@@ -267,6 +267,15 @@ def _pulse_check(cell, args):
     column = index.index(CLK_SLEW)
     written = {"high": group["rise_constraint"][0][column] * 1e-9,
                "low": group["fall_constraint"][0][column] * 1e-9}
+    if "RESET_B" in facts.pulses:
+        resets = [group for group in results["timing"]
+                  if group["timing_type"] == "min_pulse_width" and group["pin"] == "RESET_B"]
+        if len(resets) != 1 or "fall_constraint" not in resets[0]:
+            raise CheckFailed(f"{library} has no single RESET_B low pulse width for {cell}")
+        index = [round(value, 9) for value in resets[0]["index_1"]]
+        if CLK_SLEW not in index:
+            raise CheckFailed(f"RESET_B slew {CLK_SLEW} ns is not an index point of {library}")
+        written["reset"] = resets[0]["fall_constraint"][0][index.index(CLK_SLEW)] * 1e-9
     view = results["view"]
     corner = kit.corner(args.corner)
     path = flow.netlist(cell, view)

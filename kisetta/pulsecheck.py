@@ -32,6 +32,8 @@ class Run:
     last: float
     clock: list
     data: list
+    # RESET_B's corners, where the cell has the pin
+    reset: list = None
 
 
 def waveforms(pulse, arc, width, vdd):
@@ -67,20 +69,53 @@ def waveforms(pulse, arc, width, vdd):
     return clock, data, edge, second + half
 
 
+def reset_waveforms(width, vdd):
+    """corner lists of CLK, D and RESET_B for a RESET_B low pulse that clears a stored
+    high, the judged RESET_B edge (falling) and the last input edge"""
+    reset_ramp = ramp(CLK_SLEW)
+    start = 0.1e-9
+    loaded = start + INIT_RAMP
+    down = loaded + 0.5e-9
+    # a short CLK pulse loads D high, then CLK stays low, so no edge can capture
+    clock = [(0, 0), (start, 0), (loaded, vdd), (down, vdd), (down + INIT_RAMP, 0)]
+    data = [(0, vdd), (1e-9, vdd)]
+    first = down + INIT_RAMP + 0.5e-9 + LEAD
+    second = first + width
+    half = reset_ramp / 2
+    if not width > reset_ramp:
+        raise PulseCheckError(f"a width of {width * 1e12:.2f} ps is not wider than the "
+                              f"{reset_ramp * 1e12:.2f} ps ramp")
+    reset = [(0, vdd), (first - half, vdd), (first + half, 0), (second - half, 0),
+             (second + half, vdd)]
+    return clock, data, reset, first, second + half
+
+
 def _pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
 def deck_text(cell, corner, view, netlist, vdd, temperature, section, pdk_root, arc,
               state_net, runs, ports, tmax=TMAX, sides=()):
+    # RESET_B is a source of corners of its own in every run of a cell that has it
+    held = [(pin, level) for pin, level in sides if pin != "RESET_B"]
+    fixture = [f"cq q 0 {LOAD:.6e}"] + side_sources(held, vdd)
+    if "RESET_B" in ports:
+        fixture.append(f"vrb rb 0 pwl(0 {vdd:g} 1n {vdd:g})")
     lines = []
     for run in runs:
         if run.arc != arc:
             raise PulseCheckError(f"run {run.name} is for D {run.arc}, the deck for D {arc}")
-        lines += [f"* {run.name}: CLK {run.pulse} pulse of {run.width * 1e12:.3f} ps",
+        if run.reset is not None and "RESET_B" not in ports:
+            raise PulseCheckError(f"run {run.name} drives RESET_B, which {cell} lacks")
+        pin = "RESET_B" if run.pulse == "reset" else "CLK"
+        kind = "low" if run.pulse == "reset" else run.pulse
+        lines += [f"* {run.name}: {pin} {kind} pulse of {run.width * 1e12:.3f} ps",
                   f"alter @vclk[pwl] = [ {_pwl(run.clock)} ]",
-                  f"alter @vd[pwl] = [ {_pwl(run.data)} ]",
-                  f"tran 1p {run.last + TAIL:.6e} 0 {tmax:.3e}",
+                  f"alter @vd[pwl] = [ {_pwl(run.data)} ]"]
+        if "RESET_B" in ports:
+            reset = run.reset or [(0, vdd), (1e-9, vdd)]
+            lines.append(f"alter @vrb[pwl] = [ {_pwl(reset)} ]")
+        lines += [f"tran 1p {run.last + TAIL:.6e} 0 {tmax:.3e}",
                   f"wrdata {run.name}.txt v(clk) v(q)",
                   "destroy all"]
     try:
@@ -88,7 +123,7 @@ def deck_text(cell, corner, view, netlist, vdd, temperature, section, pdk_root, 
                       models=str(Path(pdk_root) / "sky130A" / MODELS), section=section,
                       netlist=Path(netlist).name, temperature=f"{temperature:g}",
                       vdd=f"{vdd:g}", connections=" ".join(BENCH_NETS[port] for port in ports),
-                      fixture="\n".join([f"cq q 0 {LOAD:.6e}"] + side_sources(sides, vdd)),
+                      fixture="\n".join(fixture),
                       state_net=state_net,
                       q_start=f"{0.0 if arc == 'rise' else vdd:g}", runs="\n".join(lines))
     except DeckError as error:
@@ -159,9 +194,16 @@ def judge(times, q, edge, new, vdd, end, reference):
 
 
 def plan(written, vdd):
-    """runs of each D edge: a wide pulse, the written width and 1 ps less, per pulse"""
+    """runs of each D edge: a wide pulse, the written width and 1 ps less, per pulse;
+    a RESET_B pulse (written as reset) clears a stored high, so it runs with Q falling"""
     runs = {"rise": [], "fall": []}
     for pulse, width in written.items():
+        if pulse == "reset":
+            for tag, value in (("wide", WIDE), ("written", width), ("short", width - SHORT)):
+                clock, data, reset, edge, last = reset_waveforms(value, vdd)
+                runs["fall"].append(Run(f"reset_fall_{tag}", "reset", "fall", value, edge,
+                                        last, clock, data, reset))
+            continue
         for arc in ("rise", "fall"):
             for tag, value in (("wide", WIDE), ("written", width), ("short", width - SHORT)):
                 clock, data, edge, last = waveforms(pulse, arc, value, vdd)
@@ -175,12 +217,14 @@ def verdict(results, written):
     short of it for at least one"""
     failures = []
     for pulse, width in written.items():
-        at = [results[(pulse, arc, "written")]["passes"] for arc in ("rise", "fall")]
-        short = [results[(pulse, arc, "short")]["passes"] for arc in ("rise", "fall")]
+        arcs = ("fall",) if pulse == "reset" else ("rise", "fall")
+        name = "RESET_B low" if pulse == "reset" else f"CLK {pulse}"
+        at = [results[(pulse, arc, "written")]["passes"] for arc in arcs]
+        short = [results[(pulse, arc, "short")]["passes"] for arc in arcs]
         if not all(at):
-            failures.append(f"CLK {pulse} pulse fails at its written {width * 1e12:.2f} ps")
+            failures.append(f"{name} pulse fails at its written {width * 1e12:.2f} ps")
         if all(short):
-            failures.append(f"CLK {pulse} pulse still passes 1 ps short of its written "
+            failures.append(f"{name} pulse still passes 1 ps short of its written "
                             f"{width * 1e12:.2f} ps")
     return failures
 

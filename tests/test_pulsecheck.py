@@ -233,3 +233,53 @@ def test_run_before_its_wide_run(tmp_path):
     runs, folders = one_run(tmp_path, [("high_rise_written", q_rise(300e-12))])
     with pytest.raises(PulseCheckError, match="comes before its wide run"):
         evaluate(runs, folders, VDD)
+
+
+# the RESET_B low pulse of a cell with a clear
+
+def test_reset_pulse_corners():
+    from kisetta.pulsecheck import reset_waveforms
+    clock, data, reset, edge, last = reset_waveforms(345e-12, VDD)
+    falling, rising = midpoints(reset, 0.9)
+    assert falling == pytest.approx(edge, abs=1e-18)
+    assert rising - falling == pytest.approx(345e-12, abs=1e-18)
+    # CLK loads D high and is low long before RESET_B falls, D stays high
+    assert clock[-1] == (pytest.approx(clock[-1][0]), 0)
+    assert clock[-1][0] < edge - 0.5e-9
+    assert all(level == VDD for _, level in data)
+    assert last == pytest.approx(rising + 1e-11 / 1.2, abs=1e-18)
+    with pytest.raises(PulseCheckError, match="not wider than"):
+        reset_waveforms(1e-11 / 0.6, VDD)
+
+
+def test_plan_puts_the_reset_pulse_on_the_falling_output():
+    runs = plan({"high": 194e-12, "low": 234e-12, "reset": 345e-12}, VDD)
+    names = [run.name for run in runs["fall"]]
+    assert names[-3:] == ["reset_fall_wide", "reset_fall_written", "reset_fall_short"]
+    assert all(run.reset is not None for run in runs["fall"][-3:])
+    assert not any(run.pulse == "reset" for run in runs["rise"])
+
+
+def test_deck_drives_reset_in_every_run():
+    ports = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    runs = plan({"high": 194e-12, "low": 234e-12, "reset": 345e-12}, VDD)
+    text = deck_text("sky130_fd_sc_hd__dfrtp_4", "tt", "extracted", "/nonexistent/c.spice",
+                     VDD, 25, "tt", "/opt/pdk", "fall", "a_1108_47", runs["fall"], ports,
+                     sides=(("RESET_B", 1),))
+    assert "vrb rb 0 pwl(0 1.8 1n 1.8)" in text
+    assert "vrb rb 0 1.8" not in text
+    assert text.count("alter @vrb[pwl]") == 9
+    with pytest.raises(PulseCheckError, match="drives RESET_B"):
+        deck_text(CELL, "tt", "extracted", "/nonexistent/c.spice", VDD, 25, "tt", "/opt/pdk",
+                  "fall", "a_891_413", runs["fall"], PORTS)
+
+
+def test_verdict_of_the_reset_pulse():
+    found = results(False, True)
+    found[("reset", "fall", "written")] = {"passes": True}
+    found[("reset", "fall", "short")] = {"passes": True}
+    written = dict(WRITTEN, reset=345e-12)
+    assert verdict(found, written) == [
+        "RESET_B low pulse still passes 1 ps short of its written 345.00 ps"]
+    found[("reset", "fall", "short")] = {"passes": False}
+    assert verdict(found, written) == []
