@@ -412,6 +412,61 @@ The pulse width definition, its Liberty group and the use beside the kit's libra
      - The README's CI plan table counts the pulse grid, the off-grid pulse widths and the direct runs.
      - README, CI plan.
 
+dfrtp_4 and the table of cell facts
+-----------------------------------
+
+The table of cell facts, dfrtp_4's recovery and removal searches, its RESET_B pulse width, the clear arc and side inputs of the delay deck, the library results of a cell, the off-grid check of every arc and the reruns against the committed library were given, as built, with the plan to a reviewer who had no part in them (Q-1 to Q-8). The reviewer ran release and reset pulse decks of dfrtp_4 in ngspice (about 5 CPU-minutes), hand-written probes of removal, the master latch and both side states of the RESET_B pulse and the clear arc, and three OpenSTA scripts. The recovery and removal signs against OpenSTA, the removal window, the judged edge of the RESET_B pulse, the clear arc's thresholds and axes and the side inputs of the delay, constraint, pulse, release and direct decks were found sound by those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - Q-1
+     - dfrtp_4's D setup_rising and hold_rising carry ``when`` and ``sdf_cond`` "RESET_B", as the plan and the issue ask, and the kit's groups carry neither. Written from made-up results and read beside the kit's library at CLK and D 0.5 ns, OpenSTA printed warning 1111 eight times in each order and with the kit read first took the setup from the kit (0.089891 ns) and the recovery from Kisetta (0.273744 ns).
+     - high
+     - Not changed: the library keeps the ``when`` of the plan. The reading-order check stays on dfxtp_1 and refuses dfrtp_4, the README says that beside the kit's library OpenSTA times dfrtp_4's setup and hold from the library read first, and the choice stands on signoff/pending.
+     - signoff/pending kisetta:beside:when_pairing; ``kisetta beside --cell sky130_fd_sc_hd__dfrtp_4`` fails with that row's name.
+   * - Q-2
+     - The RESET_B low pulse width had no direct run: a swapped or misread RESET_B table passed every check but the off-grid one.
+     - medium
+     - ``kisetta pulse-check`` reads the RESET_B fall_constraint at 0.01 ns and runs it in a deck of plain corners: it must clear Q at the written width and fail 1 ps short.
+     - tests/test_pulsecheck.py (``test_plan_puts_the_reset_pulse_on_the_falling_output``, ``test_verdict_of_the_reset_pulse``); ``make library``.
+   * - Q-3
+     - The RESET_B pulse and the clear arc are run with CLK low and D high only. With CLK high the pulse boundary at 0.01 ns lay between 320 and 330 ps (written 345.2 ps), and the clear delay at 1.5 ns and 0.5 fF was 923.3 ps against 913.3 ps, with a fall_transition of 65.2 ps against 83.3 ps.
+     - low
+     - Not built: the other side state of each is not searched, so the written widths are the larger only at the points the reviewer ran, and the clear tables are those of CLK low.
+     - signoff/pending kisetta:dfrtp_4:side_states.
+   * - Q-4
+     - Under the block rule, removal lies on the master latch's metastable point: at CLK and RESET_B 0.01 ns the outcome flipped between 212.26 and 212.27 ps, and the master net stayed between 0.76 and 0.955 V from 250 to 500 ps after CLK at the written 212.329 ps, clearing only after 753 ps. The kit writes 301.1 ps. A clause that the stored net clears within 1.1 references would move removal by less than 8 ps.
+     - low
+     - Not changed: the plan's block rule judges Q, which stayed below 5.5 mV out to 20 ns at passing points in the reviewer's runs. The report states that removal is the point where Q first stays cleared.
+     - reports/dfrtp_4_tt.md, section Recovery and removal.
+   * - Q-5
+     - The convergence, bench and timed-path decks drive no side inputs, yet accepted dfrtp_4, whose RESET_B net would float.
+     - low
+     - Those runs refuse a cell whose arcs hold side inputs.
+     - tests/test_flow.py (``test_runs_of_dfxtp_1_alone_refuse_a_cell_with_side_inputs``).
+   * - Q-6
+     - The release deck's start check read Q while RESET_B was low, where Q is 0 whatever the latches hold.
+     - low
+     - The check reads the stored-value net a_1108_47, which must be within 10% of 0 V before the release.
+     - tests/test_release.py (``test_q_outside_the_cleared_band_stops_the_deck``).
+   * - Q-7
+     - The RESET_B pulse table gave the full ramp but not the peak share of a runt.
+     - low
+     - The share is printed beside each width.
+     - reports/dfrtp_4_tt.md.
+   * - Q-8
+     - ``make test`` cannot pass until lib/tt/sky130_fd_sc_hd__dfrtp_4.lib is committed.
+     - low
+     - The library is committed with the branch that builds it.
+     - tests/test_cells.py (``test_signoff_configuration_lists_the_cells_of_the_table``).
+
 Fault runs
 ----------
 
