@@ -312,7 +312,10 @@ def _release(compare, release, lines):
                  "that keeps Q within 10% of 0 V from the clock edge to the window end (the "
                  "block rule), with the reference delay of its recovery twin. Both are single "
                  "searches of RESET_B's release edge, with D held high, to a bracket of 0.1 ps, "
-                 "and are written as recovery_rising and removal_rising rise_constraint.")
+                 "and are written as recovery_rising and removal_rising rise_constraint. "
+                 "Removal is therefore the earliest release at which Q stays cleared through "
+                 "the window; the block rule reads Q only, and the master latch can still be "
+                 "resolving at that point.")
     lines.append("")
     decks = sorted({_short(point["deck"]) for point in release["points"]})
     index = sorted({point["reset_slew"] for point in release["points"]})
