@@ -54,6 +54,8 @@ class Cell:
     delays: tuple
     pulses: dict
     capacitance_pins: tuple
+    # D slews of the constraint grid where they differ from the constraint index
+    data_index: tuple = None
 
     @property
     def directions(self):
@@ -128,6 +130,9 @@ DFRTP_4 = Cell(
             DelayArc("Q", "RESET_B", "clear", "positive_unate", ("cell_fall", "fall_transition"))),
     pulses={"CLK": ("high", "low"), "RESET_B": ("low",)},
     capacitance_pins=("CLK", "D", "RESET_B"),
+    # the hold of the D rise pulse dips between D slews of 0.1 and 0.25 ns, where
+    # the plain index missed the off-grid bound (3.49 ps at CLK 0.625, D 0.175 ns)
+    data_index=(0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5),
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4)}

@@ -2,12 +2,28 @@ OFF_GRID_BOUND = 3e-12
 REBUILT_FRACTION = 0.01
 REBUILT_FLOOR = 0.5e-12
 
-# the midpoint of every interval of the constraint index, paired on the
-# diagonal and on the anti-diagonal, so each interval of each axis is met at
-# a fast and at a slow slew of the other axis and no pair lies on the grid
-MIDPOINTS = [0.03, 0.075, 0.175, 0.375, 0.625, 0.875, 1.25]
-OFF_GRID_PAIRS = sorted({(m, m) for m in MIDPOINTS}
-                        | {(m, n) for m, n in zip(MIDPOINTS, reversed(MIDPOINTS))})
+def midpoints(index):
+    return [round((low + high) / 2, 6) for low, high in zip(index, index[1:])]
+
+
+def off_grid_pairs(clk_index, data_index):
+    """the midpoint of every interval of both axes, paired on the diagonal and on the
+    anti-diagonal, so each interval of each axis is met at a fast and at a slow slew
+    of the other axis and no pair lies on the grid"""
+    clk, data = midpoints(clk_index), midpoints(data_index)
+    steps = max(len(clk), len(data))
+    pairs = set()
+    for k in range(steps):
+        i = round(k * (len(clk) - 1) / (steps - 1))
+        j = round(k * (len(data) - 1) / (steps - 1))
+        pairs.add((clk[i], data[j]))
+        pairs.add((clk[i], data[len(data) - 1 - j]))
+    return sorted(pairs)
+
+
+CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
+MIDPOINTS = midpoints(CONSTRAINT_INDEX)
+OFF_GRID_PAIRS = off_grid_pairs(CONSTRAINT_INDEX, CONSTRAINT_INDEX)
 
 # the pulse width bends where the narrowest pulse becomes as wide as its full
 # ramp, so points are added between 0.1 and 0.25 ns; the off-grid check takes

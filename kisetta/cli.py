@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import bench, flow, kit
 from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, OFF_GRID_PULSE_SLEWS, CheckFailed,
+                     off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
                      release_off_grid_errors, reset_pulse_off_grid_errors)
 from .compare import CompareError
@@ -156,12 +157,13 @@ def _offgrid(cell, args):
 
     # knees of both D pulses, with the side inputs held as the arc holds them
     data_arc = facts.arc(facts.data)
-    out = flow.constraints(cell, args.corner, view, pairs=OFF_GRID_PAIRS, full_pairs=[],
+    pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell))
+    out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
                            workers=args.workers, tag="offgrid", chain=False)
     points = flow.read_json(out)["points"]
-    written = sta_constraints(library, cell, facts.data, facts.clock, OFF_GRID_PAIRS,
+    written = sta_constraints(library, cell, facts.data, facts.clock, pairs,
                               case=data_arc.sides)
-    rows, worst, passed = off_grid_errors(points, written, OFF_GRID_PAIRS)
+    rows, worst, passed = off_grid_errors(points, written, pairs)
     summary.update({"rows": rows, "worst": worst, "passed": passed})
     for row in rows:
         print(f"CLK {row['clk_slew']:5.2f} D {row['data_slew']:5.2f} D {row['pulse']:4s} "

@@ -13,7 +13,7 @@ from .tables import DelayDeck
 
 BUILD = Path("build")
 SIGNOFF_CONFIG = Path("signoff/kisetta_tt.toml")
-CONSTRAINT_INDEX = [0.01, 0.05, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
+CONSTRAINT_INDEX = checks.CONSTRAINT_INDEX
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
 PULSE_INDEX = checks.PULSE_INDEX
 KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
@@ -32,6 +32,11 @@ def check_cell(cell):
         return cell_facts(cell)
     except CellError as error:
         raise FlowError(str(error)) from None
+
+
+def data_index(cell):
+    """the D slews of the cell's constraint grid"""
+    return list(check_cell(cell).data_index or CONSTRAINT_INDEX)
 
 
 def check_no_sides(cell, what):
@@ -214,7 +219,7 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     sides = facts.arc(facts.data).sides
     corner = kit.corner(corner_name)
     if pairs is None:
-        pairs = [(c, d) for c in CONSTRAINT_INDEX for d in CONSTRAINT_INDEX]
+        pairs = [(c, d) for c in CONSTRAINT_INDEX for d in data_index(cell)]
     if full_pairs is None:
         full_pairs = KIT_PAIRS
     path = netlist(cell, view)
