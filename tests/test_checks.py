@@ -502,3 +502,30 @@ def test_pulse_rerun_refusals():
     library["timing"] = library["timing"][:-1]
     with pytest.raises(CheckFailed, match="0 min_pulse_width groups on RESET_B"):
         pulses_against_library([], library, "RESET_B", {}, [])
+
+
+# off-grid pairs of a cell whose axes differ
+
+from kisetta.checks import CONSTRAINT_INDEX, PULSE_INDEX, midpoints, off_grid_pairs  # noqa: E402
+
+
+def test_off_grid_pairs_of_equal_axes_are_the_diagonals():
+    pairs = off_grid_pairs(CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+    middle = midpoints(CONSTRAINT_INDEX)
+    assert pairs == sorted({(m, m) for m in middle}
+                           | {(m, n) for m, n in zip(middle, reversed(middle))})
+    assert len(pairs) == 13
+
+
+@pytest.mark.parametrize("clk_index, data_index", [(CONSTRAINT_INDEX, PULSE_INDEX),
+                                                   (PULSE_INDEX, CONSTRAINT_INDEX)])
+def test_off_grid_pairs_meet_every_interval_of_both_axes(clk_index, data_index):
+    pairs = off_grid_pairs(clk_index, data_index)
+    assert {clk for clk, _ in pairs} == set(midpoints(clk_index))
+    assert {data for _, data in pairs} == set(midpoints(data_index))
+    assert not any(clk in clk_index or data in data_index for clk, data in pairs)
+    # each midpoint of the longer axis meets a fast and a slow slew of the other
+    longer = 1 if len(data_index) >= len(clk_index) else 0
+    for value in set(midpoints((clk_index, data_index)[longer])):
+        others = [pair[1 - longer] for pair in pairs if pair[longer] == value]
+        assert min(others) < max(others) or len(set(others)) == 1
