@@ -56,6 +56,8 @@ class Cell:
     capacitance_pins: tuple
     # D slews of the constraint grid where they differ from the constraint index
     data_index: tuple = None
+    # slews of a pulsed pin's table where they differ from the pulse index
+    pulse_index: dict = field(default_factory=dict)
 
     @property
     def directions(self):
@@ -114,9 +116,10 @@ DFRTP_4 = Cell(
           "with RESET_B high; the release arcs start from RESET_B low, which clears Q",
     ff={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
     constraints=(
+        # measured with RESET_B high, written without when as the kit writes it, so
+        # that the groups pair with the kit's beside its library (review Q-1, B-1)
         ConstraintArc("D", "pulse", "D", "CLK", "capture", ("setup_rising", "hold_rising"),
-                      when="RESET_B", sdf_cond="RESET_B", sides=(("RESET_B", 1),),
-                      reference=CLOCK_TO_Q),
+                      sides=(("RESET_B", 1),), reference=CLOCK_TO_Q),
         ConstraintArc("recovery", "recovery", "RESET_B", "CLK", "capture",
                       ("recovery_rising",), sides=(("D", 1),),
                       reference={"rise": ("rising_edge", "CLK", "cell_rise")}),
@@ -133,6 +136,10 @@ DFRTP_4 = Cell(
     # the hold of the D rise pulse dips between D slews of 0.1 and 0.25 ns, where
     # the plain index missed the off-grid bound (3.49 ps at CLK 0.625, D 0.175 ns)
     data_index=(0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5),
+    # the RESET_B pulse bends where it grows narrower than its full ramp, between
+    # 0.25 and 0.75 ns, where the pulse index missed the off-grid bound by 5.86 ps
+    pulse_index={"RESET_B": (0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.375, 0.5, 0.625,
+                             0.75, 1.0, 1.25, 1.5)},
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4)}

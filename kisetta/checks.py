@@ -6,10 +6,11 @@ def midpoints(index):
     return [round((low + high) / 2, 6) for low, high in zip(index, index[1:])]
 
 
-def off_grid_pairs(clk_index, data_index):
+def off_grid_pairs(clk_index, data_index, base=None):
     """the midpoint of every interval of both axes, paired on the diagonal and on the
     anti-diagonal, so each interval of each axis is met at a fast and at a slow slew
-    of the other axis and no pair lies on the grid"""
+    of the other axis and no pair lies on the grid; an interval next to a D slew that
+    the cell adds to the base index is met at every CLK midpoint"""
     clk, data = midpoints(clk_index), midpoints(data_index)
     steps = max(len(clk), len(data))
     pairs = set()
@@ -18,6 +19,10 @@ def off_grid_pairs(clk_index, data_index):
         j = round(k * (len(data) - 1) / (steps - 1))
         pairs.add((clk[i], data[j]))
         pairs.add((clk[i], data[len(data) - 1 - j]))
+    added = set(data_index) - set(base or data_index)
+    for low, high, middle in zip(data_index, data_index[1:], data):
+        if low in added or high in added:
+            pairs.update((value, middle) for value in clk)
     return sorted(pairs)
 
 
@@ -148,33 +153,23 @@ def release_off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
     return rows, worst, abs(worst["error"]) <= bound
 
 
-def linear(index, values, x):
-    """a one-axis table at x, straight lines between points and beyond the ends as
-    OpenSTA reads it"""
-    if len(index) != len(values) or len(index) < 2:
-        raise CheckFailed(f"a table of {len(values)} values on an index of {len(index)}")
-    if any(high <= low for low, high in zip(index, index[1:])):
-        raise CheckFailed(f"index not increasing: {index}")
-    k = 0
-    while k < len(index) - 2 and x > index[k + 1]:
-        k += 1
-    share = (x - index[k]) / (index[k + 1] - index[k])
-    return values[k] + share * (values[k + 1] - values[k])
-
-
-def reset_pulse_off_grid_errors(points, index, values, slews, bound=OFF_GRID_BOUND):
-    """direct RESET_B low pulse widths against the written fall_constraint (ns) read
-    between its points"""
+def reset_pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
+    """direct RESET_B low pulse widths against the widths OpenSTA reads from the
+    written library at the same slews"""
+    if len(written) != len(slews):
+        raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(slews)} slews")
     measured = {}
     for point in points:
         if point["clk_slew"] in measured:
             raise CheckFailed(f"RESET_B pulse at {point['clk_slew']} ns was measured twice")
         measured[point["clk_slew"]] = point["width"]
     rows = []
-    for slew in slews:
+    for slew, figures in zip(slews, written):
         if slew not in measured:
             raise CheckFailed(f"no direct RESET_B pulse width at {slew} ns")
-        library = linear(index, values, slew) * 1e-9
+        if "low" not in figures:
+            raise CheckFailed(f"OpenSTA gave no RESET_B low pulse width at {slew} ns")
+        library = figures["low"] * 1e-9
         rows.append({"slew": slew, "direct": measured[slew], "library": library,
                      "error": library - measured[slew]})
     if not rows:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import bench, flow, kit
 from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, OFF_GRID_PULSE_SLEWS, CheckFailed,
-                     off_grid_pairs,
+                     midpoints, off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
                      release_off_grid_errors, reset_pulse_off_grid_errors)
 from .compare import CompareError
@@ -107,13 +107,13 @@ def command_check_lib(args):
 
 
 def command_beside(args):
-    from .stacheck import BESIDE_CELL, BESIDE_ORDERS, ORDER_NAMES, beside_kit
+    for cell in _cells(args):
+        _beside(cell, args)
 
-    cell = _cells(args)[0]
-    # the kit's dfrtp_4 groups carry no when, so the check is built for dfxtp_1 (DR-22)
-    if cell != BESIDE_CELL:
-        raise CheckFailed(f"the reading-order check is built for {BESIDE_CELL} only, "
-                          f"not {cell} (signoff/pending kisetta:beside:when_pairing)")
+
+def _beside(cell, args):
+    from .stacheck import BESIDE_ORDERS, ORDER_NAMES, beside_kit
+
     library = flow.merged_path(args.corner)
     if not library.is_file():
         raise flow.FlowError(f"{library} is missing; run kisetta merge first")
@@ -157,7 +157,17 @@ def _offgrid(cell, args):
 
     # knees of both D pulses, with the side inputs held as the arc holds them
     data_arc = facts.arc(facts.data)
-    pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell))
+    # the pairs follow the axes that the written library holds
+    setup = [group for group in read_library(library, cell)["timing"]
+             if group["timing_type"] == "setup_rising"]
+    if len(setup) != 1:
+        raise CheckFailed(f"{library} has {len(setup)} setup_rising groups for {cell}")
+    if (setup[0]["index_1"] != flow.CONSTRAINT_INDEX
+            or setup[0]["index_2"] != flow.data_index(cell)):
+        raise CheckFailed(f"the setup_rising axes of {cell} in {library} are not the cell's "
+                          f"constraint grid")
+    pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell),
+                           base=flow.CONSTRAINT_INDEX)
     out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
                            workers=args.workers, tag="offgrid", chain=False)
     points = flow.read_json(out)["points"]
@@ -216,17 +226,13 @@ def _offgrid(cell, args):
             failed.append("recovery and removal")
 
     if "RESET_B" in facts.pulses:
-        out = reset_pulse_widths(cell, args.corner, view, index=OFF_GRID_PULSE_SLEWS,
+        reset_slews = midpoints(flow.pulse_index(cell, "RESET_B"))
+        out = reset_pulse_widths(cell, args.corner, view, index=reset_slews,
                                  workers=args.workers, tag="resetoffgrid", chain=False)
         reset_points = flow.read_json(out)["points"]
-        # OpenSTA checks pulse widths on clock pins only, so the written table is read here
-        groups = [group for group in read_library(library, cell)["timing"]
-                  if group["timing_type"] == "min_pulse_width" and group["pin"] == "RESET_B"]
-        if len(groups) != 1 or "fall_constraint" not in groups[0]:
-            raise CheckFailed(f"{library} has no single RESET_B low pulse width for {cell}")
-        (group,) = groups
+        written = sta_pulse_widths(library, cell, "RESET_B", reset_slews, pulses=("low",))
         reset_rows, reset_worst, reset_passed = reset_pulse_off_grid_errors(
-            reset_points, group["index_1"], group["fall_constraint"][0], OFF_GRID_PULSE_SLEWS)
+            reset_points, written, reset_slews)
         summary.update({"reset_pulse_rows": reset_rows, "reset_pulse_worst": reset_worst,
                         "reset_pulse_passed": reset_passed})
         for row in reset_rows:
@@ -423,7 +429,6 @@ def command_all(args):
     """the cells at one corner, from the kit to checked libraries"""
     from .pulse import reset_pulse_widths
     from .release import release_constraints
-    from .stacheck import BESIDE_CELL
 
     cells = _cells(args)
     for cell in cells:
@@ -449,10 +454,7 @@ def command_all(args):
     command_merge(args)
     command_check_lib(args)
     command_pulse_check(args)
-    if BESIDE_CELL in cells:
-        args.cell = [BESIDE_CELL]
-        command_beside(args)
-        args.cell = cells
+    command_beside(args)
     command_offgrid(args)
 
 

@@ -34,6 +34,11 @@ def check_cell(cell):
         raise FlowError(str(error)) from None
 
 
+def pulse_index(cell, pin):
+    """the slews of a pulsed pin's min_pulse_width table"""
+    return list(check_cell(cell).pulse_index.get(pin) or PULSE_INDEX)
+
+
 def data_index(cell):
     """the D slews of the cell's constraint grid"""
     return list(check_cell(cell).data_index or CONSTRAINT_INDEX)

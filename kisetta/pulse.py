@@ -261,7 +261,7 @@ def reset_pulse_widths(cell, corner_name, view, index=None, workers=None, progre
     if "low" not in facts.pulses.get(RESET, ()):
         raise flow.FlowError(f"{cell} has no {RESET} low pulse in its cell facts")
     corner = kit.corner(corner_name)
-    index = list(index or flow.PULSE_INDEX)
+    index = list(index or flow.pulse_index(cell, RESET))
     path = flow.netlist(cell, view)
     deck = ResetPulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
                           corner.section, kit.kit_root().parent, flow.state_net(cell, view),

@@ -20,6 +20,9 @@ NUMBER = r"(-?\d+\.\d+)"
 INTERNAL_FLOP = re.compile(r"\$_?(\w*dff\w*|\w*dlatch\w*|sr_\w*|ff_?)\Z", re.IGNORECASE)
 
 BESIDE_CELL = "sky130_fd_sc_hd__dfxtp_1"
+# the 4-register design of each cell, whose first stage's D is the input port d
+BESIDE_DESIGNS = {"sky130_fd_sc_hd__dfxtp_1": "sta/regs.v",
+                  "sky130_fd_sc_hd__dfrtp_4": "sta/regs_clear.v"}
 # CLK and D slew in ns, a grid point of both libraries. It lies off the
 # diagonal, so a table read with its two indices swapped matches neither library.
 BESIDE_PAIR = (0.5, 1.5)
@@ -191,8 +194,8 @@ def sta_constraints(lib, cell, pin, related_pin, pairs, checks=SETUP_HOLD, case=
     return parse_constraint_report(report, len(lines), pin, checks)
 
 
-def parse_pulse_report(report, count):
-    """high and low pulse widths per slew from the output of pulse_at.tcl"""
+def parse_pulse_report(report, count, pulses=("high", "low")):
+    """the pulse widths asked for, per slew, from the output of pulse_at.tcl"""
     sections = {}
     current = None
     done = False
@@ -215,7 +218,7 @@ def parse_pulse_report(report, count):
     values = []
     for index in range(count):
         widths = {}
-        for pulse in ("high", "low"):
+        for pulse in pulses:
             where = f"slew {index} {pulse} pulse"
             if (index, pulse) not in sections:
                 raise CheckError(f"{where}: no report")
@@ -234,8 +237,10 @@ def parse_pulse_report(report, count):
     return values
 
 
-def sta_pulse_widths(lib, cell, pin, slews):
-    """high and low min_pulse_width (ns) that OpenSTA takes from lib at each slew of pin"""
+def sta_pulse_widths(lib, cell, pin, slews, pulses=("high", "low")):
+    """the min_pulse_width (ns) of each pulse that OpenSTA takes from lib at each slew of pin"""
+    if not pulses or any(pulse not in ("high", "low") for pulse in pulses):
+        raise CheckError(f"bad pulses {pulses!r}")
     (lib,) = _existing([lib])
     for name in (cell, pin):
         if not isinstance(name, str) or not IDENTIFIER.match(name):
@@ -256,9 +261,9 @@ def sta_pulse_widths(lib, cell, pin, slews):
         netlist_path.write_text(netlist)
         report = _sta("pulse_at.tcl", {"KISETTA_LIBERTY": str(lib),
                                        "KISETTA_NETLIST": str(netlist_path),
-                                       "KISETTA_PIN": pin,
+                                       "KISETTA_PIN": pin, "KISETTA_PULSES": " ".join(pulses),
                                        "KISETTA_SLEWS": "\n".join(lines)})
-    return parse_pulse_report(report, len(lines))
+    return parse_pulse_report(report, len(lines), pulses)
 
 
 def _cell_counts(path):
@@ -311,9 +316,11 @@ def yosys_map(libs, design="sta/regs.v"):
 
 # the dfxtp_1 checks with Kisetta's library read beside the kit's
 
-def map_netlist(libs, folder, cell, design="sta/regs.v"):
-    """regs.v mapped to library cells in folder, every flip-flop mapped to cell"""
+def map_netlist(libs, folder, cell, design="sta/regs.v", flop_libs=None):
+    """a design mapped to library cells in folder, every flip-flop mapped to cell; the
+    flip-flops are taken from flop_libs where given"""
     libs = _existing(libs)
+    flop_libs = _existing(flop_libs) if flop_libs else libs
     design = Path(design)
     if not design.is_absolute() and not design.exists():
         design = ROOT / design
@@ -323,12 +330,13 @@ def map_netlist(libs, folder, cell, design="sta/regs.v"):
     after = folder / "after.json"
     netlist = folder / "regs_mapped.v"
     liberty = " ".join(f'-liberty "{lib}"' for lib in libs)
+    flop_liberty = " ".join(f'-liberty "{lib}"' for lib in flop_libs)
     script = folder / "map_netlist.ys"
     script.write_text(
         f'read_verilog "{design}"\n'
         "synth -auto-top\n"
         f'tee -q -o "{before}" stat -json\n'
-        f"dfflibmap {liberty}\n"
+        f"dfflibmap {flop_liberty}\n"
         f"abc {liberty}\n"
         "opt_clean\n"
         "rename -enumerate -pattern flop%\n"
@@ -553,7 +561,12 @@ def beside_decision(runs, tables, tolerance=BESIDE_TOLERANCE):
 
 def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
                pair=BESIDE_PAIR, tolerance=BESIDE_TOLERANCE, out=None):
-    """OpenSTA on regs.v with library read after the kit's and before it"""
+    """OpenSTA on a small register design of the cell with library read after the kit's
+    and before it"""
+    if cell not in BESIDE_DESIGNS:
+        raise CheckError(f"no design of {cell} for the reading-order check "
+                         f"(built for {', '.join(BESIDE_DESIGNS)})")
+    design = BESIDE_DESIGNS[cell]
     if out is not None:
         # a run that cannot finish leaves no figures of an older one behind
         Path(out).unlink(missing_ok=True)
@@ -579,7 +592,10 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
 
     outputs = {}
     with tempfile.TemporaryDirectory(prefix="kisetta_beside_", dir="/tmp") as folder:
-        netlist = map_netlist([kit_library], folder, cell)
+        # the kit offers several drive strengths, so a cell of one is taken from
+        # Kisetta's library, which has only that one
+        netlist = map_netlist([kit_library], folder, cell, design=design,
+                              flop_libs=[library] if design != "sta/regs.v" else None)
         for order, (names, _) in BESIDE_ORDERS.items():
             outputs[order] = _sta_output("beside_kit.tcl", {
                 "KISETTA_LIBERTY": "\n".join(str(paths[name]) for name in names),

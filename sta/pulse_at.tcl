@@ -3,12 +3,18 @@ read_verilog $::env(KISETTA_NETLIST)
 link_design kisetta_top
 
 set pin $::env(KISETTA_PIN)
+set pulses {high low}
+if {[info exists ::env(KISETTA_PULSES)]} {
+    set pulses $::env(KISETTA_PULSES)
+}
+set waveforms {high {0 4} low {0 6}}
 
-# OpenSTA reports the pulse with the least slack, so the pulse asked for is
-# made the shorter phase of a 10 ns clock
+# OpenSTA checks pulse widths on clock nets only and reports the pulse with the
+# least slack, so the pin is made a 10 ns clock whose shorter phase is the pulse
 set index 0
 foreach slew [split [string trim $::env(KISETTA_SLEWS)] "\n"] {
-    foreach {pulse waveform} {high {0 4} low {0 6}} {
+    foreach pulse $pulses {
+        set waveform [dict get $waveforms $pulse]
         create_clock -name clk -period 10 -waveform $waveform [get_ports $pin]
         set_clock_transition $slew [get_clocks clk]
         puts "kisetta pulse $index $pulse"

@@ -183,7 +183,7 @@ def test_missing_library_fails(tmp_path):
     (REPORT.replace("kisetta beside done\n", ""), 0, "incomplete"),
 ])
 def test_broken_runs_fail(tmp_path, monkeypatch, output, code, match):
-    monkeypatch.setattr(stacheck, "map_netlist", lambda libs, folder, cell: tmp_path / "regs.v")
+    monkeypatch.setattr(stacheck, "map_netlist", lambda libs, folder, cell, **options: tmp_path / "regs.v")
     monkeypatch.setattr(stacheck, "_sta_output", lambda script, variables: (output, code))
     out = tmp_path / "beside.json"
     out.write_text("{}\n")
@@ -298,3 +298,8 @@ def test_report_section():
     lines = []
     _beside(None, lines)
     assert "kisetta beside" in "\n".join(lines)
+
+
+def test_a_cell_without_a_design_is_refused():
+    with pytest.raises(CheckError, match="no design of sky130_fd_sc_hd__nokit"):
+        beside_kit(COMMITTED, "sky130_fd_sc_hd__nokit")

@@ -329,7 +329,7 @@ def test_delay_table_first_load():
 
 # recovery and removal off the grid
 
-from kisetta.checks import linear, release_off_grid_errors, reset_pulse_off_grid_errors  # noqa: E402
+from kisetta.checks import release_off_grid_errors, reset_pulse_off_grid_errors  # noqa: E402
 
 
 def release_points(recovery=-200e-12, removal=450e-12, pair=(0.3, 0.2)):
@@ -364,34 +364,21 @@ def test_release_missing_and_garbled():
         release_off_grid_errors(release_points() * 2, [{}], [(0.3, 0.2)])
 
 
-# a table whose points all differ, read off the grid, in the last interval and past the ends
-INDEX = [0.01, 0.1, 0.5, 1.5]
-VALUES = [0.345, 0.4, 0.76, 1.86]
-
-
-@pytest.mark.parametrize("x, value", [(0.01, 0.345), (0.055, 0.3725), (0.3, 0.58),
-                                      (1.0, 1.31), (1.5, 1.86), (2.0, 2.41), (0.0, 0.345 - 0.055 / 9)])
-def test_linear(x, value):
-    assert linear(INDEX, VALUES, x) == pytest.approx(value, abs=1e-9)
-
-
-def test_linear_garbled():
-    with pytest.raises(CheckFailed, match="3 values on an index of 4"):
-        linear(INDEX, VALUES[:3], 0.3)
-    with pytest.raises(CheckFailed, match="not increasing"):
-        linear([0.01, 0.5, 0.1, 1.5], VALUES, 0.3)
-
-
 def test_reset_pulse_off_grid():
     points = [{"clk_slew": 0.3, "width": 580.0e-12}, {"clk_slew": 1.0, "width": 1312.0e-12}]
-    rows, worst, passed = reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.3, 1.0])
+    written = [{"low": 0.58}, {"low": 1.31}]
+    rows, worst, passed = reset_pulse_off_grid_errors(points, written, [0.3, 1.0])
     assert [row["error"] for row in rows] == [pytest.approx(0.0, abs=1e-18),
                                              pytest.approx(-2e-12)]
     assert worst["slew"] == 1.0 and passed
     points[0]["width"] = 576.9e-12
-    assert reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.3, 1.0])[2] is False
+    assert reset_pulse_off_grid_errors(points, written, [0.3, 1.0])[2] is False
     with pytest.raises(CheckFailed, match="no direct RESET_B pulse width at 0.75 ns"):
-        reset_pulse_off_grid_errors(points, INDEX, VALUES, [0.75])
+        reset_pulse_off_grid_errors(points, [{"low": 1.0}], [0.75])
+    with pytest.raises(CheckFailed, match="OpenSTA gave no RESET_B low pulse width"):
+        reset_pulse_off_grid_errors(points, [{"high": 0.58}, {"low": 1.31}], [0.3, 1.0])
+    with pytest.raises(CheckFailed, match="1 results for 2 slews"):
+        reset_pulse_off_grid_errors(points, [{"low": 0.58}], [0.3, 1.0])
 
 
 # the other arcs rerun against a library
@@ -517,15 +504,24 @@ def test_off_grid_pairs_of_equal_axes_are_the_diagonals():
     assert len(pairs) == 13
 
 
+# cells add D slews only, so the CLK axis is the shorter one
 @pytest.mark.parametrize("clk_index, data_index", [(CONSTRAINT_INDEX, PULSE_INDEX),
-                                                   (PULSE_INDEX, CONSTRAINT_INDEX)])
+                                                   (CONSTRAINT_INDEX, CONSTRAINT_INDEX)])
 def test_off_grid_pairs_meet_every_interval_of_both_axes(clk_index, data_index):
-    pairs = off_grid_pairs(clk_index, data_index)
+    pairs = off_grid_pairs(clk_index, data_index, base=CONSTRAINT_INDEX)
     assert {clk for clk, _ in pairs} == set(midpoints(clk_index))
     assert {data for _, data in pairs} == set(midpoints(data_index))
     assert not any(clk in clk_index or data in data_index for clk, data in pairs)
-    # each midpoint of the longer axis meets a fast and a slow slew of the other
-    longer = 1 if len(data_index) >= len(clk_index) else 0
-    for value in set(midpoints((clk_index, data_index)[longer])):
-        others = [pair[1 - longer] for pair in pairs if pair[longer] == value]
-        assert min(others) < max(others) or len(set(others)) == 1
+    # each midpoint of either axis meets two slews of the other, but for at most one
+    # of each axis, where the diagonal and the anti-diagonal cross
+    for axis, index in ((0, clk_index), (1, data_index)):
+        single = [value for value in midpoints(index)
+                  if len({pair[1 - axis] for pair in pairs if pair[axis] == value}) < 2]
+        assert len(single) <= 1, (axis, single)
+
+
+def test_intervals_next_to_added_slews_meet_every_clock_midpoint():
+    pairs = off_grid_pairs(CONSTRAINT_INDEX, PULSE_INDEX, base=CONSTRAINT_INDEX)
+    for data in (0.1125, 0.1375, 0.1625, 0.2125):
+        assert {clk for clk, d in pairs if d == data} == set(midpoints(CONSTRAINT_INDEX))
+    assert {clk for clk, d in pairs if d == 0.375} != set(midpoints(CONSTRAINT_INDEX))

@@ -1,0 +1,16 @@
+module regs (
+    input wire clk,
+    input wire rst_n,
+    input wire d,
+    output wire [3:0] q
+);
+    reg [3:0] stages;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            stages <= 4'b0000;
+        else
+            stages <= {stages[2:0], d};
+
+    assign q = stages;
+endmodule
