@@ -23,9 +23,15 @@ if e_tlast lt (e_tend * (1 - 1e-5))
   echo "kisetta_error %{search} transient stopped at $&e_tlast before $&e_tend"
   quit
 end
-* Q is gated by RESET_B, so the cleared state is read on the stored-value net
-meas tran e_q0 find v(xdut.%{state_net}) at=$&e_r0
+* Q is gated by RESET_B, so the cleared state is read on the stored-value net, before
+* the first of the two edges: once CLK rises with RESET_B low, the slave briefly takes
+* the master's D until the master's reset path acts
+let e_tq0 = e_r0
+if e_c0 lt e_tq0
+  let e_tq0 = e_c0
+end
+meas tran e_q0 find v(xdut.%{state_net}) at=$&e_tq0
 if abs(e_q0 - e_rail) gt (0.1 * vdd)
-  echo "kisetta_error %{search} the stored-value net holds $&e_q0 V before the release, not the cleared $&e_rail V"
+  echo "kisetta_error %{search} the stored-value net holds $&e_q0 V before the first edge, not the cleared $&e_rail V"
   quit
 end

@@ -116,7 +116,7 @@ class ReleaseDeck(ConstraintDeck):
                  f"RESET_B slew {job.reset_slew} ns", self._job_constants(job),
                  "let e_count = 0"]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0",
-                     "e_lead", "e_r0", "e_r1", "e_c0", "e_c1", "e_last", "e_tend", "e_tlast",
+                     "e_lead", "e_r0", "e_r1", "e_tq0", "e_c0", "e_c1", "e_last", "e_tend", "e_tlast",
                      "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig", "e_margin", "e_dep"):
             self.vector(name)
 

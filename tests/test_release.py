@@ -245,7 +245,7 @@ def test_q_just_inside_the_cleared_band(tmp_path, level):
 
 @pytest.mark.parametrize("level", [0.11 * 1.8, -0.11 * 1.8])
 def test_q_outside_the_cleared_band_stops_the_deck(tmp_path, level):
-    with pytest.raises(RunError, match="stored-value net holds .* before the release, not the cleared"):
+    with pytest.raises(RunError, match="stored-value net holds .* before the first edge, not the cleared"):
         stimulus_run(tmp_path, 0.01, 0.01, LEADS[:1], q_level=level)
 
 
