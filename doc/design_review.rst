@@ -429,8 +429,8 @@ The table of cell facts, dfrtp_4's recovery and removal searches, its RESET_B pu
    * - Q-1
      - dfrtp_4's D setup_rising and hold_rising carry ``when`` and ``sdf_cond`` "RESET_B", as the plan and the issue ask, and the kit's groups carry neither. Written from made-up results and read beside the kit's library at CLK and D 0.5 ns, OpenSTA printed warning 1111 eight times in each order and with the kit read first took the setup from the kit (0.089891 ns) and the recovery from Kisetta (0.273744 ns).
      - high
-     - Not changed: the library keeps the ``when`` of the plan. The reading-order check stays on dfxtp_1 and refuses dfrtp_4, the README says that beside the kit's library OpenSTA times dfrtp_4's setup and hold from the library read first, and the choice stands on signoff/pending.
-     - signoff/pending kisetta:beside:when_pairing; ``kisetta beside --cell sky130_fd_sc_hd__dfrtp_4`` fails with that row's name.
+     - Changed after B-1 below: dfrtp_4's setup and hold are written without ``when``, and the reading-order check runs on dfrtp_4.
+     - See B-1.
    * - Q-2
      - The RESET_B low pulse width had no direct run: a swapped or misread RESET_B table passed every check but the off-grid one.
      - medium
@@ -466,6 +466,51 @@ The table of cell facts, dfrtp_4's recovery and removal searches, its RESET_B pu
      - low
      - The library is committed with the branch that builds it.
      - tests/test_cells.py (``test_signoff_configuration_lists_the_cells_of_the_table``).
+
+Per-cell axes and the reading order of dfrtp_4
+-----------------------------------------------
+
+The per-cell D slews, the reading of the RESET_B pulse for the off-grid check and the reading-order check of dfrtp_4 were given with the plan to a second reviewer who had no part in them (B-1 to B-6). The reviewer ran OpenSTA beside the kit's library in both orders with and without ``when``, OpenSTA with RESET_B declared a clock, and ngspice knees and RESET_B pulses at off-grid slews (283 CPU-s), and reasoned the corner case B-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - B-1
+     - With ``when`` on dfrtp_4's setup and hold, read beside the kit's library at CLK 0.5 ns and D 1.5 ns with the kit first, OpenSTA printed warning 1111 eight times and kept the kit's setup rise (0.153774 ns, not Kisetta's 0.874713 ns) and hold fall, while it took Kisetta's recovery, removal and RESET_B width: the cell was timed from two libraries, with its setup 721 ps optimistic. The specification asks for ``when`` on the scan and enable cells only.
+     - high
+     - dfrtp_4's setup and hold are written without ``when`` and ``sdf_cond``, as the kit writes them, and measured with RESET_B high. This departs from the issue's item that asked for ``when "RESET_B"``; the reason is this case. The reading-order check runs on dfrtp_4 with sta/regs_clear.v.
+     - tests/test_beside.py; ``kisetta beside`` in ``make library`` (README, section Reading Kisetta's library beside the kit's).
+   * - B-2
+     - The RESET_B low pulse bends between 0.25 and 0.75 ns, where it grows narrower than its full ramp: on the pulse index the direct search at 0.625 ns gave 890.50 ps against 896.37 ps on the straight line, 5.86 ps past the off-grid bound.
+     - high
+     - The RESET_B pulse table has its own index with 0.375, 0.625 and 1.25 ns added, and its off-grid slews are the midpoints of that index.
+     - ``kisetta offgrid`` (reports/dfrtp_4_tt.md).
+   * - B-3
+     - On the 8 by 11 axes the diagonal pairing met D 0.1625 and 0.2125 ns only at CLK 0.375 ns, where the hold dip deepens with the CLK slew (7.66 ps below the old straight line at CLK 1.5 ns, D 0.175 ns).
+     - medium
+     - Every D midpoint next to an added slew is met at every CLK midpoint (40 pairs for dfrtp_4), and the test requires two partners for every midpoint but the one where the diagonals cross.
+     - tests/test_checks.py (``test_intervals_next_to_added_slews_meet_every_clock_midpoint``).
+   * - B-4
+     - The RESET_B pulse check read the written table in Python on the premise that OpenSTA checks pulse widths on clocks only, while declaring RESET_B a clock made OpenSTA report it, matching the straight line within 1 fs at all ten slews.
+     - medium
+     - The RESET_B pulse is read through OpenSTA with the pin declared a clock, as the CLK pulse is; the Python reading is gone.
+     - tests/test_pulse_sta.py; ``kisetta offgrid``.
+   * - B-5
+     - The added slews were chosen at tt; at ss and -40 C, where setup roughly doubles, the bend would move toward 0.19 ns and the dip into 0.25 to 0.5 ns, where (1.5, 0.375) already lies at +2.73 ps at tt.
+     - medium
+     - Not built: only tt exists. Each corner's added slews are to be chosen from its own off-grid check when it is built.
+     - signoff/pending kisetta:corner rows.
+   * - B-6
+     - The off-grid pairs came from the table of cell facts, not from the written library, so a library of other axes was checked at points that were not its midpoints.
+     - low
+     - The check refuses a library whose setup_rising axes are not the cell's grid.
+     - ``kisetta offgrid``.
 
 Fault runs
 ----------

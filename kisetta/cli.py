@@ -304,7 +304,8 @@ def _pulse_check(cell, args):
                      "failures": failures, "passed": not failures})
     for row in rows:
         delay = "no capture" if row["delay"] is None else f"delay {row['delay'] * 1e12:.2f} ps"
-        print(f"CLK {row['pulse']:4s} pulse, D {row['arc']:4s} {row['run']:7s} "
+        pulse = "RESET_B low" if row["pulse"] == "reset" else f"CLK {row['pulse']}"
+        print(f"{pulse:11s} pulse, D {row['arc']:4s} {row['run']:7s} "
               f"{row['width'] * 1e12:9.2f} ps: {'passes' if row['passes'] else 'fails'}, {delay}")
     if failures:
         for failure in failures:

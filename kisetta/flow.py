@@ -16,6 +16,7 @@ SIGNOFF_CONFIG = Path("signoff/kisetta_tt.toml")
 CONSTRAINT_INDEX = checks.CONSTRAINT_INDEX
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
 PULSE_INDEX = checks.PULSE_INDEX
+SCATTERED_JOBS = 8
 KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
@@ -189,8 +190,9 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     """jobs grouped into decks
 
     On a grid each deck holds one arc and clock slew row, and every point seeds
-    its brackets from the one before. Scattered pairs (chain false) go into one
-    deck per arc with wide brackets.
+    its brackets from the one before. Scattered pairs (chain false) start from wide
+    brackets, in decks of at most SCATTERED_JOBS of one arc so that they spread
+    over the workers.
     """
     groups = []
     if not chain:
@@ -198,7 +200,8 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
             jobs = [Job(f"{arc[0]}x{n}", arc, clk, data, full=(clk, data) in full_pairs,
                         knee=knee)
                     for n, (clk, data) in enumerate(pairs)]
-            groups.append((arc, None, jobs))
+            for start in range(0, len(jobs), SCATTERED_JOBS):
+                groups.append((arc, None, jobs[start:start + SCATTERED_JOBS]))
         return groups
     rows = {}
     for clk, data in pairs:

@@ -248,3 +248,12 @@ def test_runs_of_dfxtp_1_alone_refuse_a_cell_with_side_inputs():
         flow.check_no_sides("sky130_fd_sc_hd__dfrtp_4", "the convergence run")
     with pytest.raises(flow.FlowError, match="the convergence run drives no side inputs"):
         flow.convergence("sky130_fd_sc_hd__dfrtp_4", "tt", "extracted")
+
+
+def test_scattered_pairs_in_decks_of_at_most_eight():
+    pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(20)]
+    groups = flow.constraint_jobs(CELL, pairs, set(), chain=False)
+    assert [(arc, len(jobs)) for arc, _, jobs in groups] == [
+        ("rise", 8), ("rise", 8), ("rise", 4), ("fall", 8), ("fall", 8), ("fall", 4)]
+    names = [job.name for _, _, jobs in groups for job in jobs]
+    assert len(set(names)) == 40 and names[8] == "rx8"

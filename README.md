@@ -2,7 +2,7 @@
 
 Kisetta characterises the setup-hold trade-off of the sky130_fd_sc_hd sequential cells from the kit's own transistor netlists. It traces the interdependent setup-hold contour of each constrained arc in ngspice, writes the knee of the contour as Liberty setup and hold tables that OpenSTA reads, and (in later work) measures how per-transistor Vth mismatch moves that knee and compares a resampled worst-of-N register margin with the analytic max-of-N.
 
-The first cell, sky130_fd_sc_hd__dfxtp_1 at tt (1.80 V, 25 C), is built end to end. What is not built yet is listed, a row each, in signoff/pending.
+Two cells are built end to end at tt (1.80 V, 25 C): sky130_fd_sc_hd__dfxtp_1 and the reset flip-flop sky130_fd_sc_hd__dfrtp_4. What is not built yet is listed, a row each, in signoff/pending.
 
 ## Commands
 
@@ -13,9 +13,20 @@ On a fresh machine, from the repository root:
 | all set-up, then the main job on the default sample (dfxtp_1 at tt) | `make` |
 | the tests: unit tests, the project's own checks and `signoff run` | `make test` |
 
-`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, the merged library build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib and the results under build/results/tt. `make lib` refreshes the committed sample in lib/, `make report` writes reports/dfxtp_1_tt.md, and `.ci/run` is what CI runs.
+`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 library into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. `make test` also reruns dfrtp_4 at one grid pair of each constrained arc against its committed library. `make lib` builds every cell afresh and refreshes the committed libraries in lib/, `make report` writes reports/dfxtp_1_tt.md and reports/dfrtp_4_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, all, bench); `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees.
+
+## Cells
+
+kisetta/cells.py holds one table of cell facts, which the deck renderers, the flow, the Liberty writer and the tests read; a test checks that the signoff configuration's cell list is the table's.
+
+| Cell | Storage | Constrained arcs (rule) | Held while measured | Pulse widths | Delay arcs | Stored-value net |
+|---|---|---|---|---|---|---|
+| dfxtp_1 | flip-flop, CLK rising | D rise and D fall pulses (capture) | | CLK high and low | CLK to Q rising_edge | a_891_413 |
+| dfrtp_4 | flip-flop, CLK rising, clear "!RESET_B" | D rise and D fall pulses (capture); RESET_B recovery_rising (capture) and removal_rising (block) | RESET_B high for D, CLK to Q and the CLK pulses; D high for recovery, removal and the RESET_B pulse | CLK high and low, RESET_B low | CLK to Q rising_edge, RESET_B to Q clear | a_1108_47 |
+
+Each constrained arc names the delay group and table that its reference delay is compared with in reruns (CLK to Q for the D pulses, the CLK pulses and recovery; RESET_B to Q for the RESET_B pulse). dfrtp_4's setup and hold are written without `when`, as the kit writes them, so that its groups pair with the kit's when both libraries are read; they are measured with RESET_B high. Its D axis adds 0.125, 0.15 and 0.175 ns to the constraint index and its RESET_B pulse axis adds 0.375, 0.625 and 1.25 ns to the pulse index, because its hold and its RESET_B pulse bend there and the shared indexes missed the off-grid bound (3.49 ps and 5.86 ps).
 
 ## Tools
 
@@ -43,16 +54,13 @@ link_design top
 
 The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
 
-OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree. Kisetta's dfxtp_1 therefore carries every timing group that the kit's has: CLK to Q, setup and hold on D, and min_pulse_width on CLK, none of them with a `when`. The reading order is checked for tt only, the one corner built.
+OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built.
 
-`kisetta beside` checks this use on the merged library. Yosys maps sta/regs.v to the kit's cells in a temporary folder, and sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
+`kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
 
-The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit cdb5be6, on the library that lib/ holds.
+The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit BESIDE_COMMIT, on the libraries that lib/ holds.
 
-| Order read | setup rise | setup fall | hold rise | hold fall | tables used | warning lines |
-|---|---|---|---|---|---|---|
-| kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 0 |
-| Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 0 |
+BESIDE_TABLE
 
 The library of commit d013b0b, which had no min_pulse_width group, drew warning 1111 twice in each order ("timing group width not found"), and OpenSTA then kept the pulse width check of the library read first.
 
@@ -73,7 +81,9 @@ A search starts from the bracket that its caller gives: the unseeded bracket (pl
 
 The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the cell still works under the capture rule. The pulse is the sum of two ramps of the CLK slew, so a pulse narrower than its full ramp (slew / 0.6) is a runt that never reaches the rail, and not a pulse with moved edges. A high pulse is judged at the rising edge that starts it, and Q must hold its captured level across the falling edge to the window end. A low pulse is judged at the rising edge that ends it, with CLK high from the loading edge and D changed a relaxed skew before the falling edge that starts the pulse. D's edge has a 0.01 ns slew and comes a relaxed skew before the pulse, and it holds its new level. Each width is searched in the deck for D rise and D fall, from width 0 (the two ramps cancel) to the relaxed width, to a bracket of 0.1 ps, and the library holds the larger of the two as the min_pulse_width group on CLK: rise_constraint for the high pulse, fall_constraint for the low pulse. The pulse index is the constraint index with 0.125, 0.15 and 0.175 ns added, because the width bends where it grows as wide as its full ramp. `kisetta pulse-check` reads the written widths at CLK 0.01 ns back from the merged library and runs them again in decks of their own, with CLK driven by one source of plain corners and the saved Q waveforms judged in Python: each pulse must pass at its written width for both D edges and fail 1 ps short of it for at least one.
 
-The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
+The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
+
+Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of its recovery twin. The block rule's figure is Q's largest distance from 0 V over that window. Each deck first checks that the stored-value net is cleared before the first of the two edges. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high with CLK low, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, on the kit's 7 by 7 grid of RESET_B slew and load.
 
 ## Results of the default sample
 
