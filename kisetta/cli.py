@@ -205,13 +205,20 @@ def _offgrid(cell, args):
         failed.append("the pulse widths")
 
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        out = release_constraints(cell, args.corner, view, pairs=OFF_GRID_PAIRS,
+        index = flow.release_index(cell)
+        recovery = [group for group in read_library(library, cell)["timing"]
+                    if group["timing_type"] == "recovery_rising"]
+        if len(recovery) != 1 or recovery[0]["index_1"] != index or recovery[0]["index_2"] != index:
+            raise CheckFailed(f"the recovery_rising axes of {cell} in {library} are not the "
+                              f"cell's release grid")
+        release_pairs = off_grid_pairs(index, index, base=flow.CONSTRAINT_INDEX)
+        out = release_constraints(cell, args.corner, view, pairs=release_pairs,
                                   workers=args.workers, tag="releaseoffgrid", chain=False)
         release_points = flow.read_json(out)["points"]
-        written = sta_constraints(library, cell, "RESET_B", facts.clock, OFF_GRID_PAIRS,
+        written = sta_constraints(library, cell, "RESET_B", facts.clock, release_pairs,
                                   checks=RECOVERY_REMOVAL)
         release_rows, release_worst, release_passed = release_off_grid_errors(
-            release_points, written, OFF_GRID_PAIRS)
+            release_points, written, release_pairs)
         summary.update({"release_rows": release_rows, "release_worst": release_worst,
                         "release_passed": release_passed})
         for row in release_rows:

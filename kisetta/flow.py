@@ -40,6 +40,11 @@ def pulse_index(cell, pin):
     return list(check_cell(cell).pulse_index.get(pin) or PULSE_INDEX)
 
 
+def release_index(cell):
+    """the CLK and RESET_B slews of the cell's recovery and removal grid"""
+    return list(check_cell(cell).release_index or CONSTRAINT_INDEX)
+
+
 def data_index(cell):
     """the D slews of the cell's constraint grid"""
     return list(check_cell(cell).data_index or CONSTRAINT_INDEX)

@@ -4,7 +4,8 @@ from . import kit
 from .contour import Search, SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP, ConstraintDeck, DeckError,
                    ramp, relaxed_skew, render)
-from .flow import (CONSTRAINT_INDEX, FlowError, _ports, check_cell, netlist, results_dir,
+from .flow import (CONSTRAINT_INDEX, FlowError, _ports, check_cell, netlist, release_index,
+                   results_dir,
                    state_net, write_json)
 from .ngspice import run_many
 
@@ -142,21 +143,27 @@ class ReleaseDeck(ConstraintDeck):
         return "\n".join(parts)
 
 
+SCATTERED_PAIRS = 8
+
+
 def release_jobs(pairs, rules, chain=True):
     """jobs grouped into decks, each recovery job followed by its removal twin
 
     On a grid each deck holds one CLK slew row, and each search starts from the
-    ones before it along the RESET_B slews. Scattered pairs (chain false) go into
-    one deck with brackets at the limits.
+    ones before it along the RESET_B slews. Scattered pairs (chain false) start
+    from brackets at the limits, in decks of at most SCATTERED_PAIRS pairs so that
+    they spread over the workers.
     """
     groups = []
     if not chain:
-        jobs = []
-        for n, (clk, reset) in enumerate(pairs):
-            recovery = ReleaseJob(f"recx{n}", "recovery", rules["recovery"], clk, reset)
-            jobs += [recovery, ReleaseJob(f"remx{n}", "removal", rules["removal"], clk, reset,
-                                          twin=recovery)]
-        return [(None, jobs)]
+        for start in range(0, len(pairs), SCATTERED_PAIRS):
+            jobs = []
+            for n, (clk, reset) in enumerate(pairs[start:start + SCATTERED_PAIRS], start):
+                recovery = ReleaseJob(f"recx{n}", "recovery", rules["recovery"], clk, reset)
+                jobs += [recovery, ReleaseJob(f"remx{n}", "removal", rules["removal"], clk,
+                                              reset, twin=recovery)]
+            groups.append((None, jobs))
+        return groups
     rows = {}
     for clk, reset in pairs:
         rows.setdefault(clk, []).append(reset)
@@ -241,7 +248,8 @@ def release_constraints(cell, corner, view, pairs=None, workers=None, progress=T
     corner_name = corner
     corner = kit.corner(corner_name)
     if pairs is None:
-        pairs = [(c, r) for c in CONSTRAINT_INDEX for r in CONSTRAINT_INDEX]
+        index = release_index(cell)
+        pairs = [(c, r) for c in index for r in index]
     if not pairs:
         raise FlowError(f"{cell}: no slew pairs to search")
     path = netlist(cell, view)

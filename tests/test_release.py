@@ -400,3 +400,13 @@ def changed_arc(name, **changes):
 def test_release_arcs_that_the_decks_cannot_run(name, changes, message):
     with pytest.raises(FlowError, match=message):
         release_rules(changed_arc(name, **changes))
+
+
+def test_scattered_pairs_in_decks_of_at_most_eight_pairs():
+    pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(10)]
+    groups = release_jobs(pairs, RULES, chain=False)
+    assert [len(jobs) for _, jobs in groups] == [16, 4]
+    names = [job.name for _, jobs in groups for job in jobs]
+    assert names[16:] == ["recx8", "remx8", "recx9", "remx9"]
+    assert all(job.twin is jobs[k - 1] for _, jobs in groups
+               for k, job in enumerate(jobs) if job.kind == "removal")
