@@ -15,7 +15,12 @@ if e_r1 gt e_last
   let e_last = e_r1
 end
 let e_tend = e_last + e_settle
-alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 0 $&e_c0 0 $&e_c1 $&vdd ]
+* CLK pulses once while RESET_B holds the flop cleared, or stays low through the reset
+if e_pulse gt 0.5
+  alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 0 $&e_c0 0 $&e_c1 $&vdd ]
+else
+  alter @vclk[pwl] = [ 0 0 $&e_c0 0 $&e_c1 $&vdd ]
+end
 alter @vrb[pwl] = [ 0 0 $&e_r0 0 $&e_r1 $&vdd ]
 tran %{tstep} $&e_tend 0 $&tmax
 let e_tlast = time[length(time)-1]

@@ -129,12 +129,15 @@ def release_off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
     library at the same (CLK slew, RESET_B slew) pairs"""
     if len(written) != len(pairs):
         raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(pairs)} pairs")
-    measured = {}
+    measured, seen = {}, set()
     for point in points:
         key = (point["kind"], point["clk_slew"], point["reset_slew"])
-        if key in measured:
-            raise CheckFailed(f"release point {key} was measured twice")
-        measured[key] = point["value"]
+        start = point.get("start", "pulse")
+        if key + (start,) in seen:
+            raise CheckFailed(f"release point {key} after a {start} clock was measured twice")
+        seen.add(key + (start,))
+        # the written value is the largest over the starts searched
+        measured[key] = max(point["value"], measured.get(key, point["value"]))
     rows = []
     for (clk, reset), figures in zip(pairs, written):
         for kind in ("recovery", "removal"):
@@ -251,12 +254,17 @@ def release_against_library(points, cell_results, reference, notes):
     """rerun recovery and removal against the library's rise_constraint tables; the
     recovery reference is compared with its delay table where the grid has the slew"""
     failures = []
+    written = {}
+    for point in points:
+        key = (point["kind"], point["clk_slew"], point["reset_slew"])
+        written[key] = max(point["value"], written.get(key, point["value"]))
+    for (kind, clk, reset), measured in sorted(written.items()):
+        group = _group(cell_results, "RESET_B", f"{kind}_rising")
+        value = _at(group, "rise_constraint", clk, reset) * 1e-9
+        _compare(failures, f"{kind} at CLK {clk} ns, RESET_B {reset} ns", measured, value)
     for point in points:
         clk, reset = point["clk_slew"], point["reset_slew"]
-        group = _group(cell_results, "RESET_B", f"{point['kind']}_rising")
-        value = _at(group, "rise_constraint", clk, reset) * 1e-9
         what = f"{point['kind']} at CLK {clk} ns, RESET_B {reset} ns"
-        _compare(failures, what, point["value"], value)
         if point["kind"] == "recovery":
             _compare_reference(failures, notes, cell_results, reference["rise"], what,
                                point["reference"], clk)

@@ -346,13 +346,17 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
 def release_errors(points, kit_cell, pin="RESET_B", failed=()):
     """recovery and removal against the kit's recovery_rising and removal_rising
     rise_constraint at its own slew pairs, with the constraint error of the other arcs"""
-    lookup = {}
+    lookup, seen = {}, set()
     for point in points:
         key = (point["kind"], round(_number(point["clk_slew"], "release CLK slew"), 9),
                round(_number(point["reset_slew"], "release slew"), 9))
-        if key in lookup:
-            raise CompareError(f"release point {key} appears twice")
-        lookup[key] = _number(point["value"], f"release value {key}")
+        start = point.get("start", "pulse")
+        if key + (start,) in seen:
+            raise CompareError(f"release point {key} after a {start} clock appears twice")
+        seen.add(key + (start,))
+        # the written value is the largest over the starts searched
+        value = _number(point["value"], f"release value {key}")
+        lookup[key] = max(value, lookup.get(key, value))
     misses = {(miss["kind"], round(float(miss["clk_slew"]), 9),
                round(float(miss["reset_slew"]), 9)): str(miss["error"]) for miss in failed}
     result = {}

@@ -10,6 +10,11 @@ from .flow import (CONSTRAINT_INDEX, FlowError, _ports, check_cell, netlist, rel
 from .ngspice import run_many
 
 KINDS = ("recovery", "removal")
+# the clock during the reset before the judged edge: one pulse, or low throughout;
+# the two histories move recovery and removal differently, so recovery is searched
+# after both and removal after the still clock, which gave the larger removal at
+# every pair probed (63 to 135 ps larger at five pairs of the extracted view)
+STARTS = ("pulse", "still")
 # D is held high and Q starts cleared, so a capture is a Q rise
 JUDGES = {"capture": "rise", "block": "block"}
 PORTS = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
@@ -30,6 +35,7 @@ class ReleaseJob:
     reset_slew: float
     neighbour: "ReleaseJob | None" = None
     twin: "ReleaseJob | None" = None
+    start: str = "pulse"
     searches: list = field(default_factory=list)
 
     @property
@@ -50,6 +56,7 @@ class ReleaseJob:
 class ReleasePoint:
     job: str
     kind: str
+    start: str
     clk_slew: float
     reset_slew: float
     reference: float
@@ -76,6 +83,8 @@ class ReleaseDeck(ConstraintDeck):
             raise DeckError(f"unknown release arc {job.kind!r} of job {job.name}")
         if job.rule not in JUDGES:
             raise DeckError(f"job {job.name} has the rule {job.rule!r}, which has no judge")
+        if job.start not in STARTS:
+            raise DeckError(f"job {job.name} has the start {job.start!r}")
         if any(j.name == job.name for j in self.jobs):
             raise DeckError(f"job {job.name} appears twice")
         if job.kind == "removal":
@@ -107,14 +116,16 @@ class ReleaseDeck(ConstraintDeck):
         b1 = b0 + INIT_RAMP
         values = {"e_ch": ramp(job.clk_slew) / 2, "e_rh": ramp(job.reset_slew) / 2,
                   "e_a0": a0, "e_a1": a1, "e_b0": b0, "e_b1": b1, "e_t0": b1 + self.init_gap,
-                  "e_rail": 0.0, "e_half": self.vdd / 2}
+                  "e_rail": 0.0, "e_half": self.vdd / 2,
+                  "e_pulse": 1.0 if job.start == "pulse" else 0.0}
         return self._constants(values)
 
     def _job(self, job):
         job.searches = []
         relaxed = f"{job.relaxed:.6e}"
-        parts = [f"* job {job.name}: RESET_B {job.kind}, CLK slew {job.clk_slew} ns, "
-                 f"RESET_B slew {job.reset_slew} ns", self._job_constants(job),
+        parts = [f"* job {job.name}: RESET_B {job.kind} after a {job.start} clock, CLK slew "
+                 f"{job.clk_slew} ns, RESET_B slew {job.reset_slew} ns",
+                 self._job_constants(job),
                  "let e_count = 0"]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0",
                      "e_lead", "e_r0", "e_r1", "e_tq0", "e_c0", "e_c1", "e_last", "e_tend", "e_tlast",
@@ -147,36 +158,59 @@ SCATTERED_PAIRS = 8
 
 
 def release_jobs(pairs, rules, chain=True):
-    """jobs grouped into decks, each recovery job followed by its removal twin
+    """jobs grouped into decks: at each pair recovery after a clock pulse, removal
+    after a still clock borrowing that recovery's reference delay (the release there
+    lies a relaxed skew before the edge, where the start no longer shows), and
+    recovery after a still clock
 
     On a grid each deck holds one CLK slew row, and each search starts from the
-    ones before it along the RESET_B slews. Scattered pairs (chain false) start
-    from brackets at the limits, in decks of at most SCATTERED_PAIRS pairs so that
-    they spread over the workers.
+    one of its kind and start before it along the RESET_B slews. Scattered pairs
+    (chain false) start from brackets at the limits, in decks of at most
+    SCATTERED_PAIRS pairs so that they spread over the workers.
     """
+    def pair_jobs(tag, clk, reset, before):
+        pulse = ReleaseJob(f"rec{tag}", "recovery", rules["recovery"], clk, reset,
+                           neighbour=before[0], start="pulse")
+        removal = ReleaseJob(f"rem{tag}", "removal", rules["removal"], clk, reset,
+                             neighbour=before[1], twin=pulse, start="still")
+        still = ReleaseJob(f"rcs{tag}", "recovery", rules["recovery"], clk, reset,
+                           neighbour=before[2], start="still")
+        return [pulse, removal, still]
+
     groups = []
     if not chain:
         for start in range(0, len(pairs), SCATTERED_PAIRS):
             jobs = []
             for n, (clk, reset) in enumerate(pairs[start:start + SCATTERED_PAIRS], start):
-                recovery = ReleaseJob(f"recx{n}", "recovery", rules["recovery"], clk, reset)
-                jobs += [recovery, ReleaseJob(f"remx{n}", "removal", rules["removal"], clk,
-                                              reset, twin=recovery)]
+                jobs += pair_jobs(f"x{n}", clk, reset, (None, None, None))
             groups.append((None, jobs))
         return groups
     rows = {}
     for clk, reset in pairs:
         rows.setdefault(clk, []).append(reset)
     for row, clk in enumerate(sorted(rows)):
-        jobs, recovery, removal = [], None, None
+        jobs, before = [], (None, None, None)
         for column, reset in enumerate(sorted(rows[clk])):
-            recovery = ReleaseJob(f"rec{row}{column}", "recovery", rules["recovery"], clk,
-                                  reset, neighbour=recovery)
-            removal = ReleaseJob(f"rem{row}{column}", "removal", rules["removal"], clk, reset,
-                                 neighbour=removal, twin=recovery)
-            jobs += [recovery, removal]
+            made = pair_jobs(f"{row}{column}", clk, reset, before)
+            jobs += made
+            before = tuple(made)
         groups.append((clk, jobs))
     return groups
+
+
+def largest(points):
+    """the largest value of each (kind, CLK slew, RESET_B slew) over the starts"""
+    found = {}
+    for point in points:
+        key = (point["kind"], point["clk_slew"], point["reset_slew"])
+        starts = found.setdefault(key, {})
+        start = point.get("start", "pulse")
+        if start in starts:
+            raise SearchError(f"{key[0]} after a {start} clock at CLK {key[1]} ns, RESET_B "
+                              f"{key[2]} ns appears twice")
+        starts[start] = point
+    return {key: max(starts.values(), key=lambda point: point["value"])
+            for key, starts in found.items()}
 
 
 def release_point(figures, job):
@@ -189,7 +223,7 @@ def release_point(figures, job):
     if not -job.relaxed < search.passing <= job.relaxed * (1 + 1e-6):
         raise SearchError(f"{job.name}: {job.kind} skew {search.passing} lies outside the "
                           f"relaxed skew {job.relaxed}")
-    return ReleasePoint(job=job.name, kind=job.kind, clk_slew=job.clk_slew,
+    return ReleasePoint(job=job.name, kind=job.kind, start=job.start, clk_slew=job.clk_slew,
                         reset_slew=job.reset_slew, reference=reference,
                         reference_doubled=doubled, value=search.passing, search=search,
                         transients=int(_figure(figures, f"{job.name}_count")))
@@ -197,14 +231,8 @@ def release_point(figures, job):
 
 def release_tables(points):
     """recovery and removal rise_constraint in ns, rows of CLK slew by columns of
-    RESET_B slew"""
-    lookup = {}
-    for point in points:
-        key = (point["kind"], point["clk_slew"], point["reset_slew"])
-        if key in lookup:
-            raise SearchError(f"{key[0]} point at CLK {key[1]} ns, RESET_B {key[2]} ns "
-                              f"appears twice")
-        lookup[key] = point
+    RESET_B slew, each the largest over the starts searched"""
+    lookup = largest(points)
     clk_index = sorted({point["clk_slew"] for point in points})
     reset_index = sorted({point["reset_slew"] for point in points})
     tables = {}
@@ -278,7 +306,8 @@ def release_constraints(cell, corner, view, pairs=None, workers=None, progress=T
                 failed.append({"kind": job.kind, "clk_slew": job.clk_slew,
                                "reset_slew": job.reset_slew, "error": str(error)})
                 continue
-            points.append({"job": point.job, "kind": point.kind, "clk_slew": point.clk_slew,
+            points.append({"job": point.job, "kind": point.kind, "start": point.start,
+                           "clk_slew": point.clk_slew,
                            "reset_slew": point.reset_slew, "value": point.value,
                            "reference": point.reference,
                            "reference_doubled": point.reference_doubled,

@@ -319,7 +319,9 @@ def _release(compare, release, lines):
     lines.append("")
     decks = sorted({_short(point["deck"]) for point in release["points"]})
     index = sorted({point["reset_slew"] for point in release["points"]})
-    lookup = {(p["kind"], p["clk_slew"], p["reset_slew"]): p for p in release["points"]}
+    from .release import largest
+
+    lookup = largest(release["points"])
     for kind in ("recovery", "removal"):
         lines.append(f"{kind.capitalize()} in ns from the {release['view']} view, rows of CLK "
                      f"slew by columns of RESET_B slew (ns), decks {', '.join(decks)}:")
@@ -504,11 +506,13 @@ def write_report(cell, corner, out=None):
                  "least the knee setup and at least the knee hold passes where the contour "
                  "falls.")
     data_arc = facts.arc(facts.data)
-    if data_arc.when:
+    if data_arc.sides:
         held = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in data_arc.sides)
+        written = (f"with when and sdf_cond \"{data_arc.when}\"" if data_arc.when else
+                   "without when, as the kit writes them, so that they pair with the kit's "
+                   "groups when both libraries are read")
         lines.append("")
-        lines.append(f"They are measured with {held} and written with when and sdf_cond "
-                     f"\"{data_arc.when}\".")
+        lines.append(f"They are measured with {held} and written {written}.")
     lines.append("")
     _views(compare, lines)
     _constraints(compare, lines)

@@ -72,22 +72,24 @@ def test_jobs_along_a_row():
     groups = release_jobs(pairs, RULES)
     assert [clk for clk, _ in groups] == [0.01, 0.5]
     jobs = groups[1][1]
-    assert [job.name for job in jobs] == ["rec10", "rem10", "rec11", "rem11", "rec12", "rem12"]
-    assert [job.reset_slew for job in jobs[::2]] == [0.01, 0.5, 1.5]
-    assert [job.kind for job in jobs[:2]] == ["recovery", "removal"]
-    assert [job.arc for job in jobs[:2]] == ["rise", "block"]
-    assert jobs[0].neighbour is None and jobs[1].neighbour is None
-    assert jobs[2].neighbour is jobs[0] and jobs[3].neighbour is jobs[1]
-    assert all(removal.twin is recovery for recovery, removal in zip(jobs[::2], jobs[1::2]))
+    assert [job.name for job in jobs] == ["rec10", "rem10", "rcs10", "rec11", "rem11", "rcs11",
+                                          "rec12", "rem12", "rcs12"]
+    assert [job.reset_slew for job in jobs[::3]] == [0.01, 0.5, 1.5]
+    assert [job.kind for job in jobs[:3]] == ["recovery", "removal", "recovery"]
+    assert [job.start for job in jobs[:3]] == ["pulse", "still", "still"]
+    assert [job.arc for job in jobs[:3]] == ["rise", "block", "rise"]
+    assert all(job.neighbour is None for job in jobs[:3])
+    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[3:]))
+    assert all(removal.twin is recovery for recovery, removal in zip(jobs[::3], jobs[1::3]))
     assert all(job.clk_slew == 0.5 for job in jobs)
 
 
 def test_scattered_pairs_in_one_deck():
     ((clk, jobs),) = release_jobs([(0.5, 0.5), (0.01, 1.5)], RULES, chain=False)
     assert clk is None
-    assert [job.name for job in jobs] == ["recx0", "remx0", "recx1", "remx1"]
+    assert [job.name for job in jobs] == ["recx0", "remx0", "rcsx0", "recx1", "remx1", "rcsx1"]
     assert all(job.neighbour is None for job in jobs)
-    assert (jobs[2].clk_slew, jobs[2].reset_slew) == (0.01, 1.5)
+    assert (jobs[3].clk_slew, jobs[3].reset_slew) == (0.01, 1.5)
 
 
 def test_search_brackets_along_the_row():
@@ -131,7 +133,8 @@ def test_each_rule_has_its_judge(search, judge):
 
 def test_removal_borrows_its_twins_reference():
     sections = job_sections(row_deck().text())
-    assert sorted(sections) == ["rec00", "rec01", "rec02", "rem00", "rem01", "rem02"]
+    assert sorted(sections) == ["rcs00", "rcs01", "rcs02", "rec00", "rec01", "rec02", "rem00",
+                                "rem01", "rem02"]
     for column in range(3):
         removal = [line.strip() for line in sections[f"rem0{column}"]]
         assert f"let e_ref = r_rec0{column}_ref" in removal
@@ -252,8 +255,9 @@ def test_q_outside_the_cleared_band_stops_the_deck(tmp_path, level):
 # figures
 
 def recovery_and_removal(clk=0.01, reset=0.5):
+    """the recovery after a clock pulse and the removal that borrows its reference"""
     ((_, jobs),) = release_jobs([(clk, reset)], RULES)
-    return jobs
+    return jobs[:2]
 
 
 def search_figures(search, passing, failing, width=None, valid=1):
@@ -405,8 +409,30 @@ def test_release_arcs_that_the_decks_cannot_run(name, changes, message):
 def test_scattered_pairs_in_decks_of_at_most_eight_pairs():
     pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(10)]
     groups = release_jobs(pairs, RULES, chain=False)
-    assert [len(jobs) for _, jobs in groups] == [16, 4]
+    assert [len(jobs) for _, jobs in groups] == [24, 6]
     names = [job.name for _, jobs in groups for job in jobs]
-    assert names[16:] == ["recx8", "remx8", "recx9", "remx9"]
+    assert names[24:] == ["recx8", "remx8", "rcsx8", "recx9", "remx9", "rcsx9"]
     assert all(job.twin is jobs[k - 1] for _, jobs in groups
                for k, job in enumerate(jobs) if job.kind == "removal")
+
+
+def test_each_start_in_its_job_constants():
+    sections = job_sections(row_deck().text())
+    assert "let e_pulse = 1.000000000e+00" in [line.strip() for line in sections["rec00"]]
+    assert "let e_pulse = 0.000000000e+00" in [line.strip() for line in sections["rem00"]]
+    assert "let e_pulse = 0.000000000e+00" in [line.strip() for line in sections["rcs00"]]
+
+
+def test_written_value_is_the_larger_start():
+    from kisetta.release import largest, release_tables
+    points = [{"kind": "recovery", "start": start, "clk_slew": 0.01, "reset_slew": 0.01,
+               "value": value} for start, value in (("pulse", -176e-12), ("still", -207e-12))]
+    points.append({"kind": "removal", "start": "still", "clk_slew": 0.01, "reset_slew": 0.01,
+                   "value": 276e-12})
+    assert largest(points)[("recovery", 0.01, 0.01)]["start"] == "pulse"
+    tables = release_tables(points)
+    assert tables["recovery"]["rise_constraint"] == [[pytest.approx(-0.176)]]
+    points[0]["value"], points[1]["value"] = -207e-12, -176e-12
+    assert release_tables(points)["recovery"]["rise_constraint"] == [[pytest.approx(-0.176)]]
+    with pytest.raises(SearchError, match="after a still clock .* appears twice"):
+        largest(points + points[1:2])
