@@ -297,6 +297,28 @@ def pulses_against_library(points, cell_results, pin, reference, notes):
     return failures
 
 
+def axes_against_cell(cell_results, facts, constraint_index, data_index, release_index,
+                      pulse_index):
+    """failures where a library's constraint and pulse axes are not the cell's grids"""
+    failures = []
+    wanted = [("setup_rising", facts.data, constraint_index, data_index),
+              ("hold_rising", facts.data, constraint_index, data_index)]
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        wanted += [("recovery_rising", "RESET_B", release_index, release_index),
+                   ("removal_rising", "RESET_B", release_index, release_index)]
+    for timing_type, pin, index_1, index_2 in wanted:
+        group = _group(cell_results, pin, timing_type)
+        if group["index_1"] != list(index_1) or group["index_2"] != list(index_2):
+            failures.append(f"{timing_type} on {pin} has axes {group['index_1']} by "
+                            f"{group['index_2']}, not the cell's grid")
+    for pin in facts.pulses:
+        group = _group(cell_results, pin, "min_pulse_width")
+        if group["index_1"] != list(pulse_index(pin)):
+            failures.append(f"min_pulse_width on {pin} has the index {group['index_1']}, not "
+                            f"the cell's")
+    return failures
+
+
 def _at(group, sense, clk, data):
     try:
         row = [round(x, 9) for x in group["index_1"]].index(round(clk, 9))

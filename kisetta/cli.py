@@ -158,14 +158,12 @@ def _offgrid(cell, args):
     # knees of both D pulses, with the side inputs held as the arc holds them
     data_arc = facts.arc(facts.data)
     # the pairs follow the axes that the written library holds
-    setup = [group for group in read_library(library, cell)["timing"]
-             if group["timing_type"] == "setup_rising"]
-    if len(setup) != 1:
-        raise CheckFailed(f"{library} has {len(setup)} setup_rising groups for {cell}")
-    if (setup[0]["index_1"] != flow.CONSTRAINT_INDEX
-            or setup[0]["index_2"] != flow.data_index(cell)):
-        raise CheckFailed(f"the setup_rising axes of {cell} in {library} are not the cell's "
-                          f"constraint grid")
+    from .checks import axes_against_cell
+    mismatches = axes_against_cell(read_library(library, cell), facts, flow.CONSTRAINT_INDEX,
+                                   flow.data_index(cell), flow.release_index(cell),
+                                   lambda pin: flow.pulse_index(cell, pin))
+    if mismatches:
+        raise CheckFailed(f"{library}, {cell}: " + "; ".join(mismatches))
     pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell),
                            base=flow.CONSTRAINT_INDEX)
     out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
@@ -206,11 +204,6 @@ def _offgrid(cell, args):
 
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
         index = flow.release_index(cell)
-        recovery = [group for group in read_library(library, cell)["timing"]
-                    if group["timing_type"] == "recovery_rising"]
-        if len(recovery) != 1 or recovery[0]["index_1"] != index or recovery[0]["index_2"] != index:
-            raise CheckFailed(f"the recovery_rising axes of {cell} in {library} are not the "
-                              f"cell's release grid")
         release_pairs = off_grid_pairs(index, index, base=flow.CONSTRAINT_INDEX)
         out = release_constraints(cell, args.corner, view, pairs=release_pairs,
                                   workers=args.workers, tag="releaseoffgrid", chain=False)
@@ -323,12 +316,16 @@ def _pulse_check(cell, args):
 
 
 def _other_arcs_against_library(cell, args, facts, results, view, notes):
-    """recovery, removal and pulse widths rerun at the slews of the given pairs"""
-    from .checks import CLOCK_TO_Q, pulses_against_library, release_against_library
+    """recovery, removal and pulse widths rerun at the slews of the given pairs, after
+    the library's axes are compared with the cell's grids"""
+    from .checks import (CLOCK_TO_Q, axes_against_cell, pulses_against_library,
+                         release_against_library)
     from .pulse import reset_pulse_widths
     from .release import release_constraints
 
-    failures = []
+    failures = axes_against_cell(results, facts, flow.CONSTRAINT_INDEX, flow.data_index(cell),
+                                 flow.release_index(cell),
+                                 lambda pin: flow.pulse_index(cell, pin))
     slews = sorted({clk for clk, _ in args.pair})
     out = flow.pulse_widths(cell, args.corner, view, index=slews, workers=1,
                             tag="pulse_knees", chain=False, progress=False)

@@ -525,3 +525,23 @@ def test_intervals_next_to_added_slews_meet_every_clock_midpoint():
     for data in (0.1125, 0.1375, 0.1625, 0.2125):
         assert {clk for clk, d in pairs if d == data} == set(midpoints(CONSTRAINT_INDEX))
     assert {clk for clk, d in pairs if d == 0.375} != set(midpoints(CONSTRAINT_INDEX))
+
+
+# the library's axes against the cell's grids
+
+def test_axes_against_cell():
+    from kisetta.cells import cell_facts
+    from kisetta.checks import axes_against_cell
+    facts = cell_facts("sky130_fd_sc_hd__dfrtp_4")
+    index = [0.01, 0.5, 1.5]
+    library = other_library()
+    library["timing"] += [
+        {"pin": "D", "related_pin": "CLK", "timing_type": kind, "index_1": index,
+         "index_2": index} for kind in ("setup_rising", "hold_rising")]
+    assert axes_against_cell(library, facts, index, index, index, lambda pin: index) == []
+    failures = axes_against_cell(library, facts, index, index, [0.01, 1.5], lambda pin: index)
+    assert [failure.split()[0] for failure in failures] == ["recovery_rising", "removal_rising"]
+    failures = axes_against_cell(library, facts, index, index, index,
+                                 lambda pin: index if pin == "CLK" else [0.01, 1.5])
+    assert failures == ["min_pulse_width on RESET_B has the index [0.01, 0.5, 1.5], not the "
+                        "cell's"]
