@@ -140,9 +140,9 @@ DFRTP_4 = Cell(
     data_index=(0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5),
     # the RESET_B pulse bends where it grows narrower than its full ramp, between
     # 0.25 and 0.75 ns, where the pulse index missed the off-grid bound by 5.86 ps
-    # the RESET_B pulse bends where it grows narrower than its full ramp: 0.375, 0.625
-    # and 1.25 ns were added after a 5.86 ps miss at 0.625 ns, and 0.5625 ns after a
-    # 4.82 ps miss there, where the slope steps from 0.94 to 1.09 ps per ps
+    # the RESET_B pulse bends between 0.25 and 0.75 ns: 0.375, 0.625 and 1.25 ns were
+    # added after a 5.86 ps miss at 0.625 ns, and 0.5625 ns after a 4.82 ps miss
+    # there, where the slope steps from 0.94 to 1.09 ps per ps
     pulse_index={"RESET_B": (0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.375, 0.5, 0.5625,
                              0.625, 0.75, 1.0, 1.25, 1.5)},
     # recovery and removal bend on both axes between 0.1 and 0.5 ns, where the
