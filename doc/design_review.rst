@@ -512,6 +512,116 @@ The per-cell D slews, the reading of the RESET_B pulse for the off-grid check an
      - The check refuses a library whose setup_rising axes are not the cell's grid.
      - ``kisetta offgrid``.
 
+Signoff's removal run of dfrtp_4
+--------------------------------
+
+The first ``signoff run`` of the library with both cells failed one arcs item (G-1). Its decks were not all kept, so the history was found by running the same pair in a deck of the project's own with the clock held low from the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - G-1
+     - signoff's removal run of dfrtp_4 at CLK 0.375 ns, RESET_B 0.5 ns found the cell still capturing at 469.9 ps, 5% past the written 447.5 ps, where the project's deck had run one CLK pulse during the reset and signoff starts from the operating point with the clock low.
+     - high
+     - Recovery is searched after both histories and the larger written; removal after the still clock (DR-26).
+     - ``signoff run`` after ``make lib report``.
+
+The release and RESET_B pulse axes of dfrtp_4
+---------------------------------------------
+
+The added recovery, removal and RESET_B pulse slews were given with the plan to a reviewer who had no part in them (C-1 to C-6), who compared OpenSTA's readings of the library with bilinear interpolation of the grid at all 136 off-grid rows and ran two release decks (about 127 CPU-s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - C-1
+     - The off-grid check could not see the slews it added: a RESET_B pulse table without 0.5625 ns passed it (worst 2.63 ps at 0.59375 ns) though 4.81 ps off at 0.5625 ns, and a removal table on the old axes passed (2.88 ps) though 3.40 ps optimistic at 0.375/0.375, because only the recovery axes were compared with the cell's grid.
+     - medium
+     - Every constraint and pulse axis of the library is compared with the cell's grids before the off-grid searches.
+     - tests/test_checks.py (``test_axes_against_cell``); ``kisetta offgrid``.
+   * - C-2
+     - The CI rerun at CLK 1.5 ns, RESET_B 0.5 ns reads only points common to the old and new axes, so a dfrtp_4 library on the old axes would pass CI.
+     - medium
+     - The rerun compares the library's axes with the cell's grids first.
+     - ``kisetta knees --all-arcs`` in ``make checks``.
+   * - C-3
+     - The check points beside the added slews lie close to the probes that placed them, so the check there adds little independent evidence (the largest error, recovery 2.74 ps at CLK 0.625 ns, RESET_B 0.1375 ns, is 91% of the bound).
+     - low
+     - Not changed.
+     - This table.
+   * - C-4
+     - The rule of meeting every midpoint of the other axis applied to added D and RESET_B slews only, so 20 of 24 pairs of the CLK midpoints beside added CLK slews were never met; direct runs at three of them gave 1.96, 2.08 and 2.46 ps.
+     - low
+     - Not changed.
+     - signoff/pending kisetta:dfrtp_4:release_offgrid_clock_rows.
+   * - C-5
+     - Past 1.5 ns OpenSTA extrapolates: at CLK 2.0 ns, RESET_B 0.5 ns the recovery read from the library was 10.35 ps optimistic.
+     - low
+     - Not built: no default_max_transition is written.
+     - signoff/pending kisetta:liberty:default_max_transition.
+   * - C-6
+     - The stated cause of the RESET_B pulse bend was misplaced: the pulse equals its full ramp near 0.41 ns, where the slope is smooth, and the step from 0.94 to 1.09 lies near 0.565 ns.
+     - low
+     - The plan's Grids and the table's comment were reworded.
+     - The plan, section Grids.
+
+The clock during the reset
+--------------------------
+
+The change of start histories was given with the plan to a reviewer who had no part in it (D-1 to D-6), who ran three release decks of dfrtp_4 with the sources rewritten for each history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Covered by
+   * - D-1
+     - The committed library and report held the pulse-start removal (447.5 ps at CLK 0.375 ns, RESET_B 0.5 ns), below signoff's 469.9 ps.
+     - high
+     - Rebuilt by ``make lib report`` with the still-clock removal.
+     - lib/tt/sky130_fd_sc_hd__dfrtp_4.lib, ``signoff run``.
+   * - D-2
+     - A RESET_B assertion edge 0.6 ns before the window, with CLK low, pulled the master's stack node to -0.14 V and gave removal 12.9 ps (0.01/0.01) and 13.0 ps (0.375/0.5) above the still start; the node recovers over tens of microseconds.
+     - medium
+     - Not built: that history is not searched.
+     - signoff/pending kisetta:dfrtp_4:reset_history.
+   * - D-3
+     - Four CLK pulses during the reset gave recovery 1.38 and 0.49 ps above one pulse.
+     - low
+     - Not built.
+     - signoff/pending kisetta:dfrtp_4:reset_history.
+   * - D-4
+     - Borrowing the pulse-start reference for the still-start removal: the references of six histories agreed within 0.008 ps, and the master had settled at the window end.
+     - none
+     - No change.
+     - This table.
+   * - D-5
+     - D low during the reset, or CLK high at the assertion: no larger value (the first run, the second reasoned).
+     - none
+     - No change.
+     - This table.
+   * - D-6
+     - The kit's recovery (-217.7 ps) and removal (301.1 ps) at 0.01/0.01 lie beyond every history tried, in the direction of the assertion edge (inferred only).
+     - low
+     - Not changed.
+     - This table.
+
 Fault runs
 ----------
 

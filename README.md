@@ -58,9 +58,14 @@ OpenSTA pairs a timing group of the cell read last with the earlier cell's only 
 
 `kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
 
-The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit BESIDE_COMMIT, on the libraries that lib/ holds.
+The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit e53d971, on the libraries that lib/ holds.
 
-BESIDE_TABLE
+| Cell | Order read | setup rise | setup fall | hold rise | hold fall | tables used | warning lines |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 | kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 0 |
+| dfxtp_1 | Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 0 |
+| dfrtp_4 | kit, then Kisetta | 0.874711 | 1.099204 | 0.428784 | 0.301796 | Kisetta's | 0 |
+| dfrtp_4 | Kisetta, then kit | 0.153774 | 0.502895 | -0.113153 | -0.384149 | kit's | 0 |
 
 The library of commit d013b0b, which had no min_pulse_width group, drew warning 1111 twice in each order ("timing group width not found"), and OpenSTA then kept the pulse width check of the library read first.
 
@@ -83,7 +88,7 @@ The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the 
 
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
-Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of its recovery twin. The block rule's figure is Q's largest distance from 0 V over that window. Each deck first checks that the stored-value net is cleared before the first of the two edges. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high with CLK low, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, on the kit's 7 by 7 grid of RESET_B slew and load.
+Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of its recovery twin. The block rule's figure is Q's largest distance from 0 V over that window. Each deck first checks that the stored-value net is cleared before the first of the two edges. Both arcs depend on the clock during the reset: recovery is searched after one CLK pulse during the reset and after a clock held low, and the larger is written; removal is searched after a clock held low, which gave it 63 to 135 ps larger than the pulse did at five probed pairs. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high with CLK low, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, on the kit's 7 by 7 grid of RESET_B slew and load.
 
 ## Results of the default sample
 
@@ -107,6 +112,28 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
 
 The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
+
+## Results of dfrtp_4
+
+The figures below come from `make lib report` at commit e53d971 on this machine (`kisetta all` with both cells, then `kisetta report`); reports/dfrtp_4_tt.md holds the full tables and the deck keys.
+
+| Figure | Result | Bound |
+|---|---|---|
+| pooled median error of the six delay and slew tables against the kit (CLK to Q and RESET_B to Q clear), extracted view | 2.8% (clear cell_fall 0.8%, clear fall_transition 5.6%) | 10% |
+| the same, plain view | 20.1% | 25% |
+| netlist view the library is written from | extracted | |
+| worst off-grid knee against OpenSTA's reading of the library, 40 pairs | 2.55 ps (setup rise_constraint at CLK 0.175 ns, D 0.1125 ns) | 3 ps |
+| worst off-grid CLK pulse width, 10 slews | 1.99 ps (high pulse at CLK 0.2125 ns) | 3 ps |
+| worst off-grid recovery or removal, 68 pairs | 2.74 ps (recovery at CLK 0.625 ns, RESET_B 0.1375 ns) | 3 ps |
+| worst off-grid RESET_B pulse width, 14 slews | 1.13 ps (at 0.03 ns) | 3 ps |
+| constraint asymptotes against the kit, extracted view, per arc | setup rise 18.9%, setup fall 9.2%, hold rise 20.3%, hold fall 5.8% | reported against 25% |
+| recovery and removal against the kit, extracted view | 15.7% and 4.1% | reported against 25% |
+| pulse widths at 0.01 ns: CLK high, CLK low, RESET_B low (kit) | 194.36, 234.28, 345.21 ps (197.25, 210.43, 321.38 ps) | |
+| reading order beside the kit's library | Kisetta's setup and hold in use with the kit's library read first, the kit's with it read second, no warning in either order | |
+| transients: 8 by 11 constraint grid, 11 by 11 release grid (three searches a pair), CLK and RESET_B pulses | 8,337 in 16 decks, 4,675 in 11 decks, 517 and 203 | |
+| `signoff run signoff/kisetta_tt.toml` on both committed libraries, at commit e53d971 | SIGNOFF PASS, with the four planted faults caught (fault checks 154 s) | |
+
+Removal lies on the point where Q first stays cleared; the block rule reads Q only (review Q-4 in doc/design_review.rst). The histories of the reset that are not searched, the side states of the RESET_B arcs and the plain view's one relaxed-skew miss stand on signoff/pending.
 
 ## Search cost
 
@@ -137,7 +164,8 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | default sample: constraint grid, other view's asymptotes, off-grid pairs | yes | 128 + 18 + 26 | 24 | 8,712 (counted) | 0.321 | 25.2 |
 | default sample: pulse widths on the grid and at the off-grid slews | yes | | 8 | 1,171 (counted) | 0.321 | 3.8 |
 | default sample: direct pulse runs, the reading order, delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
-| other cells: one grid pair per constrained arc, unseeded | no | 24 | 24 (one an arc) | 1,140 (47.5 a knee) | 0.297 | 4.7 |
+| dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker | yes | 2 | 8 | 240 (counted) | | 3.0 (measured, 2 min 57 s on one core) |
+| the four cells not built: one grid pair per constrained arc, unseeded | no | 20 | 20 (one an arc) | 950 (47.5 a knee) | 0.297 | 3.9 |
 | mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 12,936 (33 a seeded knee) | 0.297 | 35.8 |
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
