@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import bench, flow, kit
-from .checks import (OFF_GRID_BOUND, OFF_GRID_PAIRS, OFF_GRID_PULSE_SLEWS, CheckFailed,
+from .checks import (OFF_GRID_BOUND, OFF_GRID_PULSE_SLEWS, CheckFailed,
                      midpoints, off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
                      release_off_grid_errors, reset_pulse_off_grid_errors)

@@ -4,8 +4,7 @@ from . import kit
 from .contour import Search, SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP, ConstraintDeck, DeckError,
                    ramp, relaxed_skew, render)
-from .flow import (CONSTRAINT_INDEX, FlowError, _ports, check_cell, netlist, release_index,
-                   results_dir,
+from .flow import (FlowError, _ports, check_cell, netlist, release_index, results_dir,
                    state_net, write_json)
 from .ngspice import run_many
 

@@ -170,7 +170,7 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-`.ci/run` in a fresh clone of commit d9d0423, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 36 min 10 s (854 tests, worst off-grid error 2.83 ps and 1.55 ps for the pulse widths, worst timed-path error 3.20%, SIGNOFF PASS with the four faults caught in 200 s). The same run at commit 9509f11, before the pulse widths, the direct pulse runs, the reading order and the fourth fault, took 34 min 55 s; the run was not repeated, so how much of the 1 min 15 s is the machine's own spread (see the bench's CPU noise above) is not known. Adding the two parts not yet built to the measured time gives about 77 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 60 minutes, at the limit. The projection stands on signoff/pending.
+`.ci/run` in a fresh clone of commit ab18758, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 41 min 51 s (1,111 tests, worst off-grid error of dfxtp_1 2.83 ps and 1.55 ps for its pulse widths, worst timed-path error 3.20%, the dfrtp_4 rerun in agreement with its committed library, SIGNOFF PASS on both libraries with the four faults caught in 244 s). Clean-clone runs of earlier commits took 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes. Adding the parts not yet built (the four other cells, 3.9 minutes, and the mismatch part) to the measured time gives about 82 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 65 minutes, still past the limit. The projection stands on signoff/pending.
 
 ## Layout
 
