@@ -138,8 +138,6 @@ DFRTP_4 = Cell(
     # the hold of the D rise pulse dips between D slews of 0.1 and 0.25 ns, where
     # the plain index missed the off-grid bound (3.49 ps at CLK 0.625, D 0.175 ns)
     data_index=(0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5),
-    # the RESET_B pulse bends where it grows narrower than its full ramp, between
-    # 0.25 and 0.75 ns, where the pulse index missed the off-grid bound by 5.86 ps
     # the RESET_B pulse bends between 0.25 and 0.75 ns: 0.375, 0.625 and 1.25 ns were
     # added after a 5.86 ps miss at 0.625 ns, and 0.5625 ns after a 4.82 ps miss
     # there, where the slope steps from 0.94 to 1.09 ps per ps

@@ -1,3 +1,5 @@
+from .cells import CLOCK_TO_Q
+
 OFF_GRID_BOUND = 3e-12
 REBUILT_FRACTION = 0.01
 REBUILT_FLOOR = 0.5e-12
@@ -41,9 +43,20 @@ WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",
            ("fall", "setup"): "setup_fall", ("fall", "hold"): "hold_rise"}
 
 
-# the delay group and table that a D pulse's reference delay is compared with
-CLOCK_TO_Q = {"rise": ("rising_edge", "CLK", "cell_rise"),
-              "fall": ("rising_edge", "CLK", "cell_fall")}
+
+
+def _largest_release(points):
+    """the written value of each (kind, CLK slew, RESET_B slew): the largest over the
+    starts searched, each start once"""
+    measured, seen = {}, set()
+    for point in points:
+        key = (point["kind"], point["clk_slew"], point["reset_slew"])
+        start = point.get("start", "pulse")
+        if key + (start,) in seen:
+            raise CheckFailed(f"release point {key} after a {start} clock was measured twice")
+        seen.add(key + (start,))
+        measured[key] = max(point["value"], measured.get(key, point["value"]))
+    return measured
 
 
 class CheckFailed(Exception):
@@ -129,15 +142,7 @@ def release_off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
     library at the same (CLK slew, RESET_B slew) pairs"""
     if len(written) != len(pairs):
         raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(pairs)} pairs")
-    measured, seen = {}, set()
-    for point in points:
-        key = (point["kind"], point["clk_slew"], point["reset_slew"])
-        start = point.get("start", "pulse")
-        if key + (start,) in seen:
-            raise CheckFailed(f"release point {key} after a {start} clock was measured twice")
-        seen.add(key + (start,))
-        # the written value is the largest over the starts searched
-        measured[key] = max(point["value"], measured.get(key, point["value"]))
+    measured = _largest_release(points)
     rows = []
     for (clk, reset), figures in zip(pairs, written):
         for kind in ("recovery", "removal"):
@@ -254,11 +259,7 @@ def release_against_library(points, cell_results, reference, notes):
     """rerun recovery and removal against the library's rise_constraint tables; the
     recovery reference is compared with its delay table where the grid has the slew"""
     failures = []
-    written = {}
-    for point in points:
-        key = (point["kind"], point["clk_slew"], point["reset_slew"])
-        written[key] = max(point["value"], written.get(key, point["value"]))
-    for (kind, clk, reset), measured in sorted(written.items()):
+    for (kind, clk, reset), measured in sorted(_largest_release(points).items()):
         group = _group(cell_results, "RESET_B", f"{kind}_rising")
         value = _at(group, "rise_constraint", clk, reset) * 1e-9
         _compare(failures, f"{kind} at CLK {clk} ns, RESET_B {reset} ns", measured, value)
