@@ -14,7 +14,7 @@ xdut %{connections} %{cell}
 * clock and data are rewritten by alter before every run; the data pulse is
 * the sum of two ramps so that overlapping edges give a runt, not a moved edge
 vclk clk 0 pwl(0 0 1n 0)
-vd1 d dm pwl(0 0 1n 0)
+vd1 %{pin_net} dm pwl(0 0 1n 0)
 vd2 dm 0 pwl(0 0 1n 0)
 
 .control

@@ -29,7 +29,7 @@ if e_tlast lt (e_tend * (1 - 1e-5))
   quit
 end
 meas tran e_q0 find v(q) at=$&e_t0
-if abs(e_q0 - e_v0) gt (0.1 * vdd)
-  echo "kisetta_error %{search} Q holds $&e_q0 V before the first data edge, not the stored $&e_v0 V"
+if abs(e_q0 - %{stored}) gt (0.1 * vdd)
+  echo "kisetta_error %{search} Q holds $&e_q0 V before the first data edge, not the stored $&%{stored} V"
   quit
 end

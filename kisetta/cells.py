@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from .roles import ROLES
@@ -21,9 +22,29 @@ class ConstraintArc:
     sdf_cond: str = None
     # levels of the other inputs while the arc is measured
     sides: tuple = ()
+    # inputs that the condition leaves free; the arc is measured with each low and
+    # high and the larger constraint is written (DR-21)
+    free: tuple = ()
+    # the Q edge captured by each edge of the pulsed pin, where it is not the same
+    # edge (the stored value is then the pin's pulse level, not its start level)
+    captures: dict = None
     # the delay group, its table and the index axis that the reference delay is
-    # compared with, for the captured edge of each D pulse (DR-20)
+    # compared with, for the captured edge of each pulse (DR-20)
     reference: dict = field(default_factory=dict)
+
+    def states(self):
+        """every side state that the condition allows, the held levels first"""
+        held = {pin for pin, _ in self.sides}
+        if held & set(self.free) or len(set(self.free)) != len(self.free):
+            raise CellError(f"arc {self.name}: a free input is also held or repeated")
+        return [tuple(self.sides) + tuple(zip(self.free, levels))
+                for levels in itertools.product((0, 1), repeat=len(self.free))]
+
+    def captured(self, edge):
+        """the Q edge that a pulse of the pin starting with this edge captures"""
+        if edge not in ("rise", "fall"):
+            raise CellError(f"arc {self.name}: unknown pulse edge {edge!r}")
+        return (self.captures or {}).get(edge, edge)
 
 
 @dataclass(frozen=True)
@@ -83,7 +104,7 @@ class Cell:
 
 # testbench nets of every pin; supplies tie to the rails
 BENCH_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr",
-              "VPWR": "vpwr", "RESET_B": "rb"}
+              "VPWR": "vpwr", "RESET_B": "rb", "SCD": "scd", "SCE": "sce"}
 
 CLOCK_TO_Q = {"rise": ("rising_edge", "CLK", "cell_rise"),
               "fall": ("rising_edge", "CLK", "cell_fall")}
@@ -148,7 +169,42 @@ DFRTP_4 = Cell(
     release_index=(0.01, 0.05, 0.1, 0.175, 0.25, 0.375, 0.5, 0.75, 1.0, 1.25, 1.5),
 )
 
-CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4)}
+SDFXTP_1 = Cell(
+    name="sky130_fd_sc_hd__sdfxtp_1",
+    pins=(("CLK", "input"), ("D", "input"), ("SCD", "input"), ("SCE", "input"),
+          ("VGND", "ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "power"),
+          ("Q", "output")),
+    storage="flip-flop", clock="CLK", related_edge="rising", data="D", output="Q",
+    # the slave latch net that drives the output inverter pair, at Q's level
+    state_net="a_1349_413",
+    start="a first CLK pulse of fast edges loads the value opposite to the one captured, "
+          "with the pulsed pin at its start level and the other inputs held",
+    ff={"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},
+    constraints=(
+        ConstraintArc("D", "pulse", "D", "CLK", "capture", ("setup_rising", "hold_rising"),
+                      when="!SCE", sdf_cond="SCE == 1'b0", sides=(("SCE", 0),),
+                      free=("SCD",), reference=CLOCK_TO_Q),
+        ConstraintArc("SCD", "pulse", "SCD", "CLK", "capture",
+                      ("setup_rising", "hold_rising"), when="SCE", sdf_cond="SCE == 1'b1",
+                      sides=(("SCE", 1),), free=("D",), reference=CLOCK_TO_Q),
+        # SCE rising selects SCD low over D high, so Q captures a fall (review R-2)
+        ConstraintArc("SCE_D", "pulse", "SCE", "CLK", "capture",
+                      ("setup_rising", "hold_rising"), when="D&!SCD",
+                      sdf_cond="D == 1'b1 && SCD == 1'b0", sides=(("D", 1), ("SCD", 0)),
+                      captures={"rise": "fall", "fall": "rise"}, reference=CLOCK_TO_Q),
+        ConstraintArc("SCE_SCD", "pulse", "SCE", "CLK", "capture",
+                      ("setup_rising", "hold_rising"), when="!D&SCD",
+                      sdf_cond="D == 1'b0 && SCD == 1'b1", sides=(("D", 0), ("SCD", 1)),
+                      reference=CLOCK_TO_Q),
+    ),
+    delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate",
+                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                     sides=(("SCD", 0), ("SCE", 0))),),
+    pulses={"CLK": ("high", "low")},
+    capacitance_pins=("CLK", "D", "SCD", "SCE"),
+)
+
+CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4, SDFXTP_1)}
 
 
 def cell_facts(name):

@@ -111,10 +111,15 @@ class ConstraintDeck:
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section,
                  pdk_root, arc, state_net, pushout=0.10, load=LOAD, tmax=TMAX,
                  connections=None, ports=None, title="", init_gap=INIT_GAP,
-                 init_high=INIT_HIGH, secant=True, sides=()):
+                 init_high=INIT_HIGH, secant=True, sides=(), pin="D", captured=None):
         if arc not in ("rise", "fall"):
             raise DeckError(f"unknown pulse arc {arc!r}")
         self.arc = arc
+        # the pulsed pin and the Q edge that its pulse captures
+        self.pulsed = pin
+        self.captured = captured or arc
+        if self.captured not in ("rise", "fall"):
+            raise DeckError(f"unknown captured Q edge {self.captured!r}")
         self.secant = secant
         self.state_net = state_net
         self.init_gap = init_gap
@@ -135,12 +140,17 @@ class ConstraintDeck:
         self.title = title
         # side inputs held by DC sources while the arc is measured
         self.sides = tuple(sides)
+        if pin not in self.connections:
+            raise DeckError(f"pulsed pin {pin} has no testbench net")
+        if pin in dict(self.sides):
+            raise DeckError(f"pulsed pin {pin} is also held as a side input")
         self.jobs = []
         self.vectors = ["e_count"]
 
     def add(self, job):
         if job.arc != self.arc:
-            raise DeckError(f"a D {self.arc} deck cannot hold the D {job.arc} job {job.name}")
+            raise DeckError(f"a {self.pulsed} {self.arc} deck cannot hold the {self.pulsed} "
+                            f"{job.arc} job {job.name}")
         if any(j.name == job.name for j in self.jobs):
             raise DeckError(f"job {job.name} appears twice")
         self.jobs.append(job)
@@ -152,10 +162,12 @@ class ConstraintDeck:
         return name
 
     def _stimulus(self, search):
-        return render("stimulus.inc", search=search, tstep=TSTEP)
+        # Q starts at the pin's start level unless the pulse captures the other edge
+        stored = "e_v0" if self.captured == self.arc else "e_v1"
+        return render("stimulus.inc", search=search, tstep=TSTEP, stored=stored)
 
     def _evaluate(self, search, arc):
-        judge = template(f"judge_{arc}.inc").template
+        judge = template(f"judge_{self.captured}.inc").template
         text = render("evaluate.inc", search=search,
                       stimulus=indent(self._stimulus(search)),
                       judge=indent(judge.rstrip("\n")))
@@ -166,7 +178,7 @@ class ConstraintDeck:
         lines = [f"let e_ts = {skew:.6e}", f"let e_th = {skew:.6e}", "let e_settle = 3e-9"]
         lines.append(render("reference.inc", search=f"{job.name}_{suffix}",
                             stimulus=self._stimulus(f"{job.name}_{suffix}"),
-                            qedge="rise" if job.arc == "rise" else "fall",
+                            qedge=self.captured,
                             result=result))
         return "\n".join(lines)
 
@@ -219,8 +231,8 @@ class ConstraintDeck:
         job.searches = []
         relaxed = job.relaxed
         relaxed_text = f"{relaxed:.6e}"
-        parts = [f"* job {job.name}: D {job.arc}, CLK slew {job.clk_slew} ns, "
-                 f"D slew {job.data_slew} ns", self._job_constants(job), "let e_count = 0"]
+        parts = [f"* job {job.name}: {self.pulsed} {job.arc}, CLK slew {job.clk_slew} ns, "
+                 f"{self.pulsed} slew {job.data_slew} ns", self._job_constants(job), "let e_count = 0"]
         for name in ("e_ts", "e_th", "e_settle", "e_ref", "e_tq", "e_tclk", "e_edge", "e_q0", "e_t1s",
                      "e_t1e", "e_t2s", "e_t2e", "e_c0", "e_c1", "e_last", "e_tend",
                      "e_tlast", "e_tj", "e_ok", "e_in", "e_tf", "e_tail", "e_fig",
@@ -369,6 +381,7 @@ class ConstraintDeck:
                       fixture="\n".join([f"cq q 0 {self.load:.6e}"]
                                         + side_sources(self.sides, self.vdd)),
                       declarations=declarations, pushout=f"{self.pushout:g}",
-                      q_start=f"{0.0 if self.arc == 'rise' else self.vdd:g}",
+                      q_start=f"{0.0 if self.captured == 'rise' else self.vdd:g}",
+                      pin_net=self.connections[self.pulsed],
                       state_net=self.state_net,
                       tmax=f"{self.tmax:.3e}", jobs=jobs)

@@ -225,11 +225,32 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     return groups
 
 
-def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
-                progress=True, tag="grid", pushout=0.10, chain=True, knee=True, strict=True):
-    """knees, asymptotes and contours of both D pulses at each slew pair"""
+def pulse_states(cell, names=None):
+    """every pulse arc of the cell, or the named ones, with each side state it is measured at"""
     facts = check_cell(cell)
-    sides = facts.arc(facts.data).sides
+    arcs = facts.pulse_arcs()
+    if names is not None:
+        known = [arc.name for arc in arcs]
+        unknown = [name for name in names if name not in known]
+        if unknown or not names:
+            raise FlowError(f"{cell} has no pulse arc {', '.join(unknown) or '(none given)'}; "
+                            f"its pulse arcs are {', '.join(known)}")
+        arcs = [arc for arc in arcs if arc.name in names]
+    try:
+        return [(arc, state) for arc in arcs for state in arc.states()]
+    except CellError as error:
+        raise FlowError(str(error)) from None
+
+
+def state_text(state):
+    return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state)
+
+
+def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
+                progress=True, tag="grid", pushout=0.10, chain=True, knee=True, strict=True,
+                arcs=None):
+    """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
+    at every side state that the arc's condition allows"""
     corner = kit.corner(corner_name)
     if pairs is None:
         pairs = [(c, d) for c in CONSTRAINT_INDEX for d in data_index(cell)]
@@ -238,21 +259,26 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     path = netlist(cell, view)
     ports = _ports(cell, view)
     decks, jobs = [], []
-    for arc, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain,
-                                           knee=knee):
-        title = f"D {arc} CLK {clk} ns" if clk is not None else f"D {arc} scattered pairs"
-        deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                              corner.section, kit.kit_root().parent, arc,
-                              state_net(cell, view), pushout=pushout, ports=ports, title=title,
-                              sides=sides)
-        for job in group:
-            deck.add(job)
-        text = deck.text()
-        decks.append(group)
-        jobs.append({"deck_text": text, "files": [path]})
+    for pulse_arc, state in pulse_states(cell, arcs):
+        # a deck of an arc with one state keeps the title that dfxtp_1's decks have
+        several = pulse_arc.free or pulse_arc.name != pulse_arc.pin
+        label = f" ({pulse_arc.name}, {state_text(state)})" if several else ""
+        for edge, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain,
+                                                knee=knee):
+            title = (f"{pulse_arc.pin} {edge} CLK {clk} ns" if clk is not None
+                     else f"{pulse_arc.pin} {edge} scattered pairs") + label
+            deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,
+                                  corner.temperature, corner.section, kit.kit_root().parent,
+                                  edge, state_net(cell, view), pushout=pushout, ports=ports,
+                                  title=title, sides=state, pin=pulse_arc.pin,
+                                  captured=pulse_arc.captured(edge))
+            for job in group:
+                deck.add(job)
+            decks.append((pulse_arc, state, group))
+            jobs.append({"deck_text": deck.text(), "files": [path]})
     results = run_many(jobs, workers=workers, progress=progress)
     points, failed = [], []
-    for group, result in zip(decks, results):
+    for (pulse_arc, state, group), result in zip(decks, results):
         for job in group:
             try:
                 point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
@@ -261,10 +287,13 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
                 # a comparison-only run keeps the other points and lists the miss
                 if strict:
                     raise
-                failed.append({"arc": job.arc, "clk_slew": job.clk_slew,
+                failed.append({"name": pulse_arc.name, "state": [list(s) for s in state],
+                               "arc": job.arc, "clk_slew": job.clk_slew,
                                "data_slew": job.data_slew, "error": str(error)})
                 continue
-            points.append(point_record(point, result.key))
+            points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,
+                           "state": [list(s) for s in state],
+                           **point_record(point, result.key)})
     data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
             "points": points, "failed": failed}
     out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
@@ -280,27 +309,36 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
     if facts.clock not in facts.pulses:
         raise FlowError(f"{cell}: the table of cell facts lists no {facts.clock} pulse")
     pulses = facts.pulses[facts.clock]
-    sides = facts.arc(facts.data).sides
+    # the D edges are the data, at every state that D's condition allows
+    data_arc = facts.arc(facts.data)
+    try:
+        states = data_arc.states()
+    except CellError as error:
+        raise FlowError(str(error)) from None
     corner = kit.corner(corner_name)
     index = list(index or PULSE_INDEX)
     path = netlist(cell, view)
     ports = _ports(cell, view)
     groups, jobs = [], []
-    for pulse, arc, group in pulse_jobs(index, pulses=pulses, chain=chain):
-        deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                         corner.section, kit.kit_root().parent, arc, state_net(cell, view),
-                         pushout=pushout, ports=ports, title=f"CLK {pulse} pulse, D {arc}",
-                         pulse=pulse, sides=sides)
-        for job in group:
-            deck.add(job)
-        groups.append(group)
-        jobs.append({"deck_text": deck.text(), "files": [path]})
+    for state in states:
+        label = f", {state_text(state)}" if data_arc.free else ""
+        for pulse, arc, group in pulse_jobs(index, pulses=pulses, chain=chain):
+            deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
+                             corner.section, kit.kit_root().parent, arc, state_net(cell, view),
+                             pushout=pushout, ports=ports,
+                             title=f"CLK {pulse} pulse, D {arc}{label}", pulse=pulse,
+                             sides=state)
+            for job in group:
+                deck.add(job)
+            groups.append((state, group))
+            jobs.append({"deck_text": deck.text(), "files": [path]})
     results = run_many(jobs, workers=workers, progress=progress)
     points = []
-    for group, result in zip(groups, results):
+    for (state, group), result in zip(groups, results):
         for job in group:
             point = pulse_point(result.figures, job)
-            points.append({"pin": facts.clock, "pulse": point.pulse, "arc": point.arc,
+            points.append({"pin": facts.clock, "state": [list(s) for s in state],
+                           "pulse": point.pulse, "arc": point.arc,
                            "clk_slew": point.clk_slew, "data_slew": point.data_slew,
                            "reference": point.reference,
                            "reference_doubled": point.reference_doubled,
@@ -328,17 +366,45 @@ def point_record(point, key):
                          for name, s in point.searches.items()}}
 
 
-def constraint_tables(points, index=None, value="knee"):
-    """setup_rising and hold_rising tables in ns from a list of point records"""
+def largest_over_states(points, name=None):
+    """one point per edge and slew pair of an arc, with the larger setup and hold values
+    over the side states that its condition leaves free (DR-21)"""
+    values = ("knee_setup", "knee_hold", "setup_asymptote", "hold_asymptote")
+    chosen = {}
+    for p in points:
+        if name is not None and p.get("name") != name:
+            continue
+        key = (p.get("name"), p["arc"], p["clk_slew"], p["data_slew"])
+        state = tuple(tuple(s) for s in p.get("state", ()))
+        entry = chosen.setdefault(key, {"states": set(), "point": dict(p)})
+        if state in entry["states"]:
+            raise FlowError(f"slew pair {key[1:]} of arc {key[0]} appears twice at one "
+                            f"side state")
+        entry["states"].add(state)
+        for field in values:
+            if p.get(field) is not None and (entry["point"].get(field) is None
+                                             or p[field] > entry["point"][field]):
+                entry["point"][field] = p[field]
+    counts = {len(entry["states"]) for entry in chosen.values()}
+    if len(counts) > 1:
+        raise FlowError(f"arc {name}: the slew pairs were searched at unequal numbers of "
+                        f"side states {sorted(counts)}")
+    return [entry["point"] for entry in chosen.values()]
+
+
+def constraint_tables(points, index=None, value="knee", name=None):
+    """setup_rising and hold_rising tables in ns from a list of point records, for one
+    pulse arc where the records hold several"""
+    names = {p.get("name") for p in points}
+    if name is None and len(names) > 1:
+        raise FlowError(f"the points hold arcs {sorted(map(str, names))}; name one")
+    points = largest_over_states(points, name)
+    if not points:
+        raise FlowError(f"no points of arc {name}")
     if index is None:
         index = sorted({p["clk_slew"] for p in points})
     data_index = sorted({p["data_slew"] for p in points})
-    lookup = {}
-    for p in points:
-        key = (p["arc"], p["clk_slew"], p["data_slew"])
-        if key in lookup:
-            raise FlowError(f"slew pair {key} appears twice")
-        lookup[key] = p
+    lookup = {(p["arc"], p["clk_slew"], p["data_slew"]): p for p in points}
     setup = {"rise_constraint": [], "fall_constraint": []}
     hold = {"rise_constraint": [], "fall_constraint": []}
     for clk in index:
@@ -355,7 +421,7 @@ def constraint_tables(points, index=None, value="knee"):
             else:
                 rise_setup, rise_hold = rise["setup_asymptote"], rise["hold_asymptote"]
                 fall_setup, fall_hold = fall["setup_asymptote"], fall["hold_asymptote"]
-            # a rising pulse sets up on D rising and is held by D falling
+            # a rising pulse sets up on its pin rising and is held by its pin falling
             rows["sr"].append(rise_setup * 1e9)
             rows["hf"].append(rise_hold * 1e9)
             rows["sf"].append(fall_setup * 1e9)
@@ -418,10 +484,11 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     pulse = _searched(cell, corner_name, view, "pulse", pushout, "pulse widths")
     tables = delays["tables"]
     capacitance = delays["capacitance"]
-    clk_index, data_index, setup, hold = constraint_tables(grid["points"])
-    data_arc = facts.arc(facts.data)
-    conditions = {key: value for key, value in (("when", data_arc.when),
-                                                 ("sdf_cond", data_arc.sdf_cond)) if value}
+    searched = {p.get("name") for p in grid["points"]}
+    pulse_arcs = facts.pulse_arcs()
+    if searched != {arc.name for arc in pulse_arcs}:
+        raise FlowError(f"{cell}: the grid holds arcs {sorted(map(str, searched))}, the cell "
+                        f"has {[arc.name for arc in pulse_arcs]}")
     timing = [
         {"pin": pins["output"], "related_pin": pins["clock"], "timing_type": "rising_edge",
          "timing_sense": "non_unate", "index_1": tables["index_1"],
@@ -436,12 +503,16 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
         if arc.timing_type not in written:
             raise FlowError(f"{cell}: the delay results hold no {arc.timing_type} arc")
         timing.append(written[arc.timing_type])
-    timing += [
-        {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "setup_rising",
-         **conditions, "index_1": clk_index, "index_2": data_index, **setup},
-        {"pin": pins["data"], "related_pin": pins["clock"], "timing_type": "hold_rising",
-         **conditions, "index_1": clk_index, "index_2": data_index, **hold},
-    ]
+    for arc in pulse_arcs:
+        clk_index, data_index, setup, hold = constraint_tables(grid["points"], name=arc.name)
+        conditions = {key: value for key, value in (("when", arc.when),
+                                                     ("sdf_cond", arc.sdf_cond)) if value}
+        timing += [
+            {"pin": arc.pin, "related_pin": arc.related, "timing_type": "setup_rising",
+             **conditions, "index_1": clk_index, "index_2": data_index, **setup},
+            {"pin": arc.pin, "related_pin": arc.related, "timing_type": "hold_rising",
+             **conditions, "index_1": clk_index, "index_2": data_index, **hold},
+        ]
     release = [arc for arc in facts.constraints if arc.kind in ("recovery", "removal")]
     if release:
         points = _searched(cell, corner_name, view, "release", pushout,

@@ -218,13 +218,20 @@ def pulse_point(figures, job):
 
 def pulse_tables(points, index, pulses=PULSES, arcs=("rise", "fall")):
     """min_pulse_width rise_constraint (high) and fall_constraint (low) in ns, each the
-    larger width over the output edges searched"""
+    larger width over the output edges and side states searched"""
     lookup = {}
+    states = {}
     for point in points:
+        state = tuple(tuple(s) for s in point.get("state", ()))
         key = (point["pulse"], point["arc"], point["clk_slew"])
-        if key in lookup:
+        seen = states.setdefault(key, set())
+        if state in seen:
             raise SearchError(f"pulse width {key} appears twice")
-        lookup[key] = point
+        seen.add(state)
+        if key not in lookup or point["width"] > lookup[key]["width"]:
+            lookup[key] = point
+    if len({len(seen) for seen in states.values()}) > 1:
+        raise SearchError("the pulse widths were searched at unequal numbers of side states")
     tables = {}
     for pulse, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
         if pulse not in pulses:

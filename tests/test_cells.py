@@ -41,8 +41,9 @@ def test_unknown_cell():
 def test_side_sources():
     assert side_sources((("RESET_B", 1),), 1.8) == ["vrb rb 0 1.8"]
     assert side_sources((("D", 0),), 1.8) == ["vd d 0 0"]
-    with pytest.raises(CellError, match="SCE has no testbench net"):
-        side_sources((("SCE", 0),), 1.8)
+    assert side_sources((("SCE", 0), ("SCD", 1)), 1.8) == ["vsce sce 0 0", "vscd scd 0 1.8"]
+    with pytest.raises(CellError, match="GATE has no testbench net"):
+        side_sources((("GATE", 0),), 1.8)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -75,3 +76,56 @@ def test_signoff_configuration_lists_the_cells_of_the_table():
     assert rebuilt == ["lib/tt/sky130_fd_sc_hd__dfxtp_1.lib"]
     for cell in CELLS:
         assert (root / "lib" / "tt" / f"{cell}.lib").is_file()
+
+
+def _next_state(expression, levels):
+    """evaluate an ff next_state string of &, | and ! on 0 and 1 levels"""
+    text = expression.replace("&", " and ").replace("|", " or ").replace("!", " not ")
+    return int(eval(text, {"__builtins__": {}}, dict(levels)))
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_captured_edges_follow_the_next_state(name):
+    # the pin at its start level stores the opposite of what its pulse captures
+    cell = cell_facts(name)
+    for arc in cell.pulse_arcs():
+        for state in arc.states():
+            for edge in ("rise", "fall"):
+                start, pulse = (0, 1) if edge == "rise" else (1, 0)
+                before = _next_state(cell.ff["next_state"], {**dict(state), arc.pin: start})
+                during = _next_state(cell.ff["next_state"], {**dict(state), arc.pin: pulse})
+                assert before != during
+                assert arc.captured(edge) == ("rise" if during else "fall")
+
+
+def test_states_of_a_free_input():
+    cell = cell_facts("sky130_fd_sc_hd__sdfxtp_1")
+    assert cell.arc("D").states() == [(("SCE", 0), ("SCD", 0)), (("SCE", 0), ("SCD", 1))]
+    assert cell.arc("SCD").states() == [(("SCE", 1), ("D", 0)), (("SCE", 1), ("D", 1))]
+    assert cell.arc("SCE_D").states() == [(("D", 1), ("SCD", 0))]
+    assert cell.arc("SCE_D").captured("rise") == "fall"
+    assert cell.arc("SCE_SCD").captured("rise") == "rise"
+    with pytest.raises(CellError, match="unknown pulse edge"):
+        cell.arc("D").captured("high")
+
+
+def test_free_input_that_is_also_held_is_refused():
+    arc = cells.ConstraintArc("D", "pulse", "D", "CLK", "capture", (), sides=(("SCE", 0),),
+                              free=("SCE",))
+    with pytest.raises(CellError, match="free input is also held"):
+        arc.states()
+    arc = cells.ConstraintArc("D", "pulse", "D", "CLK", "capture", (), free=("SCD", "SCD"))
+    with pytest.raises(CellError, match="repeated"):
+        arc.states()
+
+
+def test_when_names_the_held_levels():
+    # every held side input appears in the arc's when, with the right sense
+    for cell in CELLS.values():
+        for arc in cell.pulse_arcs():
+            if arc.when is None:
+                continue
+            terms = set(arc.when.split("&"))
+            for pin, level in arc.sides:
+                assert (pin if level else f"!{pin}") in terms
+            assert all(term.lstrip("!") not in arc.free for term in terms)
