@@ -190,7 +190,7 @@ def rebuilt_tolerance(value):
     return max(REBUILT_FRACTION * abs(value), REBUILT_FLOOR)
 
 
-def knee_against_library(points, cell_results, reference=None, notes=None):
+def knee_against_library(points, cell_results, reference=None, notes=None, arc=None):
     """rerun knees against the committed library and the arc's reference delay table
 
     reference maps each D pulse to the delay group's timing_type, related pin and
@@ -201,11 +201,11 @@ def knee_against_library(points, cell_results, reference=None, notes=None):
     """
     reference = reference or CLOCK_TO_Q
     failures = []
-    constraint = {group["timing_type"]: group for group in cell_results["timing"]
-                  if group["timing_type"] in ("setup_rising", "hold_rising")}
-    for kind in ("setup_rising", "hold_rising"):
-        if kind not in constraint:
-            raise CheckFailed(f"the library has no {kind} group")
+    pin = arc.pin if arc is not None else "D"
+    when = arc.when if arc is not None else None
+    label = f"{arc.name} " if arc is not None and arc.name != pin else ""
+    constraint = {kind: _group(cell_results, pin, kind, when)
+                  for kind in ("setup_rising", "hold_rising")}
     for point in points:
         clk, data = point["clk_slew"], point["data_slew"]
         for kind, table in (("setup", "setup_rising"), ("hold", "hold_rising")):
@@ -215,26 +215,30 @@ def knee_against_library(points, cell_results, reference=None, notes=None):
             value = _at(group, sense, clk, data) * 1e-9
             measured = point[f"knee_{kind}"]
             if abs(measured - value) > rebuilt_tolerance(value):
-                failures.append(f"D {point['arc']} pulse {kind} at CLK {clk} ns, D {data} ns: "
-                                f"rerun {measured * 1e12:.2f} ps, library {value * 1e12:.2f} ps")
+                failures.append(f"{label}{pin} {point['arc']} pulse {kind} at CLK {clk} ns, "
+                                f"{pin} {data} ns: rerun {measured * 1e12:.2f} ps, library "
+                                f"{value * 1e12:.2f} ps")
         timing_type, related, sense = reference[point["arc"]]
         delay = _reference_delay(cell_results, timing_type, related, sense, clk)
         if delay is None:
             if notes is not None:
-                notes.append(f"D {point['arc']} pulse reference delay not compared: {related} "
+                notes.append(f"{label}{pin} {point['arc']} pulse reference delay not compared: {related} "
                              f"slew {clk} ns is not on the {timing_type} {sense} grid")
             continue
         if abs(point["reference"] - delay) > rebuilt_tolerance(delay):
-            failures.append(f"D {point['arc']} pulse reference delay {point['reference'] * 1e12:.2f} ps "
+            failures.append(f"{label}{pin} {point['arc']} pulse reference delay {point['reference'] * 1e12:.2f} ps "
                             f"differs from {sense} {delay * 1e12:.2f} ps at CLK {clk} ns")
     return failures
 
 
-def _group(cell_results, pin, timing_type):
+def _group(cell_results, pin, timing_type, when=None):
     groups = [group for group in cell_results["timing"]
-              if group["pin"] == pin and group["timing_type"] == timing_type]
+              if group["pin"] == pin and group["timing_type"] == timing_type
+              and group.get("when") == when]
     if len(groups) != 1:
-        raise CheckFailed(f"the library has {len(groups)} {timing_type} groups on {pin}")
+        condition = f" when {when}" if when else " without when"
+        raise CheckFailed(f"the library has {len(groups)} {timing_type} groups on {pin}"
+                          f"{condition}")
     return groups[0]
 
 
@@ -302,16 +306,19 @@ def axes_against_cell(cell_results, facts, constraint_index, data_index, release
                       pulse_index):
     """failures where a library's constraint and pulse axes are not the cell's grids"""
     failures = []
-    wanted = [("setup_rising", facts.data, constraint_index, data_index),
-              ("hold_rising", facts.data, constraint_index, data_index)]
+    wanted = []
+    for arc in facts.pulse_arcs():
+        wanted += [("setup_rising", arc.pin, arc.when, constraint_index, data_index),
+                   ("hold_rising", arc.pin, arc.when, constraint_index, data_index)]
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        wanted += [("recovery_rising", "RESET_B", release_index, release_index),
-                   ("removal_rising", "RESET_B", release_index, release_index)]
-    for timing_type, pin, index_1, index_2 in wanted:
-        group = _group(cell_results, pin, timing_type)
+        wanted += [("recovery_rising", "RESET_B", None, release_index, release_index),
+                   ("removal_rising", "RESET_B", None, release_index, release_index)]
+    for timing_type, pin, when, index_1, index_2 in wanted:
+        group = _group(cell_results, pin, timing_type, when)
         if group["index_1"] != list(index_1) or group["index_2"] != list(index_2):
-            failures.append(f"{timing_type} on {pin} has axes {group['index_1']} by "
-                            f"{group['index_2']}, not the cell's grid")
+            condition = f" when {when}" if when else ""
+            failures.append(f"{timing_type} on {pin}{condition} has axes {group['index_1']} "
+                            f"by {group['index_2']}, not the cell's grid")
     for pin in facts.pulses:
         group = _group(cell_results, pin, "min_pulse_width")
         if group["index_1"] != list(pulse_index(pin)):

@@ -1,4 +1,5 @@
 import argparse
+import tempfile
 import json
 import sys
 from pathlib import Path
@@ -146,7 +147,7 @@ def _offgrid(cell, args):
     from .liberty import read_library
     from .pulse import reset_pulse_widths
     from .release import release_constraints
-    from .stacheck import RECOVERY_REMOVAL, sta_constraints, sta_pulse_widths
+    from .stacheck import RECOVERY_REMOVAL, arc_library, sta_constraints, sta_pulse_widths
 
     facts = flow.check_cell(cell)
     view = flow.chosen_view(cell, args.corner)
@@ -155,8 +156,6 @@ def _offgrid(cell, args):
                "bound": OFF_GRID_BOUND}
     failed = []
 
-    # knees of both D pulses, with the side inputs held as the arc holds them
-    data_arc = facts.arc(facts.data)
     # the pairs follow the axes that the written library holds
     from .checks import axes_against_cell
     mismatches = axes_against_cell(read_library(library, cell), facts, flow.CONSTRAINT_INDEX,
@@ -164,22 +163,44 @@ def _offgrid(cell, args):
                                    lambda pin: flow.pulse_index(cell, pin))
     if mismatches:
         raise CheckFailed(f"{library}, {cell}: " + "; ".join(mismatches))
+
+    # knees of both pulses of every pulse arc at each side state, the larger state
+    # against the arc's own groups read through OpenSTA with the held pins at their levels
     pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell),
                            base=flow.CONSTRAINT_INDEX)
     out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
                            workers=args.workers, tag="offgrid", chain=False)
     points = flow.read_json(out)["points"]
-    written = sta_constraints(library, cell, facts.data, facts.clock, pairs,
-                              case=data_arc.sides)
-    rows, worst, passed = off_grid_errors(points, written, pairs)
-    summary.update({"rows": rows, "worst": worst, "passed": passed})
+    rows = []
+    header = kit.read_header(args.corner)
+    with tempfile.TemporaryDirectory(prefix="kisetta_offgrid_") as folder:
+        for arc in facts.pulse_arcs():
+            single = arc_library(library, cell, arc, header, Path(folder) / f"{arc.name}.lib")
+            written = sta_constraints(single, cell, arc.pin, arc.related, pairs,
+                                      case=arc.sides)
+            arc_rows, _, _ = off_grid_errors(flow.largest_over_states(points, arc.name),
+                                             written, pairs)
+            rows += [{"name": arc.name, "pin": arc.pin, "when": arc.when, **row}
+                     for row in arc_rows]
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    passed = abs(worst["error"]) <= OFF_GRID_BOUND
+    worst_by_arc = {}
     for row in rows:
-        print(f"CLK {row['clk_slew']:5.2f} D {row['data_slew']:5.2f} D {row['pulse']:4s} "
-              f"{row['figure']:10s} direct {row['direct'] * 1e12:9.2f} ps  library "
-              f"{row['library'] * 1e12:9.2f} ps  error {row['error'] * 1e12:+7.2f} ps")
+        if abs(row["error"]) > abs(worst_by_arc.get(row["name"], {"error": -1})["error"]):
+            worst_by_arc[row["name"]] = row
+    summary.update({"rows": rows, "worst": worst, "passed": passed,
+                    "worst_by_arc": worst_by_arc})
+    for row in rows:
+        print(f"{row['name']:8s} CLK {row['clk_slew']:5.2f} {row['pin']} "
+              f"{row['data_slew']:5.2f} {row['pulse']:4s} {row['figure']:10s} direct "
+              f"{row['direct'] * 1e12:9.2f} ps  library {row['library'] * 1e12:9.2f} ps  "
+              f"error {row['error'] * 1e12:+7.2f} ps")
+    for name, row in worst_by_arc.items():
+        print(f"worst off-grid error of {name} {abs(row['error']) * 1e12:.2f} ps "
+              f"({row['figure']} at CLK {row['clk_slew']} ns, {row['pin']} {row['data_slew']} ns)")
     print(f"worst off-grid error {abs(worst['error']) * 1e12:.2f} ps "
-          f"({worst['figure']} at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
-          f"bound {OFF_GRID_BOUND * 1e12:.0f} ps")
+          f"({worst['name']} {worst['figure']} at CLK {worst['clk_slew']} ns, "
+          f"{worst['pin']} {worst['data_slew']} ns), bound {OFF_GRID_BOUND * 1e12:.0f} ps")
     if not passed:
         failed.append("the knees")
 
@@ -365,16 +386,25 @@ def command_knees(args):
     results = read_library(library, cell)
     view = results["view"]
     out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
-                           workers=1, tag="knees", chain=False, progress=False)
+                           workers=args.workers or 1, tag="knees", chain=False, progress=False)
     points = flow.read_json(out)["points"]
     facts = flow.check_cell(cell)
     notes = []
-    failures = knee_against_library(points, results, reference=facts.arc(facts.data).reference,
-                                    notes=notes)
-    for point in points:
-        print(f"D {point['arc']} at CLK {point['clk_slew']} ns, D {point['data_slew']} ns: "
-              f"setup {point['knee_setup'] * 1e12:.2f} ps, hold {point['knee_hold'] * 1e12:.2f} ps, "
-              f"reference {point['reference'] * 1e12:.2f} ps")
+    failures = []
+    # each pulse arc against its own groups, with the larger side state where its
+    # condition leaves two (DR-21)
+    for arc in facts.pulse_arcs():
+        for point in points:
+            if point["name"] == arc.name:
+                print(f"{arc.name} {arc.pin} {point['arc']} at CLK {point['clk_slew']} ns, "
+                      f"{arc.pin} {point['data_slew']} ns, "
+                      f"{flow.state_text(point['state']) or 'no side input'}: "
+                      f"setup {point['knee_setup'] * 1e12:.2f} ps, "
+                      f"hold {point['knee_hold'] * 1e12:.2f} ps, "
+                      f"reference {point['reference'] * 1e12:.2f} ps")
+        largest = flow.largest_over_states(points, arc.name)
+        failures += knee_against_library(largest, results, reference=arc.reference,
+                                         notes=notes, arc=arc)
     if args.all_arcs:
         failures += _other_arcs_against_library(cell, args, facts, results, view, notes)
     for note in notes:

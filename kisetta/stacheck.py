@@ -194,6 +194,28 @@ def sta_constraints(lib, cell, pin, related_pin, pairs, checks=SETUP_HOLD, case=
     return parse_constraint_report(report, len(lines), pin, checks)
 
 
+def arc_library(library, cell, arc, header, path):
+    """a copy of the cell's library in which the arc's pin keeps only the arc's setup and
+    hold groups, so that OpenSTA reads exactly those tables whatever it makes of when"""
+    from kisetta.liberty import write_library
+
+    results = read_library(library, cell)
+    kept, own = [], 0
+    for group in results["timing"]:
+        if group["pin"] == arc.pin and group["timing_type"] in arc.groups:
+            if group.get("when") != arc.when:
+                continue
+            own += 1
+        kept.append(group)
+    if own != len(arc.groups):
+        raise CheckError(f"{library}: {cell} has {own} of the {len(arc.groups)} groups of arc "
+                         f"{arc.name} (when {arc.when})")
+    results["timing"] = kept
+    write_library(results, header, path, f"kisetta offgrid: {cell} with the {arc.pin} groups "
+                                          f"of arc {arc.name} alone, from {library}")
+    return Path(path)
+
+
 def parse_pulse_report(report, count, pulses=("high", "low")):
     """the pulse widths asked for, per slew, from the output of pulse_at.tcl"""
     sections = {}
