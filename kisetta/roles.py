@@ -111,9 +111,80 @@ def _dfrtp_4():
     return _table(rows)
 
 
+def _sdfxtp_1():
+    clkn = "a_27_47"
+    clkp = "a_193_47"
+    sce_inverted = "a_299_47"
+    mux_out = "a_556_369"
+    mux_d_n = "a_483_47"
+    mux_d_p = "a_467_369"
+    mux_scd_n = "a_657_47"
+    mux_scd_p = "a_640_369"
+    master = "a_933_413"
+    master_out = "a_1092_183"
+    slave = "a_1349_413"
+    slave_out = "a_1520_315"
+    master_feedback_p = "a_1026_413"
+    master_feedback_n = "a_1030_47"
+    slave_feedback_p = "a_1433_413"
+    slave_feedback_n = "a_1478_47"
+    rows = [
+        # clock inverter and buffer
+        ("nfet", "CLK", clkn, "VGND", "clock inverter nfet"),
+        ("pfet", "CLK", clkn, "VPWR", "clock inverter pfet"),
+        ("nfet", clkn, clkp, "VGND", "clock buffer nfet"),
+        ("pfet", clkn, clkp, "VPWR", "clock buffer pfet"),
+
+        # SCE inverter
+        ("nfet", "SCE", sce_inverted, "VGND", "SCE inverter nfet"),
+        ("pfet", "SCE", sce_inverted, "VPWR", "SCE inverter pfet"),
+
+        # The scan mux inverts, so its output takes the place of the D inverter
+        # of dfxtp_1 ahead of the master transmission gate.
+
+        # scan mux D leg, on while SCE is low
+        ("nfet", sce_inverted, mux_d_n, "VGND", "scan mux inverted SCE nfet"),
+        ("nfet", "D", mux_d_n, mux_out, "scan mux D-input nfet"),
+        ("pfet", "SCE", mux_d_p, "VPWR", "scan mux SCE pfet"),
+        ("pfet", "D", mux_d_p, mux_out, "scan mux D-input pfet"),
+
+        # scan mux SCD leg, on while SCE is high
+        ("nfet", "SCD", mux_scd_n, "VGND", "scan mux SCD-input nfet"),
+        ("nfet", "SCE", mux_scd_n, mux_out, "scan mux SCE nfet"),
+        ("pfet", "SCD", mux_scd_p, "VPWR", "scan mux SCD-input pfet"),
+        ("pfet", sce_inverted, mux_scd_p, mux_out, "scan mux inverted SCE pfet"),
+
+        # master stage
+        ("nfet", clkn, mux_out, master, "master transmission nfet"),
+        ("pfet", clkp, mux_out, master, "master transmission pfet"),
+        ("nfet", master, master_out, "VGND", "master output inverter nfet"),
+        ("pfet", master, master_out, "VPWR", "master output inverter pfet"),
+        ("nfet", master_out, master_feedback_n, "VGND", "master feedback nfet"),
+        ("nfet", clkp, master, master_feedback_n, "master feedback nfet (clock gated)"),
+        ("pfet", master_out, master_feedback_p, "VPWR", "master feedback pfet"),
+        ("pfet", clkn, master, master_feedback_p, "master feedback pfet (clock gated)"),
+
+        # slave stage
+        ("nfet", clkp, master_out, slave, "slave transmission nfet"),
+        ("pfet", clkn, master_out, slave, "slave transmission pfet"),
+        ("nfet", slave, slave_out, "VGND", "slave latch inverter nfet"),
+        ("pfet", slave, slave_out, "VPWR", "slave latch inverter pfet"),
+        ("nfet", slave_out, slave_feedback_n, "VGND", "slave feedback nfet"),
+        ("nfet", clkn, slave, slave_feedback_n, "slave feedback nfet (clock gated)"),
+        ("pfet", slave_out, slave_feedback_p, "VPWR", "slave feedback pfet"),
+        ("pfet", clkp, slave, slave_feedback_p, "slave feedback pfet (clock gated)"),
+
+        # output stage, named as in dfxtp_1
+        ("nfet", slave_out, "Q", "VGND", "slave output inverter nfet"),
+        ("pfet", slave_out, "Q", "VPWR", "slave output inverter pfet"),
+    ]
+    return _table(rows)
+
+
 ROLES = {
     "sky130_fd_sc_hd__dfxtp_1": _dfxtp_1(),
     "sky130_fd_sc_hd__dfrtp_4": _dfrtp_4(),
+    "sky130_fd_sc_hd__sdfxtp_1": _sdfxtp_1(),
 }
 
 # Parallel fingers share kind, gate and channel nets, and their instance names
