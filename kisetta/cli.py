@@ -108,7 +108,17 @@ def command_check_lib(args):
 
 
 def command_beside(args):
+    from .stacheck import BESIDE_DESIGNS
+
     for cell in _cells(args):
+        if cell not in BESIDE_DESIGNS and any(arc.when for arc in
+                                              flow.check_cell(cell).pulse_arcs()):
+            # the kit's groups carry no when, so this cell's cannot pair with them
+            print(f"reading order beside the kit's library not checked for {cell}: its setup "
+                  f"and hold groups carry when; pending row kisetta:beside:when_pairing")
+            stale = flow.BUILD / "results" / args.corner / f"{cell}.beside.json"
+            stale.unlink(missing_ok=True)
+            continue
         _beside(cell, args)
 
 

@@ -341,6 +341,47 @@ def constraint_errors(points, kit_cell, data="D", failed=()):
     return result
 
 
+def pulse_arc_errors(cell, points, kit_cell, data="D", failed=()):
+    """constraint_errors of every pulse arc of the cell, each at the larger of its side
+    states, against the kit's groups on the arc's pin; the kit writes no when, so one kit
+    group may be compared with several of our conditions. A cell with one pulse arc keeps
+    the four arc names alone, others prefix them with the arc's name."""
+    from .cells import CellError, cell_facts
+    from .flow import FlowError, largest_over_states
+
+    try:
+        arcs = cell_facts(cell).pulse_arcs()
+    except CellError:
+        # a cell outside the table of cell facts (the tests' made-up cells) has one D arc
+        arcs = None
+    if arcs is None or len(arcs) == 1:
+        names = {p.get("name") for p in points if isinstance(p, dict)}
+        if len(names) > 1:
+            raise CompareError(f"the constraint points hold arcs {sorted(map(str, names))}")
+        try:
+            merged = largest_over_states(points) if names - {None} else points
+        except FlowError as error:
+            raise CompareError(str(error)) from None
+        pin = arcs[0].pin if arcs else data
+        return constraint_errors(merged, kit_cell, pin, failed=failed)
+    result = {}
+    for arc in arcs:
+        missed = [miss for miss in failed if miss.get("name") == arc.name]
+        gone = {(m["arc"], m["clk_slew"], m["data_slew"]) for m in missed}
+        own = [p for p in points if p.get("name") == arc.name
+               and (p["arc"], p["clk_slew"], p["data_slew"]) not in gone]
+        unique = {(m["arc"], m["clk_slew"], m["data_slew"]): m for m in missed}
+        try:
+            merged = largest_over_states(own, arc.name)
+        except FlowError as error:
+            raise CompareError(str(error)) from None
+        for name, errors in constraint_errors(merged, kit_cell, arc.pin,
+                                              failed=list(unique.values())).items():
+            result[f"{arc.name}:{name}"] = {**errors, "arc": arc.name, "pin": arc.pin,
+                                            "when": arc.when}
+    return result
+
+
 # recovery and removal
 
 def release_errors(points, kit_cell, pin="RESET_B", failed=()):
@@ -524,8 +565,8 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
             entry["constraint_path"] = constraint_path
             entry["pushout"] = _number(_mapping(results, "pushout", str(constraint_path)),
                                        f"pushout of {constraint_path}")
-            entry["constraints"] = constraint_errors(
-                _mapping(results, "points", str(constraint_path)), kit_cell, data,
+            entry["constraints"] = pulse_arc_errors(
+                cell, _mapping(results, "points", str(constraint_path)), kit_cell, data,
                 failed=results.get("failed", []))
         for tag in ("release", "release_kit"):
             release_path = folder / f"{cell}.{tag}.json"
@@ -572,11 +613,12 @@ def compare_cell(cell, corner, results_root="build/results", out=None,
         if "constraints" in entry:
             arcs = {}
             for name, arc in entry["constraints"].items():
-                picture = histogram(arc["errors"], figures / f"{stem}_constraints_{name}.png",
+                picture = histogram(arc["errors"],
+                                    figures / f"{stem}_constraints_{name.replace(':', '_')}.png",
                                     f"{cell} {corner} {view}: {name} asymptote error")
                 arcs[name] = {key: arc[key] for key in
                               ("timing_type", "table", "pulse", "points", "median", "bound",
-                               "meets", "missed")}
+                               "meets", "missed", "arc", "pin", "when") if key in arc}
                 arcs[name]["histogram"] = str(picture)
             section["constraints"] = {"characterised": True,
                                       "source": str(entry["constraint_path"]),

@@ -4,6 +4,7 @@ from pathlib import Path
 from . import flow
 
 SAMPLE = "sky130_fd_sc_hd__dfxtp_1"
+SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
 ARC_NAMES = {"setup_rise": "setup rise_constraint (D rise pulse)",
              "setup_fall": "setup fall_constraint (D fall pulse)",
              "hold_rise": "hold rise_constraint (D fall pulse)",
@@ -64,6 +65,17 @@ def _views(compare, lines):
     lines.append("")
 
 
+def _arc_label(name, arc):
+    """the report's name of one compared table: the four names alone for a cell with one
+    pulse arc, and with the arc's pin and condition where the cell has several"""
+    if ":" not in name:
+        return ARC_NAMES[name]
+    base = name.split(":", 1)[1]
+    condition = f" when {arc['when']}" if arc.get("when") else ""
+    return (f"{arc['arc']}{condition}: " +
+            ARC_NAMES[base].replace("(D ", f"({arc['pin']} "))
+
+
 def _constraints(compare, lines):
     lines += ["## Constraints against the kit", ""]
     lines.append("The kit's constraint tables are independent values, so the comparison uses "
@@ -81,8 +93,9 @@ def _constraints(compare, lines):
             continue
         lines.append(f"### {view} view ({Path(constraints['source']).name})")
         lines.append("")
-        lines.append("| Arc | median error | meets 25% | worst error (ps) | knee offset range (ps) |")
-        lines.append("|---|---|---|---|---|")
+        lines.append("| Arc | kit group | median error | meets 25% | worst error (ps) | "
+                     "knee offset range (ps) |")
+        lines.append("|---|---|---|---|---|---|")
         for name, arc in constraints["arcs"].items():
             worst = max(arc["points"], key=lambda p: abs(p["signed_ps"]))
             offsets = [p["knee_offset_ps"] for p in arc["points"]
@@ -90,13 +103,16 @@ def _constraints(compare, lines):
             spread = (f"{min(offsets):.1f} to {max(offsets):.1f}" if offsets
                       else "no knee searched")
             meets = {True: "yes", False: "no", None: "undecided"}[arc["meets"]]
-            lines.append(f"| {ARC_NAMES[name]} | {_pct(arc['median'])} | "
+            kit_group = (f"{arc.get('pin', 'D')} {arc['timing_type']} {arc['table']}, "
+                         f"no when")
+            lines.append(f"| {_arc_label(name, arc)} | {kit_group} | {_pct(arc['median'])} | "
                          f"{meets} | {worst['signed_ps']:+.1f} at "
-                         f"CLK {worst['clk_slew']}, D {worst['data_slew']} | {spread} |")
+                         f"CLK {worst['clk_slew']}, {arc.get('pin', 'D')} "
+                         f"{worst['data_slew']} | {spread} |")
         lines.append("")
         for name, arc in constraints["arcs"].items():
             for miss in arc.get("missed", []):
-                lines.append(f"- {ARC_NAMES[name]} at CLK {miss['clk_slew']} ns, D "
+                lines.append(f"- {_arc_label(name, arc)} at CLK {miss['clk_slew']} ns, D "
                              f"{miss['data_slew']} ns is left out: {miss['error']}.")
         lines.append("")
         for name, arc in constraints["arcs"].items():
@@ -113,15 +129,18 @@ def _contours(grid, lines):
                  f"at the other {len(pairs - full)}. The largest rise is the most that the needed "
                  "setup grows as the hold grows along a traced contour; up to 1 ps is accepted.")
     lines.append("")
-    lines.append("| D pulse | CLK slew (ns) | D slew (ns) | setup asymptote (ps) | hold asymptote (ps) "
-                 "| knee setup (ps) | knee hold (ps) | largest rise (ps) |")
-    lines.append("|---|---|---|---|---|---|---|---|")
+    lines.append("| Arc | side state | pulse | CLK slew (ns) | pin slew (ns) | setup asymptote "
+                 "(ps) | hold asymptote (ps) | knee setup (ps) | knee hold (ps) | largest rise "
+                 "(ps) |")
+    lines.append("|---|---|---|---|---|---|---|---|---|---|")
     decks = set()
     for point in grid["points"]:
         decks.add(point["deck"])
         if point.get("largest_rise") is None:
             continue
-        lines.append(f"| {point['arc']} | {point['clk_slew']} | {point['data_slew']} | "
+        state = flow.state_text(point.get("state", ())) or "none"
+        lines.append(f"| {point.get('name', 'D')} | {state} | {point['arc']} | "
+                     f"{point['clk_slew']} | {point['data_slew']} | "
                      f"{_ps(point['setup_asymptote'])} | {_ps(point['hold_asymptote'])} | "
                      f"{_ps(point['knee_setup'])} | {_ps(point['knee_hold'])} | "
                      f"{_ps(point['largest_rise'])} |")
@@ -141,15 +160,32 @@ def _offgrid(offgrid, lines):
                  "compared with the values OpenSTA reads from the written library at the same "
                  "slews. The bound is 3 ps.")
     lines.append("")
-    lines.append("| CLK slew (ns) | D slew (ns) | D pulse | figure | direct (ps) | library (ps) | error (ps) |")
-    lines.append("|---|---|---|---|---|---|---|")
+    if any(row.get("when") for row in offgrid["rows"]):
+        lines.append("Each arc was read from a copy of the library in which its pin keeps only "
+                     "that arc's setup and hold groups, with the pins that its `when` names held "
+                     "by set_case_analysis, so the figure is the arc's own table whatever OpenSTA "
+                     "makes of `when`. Where the condition leaves an input free, the direct value "
+                     "is the larger over its two levels.")
+        lines.append("")
+    lines.append("| Arc | CLK slew (ns) | pin slew (ns) | pulse | figure | direct (ps) | "
+                 "library (ps) | error (ps) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for row in offgrid["rows"]:
-        lines.append(f"| {row['clk_slew']} | {row['data_slew']} | {row['pulse']} | {row['figure']} | "
+        lines.append(f"| {row.get('name', 'D')} | {row['clk_slew']} | {row['data_slew']} | "
+                     f"{row.get('pin', 'D')} {row['pulse']} | {row['figure']} | "
                      f"{_ps(row['direct'])} | {_ps(row['library'])} | {row['error'] * 1e12:+.2f} |")
+    lines.append("")
+    by_arc = offgrid.get("worst_by_arc") or {"D": offgrid["worst"]}
+    lines.append("| Arc | worst error (ps) | figure | CLK slew (ns) | pin slew (ns) |")
+    lines.append("|---|---|---|---|---|")
+    for name, row in by_arc.items():
+        lines.append(f"| {name} | {abs(row['error']) * 1e12:.2f} | {row['figure']} | "
+                     f"{row['clk_slew']} | {row['data_slew']} |")
     worst = offgrid["worst"]
     lines.append("")
-    lines.append(f"Worst off-grid error: {abs(worst['error']) * 1e12:.2f} ps ({worst['figure']} "
-                 f"at CLK {worst['clk_slew']} ns, D {worst['data_slew']} ns), "
+    lines.append(f"Worst off-grid error: {abs(worst['error']) * 1e12:.2f} ps "
+                 f"({worst.get('name', 'D')} {worst['figure']} at CLK {worst['clk_slew']} ns, "
+                 f"{worst.get('pin', 'D')} {worst['data_slew']} ns), "
                  f"{'within' if offgrid['passed'] else 'outside'} the 3 ps bound.")
     lines.append("")
     if "pulse_rows" not in offgrid:
@@ -434,6 +470,46 @@ def _path(path, lines):
     lines.append("")
 
 
+def _scan_path(path, lines):
+    lines += ["## Timed path into the scan pin", ""]
+    if path is None:
+        lines.append("No result of the scan path was found; run `kisetta path --path scan`.")
+        lines.append("")
+        return
+    lines.append(path["description"])
+    lines.append("")
+    lines.append("| clock slew (ns) | data edge | figure | OpenSTA (ns) | ngspice (ns) | error |")
+    lines.append("|---|---|---|---|---|---|")
+    for row in path["rows"]:
+        lines.append(f"| {row['clock_slew']} | {row['edge']} | {row['figure']} | {row['sta']:.4f} | "
+                     f"{row['spice']:.4f} | {_pct(row['error'])} |")
+    lines.append("")
+    lines.append(f"Worst error {_pct(path['worst']['error'])} against the "
+                 f"{_pct(path['bound'])} bound: the check "
+                 f"{'passed' if path['passed'] else 'failed'}.")
+    lines.append("")
+
+
+def _when_groups(found, lines):
+    lines += ["## Which conditional groups OpenSTA applies", ""]
+    if found is None:
+        lines.append("No result of the conditional-group test was found; run "
+                     "`kisetta when-groups`.")
+        lines.append("")
+        return
+    lines.append(found["description"])
+    lines.append("")
+    lines.append("| case analysis | pin | check | edge | group applied |")
+    lines.append("|---|---|---|---|---|")
+    for row in found["rows"]:
+        lines.append(f"| {row['case']} | {row['pin']} | {row['check']} | {row['edge']} | "
+                     f"{row['group']} |")
+    lines.append("")
+    if found.get("finding"):
+        lines.append(found["finding"])
+        lines.append("")
+
+
 def _beside(beside, lines):
     lines += ["## Use beside the kit's library", ""]
     if beside is None:
@@ -445,7 +521,7 @@ def _beside(beside, lines):
 
     used = {"kisetta": "Kisetta's", "kit": "kit's", "both": "both", "neither": "neither"}
     lines.append(f"OpenSTA read the kit's library and the merged library in both orders and "
-                 f"timed sta/regs.v, mapped to the kit's cells, at CLK {beside['clock_slew']} ns "
+                 f"timed {beside.get('design', 'the 4-register design')}, mapped to the kit's cells, at CLK {beside['clock_slew']} ns "
                  f"and D {beside['data_slew']} ns, a grid point of both libraries. A figure is "
                  f"taken from the table that it matches within {beside['tolerance'] * 1e3:g} ps. "
                  "Read after the kit's library, Kisetta's tables must give all four figures, and "
@@ -491,6 +567,8 @@ def write_report(cell, corner, out=None):
     beside = _load(results / f"{cell}.beside.json")
     release = _load(results / view / f"{cell}.release.json")
     reset_pulse = _load(results / view / f"{cell}.reset_pulse.json")
+    scan_path = _load(results / f"{cell}.scan_path.json")
+    when_groups = _load(results / f"{cell}.when_groups.json")
     facts = flow.check_cell(cell)
     arcs = {arc.kind for arc in facts.constraints}
 
@@ -505,9 +583,23 @@ def write_report(cell, corner, out=None):
                  "diagonal from the corner of the two asymptotes, and every data window with at "
                  "least the knee setup and at least the knee hold passes where the contour "
                  "falls.")
-    data_arc = facts.arc(facts.data)
-    if data_arc.sides:
-        held = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in data_arc.sides)
+    pulse_arcs = facts.pulse_arcs()
+    if len(pulse_arcs) > 1:
+        lines.append("")
+        lines.append("Each pulse arc is measured with the side inputs at the levels that its "
+                     "`when` names. An input that the condition leaves free is measured low and "
+                     "high, and the larger setup and the larger hold are written.")
+        lines.append("")
+        lines.append("| Arc | pin | when | sdf_cond | side states measured | Q edge of a rising "
+                     "pulse |")
+        lines.append("|---|---|---|---|---|---|")
+        for arc in pulse_arcs:
+            states = "; ".join(flow.state_text(state) for state in arc.states())
+            lines.append(f"| {arc.name} | {arc.pin} | {arc.when} | {arc.sdf_cond} | {states} | "
+                         f"{arc.captured('rise')} |")
+    elif pulse_arcs[0].sides:
+        data_arc = pulse_arcs[0]
+        held = flow.state_text(data_arc.sides)
         written = (f"with when and sdf_cond \"{data_arc.when}\"" if data_arc.when else
                    "without when, as the kit writes them, so that they pair with the kit's "
                    "groups when both libraries are read")
@@ -527,14 +619,24 @@ def write_report(cell, corner, out=None):
     if cell == SAMPLE:
         _convergence(convergence, lines)
         _path(path, lines)
-        _beside(beside, lines)
     else:
         lines += ["## Runs made on dfxtp_1 only", ""]
-        lines.append("The convergence run that fixes the maximum step, the timed flop-to-flop "
-                     "path and the reading order beside the kit's library were run on dfxtp_1 "
-                     "and not on this cell; reports/dfxtp_1_tt.md holds them. The reading "
-                     "order of this cell is open on signoff/pending, because the kit's setup "
-                     "and hold groups carry no `when`.")
+        lines.append("The convergence run that fixes the maximum step and the timed "
+                     "flop-to-flop path of dfxtp_1 were run on dfxtp_1 and not on this cell; "
+                     "reports/dfxtp_1_tt.md holds them.")
+        lines.append("")
+    if scan_path is not None or cell == SCAN_CELL:
+        _scan_path(scan_path, lines)
+    if when_groups is not None or cell == SCAN_CELL:
+        _when_groups(when_groups, lines)
+    if beside is not None:
+        _beside(beside, lines)
+    else:
+        lines += ["## Use beside the kit's library", ""]
+        lines.append("The reading order beside the kit's library was not checked on this cell. "
+                     "Its setup and hold groups carry `when`, which the kit's groups lack, so "
+                     "OpenSTA cannot pair them; the item stands on signoff/pending as "
+                     "kisetta:beside:when_pairing.")
         lines.append("")
     out = Path(out or Path("reports") / f"{short}_{corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -645,7 +645,7 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
 
     summary = {
         "cell": cell, "corner": corner, "library": str(library), "kit_library": str(kit_library),
-        "clock_slew": pair[0], "data_slew": pair[1], "tolerance": tolerance,
+        "design": design, "clock_slew": pair[0], "data_slew": pair[1], "tolerance": tolerance,
         "endpoint": runs["kit_first"]["endpoint"], "tables": tables,
         "orders": {order: {"read": [str(paths[name]) for name in names], "expected": expected,
                            "figures": runs[order]["figures"], "warnings": runs[order]["warnings"]}
