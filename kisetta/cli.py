@@ -83,7 +83,7 @@ def command_merge(args):
 
 def command_check_lib(args):
     from .liberty import library_cells
-    from .stacheck import sta_read, yosys_map
+    from .stacheck import sta_read, yosys_instances, yosys_map
 
     path = flow.merged_path(args.corner)
     if not path.is_file():
@@ -101,6 +101,13 @@ def command_check_lib(args):
         print(f"Yosys mapped {design} with {path}: "
               + ", ".join(f"{count} {name}" for name, count in sorted(mapped.items())))
         for name, count in mapped.items():
+            used[name] = used.get(name, 0) + count
+    # dfflibmap infers no scan multiplexer, so the scan chain instantiates its cells
+    if "sky130_fd_sc_hd__sdfxtp_1" in library_cells(path):
+        linked = yosys_instances([path], "sta/scan_chain.v", "scan_chain")
+        print("Yosys linked sta/scan_chain.v with " + str(path) + ": "
+              + ", ".join(f"{count} {name}" for name, count in sorted(linked.items())))
+        for name, count in linked.items():
             used[name] = used.get(name, 0) + count
     unused = sorted(set(library_cells(path)) - set(used))
     if unused:

@@ -336,6 +336,39 @@ def yosys_map(libs, design="sta/regs.v"):
     return {name: count for name, count in mapped.items() if name in cells}
 
 
+def yosys_instances(libs, design, top):
+    """the library cells that Yosys links in a design that instantiates them, for cells
+    such as the scan flip-flop that dfflibmap does not infer"""
+    libs = _existing(libs)
+    design = Path(design)
+    if not design.is_absolute() and not design.exists():
+        design = ROOT / design
+    (design,) = _existing([design])
+    if not IDENTIFIER.match(top):
+        raise CheckError(f"not a plain identifier: {top!r}")
+    cells = set()
+    for lib in libs:
+        try:
+            cells.update(library_cells(lib))
+        except ValueError as error:
+            raise CheckError(str(error)) from error
+    with tempfile.TemporaryDirectory(prefix="kisetta_yosys_", dir="/tmp") as folder:
+        after = Path(folder) / "after.json"
+        script = Path(folder) / "link.ys"
+        script.write_text("".join(f'read_liberty -lib "{lib}"\n' for lib in libs)
+                          + f'read_verilog "{design}"\n'
+                          f"hierarchy -check -top {top}\n"
+                          f'tee -q -o "{after}" stat -json\n')
+        _run(["yosys", "-q", "-s", str(script)], {"TMPDIR": "/tmp"}, cwd=folder)
+        linked = _cell_counts(after)
+    others = sorted(name for name in linked if name not in cells)
+    if others:
+        raise CheckError(f"{design} holds cells that no library defines: {', '.join(others)}")
+    if not linked:
+        raise CheckError(f"{design} holds no library cell")
+    return linked
+
+
 # the dfxtp_1 checks with Kisetta's library read beside the kit's
 
 def map_netlist(libs, folder, cell, design="sta/regs.v", flop_libs=None):
