@@ -3,7 +3,7 @@ KISETTA = $(PYTHON) -m kisetta
 # the sample is rebuilt in full by CI; the other cells' committed libraries are
 # merged beside it and rerun at one grid pair of each constrained arc
 SAMPLE = sky130_fd_sc_hd__dfxtp_1
-OTHERS = sky130_fd_sc_hd__dfrtp_4
+OTHERS = sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1
 CELLS = $(SAMPLE) $(OTHERS)
 CORNER = tt
 CELL_FLAGS = $(addprefix --cell ,$(CELLS))
@@ -45,6 +45,8 @@ lib: library
 report: library
 	$(KISETTA) convergence --cell $(SAMPLE) --corner $(CORNER)
 	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
+	$(KISETTA) path --path scan --corner $(CORNER)
+	$(KISETTA) when-groups --corner $(CORNER)
 	$(KISETTA) report $(CELL_FLAGS) --corner $(CORNER)
 
 unit:
@@ -53,6 +55,7 @@ unit:
 # the other cells: one grid pair of each constrained arc against the committed library
 checks: sample
 	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
+	$(KISETTA) path --path scan --corner $(CORNER)
 	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 1.5,0.5 --all-arcs --against lib/$(CORNER)/$(cell).lib &&) true
 
 signoff: sample

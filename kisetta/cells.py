@@ -29,7 +29,8 @@ class ConstraintArc:
     # edge (the stored value is then the pin's pulse level, not its start level)
     captures: dict = None
     # the delay group, its table and the index axis that the reference delay is
-    # compared with, for the captured edge of each pulse (DR-20)
+    # compared with, by the edge that starts the pin's pulse (DR-20); the table is
+    # that of the Q edge the pulse captures
     reference: dict = field(default_factory=dict)
 
     def states(self):
@@ -191,7 +192,8 @@ SDFXTP_1 = Cell(
         ConstraintArc("SCE_D", "pulse", "SCE", "CLK", "capture",
                       ("setup_rising", "hold_rising"), when="D&!SCD",
                       sdf_cond="D == 1'b1 && SCD == 1'b0", sides=(("D", 1), ("SCD", 0)),
-                      captures={"rise": "fall", "fall": "rise"}, reference=CLOCK_TO_Q),
+                      captures={"rise": "fall", "fall": "rise"},
+                      reference={"rise": CLOCK_TO_Q["fall"], "fall": CLOCK_TO_Q["rise"]}),
         ConstraintArc("SCE_SCD", "pulse", "SCE", "CLK", "capture",
                       ("setup_rising", "hold_rising"), when="!D&SCD",
                       sdf_cond="D == 1'b0 && SCD == 1'b1", sides=(("D", 0), ("SCD", 1)),

@@ -96,6 +96,8 @@ def test_captured_edges_follow_the_next_state(name):
                 during = _next_state(cell.ff["next_state"], {**dict(state), arc.pin: pulse})
                 assert before != during
                 assert arc.captured(edge) == ("rise" if during else "fall")
+                if arc.reference:
+                    assert arc.reference[edge][2] == f"cell_{arc.captured(edge)}"
 
 
 def test_states_of_a_free_input():
