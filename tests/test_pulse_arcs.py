@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from kisetta import kit
 from kisetta.cells import cell_facts
+from kisetta.checks import CheckFailed, axes_against_cell, knee_against_library
+from kisetta.compare import pulse_arc_errors
 from kisetta.contour import SearchError
 from kisetta.deck import ConstraintDeck, DeckError, Job
 from kisetta.flow import FlowError, constraint_tables, largest_over_states
@@ -281,3 +284,223 @@ def test_pulse_widths_at_different_states_are_refused():
     high = {key: value for key, value in HIGH_WIDTHS.items() if key[1] == "fall"}
     with pytest.raises(SearchError):
         pulse_tables(widths(D_LOW, low) + widths(D_HIGH, high), [0.01])
+
+
+# checks against a library whose groups carry when
+
+CLK_INDEX = [0.01, 0.5, 1.5]
+DATA_INDEX = [0.01, 0.5, 1.5]
+DELAY_SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
+DELAY_LOADS = [0.0005, 0.0016, 0.005, 0.0155, 0.048, 0.149, 0.46]
+# setup rise_constraint base in ns of each arc; the other three tables add to it
+BASES = {"D": 0.10, "SCD": 0.20, "SCE_D": 0.30, "SCE_SCD": 0.40}
+OFFSETS = {("setup_rising", "rise_constraint"): 0.0, ("setup_rising", "fall_constraint"): 0.05,
+           ("hold_rising", "rise_constraint"): -0.15, ("hold_rising", "fall_constraint"): -0.12}
+
+
+def constraint_table(base):
+    return [[round(base + 0.01 * i + 0.001 * j, 6) for j in range(3)] for i in range(3)]
+
+
+def scan_groups(names=tuple(BASES)):
+    groups = []
+    for name in names:
+        arc = SCAN.arc(name)
+        for timing_type in ("setup_rising", "hold_rising"):
+            group = {"pin": arc.pin, "related_pin": "CLK", "timing_type": timing_type,
+                     "when": arc.when, "sdf_cond": arc.sdf_cond,
+                     "index_1": list(CLK_INDEX), "index_2": list(DATA_INDEX)}
+            for table in ("rise_constraint", "fall_constraint"):
+                group[table] = constraint_table(BASES[name] + OFFSETS[(timing_type, table)])
+            groups.append(group)
+    return groups
+
+
+def scan_library():
+    """sdfxtp_1 in the Liberty writer's form, times in ns, made up"""
+    delays = [[round(0.3 + 0.02 * i + 0.05 * j, 6) for j in range(7)] for i in range(7)]
+    return {"timing": [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+         "timing_sense": "non_unate", "index_1": list(DELAY_SLEWS), "index_2": list(DELAY_LOADS),
+         "cell_rise": delays, "cell_fall": [[value + 0.05 for value in row] for row in delays],
+         "rise_transition": [[0.04 + 0.01 * j for j in range(7)] for _ in range(7)],
+         "fall_transition": [[0.03 + 0.01 * j for j in range(7)] for _ in range(7)]},
+        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+         "index_1": list(CLK_INDEX), "rise_constraint": [[0.19, 0.51, 1.39]],
+         "fall_constraint": [[0.23, 0.58, 1.46]]},
+    ] + scan_groups()}
+
+
+def scan_rerun(name, arc, clk, data, reference_edge=None):
+    """a rerun point that agrees with scan_library's groups of the arc, in seconds; the
+    reference is the CLK to Q delay of reference_edge, the pulse edge unless given"""
+    i, j = CLK_INDEX.index(clk), DATA_INDEX.index(data)
+    base = BASES[name]
+    if arc == "rise":
+        setup = constraint_table(base + OFFSETS[("setup_rising", "rise_constraint")])[i][j]
+        hold = constraint_table(base + OFFSETS[("hold_rising", "fall_constraint")])[i][j]
+    else:
+        setup = constraint_table(base + OFFSETS[("setup_rising", "fall_constraint")])[i][j]
+        hold = constraint_table(base + OFFSETS[("hold_rising", "rise_constraint")])[i][j]
+    edge = reference_edge or arc
+    reference = 0.3 + 0.02 * DELAY_SLEWS.index(clk) + (0.05 if edge == "fall" else 0.0)
+    return {"name": name, "arc": arc, "clk_slew": clk, "data_slew": data,
+            "knee_setup": setup * 1e-9, "knee_hold": hold * 1e-9, "reference": reference * 1e-9}
+
+
+def scan_reruns(name, captures=None):
+    return [scan_rerun(name, arc, clk, data, (captures or {}).get(arc))
+            for arc in ("rise", "fall") for clk, data in ((0.01, 0.5), (1.5, 1.5))]
+
+
+def test_knees_against_the_group_of_the_arcs_when():
+    arc = SCAN.arc("SCE_SCD")
+    assert knee_against_library(scan_reruns("SCE_SCD"), scan_library(),
+                                reference=arc.reference, arc=arc) == []
+    # the same knees read against the other SCE condition's groups differ by 100 ps
+    other = SCAN.arc("SCE_D")
+    failures = knee_against_library(scan_reruns("SCE_SCD"), scan_library(),
+                                    reference=other.reference, arc=other)
+    assert len(failures) == 8
+    assert all(failure.startswith("SCE_D SCE ") for failure in failures)
+
+
+def test_knees_of_d_against_its_when_group():
+    arc = SCAN.arc("D")
+    assert knee_against_library(scan_reruns("D"), scan_library(), reference=arc.reference,
+                                arc=arc) == []
+
+
+def test_a_missing_when_group_fails():
+    library = scan_library()
+    library["timing"] = [group for group in library["timing"]
+                         if not (group["timing_type"] == "hold_rising"
+                                 and group.get("when") == "!D&SCD")]
+    arc = SCAN.arc("SCE_SCD")
+    with pytest.raises(CheckFailed, match="0 hold_rising groups on SCE when !D&SCD"):
+        knee_against_library(scan_reruns("SCE_SCD"), library, reference=arc.reference, arc=arc)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="knee_against_library looks the reference table up by the pulse "
+                          "edge, while the SCE_D deck measures the captured Q edge, so the Q "
+                          "fall of an SCE rise pulse is compared with cell_rise")
+def test_sce_d_reference_is_compared_with_the_captured_edge():
+    arc = SCAN.arc("SCE_D")
+    points = scan_reruns("SCE_D", captures=arc.captures)
+    assert knee_against_library(points, scan_library(), reference=arc.reference,
+                                arc=arc) == []
+
+
+def pulse_index(pin):
+    return CLK_INDEX
+
+
+def test_axes_against_a_library_with_when_groups():
+    assert axes_against_cell(scan_library(), SCAN, CLK_INDEX, DATA_INDEX, CLK_INDEX,
+                             pulse_index) == []
+    library = scan_library()
+    for group in library["timing"]:
+        if group["timing_type"] == "setup_rising" and group.get("when") == "D&!SCD":
+            group["index_2"] = [0.01, 0.75, 1.5]
+    failures = axes_against_cell(library, SCAN, CLK_INDEX, DATA_INDEX, CLK_INDEX, pulse_index)
+    assert failures == ["setup_rising on SCE when D&!SCD has axes [0.01, 0.5, 1.5] by "
+                        "[0.01, 0.75, 1.5], not the cell's grid"]
+
+
+def test_axes_against_a_library_without_a_when_group_fail():
+    library = scan_library()
+    for group in library["timing"]:
+        if group.get("when") == "SCE":
+            del group["when"]
+    with pytest.raises(CheckFailed, match="0 setup_rising groups on SCD when SCE"):
+        axes_against_cell(library, SCAN, CLK_INDEX, DATA_INDEX, CLK_INDEX, pulse_index)
+
+
+# comparison with the kit per pulse arc
+
+KIT_CLK = [0.01, 0.5]
+KIT_DATA = [0.01, 0.5]
+KIT_BASES = {"D": 0.10, "SCD": 0.20, "SCE": 0.30}
+COMPARED = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+
+
+def kit_value(pin, timing_type, table, i, j):
+    """ns, positive and above the 10 ps floor"""
+    return round(KIT_BASES[pin] + (0.05 if table == "fall_constraint" else 0.0)
+                 + (0.02 if timing_type == "hold_rising" else 0.0) + 0.01 * i + 0.001 * j, 6)
+
+
+def made_up_kit():
+    timing = []
+    for pin in KIT_BASES:
+        for timing_type in ("setup_rising", "hold_rising"):
+            tables = {table: {"index_1": KIT_CLK, "index_2": KIT_DATA,
+                              "values": [[kit_value(pin, timing_type, table, i, j)
+                                          for j in range(2)] for i in range(2)]}
+                      for table in ("rise_constraint", "fall_constraint")}
+            timing.append({"pin": pin, "related_pin": "CLK", "timing_type": timing_type,
+                           "tables": tables})
+    return {"timing": timing}
+
+
+def kit_points(names=tuple(BASES)):
+    """asymptotes 10% above the kit's on the arc's pin at the first state and 20% below
+    it at the second, so the larger state reads a 10% error"""
+    points = []
+    for name in names:
+        arc = SCAN.arc(name)
+        for state, scale in zip(arc.states(), (1.1, 0.8)):
+            for i, clk in enumerate(KIT_CLK):
+                for j, data in enumerate(KIT_DATA):
+                    for edge in ("rise", "fall"):
+                        setup_table = "rise_constraint" if edge == "rise" else "fall_constraint"
+                        hold_table = "fall_constraint" if edge == "rise" else "rise_constraint"
+                        setup = kit_value(arc.pin, "setup_rising", setup_table, i, j) * scale
+                        hold = kit_value(arc.pin, "hold_rising", hold_table, i, j) * scale
+                        points.append(point(name, edge, clk, data,
+                                            [list(side) for side in state],
+                                            setup * 1e3, hold * 1e3))
+    return points
+
+
+def test_errors_per_arc_against_the_kit_group_on_its_pin():
+    errors = pulse_arc_errors(CELL, kit_points(), made_up_kit())
+    assert set(errors) == {f"{name}:{kind}" for name in BASES for kind in COMPARED}
+    for key, entry in errors.items():
+        arc = SCAN.arc(key.split(":")[0])
+        assert (entry["arc"], entry["pin"], entry["when"]) == (arc.name, arc.pin, arc.when)
+        assert entry["errors"] == pytest.approx([0.10] * 4)
+        assert entry["missed"] == [] and entry["meets"] is True
+    assert errors["SCE_D:setup_rise"]["points"][0]["kit"] == pytest.approx(0.30)
+    assert errors["SCD:hold_fall"]["points"][3]["kit"] == pytest.approx(0.281)
+
+
+def test_errors_per_arc_in_either_order():
+    points = kit_points()
+    assert pulse_arc_errors(CELL, list(reversed(points)), made_up_kit()) == \
+        pulse_arc_errors(CELL, points, made_up_kit())
+
+
+def test_a_miss_at_one_state_drops_that_pair():
+    points = kit_points()
+    gone = next(p for p in points if p["name"] == "D" and p["state"] == D_HIGH
+                and p["arc"] == "rise" and p["clk_slew"] == 0.5 and p["data_slew"] == 0.01)
+    points.remove(gone)
+    failed = [{"name": "D", "state": D_HIGH, "arc": "rise", "clk_slew": 0.5, "data_slew": 0.01,
+               "error": "moved"}]
+    errors = pulse_arc_errors(CELL, points, made_up_kit(), failed=failed)
+    for kind in ("setup_rise", "hold_fall"):
+        assert errors[f"D:{kind}"]["missed"] == [{"clk_slew": 0.5, "data_slew": 0.01,
+                                                  "error": "moved"}]
+        assert len(errors[f"D:{kind}"]["errors"]) == 3
+        assert errors[f"D:{kind}"]["meets"] is None
+    assert errors["D:setup_fall"]["missed"] == []
+    assert errors["SCD:setup_rise"]["missed"] == []
+
+
+def test_a_cell_outside_the_table_keeps_the_four_names():
+    points = [p for p in kit_points(("D",)) if p["state"] == D_LOW]
+    errors = pulse_arc_errors("nokit", points, made_up_kit())
+    assert set(errors) == set(COMPARED)
+    assert errors["setup_rise"]["points"][0]["kit"] == pytest.approx(0.10)
