@@ -1,4 +1,6 @@
 import copy
+import json
+import os
 from pathlib import Path
 
 import pytest
@@ -10,7 +12,9 @@ from kisetta.compare import pulse_arc_errors
 from kisetta.contour import SearchError
 from kisetta.deck import ConstraintDeck, DeckError, Job
 from kisetta.flow import FlowError, constraint_tables, largest_over_states
+from kisetta.liberty import read_library, write_library
 from kisetta.pulse import pulse_tables
+from kisetta.stacheck import CheckError, arc_library, yosys_instances
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
@@ -504,3 +508,99 @@ def test_a_cell_outside_the_table_keeps_the_four_names():
     errors = pulse_arc_errors("nokit", points, made_up_kit())
     assert set(errors) == set(COMPARED)
     assert errors["setup_rise"]["points"][0]["kit"] == pytest.approx(0.10)
+
+
+# one arc's library for OpenSTA
+
+def scan_results():
+    """sdfxtp_1 results for the Liberty writer, made up from the dfxtp_1 case"""
+    results = json.loads((CASES / "liberty" / "dfxtp_1_synthetic.json").read_text())
+    results["cell"] = CELL
+    results["ff"]["next_state"] = "(D&!SCE) | (SCD&SCE)"
+    results["pins"]["SCD"] = {"direction": "input", "rise_capacitance": 0.00172,
+                              "fall_capacitance": 0.00168}
+    results["pins"]["SCE"] = {"direction": "input", "rise_capacitance": 0.00341,
+                              "fall_capacitance": 0.00322}
+    results["timing"] = [group for group in results["timing"] if group["pin"] == "Q"]
+    results["timing"] += scan_groups()
+    return results
+
+
+def labels(results, pin=None):
+    return sorted((group["pin"], group["timing_type"], group.get("when", ""))
+                  for group in results["timing"] if pin is None or group["pin"] == pin)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header("tt")
+
+
+@pytest.fixture(scope="module")
+def scan_lib(tmp_path_factory, header):
+    folder = tmp_path_factory.mktemp("scan")
+    return write_library(scan_results(), copy.deepcopy(header), folder / "sdfxtp_1.lib", "pytest")
+
+
+@pytest.mark.parametrize("name", sorted(BASES))
+def test_arc_library_keeps_the_arcs_groups_on_its_pin(name, scan_lib, header, tmp_path):
+    arc = SCAN.arc(name)
+    path = arc_library(scan_lib, CELL, arc, copy.deepcopy(header), tmp_path / "arc.lib")
+    single = read_library(path, CELL)
+    whole = read_library(scan_lib, CELL)
+    assert labels(single, arc.pin) == [(arc.pin, "hold_rising", arc.when),
+                                       (arc.pin, "setup_rising", arc.when)]
+    others = [group for group in whole["timing"] if group["pin"] != arc.pin]
+    assert [group for group in single["timing"] if group["pin"] != arc.pin] == others
+    kept = [group for group in whole["timing"] if group.get("when") == arc.when]
+    assert [group for group in single["timing"] if group["pin"] == arc.pin] == kept
+
+
+def test_arc_library_fails_without_the_arcs_group(header, tmp_path):
+    results = scan_results()
+    results["timing"] = [group for group in results["timing"]
+                         if not (group.get("when") == "D&!SCD"
+                                 and group["timing_type"] == "setup_rising")]
+    library = write_library(results, copy.deepcopy(header), tmp_path / "short.lib", "pytest")
+    with pytest.raises(CheckError, match=r"has 1 of the 2 groups of arc SCE_D \(when D&!SCD\)"):
+        arc_library(library, CELL, SCAN.arc("SCE_D"), copy.deepcopy(header), tmp_path / "arc.lib")
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="arc_library counts the arc's groups together, so a setup_rising "
+                          "group written twice stands in for a missing hold_rising group")
+def test_arc_library_fails_on_a_repeated_group_in_place_of_another(header, tmp_path):
+    results = scan_results()
+    setup = next(group for group in results["timing"]
+                 if group.get("when") == "D&!SCD" and group["timing_type"] == "setup_rising")
+    results["timing"] = [group for group in results["timing"]
+                         if not (group.get("when") == "D&!SCD"
+                                 and group["timing_type"] == "hold_rising")]
+    results["timing"].append(copy.deepcopy(setup))
+    library = write_library(results, copy.deepcopy(header), tmp_path / "twice.lib", "pytest")
+    with pytest.raises(CheckError):
+        arc_library(library, CELL, SCAN.arc("SCE_D"), copy.deepcopy(header), tmp_path / "arc.lib")
+
+
+# the scan chain linked by Yosys
+
+KIT_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref"
+               / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def test_yosys_links_the_scan_chain_with_the_kit_library():
+    # parses the whole kit library twice (Python and Yosys), about 30 s
+    assert yosys_instances([KIT_LIBRARY], "sta/scan_chain.v", "scan_chain") == {CELL: 2}
+
+
+def test_yosys_fails_on_a_cell_that_no_library_defines(scan_lib):
+    design = CASES / "yosys" / "nokit_chain.v"
+    with pytest.raises(CheckError, match="nokit_dff"):
+        yosys_instances([scan_lib], design, "nokit_chain")
+
+
+def test_yosys_fails_on_missing_inputs(scan_lib, tmp_path):
+    with pytest.raises(CheckError, match="missing file"):
+        yosys_instances([scan_lib], tmp_path / "nokit.v", "scan_chain")
+    with pytest.raises(CheckError, match="missing file"):
+        yosys_instances([tmp_path / "nokit.lib"], "sta/scan_chain.v", "scan_chain")
