@@ -14,6 +14,7 @@ from kisetta.deck import ConstraintDeck, DeckError, Job
 from kisetta.flow import FlowError, constraint_tables, largest_over_states
 from kisetta.liberty import read_library, write_library
 from kisetta.pulse import pulse_tables
+from kisetta.report import _arc_label
 from kisetta.stacheck import CheckError, arc_library, yosys_instances
 
 CASES = Path(__file__).parent / "cases"
@@ -604,3 +605,22 @@ def test_yosys_fails_on_missing_inputs(scan_lib, tmp_path):
         yosys_instances([scan_lib], tmp_path / "nokit.v", "scan_chain")
     with pytest.raises(CheckError, match="missing file"):
         yosys_instances([tmp_path / "nokit.lib"], "sta/scan_chain.v", "scan_chain")
+
+
+# report labels
+
+def test_arc_label_of_a_prefixed_name():
+    arc = {"arc": "SCE_D", "pin": "SCE", "when": "D&!SCD"}
+    assert _arc_label("SCE_D:setup_rise", arc) == \
+        "SCE_D when D&!SCD: setup rise_constraint (SCE rise pulse)"
+    assert _arc_label("SCE_D:hold_rise", arc) == \
+        "SCE_D when D&!SCD: hold rise_constraint (SCE fall pulse)"
+    assert _arc_label("SCD:setup_fall", {"arc": "SCD", "pin": "SCD", "when": None}) == \
+        "SCD: setup fall_constraint (SCD fall pulse)"
+
+
+def test_arc_label_of_a_plain_name():
+    assert _arc_label("hold_fall", {"timing_type": "hold_rising"}) == \
+        "hold fall_constraint (D rise pulse)"
+    with pytest.raises(KeyError):
+        _arc_label("nokit", {"timing_type": "hold_rising"})
