@@ -140,8 +140,11 @@ class ConstraintDeck:
         self.title = title
         # side inputs held by DC sources while the arc is measured
         self.sides = tuple(sides)
-        if pin not in self.connections:
-            raise DeckError(f"pulsed pin {pin} has no testbench net")
+        if pin not in self.connections or pin not in self.ports:
+            raise DeckError(f"pulsed pin {pin} is not a port of {cell} with a testbench net")
+        # the clock, the output and the supplies have sources or loads of their own
+        if self.connections[pin] in ("clk", "q", "0", "vpwr"):
+            raise DeckError(f"{pin} cannot be the pulsed pin")
         if pin in dict(self.sides):
             raise DeckError(f"pulsed pin {pin} is also held as a side input")
         self.jobs = []

@@ -382,13 +382,16 @@ def largest_over_states(points, name=None):
                             f"side state")
         entry["states"].add(state)
         for field in values:
-            if p.get(field) is not None and (entry["point"].get(field) is None
-                                             or p[field] > entry["point"][field]):
-                entry["point"][field] = p[field]
-    counts = {len(entry["states"]) for entry in chosen.values()}
-    if len(counts) > 1:
-        raise FlowError(f"arc {name}: the slew pairs were searched at unequal numbers of "
-                        f"side states {sorted(counts)}")
+            ours, larger = p.get(field), entry["point"].get(field)
+            # a value searched at one state and not at another has no larger
+            if (ours is None) != (larger is None):
+                raise FlowError(f"{field} of slew pair {key[1:]} of arc {key[0]} is missing "
+                                f"at one side state")
+            if ours is not None and ours > larger:
+                entry["point"][field] = ours
+    sets = {frozenset(entry["states"]) for entry in chosen.values()}
+    if len(sets) > 1:
+        raise FlowError(f"arc {name}: the slew pairs were searched at different side states")
     return [entry["point"] for entry in chosen.values()]
 
 

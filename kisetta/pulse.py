@@ -230,8 +230,8 @@ def pulse_tables(points, index, pulses=PULSES, arcs=("rise", "fall")):
         seen.add(state)
         if key not in lookup or point["width"] > lookup[key]["width"]:
             lookup[key] = point
-    if len({len(seen) for seen in states.values()}) > 1:
-        raise SearchError("the pulse widths were searched at unequal numbers of side states")
+    if len({frozenset(seen) for seen in states.values()}) > 1:
+        raise SearchError("the pulse widths were searched at different side states")
     tables = {}
     for pulse, table in (("high", "rise_constraint"), ("low", "fall_constraint")):
         if pulse not in pulses:

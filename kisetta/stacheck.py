@@ -200,16 +200,16 @@ def arc_library(library, cell, arc, header, path):
     from kisetta.liberty import write_library
 
     results = read_library(library, cell)
-    kept, own = [], 0
+    kept, own = [], []
     for group in results["timing"]:
         if group["pin"] == arc.pin and group["timing_type"] in arc.groups:
             if group.get("when") != arc.when:
                 continue
-            own += 1
+            own.append(group["timing_type"])
         kept.append(group)
-    if own != len(arc.groups):
-        raise CheckError(f"{library}: {cell} has {own} of the {len(arc.groups)} groups of arc "
-                         f"{arc.name} (when {arc.when})")
+    if sorted(own) != sorted(arc.groups):
+        raise CheckError(f"{library}: {cell} has the groups {sorted(own)} of arc {arc.name} "
+                         f"(when {arc.when}), not {sorted(arc.groups)}")
     results["timing"] = kept
     write_library(results, header, path, f"kisetta offgrid: {cell} with the {arc.pin} groups "
                                           f"of arc {arc.name} alone, from {library}")

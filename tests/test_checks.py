@@ -311,7 +311,7 @@ def test_reference_table_from_the_arc():
 
 
 @pytest.mark.parametrize("timing_type, message", [
-    ("setup_rising", "no setup_rising group"), ("hold_rising", "no hold_rising group"),
+    ("setup_rising", "0 setup_rising groups on D"), ("hold_rising", "0 hold_rising groups on D"),
     ("rising_edge", "0 rising_edge groups from CLK")])
 def test_library_group_missing(timing_type, message):
     cell = library()

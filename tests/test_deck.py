@@ -552,14 +552,15 @@ def stimulus_run(folder, arc, data_slew, skews):
     deck = constraint_deck(arc)
     deck.add(Job("r00", arc, 0.01, data_slew))
     text = deck.text()
-    wiring = [line for line in template("dff_constraint.sp").template.splitlines()
+    wiring = [line.replace("%{pin_net}", "d")
+              for line in template("dff_constraint.sp").template.splitlines()
               if line.split()[:1] in (["vclk"], ["vd1"], ["vd2"])]
     assert len(wiring) == 3
     stored = 0.0 if arc == "rise" else 1.8
     runs = []
     for number, (setup, hold) in enumerate(skews):
         runs += [f"let e_ts = {setup:.6e}", f"let e_th = {hold:.6e}",
-                 render("stimulus.inc", search=f"w{number}", tstep=decks.TSTEP),
+                 render("stimulus.inc", search=f"w{number}", tstep=decks.TSTEP, stored="e_v0"),
                  "let e_away = vecmax(abs(v(d) - e_v0))",
                  f'echo "away{number} = $&e_away"', "destroy all"]
     control = "\n".join([f"let {name} = 0" for name in deck.vectors]

@@ -99,7 +99,7 @@ def test_a_held_pin_is_refused():
 
 
 def test_a_pin_without_a_bench_net_is_refused():
-    with pytest.raises(DeckError, match="pulsed pin nokit has no testbench net"):
+    with pytest.raises(DeckError, match="pulsed pin nokit is not a port"):
         scan_deck("D", "rise", pin="nokit")
 
 
@@ -108,19 +108,12 @@ def test_an_unknown_captured_edge_is_refused():
         scan_deck("D", "rise", captured="high")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="ConstraintDeck checks the pulsed pin against BENCH_NETS, not "
-                          "against its ports, so a dfxtp_1 deck pulses the sce net that no "
-                          "port of the cell connects")
 def test_a_pin_that_is_not_a_port_is_refused():
     with pytest.raises(DeckError):
         ConstraintDeck("sky130_fd_sc_hd__dfxtp_1", "tt", "plain", "/nonexistent/dfxtp_1.spice",
                        1.8, 25, "tt", "/opt/pdk", "rise", "a_891_413", pin="SCE")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="ConstraintDeck pulses any pin with a bench net, so vd1 is placed on "
-                          "the clock net beside vclk or drives Q itself")
 @pytest.mark.parametrize("pin", ["CLK", "Q"])
 def test_the_clock_and_the_output_are_not_pulsed(pin):
     with pytest.raises(DeckError):
@@ -167,7 +160,7 @@ def test_unequal_numbers_of_states_are_refused():
     points = [point("D", "rise", 0.01, 0.5, D_LOW, 120.0, -40.0),
               point("D", "rise", 0.01, 0.5, D_HIGH, 110.0, -30.0),
               point("D", "rise", 1.5, 0.5, D_LOW, 150.0, -60.0)]
-    with pytest.raises(FlowError, match=r"unequal numbers of side states \[1, 2\]"):
+    with pytest.raises(FlowError, match="searched at different side states"):
         largest_over_states(points, "D")
 
 
@@ -182,9 +175,6 @@ def test_points_of_another_arc_are_left_out():
     assert merged["knee_hold"] == pytest.approx(-15.0 * PS)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="largest_over_states compares only the number of states per pair, "
-                          "so pairs each searched at a different single state pass")
 def test_pairs_searched_at_different_states_are_refused():
     points = [point("D", "rise", 0.01, 0.5, D_LOW, 120.0, -40.0),
               point("D", "rise", 1.5, 0.5, D_HIGH, 150.0, -60.0)]
@@ -192,9 +182,6 @@ def test_pairs_searched_at_different_states_are_refused():
         largest_over_states(points, "D")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="largest_over_states passes over a value missing at one state and "
-                          "writes the other state's value as the larger")
 def test_a_knee_missing_at_one_state_is_refused():
     low = point("D", "rise", 0.01, 0.5, D_LOW, 120.0, -40.0)
     high = point("D", "rise", 0.01, 0.5, D_HIGH, 110.0, -30.0)
@@ -277,13 +264,10 @@ def test_pulse_width_at_a_repeated_state_is_refused():
 
 def test_pulse_widths_at_unequal_numbers_of_states_are_refused():
     points = widths(D_LOW, LOW_WIDTHS) + widths(D_HIGH, {("high", "rise", 0.01): 170.0})
-    with pytest.raises(SearchError, match="unequal numbers of side states"):
+    with pytest.raises(SearchError, match="searched at different side states"):
         pulse_tables(points, [0.01])
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="pulse_tables compares only the number of states per width, so "
-                          "widths each searched at a different single state pass")
 def test_pulse_widths_at_different_states_are_refused():
     low = {key: value for key, value in LOW_WIDTHS.items() if key[1] == "rise"}
     high = {key: value for key, value in HIGH_WIDTHS.items() if key[1] == "fall"}
@@ -362,11 +346,12 @@ def test_knees_against_the_group_of_the_arcs_when():
     arc = SCAN.arc("SCE_SCD")
     assert knee_against_library(scan_reruns("SCE_SCD"), scan_library(),
                                 reference=arc.reference, arc=arc) == []
-    # the same knees read against the other SCE condition's groups differ by 100 ps
+    # the same knees read against the other SCE condition's groups differ by 100 ps, and
+    # their reference delays against SCE_D's tables, which are those of the other Q edge
     other = SCAN.arc("SCE_D")
     failures = knee_against_library(scan_reruns("SCE_SCD"), scan_library(),
                                     reference=other.reference, arc=other)
-    assert len(failures) == 8
+    assert len(failures) == 12
     assert all(failure.startswith("SCE_D SCE ") for failure in failures)
 
 
@@ -386,10 +371,6 @@ def test_a_missing_when_group_fails():
         knee_against_library(scan_reruns("SCE_SCD"), library, reference=arc.reference, arc=arc)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="knee_against_library looks the reference table up by the pulse "
-                          "edge, while the SCE_D deck measures the captured Q edge, so the Q "
-                          "fall of an SCE rise pulse is compared with cell_rise")
 def test_sce_d_reference_is_compared_with_the_captured_edge():
     arc = SCAN.arc("SCE_D")
     points = scan_reruns("SCE_D", captures=arc.captures)
@@ -563,13 +544,10 @@ def test_arc_library_fails_without_the_arcs_group(header, tmp_path):
                          if not (group.get("when") == "D&!SCD"
                                  and group["timing_type"] == "setup_rising")]
     library = write_library(results, copy.deepcopy(header), tmp_path / "short.lib", "pytest")
-    with pytest.raises(CheckError, match=r"has 1 of the 2 groups of arc SCE_D \(when D&!SCD\)"):
+    with pytest.raises(CheckError, match=r"has the groups \['hold_rising'\] of arc SCE_D \(when D&!SCD\)"):
         arc_library(library, CELL, SCAN.arc("SCE_D"), copy.deepcopy(header), tmp_path / "arc.lib")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="arc_library counts the arc's groups together, so a setup_rising "
-                          "group written twice stands in for a missing hold_rising group")
 def test_arc_library_fails_on_a_repeated_group_in_place_of_another(header, tmp_path):
     results = scan_results()
     setup = next(group for group in results["timing"]
