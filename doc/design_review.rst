@@ -249,6 +249,11 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
      - medium
      - Each constrained arc of the table of cell facts (``kisetta.cells``) names the delay group, related pin and table that its reference delay is compared with; a rerun compares each reference with its own table (CLK to Q for the D pulses, the CLK pulses and recovery, RESET_B to Q clear for the RESET_B pulse) and prints a note where that table's grid lacks the related slew.
      - tests/test_checks.py (``test_reference_table_from_the_arc``, ``test_reference_off_the_delay_grid_is_noted``, ``test_release_rerun_reference``, ``test_reset_pulse_rerun_and_its_reference``); the dfrtp_4 rerun of ``make checks``.
+   * - DR-21
+     - Where a condition leaves an input free, the written value is the larger over its levels, so a rerun that compares each level's value with the library fails on the smaller one.
+     - medium
+     - A pulse arc names the inputs that its condition leaves free (sdfxtp_1: SCD for D when !SCE, D for SCD when SCE). Each is searched low and high, ``flow.largest_over_states`` takes the larger setup and the larger hold per slew pair, and that is what the library holds, what the off-grid check compares and what ``kisetta knees`` compares with the committed library. Slew pairs searched at different states, or a value missing at one state, are refused. The sdfxtp_1 pulse widths of CLK take the larger over D's two states in the same way.
+     - tests/test_pulse_arcs.py (``test_larger_setup_and_hold_in_both_orders``, ``test_pairs_searched_at_different_states_are_refused``, ``test_a_knee_missing_at_one_state_is_refused``, ``test_pulse_tables_take_the_larger_state_in_both_orders``); the sdfxtp_1 rerun of ``make checks``.
    * - S-1
      - The first commit of the new search left the tests of the old one in place: 48 of them failed and nothing tested the new rule.
      - high
