@@ -294,7 +294,7 @@ def command_pulse_check(args):
 
 def _pulse_check(cell, args):
     from .liberty import read_library
-    from .pulsecheck import CLK_SLEW, PulseCheckError, direct_check
+    from .pulsecheck import CLK_SLEW, PulseCheckError, direct_check, verdict_over_states
 
     library = flow.merged_path(args.corner)
     if not library.is_file():
@@ -325,17 +325,24 @@ def _pulse_check(cell, args):
     view = results["view"]
     corner = kit.corner(args.corner)
     path = flow.netlist(cell, view)
+    # every state that D's condition allows, as the widths were searched
+    states = facts.arc(facts.data).states()
+    found = {}
     try:
-        runs, failures = direct_check(cell, corner.name, view, path, corner.vdd,
-                                      corner.temperature, corner.section,
-                                      kit.kit_root().parent, flow.state_net(cell, view),
-                                      flow._ports(cell, view), written,
-                                      flow.BUILD / "runs" / "pulse_check" / cell,
-                                      sides=facts.arc(facts.data).sides)
+        for number, state in enumerate(states):
+            folder = flow.BUILD / "runs" / "pulse_check" / cell
+            if len(states) > 1:
+                folder = folder / f"state{number}"
+            found[flow.state_text(state)], _ = direct_check(
+                cell, corner.name, view, path, corner.vdd, corner.temperature, corner.section,
+                kit.kit_root().parent, flow.state_net(cell, view), flow._ports(cell, view),
+                written, folder, sides=state)
+        failures = verdict_over_states(found, written)
     except PulseCheckError as error:
         raise CheckFailed(f"pulse width check failed: {error}") from None
-    rows = [{"pulse": pulse, "arc": arc, "run": tag, **value}
-            for (pulse, arc, tag), value in sorted(runs.items())]
+    rows = [{"pulse": pulse, "arc": arc, "run": tag, **({"state": state} if state else {}),
+             **value}
+            for state, runs in found.items() for (pulse, arc, tag), value in sorted(runs.items())]
     flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.pulsecheck.json",
                     {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
                      "clk_slew": CLK_SLEW, "written": written, "rows": rows,

@@ -229,6 +229,27 @@ def verdict(results, written):
     return failures
 
 
+def verdict_over_states(results, written):
+    """verdict of results keyed by side state: each pulse must pass at its written width
+    for both D edges at every state and fail 1 ps short for at least one edge and state"""
+    if not results:
+        raise PulseCheckError("no side state was run")
+    failures = []
+    for pulse, width in written.items():
+        arcs = ("fall",) if pulse == "reset" else ("rise", "fall")
+        name = "RESET_B low" if pulse == "reset" else f"CLK {pulse}"
+        for state, found in results.items():
+            if not all(found[(pulse, arc, "written")]["passes"] for arc in arcs):
+                where = f" with {state}" if state else ""
+                failures.append(f"{name} pulse fails at its written {width * 1e12:.2f} ps"
+                                f"{where}")
+        if all(found[(pulse, arc, "short")]["passes"] for found in results.values()
+               for arc in arcs):
+            failures.append(f"{name} pulse still passes 1 ps short of its written "
+                            f"{width * 1e12:.2f} ps")
+    return failures
+
+
 def evaluate(runs, folders, vdd):
     results = {}
     for arc, arc_runs in runs.items():
