@@ -110,12 +110,14 @@ def pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
     OpenSTA reads from the written library at the same CLK slews"""
     if len(written) != len(slews):
         raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(slews)} slews")
-    measured = {}
+    measured, seen = {}, set()
     for point in points:
         key = (point["pulse"], point["arc"], point["clk_slew"])
-        if key in measured:
+        state = tuple(tuple(pair) for pair in point.get("state", ()))
+        if key + (state,) in seen:
             raise CheckFailed(f"pulse width {key} was measured twice")
-        measured[key] = point["width"]
+        seen.add(key + (state,))
+        measured[key] = max(point["width"], measured.get(key, point["width"]))
     rows = []
     for slew, figures in zip(slews, written):
         for pulse in ("high", "low"):

@@ -350,8 +350,10 @@ def _pulse_check(cell, args):
     for row in rows:
         delay = "no capture" if row["delay"] is None else f"delay {row['delay'] * 1e12:.2f} ps"
         pulse = "RESET_B low" if row["pulse"] == "reset" else f"CLK {row['pulse']}"
+        state = f" ({row['state']})" if row.get("state") else ""
         print(f"{pulse:11s} pulse, D {row['arc']:4s} {row['run']:7s} "
-              f"{row['width'] * 1e12:9.2f} ps: {'passes' if row['passes'] else 'fails'}, {delay}")
+              f"{row['width'] * 1e12:9.2f} ps: {'passes' if row['passes'] else 'fails'}, "
+              f"{delay}{state}")
     if failures:
         for failure in failures:
             print(failure)

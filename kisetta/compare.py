@@ -447,12 +447,16 @@ def pulse_errors(points, kit_cell, pin="CLK", arcs=("rise", "fall")):
     arc = _kit_arcs(kit_cell, "min_pulse_width", pin)
     where = f"min_pulse_width arc of {pin}"
     tables = _mapping(arc, "tables", where)
-    lookup = {}
+    # the larger width over the side states searched, each state once
+    lookup, seen = {}, set()
     for point in points:
         key = (point["pulse"], point["arc"], round(_number(point["clk_slew"], "pulse slew"), 9))
-        if key in lookup:
+        state = tuple(tuple(pair) for pair in point.get("state", ()))
+        if key + (state,) in seen:
             raise CompareError(f"pulse width {key} appears twice")
-        lookup[key] = _number(point["width"], f"pulse width {key}")
+        seen.add(key + (state,))
+        width = _number(point["width"], f"pulse width {key}")
+        lookup[key] = max(width, lookup.get(key, width))
     result = {}
     for pulse, name in PULSE_TABLES.items():
         if name not in tables:

@@ -306,7 +306,16 @@ def _pulse(compare, pulse, lines):
     lines.append("| CLK slew (ns) | high, D rise | high, D fall | low, D rise | low, D fall | "
                  "reference delay, D rise |")
     lines.append("|---|---|---|---|---|---|")
-    lookup = {(p["pulse"], p["arc"], p["clk_slew"]): p for p in pulse["points"]}
+    # the larger width over the side states searched
+    lookup = {}
+    for point in pulse["points"]:
+        key = (point["pulse"], point["arc"], point["clk_slew"])
+        if key not in lookup or point["width"] > lookup[key]["width"]:
+            lookup[key] = point
+    states = {flow.state_text(point.get("state", ())) for point in pulse["points"]}
+    if len(states) > 1:
+        lines.append(f"Each width is the larger over the side states {'; '.join(sorted(states))}.")
+        lines.append("")
     for slew in pulse["index"]:
         cells = [_ps(lookup[(kind, edge, slew)]["width"]) for kind in ("high", "low")
                  for edge in ("rise", "fall")]
