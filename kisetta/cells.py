@@ -82,6 +82,9 @@ class Cell:
     pulse_index: dict = field(default_factory=dict)
     # CLK and RESET_B slews of the recovery and removal tables, on both axes
     release_index: tuple = None
+    # pin slews added to the constraint grid after its first run, each searched from
+    # wide brackets in decks of its own so that the chained decks keep their keys
+    added_data: tuple = ()
 
     @property
     def directions(self):
@@ -204,6 +207,9 @@ SDFXTP_1 = Cell(
                      sides=(("SCD", 0), ("SCE", 0))),),
     pulses={"CLK": ("high", "low")},
     capacitance_pins=("CLK", "D", "SCD", "SCE"),
+    # on the constraint index the off-grid check missed by up to 6.74 ps at pin slew
+    # 0.175 ns, 4.50 ps at 0.375 ns and 3.16 ps at 1.25 ns, so those slews were added
+    added_data=(0.175, 0.375, 1.25),
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4, SDFXTP_1)}

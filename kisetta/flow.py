@@ -47,7 +47,8 @@ def release_index(cell):
 
 def data_index(cell):
     """the D slews of the cell's constraint grid"""
-    return list(check_cell(cell).data_index or CONSTRAINT_INDEX)
+    facts = check_cell(cell)
+    return sorted(set(facts.data_index or CONSTRAINT_INDEX) | set(facts.added_data))
 
 
 def check_no_sides(cell, what):
@@ -225,6 +226,15 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     return groups
 
 
+def grid_pairs(cell):
+    """the slew pairs of the constraint grid that are chained row by row, and those of the
+    pin slews added later, which run from wide brackets in decks of their own"""
+    extra = set(check_cell(cell).added_data)
+    chained = [(c, d) for c in CONSTRAINT_INDEX for d in data_index(cell) if d not in extra]
+    added = [(c, d) for c in CONSTRAINT_INDEX for d in sorted(extra)]
+    return chained, added
+
+
 def pulse_states(cell, names=None):
     """every pulse arc of the cell, or the named ones, with each side state it is measured at"""
     facts = check_cell(cell)
@@ -252,8 +262,9 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
     at every side state that the arc's condition allows"""
     corner = kit.corner(corner_name)
+    added = []
     if pairs is None:
-        pairs = [(c, d) for c in CONSTRAINT_INDEX for d in data_index(cell)]
+        pairs, added = grid_pairs(cell)
     if full_pairs is None:
         full_pairs = KIT_PAIRS
     path = netlist(cell, view)
@@ -263,8 +274,10 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
         # a deck of an arc with one state keeps the title that dfxtp_1's decks have
         several = pulse_arc.free or pulse_arc.name != pulse_arc.pin
         label = f" ({pulse_arc.name}, {state_text(state)})" if several else ""
-        for edge, clk, group in constraint_jobs(cell, pairs, set(full_pairs), chain=chain,
-                                                knee=knee):
+        groups = constraint_jobs(cell, pairs, set(full_pairs), chain=chain, knee=knee)
+        if added:
+            groups += constraint_jobs(cell, added, set(full_pairs), chain=False, knee=knee)
+        for edge, clk, group in groups:
             title = (f"{pulse_arc.pin} {edge} CLK {clk} ns" if clk is not None
                      else f"{pulse_arc.pin} {edge} scattered pairs") + label
             deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,

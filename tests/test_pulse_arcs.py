@@ -602,3 +602,16 @@ def test_arc_label_of_a_plain_name():
         "hold fall_constraint (D rise pulse)"
     with pytest.raises(KeyError):
         _arc_label("nokit", {"timing_type": "hold_rising"})
+
+
+def test_added_slews_run_apart_from_the_chained_grid():
+    from kisetta import flow
+    chained, added = flow.grid_pairs("sky130_fd_sc_hd__sdfxtp_1")
+    assert flow.data_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25, 0.375,
+                                                            0.5, 0.75, 1.0, 1.25, 1.5]
+    assert {d for _, d in chained} == set(flow.CONSTRAINT_INDEX)
+    assert {d for _, d in added} == {0.175, 0.375, 1.25}
+    assert len(chained) + len(added) == 8 * 11
+    # a cell with nothing added keeps its whole grid chained
+    chained, added = flow.grid_pairs("sky130_fd_sc_hd__dfrtp_4")
+    assert added == [] and len(chained) == 8 * 11

@@ -2,7 +2,7 @@
 
 Kisetta characterises the setup-hold trade-off of the sky130_fd_sc_hd sequential cells from the kit's own transistor netlists. It traces the interdependent setup-hold contour of each constrained arc in ngspice, writes the knee of the contour as Liberty setup and hold tables that OpenSTA reads, and (in later work) measures how per-transistor Vth mismatch moves that knee and compares a resampled worst-of-N register margin with the analytic max-of-N.
 
-Two cells are built end to end at tt (1.80 V, 25 C): sky130_fd_sc_hd__dfxtp_1 and the reset flip-flop sky130_fd_sc_hd__dfrtp_4. What is not built yet is listed, a row each, in signoff/pending.
+Three cells are built end to end at tt (1.80 V, 25 C): sky130_fd_sc_hd__dfxtp_1, the reset flip-flop sky130_fd_sc_hd__dfrtp_4 and the scan flip-flop sky130_fd_sc_hd__sdfxtp_1. What is not built yet is listed, a row each, in signoff/pending.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | all set-up, then the main job on the default sample (dfxtp_1 at tt) | `make` |
 | the tests: unit tests, the project's own checks and `signoff run` | `make test` |
 
-`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 library into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. `make test` also reruns dfrtp_4 at one grid pair of each constrained arc against its committed library. `make lib` builds every cell afresh and refreshes the committed libraries in lib/, `make report` writes reports/dfxtp_1_tt.md and reports/dfrtp_4_tt.md, and `.ci/run` is what CI runs.
+`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 and sdfxtp_1 libraries into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. `make test` also reruns dfrtp_4 and sdfxtp_1 at one grid pair of each constrained arc against their committed libraries and times the paths of dfxtp_1 and into the scan pin of sdfxtp_1. `make lib` builds every cell afresh and refreshes the committed libraries in lib/, `make report` writes reports/dfxtp_1_tt.md, reports/dfrtp_4_tt.md and reports/sdfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
 The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees.
 
@@ -25,8 +25,11 @@ kisetta/cells.py holds one table of cell facts, which the deck renderers, the fl
 |---|---|---|---|---|---|---|
 | dfxtp_1 | flip-flop, CLK rising | D rise and D fall pulses (capture) | | CLK high and low | CLK to Q rising_edge | a_891_413 |
 | dfrtp_4 | flip-flop, CLK rising, clear "!RESET_B" | D rise and D fall pulses (capture); RESET_B recovery_rising (capture) and removal_rising (block) | RESET_B high for D, CLK to Q and the CLK pulses; D high for recovery, removal and the RESET_B pulse | CLK high and low, RESET_B low | CLK to Q rising_edge, RESET_B to Q clear | a_1108_47 |
+| sdfxtp_1 | flip-flop, CLK rising, next_state "(D&!SCE) \| (SCD&SCE)" | D when !SCE, SCD when SCE, SCE when D&!SCD and when !D&SCD, each a rise and a fall pulse (capture) | SCE low for D, SCE high for SCD, D and SCD at the levels of each SCE condition; SCD low and high for D, D low and high for SCD; SCE and SCD low for CLK to Q | CLK high and low | CLK to Q rising_edge | a_1349_413 |
 
 Each constrained arc names the delay group and table that its reference delay is compared with in reruns (CLK to Q for the D pulses, the CLK pulses and recovery; RESET_B to Q for the RESET_B pulse). dfrtp_4's setup and hold are written without `when`, as the kit writes them, so that its groups pair with the kit's when both libraries are read; they are measured with RESET_B high. Its D axis adds 0.125, 0.15 and 0.175 ns to the constraint index and its RESET_B pulse axis adds 0.375, 0.625 and 1.25 ns to the pulse index, because its hold and its RESET_B pulse bend there and the shared indexes missed the off-grid bound (3.49 ps and 5.86 ps).
+
+sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constrained pin: D when !SCE, SCD when SCE, and two pairs on SCE, when D&!SCD and when !D&SCD. Each arc is a pulse of its pin with the other inputs held at the levels that its `when` names. An input that the condition leaves free (SCD for D, D for SCD) is measured low and high, and the larger setup and the larger hold are written (DR-21). A rising SCE pulse with D high and SCD low selects SCD's low level, so it captures a Q fall: the start check then compares Q with SCE's pulse level, and the reference delay is compared with cell_fall. The CLK pulse widths are searched with SCE low at both SCD levels. Its pin axis adds 0.175, 0.375 and 1.25 ns to the constraint index, because on the shared index the off-grid check missed by up to 6.74 ps, and those slews are searched from wide brackets in decks of their own, so the chained decks of the other slews kept their cache keys. OpenSTA 3.1 applies a group with `when` only where the case analysis makes it true, and takes the larger of several groups where it leaves them undecided (doc/when_groups.rst).
 
 ## Tools
 
@@ -36,7 +39,7 @@ Each constrained arc names the delay group and table that its reference delay is
 | the sky130A PDK in $PDK_ROOT | cell netlists, libs.tech/combined/sky130.lib.spice, the tt Liberty header and tables, the LEF |
 | `signoff` | the project's sign-off; also writes the extracted netlists (`signoff extract`) |
 | OpenSTA (`sta`) | reads every Liberty file written, and gives the values used by the off-grid and timed-path checks |
-| Yosys | maps a small registered design with every library written |
+| Yosys | maps a small registered design with every library written, and links a two-cell scan chain (sta/scan_chain.v) of sdfxtp_1, whose multiplexer dfflibmap does not infer |
 | Magic | used by `signoff extract` |
 
 `signoff run signoff/kisetta_tt.toml` judges the committed library against fresh ngspice runs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, and no release is cut while that list holds a row.
@@ -54,7 +57,7 @@ link_design top
 
 The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
 
-OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built.
+OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built. sdfxtp_1's groups carry `when`, which the kit's lack, so read after the kit's library they drew warning 1111 28 times and the kit's groups stayed in use; `kisetta beside` does not run on it, and the case stands on signoff/pending (kisetta:beside:when_pairing).
 
 `kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
 
