@@ -85,6 +85,8 @@ class Cell:
     # pin slews added to the constraint grid after its first run, each searched from
     # wide brackets in decks of its own so that the chained decks keep their keys
     added_data: tuple = ()
+    # CLK slews added to the constraint grid in the same way, each a row of its own
+    added_clock: tuple = ()
 
     @property
     def directions(self):
@@ -210,6 +212,9 @@ SDFXTP_1 = Cell(
     # on the constraint index the off-grid check missed by up to 6.74 ps at pin slew
     # 0.175 ns, 4.50 ps at 0.375 ns and 3.16 ps at 1.25 ns, so those slews were added
     added_data=(0.175, 0.375, 1.25),
+    # at pin slew 0.01 ns the setup missed the written value by up to 3.23 ps at CLK
+    # 0.175 ns, between the CLK slews 0.1 and 0.25 ns (review K-1)
+    added_clock=(0.175,),
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4, SDFXTP_1)}

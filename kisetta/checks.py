@@ -8,11 +8,12 @@ def midpoints(index):
     return [round((low + high) / 2, 6) for low, high in zip(index, index[1:])]
 
 
-def off_grid_pairs(clk_index, data_index, base=None):
+def off_grid_pairs(clk_index, data_index, base=None, clock_base=None):
     """the midpoint of every interval of both axes, paired on the diagonal and on the
     anti-diagonal, so each interval of each axis is met at a fast and at a slow slew
     of the other axis and no pair lies on the grid; an interval next to a D slew that
-    the cell adds to the base index is met at every CLK midpoint"""
+    the cell adds to the base index is met at every CLK midpoint, and an interval next
+    to an added CLK slew at every D midpoint"""
     clk, data = midpoints(clk_index), midpoints(data_index)
     steps = max(len(clk), len(data))
     pairs = set()
@@ -25,6 +26,10 @@ def off_grid_pairs(clk_index, data_index, base=None):
     for low, high, middle in zip(data_index, data_index[1:], data):
         if low in added or high in added:
             pairs.update((value, middle) for value in clk)
+    added = set(clk_index) - set(clock_base or clk_index)
+    for low, high, middle in zip(clk_index, clk_index[1:], clk):
+        if low in added or high in added:
+            pairs.update((middle, value) for value in data)
     return sorted(pairs)
 
 

@@ -175,7 +175,7 @@ def _offgrid(cell, args):
 
     # the pairs follow the axes that the written library holds
     from .checks import axes_against_cell
-    mismatches = axes_against_cell(read_library(library, cell), facts, flow.CONSTRAINT_INDEX,
+    mismatches = axes_against_cell(read_library(library, cell), facts, flow.clock_index(cell),
                                    flow.data_index(cell), flow.release_index(cell),
                                    lambda pin: flow.pulse_index(cell, pin))
     if mismatches:
@@ -183,8 +183,8 @@ def _offgrid(cell, args):
 
     # knees of both pulses of every pulse arc at each side state, the larger state
     # against the arc's own groups read through OpenSTA with the held pins at their levels
-    pairs = off_grid_pairs(flow.CONSTRAINT_INDEX, flow.data_index(cell),
-                           base=flow.CONSTRAINT_INDEX)
+    pairs = off_grid_pairs(flow.clock_index(cell), flow.data_index(cell),
+                           base=flow.CONSTRAINT_INDEX, clock_base=flow.CONSTRAINT_INDEX)
     out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
                            workers=args.workers, tag="offgrid", chain=False)
     points = flow.read_json(out)["points"]
@@ -370,7 +370,7 @@ def _other_arcs_against_library(cell, args, facts, results, view, notes):
     from .pulse import reset_pulse_widths
     from .release import release_constraints
 
-    failures = axes_against_cell(results, facts, flow.CONSTRAINT_INDEX, flow.data_index(cell),
+    failures = axes_against_cell(results, facts, flow.clock_index(cell), flow.data_index(cell),
                                  flow.release_index(cell),
                                  lambda pin: flow.pulse_index(cell, pin))
     slews = sorted({clk for clk, _ in args.pair})

@@ -226,13 +226,27 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     return groups
 
 
-def grid_pairs(cell):
-    """the slew pairs of the constraint grid that are chained row by row, and those of the
-    pin slews added later, which run from wide brackets in decks of their own"""
-    extra = set(check_cell(cell).added_data)
-    chained = [(c, d) for c in CONSTRAINT_INDEX for d in data_index(cell) if d not in extra]
-    added = [(c, d) for c in CONSTRAINT_INDEX for d in sorted(extra)]
-    return chained, added
+def clock_index(cell):
+    """the CLK slews of the cell's constraint grid"""
+    return sorted(set(CONSTRAINT_INDEX) | set(check_cell(cell).added_clock))
+
+
+def grid_groups(cell):
+    """the slew pairs of the constraint grid as (pairs, chained) groups, each searched in
+    decks of its own: the first grid row by row, each CLK row added later row by row, and
+    the pin slews added later from wide brackets, so that adding slews leaves the decks
+    that were run before, and their cache keys, as they were"""
+    facts = check_cell(cell)
+    extra = set(facts.added_data)
+    base = [d for d in data_index(cell) if d not in extra]
+    groups = [([(c, d) for c in CONSTRAINT_INDEX for d in base], True)]
+    for clk in facts.added_clock:
+        groups.append(([(clk, d) for d in base], True))
+    if extra:
+        groups.append(([(c, d) for c in CONSTRAINT_INDEX for d in sorted(extra)], False))
+        if facts.added_clock:
+            groups.append(([(c, d) for c in facts.added_clock for d in sorted(extra)], False))
+    return groups
 
 
 def pulse_states(cell, names=None):
@@ -262,9 +276,10 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
     """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
     at every side state that the arc's condition allows"""
     corner = kit.corner(corner_name)
-    added = []
     if pairs is None:
-        pairs, added = grid_pairs(cell)
+        groups = grid_groups(cell)
+    else:
+        groups = [(pairs, chain)]
     if full_pairs is None:
         full_pairs = KIT_PAIRS
     path = netlist(cell, view)
@@ -274,10 +289,10 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
         # a deck of an arc with one state keeps the title that dfxtp_1's decks have
         several = pulse_arc.free or pulse_arc.name != pulse_arc.pin
         label = f" ({pulse_arc.name}, {state_text(state)})" if several else ""
-        groups = constraint_jobs(cell, pairs, set(full_pairs), chain=chain, knee=knee)
-        if added:
-            groups += constraint_jobs(cell, added, set(full_pairs), chain=False, knee=knee)
-        for edge, clk, group in groups:
+        decked = [entry for group_pairs, chained in groups
+                  for entry in constraint_jobs(cell, group_pairs, set(full_pairs),
+                                               chain=chained, knee=knee)]
+        for edge, clk, group in decked:
             title = (f"{pulse_arc.pin} {edge} CLK {clk} ns" if clk is not None
                      else f"{pulse_arc.pin} {edge} scattered pairs") + label
             deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,
