@@ -355,12 +355,36 @@ def yosys_instances(libs, design, top):
     with tempfile.TemporaryDirectory(prefix="kisetta_yosys_", dir="/tmp") as folder:
         after = Path(folder) / "after.json"
         script = Path(folder) / "link.ys"
+        netlist = Path(folder) / "design.json"
         script.write_text("".join(f'read_liberty -lib "{lib}"\n' for lib in libs)
                           + f'read_verilog "{design}"\n'
                           f"hierarchy -check -top {top}\n"
-                          f'tee -q -o "{after}" stat -json\n')
+                          f'tee -q -o "{after}" stat -json\n'
+                          f'write_json "{netlist}"\n')
         _run(["yosys", "-q", "-s", str(script)], {"TMPDIR": "/tmp"}, cwd=folder)
         linked = _cell_counts(after)
+        try:
+            modules = json.loads(netlist.read_text())["modules"]
+        except (OSError, ValueError, KeyError) as error:
+            raise CheckError(f"Yosys wrote no readable netlist of {design}: {error}") from None
+    # hierarchy -check passes an instance that leaves an input open, so every input
+    # pin of each library cell must be connected
+    inputs = {name: {pin for pin, port in modules.get(name, {}).get("ports", {}).items()
+                     if port.get("direction") == "input"}
+              for name in linked}
+    missing = sorted(name for name, pins in inputs.items() if not pins)
+    if missing:
+        raise CheckError(f"Yosys gave no input pins of {', '.join(missing)}")
+    for instance, body in modules.get(top, {}).get("cells", {}).items():
+        wanted = inputs.get(body.get("type"))
+        if wanted is None:
+            continue
+        open_pins = sorted(pin for pin in wanted
+                           if not any(bit not in ("x", "z")
+                                      for bit in body.get("connections", {}).get(pin, [])))
+        if open_pins:
+            raise CheckError(f"{design}: instance {instance} leaves {', '.join(open_pins)} "
+                             f"unconnected")
     others = sorted(name for name in linked if name not in cells)
     if others:
         raise CheckError(f"{design} holds cells that no library defines: {', '.join(others)}")

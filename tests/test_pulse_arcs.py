@@ -639,3 +639,9 @@ def test_clock_midpoints_next_to_an_added_clock_slew_meet_every_pin_midpoint():
     assert (0.375, 0.03) not in pairs
     without = set(off_grid_pairs(clk, data, base=flow.CONSTRAINT_INDEX))
     assert (0.1375, 0.03) in pairs - without
+
+
+def test_yosys_fails_on_an_unconnected_input():
+    # hierarchy -check links it, so the connections are read back (review K-5)
+    with pytest.raises(CheckError, match="instance second leaves SCD unconnected"):
+        yosys_instances([KIT_LIBRARY], CASES / "yosys" / "open_scan_input.v", "open_scan_input")
