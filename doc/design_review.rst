@@ -652,3 +652,44 @@ Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml``
      - Rebuilt in a copy of the working tree that became commit 4c687f6: the library's high pulse (rise_constraint) holds 235.21 ps and its low pulse 162.02 ps at CLK 0.01 ns. In the direct runs the high pulse still passed 1 ps short of 235.21 ps for both D edges, and the low pulse failed at 162.02 ps for both (Q never captured).
      - the direct pulse runs (``make pulse-check``); the rebuilt check fails too
 
+The scan flip-flop
+------------------
+
+The pulse arcs of any pin, the side states of D and SCD, the ``when`` and ``sdf_cond`` strings of sdfxtp_1, its CLK pulse widths and CLK to Q tables at one side state, the off-grid check with the added pin slews and the scan chain that Yosys links were given, with the specification and the plan, to a reviewer who had no part in them (K-1 to K-5). The reviewer ran ngspice probes on the extracted view at tt (about 1,200 CPU-s), OpenSTA on the library then committed (an 8 by 8 grid) and Yosys, and read the built results. The library with the added slews was not built when the review was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 43 7 30 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or decision
+     - Probe (probes/ of the review branch, not committed to main)
+   * - K-1
+     - The CLK axis misses the 3 ps off-grid bound at fast pin slews, where no checked pair looks. At CLK 0.175 ns and pin slew 0.01 ns OpenSTA reads a D setup rise (when !SCE) of 145.11 ps from the library against 141.94 ps direct (+3.17 ps), and an SCE setup rise (when !D&SCD) of 159.67 ps against 156.44 ps (+3.23 ps). The hold fall at the same pairs is 1.66 and 1.69 ps below the direct value. At CLK 0.375 ns the setup error is +2.12 to +2.22 ps at pin slews 0.01 and 0.05 ns. ``off_grid_pairs`` with ``base=`` pairs the CLK midpoint 0.175 ns only with pin midpoints from 0.1375 to 1.375 ns, and the pin midpoints 0.03 and 0.075 ns only with CLK 0.03, 1.25, 0.075 and 0.875 ns.
+     - medium
+     - sdfxtp_1's CLK axis adds 0.175 ns (``added_clock`` in the table of cell facts), searched as a row of its own so that the decks run before keep their keys, and ``off_grid_pairs`` meets every pin midpoint at the CLK midpoints next to an added CLK slew (0.1375 and 0.2125 ns, with the fast pin midpoints among them). 0.375 ns was not added, because the probe's +2.22 ps lies within the bound. The rule that every CLK midpoint meets the fast pin midpoints was not applied to dfxtp_1 and dfrtp_4, which were not probed there (closing note of issue 11).
+     - probes/clock_axis.py, probes/clock_axis_report.py, probes/clock_axis_sta.py (5 knees, 197 transients). The D arc was run at SCD low only; SCD moves its knees by at most 0.07 ps on the grid.
+   * - K-2
+     - The start of SCE_D leaves the scan-leg stack node a_657_47, which floats while SCE and SCD are low, at its operating point (0 V). Started at 1.2 V, the level that SCE high with SCD low leaves behind, the SCE rise setup asymptote at CLK 0.01 ns and SCE 0.01 ns drops from 275.43 to 266.27 ps (9.16 ps). The hold asymptote moves from -152.57 to -152.64 ps and the reference stays at 285.80 ps. The operating point is the slow case, so the library is on the safe side. The choice is not recorded, and no test holds it, so a start that loads with SCE high would lower the written setup by up to 9 ps and pass every check. a_640_369 floats the same way in SCE_SCD (not simulated).
+     - low
+     - The table of cell facts states the start of the scan-leg stack nodes and why. The history with SCE high before the window is not searched, and stands on signoff/pending as kisetta:sdfxtp_1:scan_leg_history. No deck test holds the choice yet.
+     - probes/floating_stack.py (three reference and asymptote jobs, ``.ic`` on a_657_47 at 0 and 1.2 V).
+   * - K-3
+     - The written setup and hold of D and SCD are never simulated together at the side state that supplied neither. At 143 of the 256 D and SCD grid pairs (both edges), the larger setup and the larger hold come from different states. No failing case was found. At four such SCD pairs (rise at CLK 0.01/SCD 0.01, CLK 0.5/SCD 0.01 and CLK 0.01/SCD 1.5, fall at CLK 1.5/SCD 0.01), the written pair passes at D low and at D high, and it still passes 0.5 ps short on either skew. None of the 72 traced D and SCD contours reaches into the quadrant above the written pair. The separate maxima are sound only while each state's contour falls, and the grid accepts a rise of up to 1 ps. The largest rise on these arcs was 0; SCE_SCD, which has a single state, rose 0.48 ps at CLK 1.5 ns and SCE 0.01 ns.
+     - low
+     - The separate maxima stand, as the plan's DR-21 gives them. The rerun of the written pair at every state and the stricter rise rule for arcs with a free input were not built.
+     - probes/written_pair.py (40 transients), probes/written_pair_excess.py, probes/states_margin.py (offline, on the built grid).
+   * - K-4
+     - The pending row kisetta:sdfxtp_1:pulse_scan_states has no failing case. The CLK pulse widths were searched with SCE high, SCD as the data and D low and high, at CLK 0.01, 0.15 and 1.5 ns, high and low pulses, both Q edges, from unseeded brackets. No scan width exceeds the D-path width of the same pulse and Q edge (the larger of SCD low and high, from the built results) by more than 0.09 ps, inside the 0.1 ps bracket. The low pulse that captures a Q fall is 4.50 ps narrower in the scan state at 0.01 ns with D low. The scan and D legs of the multiplexer have equal device sizes, and the data settles a relaxed skew before the pulse.
+     - low
+     - The scan states are not searched, and this probe is the record of why: the pending row kisetta:sdfxtp_1:pulse_scan_states was closed with it.
+     - probes/pulse_scan_states.py (24 searches, 381 transients).
+   * - K-5
+     - The scan chain check of ``stacheck.yosys_instances`` does not see an unconnected input. ``hierarchy -check`` fails on a wrong port name (``.SE``), but a copy of sta/scan_chain.v with the second flop's SCD left unconnected links with exit 0. Yosys 0.69's dfflibmap cannot infer sdfxtp_1, so linking is still the right test. With the sdfxtp_1 library alone it lists $_DFF_P_ as unmapped and stops ("cannot be legalized: D flip-flops are not supported"). With the kit's library it maps the behavioural scan flop to dfxtp_1 and mux2_1, although it takes edfxtp_1 as a direct match for $_DFFE_PP_.
+     - low
+     - ``yosys_instances`` reads the netlist back with ``write_json`` and fails where an input pin of a library cell is left open (tests/test_pulse_arcs.py, ``test_yosys_fails_on_an_unconnected_input``).
+     - probes/yosys/ (scan_flop.v, map.ys, kit.ys, wrong_port.v, missing_port.v).
+
+Checked without a failing case: The stored-value net a_1349_413 is the node that the slave transmission gate drives, and it reaches Q through two inverters (via a_1520_315), so it sits at Q's level in both views. For every arc and state the first clock pulse loads the function's value at the pin's start level. That value is the start level itself for D, SCD and SCE_SCD, and it is the other level for SCE_D, which matches the choice of ``e_v0`` or ``e_v1`` and of the ``.nodeset``. Every point of the built grid (768) passed its start check. The reference delays follow the captured edge. SCE_D rise gives 285.78 to 285.82 ps at CLK 0.01 ns against cell_fall 284.24 ps, and 498.69 ps at CLK 1.5 ns against 498.68 ps. SCE_D fall gives 271.34 ps against cell_rise 270.69 ps. The ``when`` and ``sdf_cond`` strings match next_state (D&!SCE)|(SCD&SCE). OpenSTA 3.1.0 was run on the committed library at CLK 0.5 ns and pin slew 1.5 ns, and it picked the groups that doc/when_groups.rst describes for the test libraries. SCE held at 1 removes the D and SCE checks, and SCE held at 0 removes SCD and SCE. D high with SCD low uses the D&!SCD group (setup rise 0.974704 ns), and D low with SCD high uses !D&SCD (0.999160 ns). With nothing held, each SCE check takes the larger of the two groups. D held alone at 1 leaves only the D&!SCD group on SCE (probes/when/). CLK to Q at the other side states was measured on the full 7 by 7 grid. The four tables move by at most 1.0 ps and 1.2% against SCE and SCD low. The slowest change is +0.648 ps (+0.24%) on cell_rise at 0.01 ns and 0.0005 pF with SCD high, well inside 5% or 2 ps. The baseline deck reproduced the built tables exactly (probes/clock_to_q_states.py). Chained and unchained searches agree within 0.111 ps (SCE_D fall knee setup at CLK 0.01 ns, SCE 1.0 ns) at ten grid pairs of SCD and SCE_D, which is far inside the 3 ps bound and the 0.5 ps rebuilt floor. On the refined pin axis the bend is smooth. For SCD rise at CLK 0.25 ns, the straight line over 0.1, 0.175 and 0.25 ns misses the knee setup by 0.83 ps at the midpoint 0.1375 ns and by 0.88 ps at 0.15 ns, where the line over 0.1 and 0.25 ns alone missed by 4.00 ps at 0.175 ns (probes/chain_and_bend.py, 16 knees, 731 transients).

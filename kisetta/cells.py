@@ -183,6 +183,9 @@ SDFXTP_1 = Cell(
     storage="flip-flop", clock="CLK", related_edge="rising", data="D", output="Q",
     # the slave latch net that drives the output inverter pair, at Q's level
     state_net="a_1349_413",
+    # the scan-leg stack nodes a_657_47 and a_640_369 float while their leg is off and
+    # start at the operating point; SCE_D's setup is 9.16 ps larger from there than after
+    # SCE high with SCD low (review K-2), so the start is the slow history
     start="a first CLK pulse of fast edges loads the value opposite to the one captured, "
           "with the pulsed pin at its start level and the other inputs held",
     ff={"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},

@@ -29,7 +29,7 @@ kisetta/cells.py holds one table of cell facts, which the deck renderers, the fl
 
 Each constrained arc names the delay group and table that its reference delay is compared with in reruns (CLK to Q for the D pulses, the CLK pulses and recovery; RESET_B to Q for the RESET_B pulse). dfrtp_4's setup and hold are written without `when`, as the kit writes them, so that its groups pair with the kit's when both libraries are read; they are measured with RESET_B high. Its D axis adds 0.125, 0.15 and 0.175 ns to the constraint index and its RESET_B pulse axis adds 0.375, 0.625 and 1.25 ns to the pulse index, because its hold and its RESET_B pulse bend there and the shared indexes missed the off-grid bound (3.49 ps and 5.86 ps).
 
-sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constrained pin: D when !SCE, SCD when SCE, and two pairs on SCE, when D&!SCD and when !D&SCD. Each arc is a pulse of its pin with the other inputs held at the levels that its `when` names. An input that the condition leaves free (SCD for D, D for SCD) is measured low and high, and the larger setup and the larger hold are written (DR-21). A rising SCE pulse with D high and SCD low selects SCD's low level, so it captures a Q fall: the start check then compares Q with SCE's pulse level, and the reference delay is compared with cell_fall. The CLK pulse widths are searched with SCE low at both SCD levels. Its pin axis adds 0.175, 0.375 and 1.25 ns to the constraint index, because on the shared index the off-grid check missed by up to 6.74 ps, and those slews are searched from wide brackets in decks of their own, so the chained decks of the other slews kept their cache keys. OpenSTA 3.1 applies a group with `when` only where the case analysis makes it true, and takes the larger of several groups where it leaves them undecided (doc/when_groups.rst).
+sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constrained pin: D when !SCE, SCD when SCE, and two pairs on SCE, when D&!SCD and when !D&SCD. Each arc is a pulse of its pin with the other inputs held at the levels that its `when` names. An input that the condition leaves free (SCD for D, D for SCD) is measured low and high, and the larger setup and the larger hold are written (DR-21). A rising SCE pulse with D high and SCD low selects SCD's low level, so it captures a Q fall: the start check then compares Q with SCE's pulse level, and the reference delay is compared with cell_fall. The CLK pulse widths are searched with SCE low at both SCD levels; a probe of the scan states (SCE high, SCD the data) at CLK 0.01, 0.15 and 1.5 ns found no width more than 0.09 ps above these (review K-4 in doc/design_review.rst). Its pin axis adds 0.175, 0.375 and 1.25 ns to the constraint index, because on the shared index the off-grid check missed by up to 6.74 ps, and those slews are searched from wide brackets in decks of their own, so the chained decks of the other slews kept their cache keys. OpenSTA 3.1 applies a group with `when` only where the case analysis makes it true, and takes the larger of several groups where it leaves them undecided (doc/when_groups.rst).
 
 ## Tools
 
