@@ -56,7 +56,7 @@ unit:
 checks: sample
 	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
 	$(KISETTA) path --path scan --corner $(CORNER)
-	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 1.5,0.5 --all-arcs --against lib/$(CORNER)/$(cell).lib &&) true
+	$(foreach cell,$(OTHERS),$(KISETTA) knees --cell $(cell) --corner $(CORNER) --pair 1.5,0.5 --all-arcs --workers 2 --against lib/$(CORNER)/$(cell).lib &&) true
 
 signoff: sample
 	signoff run signoff/kisetta_tt.toml

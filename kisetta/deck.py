@@ -169,8 +169,12 @@ class ConstraintDeck:
         stored = "e_v0" if self.captured == self.arc else "e_v1"
         return render("stimulus.inc", search=search, tstep=TSTEP, stored=stored)
 
+    def _judged(self, job):
+        """the judge of a job's transients: the Q edge that this deck's pulse captures"""
+        return self.captured
+
     def _evaluate(self, search, arc):
-        judge = template(f"judge_{self.captured}.inc").template
+        judge = template(f"judge_{arc}.inc").template
         text = render("evaluate.inc", search=search,
                       stimulus=indent(self._stimulus(search)),
                       judge=indent(judge.rstrip("\n")))
@@ -202,7 +206,7 @@ class ConstraintDeck:
                       margin=f"{MARGIN:.3e}", offset=f"{PAST_ROOT:.3e}", band=FIGURE_BAND,
                       secant=1 if self.secant else 0, max_steps=MAX_STEPS,
                       max_misses=MAX_MISSES,
-                      evaluate=indent(self._evaluate(search, job.arc)))
+                      evaluate=indent(self._evaluate(search, self._judged(job))))
 
     def _job_constants(self, job):
         clk = ramp(job.clk_slew)
@@ -329,7 +333,7 @@ class ConstraintDeck:
         for number, (setup, hold) in enumerate(windows, 1):
             search = f"{job.name}_above{number}"
             parts.append(render("probe.inc", search=search, setup_skew=setup,
-                                hold_skew=hold, evaluate=self._evaluate(search, job.arc)))
+                                hold_skew=hold, evaluate=self._evaluate(search, self._judged(job))))
         parts.append(f'echo "{job.name}_count = $&e_count"')
         return "\n".join(parts)
 

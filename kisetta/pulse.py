@@ -147,7 +147,8 @@ class ResetPulseDeck(PulseDeck):
         if "sides" in options:
             raise DeckError("a reset pulse deck sets its own side inputs (D high)")
         super().__init__(cell, corner, view, netlist, vdd, temperature, section, pdk_root,
-                         "fall", state_net, pulse="low", sides=(("D", 1),), **options)
+                         "fall", state_net, pulse="low", sides=(("D", 1),), pin=RESET,
+                         **options)
 
     def add(self, job):
         if job.arc != "fall":

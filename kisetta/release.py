@@ -73,6 +73,7 @@ class ReleaseDeck(ConstraintDeck):
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section, pdk_root,
                  state_net, **options):
         options.setdefault("ports", PORTS)
+        options.setdefault("pin", "RESET_B")
         # Q starts cleared, as the stored value of a D rise deck
         super().__init__(cell, corner, view, netlist, vdd, temperature, section, pdk_root,
                          "rise", state_net, **options)
@@ -95,6 +96,10 @@ class ReleaseDeck(ConstraintDeck):
                                 f"different slews")
         self.jobs.append(job)
         return job
+
+    def _judged(self, job):
+        # a release job names its own judge by its rule
+        return job.arc
 
     def _stimulus(self, search):
         return render("release.inc", search=search, tstep=TSTEP, state_net=self.state_net)
