@@ -412,6 +412,40 @@ def command_path(args):
                           "than the bound")
 
 
+def _when_row(row):
+    where = f"{row['pin']} {row['check']} {row['edge']}"
+    if row["opensta"] is None:
+        return f"{where}: none, OpenSTA reported no check"
+    text = f"{where}: {row['opensta']:.6f} ns from {row['used']}"
+    if row["table"] != f"{row['check']} {row['edge']}":
+        text += f", its {row['table']} table"
+    if row["position"] is None:
+        return text + ", a group of another pin or check"
+    text += f", group {row['position']} of {len(row['candidates'])}"
+    if len(row["candidates"]) > 1:
+        text += ", the largest" if row["largest"] else ", not the largest"
+    holds = row["when_holds"][row["used"]]
+    if holds is not None:
+        text += ", its when holds" if holds else ", its when is false"
+    return text
+
+
+def command_when_groups(args):
+    from .stacheck import WHEN_CELL, when_groups
+
+    summaries = []
+    for library in args.liberty:
+        summary = when_groups(library, cell=args.cell or WHEN_CELL)
+        summaries.append(summary)
+        print(f"{summary['library']}, {summary['cell']} at CLK {summary['clock_slew']} ns, "
+              f"data {summary['data_slew']} ns")
+        for run in summary["runs"]:
+            for row in run["rows"]:
+                print(f"  {run['case']}: {_when_row(row)}")
+    if args.out:
+        flow.write_json(args.out, summaries)
+
+
 def command_report(args):
     from .report import write_report
 
@@ -505,6 +539,14 @@ def parser():
     sub = add("all", command_all, "the default sample, from the kit to a checked library")
     sub.add_argument("--committed", action="append",
                      help="a cell whose committed library in lib/ is merged as it is")
+
+    sub = commands.add_parser("when-groups",
+                              help="which setup and hold group OpenSTA applies under case "
+                                   "analysis")
+    sub.add_argument("--liberty", action="append", required=True)
+    sub.add_argument("--cell", help="cell name (default: sdfxtp_1)")
+    sub.add_argument("--out", help="JSON file for the rows")
+    sub.set_defaults(function=command_when_groups)
 
     # one worker only, so bench takes no --workers
     sub = commands.add_parser("bench", help="cost of the knee search, secant against bisection")

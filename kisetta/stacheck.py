@@ -633,3 +633,290 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
     if out is not None:
         flow.write_json(out, summary)
     return summary
+
+
+WHEN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
+# CLK and data slew in ns, a grid point of the test libraries and of the written ones
+WHEN_PAIR = (0.5, 1.5)
+# the report prints six decimals
+WHEN_TOLERANCE = 1e-6
+WHEN_CHECKS = {"setup": ("setup_rising", "max"), "hold": ("hold_rising", "min")}
+WHEN_SENSES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+# name, held inputs and their levels, inputs whose checks are reported
+WHEN_CASES = (
+    ("SCE=1", (("SCE", 1),), ("D", "SCD")),
+    ("SCE=0", (("SCE", 0),), ("D", "SCD")),
+    ("free", (), ("D", "SCD", "SCE")),
+    ("D=1 SCD=0", (("D", 1), ("SCD", 0)), ("SCE",)),
+    ("D=0 SCD=1", (("D", 0), ("SCD", 1)), ("SCE",)),
+)
+WHEN_MARKER = re.compile(r"kisetta when (\S+) (setup|hold) (rise|fall)")
+WHEN_DONE = re.compile(r"kisetta when checks: (\d+)")
+CONDITION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
+
+
+def _when_section(lines, pin, check, edge, data_slew, where):
+    """the check (ns) of one report_checks section, or None where OpenSTA found no path"""
+    text = [line.strip() for line in lines if line.strip()]
+    if text == ["No paths found."]:
+        return None
+    for line in lines:
+        if not REPORT_LINE.fullmatch(line):
+            raise CheckError(f"{where}: unparsed line {line!r}")
+    start = _single(lines, "Startpoint:", where, "Startpoint")
+    if not start.strip().startswith(f"Startpoint: {pin} (input port"):
+        raise CheckError(f"{where}: the path does not start at the input port {pin}: "
+                         f"{start.strip()!r}")
+    end = _single(lines, "Endpoint:", where, "Endpoint")
+    if not end.strip().startswith(f"Endpoint: {INSTANCE} ("):
+        raise CheckError(f"{where}: the path does not end at {INSTANCE}: {end.strip()!r}")
+    kind = _single(lines, "Path Type:", where, "Path Type").split(":")[1].strip()
+    if kind != WHEN_CHECKS[check][1]:
+        raise CheckError(f"{where}: the report is a {kind} path")
+    endpoint = f"{INSTANCE}/{pin}"
+    arrival = _single(lines, f" {endpoint} (", where, f"arrival at {endpoint}")
+    match = re.fullmatch(rf"\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+([\^v])\s+"
+                         rf"{re.escape(endpoint)} \(\S+\)\s*", arrival)
+    if not match:
+        raise CheckError(f"{where}: cannot parse {arrival!r}")
+    if match.group(4) != {"rise": "^", "fall": "v"}[edge]:
+        raise CheckError(f"{where}: the report is for the other edge: {arrival!r}")
+    _same_slew(match.group(1), data_slew, where, pin)
+    return _section_value(lines, check, where)
+
+
+def parse_when_report(report, pins, data_slew=WHEN_PAIR[1]):
+    """{(pin, check, edge): ns or None} from the output of when_groups.tcl"""
+    sections = {}
+    current = None
+    done = None
+    for line in report.splitlines():
+        text = line.strip()
+        if text.startswith("kisetta when"):
+            if done is not None:
+                raise CheckError(f"marker after the end of the report: {text!r}")
+            marker = WHEN_MARKER.fullmatch(text)
+            finished = WHEN_DONE.fullmatch(text)
+            if marker:
+                key = marker.groups()
+                if key in sections:
+                    raise CheckError(f"report section {' '.join(key)} appears twice")
+                current = sections[key] = []
+            elif finished:
+                done = int(finished.group(1))
+                current = None
+            else:
+                raise CheckError(f"unparsed marker {text!r}")
+        elif current is not None:
+            current.append(line)
+        elif text:
+            raise CheckError(f"unparsed line {line!r}")
+    expected = [(pin, check, edge) for pin in pins for check in WHEN_CHECKS
+                for edge in WHEN_SENSES]
+    if done is None:
+        raise CheckError("the report is incomplete")
+    if done != len(expected):
+        raise CheckError(f"the report ends with {done} checks, expected {len(expected)}")
+    extra = sorted(set(sections) - set(expected))
+    if extra:
+        raise CheckError(f"the report holds checks that were not asked for: {extra}")
+    figures = {}
+    for key in expected:
+        where = " ".join(key)
+        if key not in sections:
+            raise CheckError(f"{where}: no report")
+        figures[key] = _when_section(sections[key], *key, data_slew, where)
+    return figures
+
+
+def _table_at(arc, sense, pair, where):
+    if sense not in arc or "index_2" not in arc:
+        raise CheckError(f"{where}: no two-index {sense}")
+    return _grid_value(arc["index_1"], arc["index_2"], arc[sense], pair, f"{where} {sense}")
+
+
+def when_groups_of(results, pair=WHEN_PAIR):
+    """the setup and hold groups of a cell as read by liberty.read_library, in file
+    order, each with its label and its four values (ns) at the slew pair"""
+    groups = []
+    for arc in results["timing"]:
+        checks = [check for check, (timing_type, _) in WHEN_CHECKS.items()
+                  if arc["timing_type"] == timing_type]
+        if not checks:
+            continue
+        (check,) = checks
+        order = 1 + sum(1 for group in groups
+                        if group["pin"] == arc["pin"] and group["check"] == check)
+        label = f"{arc['pin']} {arc['timing_type']} #{order}"
+        if "when" in arc:
+            label += f' when "{arc["when"]}"'
+        where = f"{results['cell']} {label}"
+        groups.append({"label": label, "pin": arc["pin"], "check": check,
+                       "when": arc.get("when"), "order": order,
+                       "values": {edge: _table_at(arc, sense, pair, where)
+                                  for edge, sense in WHEN_SENSES.items()}})
+    return groups
+
+
+def condition_value(text, levels):
+    """1, 0 or None (not decided by the held levels) of a when expression"""
+    tokens = []
+    position = 0
+    while text[position:].strip():
+        match = CONDITION_TOKEN.match(text, position)
+        if not match:
+            raise CheckError(f"when {text!r} is garbled at {text[position:].strip()!r}")
+        tokens.append(match.group(match.lastindex))
+        position = match.end()
+
+    # three-valued logic: None is a level that the case does not hold
+    def operand(i):
+        if i >= len(tokens):
+            raise CheckError(f"when {text!r} ends without an operand")
+        token = tokens[i]
+        if token == "!":
+            value, i = operand(i + 1)
+            return (None if value is None else 1 - value), i
+        if token == "(":
+            value, i = either(i + 1)
+            if i >= len(tokens) or tokens[i] != ")":
+                raise CheckError(f"when {text!r} has an unclosed parenthesis")
+            return value, i + 1
+        if token in ("0", "1"):
+            return int(token), i + 1
+        if IDENTIFIER.match(token):
+            return levels.get(token), i + 1
+        raise CheckError(f"when {text!r} has {token!r} where an operand belongs")
+
+    def both(i):
+        value, i = operand(i)
+        while i < len(tokens) and tokens[i] == "&":
+            other, i = operand(i + 1)
+            value = 0 if 0 in (value, other) else (None if None in (value, other) else 1)
+        return value, i
+
+    def differ(i):
+        value, i = both(i)
+        while i < len(tokens) and tokens[i] == "^":
+            other, i = both(i + 1)
+            value = None if None in (value, other) else value ^ other
+        return value, i
+
+    def either(i):
+        value, i = differ(i)
+        while i < len(tokens) and tokens[i] == "|":
+            other, i = differ(i + 1)
+            value = 1 if 1 in (value, other) else (None if None in (value, other) else 0)
+        return value, i
+
+    value, end = either(0)
+    if end != len(tokens):
+        raise CheckError(f"when {text!r} has {tokens[end]!r} after a whole expression")
+    return value
+
+
+def when_decision(figures, groups, case=(), tolerance=WHEN_TOLERANCE):
+    """which group each reported check took its value from
+
+    figures comes from parse_when_report, groups from when_groups_of. A check
+    that OpenSTA did not report used no group. A figure must match the value of
+    exactly one group's table, of any pin, check or edge, within the tolerance.
+    """
+    levels = dict(case)
+    tables = [(group, edge, value) for group in groups for edge, value in group["values"].items()]
+    for index, (group, edge, value) in enumerate(tables):
+        for other, other_edge, other_value in tables[index + 1:]:
+            if abs(value - other_value) <= 2 * tolerance:
+                raise CheckError(f"{group['label']} {edge} and {other['label']} {other_edge} "
+                                 f"are both {value} ns, so a figure cannot name one of them")
+    rows = []
+    for (pin, check, edge), figure in figures.items():
+        candidates = [group for group in groups if group["pin"] == pin and group["check"] == check]
+        row = {"pin": pin, "check": check, "edge": edge, "opensta": figure,
+               "candidates": [group["label"] for group in candidates],
+               "when_holds": {group["label"]: (None if group["when"] is None else
+                                               condition_value(group["when"], levels))
+                              for group in candidates},
+               "used": "none", "table": None, "position": None, "largest": None}
+        if figure is not None:
+            matches = [(group, table_edge) for group, table_edge, value in tables
+                       if abs(figure - value) <= tolerance]
+            where = f"{pin} {check} {edge} {figure} ns"
+            if not matches:
+                raise CheckError(f"{where} matches no group of the library")
+            if len(matches) > 1:
+                raise CheckError(f"{where} matches {len(matches)} groups of the library")
+            group, table_edge = matches[0]
+            row.update(used=group["label"], table=f"{group['check']} {table_edge}")
+            if group in candidates:
+                row["position"] = candidates.index(group) + 1
+                row["largest"] = all(group["values"][edge] >= other["values"][edge]
+                                     for other in candidates)
+        rows.append(row)
+    return rows
+
+
+def when_netlist(cell, inputs):
+    return (f"module kisetta_top ({', '.join(inputs)});\n"
+            + "".join(f"    input {port};\n" for port in inputs)
+            + f"    {cell} {INSTANCE} (" + ", ".join(f".{port}({port})" for port in inputs)
+            + ");\n"
+            "endmodule\n")
+
+
+def when_groups(library, cell=WHEN_CELL, cases=WHEN_CASES, pair=WHEN_PAIR,
+                tolerance=WHEN_TOLERANCE):
+    """the group whose value OpenSTA applies to each setup and hold check of the
+    cell under each case analysis, or none"""
+    (library,) = _existing([library])
+    if not isinstance(cell, str) or not IDENTIFIER.match(cell):
+        raise CheckError(f"not a plain identifier: {cell!r}")
+    try:
+        results = read_library(library, cell)
+    except ValueError as error:
+        raise CheckError(str(error)) from error
+    clocks = [name for name, pin in results["pins"].items() if pin.get("clock")]
+    if len(clocks) != 1:
+        raise CheckError(f"{cell} of {library} has {len(clocks)} clock pins, not one")
+    (clock,) = clocks
+    inputs = [name for name, pin in results["pins"].items() if pin["direction"] == "input"]
+    groups = when_groups_of(results, pair)
+    if not groups:
+        raise CheckError(f"{cell} of {library} has no setup or hold group")
+    cases = list(cases)
+    if not cases:
+        raise CheckError("no cases given")
+
+    runs = []
+    with tempfile.TemporaryDirectory(prefix="kisetta_when_") as folder:
+        netlist = Path(folder) / "kisetta_top.v"
+        netlist.write_text(when_netlist(cell, inputs))
+        for name, case, pins in cases:
+            held = [pin for pin, _ in case]
+            for pin, level in case:
+                if pin not in inputs or pin == clock or level not in (0, 1):
+                    raise CheckError(f"case {name}: bad held input {pin!r} at {level!r}")
+            pins = list(pins)
+            if not pins:
+                raise CheckError(f"case {name}: no pins to report")
+            for pin in pins:
+                if pin not in inputs or pin == clock or pin in held:
+                    raise CheckError(f"case {name}: {pin!r} is not a free data input of {cell}")
+            report = _sta("when_groups.tcl", {
+                "KISETTA_LIBERTY": str(library), "KISETTA_NETLIST": str(netlist),
+                "KISETTA_INSTANCE": INSTANCE, "KISETTA_RELATED_PIN": clock,
+                "KISETTA_CLOCK_SLEW": repr(float(pair[0])),
+                "KISETTA_DATA_SLEW": repr(float(pair[1])),
+                "KISETTA_CASE": " ".join(f"{pin} {level}" for pin, level in case),
+                "KISETTA_PINS": " ".join(pins)})
+            try:
+                figures = parse_when_report(report, pins, float(pair[1]))
+                rows = when_decision(figures, groups, case, tolerance)
+            except CheckError as error:
+                raise CheckError(f"case {name}: {error}") from None
+            runs.append({"case": name, "held": [list(item) for item in case], "rows": rows})
+    return {"library": str(library), "cell": cell, "clock_slew": pair[0],
+            "data_slew": pair[1], "tolerance": tolerance,
+            "groups": [{key: group[key] for key in ("label", "pin", "check", "when", "values")}
+                       for group in groups],
+            "runs": runs}
