@@ -4,8 +4,10 @@ Run from the repository root as `PYTHONPATH=. python3 tests/cases/when/make_case
 The four .lib files beside this script are its output, written through
 kisetta.liberty.write_library. Their numbers are made up: every setup and hold
 table is one constant, and no two groups share a constant, so a check that
-OpenSTA reports names exactly one group. The CLK to Q arc and the pin
+OpenSTA reports names exactly one group. The CLK to Q arc and the CLK and D
 capacitances are copied from the made-up dfxtp_1 results in tests/cases/liberty.
+SCD and SCE have made-up capacitances of their own, so that a timed path into SCD
+shows which pin's capacitance OpenSTA loads n1 with.
 report_sce_1.txt is the output of sta/when_groups.tcl on the ascending library
 with SCE held at 1, from the OpenSTA on PATH.
 """
@@ -51,8 +53,12 @@ def results(ranks, when=True):
         "ff": {"state": ["IQ", "IQ_N"], "clocked_on": "CLK",
                "next_state": "(D&!SCE) | (SCD&SCE)"},
         "pins": {"CLK": copy.deepcopy(flop["pins"]["CLK"]),
-                 "D": copy.deepcopy(data), "SCD": copy.deepcopy(data),
-                 "SCE": copy.deepcopy(data), "Q": copy.deepcopy(flop["pins"]["Q"])},
+                 "D": copy.deepcopy(data),
+                 "SCD": {"direction": "input", "rise_capacitance": 0.00247,
+                         "fall_capacitance": 0.00238},
+                 "SCE": {"direction": "input", "rise_capacitance": 0.00331,
+                         "fall_capacitance": 0.00319},
+                 "Q": copy.deepcopy(flop["pins"]["Q"])},
         "timing": [copy.deepcopy(clock_to_q)],
     }
     for (pin, condition, sdf_cond), rank in zip(GROUPS, ranks):
