@@ -387,21 +387,45 @@ def command_knees(args):
 
 
 def command_path(args):
-    from .path import BOUND, PathError, timed_path
+    from .path import BOUND, PATHS, RUN_FOLDER, PathError, flop_path, timed_route
 
-    cell = _cells(args)[0]
-    flow.check_no_sides(cell, "the timed path")
-    view = flow.chosen_view(cell, args.corner)
+    if args.path == "flop":
+        cell = _cells(args)[0]
+        flow.check_no_sides(cell, "the timed path")
+        route = flop_path(cell)
+        out = f"{cell}.path.json"
+        folder = RUN_FOLDER
+    else:
+        if args.cell:
+            raise CheckFailed(f"the {args.path} path has its own cells; --cell names the "
+                              "cell of the flop path")
+        route = PATHS[args.path]
+        flow.check_no_sides(route.launch, "the timed path")
+        # every input of ff2 but CLK and the path's pin must be held
+        facts = flow.check_cell(route.capture)
+        inputs = [pin for pin, direction in facts.pins if direction == "input"]
+        free = sorted(set(inputs) - {facts.clock, route.pin} - {pin for pin, _ in route.held})
+        if free:
+            raise CheckFailed(f"the {args.path} path leaves {', '.join(free)} of "
+                              f"{route.capture} free")
+        cell = route.capture
+        out = f"{cell}.{args.path}_path.json"
+        folder = RUN_FOLDER.with_name(f"path_{args.path}")
+    views = {name: flow.chosen_view(name, args.corner) for name in route.cells}
+    netlists = {name: flow.netlist(name, view) for name, view in views.items()}
     library = flow.merged_path(args.corner)
     try:
-        rows, worst, passed = timed_path(library, flow.netlist(cell, view), args.corner,
-                                         cell=cell)
+        rows, worst, passed = timed_route(library, netlists, route, args.corner, folder=folder)
     except PathError as error:
         raise CheckFailed(f"timed-path check failed: {error}") from None
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
-                     {"cell": cell, "corner": args.corner, "view": view,
-                      "library": str(library), "bound": BOUND, "rows": rows,
-                      "worst": worst, "passed": passed})
+    summary = {"cell": cell, "corner": args.corner, "view": views[cell],
+               "library": str(library), "bound": BOUND, "rows": rows,
+               "worst": worst, "passed": passed}
+    if args.path != "flop":
+        summary.update(path=args.path, launch=route.launch, capture=route.capture,
+                       endpoint=route.endpoint, held=[list(item) for item in route.held],
+                       views=views)
+    flow.write_json(flow.BUILD / "results" / args.corner / out, summary)
     for row in rows:
         print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
               f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
@@ -532,7 +556,10 @@ def parser():
                      help="also recovery, removal and the pulse widths, at the pairs' slews")
     add("pulse-check", command_pulse_check,
         "direct runs at the written pulse widths and 1 ps short of them")
-    add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
+    sub = add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
+    sub.add_argument("--path", choices=("flop", "scan"), default="flop",
+                     help="flop: dfxtp_1 (or --cell) into D of the same cell; scan: dfxtp_1 "
+                          "into SCD of sdfxtp_1 with SCE high and D low")
     add("report", command_report, "write the short report of each cell")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)

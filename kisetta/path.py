@@ -1,15 +1,17 @@
 import math
 import re
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .deck import BENCH_NETS, TMAX, TSTEP, DeckError, ramp, render
+from .deck import TMAX, TSTEP, DeckError, ramp, render
 from .ngspice import run_deck
 from .stacheck import CheckError, _sta
 from .tables import DATA_RAMP_SLEW, _edges, _pwl
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
 BOUND = 0.10
 CLOCK_SLEWS = (0.05, 0.5)
 WIRE_LOAD = 0.005
@@ -18,16 +20,85 @@ EDGES = ("rise", "fall")
 FIGURES = ("arrival", "transition")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
-# ff1/Q drives n1, which is ff2/D
-LAUNCH = dict(BENCH_NETS, Q="n1")
-CAPTURE = dict(BENCH_NETS, D="n1")
+SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+# ff1/Q drives n1, which is ff2/D on the flop path
+LAUNCH = dict(SUPPLY_NETS, CLK="clk", D="d", Q="n1")
+CAPTURE = dict(SUPPLY_NETS, CLK="clk", D="n1", Q="q")
 
 STA_LINE = re.compile(r"kisetta path (\d+) (rise|fall) (arrival|transition) (\S+)")
+STA_COUNT = re.compile(r"kisetta path (\d+) (rise|fall) paths (\S+)")
+STA_START = re.compile(r"kisetta path (\d+) (rise|fall) start (\S+)")
 STA_DONE = re.compile(r"kisetta path points: (\d+)")
 
 
 class PathError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    """ff1/Q of the launch cell drives n1, which is pin of ff2, the capture cell; the
+    held inputs of ff2 are ports fixed by case analysis in OpenSTA and DC sources in
+    ngspice"""
+    name: str
+    launch: str
+    capture: str
+    pin: str
+    held: tuple = ()
+    template: str = "flop_path.sp"
+
+    @property
+    def cells(self):
+        return list(dict.fromkeys((self.launch, self.capture)))
+
+    @property
+    def endpoint(self):
+        return f"ff2/{self.pin}"
+
+
+def flop_path(cell=CELL):
+    return TimedPath("flop", cell, cell, "D")
+
+
+# the scan mux of ff2 selects SCD, so n1 is captured through the scan input
+PATHS = {"flop": flop_path(),
+         "scan": TimedPath("scan", CELL, SCAN_CELL, "SCD", held=(("SCE", 1), ("D", 0)),
+                           template="scan_path.sp")}
+
+
+def _route(route):
+    if not isinstance(route, TimedPath):
+        raise PathError(f"not a timed path: {route!r}")
+    for name in (route.launch, route.capture):
+        _cell(name)
+    pins = [route.pin] + [pin for pin, _ in route.held]
+    for pin in pins:
+        if not isinstance(pin, str) or not IDENTIFIER.match(pin):
+            raise PathError(f"not a plain pin name: {pin!r}")
+        if pin in ("CLK", "Q") or pin in SUPPLY_NETS:
+            raise PathError(f"{route.name} path: ff2/{pin} is not a data input")
+    if len(set(pins)) != len(pins):
+        raise PathError(f"{route.name} path names a pin of ff2 twice: {pins}")
+    for pin, level in route.held:
+        if isinstance(level, bool) or level not in (0, 1):
+            raise PathError(f"{route.name} path holds ff2/{pin} at {level!r}, not 0 or 1")
+    return route
+
+
+def _held_net(pin):
+    return f"held_{pin.lower()}"
+
+
+def _held_port(pin):
+    return f"ff2_{pin}"
+
+
+def capture_nets(route):
+    nets = dict(SUPPLY_NETS, CLK="clk", Q="q")
+    nets[route.pin] = "n1"
+    for pin, _ in route.held:
+        nets[pin] = _held_net(pin)
+    return nets
 
 
 def _number(value, where):
@@ -92,30 +163,63 @@ def _run(index, slew, vdd):
                   from_fall=f"{3 * gap - clock_ramp / 2:.9e}")
 
 
-def path_deck(cell, netlist, corner, clock_slews, wire_load_pf):
-    cell = _cell(cell)
+def _netlists(route, netlists):
+    """each cell's netlist file, checked, in the order of route.cells"""
+    if not isinstance(netlists, dict):
+        raise PathError(f"netlists {netlists!r} are not a mapping of cell to file")
+    found = {}
+    for cell in route.cells:
+        if cell not in netlists:
+            raise PathError(f"no netlist given for {cell}")
+        netlist = Path(netlists[cell])
+        if not netlist.is_file():
+            raise PathError(f"netlist {netlist} is missing")
+        found[cell] = netlist
+    extra = sorted(set(netlists) - set(found))
+    if extra:
+        raise PathError(f"netlists given for cells off the {route.name} path: {extra}")
+    names = [netlist.name for netlist in found.values()]
+    if len(set(names)) != len(names):
+        raise PathError(f"the netlists share a file name, so one would replace the other "
+                        f"in the run folder: {names}")
+    return found
+
+
+def route_deck(route, netlists, corner, clock_slews, wire_load_pf):
+    route = _route(route)
     slews = _slews(clock_slews)
     load = _wire_load(wire_load_pf)
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise PathError(f"netlist {netlist} is missing")
+    netlists = _netlists(route, netlists)
     try:
-        ports = kit.ports(kit.find_subcircuit(netlist.read_text(), cell, netlist))
+        ports = {cell: kit.ports(kit.find_subcircuit(netlist.read_text(), cell, netlist))
+                 for cell, netlist in netlists.items()}
         condition = kit.corner(corner)
         models = kit.model_library()
     except kit.KitError as error:
         raise PathError(str(error)) from error
 
+    held = [f"v{_held_net(pin)} {_held_net(pin)} 0 {level * condition.vdd:g}"
+            for pin, level in route.held]
     runs = [_run(index, slew, condition.vdd) for index, slew in enumerate(slews)]
     try:
-        return render("flop_path.sp", cell=cell, corner=condition.name, models=models,
-                      section=condition.section, netlist=netlist.name,
+        return render(route.template, cell=route.launch, capture_cell=route.capture,
+                      pin=route.pin, corner=condition.name, models=models,
+                      section=condition.section, netlist=netlists[route.launch].name,
+                      includes="\n".join(f'.include "{netlist.name}"'
+                                         for netlist in netlists.values()),
                       temperature=f"{condition.temperature:g}", vdd=f"{condition.vdd:g}",
-                      launch=_connections(ports, LAUNCH), capture=_connections(ports, CAPTURE),
-                      wire_load=f"{load:g}", wire_farad=f"{load * 1e-12:.6e}",
-                      tmax=f"{TMAX:.3e}", runs="\n\n".join(runs))
+                      launch=_connections(ports[route.launch], LAUNCH),
+                      capture=_connections(ports[route.capture], capture_nets(route)),
+                      held="\n".join(held), wire_load=f"{load:g}",
+                      wire_farad=f"{load * 1e-12:.6e}", tmax=f"{TMAX:.3e}",
+                      runs="\n\n".join(runs))
     except DeckError as error:
         raise PathError(str(error)) from error
+
+
+def path_deck(cell, netlist, corner, clock_slews, wire_load_pf):
+    cell = _cell(cell)
+    return route_deck(flop_path(cell), {cell: netlist}, corner, clock_slews, wire_load_pf)
 
 
 def spice_names(clock_slews):
@@ -144,32 +248,60 @@ def spice_rows(figures, clock_slews):
     return rows
 
 
-def spice_path(cell, netlist, corner, clock_slews, wire_load_pf, folder=RUN_FOLDER,
-               use_cache=True):
-    text = path_deck(cell, netlist, corner, clock_slews, wire_load_pf)
-    result = run_deck(text, folder, files=[netlist], required=spice_names(clock_slews),
+def spice_route(route, netlists, corner, clock_slews, wire_load_pf, folder=RUN_FOLDER,
+                use_cache=True):
+    text = route_deck(route, netlists, corner, clock_slews, wire_load_pf)
+    files = list(_netlists(route, netlists).values())
+    result = run_deck(text, folder, files=files, required=spice_names(clock_slews),
                       use_cache=use_cache)
     return spice_rows(result.figures, clock_slews)
 
 
+def spice_path(cell, netlist, corner, clock_slews, wire_load_pf, folder=RUN_FOLDER,
+               use_cache=True):
+    cell = _cell(cell)
+    return spice_route(flop_path(cell), {cell: netlist}, corner, clock_slews, wire_load_pf,
+                       folder=folder, use_cache=use_cache)
+
+
 # OpenSTA side
 
-def path_netlist(cell):
-    cell = _cell(cell)
-    return ("module kisetta_path (CLK, D, Q);\n"
-            "    input CLK;\n"
-            "    input D;\n"
-            "    output Q;\n"
+def route_netlist(route):
+    route = _route(route)
+    held = [_held_port(pin) for pin, _ in route.held]
+    ports = ["CLK", "D", *held, "Q"]
+    pins = [".CLK(CLK)", f".{route.pin}(n1)"]
+    pins += [f".{pin}({_held_port(pin)})" for pin, _ in route.held]
+    pins.append(".Q(Q)")
+    return (f"module kisetta_path ({', '.join(ports)});\n"
+            + "".join(f"    input {port};\n" for port in ports[:-1])
+            + "    output Q;\n"
             "    wire n1;\n"
-            f"    {cell} ff1 (.CLK(CLK), .D(D), .Q(n1));\n"
-            f"    {cell} ff2 (.CLK(CLK), .D(n1), .Q(Q));\n"
+            f"    {route.launch} ff1 (.CLK(CLK), .D(D), .Q(n1));\n"
+            f"    {route.capture} ff2 ({', '.join(pins)});\n"
             "endmodule\n")
 
 
+def path_netlist(cell):
+    return route_netlist(flop_path(_cell(cell)))
+
+
+def _point(match, slews, line):
+    index = int(match.group(1))
+    if index >= len(slews):
+        raise PathError(f"OpenSTA printed a point that was not asked for: {line!r}")
+    return index, match.group(2)
+
+
 def parse_sta_report(report, clock_slews):
-    """rows in ns from the output of timed_path.tcl"""
+    """rows in ns from the output of timed_path.tcl
+
+    Every point and edge must have exactly one timed path, which starts at ff1.
+    """
     slews = _slews(clock_slews)
     values = {}
+    counts = {}
+    starts = {}
     done = []
     for line in report.splitlines():
         line = line.strip()
@@ -178,6 +310,19 @@ def parse_sta_report(report, clock_slews):
         finished = STA_DONE.fullmatch(line)
         if finished:
             done.append(int(finished.group(1)))
+            continue
+        count = STA_COUNT.fullmatch(line)
+        start = STA_START.fullmatch(line)
+        if count:
+            key = _point(count, slews, line)
+            if key in counts:
+                raise PathError(f"OpenSTA printed the path count of point {key[0]} {key[1]} twice")
+            if not count.group(3).isdigit():
+                raise PathError(f"unparsed OpenSTA path count: {line!r}")
+            counts[key] = int(count.group(3))
+            continue
+        if start:
+            starts.setdefault(_point(start, slews, line), []).append(start.group(3))
             continue
         match = STA_LINE.fullmatch(line)
         if not match:
@@ -202,17 +347,28 @@ def parse_sta_report(report, clock_slews):
     rows = []
     for index, slew in enumerate(slews):
         for edge in EDGES:
+            where = f"point {index} {edge}"
+            if (index, edge) not in counts:
+                raise PathError(f"OpenSTA printed no path count for {where}")
+            if counts[(index, edge)] != 1:
+                raise PathError(f"{counts[(index, edge)]} timed paths for {where}, not one")
+            found = starts.get((index, edge), [])
+            if len(found) != 1:
+                raise PathError(f"OpenSTA printed {len(found)} startpoints for {where}")
+            if not found[0].startswith("ff1/"):
+                raise PathError(f"the path of {where} starts at {found[0]}, not at ff1")
             row = {"clock_slew": slew, "edge": edge}
             for figure in FIGURES:
                 if (index, edge, figure) not in values:
-                    raise PathError(f"OpenSTA printed no {figure} for point {index} {edge}")
+                    raise PathError(f"OpenSTA printed no {figure} for {where}")
                 row[figure] = values[(index, edge, figure)]
             rows.append(row)
     return rows
 
 
-def sta_path(libraries, cell, clock_slews, wire_load_pf):
-    cell = _cell(cell)
+def sta_report(libraries, route, clock_slews, wire_load_pf):
+    """the output of timed_path.tcl on the route's netlist"""
+    route = _route(route)
     slews = _slews(clock_slews)
     load = _wire_load(wire_load_pf)
     if isinstance(libraries, (str, Path)):
@@ -226,18 +382,29 @@ def sta_path(libraries, cell, clock_slews, wire_load_pf):
 
     with tempfile.TemporaryDirectory(prefix="kisetta_path_") as folder:
         netlist = Path(folder) / "kisetta_path.v"
-        netlist.write_text(path_netlist(cell))
+        netlist.write_text(route_netlist(route))
         try:
-            report = _sta("timed_path.tcl", {
+            return _sta("timed_path.tcl", {
                 "KISETTA_LIBERTY": "\n".join(str(path) for path in paths),
                 "KISETTA_NETLIST": str(netlist),
+                "KISETTA_ENDPOINT": route.endpoint,
+                "KISETTA_CASE": " ".join(f"{_held_port(pin)} {level}"
+                                         for pin, level in route.held),
                 "KISETTA_CLOCK_SLEWS": "\n".join(repr(slew) for slew in slews),
                 "KISETTA_WIRE_LOAD": repr(load),
                 "KISETTA_DATA_SLEW": repr(DATA_RAMP_SLEW),
             })
         except CheckError as error:
             raise PathError(str(error)) from error
-    return parse_sta_report(report, slews)
+
+
+def sta_route(libraries, route, clock_slews, wire_load_pf):
+    return parse_sta_report(sta_report(libraries, route, clock_slews, wire_load_pf),
+                            clock_slews)
+
+
+def sta_path(libraries, cell, clock_slews, wire_load_pf):
+    return sta_route(libraries, flop_path(_cell(cell)), clock_slews, wire_load_pf)
 
 
 # comparison
@@ -300,8 +467,15 @@ def compare_path(sta_rows, spice_rows, bound=BOUND):
     return rows, worst, worst["error"] <= bound
 
 
+def timed_route(library, netlists, route, corner_name="tt", clock_slews=CLOCK_SLEWS,
+                wire_load_pf=WIRE_LOAD, folder=RUN_FOLDER):
+    sta_rows = sta_route(library, route, clock_slews, wire_load_pf)
+    spice = spice_route(route, netlists, corner_name, clock_slews, wire_load_pf, folder=folder)
+    return compare_path(sta_rows, spice)
+
+
 def timed_path(library, netlist, corner_name="tt", clock_slews=CLOCK_SLEWS,
                wire_load_pf=WIRE_LOAD, cell=CELL, folder=RUN_FOLDER):
-    sta_rows = sta_path(library, cell, clock_slews, wire_load_pf)
-    spice = spice_path(cell, netlist, corner_name, clock_slews, wire_load_pf, folder=folder)
-    return compare_path(sta_rows, spice)
+    cell = _cell(cell)
+    return timed_route(library, {cell: netlist}, flop_path(cell), corner_name, clock_slews,
+                       wire_load_pf, folder=folder)

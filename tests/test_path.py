@@ -1,5 +1,6 @@
 import bisect
 import copy
+import importlib.util
 import json
 import math
 import re
@@ -8,16 +9,21 @@ from pathlib import Path
 import pytest
 
 from kisetta import kit
-from kisetta.liberty import write_library
+from kisetta.cli import main
+from kisetta.liberty import merge_libraries, read_library, write_library
 from kisetta.ngspice import RunError
-from kisetta.path import (CELL, PathError, compare_path, parse_sta_report, path_deck,
-                          path_netlist, spice_names, spice_path, spice_rows, sta_path,
-                          timed_path)
+from kisetta.path import (CELL, PATHS, SCAN_CELL, PathError, TimedPath, compare_path,
+                          parse_sta_report, path_deck, path_netlist, route_deck, route_netlist,
+                          spice_names, spice_path, spice_rows, sta_path, sta_route, timed_path,
+                          timed_route)
 
 CASES = Path(__file__).parent / "cases"
 RESULTS = json.loads((CASES / "liberty" / "dfxtp_1_synthetic.json").read_text())
 HEADER = json.loads((CASES / "liberty" / "header_tt.json").read_text())
 REPORT = (CASES / "path" / "sta_report.txt").read_text()
+SCAN_REPORT = (CASES / "path" / "sta_report_scan.txt").read_text()
+SCAN_LIBRARY = CASES / "when" / "sdfxtp_1_when_ascending.lib"
+NO_WHEN_LIBRARY = CASES / "when" / "sdfxtp_1_no_when_ascending.lib"
 TOLERANCE = 2e-6
 
 
@@ -62,6 +68,27 @@ def plain_netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("path_netlist") / f"{CELL}.spice"
     path.write_text(kit.read_subcircuit(CELL, "plain") + "\n")
     return path
+
+
+@pytest.fixture(scope="module")
+def scan_netlists(tmp_path_factory, plain_netlist):
+    path = tmp_path_factory.mktemp("scan_netlist") / f"{SCAN_CELL}.spice"
+    path.write_text(kit.read_subcircuit(SCAN_CELL, "plain") + "\n")
+    return {CELL: plain_netlist, SCAN_CELL: path}
+
+
+def _merged(library, scan, folder):
+    return merge_libraries([library, scan], folder / "merged.lib", "pytest")
+
+
+@pytest.fixture(scope="module")
+def scan_library(tmp_path_factory, library):
+    return _merged(library, SCAN_LIBRARY, tmp_path_factory.mktemp("scan_liberty"))
+
+
+@pytest.fixture(scope="module")
+def no_when_library(tmp_path_factory, library):
+    return _merged(library, NO_WHEN_LIBRARY, tmp_path_factory.mktemp("no_when_liberty"))
 
 
 # comparison
@@ -207,12 +234,76 @@ def test_empty_report_fails():
         parse_sta_report("", (0.05, 0.5))
 
 
+def test_scan_report_rows():
+    parsed = parse_sta_report(SCAN_REPORT, (0.05, 0.5))
+    assert parsed[0] == {"clock_slew": 0.05, "edge": "rise", "arrival": 0.324456,
+                         "transition": 0.1009}
+    assert parsed[3]["edge"] == "fall"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("kisetta path 1 rise paths 1", "kisetta path 1 rise paths 0", "0 timed paths"),
+    ("kisetta path 1 rise paths 1", "kisetta path 1 rise paths 2", "2 timed paths"),
+    ("kisetta path 1 rise paths 1", "kisetta path 1 rise paths one", "path count"),
+    ("kisetta path 1 rise paths 1\n", "", "no path count"),
+    ("kisetta path 1 rise paths 1", "kisetta path 1 rise paths 1\nkisetta path 1 rise paths 1",
+     "twice"),
+    ("kisetta path 0 fall start ff1/Q", "kisetta path 0 fall start ff2/Q", "not at ff1"),
+    ("kisetta path 0 fall start ff1/Q", "kisetta path 0 fall start D", "not at ff1"),
+    ("kisetta path 0 fall start ff1/Q", "kisetta path 0 fall start ff11/Q", "not at ff1"),
+    ("kisetta path 0 fall start ff1/Q\n", "", "0 startpoints"),
+    ("kisetta path 0 fall start ff1/Q",
+     "kisetta path 0 fall start ff1/Q\nkisetta path 0 fall start ff1/Q", "2 startpoints"),
+    ("kisetta path 0 fall start ff1/Q", "kisetta path 0 fall start", "unparsed"),
+    ("kisetta path 1 fall paths 1", "kisetta path 2 fall paths 1", "not asked for"),
+])
+@pytest.mark.parametrize("report", [REPORT, SCAN_REPORT], ids=["flop", "scan"])
+def test_path_count_and_start_are_checked(report, old, new, message):
+    assert old in report
+    with pytest.raises(PathError, match=message):
+        parse_sta_report(report.replace(old, new, 1), (0.05, 0.5))
+
+
+def test_reports_are_the_generator_output(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_reports",
+                                                  CASES / "path" / "make_reports.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    flop, scan = module.libraries(tmp_path)
+    assert module.sta_report(flop, PATHS["flop"], module.SLEWS, module.WIRE_LOAD) == REPORT
+    assert module.sta_report(scan, PATHS["scan"], module.SLEWS, module.WIRE_LOAD) == SCAN_REPORT
+
+
 def test_netlist_chains_the_flops():
     text = path_netlist(CELL)
     assert f"{CELL} ff1 (.CLK(CLK), .D(D), .Q(n1));" in text
     assert f"{CELL} ff2 (.CLK(CLK), .D(n1), .Q(Q));" in text
+    assert text.startswith("module kisetta_path (CLK, D, Q);")
     with pytest.raises(PathError):
         path_netlist("dfxtp 1")
+
+
+def test_scan_netlist_holds_sce_and_d_at_ports():
+    text = route_netlist(PATHS["scan"])
+    assert text.startswith("module kisetta_path (CLK, D, ff2_SCE, ff2_D, Q);")
+    assert "    input ff2_SCE;\n    input ff2_D;\n" in text
+    assert f"{CELL} ff1 (.CLK(CLK), .D(D), .Q(n1));" in text
+    assert f"{SCAN_CELL} ff2 (.CLK(CLK), .SCD(n1), .SCE(ff2_SCE), .D(ff2_D), .Q(Q));" in text
+
+
+@pytest.mark.parametrize("route", [
+    TimedPath("bad", CELL, SCAN_CELL, "CLK"),
+    TimedPath("bad", CELL, SCAN_CELL, "SCD", held=(("Q", 1),)),
+    TimedPath("bad", CELL, SCAN_CELL, "SCD", held=(("SCD", 1),)),
+    TimedPath("bad", CELL, SCAN_CELL, "SCD", held=(("SCE", 2),)),
+    TimedPath("bad", CELL, SCAN_CELL, "SCD", held=(("SCE", True),)),
+    TimedPath("bad", CELL, "sdfxtp 1", "SCD"),
+    TimedPath("bad", CELL, SCAN_CELL, "S-D"),
+    "scan",
+])
+def test_bad_route_fails(route):
+    with pytest.raises(PathError):
+        route_netlist(route)
 
 
 # OpenSTA on a written library
@@ -244,6 +335,39 @@ def test_sta_matches_the_tables(library, wire_load):
         # the pin capacitance of the other edge moves the arrival by far more than the tolerance
         wrong = bilinear(arc["index_1"], arc["index_2"], delay, row["clock_slew"], other)
         assert abs(wrong - expected) > 20 * TOLERANCE
+
+
+def test_scan_path_loads_n1_with_the_scd_capacitance(scan_library):
+    arc = _arc()
+    pins = read_library(SCAN_LIBRARY)["pins"]
+    found = sta_route(scan_library, PATHS["scan"], (0.07, 1.2), 0.005)
+    assert len(found) == 4
+    for row in found:
+        sense = f"{row['edge']}_capacitance"
+        delay = arc[f"cell_{row['edge']}"]
+        expected = bilinear(arc["index_1"], arc["index_2"], delay, row["clock_slew"],
+                            0.005 + pins["SCD"][sense])
+        assert row["arrival"] == pytest.approx(expected, abs=TOLERANCE)
+        # the D pin of either flop would give another arrival
+        for other in (pins["D"][sense], RESULTS["pins"]["D"][sense]):
+            wrong = bilinear(arc["index_1"], arc["index_2"], delay, row["clock_slew"],
+                             0.005 + other)
+            assert abs(wrong - expected) > 20 * TOLERANCE
+
+
+def test_scan_path_with_sce_low_has_no_path(scan_library, no_when_library):
+    # SCD's setup group holds when SCE is high, so OpenSTA drops it with SCE held
+    # low and n1 ends at no check; the library without when keeps the check
+    low = TimedPath("scan", CELL, SCAN_CELL, "SCD", held=(("SCE", 0), ("D", 0)),
+                    template="scan_path.sp")
+    with pytest.raises(PathError, match="0 timed paths"):
+        sta_route(scan_library, low, (0.05,), 0.005)
+    assert len(sta_route(no_when_library, low, (0.05,), 0.005)) == 2
+
+
+def test_scan_path_without_the_scan_cell_fails(library):
+    with pytest.raises(PathError, match="sdfxtp_1"):
+        sta_route(library, PATHS["scan"], (0.05,), 0.005)
 
 
 def test_sta_missing_library_fails(tmp_path):
@@ -344,6 +468,62 @@ def test_deck_missing_inputs_fail(plain_netlist, tmp_path):
         path_deck(CELL, plain_netlist, "tt", (0.05,), -0.005)
 
 
+def test_flop_deck_is_unchanged():
+    spec = importlib.util.spec_from_file_location("render_flop_path",
+                                                  CASES / "path" / "render_flop_path.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.keys() == json.loads((CASES / "path" / "flop_path_key.json").read_text())
+
+
+def test_scan_deck_holds_sce_high_and_d_low(scan_netlists):
+    text = route_deck(PATHS["scan"], scan_netlists, "tt", (0.05, 0.5), 0.005)
+    assert text.startswith(f"* kisetta {CELL} to {SCAN_CELL} SCD tt timed path")
+    assert f'.include "{CELL}.spice"\n.include "{SCAN_CELL}.spice"\n' in text
+    assert f"xff1 clk d 0 0 vpwr vpwr n1 {CELL}" in text
+    assert f"xff2 clk held_d n1 held_sce 0 0 vpwr vpwr q {SCAN_CELL}" in text
+    assert "vheld_sce held_sce 0 1.8\nvheld_d held_d 0 0\n" in text
+    assert "cwire n1 0 5.000000e-15" in text
+    assert text.count("\ntran ") == 2
+    assert "v(n1)" in text and "v(q)" not in text
+    # the stimulus is the flop path's
+    flop = path_deck(CELL, scan_netlists[CELL], "tt", (0.05, 0.5), 0.005)
+    assert text[text.index(".control"):] == flop[flop.index(".control"):]
+
+
+def test_scan_deck_netlists_are_checked(scan_netlists, tmp_path):
+    scan = PATHS["scan"]
+    with pytest.raises(PathError, match="no netlist given for sky130_fd_sc_hd__sdfxtp_1"):
+        route_deck(scan, {CELL: scan_netlists[CELL]}, "tt", (0.05,), 0.005)
+    with pytest.raises(PathError, match="missing"):
+        route_deck(scan, dict(scan_netlists, **{SCAN_CELL: tmp_path / "none.spice"}), "tt",
+                   (0.05,), 0.005)
+    with pytest.raises(PathError, match="off the scan path"):
+        route_deck(scan, dict(scan_netlists, other=scan_netlists[CELL]), "tt", (0.05,), 0.005)
+    with pytest.raises(PathError, match="not a mapping"):
+        route_deck(scan, scan_netlists[CELL], "tt", (0.05,), 0.005)
+    same_name = tmp_path / "other" / f"{CELL}.spice"
+    same_name.parent.mkdir()
+    same_name.write_text(scan_netlists[SCAN_CELL].read_text())
+    with pytest.raises(PathError, match="share a file name"):
+        route_deck(scan, {CELL: scan_netlists[CELL], SCAN_CELL: same_name}, "tt", (0.05,),
+                   0.005)
+    # the flop's subcircuit where the scan cell's belongs
+    flop_only = tmp_path / "other" / "flop_only.spice"
+    flop_only.write_text(scan_netlists[CELL].read_text())
+    with pytest.raises(PathError, match="not found"):
+        route_deck(scan, {CELL: scan_netlists[CELL], SCAN_CELL: flop_only}, "tt", (0.05,),
+                   0.005)
+
+
+def test_scan_deck_unknown_port_fails(scan_netlists, tmp_path):
+    netlist = tmp_path / f"{SCAN_CELL}.spice"
+    netlist.write_text(f".subckt {SCAN_CELL} CLK D SCD SCE SET_B VGND VNB VPB VPWR Q\n.ends\n")
+    with pytest.raises(PathError, match="SET_B"):
+        route_deck(PATHS["scan"], {CELL: scan_netlists[CELL], SCAN_CELL: netlist}, "tt",
+                   (0.05,), 0.005)
+
+
 def test_spice_rows_in_ns():
     figures = [(name, (number + 1) * 1e-10) for number, name in
                enumerate(spice_names((0.05, 0.5)))]
@@ -370,6 +550,41 @@ def test_timed_path_runs_both_sides(library, plain_netlist, tmp_path, monkeypatc
         if row["figure"] == "arrival":
             assert 0.1 < row["spice"] < 1.0
     assert (tmp_path / "build" / "runs" / "path" / "deck.log").is_file()
+
+
+def test_scan_path_runs_both_sides(scan_library, scan_netlists, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    table, worst, passed = timed_route(scan_library, scan_netlists, PATHS["scan"],
+                                       folder=tmp_path / "run")
+    assert [(row["clock_slew"], row["edge"], row["figure"]) for row in table[:2]] == [
+        (0.05, "rise", "arrival"), (0.05, "rise", "transition")]
+    assert len(table) == 8
+    assert worst in table
+    assert passed == (worst["error"] <= 0.10)
+    for row in table:
+        assert row["spice"] > 0
+        if row["figure"] == "arrival":
+            assert 0.1 < row["spice"] < 1.0
+    log = (tmp_path / "run" / "deck.log").read_text()
+    assert "kisetta_done" in log
+
+
+def test_path_command_choices_are_the_paths():
+    from kisetta.cli import parser
+    action = next(action for action in parser()._subparsers._group_actions[0]
+                  .choices["path"]._actions if action.dest == "path")
+    assert set(action.choices) == set(PATHS)
+
+
+def test_scan_path_command_refuses_a_cell(capsys):
+    assert main(["path", "--path", "scan", "--cell", CELL]) == 1
+    assert "--cell names the cell of the flop path" in capsys.readouterr().err
+
+
+def test_scan_path_command_without_results_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["path", "--path", "scan"]) == 1
+    assert capsys.readouterr().err.strip()
 
 
 def test_spice_failure_is_an_error(plain_netlist, tmp_path):
