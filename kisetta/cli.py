@@ -386,6 +386,30 @@ def command_knees(args):
     print(f"knees agree with {library}")
 
 
+def _route_views(route, library, corner):
+    """each cell's netlist view as its library records it; where this build has the
+    cell's comparison results, they must name the same view"""
+    from .liberty import read_library
+
+    if not library.is_file():
+        raise flow.FlowError(f"{library} is missing; run kisetta merge first")
+    views = {}
+    for cell in route.cells:
+        try:
+            view = read_library(library, cell)["view"]
+        except ValueError as error:
+            raise CheckFailed(f"timed-path check failed: {error}") from None
+        if view not in flow.VIEWS:
+            raise CheckFailed(f"{cell} of {library} was written from an unknown view {view!r}")
+        if (flow.BUILD / "results" / corner / f"{cell}.compare.json").is_file():
+            chosen = flow.chosen_view(cell, corner)
+            if chosen != view:
+                raise CheckFailed(f"{cell} of {library} was written from the {view} view, "
+                                  f"but its comparison results choose the {chosen} view")
+        views[cell] = view
+    return views
+
+
 def command_path(args):
     from .path import BOUND, PATHS, RUN_FOLDER, PathError, flop_path, timed_route
 
@@ -411,9 +435,9 @@ def command_path(args):
         cell = route.capture
         out = f"{cell}.{args.path}_path.json"
         folder = RUN_FOLDER.with_name(f"path_{args.path}")
-    views = {name: flow.chosen_view(name, args.corner) for name in route.cells}
-    netlists = {name: flow.netlist(name, view) for name, view in views.items()}
     library = flow.merged_path(args.corner)
+    views = _route_views(route, library, args.corner)
+    netlists = {name: flow.netlist(name, view) for name, view in views.items()}
     try:
         rows, worst, passed = timed_route(library, netlists, route, args.corner, folder=folder)
     except PathError as error:

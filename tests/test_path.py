@@ -587,6 +587,42 @@ def test_scan_path_command_without_results_fails(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().err.strip()
 
 
+def _build(tmp_path, library, chosen):
+    """a build folder with the merged library and the comparison results named"""
+    lib = tmp_path / "build" / "lib" / "tt"
+    lib.mkdir(parents=True)
+    (lib / "kisetta_sky130_fd_sc_hd__tt.lib").write_text(Path(library).read_text())
+    for cell, view in chosen.items():
+        results = tmp_path / "build" / "results" / "tt"
+        results.mkdir(parents=True, exist_ok=True)
+        (results / f"{cell}.compare.json").write_text(
+            json.dumps({"cell": cell, "chosen_view": view}))
+
+
+def test_path_command_refuses_a_view_other_than_the_library_s(library, tmp_path, monkeypatch,
+                                                               capsys):
+    # the made-up library records the extracted view
+    monkeypatch.chdir(tmp_path)
+    _build(tmp_path, library, {CELL: "plain"})
+    assert main(["path"]) == 1
+    assert "written from the extracted view, but its comparison results choose the plain" \
+        in capsys.readouterr().err
+
+
+def test_path_command_without_library_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["path"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_scan_path_command_refuses_a_library_without_the_scan_cell(library, tmp_path,
+                                                                   monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _build(tmp_path, library, {CELL: "extracted"})
+    assert main(["path", "--path", "scan"]) == 1
+    assert "sdfxtp_1" in capsys.readouterr().err
+
+
 def test_spice_failure_is_an_error(plain_netlist, tmp_path):
     # a 10 pF wire keeps n1 from reaching 20% within the run, so the meas lines fail
     with pytest.raises(RunError, match="measure  p_rise50"):
