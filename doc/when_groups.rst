@@ -83,4 +83,6 @@ OpenSTA 3.1.0 evaluates ``when`` against the constants of the case analysis. A c
 
 Without ``when``, the case analysis removes nothing: D and SCD keep their checks with SCE held either way. Of two groups of the same kind on one pin, only the first in the file is used, whatever its value and whatever the held inputs, and OpenSTA prints no warning. A cell written without ``when`` therefore loses its second SCE pair silently.
 
+The timed path into SCD (``kisetta path --path scan``) relies on the first of these results. With SCE held at 1 the path from ff1 ends at the setup check of ff2/SCD, and with SCE held at 0 OpenSTA finds no timed path to ff2/SCD at all, which the path check counts as a failure (tests/test_path.py, on the test libraries merged with a made-up dfxtp_1).
+
 Only OpenSTA 3.1.0 and only the test libraries were run. The written sdfxtp_1 library was not, because it was not built when these runs were made.
