@@ -305,7 +305,7 @@ def parse_sta_report(report, clock_slews):
     done = []
     for line in report.splitlines():
         line = line.strip()
-        if not line.startswith("kisetta path"):
+        if not line:
             continue
         finished = STA_DONE.fullmatch(line)
         if finished:

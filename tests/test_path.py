@@ -234,6 +234,16 @@ def test_empty_report_fails():
         parse_sta_report("", (0.05, 0.5))
 
 
+@pytest.mark.parametrize("where", [0, -1])
+def test_stray_line_fails(where):
+    lines = REPORT.splitlines()
+    lines.insert(where if where == 0 else len(lines), "Startpoint: ff1 (rising edge-triggered)")
+    with pytest.raises(PathError, match="unparsed OpenSTA line"):
+        parse_sta_report("\n".join(lines), (0.05, 0.5))
+    assert parse_sta_report("\n" + REPORT + "\n\n", (0.05, 0.5)) == \
+        parse_sta_report(REPORT, (0.05, 0.5))
+
+
 def test_scan_report_rows():
     parsed = parse_sta_report(SCAN_REPORT, (0.05, 0.5))
     assert parsed[0] == {"clock_slew": 0.05, "edge": "rise", "arrival": 0.324456,
