@@ -42,6 +42,10 @@ def test_libraries_are_the_generator_output(tmp_path):
         assert path.read_text() == (CASES / path.name).read_text(), path.name
 
 
+def test_report_is_the_generator_output(tmp_path):
+    assert make_cases.report(tmp_path) == REPORT
+
+
 @pytest.mark.parametrize("name", LIBRARIES)
 def test_every_group_has_its_own_value(name):
     found = groups(name)

@@ -93,24 +93,23 @@ def write_libraries(folder):
     return [Path(folder) / name for name in LIBRARIES]
 
 
-def write_report(folder):
+def report(folder):
     netlist = Path(folder) / "kisetta_top.v"
     netlist.write_text(when_netlist(CELL, ["CLK", "D", "SCD", "SCE"]))
-    report = _sta("when_groups.tcl", {
+    return _sta("when_groups.tcl", {
         "KISETTA_LIBERTY": str(HERE / "sdfxtp_1_when_ascending.lib"),
         "KISETTA_NETLIST": str(netlist), "KISETTA_INSTANCE": INSTANCE,
         "KISETTA_RELATED_PIN": "CLK", "KISETTA_CLOCK_SLEW": repr(WHEN_PAIR[0]),
         "KISETTA_DATA_SLEW": repr(WHEN_PAIR[1]), "KISETTA_CASE": "SCE 1",
         "KISETTA_PINS": "D SCD"})
-    (HERE / "report_sce_1.txt").write_text(report)
-    return HERE / "report_sce_1.txt"
 
 
 def main():
     for path in write_libraries(HERE):
         print(path)
     with tempfile.TemporaryDirectory() as folder:
-        print(write_report(folder))
+        (HERE / "report_sce_1.txt").write_text(report(folder))
+    print(HERE / "report_sce_1.txt")
 
 
 if __name__ == "__main__":
