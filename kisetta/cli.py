@@ -386,6 +386,34 @@ def command_knees(args):
     print(f"knees agree with {library}")
 
 
+def command_path(args):
+    from .path import BOUND, PathError, timed_path
+
+    if args.path != "flop":
+        return command_route(args)
+    cell = _cells(args)[0]
+    flow.check_no_sides(cell, "the timed path")
+    view = flow.chosen_view(cell, args.corner)
+    library = flow.merged_path(args.corner)
+    try:
+        rows, worst, passed = timed_path(library, flow.netlist(cell, view), args.corner,
+                                         cell=cell)
+    except PathError as error:
+        raise CheckFailed(f"timed-path check failed: {error}") from None
+    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
+                     {"cell": cell, "corner": args.corner, "view": view,
+                      "library": str(library), "bound": BOUND, "rows": rows,
+                      "worst": worst, "passed": passed})
+    for row in rows:
+        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
+              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
+              f"error {row['error'] * 100:.2f}%")
+    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
+    if not passed:
+        raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
+                          "than the bound")
+
+
 def _route_views(route, library, corner):
     """each cell's netlist view as its library records it; where this build has the
     cell's comparison results, they must name the same view"""
@@ -410,54 +438,44 @@ def _route_views(route, library, corner):
     return views
 
 
-def command_path(args):
-    from .path import BOUND, PATHS, RUN_FOLDER, PathError, flop_path, timed_route
+def command_route(args):
+    """a named path of path.PATHS other than the flop path"""
+    from .path import BOUND, PATHS, RUN_FOLDER, PathError, timed_route
 
-    if args.path == "flop":
-        cell = _cells(args)[0]
-        flow.check_no_sides(cell, "the timed path")
-        route = flop_path(cell)
-        out = f"{cell}.path.json"
-        folder = RUN_FOLDER
-    else:
-        if args.cell:
-            raise CheckFailed(f"the {args.path} path has its own cells; --cell names the "
-                              "cell of the flop path")
-        route = PATHS[args.path]
-        flow.check_no_sides(route.launch, "the timed path")
-        # every input of ff2 but CLK and the path's pin must be held
-        facts = flow.check_cell(route.capture)
-        inputs = [pin for pin, direction in facts.pins if direction == "input"]
-        free = sorted(set(inputs) - {facts.clock, route.pin} - {pin for pin, _ in route.held})
-        if free:
-            raise CheckFailed(f"the {args.path} path leaves {', '.join(free)} of "
-                              f"{route.capture} free")
-        cell = route.capture
-        out = f"{cell}.{args.path}_path.json"
-        folder = RUN_FOLDER.with_name(f"path_{args.path}")
+    if args.cell:
+        raise CheckFailed(f"the {args.path} path has its own cells; --cell names the cell of "
+                          "the flop path")
+    route = PATHS[args.path]
+    flow.check_no_sides(route.launch, "the timed path")
+    # every input of ff2 but CLK and the path's pin must be held
+    facts = flow.check_cell(route.capture)
+    inputs = [pin for pin, direction in facts.pins if direction == "input"]
+    free = sorted(set(inputs) - {facts.clock, route.pin} - {pin for pin, _ in route.held})
+    if free:
+        raise CheckFailed(f"the {args.path} path leaves {', '.join(free)} of {route.capture} "
+                          "free")
     library = flow.merged_path(args.corner)
     views = _route_views(route, library, args.corner)
-    netlists = {name: flow.netlist(name, view) for name, view in views.items()}
+    netlists = {cell: flow.netlist(cell, view) for cell, view in views.items()}
     try:
-        rows, worst, passed = timed_route(library, netlists, route, args.corner, folder=folder)
+        rows, worst, passed = timed_route(library, netlists, route, args.corner,
+                                          folder=RUN_FOLDER.with_name(f"path_{args.path}"))
     except PathError as error:
         raise CheckFailed(f"timed-path check failed: {error}") from None
-    summary = {"cell": cell, "corner": args.corner, "view": views[cell],
-               "library": str(library), "bound": BOUND, "rows": rows,
-               "worst": worst, "passed": passed}
-    if args.path != "flop":
-        summary.update(path=args.path, launch=route.launch, capture=route.capture,
-                       endpoint=route.endpoint, held=[list(item) for item in route.held],
-                       views=views)
-    flow.write_json(flow.BUILD / "results" / args.corner / out, summary)
+    out = flow.BUILD / "results" / args.corner / f"{route.capture}.{args.path}_path.json"
+    flow.write_json(out, {"path": args.path, "launch": route.launch, "capture": route.capture,
+                          "endpoint": route.endpoint,
+                          "held": [list(item) for item in route.held],
+                          "corner": args.corner, "views": views, "library": str(library),
+                          "bound": BOUND, "rows": rows, "worst": worst, "passed": passed})
     for row in rows:
         print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
               f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
               f"error {row['error'] * 100:.2f}%")
     print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
     if not passed:
-        raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
-                          "than the bound")
+        raise CheckFailed(f"{args.path} timed-path check failed: OpenSTA and ngspice differ "
+                          "by more than the bound")
 
 
 def _when_row(row):

@@ -609,13 +609,14 @@ def _build(tmp_path, library, chosen):
             json.dumps({"cell": cell, "chosen_view": view}))
 
 
-def test_path_command_refuses_a_view_other_than_the_library_s(library, tmp_path, monkeypatch,
-                                                               capsys):
-    # the made-up library records the extracted view
+def test_scan_path_command_refuses_a_view_other_than_the_library_s(scan_library, tmp_path,
+                                                                    monkeypatch, capsys):
+    # the made-up sdfxtp_1 records the plain view
     monkeypatch.chdir(tmp_path)
-    _build(tmp_path, library, {CELL: "plain"})
-    assert main(["path"]) == 1
-    assert "written from the extracted view, but its comparison results choose the plain" \
+    _build(tmp_path, scan_library, {CELL: "extracted", SCAN_CELL: "extracted"})
+    assert main(["path", "--path", "scan"]) == 1
+    assert (f"{SCAN_CELL} of build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib was written from "
+            "the plain view, but its comparison results choose the extracted view") \
         in capsys.readouterr().err
 
 
