@@ -445,6 +445,8 @@ def command_knees(args):
 def command_path(args):
     from .path import BOUND, PathError, timed_path
 
+    if args.path != "flop":
+        return command_route(args)
     cell = _cells(args)[0]
     flow.check_no_sides(cell, "the timed path")
     view = flow.chosen_view(cell, args.corner)
@@ -466,6 +468,104 @@ def command_path(args):
     if not passed:
         raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
                           "than the bound")
+
+
+def _route_views(route, library, corner):
+    """each cell's netlist view as its library records it; where this build has the
+    cell's comparison results, they must name the same view"""
+    from .liberty import read_library
+
+    if not library.is_file():
+        raise flow.FlowError(f"{library} is missing; run kisetta merge first")
+    views = {}
+    for cell in route.cells:
+        try:
+            view = read_library(library, cell)["view"]
+        except ValueError as error:
+            raise CheckFailed(f"timed-path check failed: {error}") from None
+        if view not in flow.VIEWS:
+            raise CheckFailed(f"{cell} of {library} was written from an unknown view {view!r}")
+        if (flow.BUILD / "results" / corner / f"{cell}.compare.json").is_file():
+            chosen = flow.chosen_view(cell, corner)
+            if chosen != view:
+                raise CheckFailed(f"{cell} of {library} was written from the {view} view, "
+                                  f"but its comparison results choose the {chosen} view")
+        views[cell] = view
+    return views
+
+
+def command_route(args):
+    """a named path of path.PATHS other than the flop path"""
+    from .path import BOUND, PATHS, RUN_FOLDER, PathError, timed_route
+
+    if args.cell:
+        raise CheckFailed(f"the {args.path} path has its own cells; --cell names the cell of "
+                          "the flop path")
+    route = PATHS[args.path]
+    flow.check_no_sides(route.launch, "the timed path")
+    # every input of ff2 but CLK and the path's pin must be held
+    facts = flow.check_cell(route.capture)
+    inputs = [pin for pin, direction in facts.pins if direction == "input"]
+    free = sorted(set(inputs) - {facts.clock, route.pin} - {pin for pin, _ in route.held})
+    if free:
+        raise CheckFailed(f"the {args.path} path leaves {', '.join(free)} of {route.capture} "
+                          "free")
+    library = flow.merged_path(args.corner)
+    views = _route_views(route, library, args.corner)
+    netlists = {cell: flow.netlist(cell, view) for cell, view in views.items()}
+    try:
+        rows, worst, passed = timed_route(library, netlists, route, args.corner,
+                                          folder=RUN_FOLDER.with_name(f"path_{args.path}"))
+    except PathError as error:
+        raise CheckFailed(f"timed-path check failed: {error}") from None
+    out = flow.BUILD / "results" / args.corner / f"{route.capture}.{args.path}_path.json"
+    flow.write_json(out, {"path": args.path, "launch": route.launch, "capture": route.capture,
+                          "endpoint": route.endpoint,
+                          "held": [list(item) for item in route.held],
+                          "corner": args.corner, "views": views, "library": str(library),
+                          "bound": BOUND, "rows": rows, "worst": worst, "passed": passed})
+    for row in rows:
+        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
+              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
+              f"error {row['error'] * 100:.2f}%")
+    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
+    if not passed:
+        raise CheckFailed(f"{args.path} timed-path check failed: OpenSTA and ngspice differ "
+                          "by more than the bound")
+
+
+def _when_row(row):
+    where = f"{row['pin']} {row['check']} {row['edge']}"
+    if row["opensta"] is None:
+        return f"{where}: none, OpenSTA reported no check"
+    text = f"{where}: {row['opensta']:.6f} ns from {row['used']}"
+    if row["table"] != f"{row['check']} {row['edge']}":
+        text += f", its {row['table']} table"
+    if row["position"] is None:
+        return text + ", a group of another pin or check"
+    text += f", group {row['position']} of {len(row['candidates'])}"
+    if len(row["candidates"]) > 1:
+        text += ", the largest" if row["largest"] else ", not the largest"
+    holds = row["when_holds"][row["used"]]
+    if holds is not None:
+        text += ", its when holds" if holds else ", its when is false"
+    return text
+
+
+def command_when_groups(args):
+    from .stacheck import WHEN_CELL, when_groups
+
+    summaries = []
+    for library in args.liberty:
+        summary = when_groups(library, cell=args.cell or WHEN_CELL)
+        summaries.append(summary)
+        print(f"{summary['library']}, {summary['cell']} at CLK {summary['clock_slew']} ns, "
+              f"data {summary['data_slew']} ns")
+        for run in summary["runs"]:
+            for row in run["rows"]:
+                print(f"  {run['case']}: {_when_row(row)}")
+    if args.out:
+        flow.write_json(args.out, summaries)
 
 
 def command_report(args):
@@ -554,13 +654,24 @@ def parser():
                      help="also recovery, removal and the pulse widths, at the pairs' slews")
     add("pulse-check", command_pulse_check,
         "direct runs at the written pulse widths and 1 ps short of them")
-    add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
+    sub = add("path", command_path, "a flop-to-flop path in OpenSTA against ngspice")
+    sub.add_argument("--path", choices=("flop", "scan"), default="flop",
+                     help="flop: dfxtp_1 (or --cell) into D of the same cell; scan: dfxtp_1 "
+                          "into SCD of sdfxtp_1 with SCE high and D low")
     add("report", command_report, "write the short report of each cell")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
     sub = add("all", command_all, "the default sample, from the kit to a checked library")
     sub.add_argument("--committed", action="append",
                      help="a cell whose committed library in lib/ is merged as it is")
+
+    sub = commands.add_parser("when-groups",
+                              help="which setup and hold group OpenSTA applies under case "
+                                   "analysis")
+    sub.add_argument("--liberty", action="append", required=True)
+    sub.add_argument("--cell", help="cell name (default: sdfxtp_1)")
+    sub.add_argument("--out", help="JSON file for the rows")
+    sub.set_defaults(function=command_when_groups)
 
     # one worker only, so bench takes no --workers
     sub = commands.add_parser("bench", help="cost of the knee search, secant against bisection")
