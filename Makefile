@@ -46,7 +46,7 @@ report: library
 	$(KISETTA) convergence --cell $(SAMPLE) --corner $(CORNER)
 	$(KISETTA) path --cell $(SAMPLE) --corner $(CORNER)
 	$(KISETTA) path --path scan --corner $(CORNER)
-	$(KISETTA) when-groups --corner $(CORNER)
+	$(KISETTA) when-groups --liberty build/lib/$(CORNER)/kisetta_sky130_fd_sc_hd__$(CORNER).lib --out build/results/$(CORNER)/sky130_fd_sc_hd__sdfxtp_1.when_groups.json
 	$(KISETTA) report $(CELL_FLAGS) --corner $(CORNER)
 
 unit:

@@ -485,7 +485,12 @@ def _scan_path(path, lines):
         lines.append("No result of the scan path was found; run `kisetta path --path scan`.")
         lines.append("")
         return
-    lines.append(path["description"])
+    held = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in path["held"])
+    lines.append(f"A {path['launch'].replace('sky130_fd_sc_hd__', '')} to "
+                 f"{path['capture'].replace('sky130_fd_sc_hd__', '')} path ending at "
+                 f"{path['endpoint']}, with {held} (set_case_analysis in OpenSTA, DC sources "
+                 f"in ngspice), was timed by OpenSTA from {path['library']} and simulated in "
+                 f"ngspice. The bound is {_pct(path['bound'])}.")
     lines.append("")
     lines.append("| clock slew (ns) | data edge | figure | OpenSTA (ns) | ngspice (ns) | error |")
     lines.append("|---|---|---|---|---|---|")
@@ -493,30 +498,38 @@ def _scan_path(path, lines):
         lines.append(f"| {row['clock_slew']} | {row['edge']} | {row['figure']} | {row['sta']:.4f} | "
                      f"{row['spice']:.4f} | {_pct(row['error'])} |")
     lines.append("")
-    lines.append(f"Worst error {_pct(path['worst']['error'])} against the "
-                 f"{_pct(path['bound'])} bound: the check "
+    lines.append(f"Worst error {_pct(path['worst']['error'])}: the check "
                  f"{'passed' if path['passed'] else 'failed'}.")
     lines.append("")
 
 
 def _when_groups(found, lines):
     lines += ["## Which conditional groups OpenSTA applies", ""]
-    if found is None:
+    if not found:
         lines.append("No result of the conditional-group test was found; run "
                      "`kisetta when-groups`.")
         lines.append("")
         return
-    lines.append(found["description"])
-    lines.append("")
-    lines.append("| case analysis | pin | check | edge | group applied |")
-    lines.append("|---|---|---|---|---|")
-    for row in found["rows"]:
-        lines.append(f"| {row['case']} | {row['pin']} | {row['check']} | {row['edge']} | "
-                     f"{row['group']} |")
-    lines.append("")
-    if found.get("finding"):
-        lines.append(found["finding"])
+    for summary in found:
+        lines.append(f"sta/when_groups.tcl timed {summary['cell'].replace('sky130_fd_sc_hd__', '')} "
+                     f"from {summary['library']} at CLK {summary['clock_slew']} ns and pin slew "
+                     f"{summary['data_slew']} ns, with the inputs of each case held by "
+                     "set_case_analysis. A figure names the group whose table it matches; "
+                     "\"none\" means that OpenSTA reported no check.")
         lines.append("")
+        lines.append("| case | pin | check | edge | OpenSTA (ns) | group applied |")
+        lines.append("|---|---|---|---|---|---|")
+        for run in summary["runs"]:
+            for row in run["rows"]:
+                value = "" if row["opensta"] is None else f"{row['opensta']:.6f}"
+                lines.append(f"| {run['case']} | {row['pin']} | {row['check']} | {row['edge']} | "
+                             f"{value} | {row['used']} |")
+        lines.append("")
+    lines.append("OpenSTA applies a group with `when` only where the held inputs make it true, "
+                 "drops a check whose only group is false, and takes the larger of several "
+                 "groups where the case leaves them undecided (doc/when_groups.rst). The "
+                 "library is written with its conditions as they are.")
+    lines.append("")
 
 
 def _beside(beside, lines):
@@ -577,6 +590,7 @@ def write_report(cell, corner, out=None):
     release = _load(results / view / f"{cell}.release.json")
     reset_pulse = _load(results / view / f"{cell}.reset_pulse.json")
     scan_path = _load(results / f"{cell}.scan_path.json")
+    # the conditional-group test writes a list, one entry a library
     when_groups = _load(results / f"{cell}.when_groups.json")
     facts = flow.check_cell(cell)
     arcs = {arc.kind for arc in facts.constraints}
