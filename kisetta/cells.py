@@ -87,6 +87,9 @@ class Cell:
     added_data: tuple = ()
     # CLK slews added to the constraint grid in the same way, each a row of its own
     added_clock: tuple = ()
+    # pulse arcs that are searched and compared with the kit but left out of the written
+    # library, because their off-grid error misses the bound (signoff/pending names each)
+    withheld: tuple = ()
 
     @property
     def directions(self):
@@ -106,6 +109,13 @@ class Cell:
 
     def pulse_arcs(self):
         return [arc for arc in self.constraints if arc.kind == "pulse"]
+
+    def written_arcs(self):
+        """the pulse arcs that the library holds"""
+        unknown = set(self.withheld) - {arc.name for arc in self.pulse_arcs()}
+        if unknown:
+            raise CellError(f"{self.name} withholds unknown arcs {sorted(unknown)}")
+        return [arc for arc in self.pulse_arcs() if arc.name not in self.withheld]
 
 
 # testbench nets of every pin; supplies tie to the rails
@@ -218,6 +228,9 @@ SDFXTP_1 = Cell(
     # at pin slew 0.01 ns the setup missed the written value by up to 3.23 ps at CLK
     # 0.175 ns, between the CLK slews 0.1 and 0.25 ns (review K-1)
     added_clock=(0.175,),
+    # SCE when D&!SCD missed the off-grid bound by up to 4.22 ps (setup rise at CLK
+    # 0.375 ns, SCE 0.2125 ns) on these axes
+    withheld=("SCE_D",),
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4, SDFXTP_1)}

@@ -314,7 +314,7 @@ def axes_against_cell(cell_results, facts, constraint_index, data_index, release
     """failures where a library's constraint and pulse axes are not the cell's grids"""
     failures = []
     wanted = []
-    for arc in facts.pulse_arcs():
+    for arc in facts.written_arcs():
         wanted += [("setup_rising", arc.pin, arc.when, constraint_index, data_index),
                    ("hold_rising", arc.pin, arc.when, constraint_index, data_index)]
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):

@@ -185,13 +185,18 @@ def _offgrid(cell, args):
     # against the arc's own groups read through OpenSTA with the held pins at their levels
     pairs = off_grid_pairs(flow.clock_index(cell), flow.data_index(cell),
                            base=flow.CONSTRAINT_INDEX, clock_base=flow.CONSTRAINT_INDEX)
+    written_arcs = facts.written_arcs()
+    for name in facts.withheld:
+        print(f"{name} is left out of the library, so it is not read back here "
+              f"(signoff/pending)")
     out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
-                           workers=args.workers, tag="offgrid", chain=False)
+                           workers=args.workers, tag="offgrid", chain=False,
+                           arcs=[arc.name for arc in written_arcs])
     points = flow.read_json(out)["points"]
     rows = []
     header = kit.read_header(args.corner)
     with tempfile.TemporaryDirectory(prefix="kisetta_offgrid_") as folder:
-        for arc in facts.pulse_arcs():
+        for arc in written_arcs:
             single = arc_library(library, cell, arc, header, Path(folder) / f"{arc.name}.lib")
             written = sta_constraints(single, cell, arc.pin, arc.related, pairs,
                                       case=arc.sides)
@@ -411,15 +416,18 @@ def command_knees(args):
         raise CheckFailed(f"the library {library} is missing")
     results = read_library(library, cell)
     view = results["view"]
-    out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
-                           workers=args.workers or 1, tag="knees", chain=False, progress=False)
-    points = flow.read_json(out)["points"]
     facts = flow.check_cell(cell)
-    notes = []
+    written_arcs = facts.written_arcs()
+    out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
+                           workers=args.workers or 1, tag="knees", chain=False, progress=False,
+                           arcs=[arc.name for arc in written_arcs])
+    points = flow.read_json(out)["points"]
+    notes = [f"{name} is left out of the library and not rerun (signoff/pending)"
+             for name in facts.withheld]
     failures = []
     # each pulse arc against its own groups, with the larger side state where its
     # condition leaves two (DR-21)
-    for arc in facts.pulse_arcs():
+    for arc in written_arcs:
         for point in points:
             if point["name"] == arc.name:
                 print(f"{arc.name} {arc.pin} {point['arc']} at CLK {point['clk_slew']} ns, "

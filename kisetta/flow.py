@@ -534,7 +534,7 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
         if arc.timing_type not in written:
             raise FlowError(f"{cell}: the delay results hold no {arc.timing_type} arc")
         timing.append(written[arc.timing_type])
-    for arc in pulse_arcs:
+    for arc in facts.written_arcs():
         clk_index, data_index, setup, hold = constraint_tables(grid["points"], name=arc.name)
         conditions = {key: value for key, value in (("when", arc.when),
                                                      ("sdf_cond", arc.sdf_cond)) if value}

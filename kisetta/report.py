@@ -614,12 +614,14 @@ def write_report(cell, corner, out=None):
                      "high, and the larger setup and the larger hold are written.")
         lines.append("")
         lines.append("| Arc | pin | when | sdf_cond | side states measured | Q edge of a rising "
-                     "pulse |")
-        lines.append("|---|---|---|---|---|---|")
+                     "pulse | in the library |")
+        lines.append("|---|---|---|---|---|---|---|")
         for arc in pulse_arcs:
             states = "; ".join(flow.state_text(state) for state in arc.states())
+            written = ("no, its off-grid error misses the bound (signoff/pending)"
+                       if arc.name in facts.withheld else "yes")
             lines.append(f"| {arc.name} | {arc.pin} | {arc.when} | {arc.sdf_cond} | {states} | "
-                         f"{arc.captured('rise')} |")
+                         f"{arc.captured('rise')} | {written} |")
     elif pulse_arcs[0].sides:
         data_arc = pulse_arcs[0]
         held = flow.state_text(data_arc.sides)

@@ -387,10 +387,10 @@ def test_axes_against_a_library_with_when_groups():
                              pulse_index) == []
     library = scan_library()
     for group in library["timing"]:
-        if group["timing_type"] == "setup_rising" and group.get("when") == "D&!SCD":
+        if group["timing_type"] == "setup_rising" and group.get("when") == "!D&SCD":
             group["index_2"] = [0.01, 0.75, 1.5]
     failures = axes_against_cell(library, SCAN, CLK_INDEX, DATA_INDEX, CLK_INDEX, pulse_index)
-    assert failures == ["setup_rising on SCE when D&!SCD has axes [0.01, 0.5, 1.5] by "
+    assert failures == ["setup_rising on SCE when !D&SCD has axes [0.01, 0.5, 1.5] by "
                         "[0.01, 0.75, 1.5], not the cell's grid"]
 
 
