@@ -110,6 +110,15 @@ def off_grid_errors(points, written, pairs, bound=OFF_GRID_BOUND):
     return rows, worst, passed
 
 
+def worst_by_name(rows):
+    """the row of the largest absolute error of each arc name"""
+    worst = {}
+    for row in rows:
+        if row["name"] not in worst or abs(row["error"]) > abs(worst[row["name"]]["error"]):
+            worst[row["name"]] = row
+    return worst
+
+
 def pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
     """direct pulse widths, the larger of the two D edges, against the widths
     OpenSTA reads from the written library at the same CLK slews"""

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, flow, kit
-from .checks import (OFF_GRID_BOUND, OFF_GRID_PULSE_SLEWS, CheckFailed,
+from .checks import (OFF_GRID_BOUND, worst_by_name, OFF_GRID_PULSE_SLEWS, CheckFailed,
                      midpoints, off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
                      release_off_grid_errors, reset_pulse_off_grid_errors)
@@ -206,10 +206,7 @@ def _offgrid(cell, args):
                      for row in arc_rows]
     worst = max(rows, key=lambda row: abs(row["error"]))
     passed = abs(worst["error"]) <= OFF_GRID_BOUND
-    worst_by_arc = {}
-    for row in rows:
-        if abs(row["error"]) > abs(worst_by_arc.get(row["name"], {"error": -1})["error"]):
-            worst_by_arc[row["name"]] = row
+    worst_by_arc = worst_by_name(rows)
     summary.update({"rows": rows, "worst": worst, "passed": passed,
                     "worst_by_arc": worst_by_arc})
     for row in rows:

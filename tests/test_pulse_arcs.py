@@ -645,3 +645,12 @@ def test_yosys_fails_on_an_unconnected_input():
     # hierarchy -check links it, so the connections are read back (review K-5)
     with pytest.raises(CheckError, match="instance second leaves SCD unconnected"):
         yosys_instances([KIT_LIBRARY], CASES / "yosys" / "open_scan_input.v", "open_scan_input")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_off_grid_row_of_each_arc_in_both_orders(reverse):
+    from kisetta.checks import worst_by_name
+    rows = [{"name": "D", "error": 1e-12}, {"name": "D", "error": -2.5e-12},
+            {"name": "SCD", "error": 0.4e-12}, {"name": "SCD", "error": 0.3e-12}]
+    worst = worst_by_name(rows[::-1] if reverse else rows)
+    assert worst["D"]["error"] == -2.5e-12 and worst["SCD"]["error"] == 0.4e-12
