@@ -5,6 +5,9 @@ from . import flow
 
 SAMPLE = "sky130_fd_sc_hd__dfxtp_1"
 SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
+# an off-grid table longer than this lists only the errors of at least LISTED_ERROR
+LONG_TABLE = 200
+LISTED_ERROR = 2e-12
 ARC_NAMES = {"setup_rise": "setup rise_constraint (D rise pulse)",
              "setup_fall": "setup fall_constraint (D fall pulse)",
              "hold_rise": "hold rise_constraint (D fall pulse)",
@@ -167,10 +170,19 @@ def _offgrid(offgrid, lines):
                      "makes of `when`. Where the condition leaves an input free, the direct value "
                      "is the larger over its two levels.")
         lines.append("")
+    shown = offgrid["rows"]
+    if len(shown) > LONG_TABLE:
+        # a short report lists the larger errors; the results file holds every row
+        shown = [row for row in shown if abs(row["error"]) >= LISTED_ERROR]
+        lines.append(f"{len(offgrid['rows'])} figures were compared. Those with an error of "
+                     f"{LISTED_ERROR * 1e12:g} ps or more are listed; "
+                     f"build/results/{offgrid['corner']}/{offgrid['cell']}.offgrid.json holds "
+                     "every row.")
+        lines.append("")
     lines.append("| Arc | CLK slew (ns) | pin slew (ns) | pulse | figure | direct (ps) | "
                  "library (ps) | error (ps) |")
     lines.append("|---|---|---|---|---|---|---|---|")
-    for row in offgrid["rows"]:
+    for row in shown:
         lines.append(f"| {row.get('name', 'D')} | {row['clk_slew']} | {row['data_slew']} | "
                      f"{row.get('pin', 'D')} {row['pulse']} | {row['figure']} | "
                      f"{_ps(row['direct'])} | {_ps(row['library'])} | {row['error'] * 1e12:+.2f} |")
