@@ -85,4 +85,34 @@ Without ``when``, the case analysis removes nothing: D and SCD keep their checks
 
 The timed path into SCD (``kisetta path --path scan``) relies on the first of these results. With SCE held at 1 the path from ff1 ends at the setup check of ff2/SCD, and with SCE held at 0 OpenSTA finds no timed path to ff2/SCD at all, which the path check counts as a failure (tests/test_path.py, on the test libraries merged with a made-up dfxtp_1).
 
-Only OpenSTA 3.1.0 and only the test libraries were run. The written sdfxtp_1 library was not, because it was not built when these runs were made.
+The written library behaves the same way. ``kisetta when-groups`` was run on the merge of the committed dfxtp_1, dfrtp_4 and sdfxtp_1 libraries of commit 664abdd, at CLK 0.5 ns and data 1.5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held
+     - D setup rise (ns)
+     - SCD setup rise (ns)
+     - SCE setup rise (ns)
+   * - SCE 1
+     - none
+     - 1.038531 (``when "SCE"``)
+     - held
+   * - SCE 0
+     - 0.995735 (``when "!SCE"``)
+     - none
+     - held
+   * - nothing
+     - 0.995735
+     - 1.038531
+     - 0.999160 (``when "!D&SCD"``)
+   * - D 1, SCD 0
+     - held
+     - held
+     - none
+   * - D 0, SCD 1
+     - held
+     - held
+     - 0.999160 (``when "!D&SCD"``)
+
+That library leaves out the SCE pair with ``when "D&!SCD"``, so with D held at 1 and SCD at 0 OpenSTA checks SCE against nothing, and with D and SCD free it applies the ``!D&SCD`` pair alone. Only OpenSTA 3.1.0 was run.
