@@ -138,6 +138,26 @@ The figures below come from `make lib report` at commit e53d971 on this machine 
 
 Removal lies on the point where Q first stays cleared; the block rule reads Q only (review Q-4 in doc/design_review.rst). The histories of the reset that are not searched, the side states of the RESET_B arcs and the plain view's one relaxed-skew miss stand on signoff/pending.
 
+## Results of sdfxtp_1
+
+The figures below come from the runs of `make lib report` for sdfxtp_1 between commits f06895a and 88f1f18 on this machine (the first grid's decks ran at f06895a, the added slews and the off-grid check later, and the cache keys show that the deck texts did not change in between) (`kisetta all --cell sky130_fd_sc_hd__sdfxtp_1` with the committed dfxtp_1 and dfrtp_4 libraries merged beside it, then `kisetta lib`, `offgrid`, `path --path scan`, `when-groups` and `report`); reports/sdfxtp_1_tt.md holds the full tables and the deck keys. dfxtp_1 and dfrtp_4 were not rebuilt for this cell, and their committed libraries were merged as they are.
+
+| Figure | Result | Bound |
+|---|---|---|
+| pooled median error of the four CLK to Q delay and slew tables against the kit, extracted view | 4.8% (rise_transition 14.3%) | 10% |
+| the same, plain view | 24.8% | 25% |
+| netlist view the library is written from | extracted | |
+| worst off-grid knee against OpenSTA's reading of the library, 62 pairs, per written arc | D 2.89 ps, SCD 2.89 ps, SCE when !D&SCD 2.83 ps (each setup rise_constraint at CLK 0.375 ns, pin 0.1375 ns) | 3 ps |
+| SCE when D&!SCD, searched and left out of the library | 4.22 ps (setup rise_constraint at CLK 0.375 ns, SCE 0.2125 ns) | 3 ps |
+| worst off-grid CLK pulse width, 10 slews | 1.78 ps (low pulse at CLK 0.375 ns) | 3 ps |
+| timed path from dfxtp_1 into SCD with SCE held high, OpenSTA against ngspice | 1.63% worst (transition of the rising data at CLK 0.05 ns) | 10% |
+| constraint asymptotes against the kit, extracted view, setup rise, setup fall, hold rise, hold fall | D 34.3%, 4.9%, 17.0%, 8.1%; SCD 9.7%, 9.5%, 4.5%, 9.0%; SCE when D&!SCD 7.8%, 10.5%, 23.3%, 19.7%; SCE when !D&SCD 17.3%, 2.6%, 10.0%, 17.3% | reported against 25% |
+| pulse widths at 0.01 ns: CLK high, CLK low (kit) | 160.50, 262.86 ps (167.6, 240.1 ps) | |
+| transients: 9 by 11 constraint grid of four arcs at six side states, CLK pulses at two states, off-grid knees of the written arcs | 60,935 in 156 decks, 1,068 in 8 decks, 29,198 | |
+| `signoff run --only logic,liberty,arcs,reference` on the three committed libraries at commit 664abdd | all four groups pass (66 arcs items) | |
+
+The kit writes its sdfxtp_1 groups without `when`, so each kit value is compared with the arc on the same pin: the kit's D groups with D when !SCE, its SCD groups with SCD when SCE, and its SCE groups with both SCE conditions. OpenSTA 3.1 applies each written group where the case analysis makes its `when` true (doc/when_groups.rst): with SCE held high it times SCD from the SCD group and drops the check on D, and with SCE held low the reverse. The report gives the groups that it applied to the merged library in each case.
+
 ## Search cost
 
 `kisetta bench` runs one knee per deck, one deck at a time on one core, with both searches on the same brackets: the kit's 9 slew pairs of both D pulses unseeded, and 20 seeded knees whose predictions of the two asymptotes and the knee are off by errors drawn from a normal distribution of 25 ps sigma (PCG64, seed 1), with a half-width of 50 ps. A knee counts every transient of its job: the two references, the four windows above the knee, both ends of each search and the steps. The CPU seconds are those of the ngspice process less a model load of 9.35 CPU-s, the median of five loads that ranged from 8.5 to 10.9 CPU-s. The figures come from `python3 -m kisetta bench` at commit d013b0b (reports/bench_tt.md).
@@ -168,7 +188,8 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | default sample: pulse widths on the grid and at the off-grid slews | yes | | 8 | 1,171 (counted) | 0.321 | 3.8 |
 | default sample: direct pulse runs, the reading order, delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
 | dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker | yes | 2 | 8 | 240 (counted) | | 3.0 (measured, 2 min 57 s on one core) |
-| the four cells not built: one grid pair per constrained arc, unseeded | no | 20 | 20 (one an arc) | 950 (47.5 a knee) | 0.297 | 3.9 |
+| sdfxtp_1: the knees of its three written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, the scan path, two workers | yes | 10 | 18 | | | in the measured time |
+| the three cells not built: one grid pair per constrained arc, unseeded | no | 12 | 12 (one an arc) | 570 (47.5 a knee) | 0.297 | 2.3 |
 | mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 12,936 (33 a seeded knee) | 0.297 | 35.8 |
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
