@@ -142,6 +142,10 @@ def _beside(cell, args):
               f"Kisetta {row['kisetta']:+.6f} ns  kit {row['kit']:+.6f} ns  used {row['used']}")
     for order in BESIDE_ORDERS:
         warnings = summary["orders"][order]["warnings"]
+        aside = summary["orders"][order]["set_aside"]
+        if aside:
+            print(f"{ORDER_NAMES[order]}: {len(aside)} warning lines about other cells whose "
+                  f"groups carry when, left to signoff/pending (kisetta:beside:when_pairing)")
         print(f"{ORDER_NAMES[order]}: warning lines {len(warnings)}")
         for line in warnings:
             print(f"    {line}")
@@ -151,7 +155,7 @@ def _beside(cell, args):
         raise CheckFailed(f"beside check failed with {library} read beside the kit's "
                           "library (failures above)")
     print(f"OpenSTA timed {cell} from {library} when it was read after the kit's library, "
-          "with no warning")
+          "with no warning about it")
 
 
 def command_offgrid(args):

@@ -570,10 +570,12 @@ def _beside(beside, lines):
         lines.append(f"| {ORDER_NAMES[row['order']]} | {row['value']} | {row['opensta']:.6f} | "
                      f"{row['kisetta']:.6f} | {row['kit']:.6f} | {used[row['used']]} |")
     lines.append("")
-    lines.append("| Order read | warning lines |")
-    lines.append("|---|---|")
+    lines.append("| Order read | warning lines | set aside: about other cells whose groups carry when |")
+    lines.append("|---|---|---|")
     for order in BESIDE_ORDERS:
-        lines.append(f"| {ORDER_NAMES[order]} | {len(beside['orders'][order]['warnings'])} |")
+        aside = len(beside["orders"][order].get("set_aside", []))
+        lines.append(f"| {ORDER_NAMES[order]} | {len(beside['orders'][order]['warnings'])} | "
+                     f"{aside} |")
     lines.append("")
     if beside["passed"]:
         lines.append("The check passed.")

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from kisetta import flow, kit
-from kisetta.cells import CellError, cell_facts
+from kisetta.cells import CELLS, CellError, cell_facts
 from kisetta.liberty import library_cells, read_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -599,6 +599,22 @@ def kisetta_values(results, pins, pair, where):
     return values
 
 
+WARNING_CELL = re.compile(r"/(\w+)\b")
+
+
+def set_aside(warnings, cell, others):
+    """the warnings 1111 that name only cells of others (cells whose groups carry when,
+    which stand on signoff/pending), and the rest, which fail the check of cell"""
+    kept, aside = [], []
+    for line in warnings:
+        named = set(WARNING_CELL.findall(line))
+        if line.startswith("Warning 1111") and named and named <= set(others) and cell not in named:
+            aside.append(line)
+        else:
+            kept.append(line)
+    return kept, aside
+
+
 def beside_decision(runs, tables, tolerance=BESIDE_TOLERANCE):
     """which library's tables OpenSTA used for each figure of each order
 
@@ -698,6 +714,13 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
             raise CheckError(f"{order}: OpenSTA reported errors:\n" + "\n".join(errors))
         if runs[order]["libraries"] != 2:
             raise CheckError(f"{order}: OpenSTA read {runs[order]['libraries']} libraries, not 2")
+    # warnings about another cell whose groups carry when belong to that cell's pending
+    # row, so they are kept apart and reported, not judged here
+    others = [name for name in library_cells(library) if name != cell
+              and name in CELLS and any(arc.when for arc in CELLS[name].pulse_arcs())]
+    aside = {}
+    for order in runs:
+        runs[order]["warnings"], aside[order] = set_aside(runs[order]["warnings"], cell, others)
     rows, failures = beside_decision(runs, tables, tolerance)
 
     summary = {
@@ -705,7 +728,8 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
         "design": design, "clock_slew": pair[0], "data_slew": pair[1], "tolerance": tolerance,
         "endpoint": runs["kit_first"]["endpoint"], "tables": tables,
         "orders": {order: {"read": [str(paths[name]) for name in names], "expected": expected,
-                           "figures": runs[order]["figures"], "warnings": runs[order]["warnings"]}
+                           "figures": runs[order]["figures"], "warnings": runs[order]["warnings"],
+                           "set_aside": aside[order]}
                    for order, (names, expected) in BESIDE_ORDERS.items()},
         "rows": rows, "failures": failures, "passed": not failures,
     }

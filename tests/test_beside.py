@@ -303,3 +303,28 @@ def test_report_section():
 def test_a_cell_without_a_design_is_refused():
     with pytest.raises(CheckError, match="no design of sky130_fd_sc_hd__nokit"):
         beside_kit(COMMITTED, "sky130_fd_sc_hd__nokit")
+
+
+SCAN_WARNING = ("Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__sdfxtp_1 CLK -> "
+                "D timing group setup not found in cell "
+                "kisetta_sky130_fd_sc_hd__tt/sky130_fd_sc_hd__sdfxtp_1.")
+OWN_WARNING = SCAN_WARNING.replace("sdfxtp_1", "dfxtp_1")
+
+
+def test_warnings_about_a_cell_with_when_are_set_aside():
+    from kisetta.stacheck import set_aside
+    kept, aside = set_aside([SCAN_WARNING, OWN_WARNING], "sky130_fd_sc_hd__dfxtp_1",
+                            ["sky130_fd_sc_hd__sdfxtp_1"])
+    assert kept == [OWN_WARNING] and aside == [SCAN_WARNING]
+
+
+def test_warnings_about_the_cell_under_test_or_another_cell_are_kept():
+    from kisetta.stacheck import set_aside
+    # the cell under test, a cell not set aside, and a warning of another number
+    other = SCAN_WARNING.replace("sdfxtp_1", "nokit_dff")
+    number = SCAN_WARNING.replace("Warning 1111", "Warning 1110")
+    kept, aside = set_aside([SCAN_WARNING, other, number], "sky130_fd_sc_hd__sdfxtp_1",
+                            ["sky130_fd_sc_hd__sdfxtp_1"])
+    assert kept == [SCAN_WARNING, other, number] and aside == []
+    kept, aside = set_aside([other], "sky130_fd_sc_hd__dfxtp_1", ["sky130_fd_sc_hd__sdfxtp_1"])
+    assert kept == [other]

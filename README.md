@@ -57,9 +57,9 @@ link_design top
 
 The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
 
-OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built. sdfxtp_1's groups carry `when`, which the kit's lack, so read after the kit's library they drew warning 1111 28 times (which groups were then in use was not checked); `kisetta beside` does not run on it, and the case stands on signoff/pending (kisetta:beside:when_pairing).
+OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built. sdfxtp_1's groups carry `when`, which the kit's lack, so read after the kit's library they drew warning 1111 24 times (which groups were then in use was not checked); `kisetta beside` does not run on it, and the case stands on signoff/pending (kisetta:beside:when_pairing).
 
-`kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. `kisetta all` runs it after check-lib.
+`kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. Warnings 1111 that name only another cell whose groups carry `when` (sdfxtp_1) are set aside, counted in the report and left to that cell's pending row; any other warning fails the check. `kisetta all` runs it after check-lib.
 
 The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit e53d971, on the libraries that lib/ holds.
 
