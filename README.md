@@ -194,7 +194,7 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-`.ci/run` in a fresh clone of commit ab18758, started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 41 min 51 s (1,111 tests, worst off-grid error of dfxtp_1 2.83 ps and 1.55 ps for its pulse widths, worst timed-path error 3.20%, the dfrtp_4 rerun in agreement with its committed library, SIGNOFF PASS on both libraries with the four faults caught in 244 s). Clean-clone runs of earlier commits took 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes. Adding the parts not yet built (the four other cells, 3.9 minutes, and the mismatch part) to the measured time gives about 82 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 65 minutes, still past the limit. The projection stands on signoff/pending.
+`.ci/run` in a fresh clone of commit 860f8cb (the three cells), started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 47 min 20 s (1,351 tests, worst off-grid error of dfxtp_1 2.83 ps, timed paths 3.20% and 1.63% into the scan pin, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 214 s), while cores 2 to 7 rebuilt dfrtp_4. `.ci/run` in a fresh clone of commit ab18758 passed in 41 min 51 s (1,111 tests, worst off-grid error of dfxtp_1 2.83 ps and 1.55 ps for its pulse widths, worst timed-path error 3.20%, the dfrtp_4 rerun in agreement with its committed library, SIGNOFF PASS on both libraries with the four faults caught in 244 s). Clean-clone runs of earlier commits took 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes. Adding the parts not yet built to the 47 min 20 s (the three other cells, 2.3 minutes, and the mismatch part, 35.8 minutes) gives about 85 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 69 minutes, still past the limit. The projection stands on signoff/pending.
 
 ## Layout
 
