@@ -469,11 +469,7 @@ def command_path(args):
                      {"cell": cell, "corner": args.corner, "view": view,
                       "library": str(library), "bound": BOUND, "rows": rows,
                       "worst": worst, "passed": passed})
-    for row in rows:
-        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
-              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
-              f"error {row['error'] * 100:.2f}%")
-    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
+    _print_path(rows, worst, BOUND)
     if not passed:
         raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
                           "than the bound")
@@ -501,6 +497,14 @@ def _route_views(route, library, corner):
                                   f"but its comparison results choose the {chosen} view")
         views[cell] = view
     return views
+
+
+def _print_path(rows, worst, bound):
+    for row in rows:
+        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
+              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
+              f"error {row['error'] * 100:.2f}%")
+    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {bound * 100:.0f}%")
 
 
 def command_route(args):
@@ -533,11 +537,7 @@ def command_route(args):
                           "held": [list(item) for item in route.held],
                           "corner": args.corner, "views": views, "library": str(library),
                           "bound": BOUND, "rows": rows, "worst": worst, "passed": passed})
-    for row in rows:
-        print(f"clock {row['clock_slew']} ns, data {row['edge']:4s} {row['figure']:10s} "
-              f"OpenSTA {row['sta']:.4f} ns  ngspice {row['spice']:.4f} ns  "
-              f"error {row['error'] * 100:.2f}%")
-    print(f"worst timed-path error {worst['error'] * 100:.2f}%, bound {BOUND * 100:.0f}%")
+    _print_path(rows, worst, BOUND)
     if not passed:
         raise CheckFailed(f"{args.path} timed-path check failed: OpenSTA and ngspice differ "
                           "by more than the bound")

@@ -483,6 +483,10 @@ def _path(path, lines):
     lines.append("A dfxtp_1 to dfxtp_1 path through a 0.005 pF wire was timed by OpenSTA from "
                  "the written library and simulated in ngspice. The bound is 10%.")
     lines.append("")
+    _path_rows(path, lines)
+
+
+def _path_rows(path, lines):
     lines.append("| clock slew (ns) | data edge | figure | OpenSTA (ns) | ngspice (ns) | error |")
     lines.append("|---|---|---|---|---|---|")
     for row in path["rows"]:
@@ -504,12 +508,7 @@ def _scan_path(path, lines):
                  f"in ngspice), was timed by OpenSTA from {path['library']} and simulated in "
                  f"ngspice. The bound is {_pct(path['bound'])}.")
     lines.append("")
-    lines.append("| clock slew (ns) | data edge | figure | OpenSTA (ns) | ngspice (ns) | error |")
-    lines.append("|---|---|---|---|---|---|")
-    for row in path["rows"]:
-        lines.append(f"| {row['clock_slew']} | {row['edge']} | {row['figure']} | {row['sta']:.4f} | "
-                     f"{row['spice']:.4f} | {_pct(row['error'])} |")
-    lines.append("")
+    _path_rows(path, lines)
     lines.append(f"Worst error {_pct(path['worst']['error'])}: the check "
                  f"{'passed' if path['passed'] else 'failed'}.")
     lines.append("")

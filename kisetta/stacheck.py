@@ -296,7 +296,8 @@ def _cell_counts(path):
         raise CheckError(f"cannot read Yosys statistics {path}: {error}") from error
 
 
-def yosys_map(libs, design="sta/regs.v"):
+def _yosys_inputs(libs, design):
+    """the existing libraries, the design's path and the cells that the libraries define"""
     libs = _existing(libs)
     design = Path(design)
     if not design.is_absolute() and not design.exists():
@@ -308,6 +309,11 @@ def yosys_map(libs, design="sta/regs.v"):
             cells.update(library_cells(lib))
         except ValueError as error:
             raise CheckError(str(error)) from error
+    return libs, design, cells
+
+
+def yosys_map(libs, design="sta/regs.v"):
+    libs, design, cells = _yosys_inputs(libs, design)
 
     with tempfile.TemporaryDirectory(prefix="kisetta_yosys_", dir="/tmp") as folder:
         before = Path(folder) / "before.json"
@@ -339,19 +345,9 @@ def yosys_map(libs, design="sta/regs.v"):
 def yosys_instances(libs, design, top):
     """the library cells that Yosys links in a design that instantiates them, for cells
     such as the scan flip-flop that dfflibmap does not infer"""
-    libs = _existing(libs)
-    design = Path(design)
-    if not design.is_absolute() and not design.exists():
-        design = ROOT / design
-    (design,) = _existing([design])
+    libs, design, cells = _yosys_inputs(libs, design)
     if not IDENTIFIER.match(top):
         raise CheckError(f"not a plain identifier: {top!r}")
-    cells = set()
-    for lib in libs:
-        try:
-            cells.update(library_cells(lib))
-        except ValueError as error:
-            raise CheckError(str(error)) from error
     with tempfile.TemporaryDirectory(prefix="kisetta_yosys_", dir="/tmp") as folder:
         after = Path(folder) / "after.json"
         script = Path(folder) / "link.ys"
