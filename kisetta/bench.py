@@ -1,13 +1,13 @@
 import math
 import resource
 import statistics
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from . import flow, kit
+from . import flow
 from .checks import CheckFailed
+from .common import BUILD, resolve, write_json
 from .contour import SearchError, arc_point
 from .deck import MAX_BRACKET, ConstraintDeck, Job
 from .ngspice import RunError, ngspice_version, run_deck
@@ -20,7 +20,7 @@ FIGURE_NAMES = {"setup_asymptote": "setup asymptote", "hold_asymptote": "hold as
                 "knee_setup": "knee setup", "knee_hold": "knee hold"}
 UNSEEDED_CASE = ("arc", "clk_slew", "data_slew")
 SEEDED_CASE = ("draw",)
-RUNS = flow.BUILD / "runs" / "bench"
+RUNS = BUILD / "runs" / "bench"
 LOAD_RUNS = 5
 
 
@@ -184,20 +184,9 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-@dataclass
-class Setup:
-    cell: str
-    corner: kit.Corner
-    view: str
-    netlist: Path
-    ports: list
-    state_net: str
-
-    def deck(self, arc, method, title):
-        return ConstraintDeck(self.cell, self.corner.name, self.view, self.netlist,
-                              self.corner.vdd, self.corner.temperature, self.corner.section,
-                              kit.kit_root().parent, arc, self.state_net, ports=self.ports,
-                              title=title, secant=method == "secant")
+def knee_deck(target, arc, method, title):
+    return ConstraintDeck(**target.deck_options(), arc=arc, title=title,
+                          secant=method == "secant")
 
 
 def measured_run(text, netlist, folder):
@@ -207,11 +196,11 @@ def measured_run(text, netlist, folder):
     return result, child_cpu() - before
 
 
-def run_knee(setup, method, arc, clk, data, load_cpu, folder, seeds=None):
+def run_knee(target, method, arc, clk, data, load_cpu, folder, seeds=None):
     title = f"D {arc} bench, {method}{', seeded' if seeds else ''}"
-    deck = setup.deck(arc, method, title)
+    deck = knee_deck(target, arc, method, title)
     job = deck.add(Job(f"{arc[0]}b", arc, clk, data, seeds=seeds or {}))
-    result, cpu = measured_run(deck.text(), setup.netlist, folder)
+    result, cpu = measured_run(deck.text(), target.netlist, folder)
     point = arc_point(result.figures, job.name, arc, clk, data, False)
     if point.transients <= 0:
         raise SearchError(f"{job.name}: the deck counted no transient")
@@ -226,14 +215,14 @@ def run_knee(setup, method, arc, clk, data, load_cpu, folder, seeds=None):
             "deck": result.key}
 
 
-def _attempt(setup, method, arc, clk, data, load_cpu, failed, seeds=None, extra=None):
+def _attempt(target, method, arc, clk, data, load_cpu, failed, seeds=None, extra=None):
     extra = extra or {}
     # one folder per deck keeps the log of a failed deck
     name = f"{method}_{arc}_{clk:g}_{data:g}"
     if "draw" in extra:
         name = f"{method}_draw{extra['draw']}"
     try:
-        record = run_knee(setup, method, arc, clk, data, load_cpu, RUNS / name, seeds=seeds)
+        record = run_knee(target, method, arc, clk, data, load_cpu, RUNS / name, seeds=seeds)
     except (RunError, SearchError) as error:
         failed.append({"method": method, "arc": arc, "clk_slew": clk, "data_slew": data,
                        **extra, "error": str(error)})
@@ -254,10 +243,7 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
         raise BenchError("--error-sigma cannot be negative")
     if not half_width >= MAX_BRACKET / 2 * 1e12:
         raise BenchError(f"--half-width must be at least {MAX_BRACKET / 2 * 1e12:g} ps")
-    corner = kit.corner(corner_name)
-    netlist = flow.netlist(cell, view)
-    setup = Setup(cell, corner, view, netlist, flow._ports(cell, view),
-                  flow.state_net(cell, view))
+    target = resolve(cell, corner_name, view)
     options = {"cell": cell, "corner": corner_name, "view": view, "seed": seed,
                "seeded": seeded, "error_sigma_ps": error_sigma, "half_width_ps": half_width}
     commit = flow.commit()
@@ -266,11 +252,11 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
     version = ngspice_version()
 
     # model load
-    load_deck = setup.deck("rise", "secant", "model load only")
+    load_deck = knee_deck(target, "rise", "secant", "model load only")
     # the load alone varies by a few CPU-s from run to run, so its median is taken
     loads = []
     for number in range(LOAD_RUNS):
-        load_result, cpu = measured_run(load_deck.load_text(), netlist, RUNS / "load")
+        load_result, cpu = measured_run(load_deck.load_text(), target.netlist, RUNS / "load")
         loads.append(cpu)
     load_cpu = median(loads)
     print(f"model load: {load_cpu:.2f} CPU-s (median of {', '.join(f'{c:.2f}' for c in loads)}), "
@@ -282,7 +268,7 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
     unseeded = []
     for method in METHODS:
         for arc, clk, data in cases:
-            record = _attempt(setup, method, arc, clk, data, load_cpu, failed)
+            record = _attempt(target, method, arc, clk, data, load_cpu, failed)
             if record is not None:
                 unseeded.append(record)
 
@@ -303,7 +289,7 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
                                "error": "no unseeded secant knee to seed from"})
                 continue
             seeds = seeds_for(draw, base, half_width * 1e-12)
-            record = _attempt(setup, method, arc, clk, data, load_cpu, failed, seeds=seeds,
+            record = _attempt(target, method, arc, clk, data, load_cpu, failed, seeds=seeds,
                               extra=extra)
             if record is not None:
                 seeded_records.append(record)
@@ -329,8 +315,8 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
             "targets": target_verdicts(summaries)}
     data["passed"] = all(entry["passed"] for entry in agreements.values()) and not failed
 
-    out = flow.BUILD / "results" / corner_name / f"{cell}.bench.json"
-    flow.write_json(out, data)
+    out = BUILD / "results" / corner_name / f"{cell}.bench.json"
+    write_json(out, data)
     report = write_report(data)
     print()
     print("\n".join(_tables(data, aligned=True)))

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, flow, kit
+from . import bench, common, flow, kit
 from .checks import (OFF_GRID_BOUND, worst_by_name, OFF_GRID_PULSE_SLEWS, CheckFailed,
                      midpoints, off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
@@ -13,6 +13,8 @@ from .compare import CompareError
 from .contour import SearchError
 from .deck import DeckError
 from .ngspice import RunError
+from .pulse import reset_pulse_widths
+from .release import release_constraints
 from .stacheck import CheckError
 
 DEFAULT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -32,14 +34,14 @@ def _cells(args):
 
 def command_extract(args):
     for cell in _cells(args):
-        flow.check_cell(cell)
-        print(flow.extract(cell))
+        common.check_cell(cell)
+        print(common.extract(cell))
 
 
 def command_delays(args):
     for cell in _cells(args):
-        for view, path in flow.delay_tables(cell, args.corner, views=args.view or flow.VIEWS,
-                                            workers=args.workers).items():
+        targets = [common.resolve(cell, args.corner, view) for view in args.view or flow.VIEWS]
+        for view, path in flow.delay_tables(targets, workers=args.workers).items():
             print(f"{view}: {path}")
 
 
@@ -54,14 +56,14 @@ def command_constraints(args):
             pairs = None
             full = None
             tag = "grid"
-        print(flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=full,
-                               workers=args.workers, tag=tag))
+        print(flow.constraints(common.resolve(cell, args.corner, view), pairs=pairs,
+                               full_pairs=full, workers=args.workers, tag=tag))
 
 
 def command_pulse(args):
     for cell in _cells(args):
         view = args.view or flow.chosen_view(cell, args.corner)
-        print(flow.pulse_widths(cell, args.corner, view, workers=args.workers))
+        print(flow.pulse_widths(common.resolve(cell, args.corner, view), workers=args.workers))
 
 
 def command_compare(args):
@@ -87,14 +89,14 @@ def command_check_lib(args):
 
     path = flow.merged_path(args.corner)
     if not path.is_file():
-        raise flow.FlowError(f"{path} is missing; run kisetta merge first")
+        raise common.FlowError(f"{path} is missing; run kisetta merge first")
     sta_read([path])
     print(f"OpenSTA read {path} with no warning")
     # every cell of the library must serve one of the small designs
     used = {}
     for design in ("sta/regs.v", "sta/regs_reset.v"):
         if design == "sta/regs_reset.v" and not any(
-                "clear" in flow.check_cell(cell).ff for cell in library_cells(path)):
+                "clear" in common.check_cell(cell).ff for cell in library_cells(path)):
             print(f"{design} not mapped: no cell of {path} has an asynchronous clear")
             continue
         mapped = yosys_map([path], design=design)
@@ -119,11 +121,11 @@ def command_beside(args):
 
     for cell in _cells(args):
         if cell not in BESIDE_DESIGNS and any(arc.when for arc in
-                                              flow.check_cell(cell).pulse_arcs()):
+                                              common.check_cell(cell).pulse_arcs()):
             # the kit's groups carry no when, so this cell's cannot pair with them
             print(f"reading order beside the kit's library not checked for {cell}: its setup "
                   f"and hold groups carry when; pending row kisetta:beside:when_pairing")
-            stale = flow.BUILD / "results" / args.corner / f"{cell}.beside.json"
+            stale = common.BUILD / "results" / args.corner / f"{cell}.beside.json"
             stale.unlink(missing_ok=True)
             continue
         _beside(cell, args)
@@ -134,9 +136,9 @@ def _beside(cell, args):
 
     library = flow.merged_path(args.corner)
     if not library.is_file():
-        raise flow.FlowError(f"{library} is missing; run kisetta merge first")
+        raise common.FlowError(f"{library} is missing; run kisetta merge first")
     summary = beside_kit(library, cell, args.corner,
-                         out=flow.BUILD / "results" / args.corner / f"{cell}.beside.json")
+                         out=common.BUILD / "results" / args.corner / f"{cell}.beside.json")
     for row in summary["rows"]:
         print(f"{ORDER_NAMES[row['order']]:18s} {row['value']:10s} OpenSTA {row['opensta']:+.6f} ns  "
               f"Kisetta {row['kisetta']:+.6f} ns  kit {row['kit']:+.6f} ns  used {row['used']}")
@@ -166,11 +168,9 @@ def command_offgrid(args):
 def _offgrid(cell, args):
     """direct searches at slews that no grid holds, against the written library"""
     from .liberty import read_library
-    from .pulse import reset_pulse_widths
-    from .release import release_constraints
     from .stacheck import RECOVERY_REMOVAL, arc_library, sta_constraints, sta_pulse_widths
 
-    facts = flow.check_cell(cell)
+    facts = common.check_cell(cell)
     view = flow.chosen_view(cell, args.corner)
     library = flow.merged_path(args.corner)
     summary = {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
@@ -179,24 +179,24 @@ def _offgrid(cell, args):
 
     # the pairs follow the axes that the written library holds
     from .checks import axes_against_cell
-    mismatches = axes_against_cell(read_library(library, cell), facts, flow.clock_index(cell),
-                                   flow.data_index(cell), flow.release_index(cell),
-                                   lambda pin: flow.pulse_index(cell, pin))
+    mismatches = axes_against_cell(read_library(library, cell), facts, common.clock_index(cell),
+                                   common.data_index(cell), common.release_index(cell),
+                                   lambda pin: common.pulse_index(cell, pin))
     if mismatches:
         raise CheckFailed(f"{library}, {cell}: " + "; ".join(mismatches))
 
     # knees of both pulses of every pulse arc at each side state, the larger state
     # against the arc's own groups read through OpenSTA with the held pins at their levels
-    pairs = off_grid_pairs(flow.clock_index(cell), flow.data_index(cell),
-                           base=flow.CONSTRAINT_INDEX, clock_base=flow.CONSTRAINT_INDEX)
+    pairs = off_grid_pairs(common.clock_index(cell), common.data_index(cell),
+                           base=common.CONSTRAINT_INDEX, clock_base=common.CONSTRAINT_INDEX)
     written_arcs = facts.written_arcs()
     for name in facts.withheld:
         print(f"{name} is left out of the library, so it is not read back here "
               f"(signoff/pending)")
-    out = flow.constraints(cell, args.corner, view, pairs=pairs, full_pairs=[],
-                           workers=args.workers, tag="offgrid", chain=False,
-                           arcs=[arc.name for arc in written_arcs])
-    points = flow.read_json(out)["points"]
+    target = common.resolve(cell, args.corner, view)
+    out = flow.constraints(target, pairs=pairs, full_pairs=[], workers=args.workers,
+                           tag="offgrid", chain=False, arcs=[arc.name for arc in written_arcs])
+    points = common.read_json(out)["points"]
     rows = []
     header = kit.read_header(args.corner)
     with tempfile.TemporaryDirectory(prefix="kisetta_offgrid_") as folder:
@@ -228,9 +228,9 @@ def _offgrid(cell, args):
         failed.append("the knees")
 
     # pulse widths, each search from its own limits
-    out = flow.pulse_widths(cell, args.corner, view, index=OFF_GRID_PULSE_SLEWS,
-                            workers=args.workers, tag="pulseoffgrid", chain=False)
-    pulse_points = flow.read_json(out)["points"]
+    out = flow.pulse_widths(target, index=OFF_GRID_PULSE_SLEWS, workers=args.workers,
+                            tag="pulseoffgrid", chain=False)
+    pulse_points = common.read_json(out)["points"]
     written = sta_pulse_widths(library, cell, facts.clock, OFF_GRID_PULSE_SLEWS)
     pulse_rows, pulse_worst, pulse_passed = pulse_off_grid_errors(pulse_points, written,
                                                                   OFF_GRID_PULSE_SLEWS)
@@ -247,11 +247,11 @@ def _offgrid(cell, args):
         failed.append("the pulse widths")
 
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        index = flow.release_index(cell)
-        release_pairs = off_grid_pairs(index, index, base=flow.CONSTRAINT_INDEX)
-        out = release_constraints(cell, args.corner, view, pairs=release_pairs,
-                                  workers=args.workers, tag="releaseoffgrid", chain=False)
-        release_points = flow.read_json(out)["points"]
+        index = common.release_index(cell)
+        release_pairs = off_grid_pairs(index, index, base=common.CONSTRAINT_INDEX)
+        out = release_constraints(target, pairs=release_pairs, workers=args.workers,
+                                  tag="releaseoffgrid", chain=False)
+        release_points = common.read_json(out)["points"]
         written = sta_constraints(library, cell, "RESET_B", facts.clock, release_pairs,
                                   checks=RECOVERY_REMOVAL)
         release_rows, release_worst, release_passed = release_off_grid_errors(
@@ -270,10 +270,10 @@ def _offgrid(cell, args):
             failed.append("recovery and removal")
 
     if "RESET_B" in facts.pulses:
-        reset_slews = midpoints(flow.pulse_index(cell, "RESET_B"))
-        out = reset_pulse_widths(cell, args.corner, view, index=reset_slews,
-                                 workers=args.workers, tag="resetoffgrid", chain=False)
-        reset_points = flow.read_json(out)["points"]
+        reset_slews = midpoints(common.pulse_index(cell, "RESET_B"))
+        out = reset_pulse_widths(target, index=reset_slews, workers=args.workers,
+                                 tag="resetoffgrid", chain=False)
+        reset_points = common.read_json(out)["points"]
         written = sta_pulse_widths(library, cell, "RESET_B", reset_slews, pulses=("low",))
         reset_rows, reset_worst, reset_passed = reset_pulse_off_grid_errors(
             reset_points, written, reset_slews)
@@ -287,7 +287,7 @@ def _offgrid(cell, args):
         if not reset_passed:
             failed.append("the RESET_B pulse widths")
 
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
+    common.write_json(common.BUILD / "results" / args.corner / f"{cell}.offgrid.json", summary)
     if failed:
         raise CheckFailed(f"off-grid check failed for {cell}: the written library misses the "
                           f"direct search of {', '.join(failed)} by more than the bound")
@@ -306,7 +306,7 @@ def _pulse_check(cell, args):
     if not library.is_file():
         raise CheckFailed(f"the library {library} is missing")
     results = read_library(library, cell)
-    facts = flow.check_cell(cell)
+    facts = common.check_cell(cell)
     groups = [group for group in results["timing"] if group["timing_type"] == "min_pulse_width"
               and group["pin"] == facts.clock]
     if len(groups) != 1:
@@ -329,30 +329,27 @@ def _pulse_check(cell, args):
             raise CheckFailed(f"RESET_B slew {CLK_SLEW} ns is not an index point of {library}")
         written["reset"] = resets[0]["fall_constraint"][0][index.index(CLK_SLEW)] * 1e-9
     view = results["view"]
-    corner = kit.corner(args.corner)
-    path = flow.netlist(cell, view)
+    target = common.resolve(cell, args.corner, view)
     # every state that D's condition allows, as the widths were searched
     states = facts.arc(facts.data).states()
     found = {}
     try:
         for number, state in enumerate(states):
-            folder = flow.BUILD / "runs" / "pulse_check" / cell
+            folder = common.BUILD / "runs" / "pulse_check" / cell
             if len(states) > 1:
                 folder = folder / f"state{number}"
             found[flow.state_text(state)], _ = direct_check(
-                cell, corner.name, view, path, corner.vdd, corner.temperature, corner.section,
-                kit.kit_root().parent, flow.state_net(cell, view), flow._ports(cell, view),
-                written, folder, sides=state)
+                **target.deck_options(), written=written, folder=folder, sides=state)
         failures = verdict_over_states(found, written)
     except PulseCheckError as error:
         raise CheckFailed(f"pulse width check failed: {error}") from None
     rows = [{"pulse": pulse, "arc": arc, "run": tag, **({"state": state} if state else {}),
              **value}
             for state, runs in found.items() for (pulse, arc, tag), value in sorted(runs.items())]
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.pulsecheck.json",
-                    {"cell": cell, "corner": args.corner, "view": view, "library": str(library),
-                     "clk_slew": CLK_SLEW, "written": written, "rows": rows,
-                     "failures": failures, "passed": not failures})
+    common.write_json(common.BUILD / "results" / args.corner / f"{cell}.pulsecheck.json",
+                      {"cell": cell, "corner": args.corner, "view": view,
+                       "library": str(library), "clk_slew": CLK_SLEW, "written": written,
+                       "rows": rows, "failures": failures, "passed": not failures})
     for row in rows:
         delay = "no capture" if row["delay"] is None else f"delay {row['delay'] * 1e12:.2f} ps"
         pulse = "RESET_B low" if row["pulse"] == "reset" else f"CLK {row['pulse']}"
@@ -368,29 +365,28 @@ def _pulse_check(cell, args):
     print(f"the written pulse widths at CLK {CLK_SLEW} ns pass and fail 1 ps short")
 
 
-def _other_arcs_against_library(cell, args, facts, results, view, notes):
+def _other_arcs_against_library(target, args, results, notes):
     """recovery, removal and pulse widths rerun at the slews of the given pairs, after
     the library's axes are compared with the cell's grids"""
     from .checks import (CLOCK_TO_Q, axes_against_cell, pulses_against_library,
                          release_against_library)
-    from .pulse import reset_pulse_widths
-    from .release import release_constraints
 
-    failures = axes_against_cell(results, facts, flow.clock_index(cell), flow.data_index(cell),
-                                 flow.release_index(cell),
-                                 lambda pin: flow.pulse_index(cell, pin))
+    cell, facts = target.cell, target.facts
+    failures = axes_against_cell(results, facts, common.clock_index(cell),
+                                 common.data_index(cell), common.release_index(cell),
+                                 lambda pin: common.pulse_index(cell, pin))
     slews = sorted({clk for clk, _ in args.pair})
-    out = flow.pulse_widths(cell, args.corner, view, index=slews, workers=1,
-                            tag="pulse_knees", chain=False, progress=False)
-    pulse_points = flow.read_json(out)["points"]
+    out = flow.pulse_widths(target, index=slews, workers=1, tag="pulse_knees", chain=False,
+                            progress=False)
+    pulse_points = common.read_json(out)["points"]
     failures += pulses_against_library(pulse_points, results, facts.clock, CLOCK_TO_Q, notes)
     for point in pulse_points:
         print(f"{facts.clock} {point['pulse']} pulse, D {point['arc']} at {point['clk_slew']} ns: "
               f"{point['width'] * 1e12:.2f} ps")
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        out = release_constraints(cell, args.corner, view, pairs=args.pair, workers=1,
-                                  tag="release_knees", chain=False, progress=False)
-        release_points = flow.read_json(out)["points"]
+        out = release_constraints(target, pairs=args.pair, workers=1, tag="release_knees",
+                                  chain=False, progress=False)
+        release_points = common.read_json(out)["points"]
         failures += release_against_library(release_points, results,
                                             facts.arc("recovery").reference, notes)
         for point in release_points:
@@ -398,9 +394,9 @@ def _other_arcs_against_library(cell, args, facts, results, view, notes):
                   f"{point['reset_slew']} ns: {point['value'] * 1e12:.2f} ps")
     if "RESET_B" in facts.pulses:
         slews = sorted({reset for _, reset in args.pair})
-        out = reset_pulse_widths(cell, args.corner, view, index=slews, workers=1,
-                                 tag="reset_knees", chain=False, progress=False)
-        reset_points = flow.read_json(out)["points"]
+        out = reset_pulse_widths(target, index=slews, workers=1, tag="reset_knees",
+                                 chain=False, progress=False)
+        reset_points = common.read_json(out)["points"]
         failures += pulses_against_library(reset_points, results, "RESET_B",
                                            {"fall": ("clear", "RESET_B", "cell_fall")}, notes)
         for point in reset_points:
@@ -416,13 +412,13 @@ def command_knees(args):
     if not library.is_file():
         raise CheckFailed(f"the library {library} is missing")
     results = read_library(library, cell)
-    view = results["view"]
-    facts = flow.check_cell(cell)
+    target = common.resolve(cell, args.corner, results["view"])
+    facts = target.facts
     written_arcs = facts.written_arcs()
-    out = flow.constraints(cell, args.corner, view, pairs=args.pair, full_pairs=[],
-                           workers=args.workers or 1, tag="knees", chain=False, progress=False,
+    out = flow.constraints(target, pairs=args.pair, full_pairs=[], workers=args.workers or 1,
+                           tag="knees", chain=False, progress=False,
                            arcs=[arc.name for arc in written_arcs])
-    points = flow.read_json(out)["points"]
+    points = common.read_json(out)["points"]
     notes = [f"{name} is left out of the library and not rerun (signoff/pending)"
              for name in facts.withheld]
     failures = []
@@ -441,7 +437,7 @@ def command_knees(args):
         failures += knee_against_library(largest, results, reference=arc.reference,
                                          notes=notes, arc=arc)
     if args.all_arcs:
-        failures += _other_arcs_against_library(cell, args, facts, results, view, notes)
+        failures += _other_arcs_against_library(target, args, results, notes)
     for note in notes:
         print(note)
     if failures:
@@ -461,14 +457,14 @@ def command_path(args):
     view = flow.chosen_view(cell, args.corner)
     library = flow.merged_path(args.corner)
     try:
-        rows, worst, passed = timed_path(library, flow.netlist(cell, view), args.corner,
+        rows, worst, passed = timed_path(library, common.netlist(cell, view), args.corner,
                                          cell=cell)
     except PathError as error:
         raise CheckFailed(f"timed-path check failed: {error}") from None
-    flow.write_json(flow.BUILD / "results" / args.corner / f"{cell}.path.json",
-                     {"cell": cell, "corner": args.corner, "view": view,
-                      "library": str(library), "bound": BOUND, "rows": rows,
-                      "worst": worst, "passed": passed})
+    common.write_json(common.BUILD / "results" / args.corner / f"{cell}.path.json",
+                      {"cell": cell, "corner": args.corner, "view": view,
+                       "library": str(library), "bound": BOUND, "rows": rows,
+                       "worst": worst, "passed": passed})
     _print_path(rows, worst, BOUND)
     if not passed:
         raise CheckFailed("timed-path check failed: OpenSTA and ngspice differ by more "
@@ -481,7 +477,7 @@ def _route_views(route, library, corner):
     from .liberty import read_library
 
     if not library.is_file():
-        raise flow.FlowError(f"{library} is missing; run kisetta merge first")
+        raise common.FlowError(f"{library} is missing; run kisetta merge first")
     views = {}
     for cell in route.cells:
         try:
@@ -490,7 +486,7 @@ def _route_views(route, library, corner):
             raise CheckFailed(f"timed-path check failed: {error}") from None
         if view not in flow.VIEWS:
             raise CheckFailed(f"{cell} of {library} was written from an unknown view {view!r}")
-        if (flow.BUILD / "results" / corner / f"{cell}.compare.json").is_file():
+        if (common.BUILD / "results" / corner / f"{cell}.compare.json").is_file():
             chosen = flow.chosen_view(cell, corner)
             if chosen != view:
                 raise CheckFailed(f"{cell} of {library} was written from the {view} view, "
@@ -517,7 +513,7 @@ def command_route(args):
     route = PATHS[args.path]
     flow.check_no_sides(route.launch, "the timed path")
     # every input of ff2 but CLK and the path's pin must be held
-    facts = flow.check_cell(route.capture)
+    facts = common.check_cell(route.capture)
     inputs = [pin for pin, direction in facts.pins if direction == "input"]
     free = sorted(set(inputs) - {facts.clock, route.pin} - {pin for pin, _ in route.held})
     if free:
@@ -525,18 +521,18 @@ def command_route(args):
                           "free")
     library = flow.merged_path(args.corner)
     views = _route_views(route, library, args.corner)
-    netlists = {cell: flow.netlist(cell, view) for cell, view in views.items()}
+    netlists = {cell: common.netlist(cell, view) for cell, view in views.items()}
     try:
         rows, worst, passed = timed_route(library, netlists, route, args.corner,
                                           folder=RUN_FOLDER.with_name(f"path_{args.path}"))
     except PathError as error:
         raise CheckFailed(f"timed-path check failed: {error}") from None
-    out = flow.BUILD / "results" / args.corner / f"{route.capture}.{args.path}_path.json"
-    flow.write_json(out, {"path": args.path, "launch": route.launch, "capture": route.capture,
-                          "endpoint": route.endpoint,
-                          "held": [list(item) for item in route.held],
-                          "corner": args.corner, "views": views, "library": str(library),
-                          "bound": BOUND, "rows": rows, "worst": worst, "passed": passed})
+    out = common.BUILD / "results" / args.corner / f"{route.capture}.{args.path}_path.json"
+    common.write_json(out, {"path": args.path, "launch": route.launch,
+                            "capture": route.capture, "endpoint": route.endpoint,
+                            "held": [list(item) for item in route.held],
+                            "corner": args.corner, "views": views, "library": str(library),
+                            "bound": BOUND, "rows": rows, "worst": worst, "passed": passed})
     _print_path(rows, worst, BOUND)
     if not passed:
         raise CheckFailed(f"{args.path} timed-path check failed: OpenSTA and ngspice differ "
@@ -574,7 +570,7 @@ def command_when_groups(args):
             for row in run["rows"]:
                 print(f"  {run['case']}: {_when_row(row)}")
     if args.out:
-        flow.write_json(args.out, summaries)
+        common.write_json(args.out, summaries)
 
 
 def command_report(args):
@@ -587,7 +583,7 @@ def command_report(args):
 def command_convergence(args):
     for cell in _cells(args):
         view = args.view or flow.chosen_view(cell, args.corner)
-        print(flow.convergence(cell, args.corner, view, workers=args.workers))
+        print(flow.convergence(common.resolve(cell, args.corner, view), workers=args.workers))
 
 
 def command_bench(args):
@@ -597,28 +593,28 @@ def command_bench(args):
 
 def command_all(args):
     """the cells at one corner, from the kit to checked libraries"""
-    from .pulse import reset_pulse_widths
-    from .release import release_constraints
-
     cells = _cells(args)
+    targets = {}
     for cell in cells:
-        flow.delay_tables(cell, args.corner, workers=args.workers)
+        targets[cell] = {view: common.resolve(cell, args.corner, view) for view in flow.VIEWS}
+        flow.delay_tables(list(targets[cell].values()), workers=args.workers)
     command_compare(args)
     for cell in cells:
-        facts = flow.check_cell(cell)
         view = flow.chosen_view(cell, args.corner)
         other = [v for v in flow.VIEWS if v != view][0]
-        flow.constraints(cell, args.corner, view, workers=args.workers)
-        flow.pulse_widths(cell, args.corner, view, workers=args.workers)
+        chosen, compared = targets[cell][view], targets[cell][other]
+        facts = chosen.facts
+        flow.constraints(chosen, workers=args.workers)
+        flow.pulse_widths(chosen, workers=args.workers)
         # the other view is compared with the kit by its asymptotes alone
-        flow.constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS, full_pairs=[],
-                         workers=args.workers, tag="kit", knee=False, strict=False)
+        flow.constraints(compared, pairs=flow.KIT_PAIRS, full_pairs=[], workers=args.workers,
+                         tag="kit", knee=False, strict=False)
         if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-            release_constraints(cell, args.corner, view, workers=args.workers)
-            release_constraints(cell, args.corner, other, pairs=flow.KIT_PAIRS,
-                                workers=args.workers, tag="release_kit", strict=False)
+            release_constraints(chosen, workers=args.workers)
+            release_constraints(compared, pairs=flow.KIT_PAIRS, workers=args.workers,
+                                tag="release_kit", strict=False)
         if "RESET_B" in facts.pulses:
-            reset_pulse_widths(cell, args.corner, view, workers=args.workers)
+            reset_pulse_widths(chosen, workers=args.workers)
     command_compare(args)
     command_lib(args)
     command_merge(args)
@@ -701,7 +697,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.function(args)
-    except (flow.FlowError, kit.KitError, RunError, SearchError, DeckError, CheckFailed,
+    except (common.FlowError, kit.KitError, RunError, SearchError, DeckError, CheckFailed,
             CheckError, CompareError, bench.BenchError) as error:
         print(f"kisetta {args.command}: {error}", file=sys.stderr)
         return 1

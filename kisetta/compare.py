@@ -7,7 +7,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import kit
-from .flow import write_json
+from .common import FlowError, write_json
+from .flow import largest_over_states
 
 VIEWS = ("plain", "extracted")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -347,7 +348,6 @@ def pulse_arc_errors(cell, points, kit_cell, data="D", failed=()):
     group may be compared with several of our conditions. A cell with one pulse arc keeps
     the four arc names alone, others prefix them with the arc's name."""
     from .cells import CellError, cell_facts
-    from .flow import FlowError, largest_over_states
 
     try:
         arcs = cell_facts(cell).pulse_arcs()

@@ -1,54 +1,22 @@
-import json
-import os
 import subprocess
 from pathlib import Path
 
-from . import checks, kit
-from .cells import CellError, cell_facts
+from . import kit
+from .cells import CellError
+from .common import (BUILD, CONSTRAINT_INDEX, PULSE_INDEX, FlowError, check_cell, data_index,
+                     lib_dir, read_json, results_dir, write_results)
 from .contour import SearchError, arc_point
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import run_many
 from .pulse import PulseDeck, pulse_jobs, pulse_point, pulse_tables
+from .release import release_tables
 from .tables import DelayDeck
 
-BUILD = Path("build")
-SIGNOFF_CONFIG = Path("signoff/kisetta_tt.toml")
-CONSTRAINT_INDEX = checks.CONSTRAINT_INDEX
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
-PULSE_INDEX = checks.PULSE_INDEX
 SCATTERED_JOBS = 8
 KIT_PAIRS = [(c, d) for c in KIT_CONSTRAINT_INDEX for d in KIT_CONSTRAINT_INDEX]
 ARCS = ("rise", "fall")
 VIEWS = ("plain", "extracted")
-
-
-
-class FlowError(Exception):
-    pass
-
-
-def check_cell(cell):
-    """the cell's facts, or an error naming the cells that the table holds"""
-    try:
-        return cell_facts(cell)
-    except CellError as error:
-        raise FlowError(str(error)) from None
-
-
-def pulse_index(cell, pin):
-    """the slews of a pulsed pin's min_pulse_width table"""
-    return list(check_cell(cell).pulse_index.get(pin) or PULSE_INDEX)
-
-
-def release_index(cell):
-    """the CLK and RESET_B slews of the cell's recovery and removal grid"""
-    return list(check_cell(cell).release_index or CONSTRAINT_INDEX)
-
-
-def data_index(cell):
-    """the D slews of the cell's constraint grid"""
-    facts = check_cell(cell)
-    return sorted(set(facts.data_index or CONSTRAINT_INDEX) | set(facts.added_data))
 
 
 def check_no_sides(cell, what):
@@ -61,106 +29,41 @@ def check_no_sides(cell, what):
     return facts
 
 
-def extracted_dir():
-    return BUILD / "extracted"
-
-
-def extract(cell, config=SIGNOFF_CONFIG):
-    """the extracted view comes from signoff extract of the kit's layout"""
-    target = extracted_dir() / f"{cell}.spice"
-    if target.is_file():
-        return target
-    extracted_dir().mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "extract", str(config), cell, "--to", str(extracted_dir())]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
-        raise FlowError(f"signoff extract failed for {cell}: {done.stdout}{done.stderr}")
-    return target
-
-
-def netlist(cell, view):
-    """write the cell's subcircuit for the decks to include"""
-    if view == "extracted":
-        extract(cell)
-    text = kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir())
-    folder = BUILD / "netlists" / view
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}.spice"
-    if not path.is_file() or path.read_text() != text + "\n":
-        path.write_text(text + "\n")
-    return path
-
-
-def results_dir(corner, view):
-    path = BUILD / "results" / corner / view
-    path.mkdir(parents=True, exist_ok=True)
-    return path
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    os.replace(temporary, path)
-
-
-def read_json(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path} is missing; run the stage that writes it first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path} is not valid JSON: {error}") from None
-
-
-def _ports(cell, view):
-    return kit.ports(kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir()))
-
-
-def state_net(cell, view):
-    """the stored-value net as this view spells it (the plain view adds a '#')"""
-    wanted = check_cell(cell).state_net
-    text = kit.read_subcircuit(cell, view=view, extracted_dir=extracted_dir())
-    names = {token for line in text.splitlines()[1:] for token in line.split()[1:5]}
-    found = sorted(name for name in names if kit.net(name) == wanted)
-    if len(found) != 1:
-        raise FlowError(f"{cell} {view}: the stored-value net {wanted} is not in the netlist")
-    return found[0]
-
-
-def delay_tables(cell, corner_name, views=VIEWS, workers=None, progress=True):
-    """delay tables of every delay arc and pin capacitances on the kit's 7 by 7 grid"""
-    facts = check_cell(cell)
-    corner = kit.corner(corner_name)
-    header = kit.read_header(corner_name)
+def delay_decks(targets):
+    """one deck of every delay arc and the pin capacitances for each target, on the kit's
+    7 by 7 grid; the targets are views of one cell at one corner"""
+    first = targets[0]
+    if any((target.cell, target.corner) != (first.cell, first.corner) for target in targets):
+        raise FlowError("the delay decks of one run must be views of one cell at one corner")
+    header = kit.read_header(first.corner.name)
     template = header["lu_table_templates"]["del_1_7_7"]
-    reference = kit.read_kit_cell(cell, corner_name)
-    slews, loads = _delay_index(reference, facts.delays)
-    decks, jobs = [], []
-    for view in views:
-        path = netlist(cell, view)
-        deck = DelayDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                         corner.section, kit.kit_root().parent, slews, loads,
-                         ports=_ports(cell, view))
-        decks.append((view, deck))
-        jobs.append({"deck_text": deck.text(), "files": [path], "required": deck.required()})
+    reference = kit.read_kit_cell(first.cell, first.corner.name)
+    slews, loads = _delay_index(reference, first.facts.delays)
+    decks = []
+    for target in targets:
+        options = target.deck_options()
+        del options["state_net"]
+        decks.append(DelayDeck(slews=slews, loads=loads, **options))
     if len(template["index_1"]) != len(slews):
         raise FlowError("the delay template and the kit tables disagree on the grid size")
+    return decks
+
+
+def delay_tables(targets, workers=None, progress=True):
+    """delay tables of every delay arc and pin capacitances on the kit's 7 by 7 grid"""
+    decks = delay_decks(targets)
+    jobs = [{**target.job(deck), "required": deck.required()}
+            for target, deck in zip(targets, decks)]
     results = run_many(jobs, workers=workers, progress=progress)
     written = {}
-    for (view, deck), result in zip(decks, results):
+    for target, deck, result in zip(targets, decks, results):
         tables, capacitance = deck.tables(result.figures)
-        data = {"cell": cell, "corner": corner_name, "view": view, "tables": tables,
-                "capacitance": capacitance, "deck": result.key}
+        data = {"tables": tables, "capacitance": capacitance, "deck": result.key}
         # arcs other than clock to output, by timing type; dfxtp_1 has none
         arcs = deck.arcs(result.figures)
         if arcs:
             data["arcs"] = arcs
-        out = results_dir(corner_name, view) / f"{cell}.delays.json"
-        write_json(out, data)
-        written[view] = out
+        written[target.view] = write_results(target, "delays", data)
     return written
 
 
@@ -226,11 +129,6 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
     return groups
 
 
-def clock_index(cell):
-    """the CLK slews of the cell's constraint grid"""
-    return sorted(set(CONSTRAINT_INDEX) | set(check_cell(cell).added_clock))
-
-
 def grid_groups(cell):
     """the slew pairs of the constraint grid as (pairs, chained) groups, each searched in
     decks of its own: the first grid row by row, each CLK row added later row by row, and
@@ -270,43 +168,45 @@ def state_text(state):
     return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state)
 
 
-def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=None,
-                progress=True, tag="grid", pushout=0.10, chain=True, knee=True, strict=True,
-                arcs=None):
-    """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
-    at every side state that the arc's condition allows"""
-    corner = kit.corner(corner_name)
+def constraint_decks(target, pairs=None, full_pairs=None, pushout=0.10, chain=True, knee=True,
+                     arcs=None):
+    """the decks of the constraint search, each with its jobs, pulse arc and side state"""
     if pairs is None:
-        groups = grid_groups(cell)
+        groups = grid_groups(target.cell)
     else:
         groups = [(pairs, chain)]
     if full_pairs is None:
         full_pairs = KIT_PAIRS
-    path = netlist(cell, view)
-    ports = _ports(cell, view)
-    decks, jobs = [], []
-    for pulse_arc, state in pulse_states(cell, arcs):
+    decks = []
+    for pulse_arc, state in pulse_states(target.cell, arcs):
         # a deck of an arc with one state keeps the title that dfxtp_1's decks have
         several = pulse_arc.free or pulse_arc.name != pulse_arc.pin
         label = f" ({pulse_arc.name}, {state_text(state)})" if several else ""
         decked = [entry for group_pairs, chained in groups
-                  for entry in constraint_jobs(cell, group_pairs, set(full_pairs),
+                  for entry in constraint_jobs(target.cell, group_pairs, set(full_pairs),
                                                chain=chained, knee=knee)]
         for edge, clk, group in decked:
             title = (f"{pulse_arc.pin} {edge} CLK {clk} ns" if clk is not None
                      else f"{pulse_arc.pin} {edge} scattered pairs") + label
-            deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,
-                                  corner.temperature, corner.section, kit.kit_root().parent,
-                                  edge, state_net(cell, view), pushout=pushout, ports=ports,
+            deck = ConstraintDeck(**target.deck_options(), arc=edge, pushout=pushout,
                                   title=title, sides=state, pin=pulse_arc.pin,
                                   captured=pulse_arc.captured(edge))
             for job in group:
                 deck.add(job)
-            decks.append((pulse_arc, state, group))
-            jobs.append({"deck_text": deck.text(), "files": [path]})
-    results = run_many(jobs, workers=workers, progress=progress)
+            decks.append((deck, group, pulse_arc, state))
+    return decks
+
+
+def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True, tag="grid",
+                pushout=0.10, chain=True, knee=True, strict=True, arcs=None):
+    """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
+    at every side state that the arc's condition allows"""
+    decks = constraint_decks(target, pairs, full_pairs, pushout=pushout, chain=chain, knee=knee,
+                             arcs=arcs)
+    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
+                       progress=progress)
     points, failed = [], []
-    for (pulse_arc, state, group), result in zip(decks, results):
+    for (_, group, pulse_arc, state), result in zip(decks, results):
         for job in group:
             try:
                 point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
@@ -322,20 +222,16 @@ def constraints(cell, corner_name, view, pairs=None, full_pairs=None, workers=No
             points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,
                            "state": [list(s) for s in state],
                            **point_record(point, result.key)})
-    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "points": points, "failed": failed}
-    out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
-    write_json(out, data)
-    return out
+    return write_results(target, tag, {"pushout": pushout, "points": points,
+                                        "failed": failed})
 
 
-def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=True,
-                 pushout=0.10, tag="pulse", chain=True):
-    """narrowest CLK high and low pulses for both D edges at each CLK slew"""
-    facts = check_cell(cell)
-    # the reset pin's pulses have their own decks (pulse.reset_pulse_widths)
+def pulse_width_decks(target, index, pushout=0.10, chain=True):
+    """the decks of the CLK pulse width search, each with its jobs and D's side state"""
+    facts = target.facts
+    # the reset pin's pulses have their own decks (pulse.reset_pulse_decks)
     if facts.clock not in facts.pulses:
-        raise FlowError(f"{cell}: the table of cell facts lists no {facts.clock} pulse")
+        raise FlowError(f"{target.cell}: the table of cell facts lists no {facts.clock} pulse")
     pulses = facts.pulses[facts.clock]
     # the D edges are the data, at every state that D's condition allows
     data_arc = facts.arc(facts.data)
@@ -343,29 +239,31 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
         states = data_arc.states()
     except CellError as error:
         raise FlowError(str(error)) from None
-    corner = kit.corner(corner_name)
-    index = list(index or PULSE_INDEX)
-    path = netlist(cell, view)
-    ports = _ports(cell, view)
-    groups, jobs = [], []
+    decks = []
     for state in states:
         label = f", {state_text(state)}" if data_arc.free else ""
         for pulse, arc, group in pulse_jobs(index, pulses=pulses, chain=chain):
-            deck = PulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                             corner.section, kit.kit_root().parent, arc, state_net(cell, view),
-                             pushout=pushout, ports=ports,
+            deck = PulseDeck(**target.deck_options(), arc=arc, pushout=pushout,
                              title=f"CLK {pulse} pulse, D {arc}{label}", pulse=pulse,
                              sides=state)
             for job in group:
                 deck.add(job)
-            groups.append((state, group))
-            jobs.append({"deck_text": deck.text(), "files": [path]})
-    results = run_many(jobs, workers=workers, progress=progress)
+            decks.append((deck, group, state))
+    return decks
+
+
+def pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10, tag="pulse",
+                 chain=True):
+    """narrowest CLK high and low pulses for both D edges at each CLK slew"""
+    index = list(index or PULSE_INDEX)
+    decks = pulse_width_decks(target, index, pushout=pushout, chain=chain)
+    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
+                       progress=progress)
     points = []
-    for (state, group), result in zip(groups, results):
+    for (_, group, state), result in zip(decks, results):
         for job in group:
             point = pulse_point(result.figures, job)
-            points.append({"pin": facts.clock, "state": [list(s) for s in state],
+            points.append({"pin": target.facts.clock, "state": [list(s) for s in state],
                            "pulse": point.pulse, "arc": point.arc,
                            "clk_slew": point.clk_slew, "data_slew": point.data_slew,
                            "reference": point.reference,
@@ -373,11 +271,7 @@ def pulse_widths(cell, corner_name, view, index=None, workers=None, progress=Tru
                            "width": point.width, "failing": point.search.failing,
                            "misses": point.search.misses, "steps": point.search.steps,
                            "transients": point.transients, "deck": result.key})
-    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "index": index, "points": points}
-    out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
-    write_json(out, data)
-    return out
+    return write_results(target, tag, {"pushout": pushout, "index": index, "points": points})
 
 
 def point_record(point, key):
@@ -464,12 +358,6 @@ def constraint_tables(points, index=None, value="knee", name=None):
     return list(index), data_index, setup, hold
 
 
-def lib_dir(corner_name):
-    path = BUILD / "lib" / corner_name
-    path.mkdir(parents=True, exist_ok=True)
-    return path
-
-
 def merged_path(corner_name):
     return lib_dir(corner_name) / f"kisetta_sky130_fd_sc_hd__{corner_name}.lib"
 
@@ -506,8 +394,6 @@ def _searched(cell, corner_name, view, tag, pushout, what):
 
 def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
     """the measured tables of one cell in the Liberty writer's form"""
-    from .release import release_tables
-
     facts = check_cell(cell)
     pins = {"clock": facts.clock, "data": facts.data, "output": facts.output}
     delays = read_json(results_dir(corner_name, view) / f"{cell}.delays.json")
@@ -621,43 +507,39 @@ def merge(corner_name, cells, committed=()):
     return merge_libraries(paths, merged_path(corner_name), generator(command))
 
 
-def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
-                pairs=((0.01, 0.01), (1.5, 1.5)), gaps=(0.2e-9, 0.5e-9, 1e-9, 2e-9),
-                highs=(0.3e-9, 0.5e-9, 1e-9, 2e-9), workers=None, progress=True):
-    """the same full contour at several maximum timesteps, to fix the step, and
-    the knee at several gaps after the first clock pulse, to fix the start"""
-    check_no_sides(cell, "the convergence run")
-    corner = kit.corner(corner_name)
-    path = netlist(cell, view)
-    ports = _ports(cell, view)
-    jobs, names = [], []
+def convergence_decks(target, steps, pairs, gaps, highs):
+    """the decks of the convergence run, one job each, with what each varies"""
+    check_no_sides(target.cell, "the convergence run")
+    decks = []
     for pair in pairs:
         for step in steps:
             for arc in ARCS:
-                deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd,
-                                      corner.temperature, corner.section,
-                                      kit.kit_root().parent, arc, state_net(cell, view),
-                                      ports=ports, tmax=step,
+                deck = ConstraintDeck(**target.deck_options(), arc=arc, tmax=step,
                                       title=f"D {arc} maximum step {step * 1e12:g} ps")
-                deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
-                jobs.append({"deck_text": deck.text(), "files": [path]})
-                names.append(("step", step, arc, pair))
+                job = deck.add(Job(f"{arc[0]}c", arc, pair[0], pair[1], full=True))
+                decks.append((deck, [job], ("step", step, arc, pair)))
     starts = [(gap, INIT_HIGH) for gap in gaps]
     starts += [(INIT_GAP, high) for high in highs if high != INIT_HIGH]
     for gap, high in starts:
         for arc in ARCS:
-            deck = ConstraintDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                                  corner.section, kit.kit_root().parent, arc,
-                                  state_net(cell, view), ports=ports, init_gap=gap,
-                                  init_high=high,
+            deck = ConstraintDeck(**target.deck_options(), arc=arc, init_gap=gap, init_high=high,
                                   title=f"D {arc} first pulse {high * 1e9:g} ns high, "
                                         f"{gap * 1e9:g} ns before the data")
-            deck.add(Job(f"{arc[0]}g", arc, pairs[0][0], pairs[0][1]))
-            jobs.append({"deck_text": deck.text(), "files": [path]})
-            names.append(("gap", (gap, high), arc, pairs[0]))
-    results = run_many(jobs, workers=workers, progress=progress)
+            job = deck.add(Job(f"{arc[0]}g", arc, pairs[0][0], pairs[0][1]))
+            decks.append((deck, [job], ("gap", (gap, high), arc, pairs[0])))
+    return decks
+
+
+def convergence(target, steps=(10e-12, 5e-12, 2.5e-12), pairs=((0.01, 0.01), (1.5, 1.5)),
+                gaps=(0.2e-9, 0.5e-9, 1e-9, 2e-9), highs=(0.3e-9, 0.5e-9, 1e-9, 2e-9),
+                workers=None, progress=True):
+    """the same full contour at several maximum timesteps, to fix the step, and
+    the knee at several gaps after the first clock pulse, to fix the start"""
+    decks = convergence_decks(target, steps, pairs, gaps, highs)
+    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
+                       progress=progress)
     runs, starts = [], []
-    for (kind, value, arc, pair), result in zip(names, results):
+    for (_, _, (kind, value, arc, pair)), result in zip(decks, results):
         if kind == "step":
             point = arc_point(result.figures, f"{arc[0]}c", arc, pair[0], pair[1], True)
             runs.append({"tmax": value, **point_record(point, result.key)})
@@ -665,8 +547,5 @@ def convergence(cell, corner_name, view, steps=(10e-12, 5e-12, 2.5e-12),
             point = arc_point(result.figures, f"{arc[0]}g", arc, pair[0], pair[1], False)
             starts.append({"gap": value[0], "high": value[1],
                            **point_record(point, result.key)})
-    data = {"cell": cell, "corner": corner_name, "view": view, "pairs": [list(p) for p in pairs],
-            "runs": runs, "starts": starts}
-    out = results_dir(corner_name, view) / f"{cell}.convergence.json"
-    write_json(out, data)
-    return out
+    return write_results(target, "convergence", {"pairs": [list(p) for p in pairs],
+                                                 "runs": runs, "starts": starts})

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from . import kit
+from .common import FlowError, pulse_index, write_results
 from .contour import SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, ConstraintDeck, DeckError, ramp,
                    relaxed_skew, render)
@@ -258,32 +258,25 @@ def pulse_record(point, pin, key):
             "steps": point.search.steps, "transients": point.transients, "deck": key}
 
 
-def reset_pulse_widths(cell, corner_name, view, index=None, workers=None, progress=True,
-                       pushout=0.10, tag="reset_pulse", chain=True):
-    """narrowest RESET_B low pulse at each RESET_B slew, written in the form of the
-    CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q edge"""
-    # flow imports this module, so it is imported here
-    from . import flow
-
-    facts = flow.check_cell(cell)
-    if "low" not in facts.pulses.get(RESET, ()):
-        raise flow.FlowError(f"{cell} has no {RESET} low pulse in its cell facts")
-    corner = kit.corner(corner_name)
-    index = list(index or flow.pulse_index(cell, RESET))
-    path = flow.netlist(cell, view)
-    deck = ResetPulseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                          corner.section, kit.kit_root().parent, flow.state_net(cell, view),
-                          pushout=pushout, ports=flow._ports(cell, view),
+def reset_pulse_decks(target, index, pushout=0.10, chain=True):
+    """the one deck of the RESET_B pulse width search, with its jobs"""
+    if "low" not in target.facts.pulses.get(RESET, ()):
+        raise FlowError(f"{target.cell} has no {RESET} low pulse in its cell facts")
+    deck = ResetPulseDeck(**target.deck_options(), pushout=pushout,
                           title=f"{RESET} low pulse, Q stored high")
     jobs = reset_pulse_jobs(index, chain=chain)
     for job in jobs:
         deck.add(job)
-    (result,) = run_many([{"deck_text": deck.text(), "files": [path]}], workers=workers,
-                         progress=progress)
+    return [(deck, jobs)]
+
+
+def reset_pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10,
+                       tag="reset_pulse", chain=True):
+    """narrowest RESET_B low pulse at each RESET_B slew, written in the form of the
+    CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q edge"""
+    index = list(index or pulse_index(target.cell, RESET))
+    ((deck, jobs),) = reset_pulse_decks(target, index, pushout=pushout, chain=chain)
+    (result,) = run_many([target.job(deck)], workers=workers, progress=progress)
     points = [pulse_record(pulse_point(result.figures, job), RESET, result.key)
               for job in jobs]
-    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "index": index, "points": points}
-    out = flow.results_dir(corner_name, view) / f"{cell}.{tag}.json"
-    flow.write_json(out, data)
-    return out
+    return write_results(target, tag, {"pushout": pushout, "index": index, "points": points})

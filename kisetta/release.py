@@ -1,11 +1,9 @@
 from dataclasses import dataclass, field
 
-from . import kit
+from .common import FlowError, release_index, write_results
 from .contour import Search, SearchError, _figure, _search, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP, ConstraintDeck, DeckError,
                    ramp, relaxed_skew, render)
-from .flow import (FlowError, _ports, check_cell, netlist, release_index, results_dir,
-                   state_net, write_json)
 from .ngspice import run_many
 
 KINDS = ("recovery", "removal")
@@ -271,36 +269,34 @@ def release_rules(facts):
     return rules, sides.pop()
 
 
-def release_constraints(cell, corner, view, pairs=None, workers=None, progress=True,
-                        tag="release", chain=True, strict=True):
-    """recovery and removal of RESET_B at each slew pair; with strict false a point
-    that fails its own checks is listed as a miss and the others are kept"""
-    facts = check_cell(cell)
-    rules, sides = release_rules(facts)
-    corner_name = corner
-    corner = kit.corner(corner_name)
+def release_decks(target, pairs=None, chain=True):
+    """the decks of the recovery and removal search, each with its jobs"""
+    rules, sides = release_rules(target.facts)
     if pairs is None:
-        index = release_index(cell)
+        index = release_index(target.cell)
         pairs = [(c, r) for c in index for r in index]
     if not pairs:
-        raise FlowError(f"{cell}: no slew pairs to search")
-    path = netlist(cell, view)
-    ports = _ports(cell, view)
-    groups, jobs = [], []
-    pushout = None
+        raise FlowError(f"{target.cell}: no slew pairs to search")
+    decks = []
     for clk, group in release_jobs(pairs, rules, chain=chain):
         title = f"CLK {clk} ns" if clk is not None else "scattered pairs"
-        deck = ReleaseDeck(cell, corner.name, view, path, corner.vdd, corner.temperature,
-                           corner.section, kit.kit_root().parent, state_net(cell, view),
-                           ports=ports, title=title, sides=sides)
+        deck = ReleaseDeck(**target.deck_options(), title=title, sides=sides)
         for job in group:
             deck.add(job)
-        pushout = deck.pushout
-        groups.append(group)
-        jobs.append({"deck_text": deck.text(), "files": [path]})
-    results = run_many(jobs, workers=workers, progress=progress)
+        decks.append((deck, group))
+    return decks
+
+
+def release_constraints(target, pairs=None, workers=None, progress=True, tag="release",
+                        chain=True, strict=True):
+    """recovery and removal of RESET_B at each slew pair; with strict false a point
+    that fails its own checks is listed as a miss and the others are kept"""
+    decks = release_decks(target, pairs, chain=chain)
+    results = run_many([target.job(deck) for deck, _ in decks], workers=workers,
+                       progress=progress)
+    pushout = decks[-1][0].pushout
     points, failed = [], []
-    for group, result in zip(groups, results):
+    for (_, group), result in zip(decks, results):
         for job in group:
             try:
                 point = release_point(result.figures, job)
@@ -318,8 +314,5 @@ def release_constraints(cell, corner, view, pairs=None, workers=None, progress=T
                            "brackets": {"skew": [point.search.failing, point.search.passing,
                                                  point.search.misses, point.search.steps]},
                            "transients": point.transients, "deck": result.key})
-    data = {"cell": cell, "corner": corner_name, "view": view, "pushout": pushout,
-            "points": points, "failed": failed}
-    out = results_dir(corner_name, view) / f"{cell}.{tag}.json"
-    write_json(out, data)
-    return out
+    return write_results(target, tag, {"pushout": pushout, "points": points,
+                                       "failed": failed})

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from . import flow
+from . import common, flow
 
 SAMPLE = "sky130_fd_sc_hd__dfxtp_1"
 SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
@@ -586,14 +586,14 @@ def _beside(beside, lines):
 
 
 def write_report(cell, corner, out=None):
-    results = flow.BUILD / "results" / corner
+    results = common.BUILD / "results" / corner
     compare = _load(results / f"{cell}.compare.json")
     if compare is None:
-        raise flow.FlowError(f"{results / (cell + '.compare.json')} is missing; run kisetta compare")
+        raise common.FlowError(f"{results / (cell + '.compare.json')} is missing; run kisetta compare")
     view = compare["chosen_view"]
     grid = _load(results / view / f"{cell}.grid.json")
     if grid is None:
-        raise flow.FlowError(f"the {view} grid results of {cell} are missing")
+        raise common.FlowError(f"the {view} grid results of {cell} are missing")
     offgrid = _load(results / f"{cell}.offgrid.json")
     convergence = _load(results / view / f"{cell}.convergence.json")
     path = _load(results / f"{cell}.path.json")
@@ -605,7 +605,7 @@ def write_report(cell, corner, out=None):
     scan_path = _load(results / f"{cell}.scan_path.json")
     # the conditional-group test writes a list, one entry a library
     when_groups = _load(results / f"{cell}.when_groups.json")
-    facts = flow.check_cell(cell)
+    facts = common.check_cell(cell)
     arcs = {arc.kind for arc in facts.constraints}
 
     short = cell.replace("sky130_fd_sc_hd__", "")

@@ -7,7 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from kisetta import flow, kit
+from kisetta import common, kit
 from kisetta.cells import CELLS, CellError, cell_facts
 from kisetta.liberty import library_cells, read_library
 
@@ -730,7 +730,7 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
         "rows": rows, "failures": failures, "passed": not failures,
     }
     if out is not None:
-        flow.write_json(out, summary)
+        common.write_json(out, summary)
     return summary
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from kisetta import flow, kit
+from kisetta.common import resolve
 from kisetta.contour import arc_point
 from kisetta.deck import ConstraintDeck, Job
 from kisetta.ngspice import run_deck
@@ -11,15 +11,11 @@ BOUND = 0.2e-12
 
 
 def searched(tmp_path, secant):
-    corner = kit.corner("tt")
-    path = flow.netlist(CELL, "plain")
-    deck = ConstraintDeck(CELL, corner.name, "plain", path, corner.vdd, corner.temperature,
-                          corner.section, kit.kit_root().parent, "rise",
-                          flow.state_net(CELL, "plain"), ports=flow._ports(CELL, "plain"),
-                          title="agreement", secant=secant)
+    target = resolve(CELL, "tt", "plain")
+    deck = ConstraintDeck(**target.deck_options(), arc="rise", title="agreement", secant=secant)
     deck.add(Job("r0", "rise", *PAIR))
     folder = tmp_path / ("secant" if secant else "bisection")
-    result = run_deck(deck.text(), folder, files=[path], use_cache=False)
+    result = run_deck(deck.text(), folder, files=[target.netlist], use_cache=False)
     return arc_point(result.figures, "r0", "rise", *PAIR, False)
 
 

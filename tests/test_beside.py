@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kisetta import cli, flow, stacheck
+from kisetta import cli, common, flow, stacheck
 from kisetta.cells import cell_facts
 from kisetta.liberty import read_library
 from kisetta.report import _beside
@@ -224,7 +224,7 @@ def read_library_text(text):
 
 
 def test_library_without_width_fails_on_warning_1111(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(common, "BUILD", tmp_path)
     merged = flow.merged_path("tt")
     merged.write_text(without_width(COMMITTED.read_text()))
     assert cli.main(["beside", "--corner", "tt"]) == 1

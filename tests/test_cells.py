@@ -33,6 +33,32 @@ def test_a_changed_deck_changes_its_key():
     assert module.keys(decks)["delay"] != recorded["delay"]
 
 
+def test_stage_decks_render_alone(monkeypatch, tmp_path):
+    # the render parts of the stages give the recorded decks with no run and no file
+    from kisetta import common, flow, kit
+
+    def refused(*args, **options):
+        raise AssertionError("a render part started ngspice")
+
+    monkeypatch.setattr(flow, "run_many", refused)
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    monkeypatch.setattr(kit, "kit_root", lambda: Path("/opt/pdk/sky130A"))
+    module = legacy_module()
+    target = common.Target(cell_facts(module.CELL), kit.corner("tt"), "extracted",
+                           Path(module.NETLIST), tuple(module.PORTS), "a_891_413")
+    rendered = {}
+    for deck, *_ in flow.constraint_decks(target, [(0.01, 0.01), (0.01, 0.05)],
+                                          [(0.01, 0.01)]):
+        rendered[f"constraint_{deck.arc}"] = deck.text()
+    for deck, *_ in flow.pulse_width_decks(target, [0.01, 0.05]):
+        if deck.arc == "rise":
+            rendered[f"pulse_{deck.pulse}"] = deck.text()
+    recorded = json.loads((CASES / "dfxtp_1_keys.json").read_text())
+    assert len(rendered) == 4
+    assert module.keys(rendered) == {name: recorded[name] for name in rendered}
+    assert not any(tmp_path.iterdir())
+
+
 def test_unknown_cell():
     with pytest.raises(CellError, match="nokit_dff is not in the table"):
         cell_facts("nokit_dff")

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from kisetta.checks import OFF_GRID_PAIRS, CheckFailed, knee_against_library, off_grid_errors
-from kisetta.flow import CONSTRAINT_INDEX
+from kisetta.common import CONSTRAINT_INDEX
 
 PS = 1e-12
 PAIRS = [(0.03, 0.07), (1.2, 1.3)]

@@ -5,9 +5,10 @@ import pytest
 
 from kisetta.contour import ArcPoint, Search
 from kisetta.deck import ConstraintDeck
-from kisetta import flow, kit
+from kisetta import common, flow, kit
 from kisetta.cells import cell_facts
-from kisetta.flow import FlowError, constraint_jobs, constraint_tables
+from kisetta.common import FlowError
+from kisetta.flow import constraint_jobs, constraint_tables
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CLK_SLEWS = [0.01, 1.5]
@@ -184,14 +185,14 @@ def test_point_record_brackets():
 
 
 def test_no_library_from_a_grid_with_failed_points(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(common, "BUILD", tmp_path)
     folder = tmp_path / "results" / "tt" / "extracted"
     folder.mkdir(parents=True)
     (folder / f"{CELL}.delays.json").write_text(json.dumps({"tables": {}, "capacitance": {}}))
     grid = {"pushout": 0.10, "points": [],
             "failed": [{"arc": "rise", "clk_slew": 1.5, "data_slew": 0.01, "error": "moved"}]}
     (folder / f"{CELL}.grid.json").write_text(json.dumps(grid))
-    with pytest.raises(flow.FlowError, match="1 grid points of the extracted view failed"):
+    with pytest.raises(FlowError, match="1 grid points of the extracted view failed"):
         flow.cell_results(CELL, "tt", "extracted")
 
 
@@ -244,10 +245,11 @@ def test_delay_index_missing_clear():
 
 def test_runs_of_dfxtp_1_alone_refuse_a_cell_with_side_inputs():
     assert flow.check_no_sides("sky130_fd_sc_hd__dfxtp_1", "x").name == "sky130_fd_sc_hd__dfxtp_1"
-    with pytest.raises(flow.FlowError, match="needs D, RESET_B held"):
+    with pytest.raises(FlowError, match="needs D, RESET_B held"):
         flow.check_no_sides("sky130_fd_sc_hd__dfrtp_4", "the convergence run")
-    with pytest.raises(flow.FlowError, match="the convergence run drives no side inputs"):
-        flow.convergence("sky130_fd_sc_hd__dfrtp_4", "tt", "extracted")
+    target = common.resolve("sky130_fd_sc_hd__dfrtp_4", "tt", "plain")
+    with pytest.raises(FlowError, match="the convergence run drives no side inputs"):
+        flow.convergence(target)
 
 
 def test_scattered_pairs_in_decks_of_at_most_eight():

@@ -8,10 +8,11 @@ import pytest
 from kisetta import kit
 from kisetta.cells import cell_facts
 from kisetta.checks import CheckFailed, axes_against_cell, knee_against_library
+from kisetta.common import FlowError
 from kisetta.compare import pulse_arc_errors
 from kisetta.contour import SearchError
 from kisetta.deck import ConstraintDeck, DeckError, Job
-from kisetta.flow import FlowError, constraint_tables, largest_over_states
+from kisetta.flow import constraint_tables, largest_over_states
 from kisetta.liberty import read_library, write_library
 from kisetta.pulse import pulse_tables
 from kisetta.report import _arc_label
@@ -605,17 +606,17 @@ def test_arc_label_of_a_plain_name():
 
 
 def test_added_slews_run_apart_from_the_chained_grid():
-    from kisetta import flow
+    from kisetta import common, flow
     groups = flow.grid_groups("sky130_fd_sc_hd__sdfxtp_1")
-    assert flow.data_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25, 0.375,
-                                                            0.5, 0.75, 1.0, 1.25, 1.5]
-    assert flow.clock_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25, 0.5,
-                                                             0.75, 1.0, 1.5]
+    assert common.data_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25,
+                                                              0.375, 0.5, 0.75, 1.0, 1.25, 1.5]
+    assert common.clock_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25,
+                                                               0.5, 0.75, 1.0, 1.5]
     (base, chained), (row, row_chained), (added, scattered), (corner, last) = groups
     assert chained and row_chained and not scattered and not last
-    assert {c for c, _ in base} == set(flow.CONSTRAINT_INDEX)
-    assert {d for _, d in base} == set(flow.CONSTRAINT_INDEX)
-    assert {c for c, _ in row} == {0.175} and {d for _, d in row} == set(flow.CONSTRAINT_INDEX)
+    assert {c for c, _ in base} == set(common.CONSTRAINT_INDEX)
+    assert {d for _, d in base} == set(common.CONSTRAINT_INDEX)
+    assert {c for c, _ in row} == {0.175} and {d for _, d in row} == set(common.CONSTRAINT_INDEX)
     assert {d for _, d in added} == {0.175, 0.375, 1.25}
     assert corner == [(0.175, 0.175), (0.175, 0.375), (0.175, 1.25)]
     every = [pair for pairs, _ in groups for pair in pairs]
@@ -626,18 +627,18 @@ def test_added_slews_run_apart_from_the_chained_grid():
 
 
 def test_clock_midpoints_next_to_an_added_clock_slew_meet_every_pin_midpoint():
-    from kisetta import flow
+    from kisetta import common
     from kisetta.checks import midpoints, off_grid_pairs
-    clk = flow.clock_index("sky130_fd_sc_hd__sdfxtp_1")
-    data = flow.data_index("sky130_fd_sc_hd__sdfxtp_1")
-    pairs = set(off_grid_pairs(clk, data, base=flow.CONSTRAINT_INDEX,
-                               clock_base=flow.CONSTRAINT_INDEX))
+    clk = common.clock_index("sky130_fd_sc_hd__sdfxtp_1")
+    data = common.data_index("sky130_fd_sc_hd__sdfxtp_1")
+    pairs = set(off_grid_pairs(clk, data, base=common.CONSTRAINT_INDEX,
+                               clock_base=common.CONSTRAINT_INDEX))
     for middle in (0.1375, 0.2125):
         assert {(middle, d) for d in midpoints(data)} <= pairs
     # the fastest pin midpoint meets a CLK midpoint away from the added slew only on
     # the diagonals
     assert (0.375, 0.03) not in pairs
-    without = set(off_grid_pairs(clk, data, base=flow.CONSTRAINT_INDEX))
+    without = set(off_grid_pairs(clk, data, base=common.CONSTRAINT_INDEX))
     assert (0.1375, 0.03) in pairs - without
 
 

@@ -7,7 +7,7 @@ from kisetta import deck as decks
 from kisetta.cells import DFRTP_4, DFXTP_1, CellError
 from kisetta.contour import SearchError
 from kisetta.deck import DeckError, relaxed_skew, render, template
-from kisetta.flow import FlowError
+from kisetta.common import FlowError
 from kisetta.ngspice import RunError, run_deck
 from kisetta.release import (ReleaseDeck, ReleaseJob, release_jobs, release_point,
                              release_rules, release_tables)

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from kisetta import deck as decks
-from kisetta import flow, kit, pulse
+from kisetta import common, kit, pulse
 from kisetta.contour import SearchError
 from kisetta.deck import INIT_GAP, INIT_HIGH, INIT_RAMP, DeckError, relaxed_skew, render, template
 from kisetta.ngspice import run_deck
@@ -300,10 +300,10 @@ def test_record_names_the_pin():
 # the flow function, with the run replaced by printed figures
 
 def fake_flow(monkeypatch, tmp_path, printed):
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
-    monkeypatch.setattr(flow, "netlist", lambda cell, view: tmp_path / f"{cell}.spice")
-    monkeypatch.setattr(flow, "state_net", lambda cell, view: "a_1108_47")
-    monkeypatch.setattr(flow, "_ports", lambda cell, view: PORTS)
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    monkeypatch.setattr(common, "netlist", lambda cell, view: tmp_path / f"{cell}.spice")
+    monkeypatch.setattr(common, "state_net", lambda cell, view: "a_1108_47")
+    monkeypatch.setattr(common, "ports", lambda cell, view: PORTS)
     monkeypatch.setattr(kit, "kit_root", lambda: tmp_path / "sky130A")
     decks_run = []
 
@@ -319,7 +319,8 @@ def test_results_written_in_the_form_of_the_clock_pulses(monkeypatch, tmp_path):
     printed = {**figures("rl0"), **figures("rl1", reference=402.0e-12, doubled=402.05e-12,
                                            passing=1.1e-9, failing=1.09995e-9, count=12)}
     run = fake_flow(monkeypatch, tmp_path, printed)
-    out = reset_pulse_widths(CELL, "tt", "plain", index=[1.5, 0.01], workers=2, progress=False)
+    out = reset_pulse_widths(common.resolve(CELL, "tt", "plain"), index=[1.5, 0.01], workers=2,
+                             progress=False)
     assert out == tmp_path / "results" / "tt" / "plain" / f"{CELL}.reset_pulse.json"
     data = json.loads(out.read_text())
     assert len(run) == 1 and "reset pulse width search" in run[0]
@@ -335,12 +336,14 @@ def test_flow_stops_on_a_bad_point(monkeypatch, tmp_path):
                                            passing=1.1e-9, failing=1.09995e-9)}
     fake_flow(monkeypatch, tmp_path, printed)
     with pytest.raises(SearchError, match="rl1: doubling the relaxed width"):
-        reset_pulse_widths(CELL, "tt", "plain", index=[0.01, 1.5], progress=False)
+        reset_pulse_widths(common.resolve(CELL, "tt", "plain"), index=[0.01, 1.5],
+                           progress=False)
     assert not (tmp_path / "results" / "tt" / "plain" / f"{CELL}.reset_pulse.json").exists()
 
 
 def test_cell_without_a_reset_pulse():
-    with pytest.raises(flow.FlowError, match="sky130_fd_sc_hd__dfxtp_1 has no RESET_B low pulse"):
-        reset_pulse_widths("sky130_fd_sc_hd__dfxtp_1", "tt", "plain")
-    with pytest.raises(flow.FlowError, match="not in the table of cell facts"):
-        reset_pulse_widths("sky130_fd_sc_hd__dfrbp_1", "tt", "plain")
+    target = common.resolve("sky130_fd_sc_hd__dfxtp_1", "tt", "plain")
+    with pytest.raises(common.FlowError, match="sky130_fd_sc_hd__dfxtp_1 has no RESET_B low pulse"):
+        reset_pulse_widths(target)
+    with pytest.raises(common.FlowError, match="not in the table of cell facts"):
+        reset_pulse_widths(common.resolve("sky130_fd_sc_hd__dfrbp_1", "tt", "plain"))
