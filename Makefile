@@ -21,13 +21,15 @@ tools:
 	@for tool in ngspice sta yosys magic signoff git patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-# the default sample: dfxtp_1 at tt, from the kit to a checked library
+# the default sample: dfxtp_1 at tt, from the kit to a checked library, every search
+# seeded from the committed seed table
 sample:
 	$(KISETTA) all $(SAMPLE_FLAGS) --corner $(CORNER)
 
-# every cell at tt, from the kit to checked libraries, with the off-grid check of each
+# every cell at tt from unseeded searches, from the kit to checked libraries with the
+# off-grid check of each, and the seed table of each from its own grid
 library:
-	$(KISETTA) all $(CELL_FLAGS) --corner $(CORNER)
+	$(KISETTA) all --unseeded $(CELL_FLAGS) --corner $(CORNER)
 
 merge:
 	$(KISETTA) merge $(SAMPLE_FLAGS) --corner $(CORNER)
@@ -36,10 +38,10 @@ merge:
 pulse-check: merge
 	$(KISETTA) pulse-check --cell $(SAMPLE) --corner $(CORNER)
 
-# refresh the committed Liberty files from a fresh build of every cell
+# refresh the committed Liberty files and seed tables from a fresh build of every cell
 lib: library
 	mkdir -p lib/$(CORNER)
-	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib) lib/$(CORNER)/
+	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/$(cell).lib build/lib/$(CORNER)/$(cell).seeds) lib/$(CORNER)/
 
 # the short reports, with the convergence run that fixes the maximum step
 report: library

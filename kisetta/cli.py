@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, common, flow, kit
+from . import bench, common, flow, kit, seeds
 from .checks import (OFF_GRID_BOUND, worst_by_name, OFF_GRID_PULSE_SLEWS, CheckFailed,
                      midpoints, off_grid_pairs,
                      knee_against_library, off_grid_errors, pulse_off_grid_errors,
@@ -30,6 +30,29 @@ def _pair(text):
 
 def _cells(args):
     return args.cell or [DEFAULT_CELL]
+
+
+def _other_view(view):
+    return [v for v in flow.VIEWS if v != view][0]
+
+
+_SEEDINGS = {}
+
+
+def _seeding(args, target):
+    """the committed seeds of a target's cell, checked once a run, or None with --unseeded"""
+    if args.unseeded:
+        return None
+    if getattr(args, "seeds", None) and len(_cells(args)) > 1:
+        raise common.FlowError("--seeds names the table of one cell; give one --cell with it")
+    key = (target.cell, target.corner.name, target.view)
+    if key not in _SEEDINGS:
+        other = common.resolve(target.cell, target.corner.name, _other_view(target.view))
+        seeding = flow.load_seeding(target, other, getattr(args, "seeds", None))
+        print(f"{target.cell}: searches start from {seeding.table.source} "
+              f"({seeding.table.generator})")
+        _SEEDINGS[key] = seeding
+    return _SEEDINGS[key]
 
 
 def command_extract(args):
@@ -77,6 +100,15 @@ def command_compare(args):
 def command_lib(args):
     for cell in _cells(args):
         print(flow.write_cell_library(cell, args.corner))
+
+
+def command_seeds(args):
+    for cell in _cells(args):
+        view = flow.chosen_view(cell, args.corner)
+        chosen = common.resolve(cell, args.corner, view)
+        other = common.resolve(cell, args.corner, _other_view(view))
+        print(flow.write_seeds(chosen, other,
+                               f"kisetta seeds --cell {cell} --corner {args.corner}"))
 
 
 def command_merge(args):
@@ -194,8 +226,10 @@ def _offgrid(cell, args):
         print(f"{name} is left out of the library, so it is not read back here "
               f"(signoff/pending)")
     target = common.resolve(cell, args.corner, view)
+    seeding = _seeding(args, target)
     out = flow.constraints(target, pairs=pairs, full_pairs=[], workers=args.workers,
-                           tag="offgrid", chain=False, arcs=[arc.name for arc in written_arcs])
+                           tag="offgrid", chain=False, arcs=[arc.name for arc in written_arcs],
+                           seeding=seeding)
     points = common.read_json(out)["points"]
     rows = []
     header = kit.read_header(args.corner)
@@ -229,7 +263,7 @@ def _offgrid(cell, args):
 
     # pulse widths, each search from its own limits
     out = flow.pulse_widths(target, index=OFF_GRID_PULSE_SLEWS, workers=args.workers,
-                            tag="pulseoffgrid", chain=False)
+                            tag="pulseoffgrid", chain=False, seeding=seeding)
     pulse_points = common.read_json(out)["points"]
     written = sta_pulse_widths(library, cell, facts.clock, OFF_GRID_PULSE_SLEWS)
     pulse_rows, pulse_worst, pulse_passed = pulse_off_grid_errors(pulse_points, written,
@@ -250,7 +284,7 @@ def _offgrid(cell, args):
         index = common.release_index(cell)
         release_pairs = off_grid_pairs(index, index, base=common.CONSTRAINT_INDEX)
         out = release_constraints(target, pairs=release_pairs, workers=args.workers,
-                                  tag="releaseoffgrid", chain=False)
+                                  tag="releaseoffgrid", chain=False, seeding=seeding)
         release_points = common.read_json(out)["points"]
         written = sta_constraints(library, cell, "RESET_B", facts.clock, release_pairs,
                                   checks=RECOVERY_REMOVAL)
@@ -272,7 +306,7 @@ def _offgrid(cell, args):
     if "RESET_B" in facts.pulses:
         reset_slews = midpoints(common.pulse_index(cell, "RESET_B"))
         out = reset_pulse_widths(target, index=reset_slews, workers=args.workers,
-                                 tag="resetoffgrid", chain=False)
+                                 tag="resetoffgrid", chain=False, seeding=seeding)
         reset_points = common.read_json(out)["points"]
         written = sta_pulse_widths(library, cell, "RESET_B", reset_slews, pulses=("low",))
         reset_rows, reset_worst, reset_passed = reset_pulse_off_grid_errors(
@@ -375,9 +409,10 @@ def _other_arcs_against_library(target, args, results, notes):
     failures = axes_against_cell(results, facts, common.clock_index(cell),
                                  common.data_index(cell), common.release_index(cell),
                                  lambda pin: common.pulse_index(cell, pin))
+    seeding = _seeding(args, target)
     slews = sorted({clk for clk, _ in args.pair})
     out = flow.pulse_widths(target, index=slews, workers=1, tag="pulse_knees", chain=False,
-                            progress=False)
+                            progress=False, seeding=seeding)
     pulse_points = common.read_json(out)["points"]
     failures += pulses_against_library(pulse_points, results, facts.clock, CLOCK_TO_Q, notes)
     for point in pulse_points:
@@ -385,7 +420,7 @@ def _other_arcs_against_library(target, args, results, notes):
               f"{point['width'] * 1e12:.2f} ps")
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
         out = release_constraints(target, pairs=args.pair, workers=1, tag="release_knees",
-                                  chain=False, progress=False)
+                                  chain=False, progress=False, seeding=seeding)
         release_points = common.read_json(out)["points"]
         failures += release_against_library(release_points, results,
                                             facts.arc("recovery").reference, notes)
@@ -395,7 +430,7 @@ def _other_arcs_against_library(target, args, results, notes):
     if "RESET_B" in facts.pulses:
         slews = sorted({reset for _, reset in args.pair})
         out = reset_pulse_widths(target, index=slews, workers=1, tag="reset_knees",
-                                 chain=False, progress=False)
+                                 chain=False, progress=False, seeding=seeding)
         reset_points = common.read_json(out)["points"]
         failures += pulses_against_library(reset_points, results, "RESET_B",
                                            {"fall": ("clear", "RESET_B", "cell_fall")}, notes)
@@ -417,7 +452,8 @@ def command_knees(args):
     written_arcs = facts.written_arcs()
     out = flow.constraints(target, pairs=args.pair, full_pairs=[], workers=args.workers or 1,
                            tag="knees", chain=False, progress=False,
-                           arcs=[arc.name for arc in written_arcs])
+                           arcs=[arc.name for arc in written_arcs],
+                           seeding=_seeding(args, target))
     points = common.read_json(out)["points"]
     notes = [f"{name} is left out of the library and not rerun (signoff/pending)"
              for name in facts.withheld]
@@ -601,22 +637,14 @@ def command_all(args):
     command_compare(args)
     for cell in cells:
         view = flow.chosen_view(cell, args.corner)
-        other = [v for v in flow.VIEWS if v != view][0]
-        chosen, compared = targets[cell][view], targets[cell][other]
-        facts = chosen.facts
-        flow.constraints(chosen, workers=args.workers)
-        flow.pulse_widths(chosen, workers=args.workers)
-        # the other view is compared with the kit by its asymptotes alone
-        flow.constraints(compared, pairs=flow.KIT_PAIRS, full_pairs=[], workers=args.workers,
-                         tag="kit", knee=False, strict=False)
-        if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-            release_constraints(chosen, workers=args.workers)
-            release_constraints(compared, pairs=flow.KIT_PAIRS, workers=args.workers,
-                                tag="release_kit", strict=False)
-        if "RESET_B" in facts.pulses:
-            reset_pulse_widths(chosen, workers=args.workers)
+        chosen, other = targets[cell][view], targets[cell][_other_view(view)]
+        seeding = _seeding(args, chosen)
+        for stage in flow.build_stages(chosen, other):
+            stage.search(workers=args.workers, seeding=seeding)
     command_compare(args)
     command_lib(args)
+    if args.unseeded:
+        command_seeds(args)
     command_merge(args)
     command_check_lib(args)
     command_pulse_check(args)
@@ -627,6 +655,13 @@ def command_all(args):
 def parser():
     top = argparse.ArgumentParser(prog="kisetta", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
+
+    def seeded(sub):
+        sub.add_argument("--unseeded", action="store_true",
+                         help="start every search from its unseeded bracket, without a seed "
+                              "table")
+        sub.add_argument("--seeds", type=Path, default=None,
+                         help="seed table (default: lib/CORNER/CELL.seeds)")
 
     def add(name, function, help_text):
         sub = commands.add_parser(name, help=help_text)
@@ -651,10 +686,13 @@ def parser():
                      help="a cell whose committed library in lib/ is merged as it is")
     add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
     add("beside", command_beside, "OpenSTA times dfxtp_1 with the library read beside the kit's")
-    add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
+    sub = add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
+    seeded(sub)
+    add("seeds", command_seeds, "write the seed table of each cell from its unseeded build")
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, action="append", required=True)
     sub.add_argument("--against", required=True)
+    seeded(sub)
     sub.add_argument("--all-arcs", action="store_true",
                      help="also recovery, removal and the pulse widths, at the pairs' slews")
     add("pulse-check", command_pulse_check,
@@ -667,6 +705,7 @@ def parser():
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
     sub = add("all", command_all, "the default sample, from the kit to a checked library")
+    seeded(sub)
     sub.add_argument("--committed", action="append",
                      help="a cell whose committed library in lib/ is merged as it is")
 
@@ -698,7 +737,7 @@ def main(argv=None):
     try:
         args.function(args)
     except (common.FlowError, kit.KitError, RunError, SearchError, DeckError, CheckFailed,
-            CheckError, CompareError, bench.BenchError) as error:
+            CheckError, CompareError, bench.BenchError, seeds.SeedError) as error:
         print(f"kisetta {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -136,6 +136,21 @@ def _search(figures, job, suffix):
     return search
 
 
+def ended_searches(figures, job, suffixes):
+    """failing and passing ends, misses and steps of each search of a job that ended,
+    whatever later check the job failed"""
+    if isinstance(figures, list):
+        figures = dict(figures)
+    ended = {}
+    for suffix in suffixes:
+        try:
+            search = _search(figures, job, suffix)
+        except SearchError:
+            continue
+        ended[suffix] = [search.failing, search.passing, search.misses, search.steps]
+    return ended
+
+
 def references(figures, job, relaxed="skew"):
     """the reference delay and the one with the relaxed skew or width doubled"""
     reference = _figure(figures, f"{job}_ref")

@@ -283,6 +283,11 @@ class ConstraintDeck:
                 for suffix, fail, setup, hold in (
                         (f"hs{tag}", f"{ha} - 5e-12", f"{sa} + {offset:.3e}", "b_x"),
                         (f"sh{tag}", f"{sa} - 5e-12", "b_x", f"{ha} + {offset:.3e}")):
+                    if suffix in job.seeds:
+                        pass_end, fail_end = self._seeded(job.seeds[suffix])
+                        parts.append(self._bisect(job, suffix, pass_end, fail_end, relaxed_text,
+                                                  f"-{relaxed_text}", setup, hold))
+                        continue
                     if previous is None:
                         self.vector("b_seed")
                         parts.append(f"let b_seed = {relaxed_text}")

@@ -1,15 +1,18 @@
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, seeds
 from .cells import CellError
-from .common import (BUILD, CONSTRAINT_INDEX, PULSE_INDEX, FlowError, check_cell, data_index,
-                     lib_dir, read_json, results_dir, write_results)
-from .contour import SearchError, arc_point
+from .common import (BUILD, CONSTRAINT_INDEX, PULSE_INDEX, FlowError, Target, check_cell,
+                     clock_index, data_index, lib_dir, pulse_index, read_json, release_index,
+                     results_dir, write_results)
+from .contour import SearchError, arc_point, ended_searches
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
-from .ngspice import run_many
-from .pulse import PulseDeck, pulse_jobs, pulse_point, pulse_tables
-from .release import release_tables
+from .ngspice import deck_cache_key, run_many
+from .pulse import (RESET, PulseDeck, pulse_jobs, pulse_point, pulse_tables, reset_pulse_decks,
+                    reset_pulse_widths)
+from .release import release_constraints, release_decks, release_tables
 from .tables import DelayDeck
 
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
@@ -169,8 +172,9 @@ def state_text(state):
 
 
 def constraint_decks(target, pairs=None, full_pairs=None, pushout=0.10, chain=True, knee=True,
-                     arcs=None):
-    """the decks of the constraint search, each with its jobs, pulse arc and side state"""
+                     arcs=None, seeding=None):
+    """the decks of the constraint search, each with its jobs, pulse arc and side state;
+    with seeding every search starts from its seed, and no job from the one before it"""
     if pairs is None:
         groups = grid_groups(target.cell)
     else:
@@ -192,17 +196,22 @@ def constraint_decks(target, pairs=None, full_pairs=None, pushout=0.10, chain=Tr
                                   title=title, sides=state, pin=pulse_arc.pin,
                                   captured=pulse_arc.captured(edge))
             for job in group:
+                if seeding is not None:
+                    job.neighbour = None
+                    job.seeds = seeding.knee(target.view, pulse_arc.name, state, edge,
+                                             job.clk_slew, job.data_slew, full=job.full,
+                                             knee=job.knee)
                 deck.add(job)
             decks.append((deck, group, pulse_arc, state))
     return decks
 
 
 def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True, tag="grid",
-                pushout=0.10, chain=True, knee=True, strict=True, arcs=None):
+                pushout=0.10, chain=True, knee=True, strict=True, arcs=None, seeding=None):
     """knees, asymptotes and contours of both pulses of every pulse arc at each slew pair,
     at every side state that the arc's condition allows"""
     decks = constraint_decks(target, pairs, full_pairs, pushout=pushout, chain=chain, knee=knee,
-                             arcs=arcs)
+                             arcs=arcs, seeding=seeding)
     results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
                        progress=progress)
     points, failed = [], []
@@ -215,9 +224,13 @@ def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True
                 # a comparison-only run keeps the other points and lists the miss
                 if strict:
                     raise
+                # the searches that ended are kept, so that a seed table holds them
                 failed.append({"name": pulse_arc.name, "state": [list(s) for s in state],
                                "arc": job.arc, "clk_slew": job.clk_slew,
-                               "data_slew": job.data_slew, "error": str(error)})
+                               "data_slew": job.data_slew, "error": str(error),
+                               "brackets": ended_searches(result.figures, job.name,
+                                                          job.searches),
+                               "deck": result.key})
                 continue
             points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,
                            "state": [list(s) for s in state],
@@ -226,7 +239,7 @@ def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True
                                         "failed": failed})
 
 
-def pulse_width_decks(target, index, pushout=0.10, chain=True):
+def pulse_width_decks(target, index, pushout=0.10, chain=True, seeding=None):
     """the decks of the CLK pulse width search, each with its jobs and D's side state"""
     facts = target.facts
     # the reset pin's pulses have their own decks (pulse.reset_pulse_decks)
@@ -247,16 +260,20 @@ def pulse_width_decks(target, index, pushout=0.10, chain=True):
                              title=f"CLK {pulse} pulse, D {arc}{label}", pulse=pulse,
                              sides=state)
             for job in group:
+                if seeding is not None:
+                    job.neighbour = None
+                    job.seeds = seeding.pulse(target.view, facts.clock, pulse, arc, state,
+                                              job.clk_slew)
                 deck.add(job)
             decks.append((deck, group, state))
     return decks
 
 
 def pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10, tag="pulse",
-                 chain=True):
+                 chain=True, seeding=None):
     """narrowest CLK high and low pulses for both D edges at each CLK slew"""
     index = list(index or PULSE_INDEX)
-    decks = pulse_width_decks(target, index, pushout=pushout, chain=chain)
+    decks = pulse_width_decks(target, index, pushout=pushout, chain=chain, seeding=seeding)
     results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
                        progress=progress)
     points = []
@@ -549,3 +566,122 @@ def convergence(target, steps=(10e-12, 5e-12, 2.5e-12), pairs=((0.01, 0.01), (1.
                            **point_record(point, result.key)})
     return write_results(target, "convergence", {"pairs": [list(p) for p in pairs],
                                                  "runs": runs, "starts": starts})
+
+
+# the searches of a build, and their seed table
+
+@dataclass(frozen=True)
+class Stage:
+    """one search stage of a cell's build: its results tag, target, runner and renderer,
+    the options that both take, and those that only the runner takes"""
+    tag: str
+    target: Target
+    run: object
+    render: object
+    options: dict
+    run_options: dict = field(default_factory=dict)
+
+    def decks(self, seeding=None):
+        return [entry[0] for entry in self.render(self.target, **self.options, seeding=seeding)]
+
+    def search(self, workers=None, seeding=None):
+        return self.run(self.target, **self.options, **self.run_options, tag=self.tag,
+                        workers=workers, seeding=seeding)
+
+
+def build_stages(chosen, other):
+    """the searches of one cell's build in the order they run: the chosen view's grid and
+    pulse widths, the other view's asymptotes at the kit's pairs, and the reset arcs"""
+    facts = chosen.facts
+    cell = chosen.cell
+    stages = [Stage("grid", chosen, constraints, constraint_decks, {}),
+              Stage("pulse", chosen, pulse_widths, pulse_width_decks,
+                    {"index": pulse_index(cell, facts.clock)}),
+              # the other view is compared with the kit by its asymptotes alone
+              Stage("kit", other, constraints, constraint_decks,
+                    {"pairs": KIT_PAIRS, "full_pairs": [], "knee": False}, {"strict": False})]
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        stages += [Stage("release", chosen, release_constraints, release_decks, {}),
+                   Stage("release_kit", other, release_constraints, release_decks,
+                         {"pairs": KIT_PAIRS}, {"strict": False})]
+    if RESET in facts.pulses:
+        stages.append(Stage("reset_pulse", chosen, reset_pulse_widths, reset_pulse_decks,
+                            {"index": pulse_index(cell, RESET)}))
+    return stages
+
+
+def seed_axes(facts):
+    """the axes of a cell's grid that its seed table must share"""
+    cell = facts.name
+    axes = {"clock": clock_index(cell), "data": data_index(cell)}
+    for pin in facts.pulses:
+        axes[f"pulse:{pin}"] = pulse_index(cell, pin)
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        axes["release"] = release_index(cell)
+    return {name: tuple(values) for name, values in axes.items()}
+
+
+def _label(stage, deck):
+    return f"{stage.tag} {stage.target.view}: {deck.title}"
+
+
+def stage_keys(stages):
+    """deck key and label of every unseeded deck of the stages"""
+    pdk_root = kit.kit_root().parent
+    keys = {}
+    for stage in stages:
+        for deck in stage.decks():
+            keys[seeds.deck_key(deck.text(), pdk_root)] = _label(stage, deck)
+    return keys
+
+
+def seed_table(chosen, other):
+    """the seed table of a cell from the results of its unseeded build, refused where a
+    result was not made by the unseeded decks that the current code renders"""
+    stages = build_stages(chosen, other)
+    table = seeds.SeedTable(cell=chosen.cell, corner=chosen.corner.name, view=chosen.view,
+                            other=other.view, axes=seed_axes(chosen.facts))
+    pdk_root = kit.kit_root().parent
+    for stage in stages:
+        data = read_json(results_dir(stage.target.corner.name, stage.target.view)
+                         / f"{stage.target.cell}.{stage.tag}.json")
+        rendered = {}
+        for deck in stage.decks():
+            text = deck.text()
+            rendered[deck_cache_key(text, [stage.target.netlist])] = deck
+            table.decks[seeds.deck_key(text, pdk_root)] = _label(stage, deck)
+        records = data["points"] + data.get("failed", [])
+        made = {record.get("deck") for record in records}
+        if made - set(rendered) or set(rendered) - made:
+            raise FlowError(f"{stage.tag} results of {stage.target.cell} ({stage.target.view} "
+                            f"view) were not made by the unseeded decks that the current code "
+                            f"renders; run kisetta all --unseeded first")
+        view = stage.target.view
+        if stage.tag in ("grid", "kit"):
+            entries, store = seeds.knee_entries(records, view), table.knees
+        elif stage.tag in ("pulse", "reset_pulse"):
+            entries, store = seeds.pulse_entries(records, view), table.pulses
+        else:
+            entries, store = seeds.release_entries(records, view), table.releases
+        expected = sum(len(group) for _, group, *rest in stage.render(stage.target,
+                                                                      **stage.options))
+        if len(entries) != expected:
+            raise FlowError(f"{stage.tag} results of {stage.target.cell} hold {len(entries)} "
+                            f"points with ended searches, the decks hold {expected} jobs")
+        store.update(entries)
+    return table
+
+
+def write_seeds(chosen, other, command):
+    table = seed_table(chosen, other)
+    path = seeds.seed_path(chosen.cell, chosen.corner.name, BUILD / "lib")
+    return table.write(path, generator(command))
+
+
+def load_seeding(chosen, other, path=None):
+    """the committed seed table of a cell, refused unless it is current"""
+    path = path or seeds.seed_path(chosen.cell, chosen.corner.name)
+    table = seeds.read(path)
+    table.check(chosen.cell, chosen.corner.name, chosen.view, seed_axes(chosen.facts),
+                stage_keys(build_stages(chosen, other)), other=other.view)
+    return seeds.Seeding(table)

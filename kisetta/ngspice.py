@@ -274,6 +274,14 @@ def _copy_files(files, folder):
     return copied
 
 
+def deck_cache_key(deck_text, files=()):
+    """the cache key that run_deck gives this deck, without running it"""
+    with tempfile.TemporaryDirectory(prefix="kisetta_key_") as name:
+        folder = Path(name)
+        copied = _copy_files(files, folder)
+        return cache_key(deck_text, included_files(deck_text, folder) + copied, folder)
+
+
 def run_deck(deck_text, folder, files=(), expected_failures=(), required=(),
              cache_dir=Path("build/cache"), use_cache=True):
     folder = Path(folder)

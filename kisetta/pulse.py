@@ -23,6 +23,8 @@ class PulseJob:
     clk_slew: float
     data_slew: float = DATA_SLEW
     neighbour: "PulseJob | None" = None
+    # predicted width and half-width of the pw search, from the caller
+    seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
     pin: str = CLOCK
 
@@ -109,8 +111,11 @@ class PulseDeck(ConstraintDeck):
         parts.append(f"let e_ref = r_{job.name}_ref")
         parts.append("let e_settle = 4 * e_ref")
 
-        # at width 0 the two ramps cancel and no clock edge reaches the cell
-        if job.neighbour is None:
+        # unseeded, the bracket ends at width 0, where the two ramps cancel and no clock
+        # edge reaches the cell
+        if "pw" in job.seeds:
+            pass_end, fail_end = self._seeded(job.seeds["pw"])
+        elif job.neighbour is None:
             pass_end, fail_end = relaxed, "0"
         else:
             near = job.neighbour
@@ -258,7 +263,7 @@ def pulse_record(point, pin, key):
             "steps": point.search.steps, "transients": point.transients, "deck": key}
 
 
-def reset_pulse_decks(target, index, pushout=0.10, chain=True):
+def reset_pulse_decks(target, index, pushout=0.10, chain=True, seeding=None):
     """the one deck of the RESET_B pulse width search, with its jobs"""
     if "low" not in target.facts.pulses.get(RESET, ()):
         raise FlowError(f"{target.cell} has no {RESET} low pulse in its cell facts")
@@ -266,16 +271,20 @@ def reset_pulse_decks(target, index, pushout=0.10, chain=True):
                           title=f"{RESET} low pulse, Q stored high")
     jobs = reset_pulse_jobs(index, chain=chain)
     for job in jobs:
+        if seeding is not None:
+            job.neighbour = None
+            job.seeds = seeding.pulse(target.view, RESET, job.pulse, job.arc, (), job.clk_slew)
         deck.add(job)
     return [(deck, jobs)]
 
 
 def reset_pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10,
-                       tag="reset_pulse", chain=True):
+                       tag="reset_pulse", chain=True, seeding=None):
     """narrowest RESET_B low pulse at each RESET_B slew, written in the form of the
     CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q edge"""
     index = list(index or pulse_index(target.cell, RESET))
-    ((deck, jobs),) = reset_pulse_decks(target, index, pushout=pushout, chain=chain)
+    ((deck, jobs),) = reset_pulse_decks(target, index, pushout=pushout, chain=chain,
+                                        seeding=seeding)
     (result,) = run_many([target.job(deck)], workers=workers, progress=progress)
     points = [pulse_record(pulse_point(result.figures, job), RESET, result.key)
               for job in jobs]

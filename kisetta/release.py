@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from .common import FlowError, release_index, write_results
-from .contour import Search, SearchError, _figure, _search, references
+from .contour import Search, SearchError, _figure, _search, ended_searches, references
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP, ConstraintDeck, DeckError,
                    ramp, relaxed_skew, render)
 from .ngspice import run_many
@@ -33,6 +33,8 @@ class ReleaseJob:
     neighbour: "ReleaseJob | None" = None
     twin: "ReleaseJob | None" = None
     start: str = "pulse"
+    # predicted skew and half-width of the search, from the caller
+    seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
 
     @property
@@ -143,7 +145,9 @@ class ReleaseDeck(ConstraintDeck):
             parts.append(f"let e_ref = r_{job.twin.name}_ref")
         parts.append("let e_settle = 4 * e_ref")
 
-        if job.neighbour is None:
+        if "skew" in job.seeds:
+            pass_end, fail_end = self._seeded(job.seeds["skew"])
+        elif job.neighbour is None:
             pass_end, fail_end = relaxed, f"-{relaxed}"
         else:
             step = RAMP_SHARE * abs(ramp(job.reset_slew) - ramp(job.neighbour.reset_slew))
@@ -269,8 +273,9 @@ def release_rules(facts):
     return rules, sides.pop()
 
 
-def release_decks(target, pairs=None, chain=True):
-    """the decks of the recovery and removal search, each with its jobs"""
+def release_decks(target, pairs=None, chain=True, seeding=None):
+    """the decks of the recovery and removal search, each with its jobs; with seeding
+    every search starts from its seed, and no job from the one before it"""
     rules, sides = release_rules(target.facts)
     if pairs is None:
         index = release_index(target.cell)
@@ -282,16 +287,20 @@ def release_decks(target, pairs=None, chain=True):
         title = f"CLK {clk} ns" if clk is not None else "scattered pairs"
         deck = ReleaseDeck(**target.deck_options(), title=title, sides=sides)
         for job in group:
+            if seeding is not None:
+                job.neighbour = None
+                job.seeds = seeding.release(target.view, job.kind, job.start, job.clk_slew,
+                                            job.reset_slew)
             deck.add(job)
         decks.append((deck, group))
     return decks
 
 
 def release_constraints(target, pairs=None, workers=None, progress=True, tag="release",
-                        chain=True, strict=True):
+                        chain=True, strict=True, seeding=None):
     """recovery and removal of RESET_B at each slew pair; with strict false a point
     that fails its own checks is listed as a miss and the others are kept"""
-    decks = release_decks(target, pairs, chain=chain)
+    decks = release_decks(target, pairs, chain=chain, seeding=seeding)
     results = run_many([target.job(deck) for deck, _ in decks], workers=workers,
                        progress=progress)
     pushout = decks[-1][0].pushout
@@ -303,8 +312,12 @@ def release_constraints(target, pairs=None, workers=None, progress=True, tag="re
             except SearchError as error:
                 if strict:
                     raise
-                failed.append({"kind": job.kind, "clk_slew": job.clk_slew,
-                               "reset_slew": job.reset_slew, "error": str(error)})
+                failed.append({"kind": job.kind, "start": job.start,
+                               "clk_slew": job.clk_slew, "reset_slew": job.reset_slew,
+                               "error": str(error),
+                               "brackets": ended_searches(result.figures, job.name,
+                                                          job.searches),
+                               "deck": result.key})
                 continue
             points.append({"job": point.job, "kind": point.kind, "start": point.start,
                            "clk_slew": point.clk_slew,
