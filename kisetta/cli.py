@@ -609,6 +609,35 @@ def command_when_groups(args):
         common.write_json(args.out, summaries)
 
 
+def command_transients(args):
+    """decks, jobs and transients of every search result of a corner, as CI's plan counts
+    them"""
+    import statistics
+
+    results = common.BUILD / "results" / args.corner
+    files = sorted(results.glob("*/*.json"))
+    rows = []
+    for path in files:
+        data = common.read_json(path)
+        if "points" not in data:
+            continue
+        records = data["points"] + data.get("failed", [])
+        counts = [record.get("transients") for record in records]
+        if not records or any(count is None or "deck" not in record
+                              for count, record in zip(counts, records)):
+            raise CheckFailed(f"{path}: a record has no deck or transient count")
+        rows.append((path.parent.name, path.name, len({r["deck"] for r in records}),
+                     len(records), sum(counts), statistics.median(counts)))
+    if not rows:
+        raise CheckFailed(f"no search results under {results}")
+    print(f"{'view':9s} {'results':52s} {'decks':>5s} {'jobs':>5s} {'transients':>10s} "
+          f"{'median':>6s}")
+    for view, name, decks, jobs, total, middle in rows:
+        print(f"{view:9s} {name:52s} {decks:5d} {jobs:5d} {total:10d} {middle:6g}")
+    print(f"{'':9s} {'all':52s} {sum(r[2] for r in rows):5d} {sum(r[3] for r in rows):5d} "
+          f"{sum(r[4] for r in rows):10d}")
+
+
 def command_report(args):
     from .report import write_report
 
@@ -702,6 +731,7 @@ def parser():
                      help="flop: dfxtp_1 (or --cell) into D of the same cell; scan: dfxtp_1 "
                           "into SCD of sdfxtp_1 with SCE high and D low")
     add("report", command_report, "write the short report of each cell")
+    add("transients", command_transients, "decks, jobs and transients of the search results")
     sub = add("convergence", command_convergence, "one contour at several maximum steps")
     sub.add_argument("--view", choices=flow.VIEWS)
     sub = add("all", command_all, "the default sample, from the kit to a checked library")

@@ -151,6 +151,14 @@ def ended_searches(figures, job, suffixes):
     return ended
 
 
+def job_transients(figures, job):
+    """the transients a job ran, or None where the deck printed no count for it"""
+    if isinstance(figures, list):
+        figures = dict(figures)
+    count = figures.get(f"{job}_count")
+    return None if count is None else int(count)
+
+
 def references(figures, job, relaxed="skew"):
     """the reference delay and the one with the relaxed skew or width doubled"""
     reference = _figure(figures, f"{job}_ref")

@@ -7,7 +7,7 @@ from .cells import CellError
 from .common import (BUILD, CONSTRAINT_INDEX, PULSE_INDEX, FlowError, Target, check_cell,
                      clock_index, data_index, lib_dir, pulse_index, read_json, release_index,
                      results_dir, write_results)
-from .contour import SearchError, arc_point, ended_searches
+from .contour import SearchError, arc_point, ended_searches, job_transients
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import deck_cache_key, run_many
 from .pulse import (RESET, PulseDeck, pulse_jobs, pulse_point, pulse_tables, reset_pulse_decks,
@@ -230,6 +230,7 @@ def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True
                                "data_slew": job.data_slew, "error": str(error),
                                "brackets": ended_searches(result.figures, job.name,
                                                           job.searches),
+                               "transients": job_transients(result.figures, job.name),
                                "deck": result.key})
                 continue
             points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,

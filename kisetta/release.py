@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
 from .common import FlowError, release_index, write_results
-from .contour import Search, SearchError, _figure, _search, ended_searches, references
+from .contour import (Search, SearchError, _figure, _search, ended_searches, job_transients,
+                      references)
 from .deck import (INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP, ConstraintDeck, DeckError,
                    ramp, relaxed_skew, render)
 from .ngspice import run_many
@@ -317,6 +318,7 @@ def release_constraints(target, pairs=None, workers=None, progress=True, tag="re
                                "error": str(error),
                                "brackets": ended_searches(result.figures, job.name,
                                                           job.searches),
+                               "transients": job_transients(result.figures, job.name),
                                "deck": result.key})
                 continue
             points.append({"job": point.job, "kind": point.kind, "start": point.start,

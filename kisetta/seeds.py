@@ -41,11 +41,11 @@ def deck_key(text, pdk_root=None):
 
 
 def state_label(state):
-    """a side state as one field: SCE=0,SCD=1, or - for none"""
+    """a side state as one field: SCE:0,SCD:1, or - for none"""
     state = [tuple(item) for item in state or ()]
     if not state:
         return "-"
-    return ",".join(f"{pin}={int(level)}" for pin, level in state)
+    return ",".join(f"{pin}:{int(level)}" for pin, level in state)
 
 
 def _state(text, where):
@@ -53,9 +53,9 @@ def _state(text, where):
         return ()
     items = []
     for item in text.split(","):
-        pin, _, level = item.partition("=")
+        pin, _, level = item.partition(":")
         if not pin or level not in ("0", "1"):
-            raise SeedError(f"{where}: side state {text!r} is not PIN=0 or PIN=1 pairs")
+            raise SeedError(f"{where}: side state {text!r} is not PIN:0 or PIN:1 pairs")
         items.append((pin, int(level)))
     return tuple(items)
 

@@ -25,6 +25,8 @@ def small_table():
             table.knees[("extracted", "D", (), "rise", clk, data)] = {
                 name: grid_value(name, i, j) * PS for name in ("sa", "ha", "knee")}
     table.knees[("plain", "D", (), "rise", 0.5, 0.5)] = {"sa": 90 * PS, "ha": -25 * PS}
+    table.knees[("plain", "SCE_D", (("D", 1), ("SCD", 0)), "fall", 0.5, 0.5)] = {
+        "sa": 91 * PS, "ha": -26 * PS}
     table.pulses[("extracted", "CLK", "high", "rise", (), 0.01)] = 160.5 * PS
     table.pulses[("extracted", "CLK", "high", "rise", (), 0.5)] = 190.25 * PS
     table.pulses[("extracted", "CLK", "high", "rise", (), 1.5)] = 400.0 * PS
@@ -61,11 +63,13 @@ def test_round_trip():
 
 
 def test_state_labels_round_trip():
-    assert seeds.state_label([["SCE", 0], ["SCD", 1]]) == "SCE=0,SCD=1"
+    assert seeds.state_label([["SCE", 0], ["SCD", 1]]) == "SCE:0,SCD:1"
     assert seeds.state_label(()) == "-"
-    assert seeds._state("SCE=0,SCD=1", "here") == (("SCE", 0), ("SCD", 1))
-    with pytest.raises(SeedError, match="not PIN=0 or PIN=1"):
-        seeds._state("SCE=2", "here")
+    assert seeds._state("SCE:0,SCD:1", "here") == (("SCE", 0), ("SCD", 1))
+    with pytest.raises(SeedError, match="not PIN:0 or PIN:1"):
+        seeds._state("SCE:2", "here")
+    with pytest.raises(SeedError, match="not PIN:0 or PIN:1"):
+        seeds._state("SCE=1", "here")
 
 
 def test_values_are_written_in_ps_with_four_decimals():
@@ -171,7 +175,7 @@ def test_knee_seeds_at_a_grid_point():
                      for name in ("sa", "ha", "knee")}
     with pytest.raises(SeedError, match="no D fall point"):
         table.knee_seeds("extracted", "D", (), "fall", 0.5, 0.1)
-    with pytest.raises(SeedError, match="side state SCE=1"):
+    with pytest.raises(SeedError, match="side state SCE:1"):
         table.knee_seeds("extracted", "D", (("SCE", 1),), "rise", 0.5, 0.1)
 
 
