@@ -626,16 +626,23 @@ def command_transients(args):
         if not records or any(count is None or "deck" not in record
                               for count, record in zip(counts, records)):
             raise CheckFailed(f"{path}: a record has no deck or transient count")
+        # an end that missed, over every search of the file
+        misses = 0
+        for record in records:
+            ends = list((record.get("brackets") or {}).values())
+            if "misses" in record:
+                ends.append([None, None, record["misses"]])
+            misses += sum(int(end[2]) for end in ends)
         rows.append((path.parent.name, path.name, len({r["deck"] for r in records}),
-                     len(records), sum(counts), statistics.median(counts)))
+                     len(records), sum(counts), statistics.median(counts), misses))
     if not rows:
         raise CheckFailed(f"no search results under {results}")
     print(f"{'view':9s} {'results':52s} {'decks':>5s} {'jobs':>5s} {'transients':>10s} "
-          f"{'median':>6s}")
-    for view, name, decks, jobs, total, middle in rows:
-        print(f"{view:9s} {name:52s} {decks:5d} {jobs:5d} {total:10d} {middle:6g}")
+          f"{'median':>6s} {'misses':>6s}")
+    for view, name, decks, jobs, total, middle, misses in rows:
+        print(f"{view:9s} {name:52s} {decks:5d} {jobs:5d} {total:10d} {middle:6g} {misses:6d}")
     print(f"{'':9s} {'all':52s} {sum(r[2] for r in rows):5d} {sum(r[3] for r in rows):5d} "
-          f"{sum(r[4] for r in rows):10d}")
+          f"{sum(r[4] for r in rows):10d} {'':6s} {sum(r[6] for r in rows):6d}")
 
 
 def command_report(args):
