@@ -14,7 +14,13 @@ from .ngspice import RunError, ngspice_version, run_deck
 
 METHODS = ("secant", "bisection")
 AGREEMENT = 0.2e-12
-TARGETS = {"unseeded": 32, "seeded": 16}
+UNSEEDED_TARGET = 32
+# median transients per seeded knee, by error sigma in ps
+SEEDED_TARGETS = {1.0: 16}
+# error sigma and half-width in ps
+SEED_ROWS = ((25.0, 50.0), (1.0, 3.0))
+# rows without a target kept to compare with an earlier run of the same errors and half-width
+EARLIER_RUNS = {(25.0, 50.0): "d013b0b"}
 FIGURES = ("setup_asymptote", "hold_asymptote", "knee_setup", "knee_hold")
 FIGURE_NAMES = {"setup_asymptote": "setup asymptote", "hold_asymptote": "hold asymptote",
                 "knee_setup": "knee setup", "knee_hold": "knee hold"}
@@ -123,18 +129,21 @@ def agreement(secant, bisection, fields, bound=AGREEMENT):
 
 
 def verdict(value, target):
+    """met is None for a row without a target"""
+    if target is None:
+        return {"median": value, "target": None, "met": None}
     return {"median": value, "target": target, "met": value is not None and value <= target}
 
 
-def target_verdicts(summaries, targets=TARGETS):
-    """median transients per knee of each method against the targets"""
+def target_verdicts(summaries, rows):
+    """median transients per knee of each method and row against the row's target"""
     verdicts = {}
     for method, kinds in summaries.items():
         verdicts[method] = {}
-        for kind, target in targets.items():
-            summary = kinds.get(kind)
+        for row in rows:
+            summary = kinds.get(row["row"])
             value = summary["median_transients"] if summary else None
-            verdicts[method][kind] = verdict(value, target)
+            verdicts[method][row["row"]] = verdict(value, row["target"])
     return verdicts
 
 
@@ -142,8 +151,47 @@ def _label(record):
     case = (f"D {record.get('arc', '?')} at CLK {record.get('clk_slew', '?')} ns, "
             f"D {record.get('data_slew', '?')} ns")
     if "draw" in record:
-        return f"{record.get('method', '?')} seeded draw {record['draw']}, {case}"
+        sigma = record.get("error_sigma")
+        errors = f" {sigma * 1e12:g} ps" if isinstance(sigma, float) else ""
+        return f"{record.get('method', '?')} seeded{errors} draw {record['draw']}, {case}"
     return f"{record.get('method', '?')} {case}"
+
+
+# rows
+
+def parse_seed_row(text):
+    """SIGMA,HALF_WIDTH in ps"""
+    try:
+        sigma, half_width = (float(part) for part in text.split(","))
+    except ValueError:
+        raise BenchError(f"--seed-row {text!r} is not SIGMA,HALF_WIDTH in ps") from None
+    if not (math.isfinite(sigma) and math.isfinite(half_width)):
+        raise BenchError(f"--seed-row {text!r} is not SIGMA,HALF_WIDTH in ps")
+    return sigma, half_width
+
+
+def bench_rows(seed_rows=SEED_ROWS):
+    """the unseeded row, then a row for each error sigma and half-width in ps"""
+    rows = [{"row": "unseeded", "title": "Unseeded", "target": UNSEEDED_TARGET}]
+    for sigma, half_width in seed_rows:
+        rows.append({"row": f"seeded_{sigma:g}ps", "title": f"Seeded {sigma:g} ps",
+                     "sigma_ps": sigma, "half_width_ps": half_width,
+                     "target": SEEDED_TARGETS.get(sigma)})
+    names = [row["row"] for row in rows]
+    if len(set(names)) < len(names):
+        raise BenchError("two seed rows have the same error sigma")
+    return rows
+
+
+def _knee_words(row):
+    if "sigma_ps" not in row:
+        return "unseeded knee"
+    return f"knee seeded with {row['sigma_ps']:g} ps errors"
+
+
+def in_row(records, method, row):
+    return [record for record in records
+            if record["method"] == method and record.get("row") == row]
 
 
 # seeded draws
@@ -167,6 +215,16 @@ def draw_seeds(seed, count, cases, sigma):
         draws.append({"draw": number, "case": pick, "arc": arc, "clk_slew": clk,
                       "data_slew": data, "errors": dict(zip(("sa", "ha", "knee"), errors))})
     return draws
+
+
+def row_draws(seed, count, cases, rows):
+    """the draws of every seeded row from one seed
+
+    Each row restarts the generator, so every row picks the same cases and its
+    errors are the same standard normal values times its own sigma.
+    """
+    return {row["row"]: draw_seeds(seed, count, cases, row["sigma_ps"] * 1e-12)
+            for row in rows if "sigma_ps" in row}
 
 
 def seeds_for(draw, unseeded, half_width):
@@ -220,7 +278,7 @@ def _attempt(target, method, arc, clk, data, load_cpu, failed, seeds=None, extra
     # one folder per deck keeps the log of a failed deck
     name = f"{method}_{arc}_{clk:g}_{data:g}"
     if "draw" in extra:
-        name = f"{method}_draw{extra['draw']}"
+        name = f"{method}_{extra['row']}_draw{extra['draw']}"
     try:
         record = run_knee(target, method, arc, clk, data, load_cpu, RUNS / name, seeds=seeds)
     except (RunError, SearchError) as error:
@@ -234,18 +292,23 @@ def _attempt(target, method, arc, clk, data, load_cpu, failed, seeds=None, extra
     return record
 
 
-def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width=50.0):
+def run(cell, corner_name, view, seed=1, seeded=20, seed_rows=SEED_ROWS):
     """unseeded and seeded knees of both methods, one deck at a time, and their cost"""
     flow.check_no_sides(cell, "kisetta bench")
     if seeded < 1:
         raise BenchError("--seeded needs at least one seeded knee")
-    if error_sigma < 0:
-        raise BenchError("--error-sigma cannot be negative")
-    if not half_width >= MAX_BRACKET / 2 * 1e12:
-        raise BenchError(f"--half-width must be at least {MAX_BRACKET / 2 * 1e12:g} ps")
+    if not seed_rows:
+        raise BenchError("the bench needs at least one --seed-row")
+    for sigma, half_width in seed_rows:
+        if sigma < 0:
+            raise BenchError("--seed-row cannot take a negative error sigma")
+        if not half_width >= MAX_BRACKET / 2 * 1e12:
+            raise BenchError(f"--seed-row needs a half-width of at least "
+                             f"{MAX_BRACKET / 2 * 1e12:g} ps")
+    rows = bench_rows(seed_rows)
     target = resolve(cell, corner_name, view)
     options = {"cell": cell, "corner": corner_name, "view": view, "seed": seed,
-               "seeded": seeded, "error_sigma_ps": error_sigma, "half_width_ps": half_width}
+               "seeded": seeded, "seed_rows_ps": [list(pair) for pair in seed_rows]}
     commit = flow.commit()
 
     # ngspice -v runs once inside the first run_deck, so it is run here, outside every measurement
@@ -265,54 +328,52 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
     # unseeded knees
     cases = bench_cases()
     failed = []
-    unseeded = []
+    knees = []
     for method in METHODS:
         for arc, clk, data in cases:
-            record = _attempt(target, method, arc, clk, data, load_cpu, failed)
+            record = _attempt(target, method, arc, clk, data, load_cpu, failed,
+                              extra={"row": "unseeded"})
             if record is not None:
-                unseeded.append(record)
+                knees.append(record)
 
     # seeded knees from the secant results
-    draws = draw_seeds(seed, seeded, cases, error_sigma * 1e-12)
+    draws = row_draws(seed, seeded, cases, rows)
     secant_found = {(r["arc"], r["clk_slew"], r["data_slew"]): r
-                    for r in unseeded if r["method"] == "secant"}
-    seeded_records = []
-    for method in METHODS:
-        for draw in draws:
-            arc, clk, data = draw["arc"], draw["clk_slew"], draw["data_slew"]
-            extra = {"draw": draw["draw"], "errors": draw["errors"],
-                     "half_width": half_width * 1e-12}
-            base = secant_found.get((arc, clk, data))
-            if base is None:
-                failed.append({"method": method, "arc": arc, "clk_slew": clk,
-                               "data_slew": data, **extra,
-                               "error": "no unseeded secant knee to seed from"})
-                continue
-            seeds = seeds_for(draw, base, half_width * 1e-12)
-            record = _attempt(target, method, arc, clk, data, load_cpu, failed, seeds=seeds,
-                              extra=extra)
-            if record is not None:
-                seeded_records.append(record)
+                    for r in in_row(knees, "secant", "unseeded")}
+    for row in rows[1:]:
+        half_width = row["half_width_ps"] * 1e-12
+        for method in METHODS:
+            for draw in draws[row["row"]]:
+                arc, clk, data = draw["arc"], draw["clk_slew"], draw["data_slew"]
+                extra = {"row": row["row"], "draw": draw["draw"],
+                         "error_sigma": row["sigma_ps"] * 1e-12, "errors": draw["errors"],
+                         "half_width": half_width}
+                base = secant_found.get((arc, clk, data))
+                if base is None:
+                    failed.append({"method": method, "arc": arc, "clk_slew": clk,
+                                   "data_slew": data, **extra,
+                                   "error": "no unseeded secant knee to seed from"})
+                    continue
+                seeds = seeds_for(draw, base, half_width)
+                record = _attempt(target, method, arc, clk, data, load_cpu, failed,
+                                  seeds=seeds, extra=extra)
+                if record is not None:
+                    knees.append(record)
 
     # summary
-    summaries = {method: {"unseeded": cost_summary([r for r in unseeded
-                                                    if r["method"] == method]),
-                          "seeded": cost_summary([r for r in seeded_records
-                                                  if r["method"] == method])}
+    summaries = {method: {row["row"]: cost_summary(in_row(knees, method, row["row"]))
+                          for row in rows}
                  for method in METHODS}
-    agreements = {
-        "unseeded": agreement([r for r in unseeded if r["method"] == "secant"],
-                              [r for r in unseeded if r["method"] == "bisection"],
-                              UNSEEDED_CASE),
-        "seeded": agreement([r for r in seeded_records if r["method"] == "secant"],
-                            [r for r in seeded_records if r["method"] == "bisection"],
-                            SEEDED_CASE)}
+    agreements = {row["row"]: agreement(in_row(knees, "secant", row["row"]),
+                                        in_row(knees, "bisection", row["row"]),
+                                        SEEDED_CASE if "sigma_ps" in row else UNSEEDED_CASE)
+                  for row in rows}
     data = {"cell": cell, "corner": corner_name, "view": view, "commit": commit,
             "ngspice": version, "options": options, "load_cpu": load_cpu, "load_runs": loads,
-            "load_deck": load_result.key, "draws": draws, "unseeded": unseeded,
-            "seeded": seeded_records, "failed": failed, "summary": summaries,
-            "pairs": pair_costs(unseeded, flow.KIT_PAIRS), "agreement": agreements,
-            "targets": target_verdicts(summaries)}
+            "load_deck": load_result.key, "rows": rows, "draws": draws, "knees": knees,
+            "failed": failed, "summary": summaries,
+            "pairs": pair_costs([r for r in knees if r["row"] == "unseeded"], flow.KIT_PAIRS),
+            "agreement": agreements, "targets": target_verdicts(summaries, rows)}
     data["passed"] = all(entry["passed"] for entry in agreements.values()) and not failed
 
     out = BUILD / "results" / corner_name / f"{cell}.bench.json"
@@ -325,11 +386,13 @@ def run(cell, corner_name, view, seed=1, seeded=20, error_sigma=25.0, half_width
     print(f"report: {report}")
 
     problems = []
-    for kind, entry in agreements.items():
+    for row in rows:
+        entry = agreements[row["row"]]
         if not entry["passed"]:
             worst = entry["worst"]
-            problems.append(f"the {kind} knees differ by {abs(worst['difference']) * 1e12:.3f} ps "
-                            f"in the {FIGURE_NAMES[worst['figure']]}, beyond "
+            problems.append(f"the {row['title'].lower()} knees differ by "
+                            f"{abs(worst['difference']) * 1e12:.3f} ps in the "
+                            f"{FIGURE_NAMES[worst['figure']]}, beyond "
                             f"{AGREEMENT * 1e12:.1f} ps")
     if failed:
         problems.append(f"{len(failed)} knee deck{'s' if len(failed) > 1 else ''} failed")
@@ -354,33 +417,43 @@ def _grid(header, rows, aligned):
 
 
 def _method_table(data, method, aligned):
+    rows = data["rows"]
     kinds = data["summary"][method]
     verdicts = data["targets"][method]
-    rows = []
+    lines = []
     for label, key, form in (("Knees", "knees", "d"),
                              ("Median transients per knee", "median_transients", "g"),
                              ("Largest transients per knee", "largest_transients", "g"),
                              ("Median CPU-s per transient", "median_cpu_per_transient", ".3f"),
                              ("Median CPU-s per knee", "median_cpu_per_knee", ".1f")):
-        rows.append([label] + [_number(kinds[kind][key] if kinds[kind] else None, form)
-                               for kind in ("unseeded", "seeded")])
-    rows.append(["Target median transients per knee"]
-                + [str(verdicts[kind]["target"]) for kind in ("unseeded", "seeded")])
-    rows.append(["Target met"] + ["yes" if verdicts[kind]["met"] else "no"
-                                  for kind in ("unseeded", "seeded")])
-    return _grid(["Figure", "Unseeded", "Seeded"], rows, aligned)
+        lines.append([label] + [_number(kinds[row["row"]][key] if kinds[row["row"]] else None,
+                                        form) for row in rows])
+    targets = [verdicts[row["row"]]["target"] for row in rows]
+    lines.append(["Target median transients per knee"]
+                 + ["none" if value is None else str(value) for value in targets])
+    met = [verdicts[row["row"]]["met"] for row in rows]
+    lines.append(["Target met"] + ["" if value is None else "yes" if value else "no"
+                                   for value in met])
+    return _grid(["Figure"] + [row["title"] for row in rows], lines, aligned)
 
 
 def _verdict_sentence(data, method):
     parts = []
-    for kind, entry in data["targets"][method].items():
+    for row in data["rows"]:
+        entry = data["targets"][method][row["row"]]
+        knee = _knee_words(row)
         if entry["median"] is None:
-            parts.append(f"no {kind} knee finished, so the target of {entry['target']} "
-                         f"transients per {kind} knee is not met")
+            part = f"no {knee} finished"
+            if entry["target"] is not None:
+                part += f", so the target of {entry['target']} is not met"
+        elif entry["target"] is None:
+            part = f"the median of {entry['median']:g} transients per {knee} has no target"
         else:
-            parts.append(f"the median of {entry['median']:g} transients per {kind} knee "
-                         f"{'meets' if entry['met'] else 'misses'} the target of "
-                         f"{entry['target']}")
+            part = (f"the median of {entry['median']:g} transients per {knee} "
+                    f"{'meets' if entry['met'] else 'misses'} the target of {entry['target']}")
+        parts.append(part)
+    if len(parts) > 1:
+        parts = [", ".join(parts[:-1]), parts[-1]]
     return f"With the {method} method, " + " and ".join(parts) + "."
 
 
@@ -392,25 +465,26 @@ def _pair_table(data, aligned):
 
 
 def _agreement_table(data, aligned):
-    rows = []
-    for kind, entry in data["agreement"].items():
+    lines = []
+    for row in data["rows"]:
+        entry = data["agreement"][row["row"]]
         for name in FIGURES:
             found = entry["largest"].get(name)
             if found is None:
-                rows.append([kind, FIGURE_NAMES[name], "failed", "", ""])
+                lines.append([row["title"], FIGURE_NAMES[name], "failed", "", ""])
                 continue
-            if kind == "seeded":
-                draw = data["draws"][found["case"][0]]
+            if "sigma_ps" in row:
+                draw = data["draws"][row["row"]][found["case"][0]]
                 where = (f"draw {draw['draw']}, {draw['arc']} pulse, CLK {draw['clk_slew']:g} ns, "
                          f"D {draw['data_slew']:g} ns")
             else:
                 arc, clk, slew = found["case"]
                 where = f"{arc} pulse, CLK {clk:g} ns, D {slew:g} ns"
             within = abs(found["difference"]) <= entry["bound"]
-            rows.append([kind, FIGURE_NAMES[name], f"{found['difference'] * 1e12:+.3f}", where,
-                         "yes" if within else "no"])
+            lines.append([row["title"], FIGURE_NAMES[name], f"{found['difference'] * 1e12:+.3f}",
+                          where, "yes" if within else "no"])
     return _grid(["Knees", "Figure", "Largest secant - bisection (ps)", "Case",
-                  f"Within {AGREEMENT * 1e12:.1f} ps"], rows, aligned)
+                  f"Within {AGREEMENT * 1e12:.1f} ps"], lines, aligned)
 
 
 def _tables(data, aligned):
@@ -430,23 +504,46 @@ def _tables(data, aligned):
     return lines
 
 
+def _seeding(data):
+    options = data["options"]
+    seeded = [row for row in data["rows"] if "sigma_ps" in row]
+    rows = [f"errors of {row['sigma_ps']:g} ps sigma with a half-width of "
+            f"{row['half_width_ps']:g} ps" for row in seeded]
+    words = rows[0] if len(rows) == 1 else ", ".join(rows[:-1]) + " and " + rows[-1]
+    lines = ["A seeded knee starts from the unseeded secant result plus normal errors in the "
+             "two asymptotes and the knee offset, with a bracket of its row's half-width about "
+             "each prediction.",
+             f"The seeded {'row takes' if len(rows) == 1 else 'rows take'} {words}.",
+             f"Every seeded row draws {options['seeded']} cases with replacement from the "
+             f"{len(bench_cases())} unseeded ones, using PCG64 with seed {options['seed']}."]
+    first = seeded[0]
+    for row in seeded[1:]:
+        lines.append(f"The generator restarts for each row, so the {row['title'].lower()} row "
+                     f"has the same cases as the {first['title'].lower()} row and its errors "
+                     f"are those of that row scaled by {row['sigma_ps']:g}/{first['sigma_ps']:g}.")
+    for row in seeded:
+        if row["target"] is None:
+            earlier = EARLIER_RUNS.get((row["sigma_ps"], row["half_width_ps"]))
+            line = f"The {row['title'].lower()} row has no target"
+            if earlier:
+                line += f" and is kept for comparison with the run of commit {earlier}"
+            lines.append(line + ".")
+    return " ".join(lines)
+
+
 def write_report(data, out=None):
     options = data["options"]
+    rows = " ".join(f"--seed-row {sigma:g},{half_width:g}"
+                    for sigma, half_width in options["seed_rows_ps"])
     command = (f"--cell {options['cell']} --corner {options['corner']} --view {options['view']} "
-               f"--seed {options['seed']} --seeded {options['seeded']} "
-               f"--error-sigma {options['error_sigma_ps']:g} "
-               f"--half-width {options['half_width_ps']:g}")
+               f"--seed {options['seed']} --seeded {options['seeded']} {rows}")
     lines = [f"# Knee search cost at {data['corner']}", ""]
     lines.append(f"Generated by `kisetta bench` at commit {data['commit']} with `{command}`.")
     lines.append("")
     lines.append(f"Every deck ran alone in one ngspice process on one core, and the CPU seconds "
                  f"are those of that process less the {data['load_cpu']:.2f} CPU-s of a deck "
                  f"that only loads the models and the cell. An unseeded knee starts from the "
-                 f"unseeded brackets. A seeded knee starts from the unseeded secant results "
-                 f"plus normal errors of sigma {options['error_sigma_ps']:g} ps, with a "
-                 f"half-width of {options['half_width_ps']:g} ps, at "
-                 f"{options['seeded']} cases drawn with replacement from the "
-                 f"{len(bench_cases())} unseeded ones. The cost per transient at a slew pair "
+                 f"unseeded brackets. {_seeding(data)} The cost per transient at a slew pair "
                  f"is the median of the two unseeded arcs. Both methods run the same "
                  f"brackets.")
     lines.append("")

@@ -623,8 +623,9 @@ def command_convergence(args):
 
 
 def command_bench(args):
+    rows = [bench.parse_seed_row(text) for text in args.seed_row or ()] or bench.SEED_ROWS
     bench.run(args.cell, args.corner, args.view, seed=args.seed, seeded=args.seeded,
-              error_sigma=args.error_sigma, half_width=args.half_width)
+              seed_rows=rows)
 
 
 def command_all(args):
@@ -724,10 +725,10 @@ def parser():
     sub.add_argument("--view", choices=flow.VIEWS, default="extracted")
     sub.add_argument("--seed", type=int, default=1, help="seed of the seeded draws")
     sub.add_argument("--seeded", type=int, default=20, help="number of seeded knees")
-    sub.add_argument("--error-sigma", type=float, default=25.0,
-                     help="sigma of the seed errors in ps")
-    sub.add_argument("--half-width", type=float, default=50.0,
-                     help="half-width of the seeded brackets in ps")
+    # append onto a default list would keep the defaults, so the defaults are filled in later
+    sub.add_argument("--seed-row", action="append", metavar="SIGMA,HALF_WIDTH",
+                     help="a seeded row: error sigma and bracket half-width in ps; repeatable, "
+                          "25,50 and 1,3 unless given")
     sub.set_defaults(function=command_bench)
     return top
 

@@ -1,9 +1,14 @@
+import json
+from types import SimpleNamespace
 
 import pytest
 
-from kisetta.bench import (AGREEMENT, TARGETS, BenchError, agreement, bench_cases, cost_summary,
-                           draw_seeds, largest, median, pair_costs, seeds_for, target_verdicts,
-                           run, verdict, write_report)
+from kisetta import bench
+from kisetta.bench import (AGREEMENT, SEED_ROWS, SEEDED_TARGETS, UNSEEDED_TARGET, BenchError,
+                           agreement, bench_cases, bench_rows, cost_summary, draw_seeds, in_row,
+                           largest, median, pair_costs, parse_seed_row, row_draws, seeds_for,
+                           target_verdicts, run, verdict, write_report)
+from kisetta.checks import CheckFailed
 from kisetta.cli import main, parser
 from kisetta.deck import ConstraintDeck, Job
 
@@ -193,25 +198,70 @@ def test_not_a_number():
 # targets
 
 def test_targets():
-    assert TARGETS == {"unseeded": 32, "seeded": 16}
+    assert UNSEEDED_TARGET == 32
+    assert SEEDED_TARGETS == {1.0: 16}
+    assert SEED_ROWS == ((25.0, 50.0), (1.0, 3.0))
+    rows = bench_rows()
+    assert [row["row"] for row in rows] == ["unseeded", "seeded_25ps", "seeded_1ps"]
+    assert [row["title"] for row in rows] == ["Unseeded", "Seeded 25 ps", "Seeded 1 ps"]
+    assert [row["target"] for row in rows] == [32, None, 16]
+    assert (rows[2]["sigma_ps"], rows[2]["half_width_ps"]) == (1.0, 3.0)
+
+
+def test_rows_of_one_sigma_refused():
+    with pytest.raises(BenchError, match="same error sigma"):
+        bench_rows([(1.0, 3.0), (1.0, 10.0)])
 
 
 @pytest.mark.parametrize("value, target, met", [(32, 32, True), (32.5, 32, False),
                                                 (16, 16, True), (16.5, 16, False),
-                                                (None, 16, False)])
+                                                (None, 16, False), (33, None, None),
+                                                (None, None, None)])
 def test_verdict(value, target, met):
     assert verdict(value, target) == {"median": value, "target": target, "met": met}
 
 
 def test_target_verdicts():
     summaries = {"secant": {"unseeded": {"median_transients": 32},
-                            "seeded": {"median_transients": 16.5}},
-                 "bisection": {"unseeded": {"median_transients": 31.5}, "seeded": None}}
-    verdicts = target_verdicts(summaries)
+                            "seeded_25ps": {"median_transients": 33},
+                            "seeded_1ps": {"median_transients": 16.5}},
+                 "bisection": {"unseeded": {"median_transients": 32.5},
+                               "seeded_25ps": None,
+                               "seeded_1ps": {"median_transients": 16}}}
+    verdicts = target_verdicts(summaries, bench_rows())
     assert verdicts["secant"]["unseeded"]["met"]
-    assert not verdicts["secant"]["seeded"]["met"]
-    assert verdicts["bisection"]["unseeded"]["met"]
-    assert not verdicts["bisection"]["seeded"]["met"]
+    assert verdicts["secant"]["seeded_25ps"] == {"median": 33, "target": None, "met": None}
+    assert not verdicts["secant"]["seeded_1ps"]["met"]
+    assert not verdicts["bisection"]["unseeded"]["met"]
+    assert verdicts["bisection"]["seeded_25ps"]["met"] is None
+    assert verdicts["bisection"]["seeded_1ps"]["met"]
+
+
+def test_row_medians_either_order():
+    # unequal counts per row, so each median is taken over its own row only
+    knees = [record("secant", "rise", 0.01, 0.01, 40, 12.0, 1, 2, 3, row="unseeded"),
+             record("secant", "fall", 0.01, 0.5, 29, 12.0, 1, 2, 3, row="unseeded"),
+             record("secant", "rise", 0.5, 0.5, 33, 12.0, 1, 2, 3, row="unseeded"),
+             record("secant", "rise", 0.5, 0.5, 15, 9.0, 1, 2, 3, row="seeded_1ps", draw=0),
+             record("secant", "fall", 1.5, 0.5, 18, 9.0, 1, 2, 3, row="seeded_1ps", draw=1),
+             record("bisection", "rise", 0.5, 0.5, 14, 9.0, 1, 2, 3, row="seeded_1ps", draw=0),
+             record("secant", "rise", 0.5, 0.5, 30, 9.0, 1, 2, 3, row="seeded_25ps", draw=0)]
+    rows = bench_rows()
+    for order in (knees, knees[::-1]):
+        summaries = {method: {row["row"]: cost_summary(in_row(order, method, row["row"]))
+                              for row in rows} for method in ("secant", "bisection")}
+        assert summaries["secant"]["unseeded"]["median_transients"] == 33
+        assert summaries["secant"]["unseeded"]["largest_transients"] == 40
+        assert summaries["secant"]["seeded_1ps"]["median_transients"] == pytest.approx(16.5)
+        assert summaries["secant"]["seeded_1ps"]["largest_transients"] == 18
+        assert summaries["secant"]["seeded_25ps"]["median_transients"] == 30
+        assert summaries["bisection"]["seeded_1ps"]["median_transients"] == 14
+        assert summaries["bisection"]["unseeded"] is None
+        verdicts = target_verdicts(summaries, rows)
+        assert not verdicts["secant"]["unseeded"]["met"]
+        assert not verdicts["secant"]["seeded_1ps"]["met"]
+        assert verdicts["bisection"]["seeded_1ps"]["met"]
+        assert not verdicts["bisection"]["unseeded"]["met"]
 
 
 # seeded draws
@@ -255,6 +305,20 @@ def test_draw_fields():
     assert 15 * PS < (sum(e * e for e in errors) / len(errors)) ** 0.5 < 35 * PS
 
 
+def test_rows_drawn_from_one_seed():
+    cases = bench_cases()
+    draws = row_draws(1, 20, cases, bench_rows())
+    assert set(draws) == {"seeded_25ps", "seeded_1ps"}
+    wide, narrow = draws["seeded_25ps"], draws["seeded_1ps"]
+    assert wide == draw_seeds(1, 20, cases, 25 * PS)
+    assert [d["case"] for d in narrow] == [d["case"] for d in wide]
+    for ours, theirs in zip(narrow, wide):
+        for name in ("sa", "ha", "knee"):
+            assert ours["errors"][name] == pytest.approx(theirs["errors"][name] / 25,
+                                                         rel=1e-12, abs=0)
+            assert ours["errors"][name] != 0.0
+
+
 def test_seeds_for():
     base = record("secant", "fall", 0.5, 1.5, 30, 15.0, 120.0, -31.0, 25.0)
     draw = {"errors": {"sa": 3 * PS, "ha": -7 * PS, "knee": 11 * PS}}
@@ -296,8 +360,19 @@ def test_load_text_ignores_jobs():
 def test_bench_options():
     args = parser().parse_args(["bench"])
     assert (args.cell, args.corner, args.view) == (CELL, "tt", "extracted")
-    assert (args.seed, args.seeded, args.error_sigma, args.half_width) == (1, 20, 25.0, 50.0)
+    assert (args.seed, args.seeded, args.seed_row) == (1, 20, None)
     assert not hasattr(args, "workers")
+    args = parser().parse_args(["bench", "--seed-row", "2,5", "--seed-row", "0.5,1.5"])
+    assert [parse_seed_row(text) for text in args.seed_row] == [(2.0, 5.0), (0.5, 1.5)]
+
+
+@pytest.mark.parametrize("text", ["25", "25,50,3", "25;50", "a,3", "1,", ",3", "nan,3",
+                                  "1,inf", ""])
+def test_garbled_seed_row_refused(text, capsys):
+    with pytest.raises(BenchError, match="SIGMA,HALF_WIDTH"):
+        parse_seed_row(text)
+    assert main(["bench", "--seed-row", "1,3", "--seed-row", text]) == 1
+    assert "is not SIGMA,HALF_WIDTH in ps" in capsys.readouterr().err
 
 
 def test_bench_rejects_no_seeded_knee(capsys):
@@ -307,38 +382,138 @@ def test_bench_rejects_no_seeded_knee(capsys):
 
 # report
 
+def report_data(secant, bisection, seeded_transients, rows=None):
+    """report data of three made-up unseeded cases and two draws in each seeded row"""
+    rows = rows or bench_rows()
+    draws = row_draws(1, 2, bench_cases(), rows)
+    knees = [dict(r, row="unseeded") for r in secant + bisection]
+    for row in rows[1:]:
+        for draw in draws[row["row"]]:
+            for method in ("secant", "bisection"):
+                transients = seeded_transients[row["row"]][method][draw["draw"]]
+                if transients is not None:
+                    knees.append(record(method, draw["arc"], draw["clk_slew"], draw["data_slew"],
+                                        transients, 12.0, 1, 2, 3, draw=draw["draw"],
+                                        row=row["row"]))
+    summaries = {method: {row["row"]: cost_summary(in_row(knees, method, row["row"]))
+                          for row in rows}
+                 for method in ("secant", "bisection")}
+    agreements = {row["row"]: agreement(in_row(knees, "secant", row["row"]),
+                                        in_row(knees, "bisection", row["row"]),
+                                        ("draw",) if "sigma_ps" in row else UNSEEDED_CASE)
+                  for row in rows}
+    return {"corner": "tt", "commit": "0123456789ab", "load_cpu": 8.5, "rows": rows,
+            "draws": draws,
+            "options": {"cell": CELL, "corner": "tt", "view": "extracted", "seed": 1,
+                        "seeded": 2, "seed_rows_ps": [[row["sigma_ps"], row["half_width_ps"]]
+                                                      for row in rows[1:]]},
+            "summary": summaries, "targets": target_verdicts(summaries, rows),
+            "pairs": pair_costs(secant + bisection, [(0.01, 0.5), (0.5, 1.5)]),
+            "agreement": agreements, "failed": []}
+
+
 def test_report(tmp_path):
     secant, bisection = matched({1: (0.0, 0.0, 0.3)})
-    draws = draw_seeds(1, 2, bench_cases(), 25 * PS)
-    seeded = []
-    for draw in draws:
-        for method, transients in (("secant", 14 + draw["draw"]), ("bisection", 21)):
-            seeded.append(record(method, draw["arc"], draw["clk_slew"], draw["data_slew"],
-                                 transients, 12.0, 1, 2, 3, draw=draw["draw"]))
-    summaries = {method: {"unseeded": cost_summary([r for r in secant + bisection
-                                                    if r["method"] == method]),
-                          "seeded": cost_summary([r for r in seeded if r["method"] == method])}
-                 for method in ("secant", "bisection")}
-    data = {"corner": "tt", "commit": "0123456789ab", "load_cpu": 8.5, "draws": draws,
-            "options": {"cell": CELL, "corner": "tt", "view": "extracted", "seed": 1,
-                        "seeded": 2, "error_sigma_ps": 25.0, "half_width_ps": 50.0},
-            "summary": summaries, "targets": target_verdicts(summaries),
-            "pairs": pair_costs(secant + bisection, [(0.01, 0.5), (0.5, 1.5)]),
-            "agreement": {"unseeded": agreement(secant, bisection, UNSEEDED_CASE),
-                          "seeded": agreement(seeded[0::2], seeded[1::2], ("draw",))},
-            "failed": []}
-    lines = write_report(data, tmp_path / "bench_tt.md").read_text().splitlines()
+    seeded = {"seeded_25ps": {"secant": [30, 36], "bisection": [40, 44]},
+              "seeded_1ps": {"secant": [14, 15], "bisection": [21, 21]}}
+    lines = write_report(report_data(secant, bisection, seeded),
+                         tmp_path / "bench_tt.md").read_text().splitlines()
     assert lines[0] == "# Knee search cost at tt"
     assert lines[2].startswith("Generated by `kisetta bench` at commit 0123456789ab with "
                                f"`--cell {CELL} --corner tt --view extracted --seed 1 "
-                               "--seeded 2 --error-sigma 25 --half-width 50`")
-    assert "| Target met | yes | yes |" in lines
-    assert "| Target met | no | no |" in lines
-    assert any(line.startswith("| unseeded | knee setup | +0.300 |") and line.endswith("| no |")
+                               "--seeded 2 --seed-row 25,50 --seed-row 1,3`")
+    assert ("the seeded 1 ps row has the same cases as the seeded 25 ps row and its errors are "
+            "those of that row scaled by 1/25.") in lines[4]
+    assert ("The seeded 25 ps row has no target and is kept for comparison with the run of "
+            "commit d013b0b.") in lines[4]
+    assert "| Figure | Unseeded | Seeded 25 ps | Seeded 1 ps |" in lines
+    assert "| Median transients per knee | 21 | 33 | 14.5 |" in lines
+    assert "| Target median transients per knee | 32 | none | 16 |" in lines
+    assert "| Target met | yes |  | yes |" in lines
+    assert "| Target met | no |  | no |" in lines
+    assert ("With the secant method, the median of 21 transients per unseeded knee meets the "
+            "target of 32, the median of 33 transients per knee seeded with 25 ps errors has no "
+            "target and the median of 14.5 transients per knee seeded with 1 ps errors meets the "
+            "target of 16.") in lines
+    assert any(line.startswith("| Unseeded | knee setup | +0.300 |") and line.endswith("| no |")
                for line in lines)
+    assert any(line.startswith("| Seeded 1 ps | hold asymptote | +0.000 | draw 0, ")
+               for line in lines)
+
+
+def test_report_of_a_row_with_no_knee(tmp_path):
+    secant, bisection = matched({})
+    seeded = {"seeded_25ps": {"secant": [30, 36], "bisection": [40, 44]},
+              "seeded_1ps": {"secant": [None, None], "bisection": [16, 17]}}
+    data = report_data(secant, bisection, seeded)
+    assert data["targets"]["secant"]["seeded_1ps"] == {"median": None, "target": 16,
+                                                      "met": False}
+    lines = write_report(data, tmp_path / "bench_tt.md").read_text().splitlines()
+    secant_table = lines[lines.index("## Method secant"):lines.index("## Method bisection")]
+    assert "| Knees | 3 | 2 | failed |" in secant_table
+    assert "| Median transients per knee | 21 | 33 | failed |" in secant_table
+    assert "| Target met | yes |  | no |" in secant_table
+    assert any(line.endswith("no knee seeded with 1 ps errors finished, so the target of 16 "
+                             "is not met.") for line in secant_table)
+    assert "| Seeded 1 ps | knee hold | failed |  |  |" in lines
 
 
 @pytest.mark.parametrize("half_width", [0.049, 0.0, -1.0])
 def test_half_width_below_the_seed_floor_is_refused(half_width):
     with pytest.raises(BenchError, match="half-width"):
-        run("sky130_fd_sc_hd__dfxtp_1", "tt", "extracted", half_width=half_width)
+        run(CELL, "tt", "extracted", seed_rows=[(1.0, 3.0), (25.0, half_width)])
+
+
+def test_negative_error_sigma_is_refused():
+    with pytest.raises(BenchError, match="negative error sigma"):
+        run(CELL, "tt", "extracted", seed_rows=[(-1.0, 3.0)])
+
+
+def made_up_decks(monkeypatch, tmp_path):
+    """run() on made-up decks: 40 transients unseeded, 14 seeded, and the bisection hold
+    asymptote 0.25 ps off at a 3 ps half-width only"""
+    folders = []
+
+    def run_knee(target, method, arc, clk, data, load_cpu, folder, seeds=None):
+        folders.append(folder.name)
+        shift = 0.25 * PS if method == "bisection" and seeds and seeds["ha"][1] == 3 * PS else 0
+        return {"method": method, "arc": arc, "clk_slew": clk, "data_slew": data,
+                "transients": 14 if seeds else 40, "deck_cpu": 20.0, "cpu": 10.0,
+                "cpu_per_transient": 10.0 / (14 if seeds else 40),
+                "setup_asymptote": 100 * PS, "hold_asymptote": -30 * PS + shift,
+                "knee_offset": 20 * PS, "searches": {}, "deck": "made up"}
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(bench, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(bench, "resolve", lambda *args: SimpleNamespace(netlist=None))
+    monkeypatch.setattr(bench.flow, "commit", lambda: "0123456789ab")
+    monkeypatch.setattr(bench, "ngspice_version", lambda: "made up")
+    monkeypatch.setattr(bench, "measured_run",
+                        lambda *args: (SimpleNamespace(key="load"), 9.0))
+    monkeypatch.setattr(bench, "knee_deck", lambda *args: SimpleNamespace(load_text=str))
+    monkeypatch.setattr(bench, "run_knee", run_knee)
+    return folders
+
+
+def test_run_agreement_by_row(monkeypatch, tmp_path, capsys):
+    folders = made_up_decks(monkeypatch, tmp_path)
+    with pytest.raises(CheckFailed, match="the seeded 1 ps knees differ by 0.250 ps in the "
+                                          "hold asymptote, beyond 0.2 ps$"):
+        run(CELL, "tt", "extracted", seeded=3)
+    assert len(folders) == len(set(folders)) == 36 + 2 * 2 * 3
+    data = json.loads((tmp_path / "build" / "results" / "tt" / f"{CELL}.bench.json").read_text())
+    assert [row["row"] for row in data["rows"]] == ["unseeded", "seeded_25ps", "seeded_1ps"]
+    assert [knee["row"] for knee in data["knees"]].count("seeded_1ps") == 6
+    assert {knee["half_width"] for knee in data["knees"] if knee["row"] == "seeded_1ps"} \
+        == {3 * PS}
+    assert data["agreement"]["unseeded"]["passed"]
+    assert data["agreement"]["seeded_25ps"]["passed"]
+    assert not data["agreement"]["seeded_1ps"]["passed"]
+    assert data["targets"]["secant"]["seeded_1ps"]["met"]
+    assert not data["targets"]["secant"]["unseeded"]["met"]
+    assert not data["passed"]
+    printed = capsys.readouterr().out
+    assert "Figure                             Unseeded  Seeded 25 ps  Seeded 1 ps" in printed
+    report = (tmp_path / "reports" / "bench_tt.md").read_text().splitlines()
+    assert report[2].endswith("--seed-row 25,50 --seed-row 1,3`.")
