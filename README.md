@@ -160,27 +160,38 @@ The kit writes its sdfxtp_1 groups without `when`, so each kit value is compared
 
 ## Search cost
 
-`kisetta bench` runs one knee per deck, one deck at a time on one core, with both searches on the same brackets: the kit's 9 slew pairs of both D pulses unseeded, and 20 seeded knees whose predictions of the two asymptotes and the knee are off by errors drawn from a normal distribution of 25 ps sigma (PCG64, seed 1), with a half-width of 50 ps. A knee counts every transient of its job: the two references, the four windows above the knee, both ends of each search and the steps. The CPU seconds are those of the ngspice process less a model load of 9.35 CPU-s, the median of five loads that ranged from 8.5 to 10.9 CPU-s. The figures come from `python3 -m kisetta bench` at commit d013b0b (reports/bench_tt.md).
+`kisetta bench` runs one knee per deck, one deck at a time on one core, with both searches on the same brackets. The unseeded row covers the kit's 9 slew pairs of both D pulses. Each seeded row has 20 knees whose predictions of the two asymptotes and the knee are the unseeded secant results plus errors drawn from a normal distribution, each searched from the prediction plus and minus the row's half-width.
+
+| Row | Error sigma | Half-width | Target median transients per knee |
+|---|---|---|---|
+| Unseeded | | | 32 |
+| Seeded 25 ps | 25 ps | 50 ps | none, kept for comparison with the run at commit d013b0b |
+| Seeded 1 ps | 1 ps | 3 ps | 16 |
+
+Both seeded rows draw from PCG64 with seed 1, restarted for each row, so they seed the same 20 cases and the 1 ps errors are the 25 ps errors scaled by 1/25. `--seed-row SIGMA,HALF_WIDTH` (in ps, repeatable) replaces the two rows. A knee counts every transient of its job: the two references, the four windows above the knee, both ends of each search and the steps. The CPU seconds are those of the ngspice process less a model load of 6.66 CPU-s, the median of five loads that ranged from 5.64 to 8.90 CPU-s. The figures come from `taskset -c 7 python3 -m kisetta bench` at commit a10a018 (reports/bench_tt.md).
 
 | Figure | Secant steps | Plain bisection | Target |
 |---|---|---|---|
 | median transients per unseeded knee (largest) | 47.5 (55) | 55 (58) | 32 |
-| median transients per seeded knee (largest) | 33 (39) | 42 (44) | 16 |
-| median CPU-s per unseeded knee | 15.7 | 16.1 | |
-| median CPU-s per seeded knee | 10.3 | 13.9 | |
-| median CPU-s per transient, unseeded | 0.316 | 0.293 | |
+| median transients per knee seeded with 25 ps errors (largest) | 33 (39) | 42 (44) | |
+| median transients per knee seeded with 1 ps errors (largest) | 22 (27) | 30 (30) | 16 |
+| median CPU-s per unseeded knee | 16.7 | 18.5 | |
+| median CPU-s per knee seeded with 25 ps errors | 9.3 | 14.6 | |
+| median CPU-s per knee seeded with 1 ps errors | 9.9 | 10.0 | |
+| median CPU-s per transient, unseeded | 0.338 | 0.328 | |
 | largest difference at the 9 pairs (asymptotes, knee setup and hold) | 0.089 ps | | 0.2 ps |
-| largest difference over the 20 seeded knees | 0.241 ps (hold asymptote, D rise at CLK 0.01 ns, D 1.5 ns) | | 0.2 ps |
+| largest difference over the 20 knees seeded with 25 ps errors | 0.241 ps (hold asymptote, D rise at CLK 0.01 ns, D 1.5 ns) | | 0.2 ps |
+| largest difference over the 20 knees seeded with 1 ps errors | 0.103 ps (knee hold, D fall at CLK 1.5 ns, D 0.01 ns) | | 0.2 ps |
 
-Both targets are missed and stand on signoff/pending. The figure at a bracket end that sits at a rail gives no more than a midpoint, and on this cell the figure changes from one rail to the other within 1 to 50 ps of skew, so an unseeded bracket of 2 to 6 ns is halved about ten times before the secant steps can work. A seeded knee has 12 fixed transients and needs at least two steps a search.
+Both targets are missed and stand on signoff/pending. The figure at a bracket end that sits at a rail gives no more than a midpoint, and on this cell the figure changes from one rail to the other within 1 to 50 ps of skew, so an unseeded bracket of 2 to 6 ns is halved about ten times before the secant steps can work. A seeded knee has 12 fixed transients and needs at least two steps a search, 18 in all, so the seeded target of 16 cannot be met by this search rule. With 1 ps errors no search missed its start bracket, and the secant searches took 2 to 5 steps each. The plain bisection took 30 transients on every such knee, six halvings of each 6 ps bracket.
 
-The CPU figures are far noisier than the transient counts. Three bisection decks that computed the same number of time points within 0.01% took 14.4 to 21.0 CPU-s, the five model loads spread over 2.4 CPU-s, and the two methods ran one after the other rather than interleaved. The difference in CPU-s per knee between the methods is therefore not resolved by this run, and the CPU-s per transient below carry an uncertainty of about 20%.
+The medians, largest counts and agreement figures of the unseeded and 25 ps rows equal those of the run at commit d013b0b. The CPU figures are far noisier than the transient counts. The model load came to 6.66 CPU-s in this run against 9.35 CPU-s at d013b0b, its five runs spread over 3.3 CPU-s, and the two methods ran one after the other rather than interleaved. The difference in CPU-s per knee between the methods is therefore not resolved by either run.
 
-At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single skew. In the deck logs of seeded draw 4 a hold of -499.173 ps passes, -499.269 ps fails and -499.414 ps passes again, with figures within 0.005 half swings of zero, so pass and fail interleave within about 0.25 ps at that slow data edge and the two searches ended 0.241 ps apart. The 9 unseeded pairs agree within 0.089 ps. The case stands on signoff/pending.
+At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single skew. In the deck logs of draw 4 of the 25 ps row a hold of -499.173 ps passes, -499.269 ps fails and -499.414 ps passes again, with figures within 0.005 half swings of zero, so pass and fail interleave within about 0.25 ps at that slow data edge and the two searches ended 0.241 ps apart. The bench therefore ends with "bench check failed". The 9 unseeded pairs agree within 0.089 ps and the 1 ps row within 0.103 ps. The case stands on signoff/pending.
 
 ## CI plan
 
-The parts are those of the CI plan. The CPU-s per transient come from the bench decks of both methods (reports/bench_tt.md and its record): their mean over the 9 kit pairs for the parts that span the grid, 0.321 CPU-s, and 0.297 CPU-s at CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Each deck adds a model load of 9.35 CPU-s. Projected minutes are the sum shared by 2 cores. The parts not built yet take their knee counts from the CI plan, and their deck counts are assumptions, stated in the table.
+The parts are those of the CI plan. The CPU-s per transient come from the bench decks of both methods in the run of `kisetta bench` at commit d013b0b: their mean over the 9 kit pairs for the parts that span the grid, 0.321 CPU-s, and 0.297 CPU-s at CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Each deck adds that run's model load of 9.35 CPU-s. Projected minutes are the sum shared by 2 cores. The parts not built yet take their knee counts from the CI plan, and their deck counts are assumptions, stated in the table.
 
 | CI part | Built | Knees | Decks | Transients | CPU-s per transient | Projected minutes on 2 cores |
 |---|---|---|---|---|---|---|
