@@ -693,3 +693,53 @@ The pulse arcs of any pin, the side states of D and SCD, the ``when`` and ``sdf_
      - probes/yosys/ (scan_flop.v, map.ys, kit.ys, wrong_port.v, missing_port.v).
 
 Checked without a failing case: The stored-value net a_1349_413 is the node that the slave transmission gate drives, and it reaches Q through two inverters (via a_1520_315), so it sits at Q's level in both views. For every arc and state the first clock pulse loads the function's value at the pin's start level. That value is the start level itself for D, SCD and SCE_SCD, and it is the other level for SCE_D, which matches the choice of ``e_v0`` or ``e_v1`` and of the ``.nodeset``. Every point of the built grid (768) passed its start check. The reference delays follow the captured edge. SCE_D rise gives 285.78 to 285.82 ps at CLK 0.01 ns against cell_fall 284.24 ps, and 498.69 ps at CLK 1.5 ns against 498.68 ps. SCE_D fall gives 271.34 ps against cell_rise 270.69 ps. The ``when`` and ``sdf_cond`` strings match next_state (D&!SCE)|(SCD&SCE). OpenSTA 3.1.0 was run on the committed library at CLK 0.5 ns and pin slew 1.5 ns, and it picked the groups that doc/when_groups.rst describes for the test libraries. SCE held at 1 removes the D and SCE checks, and SCE held at 0 removes SCD and SCE. D high with SCD low uses the D&!SCD group (setup rise 0.974704 ns), and D low with SCD high uses !D&SCD (0.999160 ns). With nothing held, each SCE check takes the larger of the two groups. D held alone at 1 leaves only the D&!SCD group on SCE (probes/when/). CLK to Q at the other side states was measured on the full 7 by 7 grid. The four tables move by at most 1.0 ps and 1.2% against SCE and SCD low. The slowest change is +0.648 ps (+0.24%) on cell_rise at 0.01 ns and 0.0005 pF with SCD high, well inside 5% or 2 ps. The baseline deck reproduced the built tables exactly (probes/clock_to_q_states.py). Chained and unchained searches agree within 0.111 ps (SCE_D fall knee setup at CLK 0.01 ns, SCE 1.0 ns) at ten grid pairs of SCD and SCE_D, which is far inside the 3 ps bound and the 0.5 ps rebuilt floor. On the refined pin axis the bend is smooth. For SCD rise at CLK 0.25 ns, the straight line over 0.1, 0.175 and 0.25 ns misses the knee setup by 0.83 ps at the midpoint 0.1375 ns and by 0.88 ps at 0.15 ns, where the line over 0.1 and 0.25 ns alone missed by 4.00 ps at 0.175 ns (probes/chain_and_bend.py, 16 knees, 731 transients).
+
+Seed tables and the seeded rebuild
+----------------------------------
+
+DR-27 and DR-32 of the plan's review changed the search's first brackets and the CI plan. The design of the seed tables that answers them was given, before it was built, with the specification and the plan to a reviewer who had no part in it (S21-1 to S21-5). The reviewer ran seeded and unseeded decks of dfxtp_1 in the extracted view at tt, one at a time (about 452 CPU-s in all), against the values of an unseeded rebuild at commit c063903 whose knees equal the committed library. Release searches, RESET_B pulses, the plain view's seeded runs and the added slews of dfrtp_4 and sdfxtp_1 were not probed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - The secant search missed both cost targets, because the figure guides a step only within about 20 ps of the boundary, so the cost of a search is set by how close its first bracket lies.
+     - high
+     - Each built cell has a seed table beside its library, written by ``kisetta seeds`` from its unseeded build (``make lib``). CI's rebuild of dfxtp_1 starts every search from its recorded value plus or minus 0.3 ps (contour points wider by their slope), and the off-grid pairs from an interpolation of the table plus or minus 9 ps. A missing, garbled or stale table stops the run; ``--unseeded`` runs without one.
+     - tests/test_seeds.py (reading, refusals, interpolation off the grid in both axes and in the last interval), tests/test_seeding.py (seeded decks, the stale rules, the writer's refusals), tests/test_seed_tables.py (every knee, pulse width and release value of each committed table against the committed library), tests/test_seeded_search.py (a seeded knee in ngspice on a clean copy and on a copy with master_d_nfet_length_doubled).
+   * - DR-32
+     - CI recomputed from the plan's figures came to 70.6 minutes, or 54.9 minutes at the seeded floor, against a limit of 60 minutes and a spread of 6.4 minutes between runs.
+     - high
+     - The seeded rebuild of the default sample, and the seeded reruns of the other cells. The README's table of CI parts takes its transients from ``kisetta transients``, which CI prints at its end.
+     - The clean-clone run of ``.ci/run`` on 2 cores recorded in the README.
+   * - S21-1
+     - The plain view's results at the kit's pairs hold two failed jobs (D rise at CLK 1.5 ns, D 0.01 and 0.5 ns, where doubling the relaxed skew moved the reference by 0.102 ps) with no search ends, so the table could not seed them and the seeded run would stop on every CI run or fall back to unseeded searches. dfrtp_4's plain recovery at CLK 1.5, RESET_B 0.01 ns and sdfxtp_1's plain relaxed-skew pairs have the same gap.
+     - high
+     - A failed job keeps the ends of every search that ended, its transient count and its deck key, and the table records them. ``kisetta seeds`` refuses a stage whose jobs outnumber its records, and the seeded decks refuse a grid point without a record.
+     - tests/test_seeding.py (a missing job refused when the table is written, a missing record refused when the decks are seeded); the committed tables of dfxtp_1 and dfrtp_4 hold the failed plain points.
+   * - S21-2
+     - A deck key over the whole text makes the table stale on a reworded comment, a new title or another PDK root, each costing a ``make lib`` of every cell (about 84,000 transients), and lets through a table written at a later commit from results of an earlier one.
+     - medium
+     - The deck key drops the title and comment lines and writes the PDK root as $PDK_ROOT. ``kisetta seeds`` compares the cache key of every result with the cache key of the current unseeded deck and refuses a mismatch.
+     - tests/test_seeding.py (a comment and a title change keep the table current, a changed stimulus or search setting makes it stale, the PDK root is not part of a key, results of other decks are refused).
+   * - S21-3
+     - The planned moved-value test cannot fail for broken seeding: a search that ignores the table, or seeds the rise job from the fall records, still converges by doubling to the value the unseeded search finds (128.95 and 128.90 ps knee setup under the fault at CLK and D 0.01 ns).
+     - medium
+     - On a clean copy the seeded knee of each pulse must end within the half-width of its own records with no miss, at most 3 steps a search and at most 20 transients; on the faulted copy the setup asymptote must miss at least once, the knee setup must move past the rebuilt tolerance, and every figure must agree with the unseeded search within 0.2 ps. ``kisetta transients`` prints the misses and the median transients of every result file in CI.
+     - tests/test_seeded_search.py.
+   * - S21-4
+     - The recorded passing end lies within 0.1 ps of a single boundary except where pass and fail interleave (hold asymptote of D rise at CLK 0.01, D 1.5 ns), and a steep contour point moves by its slope times the asymptote's shift: sh5 of D fall at CLK 1.5, D 0.01 ns lies on a slope of 21.9 ps per ps, so a 0.1 ps shift moves it by 2.2 ps, and three contour searches missed once at 0.3 ps.
+     - low
+     - A contour point's half-width is 0.3 ps plus 0.1 ps times the larger slope to its recorded neighbours. The README states the interleaving and that a seeded value there can land about 0.25 ps from the recorded one; no agreement figure is claimed for contour points.
+     - tests/test_seeding.py (``contour_half_widths`` on made-up slopes in both orders, and the half-width of sh5 on the committed table).
+   * - S21-5
+     - The plan counted the 26 off-grid knees at 18 transients, but at a 9 ps half-width they took 24 to 30, and it left out the other view's 18 asymptote jobs; the reason given for 9 ps (the 3 ps bound) is on the knee, not on each search, whose interpolation error reached 3.14 ps (knee offset of D rise at CLK 0.625, D 0.175 ns).
+     - low
+     - The README's CI table is taken from counted transients. The 9 ps half-width is stated as three times the largest interpolation error measured for one search.
+     - The README's CI plan.

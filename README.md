@@ -13,9 +13,9 @@ On a fresh machine, from the repository root:
 | all set-up, then the main job on the default sample (dfxtp_1 at tt) | `make` |
 | the tests: unit tests, the project's own checks and `signoff run` | `make test` |
 
-`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 and sdfxtp_1 libraries into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. `make test` also reruns dfrtp_4 and sdfxtp_1 at one grid pair of each constrained arc against their committed libraries and times the paths of dfxtp_1 and into the scan pin of sdfxtp_1. `make lib` builds every cell afresh and refreshes the committed libraries in lib/, `make report` writes reports/dfxtp_1_tt.md, reports/dfrtp_4_tt.md and reports/sdfxtp_1_tt.md, and `.ci/run` is what CI runs.
+`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 and sdfxtp_1 libraries into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. Every search of that build starts from the committed seed table of dfxtp_1 (see Seed tables below). `make test` also reruns dfrtp_4 and sdfxtp_1 at one grid pair of each constrained arc against their committed libraries, seeded from their own tables, and times the paths of dfxtp_1 and into the scan pin of sdfxtp_1. `make lib` builds every cell afresh from unseeded searches and refreshes the committed libraries and seed tables in lib/, `make report` writes reports/dfxtp_1_tt.md, reports/dfrtp_4_tt.md and reports/sdfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, seeds, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, transients, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees. `all`, `knees` and `offgrid` read the cell's committed seed table unless given `--unseeded` (or `--seeds FILE` for another table of one cell), and `all --unseeded` writes a fresh table to build/lib/CORNER/CELL.seeds at its end.
 
 ## Cells
 
@@ -92,6 +92,29 @@ The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the 
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
 Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of its recovery twin. The block rule's figure is Q's largest distance from 0 V over that window. Each deck first checks that the stored-value net is cleared before the first of the two edges. Both arcs depend on the clock during the reset: recovery is searched after one CLK pulse during the reset and after a clock held low, and the larger is written; removal is searched after a clock held low, which gave it 63 to 135 ps larger than the pulse did at five probed pairs. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high with CLK low, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, on the kit's 7 by 7 grid of RESET_B slew and load.
+
+### Seed tables
+
+A search costs what its first bracket costs to narrow, because the Q level at the pushout time guides a secant step only within about 20 ps of the boundary. Each built cell therefore has a seed table beside its library, lib/tt/CELL.seeds, written by `kisetta seeds` from the results of an unseeded build (`make lib`). Its first line names the command and commit. It holds the passing end of every search of that build, in ps with four decimals, together with the cell, corner, both netlist views, every axis of the grid and one deck key for every deck that made a value.
+
+| Record | Searches |
+|---|---|
+| knee, chosen view, each pulse arc, side state, pulse edge and grid pair | sa, ha, knee offset, and hs5 to hs100 and sh5 to sh100 at the kit's 9 pairs |
+| knee, other view, the kit's 9 pairs | sa, ha |
+| pulse, each pulsed pin, pulse, Q edge, side state and slew | pw |
+| release, each kind, clock history and grid pair | skew |
+
+A seeded search starts from a bracket of the seed plus and minus a half-width, and every value is still searched to 0.1 ps from fresh transients. An end that misses doubles the bracket toward the unseeded limit, as in any search, so a seed that is wrong costs transients and never moves a result.
+
+| Seed | Half-width |
+|---|---|
+| the recorded value at the same grid pair | 0.3 ps, three times the resolution |
+| a contour point at the same grid pair | 0.3 ps plus 0.1 ps times the contour's slope to its recorded neighbours, because the point is searched at an offset from a fresh asymptote that can lie a resolution away from the recorded one |
+| an off-grid pair: bilinear interpolation of the records on the grid (a straight line between slews for a pulse width) | 9 ps, three times the largest interpolation error measured for one search in review (3.14 ps, S21-5 in doc/design_review.rst) |
+
+The recorded passing end lies within 0.1 ps of the boundary, except where pass and fail interleave (at CLK 0.01 ns and D 1.5 ns the D rise hold asymptote passes at -499.173 and -499.414 ps and fails at -499.269 ps), so a seeded value can land up to about 0.25 ps from the recorded one there.
+
+The deck key is the SHA-256 of a deck's text without its title and comment lines and with the PDK root written as $PDK_ROOT. The included netlist and model files are not part of it. Reading a table stops the run, with the file and the fix named, when the file is missing, a line does not parse, the cell, corner or views are others, an axis differs from the cell's grid, or the keys differ from those of the decks that the current code renders unseeded for the cell. `kisetta seeds` in turn refuses results whose cache keys are not those of the current unseeded decks, and a deck job without a record. A changed template or search setting therefore makes the table stale until `make lib` writes it again, while a changed netlist (a new extraction, or the planted fault master_d_nfet_length_doubled) keeps it current and its searches move from the seeds. The planted fault pushout_wrong_clock_edge changes a template, so its signoff command runs `kisetta knees --unseeded`.
 
 ## Results of the default sample
 
@@ -215,7 +238,7 @@ The parts are those of the CI plan. The CPU-s per transient come from the bench 
 | decks/ | SPICE deck templates |
 | sta/ | Tcl and Verilog for the OpenSTA and Yosys checks |
 | signoff/ | the signoff configuration and the pending list |
-| lib/ | committed Liberty samples, generated by `make lib` |
+| lib/ | committed Liberty samples and seed tables, generated by `make lib` |
 | reports/ | committed short reports and figures, generated by `make report` and `kisetta bench` |
 | doc/ | the design review table |
 | tests/ | unit tests, tests/cases (own inputs), tests/fixtures (outside files), tests/faults (planted faults) |
