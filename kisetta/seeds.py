@@ -11,7 +11,8 @@ SUFFIX = ".seeds"
 # the committed passing end lies within the 0.1 ps resolution of the boundary, so a
 # start bracket a few resolutions wide holds it unless the cell itself moved
 COMMITTED_HALF_WIDTH = 0.3e-12
-# the written tables are interpolated within the 3 ps off-grid bound
+# three times the largest error of one search's value interpolated between grid points
+# that review measured (3.14 ps, the knee offset of D rise at CLK 0.625, D 0.175 ns)
 INTERPOLATED_HALF_WIDTH = 9e-12
 KNEE_SEARCHES = ("sa", "ha", "knee")
 ASYMPTOTES = ("sa", "ha")
