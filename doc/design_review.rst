@@ -652,6 +652,8 @@ Each planted fault was first run once by ``signoff run signoff/dfxtp_1_tt.toml``
      - Rebuilt in a copy of the working tree that became commit 4c687f6: the library's high pulse (rise_constraint) holds 235.21 ps and its low pulse 162.02 ps at CLK 0.01 ns. In the direct runs the high pulse still passed 1 ps short of 235.21 ps for both D edges, and the low pulse failed at 162.02 ps for both (Q never captured).
      - the direct pulse runs (``make pulse-check``); the rebuilt check fails too
 
+Since the seed tables, ``kisetta knees`` starts from the committed table unless given ``--unseeded``. master_d_nfet_length_doubled changes only the netlist, so its command runs seeded: in the copies that tests/test_seeded_search.py builds at commit 9f55714, the seeded D rise knee at CLK and D 0.01 ns missed its first bracket five times in the setup asymptote and ended at a knee setup of 128.90 ps (unseeded 128.95 ps) against 105.40 ps in the table, within 0.07 ps of the unseeded search on every figure of both pulses. pushout_wrong_clock_edge changes decks/stimulus.inc, which makes the table stale, so its command runs ``kisetta knees --unseeded``. ``signoff run`` in the clean-clone CI run of commit 3df7b84 found all four faults caught (fault checks 148 s).
+
 The scan flip-flop
 ------------------
 
@@ -712,12 +714,12 @@ DR-27 and DR-32 of the plan's review changed the search's first brackets and the
      - The secant search missed both cost targets, because the figure guides a step only within about 20 ps of the boundary, so the cost of a search is set by how close its first bracket lies.
      - high
      - Each built cell has a seed table beside its library, written by ``kisetta seeds`` from its unseeded build (``make lib``). CI's rebuild of dfxtp_1 starts every search from its recorded value plus or minus 0.3 ps (contour points wider by their slope), and the off-grid pairs from an interpolation of the table plus or minus 9 ps. A missing, garbled or stale table stops the run; ``--unseeded`` runs without one.
-     - tests/test_seeds.py (reading, refusals, interpolation off the grid in both axes and in the last interval), tests/test_seeding.py (seeded decks, the stale rules, the writer's refusals), tests/test_seed_tables.py (every knee, pulse width and release value of each committed table against the committed library), tests/test_seeded_search.py (a seeded knee in ngspice on a clean copy and on a copy with master_d_nfet_length_doubled).
+     - tests/test_seeds.py (reading, refusals, interpolation off the grid in both axes and in the last interval), tests/test_seeding.py (seeded decks, the stale rules, the writer's refusals), tests/test_seed_tables.py (every knee, pulse width and release value of each committed table against the committed library), tests/test_seeded_search.py (a seeded knee in ngspice on a clean copy and on a copy with master_d_nfet_length_doubled). ``kisetta bench`` at commit a10a018 (reports/bench_tt.md): knees seeded with 1 ps errors and a 3 ps half-width took a median of 22 transients against the target of 16, which a knee of 12 fixed transients and two steps a search cannot meet (pending row kisetta:bench:seeded_knee_transients).
    * - DR-32
      - CI recomputed from the plan's figures came to 70.6 minutes, or 54.9 minutes at the seeded floor, against a limit of 60 minutes and a spread of 6.4 minutes between runs.
      - high
      - The seeded rebuild of the default sample, and the seeded reruns of the other cells. The README's table of CI parts takes its transients from ``kisetta transients``, which CI prints at its end.
-     - The clean-clone run of ``.ci/run`` on 2 cores recorded in the README.
+     - ``.ci/run`` in a fresh clone of commit 3df7b84 on 2 cores (``taskset -c 0,1``): 25 min 58 s against 47 min 20 s at 860f8cb. The seeded rebuild of dfxtp_1 ran 4,659 transients against 9,883 unseeded, with 3 misses over 762 searches, and its library lies within 0.151 ps of the committed one. With the parts not built the plan projects about 44 minutes (README, CI plan).
    * - S21-1
      - The plain view's results at the kit's pairs hold two failed jobs (D rise at CLK 1.5 ns, D 0.01 and 0.5 ns, where doubling the relaxed skew moved the reference by 0.102 ps) with no search ends, so the table could not seed them and the seeded run would stop on every CI run or fall back to unseeded searches. dfrtp_4's plain recovery at CLK 1.5, RESET_B 0.01 ns and sdfxtp_1's plain relaxed-skew pairs have the same gap.
      - high

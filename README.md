@@ -214,21 +214,23 @@ At CLK 0.01 ns, D 1.5 ns the hold asymptote of the D rise pulse is not a single 
 
 ## CI plan
 
-The parts are those of the CI plan. The CPU-s per transient come from the bench decks of both methods in the run of `kisetta bench` at commit d013b0b: their mean over the 9 kit pairs for the parts that span the grid, 0.321 CPU-s, and 0.297 CPU-s at CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point. Each deck adds that run's model load of 9.35 CPU-s. Projected minutes are the sum shared by 2 cores. The parts not built yet take their knee counts from the CI plan, and their deck counts are assumptions, stated in the table.
+The parts are those of the CI plan. The transients of the built parts were counted by `kisetta transients`, which `.ci/run` prints at its end, in the run of commit 3df7b84 below. The CPU-s per transient come from the bench decks of both methods in the run of `kisetta bench` at commit a10a018: their mean over the 9 kit pairs for the parts that span the grid (0.336 CPU-s) and their mean at CLK 0.5 ns, D 0.5 ns for the parts that run at the central grid point (0.293 CPU-s). Each deck adds that run's model load of 6.66 CPU-s. Projected minutes are the sum shared by the workers of the part. The parts not built yet take their knee counts from the CI plan and the plan's sample-knee figure of 10 transients, and their deck counts are assumptions, stated in the table.
 
 | CI part | Built | Knees | Decks | Transients | CPU-s per transient | Projected minutes on 2 cores |
 |---|---|---|---|---|---|---|
-| default sample: constraint grid, other view's asymptotes, off-grid pairs | yes | 128 + 18 + 26 | 24 | 8,712 (counted) | 0.321 | 25.2 |
-| default sample: pulse widths on the grid and at the off-grid slews | yes | | 8 | 1,171 (counted) | 0.321 | 3.8 |
-| default sample: direct pulse runs, the reading order, delay tables, timed path, `signoff run` with its faults | yes | | | | | in the measured time |
-| dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker | yes | 2 | 8 | 240 (counted) | | 3.0 (measured, 2 min 57 s on one core) |
-| sdfxtp_1: the knees of its three written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, the scan path, two workers | yes | 10 | 18 | | | in the measured time |
-| the three cells not built: one grid pair per constrained arc, unseeded | no | 12 | 12 (one an arc) | 570 (47.5 a knee) | 0.297 | 2.3 |
-| mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 12,936 (33 a seeded knee) | 0.297 | 35.8 |
-| mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | |
+| default sample: constraint grid, other view's asymptotes, off-grid pairs, seeded | yes | 128 + 18 + 26 | 26 | 4,019 (counted; 3,142 + 189 + 688) | 0.336 | 12.7 |
+| default sample: pulse widths on the grid and at the off-grid slews, seeded | yes | | 8 | 640 (counted) | 0.336 | 2.2 |
+| default sample: delay tables, direct pulse runs, the reading order, timed paths, `signoff run` with its faults | yes | | | | | in the measured time |
+| dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker, seeded | yes | 2 | 8 | 88 (counted) | 0.293 | 1.3 |
+| sdfxtp_1: the knees of its three written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 10 | 18 | 232 (counted) | 0.293 | 1.6 |
+| the three cells not built: one grid pair per constrained arc, unseeded | no | 12 | 12 (one an arc) | 570 (47.5 a knee) | 0.293 | 2.1 |
+| mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 3,920 (10 a sample knee) | 0.293 | 12.3 |
+| mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | 3.7, the rest of the plan's 16 minutes for the mismatch part |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-`.ci/run` in a fresh clone of commit 860f8cb (the three cells), started with an empty cache and limited to 2 cores by `taskset -c 0,1`, passed in 47 min 20 s (1,351 tests, worst off-grid error of dfxtp_1 2.83 ps, timed paths 3.20% and 1.63% into the scan pin, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 214 s), while cores 2 to 7 rebuilt dfrtp_4. `.ci/run` in a fresh clone of commit ab18758 passed in 41 min 51 s (1,111 tests, worst off-grid error of dfxtp_1 2.83 ps and 1.55 ps for its pulse widths, worst timed-path error 3.20%, the dfrtp_4 rerun in agreement with its committed library, SIGNOFF PASS on both libraries with the four faults caught in 244 s). Clean-clone runs of earlier commits took 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes. Adding the parts not yet built to the 47 min 20 s (the three other cells, 2.3 minutes, and the mismatch part, 35.8 minutes) gives about 85 minutes against 60, so the plan does not fit as it stands. At the seeded target of 16 transients a knee the mismatch part would take 19.3 minutes and the whole about 69 minutes, still past the limit. The projection stands on signoff/pending.
+`.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
+
+Adding the parts not yet built to the 25 min 58 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 minutes, within the plan's 50 minutes on 2 cores. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
 
 ## Layout
 
