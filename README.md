@@ -228,9 +228,9 @@ The parts are those of the CI plan. The transients of the built parts were count
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | 3.7, the rest of the plan's 16 minutes for the mismatch part |
 | statistics: worst-of-N, the papers' figures, the findings list | no | | | no ngspice | | |
 
-`.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
+`.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. A second clean-clone run, of commit d962157 (documents only after 3df7b84), passed in 27 min 18 s with the same figures and counts and the faults caught in 162 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
 
-Adding the parts not yet built to the 25 min 58 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 minutes, within the plan's 50 minutes on 2 cores. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
+Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, within the plan's 50 minutes on 2 cores. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
 
 ## Layout
 
