@@ -45,10 +45,11 @@ def _seeding(args, target):
         return None
     if getattr(args, "seeds", None) and len(_cells(args)) > 1:
         raise common.FlowError("--seeds names the table of one cell; give one --cell with it")
-    key = (target.cell, target.corner.name, target.view)
+    path = getattr(args, "seeds", None) or seeds.seed_path(target.cell, target.corner.name)
+    key = (target.cell, target.corner.name, target.view, str(path))
     if key not in _SEEDINGS:
         other = common.resolve(target.cell, target.corner.name, _other_view(target.view))
-        seeding = flow.load_seeding(target, other, getattr(args, "seeds", None))
+        seeding = flow.load_seeding(target, other, path)
         print(f"{target.cell}: searches start from {seeding.table.source} "
               f"({seeding.table.generator})")
         _SEEDINGS[key] = seeding

@@ -646,14 +646,15 @@ def seed_table(chosen, other):
     for stage in stages:
         data = read_json(results_dir(stage.target.corner.name, stage.target.view)
                          / f"{stage.target.cell}.{stage.tag}.json")
-        rendered = {}
-        for deck in stage.decks():
+        rendered, expected = set(), 0
+        for deck, group, *_ in stage.render(stage.target, **stage.options):
             text = deck.text()
-            rendered[deck_cache_key(text, [stage.target.netlist])] = deck
+            rendered.add(deck_cache_key(text, [stage.target.netlist]))
             table.decks[seeds.deck_key(text, pdk_root)] = _label(stage, deck)
+            expected += len(group)
         records = data["points"] + data.get("failed", [])
         made = {record.get("deck") for record in records}
-        if made - set(rendered) or set(rendered) - made:
+        if made != rendered:
             raise FlowError(f"{stage.tag} results of {stage.target.cell} ({stage.target.view} "
                             f"view) were not made by the unseeded decks that the current code "
                             f"renders; run kisetta all --unseeded first")
@@ -664,8 +665,6 @@ def seed_table(chosen, other):
             entries, store = seeds.pulse_entries(records, view), table.pulses
         else:
             entries, store = seeds.release_entries(records, view), table.releases
-        expected = sum(len(group) for _, group, *rest in stage.render(stage.target,
-                                                                      **stage.options))
         if len(entries) != expected:
             raise FlowError(f"{stage.tag} results of {stage.target.cell} hold {len(entries)} "
                             f"points with ended searches, the decks hold {expected} jobs")

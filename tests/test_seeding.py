@@ -281,3 +281,17 @@ def test_results_with_a_job_missing_are_refused(targets, results):
     with pytest.raises(common.FlowError, match="hold 17 points with ended searches, the decks "
                                                "hold 18 jobs"):
         flow.seed_table(*targets)
+
+
+def test_a_run_reads_the_table_that_it_names(tmp_path, capsys):
+    # two commands in one process with two tables: each must read its own
+    from kisetta import cli
+    source = ROOT / "lib" / "tt" / f"{CELL}{seeds.SUFFIX}"
+    garbled = tmp_path / "garbled.seeds"
+    garbled.write_text(source.read_text().replace("\ncell sky130", "\ncells sky130", 1))
+    target = common.resolve(CELL, "tt", "extracted")
+    args = cli.parser().parse_args(["offgrid", "--seeds", str(source)])
+    assert cli._seeding(args, target).table.source == str(source)
+    args = cli.parser().parse_args(["offgrid", "--seeds", str(garbled)])
+    with pytest.raises(SeedError, match="unknown record 'cells'"):
+        cli._seeding(args, target)
