@@ -7,12 +7,16 @@ vpwr vpwr 0 %{vdd}
 xdut %{connections} %{cell}
 %{fixture}
 
-* RESET_B is low from the start, so the slave latch starts cleared
-.nodeset v(xdut.%{state_net})=%{q_start}
+* the slave latch starts high and the first clock pulse, with D and RESET_B
+* high, stores Q high again; RESET_B then falls in operation
+.nodeset v(xdut.%{state_net})=%{vdd}
 
-* clock and reset are rewritten by alter before every run
+* RESET_B is the sum of its assertion ramp and its release ramp, so a reset
+* narrower than its ramps is a runt; clock and reset are rewritten by alter
+* before every run
 vclk clk 0 pwl(0 0 1n 0)
-vrb rb 0 pwl(0 0 1n 0)
+vrb1 rb rm pwl(0 0 1n 0)
+vrb2 rm 0 pwl(0 0 1n 0)
 
 .control
 set noaskquit

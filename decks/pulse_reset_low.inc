@@ -9,8 +9,10 @@ let e_f0 = e_tclk + e_pw - e_rh
 let e_f1 = e_tclk + e_pw + e_rh
 let e_last = e_f1
 let e_tend = e_last + e_settle
-* CLK stays low after the loading pulse, so no clock edge can capture D
-alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 0 ]
+* CLK stays high after the loading edge, or low after the loading pulse, so no
+* clock edge can capture D; D moves to its level after the loading edge
+alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 $&e_ck ]
+alter @vd[pwl] = [ 0 $&vdd $&e_d0 $&vdd $&e_d1 $&e_dv ]
 alter @vrb1[pwl] = [ 0 $&vdd $&e_r0 $&vdd $&e_r1 0 ]
 alter @vrb2[pwl] = [ 0 0 $&e_f0 0 $&e_f1 $&vdd ]
 tran %{tstep} $&e_tend 0 $&tmax

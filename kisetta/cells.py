@@ -56,6 +56,18 @@ class DelayArc:
     timing_sense: str
     tables: tuple
     sides: tuple = ()
+    # inputs that the arc leaves free; the arc is measured with each low and high and
+    # the slowest is written
+    free: tuple = ()
+
+    def states(self):
+        """every side state of the free inputs, as (pin, level) pairs"""
+        held = {pin for pin, _ in self.sides}
+        if held & set(self.free) or len(set(self.free)) != len(self.free):
+            raise CellError(f"{self.timing_type} arc from {self.related}: a free input is "
+                            f"also held or repeated")
+        return [tuple(zip(self.free, levels))
+                for levels in itertools.product((0, 1), repeat=len(self.free))]
 
 
 @dataclass(frozen=True)
@@ -169,7 +181,10 @@ DFRTP_4 = Cell(
     delays=(DelayArc("Q", "CLK", "rising_edge", "non_unate",
                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
                      sides=(("RESET_B", 1),)),
-            DelayArc("Q", "RESET_B", "clear", "positive_unate", ("cell_fall", "fall_transition"))),
+            # the clear is measured with CLK and D each low and high after Q was stored
+            # high, because CLK high slows it by about 10 ps (review Q-3)
+            DelayArc("Q", "RESET_B", "clear", "positive_unate", ("cell_fall", "fall_transition"),
+                     free=("CLK", "D"))),
     pulses={"CLK": ("high", "low"), "RESET_B": ("low",)},
     capacitance_pins=("CLK", "D", "RESET_B"),
     # the hold of the D rise pulse dips between D slews of 0.1 and 0.25 ns, where

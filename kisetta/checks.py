@@ -52,14 +52,15 @@ WRITTEN = {("rise", "setup"): "setup_rise", ("rise", "hold"): "hold_fall",
 
 def _largest_release(points):
     """the written value of each (kind, CLK slew, RESET_B slew): the largest over the
-    starts searched, each start once"""
+    reset histories searched, each history once"""
     measured, seen = {}, set()
     for point in points:
         key = (point["kind"], point["clk_slew"], point["reset_slew"])
-        start = point.get("start", "pulse")
-        if key + (start,) in seen:
-            raise CheckFailed(f"release point {key} after a {start} clock was measured twice")
-        seen.add(key + (start,))
+        history = point["history"]
+        if key + (history,) in seen:
+            raise CheckFailed(f"release point {key} after the {history} reset was measured "
+                              f"twice")
+        seen.add(key + (history,))
         measured[key] = max(point["value"], measured.get(key, point["value"]))
     return measured
 
@@ -182,11 +183,14 @@ def reset_pulse_off_grid_errors(points, written, slews, bound=OFF_GRID_BOUND):
     written library at the same slews"""
     if len(written) != len(slews):
         raise CheckFailed(f"OpenSTA gave {len(written)} results for {len(slews)} slews")
-    measured = {}
+    measured, seen = {}, set()
     for point in points:
-        if point["clk_slew"] in measured:
-            raise CheckFailed(f"RESET_B pulse at {point['clk_slew']} ns was measured twice")
-        measured[point["clk_slew"]] = point["width"]
+        key = (point["clk_slew"], tuple(tuple(item) for item in point.get("state", ())))
+        if key in seen:
+            raise CheckFailed(f"RESET_B pulse at {point['clk_slew']} ns was measured twice at "
+                              f"one side state")
+        seen.add(key)
+        measured[key[0]] = max(point["width"], measured.get(key[0], point["width"]))
     rows = []
     for slew, figures in zip(slews, written):
         if slew not in measured:
@@ -292,9 +296,11 @@ def release_against_library(points, cell_results, reference, notes):
     return failures
 
 
-def pulses_against_library(points, cell_results, pin, reference, notes):
+def pulses_against_library(points, cell_results, pin, reference, notes, slowest=False):
     """rerun pulse widths of pin against its min_pulse_width tables: each written width is
-    the larger over the output edges searched"""
+    the larger over the output edges and side states searched; with slowest, the
+    reference delay compared at each pulse, edge and slew is the largest over the side
+    states, as a delay table written as the slowest of its states holds it"""
     group = _group(cell_results, pin, "min_pulse_width")
     index = [round(x, 9) for x in group["index_1"]]
     widths = {}
@@ -311,7 +317,15 @@ def pulses_against_library(points, cell_results, pin, reference, notes):
                               f"min_pulse_width table")
         value = group[sense][0][index.index(round(slew, 9))] * 1e-9
         _compare(failures, f"{pin} {pulse} pulse at {slew} ns", measured, value)
-    for point in points:
+    compared = points
+    if slowest:
+        chosen = {}
+        for point in points:
+            key = (point["pulse"], point["arc"], point["clk_slew"])
+            if key not in chosen or point["reference"] > chosen[key]["reference"]:
+                chosen[key] = point
+        compared = [chosen[key] for key in sorted(chosen)]
+    for point in compared:
         _compare_reference(failures, notes, cell_results, reference[point["arc"]],
                            f"{pin} {point['pulse']} pulse, Q {point['arc']}", point["reference"],
                            point["clk_slew"])

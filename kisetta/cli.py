@@ -284,8 +284,11 @@ def _offgrid(cell, args):
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
         index = common.release_index(cell)
         release_pairs = off_grid_pairs(index, index, base=common.CONSTRAINT_INDEX)
+        widths = (flow.seeded_widths(target, seeding) if seeding is not None
+                  else flow.library_widths(read_library(library, cell), str(library)))
         out = release_constraints(target, pairs=release_pairs, workers=args.workers,
-                                  tag="releaseoffgrid", chain=False, seeding=seeding)
+                                  tag="releaseoffgrid", chain=False, seeding=seeding,
+                                  widths=widths)
         release_points = common.read_json(out)["points"]
         written = sta_constraints(library, cell, "RESET_B", facts.clock, release_pairs,
                                   checks=RECOVERY_REMOVAL)
@@ -420,8 +423,11 @@ def _other_arcs_against_library(target, args, results, notes):
         print(f"{facts.clock} {point['pulse']} pulse, D {point['arc']} at {point['clk_slew']} ns: "
               f"{point['width'] * 1e12:.2f} ps")
     if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        out = release_constraints(target, pairs=args.pair, workers=1, tag="release_knees",
-                                  chain=False, progress=False, seeding=seeding)
+        widths = (flow.seeded_widths(target, seeding) if seeding is not None
+                  else flow.library_widths(results, "the library under test"))
+        out = release_constraints(target, pairs=args.pair, workers=args.workers or 1,
+                                  tag="release_knees", chain=False, progress=False,
+                                  seeding=seeding, widths=widths)
         release_points = common.read_json(out)["points"]
         failures += release_against_library(release_points, results,
                                             facts.arc("recovery").reference, notes)
@@ -430,13 +436,19 @@ def _other_arcs_against_library(target, args, results, notes):
                   f"{point['reset_slew']} ns: {point['value'] * 1e12:.2f} ps")
     if "RESET_B" in facts.pulses:
         slews = sorted({reset for _, reset in args.pair})
-        out = reset_pulse_widths(target, index=slews, workers=1, tag="reset_knees",
-                                 chain=False, progress=False, seeding=seeding)
+        out = reset_pulse_widths(target, index=slews, workers=args.workers or 1,
+                                 tag="reset_knees", chain=False, progress=False,
+                                 seeding=seeding)
         reset_points = common.read_json(out)["points"]
+        # the clear table is the slowest over the side states, so the slowest reference
+        # delay is compared with it
         failures += pulses_against_library(reset_points, results, "RESET_B",
-                                           {"fall": ("clear", "RESET_B", "cell_fall")}, notes)
+                                           {"fall": ("clear", "RESET_B", "cell_fall")}, notes,
+                                           slowest=True)
         for point in reset_points:
-            print(f"RESET_B low pulse at {point['clk_slew']} ns: {point['width'] * 1e12:.2f} ps")
+            print(f"RESET_B low pulse at {point['clk_slew']} ns, "
+                  f"{flow.state_text(point['state'])}: {point['width'] * 1e12:.2f} ps, "
+                  f"reference {point['reference'] * 1e12:.2f} ps")
     return failures
 
 
@@ -677,7 +689,8 @@ def command_all(args):
         view = flow.chosen_view(cell, args.corner)
         chosen, other = targets[cell][view], targets[cell][_other_view(view)]
         seeding = _seeding(args, chosen)
-        for stage in flow.build_stages(chosen, other):
+        widths = flow.seeded_widths(chosen, seeding) if seeding is not None else None
+        for stage in flow.build_stages(chosen, other, widths=widths):
             stage.search(workers=args.workers, seeding=seeding)
     command_compare(args)
     command_lib(args)

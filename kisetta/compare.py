@@ -391,11 +391,11 @@ def release_errors(points, kit_cell, pin="RESET_B", failed=()):
     for point in points:
         key = (point["kind"], round(_number(point["clk_slew"], "release CLK slew"), 9),
                round(_number(point["reset_slew"], "release slew"), 9))
-        start = point.get("start", "pulse")
-        if key + (start,) in seen:
-            raise CompareError(f"release point {key} after a {start} clock appears twice")
-        seen.add(key + (start,))
-        # the written value is the largest over the starts searched
+        history = point["history"]
+        if key + (history,) in seen:
+            raise CompareError(f"release point {key} after the {history} reset appears twice")
+        seen.add(key + (history,))
+        # the written value is the largest over the histories searched
         value = _number(point["value"], f"release value {key}")
         lookup[key] = max(value, lookup.get(key, value))
     misses = {(miss["kind"], round(float(miss["clk_slew"]), 9),
@@ -409,10 +409,8 @@ def release_errors(points, kit_cell, pin="RESET_B", failed=()):
         for i, clk in enumerate(clk_index):
             for j, reset in enumerate(reset_index):
                 key = (kind, round(clk, 9), round(reset, 9))
+                # a pair with one history missed has no largest value
                 if key in misses:
-                    if key in lookup:
-                        raise CompareError(f"{kind} at CLK {clk} ns, {pin} {reset} ns is both "
-                                           f"measured and missed")
                     missed.append({"clk_slew": clk, "reset_slew": reset, "error": misses[key]})
                     continue
                 if key not in lookup:

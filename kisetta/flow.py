@@ -12,7 +12,7 @@ from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import deck_cache_key, run_many
 from .pulse import (RESET, PulseDeck, pulse_jobs, pulse_point, pulse_tables, reset_pulse_decks,
                     reset_pulse_widths)
-from .release import release_constraints, release_decks, release_tables
+from .release import ResetWidths, release_constraints, release_decks, release_tables
 from .tables import DelayDeck
 
 KIT_CONSTRAINT_INDEX = [0.01, 0.5, 1.5]
@@ -66,6 +66,7 @@ def delay_tables(targets, workers=None, progress=True):
         arcs = deck.arcs(result.figures)
         if arcs:
             data["arcs"] = arcs
+            data["arc_states"] = deck.arc_states(result.figures)
         written[target.view] = write_results(target, "delays", data)
     return written
 
@@ -571,6 +572,33 @@ def convergence(target, steps=(10e-12, 5e-12, 2.5e-12), pairs=((0.01, 0.01), (1.
 
 # the searches of a build, and their seed table
 
+class BuildWidths:
+    """the RESET_B pulse widths that a build writes, read from its chosen view's results
+    when a release deck first needs them, because that stage runs before the release"""
+
+    def __init__(self, chosen):
+        self.chosen = chosen
+        self.widths = None
+
+    def __call__(self, slew):
+        if self.widths is None:
+            path = (results_dir(self.chosen.corner.name, self.chosen.view)
+                    / f"{self.chosen.cell}.reset_pulse.json")
+            self.widths = ResetWidths.from_points(read_json(path)["points"], str(path))
+        return self.widths(slew)
+
+
+def library_widths(results, source):
+    """the written RESET_B low pulse widths of a library read by liberty.read_library"""
+    groups = [group for group in results["timing"]
+              if group["pin"] == "RESET_B" and group["timing_type"] == "min_pulse_width"]
+    if len(groups) != 1 or "fall_constraint" not in groups[0]:
+        raise FlowError(f"{source} has no single RESET_B min_pulse_width fall_constraint")
+    (group,) = groups
+    return ResetWidths({slew: width * 1e-9 for slew, width
+                        in zip(group["index_1"], group["fall_constraint"][0])}, source)
+
+
 @dataclass(frozen=True)
 class Stage:
     """one search stage of a cell's build: its results tag, target, runner and renderer,
@@ -590,9 +618,11 @@ class Stage:
                         workers=workers, seeding=seeding)
 
 
-def build_stages(chosen, other):
+def build_stages(chosen, other, widths=None):
     """the searches of one cell's build in the order they run: the chosen view's grid and
-    pulse widths, the other view's asymptotes at the kit's pairs, and the reset arcs"""
+    pulse widths, the other view's asymptotes at the kit's pairs, and the reset arcs, the
+    RESET_B pulse first because the shortest reset before a release is one written
+    RESET_B pulse width long (widths, the build's own unless given)"""
     facts = chosen.facts
     cell = chosen.cell
     stages = [Stage("grid", chosen, constraints, constraint_decks, {}),
@@ -601,13 +631,15 @@ def build_stages(chosen, other):
               # the other view is compared with the kit by its asymptotes alone
               Stage("kit", other, constraints, constraint_decks,
                     {"pairs": KIT_PAIRS, "full_pairs": [], "knee": False}, {"strict": False})]
-    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
-        stages += [Stage("release", chosen, release_constraints, release_decks, {}),
-                   Stage("release_kit", other, release_constraints, release_decks,
-                         {"pairs": KIT_PAIRS}, {"strict": False})]
     if RESET in facts.pulses:
         stages.append(Stage("reset_pulse", chosen, reset_pulse_widths, reset_pulse_decks,
                             {"index": pulse_index(cell, RESET)}))
+    if any(arc.kind in ("recovery", "removal") for arc in facts.constraints):
+        widths = widths or BuildWidths(chosen)
+        stages += [Stage("release", chosen, release_constraints, release_decks,
+                         {"widths": widths}),
+                   Stage("release_kit", other, release_constraints, release_decks,
+                         {"pairs": KIT_PAIRS, "widths": widths}, {"strict": False})]
     return stages
 
 
@@ -682,6 +714,17 @@ def load_seeding(chosen, other, path=None):
     """the committed seed table of a cell, refused unless it is current"""
     path = path or seeds.seed_path(chosen.cell, chosen.corner.name)
     table = seeds.read(path)
+    seeding = seeds.Seeding(table)
+    widths = seeded_widths(chosen, seeding)
     table.check(chosen.cell, chosen.corner.name, chosen.view, seed_axes(chosen.facts),
-                stage_keys(build_stages(chosen, other)), other=other.view)
-    return seeds.Seeding(table)
+                stage_keys(build_stages(chosen, other, widths=widths)), other=other.view)
+    return seeding
+
+
+def seeded_widths(target, seeding):
+    """the RESET_B pulse widths that a seeded run places the shortest reset with: the seed
+    table's, which the unseeded build that wrote it used, or none for a cell without
+    RESET_B pulses"""
+    if RESET not in target.facts.pulses:
+        return None
+    return ResetWidths(seeding.reset_widths(), str(seeding.table.source))

@@ -139,21 +139,26 @@ class PulseDeck(ConstraintDeck):
 
 class ResetPulseDeck(PulseDeck):
     """renders one ngspice deck that searches the narrowest RESET_B low pulse that
-    clears a stored high Q"""
+    clears a stored high Q, with CLK and D at the levels of one side state"""
 
     deck_template = "dff_reset_pulse.sp"
     pin = RESET
     job_vectors = PulseDeck.job_vectors + ("e_r0", "e_r1")
 
     def __init__(self, cell, corner, view, netlist, vdd, temperature, section, pdk_root,
-                 state_net, **options):
-        # D holds high throughout, so the loading clock pulse stores the high Q
-        # that the reset clears
+                 state_net, state=(("CLK", 0), ("D", 1)), **options):
+        # the loading clock pulse stores the high Q that the reset clears, and CLK and D
+        # then move to the levels of the side state
         if "sides" in options:
-            raise DeckError("a reset pulse deck sets its own side inputs (D high)")
+            raise DeckError("a reset pulse deck sets its own side inputs (CLK and D)")
+        levels = dict(state)
+        if sorted(levels) != ["CLK", "D"] or set(levels.values()) - {0, 1}:
+            raise DeckError(f"a reset pulse deck needs CLK and D levels of 0 or 1, not "
+                            f"{state!r}")
         super().__init__(cell, corner, view, netlist, vdd, temperature, section, pdk_root,
-                         "fall", state_net, pulse="low", sides=(("D", 1),), pin=RESET,
-                         **options)
+                         "fall", state_net, pulse="low", pin=RESET, **options)
+        self.state = tuple(state)
+        self.levels = levels
 
     def add(self, job):
         if job.arc != "fall":
@@ -162,8 +167,10 @@ class ResetPulseDeck(PulseDeck):
         return super().add(job)
 
     def _heading(self, job):
-        return (f"* job {job.name}: {RESET} low pulse, Q stored high, {RESET} slew "
-                f"{job.clk_slew} ns, relaxed with a D slew of {job.data_slew} ns")
+        return (f"* job {job.name}: {RESET} low pulse, Q stored high, CLK "
+                f"{'high' if self.levels['CLK'] else 'low'} and D "
+                f"{'high' if self.levels['D'] else 'low'}, {RESET} slew {job.clk_slew} ns, "
+                f"relaxed with a D slew of {job.data_slew} ns")
 
     def _stimulus(self, search):
         return render("pulse_reset_low.inc", search=search, tstep="1p")
@@ -173,9 +180,12 @@ class ResetPulseDeck(PulseDeck):
         a1 = a0 + INIT_RAMP
         b0 = a1 + self.init_high
         b1 = b0 + INIT_RAMP
+        t0 = b1 + self.init_gap
+        d0 = b1 + self.init_gap / 2 - INIT_RAMP / 2
         values = {"e_rh": ramp(job.clk_slew) / 2, "e_a0": a0, "e_a1": a1, "e_b0": b0,
-                  "e_b1": b1, "e_t0": b1 + self.init_gap, "e_rel": job.relaxed,
-                  "e_v0": self.vdd, "e_half": self.vdd / 2}
+                  "e_b1": b1, "e_t0": t0, "e_rel": job.relaxed, "e_v0": self.vdd,
+                  "e_half": self.vdd / 2, "e_ck": self.levels["CLK"] * self.vdd,
+                  "e_d0": d0, "e_d1": d0 + INIT_RAMP, "e_dv": self.levels["D"] * self.vdd}
         return self._constants(values)
 
 
@@ -263,29 +273,51 @@ def pulse_record(point, pin, key):
             "steps": point.search.steps, "transients": point.transients, "deck": key}
 
 
+def reset_states(facts):
+    """the side states of the RESET_B pulse: those of the clear arc that it ends in"""
+    clear = [arc for arc in facts.delays if arc.timing_type == "clear"]
+    if len(clear) != 1:
+        raise FlowError(f"{facts.name} has {len(clear)} clear arcs, so the side states of "
+                        f"its {RESET} pulse are not known")
+    states = clear[0].states()
+    if any(sorted(dict(state)) != ["CLK", "D"] for state in states):
+        raise FlowError(f"{facts.name}: the clear arc's side states are not CLK and D")
+    return states
+
+
 def reset_pulse_decks(target, index, pushout=0.10, chain=True, seeding=None):
-    """the one deck of the RESET_B pulse width search, with its jobs"""
+    """the decks of the RESET_B pulse width search, one for each side state, with its
+    jobs and state"""
     if "low" not in target.facts.pulses.get(RESET, ()):
         raise FlowError(f"{target.cell} has no {RESET} low pulse in its cell facts")
-    deck = ResetPulseDeck(**target.deck_options(), pushout=pushout,
-                          title=f"{RESET} low pulse, Q stored high")
-    jobs = reset_pulse_jobs(index, chain=chain)
-    for job in jobs:
-        if seeding is not None:
-            job.neighbour = None
-            job.seeds = seeding.pulse(target.view, RESET, job.pulse, job.arc, (), job.clk_slew)
-        deck.add(job)
-    return [(deck, jobs)]
+    decks = []
+    for state in reset_states(target.facts):
+        levels = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state)
+        deck = ResetPulseDeck(**target.deck_options(), pushout=pushout, state=state,
+                              title=f"{RESET} low pulse, Q stored high, {levels}")
+        jobs = reset_pulse_jobs(index, chain=chain)
+        for job in jobs:
+            if seeding is not None:
+                job.neighbour = None
+                job.seeds = seeding.pulse(target.view, RESET, job.pulse, job.arc, state,
+                                          job.clk_slew)
+            deck.add(job)
+        decks.append((deck, jobs, state))
+    return decks
 
 
 def reset_pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10,
                        tag="reset_pulse", chain=True, seeding=None):
-    """narrowest RESET_B low pulse at each RESET_B slew, written in the form of the
-    CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q edge"""
+    """narrowest RESET_B low pulse at each RESET_B slew and side state, written in the
+    form of the CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q
+    edge"""
     index = list(index or pulse_index(target.cell, RESET))
-    ((deck, jobs),) = reset_pulse_decks(target, index, pushout=pushout, chain=chain,
-                                        seeding=seeding)
-    (result,) = run_many([target.job(deck)], workers=workers, progress=progress)
-    points = [pulse_record(pulse_point(result.figures, job), RESET, result.key)
-              for job in jobs]
+    decks = reset_pulse_decks(target, index, pushout=pushout, chain=chain, seeding=seeding)
+    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
+                       progress=progress)
+    points = []
+    for (deck, jobs, state), result in zip(decks, results):
+        for job in jobs:
+            record = pulse_record(pulse_point(result.figures, job), RESET, result.key)
+            points.append({**record, "state": [list(item) for item in state]})
     return write_results(target, tag, {"pushout": pushout, "index": index, "points": points})

@@ -431,7 +431,7 @@ def pulse_entries(points, view):
 def release_entries(points, view):
     entries = {}
     for point in points:
-        key = (view, point["kind"], point.get("start", "pulse"), _slew(point["clk_slew"]),
+        key = (view, point["kind"], point["history"], _slew(point["clk_slew"]),
                _slew(point["reset_slew"]))
         if key in entries:
             raise SeedError(f"release point {key} appears twice")
@@ -517,6 +517,18 @@ class Seeding:
         self.table = table
         self.committed = committed
         self.interpolated = interpolated
+
+    def reset_widths(self):
+        """the RESET_B low pulse widths of the chosen view, the larger over the Q edges and
+        side states at each slew, in seconds"""
+        found = {}
+        for (view, pin, pulse, _, _, slew), value in self.table.pulses.items():
+            if (view, pin, pulse) == (self.table.view, "RESET_B", "low"):
+                _larger(found, slew, value)
+        if not found:
+            raise SeedError(f"{self.table.source} holds no RESET_B low pulse width of the "
+                            f"{self.table.view} view")
+        return found
 
     def _on_grid(self, keys, x, y):
         xs = {key[0] for key in keys}

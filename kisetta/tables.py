@@ -115,8 +115,9 @@ class DelayDeck:
     def delay_name(self, i, j):
         return f"dly_{i}_{j}"
 
-    def arc_name(self, arc, i, j):
-        return f"{ARC_PREFIXES[arc.timing_type]}_{i}_{j}"
+    def arc_name(self, arc, state, i, j):
+        levels = "".join(str(level) for _, level in state)
+        return f"{ARC_PREFIXES[arc.timing_type]}{levels}_{i}_{j}"
 
     def _levels(self, sides, moving, stop):
         """constant waves of the inputs that neither move nor load the stored value"""
@@ -158,8 +159,9 @@ class DelayDeck:
                       high=f"{0.8 * self.vdd:.6g}", edge_rise=f"{2 * gap:.9e}",
                       edge_fall=f"{3 * gap:.9e}")
 
-    def _edge_run(self, arc, i, j):
-        """one edge of an asynchronous input after a clock pulse has stored the other value"""
+    def _edge_run(self, arc, state, i, j):
+        """one edge of an asynchronous input after a clock pulse has stored the other
+        value, with the free inputs then at the levels of one side state"""
         slew = self.slews[i]
         load = self.loads[j]
         related_ramp = ramp(slew)
@@ -169,15 +171,19 @@ class DelayDeck:
         stop = 2.5 * gap + related_ramp
         output_edge, related_edge = _edge_tables(arc)[:2]
         stored = 1 if output_edge == "fall" else 0
-        related_start = 0 if related_edge == "rise" else 1
+        levels = dict(state)
 
-        # D takes the stored value, then a fast CLK pulse loads it with the
-        # related pin inactive
+        # D takes the stored value and a fast CLK pulse loads it with the related pin
+        # inactive; CLK may then stay high, and D moves to its level after the
+        # loading edge
         facts = self.facts
-        data = (_edges(self.vdd, 0.0, [0.5 * gap], [], fast) if stored else
-                _edges(self.vdd, 0.0, [], [], fast))
-        waves = {facts.clock: _edges(self.vdd, 0.0, [gap], [1.5 * gap], fast),
-                 facts.data: data}
+        data_level = levels.get(facts.data, stored)
+        data_rises = ([0.5 * gap] if stored else []) + ([1.75 * gap] if data_level > stored
+                                                          else [])
+        data_falls = [1.75 * gap] if data_level < stored else []
+        clock_falls = [] if levels.get(facts.clock, 0) else [1.5 * gap]
+        waves = {facts.clock: _edges(self.vdd, 0.0, [gap], clock_falls, fast),
+                 facts.data: _edges(self.vdd, 0.0, data_rises, data_falls, fast)}
         if related_edge == "rise":
             waves[arc.related] = _edges(self.vdd, 0.0, [edge], [], related_ramp)
         else:
@@ -186,11 +192,12 @@ class DelayDeck:
         waves.update(self._levels(arc.sides, waves, stop))
         high, low = f"{0.8 * self.vdd:.6g}", f"{0.2 * self.vdd:.6g}"
         delay, transition = _edge_tables(arc)[2:]
-        return render("edge_run.inc", name=self.arc_name(arc, i, j), related=arc.related,
-                      related_edge=related_edge, output=arc.output, output_edge=output_edge,
-                      slew=f"{slew:g}", load=f"{load:g}", load_farad=f"{load * 1e-12:.6e}",
-                      sources=self._sources(waves), tstep=TSTEP, stop=f"{stop:.9e}",
-                      edge=f"{edge:.9e}", start=f"{edge - related_ramp / 2:.9e}",
+        return render("edge_run.inc", name=self.arc_name(arc, state, i, j),
+                      related=arc.related, related_edge=related_edge, output=arc.output,
+                      output_edge=output_edge, slew=f"{slew:g}", load=f"{load:g}",
+                      load_farad=f"{load * 1e-12:.6e}", sources=self._sources(waves),
+                      tstep=TSTEP, stop=f"{stop:.9e}", edge=f"{edge:.9e}",
+                      start=f"{edge - related_ramp / 2:.9e}",
                       stored=f"{stored * self.vdd:.6g}", half=f"{0.5 * self.vdd:.6g}",
                       first=high if output_edge == "fall" else low,
                       second=low if output_edge == "fall" else high,
@@ -230,9 +237,10 @@ class DelayDeck:
             for j in range(len(self.loads)):
                 runs.append(self._delay_run(i, j))
         for arc in self.other_arcs:
-            for i in range(len(self.slews)):
-                for j in range(len(self.loads)):
-                    runs.append(self._edge_run(arc, i, j))
+            for state in arc.states():
+                for i in range(len(self.slews)):
+                    for j in range(len(self.loads)):
+                        runs.append(self._edge_run(arc, state, i, j))
         nets = [self.connections[port] for port in self.ports]
         return render("dff_delay.sp", cell=self.cell, corner=self.corner, view=self.view,
                       models=self.models, section=self.section, netlist=self.netlist.name,
@@ -249,10 +257,11 @@ class DelayDeck:
                 for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     names.append(f"{self.delay_name(i, j)}_{table}")
         for arc in self.other_arcs:
-            for i in range(len(self.slews)):
-                for j in range(len(self.loads)):
-                    for table in _edge_tables(arc)[2:]:
-                        names.append(f"{self.arc_name(arc, i, j)}_{table}")
+            for state in arc.states():
+                for i in range(len(self.slews)):
+                    for j in range(len(self.loads)):
+                        for table in _edge_tables(arc)[2:]:
+                            names.append(f"{self.arc_name(arc, state, i, j)}_{table}")
         return names
 
     def _grid(self, figures, name, table):
@@ -289,16 +298,41 @@ class DelayDeck:
                 "fall_capacitance": figures[f"cap_{pin}_fall_capacitance"] * 1e12}
         return result, capacitance
 
-    def arcs(self, figures):
-        """the other delay arcs by timing type, each as a timing group of the writer, in ns"""
+    def arc_states(self, figures):
+        """the tables of each other delay arc at each of its side states, by timing type"""
         figures = self._checked(figures)
+        result = {}
+        for arc in self.other_arcs:
+            states = []
+            for state in arc.states():
+                tables = {table: self._grid(figures, lambda i, j, arc=arc, state=state:
+                                            self.arc_name(arc, state, i, j), table)
+                          for table in _edge_tables(arc)[2:]}
+                states.append({"state": [list(item) for item in state], **tables})
+            result[arc.timing_type] = states
+        return result
+
+    def arcs(self, figures):
+        """the other delay arcs by timing type, each as a timing group of the writer, in ns;
+        each table is the slowest over the arc's side states"""
+        states = self.arc_states(figures)
         result = {}
         for arc in self.other_arcs:
             record = {"pin": arc.output, "related_pin": arc.related,
                       "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
                       "index_1": self.slews, "index_2": self.loads}
             for table in _edge_tables(arc)[2:]:
-                record[table] = self._grid(
-                    figures, lambda i, j, arc=arc: self.arc_name(arc, i, j), table)
+                record[table] = slowest([entry[table] for entry in states[arc.timing_type]])
             result[arc.timing_type] = record
         return result
+
+
+def slowest(grids):
+    """the largest entry of each cell over several tables of one grid"""
+    if not grids:
+        raise DeckError("no table to take the slowest of")
+    shape = [len(row) for row in grids[0]]
+    if any([len(row) for row in grid] != shape for grid in grids):
+        raise DeckError("the tables to take the slowest of are on different grids")
+    return [[max(grid[i][j] for grid in grids) for j in range(width)]
+            for i, width in enumerate(shape)]
