@@ -13,6 +13,7 @@ from .compare import CompareError
 from .contour import SearchError
 from .deck import DeckError
 from .ngspice import RunError
+from .relax import record_decks
 from .pulse import reset_pulse_widths
 from .release import release_constraints
 from .stacheck import CheckError
@@ -627,15 +628,19 @@ def command_transients(args):
         if not records or any(count is None or "deck" not in record
                               for count, record in zip(counts, records)):
             raise CheckFailed(f"{path}: a record has no deck or transient count")
-        # an end that missed, over every search of the file
+        # an end that missed, over every search of the file; a job run again at a wider
+        # relaxed skew counts the transients, misses and decks of every run
         misses = 0
+        decks = set()
         for record in records:
             ends = list((record.get("brackets") or {}).values())
             if "misses" in record:
                 ends.append([None, None, record["misses"]])
             misses += sum(int(end[2]) for end in ends)
-        rows.append((path.parent.name, path.name, len({r["deck"] for r in records}),
-                     len(records), sum(counts), statistics.median(counts), misses))
+            misses += sum(int(run["misses"]) for run in record.get("relaxed_runs", [])[:-1])
+            decks.update(record_decks(record))
+        rows.append((path.parent.name, path.name, len(decks), len(records), sum(counts),
+                     statistics.median(counts), misses))
     if not rows:
         raise CheckFailed(f"no search results under {results}")
     print(f"{'view':9s} {'results':52s} {'decks':>5s} {'jobs':>5s} {'transients':>10s} "

@@ -11,6 +11,15 @@ class SearchError(Exception):
     pass
 
 
+class RelaxedMiss(SearchError):
+    """doubling the relaxed skew or width moved the reference delay by moved seconds"""
+
+    def __init__(self, message, moved, relaxed="skew"):
+        super().__init__(message)
+        self.moved = moved
+        self.relaxed = relaxed
+
+
 @dataclass
 class Search:
     name: str
@@ -165,13 +174,17 @@ def references(figures, job, relaxed="skew"):
     doubled = _figure(figures, f"{job}_ref2")
     if not reference > 0:
         raise SearchError(f"{job}: reference delay {reference} is not positive")
-    if abs(doubled - reference) >= RELAXED_TOLERANCE:
-        raise SearchError(f"{job}: doubling the relaxed {relaxed} moved the reference delay by "
-                          f"{abs(doubled - reference) * 1e12:.3f} ps")
+    if not math.isfinite(doubled):
+        raise SearchError(f"{job}: reference delay {doubled} at the doubled relaxed {relaxed} "
+                          f"is not a number")
+    moved = abs(doubled - reference)
+    if moved >= RELAXED_TOLERANCE:
+        raise RelaxedMiss(f"{job}: doubling the relaxed {relaxed} moved the reference delay by "
+                          f"{moved * 1e12:.3f} ps", moved, relaxed)
     return reference, doubled
 
 
-def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
+def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True, relax=1):
     """collect one job's figures from a finished deck and check them"""
     if isinstance(figures, list):
         figures = dict(figures)
@@ -200,7 +213,7 @@ def arc_point(figures, job, arc, clk_slew, data_slew, full, knee=True):
             point.hold_searched.append((point.setup_asymptote + offset, held.passing))
             point.setup_searched.append((setup.passing, point.hold_asymptote + offset))
         # the asymptotes are traced points too, each at the other skew relaxed
-        relaxed = relaxed_skew(clk_slew, data_slew)
+        relaxed = relax * relaxed_skew(clk_slew, data_slew)
         point.setup_searched.append((point.setup_asymptote, relaxed))
         point.hold_searched.append((relaxed, point.hold_asymptote))
         point.contour = sorted(point.setup_searched + point.hold_searched)

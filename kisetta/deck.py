@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -75,13 +76,33 @@ def relaxed_skew(clk_slew_ns, data_slew_ns):
     return max(1e-9, max(ramp(clk_slew_ns), ramp(data_slew_ns)) + 0.5e-9)
 
 
+# a job's relaxed skew is this factor of the rule's; a point whose reference moves when
+# it doubles is run again at the next factor (DR-29)
+RELAX_FACTORS = (1, 2, 4)
+
+
+def halvings(relax=1):
+    """halvings from the widest bracket at a relax factor to the final one"""
+    if relax not in RELAX_FACTORS:
+        raise DeckError(f"relax factor {relax!r} is not one of {RELAX_FACTORS}")
+    return math.ceil(math.log2(relax * WIDEST / MAX_BRACKET))
+
+
+def max_steps(relax=1):
+    # at worst two secant steps that shrink the bracket by the margin alone, then a midpoint
+    return 3 * halvings(relax)
+
+
+def max_misses(relax=1):
+    # doubling a start bracket of 0.1 ps this often spans the widest one
+    return halvings(relax)
+
+
 # every bracket lies inside plus or minus the relaxed skew of its pair
 WIDEST = 2 * relaxed_skew(MAX_SLEW, MAX_SLEW)
-HALVINGS = math.ceil(math.log2(WIDEST / MAX_BRACKET))
-# at worst two secant steps that shrink the bracket by the margin alone, then a midpoint
-MAX_STEPS = 3 * HALVINGS
-# doubling a start bracket of 0.1 ps this often spans the widest one
-MAX_MISSES = HALVINGS
+HALVINGS = halvings()
+MAX_STEPS = max_steps()
+MAX_MISSES = max_misses()
 
 
 @dataclass
@@ -97,10 +118,11 @@ class Job:
     seeds: dict = field(default_factory=dict)
     knee: bool = True
     searches: list = field(default_factory=list)
+    relax: int = 1
 
     @property
     def relaxed(self):
-        return relaxed_skew(self.clk_slew, self.data_slew)
+        return self.relax * relaxed_skew(self.clk_slew, self.data_slew)
 
 
 class ConstraintDeck:
@@ -159,6 +181,14 @@ class ConstraintDeck:
         self.jobs.append(job)
         return job
 
+    def emptied(self, title):
+        """a deck of the same cell, pin, side inputs and settings, with no job yet"""
+        fresh = copy.copy(self)
+        fresh.title = title
+        fresh.jobs = []
+        fresh.vectors = ["e_count"]
+        return fresh
+
     def vector(self, name):
         if name not in self.vectors:
             self.vectors.append(name)
@@ -204,8 +234,8 @@ class ConstraintDeck:
                       fail_limit=fail_limit, setup_skew=setup_skew, hold_skew=hold_skew,
                       resolution=f"{MAX_BRACKET * (1 + 1e-9):.9e}",
                       margin=f"{MARGIN:.3e}", offset=f"{PAST_ROOT:.3e}", band=FIGURE_BAND,
-                      secant=1 if self.secant else 0, max_steps=MAX_STEPS,
-                      max_misses=MAX_MISSES,
+                      secant=1 if self.secant else 0, max_steps=max_steps(job.relax),
+                      max_misses=max_misses(job.relax),
                       evaluate=indent(self._evaluate(search, self._judged(job))))
 
     def _job_constants(self, job):

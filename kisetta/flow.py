@@ -7,11 +7,12 @@ from .cells import CellError
 from .common import (BUILD, CONSTRAINT_INDEX, PULSE_INDEX, FlowError, Target, check_cell,
                      clock_index, data_index, lib_dir, pulse_index, read_json, release_index,
                      results_dir, write_results)
-from .contour import SearchError, arc_point, ended_searches, job_transients
+from .contour import SearchError, arc_point, ended_searches
 from .deck import INIT_GAP, INIT_HIGH, ConstraintDeck, Job
 from .ngspice import deck_cache_key, run_many
 from .pulse import (RESET, PulseDeck, pulse_jobs, pulse_point, pulse_tables, reset_pulse_decks,
                     reset_pulse_widths)
+from .relax import first_deck, search_relaxed
 from .release import release_constraints, release_decks, release_tables
 from .tables import DelayDeck
 
@@ -212,32 +213,47 @@ def constraints(target, pairs=None, full_pairs=None, workers=None, progress=True
     at every side state that the arc's condition allows"""
     decks = constraint_decks(target, pairs, full_pairs, pushout=pushout, chain=chain, knee=knee,
                              arcs=arcs, seeding=seeding)
-    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
-                       progress=progress)
+
+    def collect(entry, result, job):
+        return arc_point(result.figures, job.name, job.arc, job.clk_slew, job.data_slew,
+                         job.full, knee=job.knee, relax=job.relax)
+
+    def describe(entry, job):
+        _, _, pulse_arc, state = entry
+        held = f", {state_text(state)}" if state else ""
+        return (f"{job.name}, {pulse_arc.name} {job.arc} pulse at CLK {job.clk_slew} ns, "
+                f"{pulse_arc.pin} {job.data_slew} ns{held}")
+
+    # a comparison-only run (strict false) keeps the other points and lists the miss
+    outcomes = search_relaxed(decks, collect, _runner(target, workers, progress),
+                              strict=strict, describe=describe)
     points, failed = [], []
-    for (_, group, pulse_arc, state), result in zip(decks, results):
-        for job in group:
-            try:
-                point = arc_point(result.figures, job.name, job.arc, job.clk_slew,
-                                  job.data_slew, job.full, knee=job.knee)
-            except SearchError as error:
-                # a comparison-only run keeps the other points and lists the miss
-                if strict:
-                    raise
-                # the searches that ended are kept, so that a seed table holds them
-                failed.append({"name": pulse_arc.name, "state": [list(s) for s in state],
-                               "arc": job.arc, "clk_slew": job.clk_slew,
-                               "data_slew": job.data_slew, "error": str(error),
-                               "brackets": ended_searches(result.figures, job.name,
-                                                          job.searches),
-                               "transients": job_transients(result.figures, job.name),
-                               "deck": result.key})
-                continue
-            points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,
-                           "state": [list(s) for s in state],
-                           **point_record(point, result.key)})
+    for outcome in outcomes:
+        _, _, pulse_arc, state = outcome.entry
+        job, result = outcome.job, outcome.result
+        if outcome.error is not None:
+            # the searches that ended are kept, so that a seed table holds them
+            failed.append({"name": pulse_arc.name, "state": [list(s) for s in state],
+                           "arc": job.arc, "clk_slew": job.clk_slew,
+                           "data_slew": job.data_slew, "error": str(outcome.error),
+                           "brackets": ended_searches(result.figures, job.name, job.searches),
+                           "transients": outcome.transients, "deck": result.key,
+                           **outcome.fields()})
+            continue
+        points.append({"name": pulse_arc.name, "pin": pulse_arc.pin,
+                       "state": [list(s) for s in state],
+                       **point_record(outcome.point, result.key),
+                       "transients": outcome.transients, **outcome.fields()})
     return write_results(target, tag, {"pushout": pushout, "points": points,
                                         "failed": failed})
+
+
+def _runner(target, workers, progress):
+    """runs a list of a target's decks in the pool, one result each"""
+    def run(decks):
+        return run_many([target.job(deck) for deck in decks], workers=workers,
+                        progress=progress)
+    return run
 
 
 def pulse_width_decks(target, index, pushout=0.10, chain=True, seeding=None):
@@ -275,20 +291,30 @@ def pulse_widths(target, index=None, workers=None, progress=True, pushout=0.10, 
     """narrowest CLK high and low pulses for both D edges at each CLK slew"""
     index = list(index or PULSE_INDEX)
     decks = pulse_width_decks(target, index, pushout=pushout, chain=chain, seeding=seeding)
-    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
-                       progress=progress)
+
+    def collect(entry, result, job):
+        return pulse_point(result.figures, job)
+
+    def describe(entry, job):
+        state = entry[2]
+        held = f", {state_text(state)}" if state else ""
+        return (f"{job.name}, {target.facts.clock} {job.pulse} pulse, D {job.arc}, at "
+                f"{target.facts.clock} {job.clk_slew} ns{held}")
+
+    outcomes = search_relaxed(decks, collect, _runner(target, workers, progress),
+                              describe=describe)
     points = []
-    for (_, group, state), result in zip(decks, results):
-        for job in group:
-            point = pulse_point(result.figures, job)
-            points.append({"pin": target.facts.clock, "state": [list(s) for s in state],
-                           "pulse": point.pulse, "arc": point.arc,
-                           "clk_slew": point.clk_slew, "data_slew": point.data_slew,
-                           "reference": point.reference,
-                           "reference_doubled": point.reference_doubled,
-                           "width": point.width, "failing": point.search.failing,
-                           "misses": point.search.misses, "steps": point.search.steps,
-                           "transients": point.transients, "deck": result.key})
+    for outcome in outcomes:
+        state, point, result = outcome.entry[2], outcome.point, outcome.result
+        points.append({"pin": target.facts.clock, "state": [list(s) for s in state],
+                       "pulse": point.pulse, "arc": point.arc,
+                       "clk_slew": point.clk_slew, "data_slew": point.data_slew,
+                       "reference": point.reference,
+                       "reference_doubled": point.reference_doubled,
+                       "width": point.width, "failing": point.search.failing,
+                       "misses": point.search.misses, "steps": point.search.steps,
+                       "transients": outcome.transients, "deck": result.key,
+                       **outcome.fields()})
     return write_results(target, tag, {"pushout": pushout, "index": index, "points": points})
 
 
@@ -653,7 +679,8 @@ def seed_table(chosen, other):
             table.decks[seeds.deck_key(text, pdk_root)] = _label(stage, deck)
             expected += len(group)
         records = data["points"] + data.get("failed", [])
-        made = {record.get("deck") for record in records}
+        # a job run again at a wider relaxed skew names the first-pass deck it came from
+        made = {first_deck(record) for record in records}
         if made != rendered:
             raise FlowError(f"{stage.tag} results of {stage.target.cell} ({stage.target.view} "
                             f"view) were not made by the unseeded decks that the current code "

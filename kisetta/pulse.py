@@ -27,10 +27,11 @@ class PulseJob:
     seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
     pin: str = CLOCK
+    relax: int = 1
 
     @property
     def relaxed(self):
-        return relaxed_skew(self.clk_slew, self.data_slew)
+        return self.relax * relaxed_skew(self.clk_slew, self.data_slew)
 
 
 @dataclass

@@ -37,6 +37,7 @@ class ReleaseJob:
     # predicted skew and half-width of the search, from the caller
     seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
+    relax: int = 1
 
     @property
     def arc(self):
@@ -49,7 +50,7 @@ class ReleaseJob:
 
     @property
     def relaxed(self):
-        return relaxed_skew(self.clk_slew, self.reset_slew)
+        return self.relax * relaxed_skew(self.clk_slew, self.reset_slew)
 
 
 @dataclass
