@@ -27,10 +27,11 @@ class PulseJob:
     seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
     pin: str = CLOCK
+    relax: int = 1
 
     @property
     def relaxed(self):
-        return relaxed_skew(self.clk_slew, self.data_slew)
+        return self.relax * relaxed_skew(self.clk_slew, self.data_slew)
 
 
 @dataclass
@@ -311,13 +312,25 @@ def reset_pulse_widths(target, index=None, workers=None, progress=True, pushout=
     """narrowest RESET_B low pulse at each RESET_B slew and side state, written in the
     form of the CLK pulse widths; clk_slew holds the RESET_B slew and arc the cleared Q
     edge"""
+    from .relax import search_relaxed
+
     index = list(index or pulse_index(target.cell, RESET))
     decks = reset_pulse_decks(target, index, pushout=pushout, chain=chain, seeding=seeding)
-    results = run_many([target.job(deck) for deck, *_ in decks], workers=workers,
-                       progress=progress)
+
+    def run(rendered):
+        return run_many([target.job(deck) for deck in rendered], workers=workers,
+                        progress=progress)
+
+    def collect(entry, result, job):
+        return pulse_point(result.figures, job)
+
+    def describe(entry, job):
+        return f"{job.name}, {RESET} low pulse at {job.clk_slew} ns, {entry[0].title}"
+
     points = []
-    for (deck, jobs, state), result in zip(decks, results):
-        for job in jobs:
-            record = pulse_record(pulse_point(result.figures, job), RESET, result.key)
-            points.append({**record, "state": [list(item) for item in state]})
+    for outcome in search_relaxed(decks, collect, run, describe=describe):
+        record = pulse_record(outcome.point, RESET, outcome.result.key)
+        points.append({**record, "transients": outcome.transients,
+                       "state": [list(item) for item in outcome.entry[2]],
+                       **outcome.fields()})
     return write_results(target, tag, {"pushout": pushout, "index": index, "points": points})

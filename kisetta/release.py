@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
 from .common import FlowError, release_index, write_results
-from .contour import (Search, SearchError, _figure, _search, ended_searches, job_transients,
-                      references)
+from .contour import Search, SearchError, _figure, _search, ended_searches, references
 from .deck import (INIT_GAP, INIT_HIGH, INIT_RAMP, NEIGHBOUR_WIDTH, RAMP_SHARE, TSTEP,
                    ConstraintDeck, DeckError, ramp, relaxed_skew, render)
 from .ngspice import run_many
@@ -40,6 +39,7 @@ class ReleaseJob:
     # predicted skew and half-width of the search, from the caller
     seeds: dict = field(default_factory=dict)
     searches: list = field(default_factory=list)
+    relax: int = 1
 
     @property
     def arc(self):
@@ -52,7 +52,7 @@ class ReleaseJob:
 
     @property
     def relaxed(self):
-        return relaxed_skew(self.clk_slew, self.reset_slew)
+        return self.relax * relaxed_skew(self.clk_slew, self.reset_slew)
 
 
 @dataclass
@@ -395,38 +395,48 @@ def release_decks(target, pairs=None, chain=True, seeding=None, widths=None,
 def release_constraints(target, pairs=None, workers=None, progress=True, tag="release",
                         chain=True, strict=True, seeding=None, widths=None,
                         histories=HISTORIES):
-    """recovery and removal of RESET_B at each slew pair after every history; with
-    strict false a point that fails its own checks is listed as a miss and the others
-    are kept"""
+    """recovery and removal of RESET_B at each slew pair after every history, each point
+    whose reference delay moves with the relaxed skew run again at a doubled one (DR-29);
+    with strict false a point that fails its own checks is listed as a miss and the
+    others are kept"""
+    from .relax import search_relaxed
+
     decks = release_decks(target, pairs, chain=chain, seeding=seeding, widths=widths,
                           histories=histories)
-    results = run_many([target.job(deck) for deck, _ in decks], workers=workers,
-                       progress=progress)
+
+    def run(rendered):
+        return run_many([target.job(deck) for deck in rendered], workers=workers,
+                        progress=progress)
+
+    def collect(entry, result, job):
+        return release_point(result.figures, job)
+
+    def describe(entry, job):
+        return (f"{job.name}, {job.kind} after the {job.history} reset at CLK "
+                f"{job.clk_slew} ns, RESET_B {job.reset_slew} ns")
+
+    outcomes = search_relaxed(decks, collect, run, strict=strict, describe=describe)
     pushout = decks[-1][0].pushout
     points, failed = [], []
-    for (_, group), result in zip(decks, results):
-        for job in group:
-            try:
-                point = release_point(result.figures, job)
-            except SearchError as error:
-                if strict:
-                    raise
-                failed.append({"kind": job.kind, "history": job.history,
-                               "clk_slew": job.clk_slew, "reset_slew": job.reset_slew,
-                               "error": str(error),
-                               "brackets": ended_searches(result.figures, job.name,
-                                                          job.searches),
-                               "transients": job_transients(result.figures, job.name),
-                               "deck": result.key})
-                continue
-            points.append({"job": point.job, "kind": point.kind, "history": point.history,
-                           "clk_slew": point.clk_slew,
-                           "reset_slew": point.reset_slew, "value": point.value,
-                           "reference": point.reference,
-                           "reference_doubled": point.reference_doubled,
-                           "brackets": {"skew": [point.search.failing, point.search.passing,
-                                                 point.search.misses, point.search.steps]},
-                           "transients": point.transients, "deck": result.key,
-                           **({"mpw": job.mpw} if job.history == "shortest" else {})})
+    for outcome in outcomes:
+        job, result, point = outcome.job, outcome.result, outcome.point
+        if outcome.error is not None:
+            failed.append({"kind": job.kind, "history": job.history,
+                           "clk_slew": job.clk_slew, "reset_slew": job.reset_slew,
+                           "error": str(outcome.error),
+                           "brackets": ended_searches(result.figures, job.name, job.searches),
+                           "transients": outcome.transients, "deck": result.key,
+                           **outcome.fields()})
+            continue
+        points.append({"job": point.job, "kind": point.kind, "history": point.history,
+                       "clk_slew": point.clk_slew,
+                       "reset_slew": point.reset_slew, "value": point.value,
+                       "reference": point.reference,
+                       "reference_doubled": point.reference_doubled,
+                       "brackets": {"skew": [point.search.failing, point.search.passing,
+                                             point.search.misses, point.search.steps]},
+                       "transients": outcome.transients, "deck": result.key,
+                       **({"mpw": job.mpw} if job.history == "shortest" else {}),
+                       **outcome.fields()})
     return write_results(target, tag, {"pushout": pushout, "points": points,
                                        "failed": failed})
