@@ -206,14 +206,12 @@ def rebuilt_tolerance(value):
     return max(REBUILT_FRACTION * abs(value), REBUILT_FLOOR)
 
 
-def knee_against_library(points, cell_results, reference=None, notes=None, arc=None):
+def knee_against_library(points, cell_results, reference=None, arc=None):
     """rerun knees against the committed library and the arc's reference delay table
 
     reference maps each D pulse to the delay group's timing_type, related pin and
     table that its reference delay is compared with (the CLK to Q tables unless
-    given). Where the related slew is not on that table's grid, the delay is not
-    compared and a line is added to notes. Returns a list of failure messages; an
-    empty list means the knees agree.
+    given). Returns a list of failure messages; an empty list means the knees agree.
     """
     reference = reference or CLOCK_TO_Q
     failures = []
@@ -235,12 +233,7 @@ def knee_against_library(points, cell_results, reference=None, notes=None, arc=N
                                 f"{pin} {data} ns: rerun {measured * 1e12:.2f} ps, library "
                                 f"{value * 1e12:.2f} ps")
         timing_type, related, sense = reference[point["arc"]]
-        delay = _reference_delay(cell_results, timing_type, related, sense, clk)
-        if delay is None:
-            if notes is not None:
-                notes.append(f"{label}{pin} {point['arc']} pulse reference delay not compared: {related} "
-                             f"slew {clk} ns is not on the {timing_type} {sense} grid")
-            continue
+        delay = reference_delay(cell_results, timing_type, related, sense, clk)
         if abs(point["reference"] - delay) > rebuilt_tolerance(delay):
             failures.append(f"{label}{pin} {point['arc']} pulse reference delay {point['reference'] * 1e12:.2f} ps "
                             f"differs from {sense} {delay * 1e12:.2f} ps at CLK {clk} ns")
@@ -263,21 +256,17 @@ def _compare(failures, what, measured, value):
         failures.append(f"{what}: rerun {measured * 1e12:.2f} ps, library {value * 1e12:.2f} ps")
 
 
-def _compare_reference(failures, notes, cell_results, reference, what, measured, slew):
+def _compare_reference(failures, cell_results, reference, what, measured, slew):
     timing_type, related, sense = reference
-    delay = _reference_delay(cell_results, timing_type, related, sense, slew)
-    if delay is None:
-        notes.append(f"{what} reference delay not compared: {related} slew {slew} ns is not on "
-                     f"the {timing_type} {sense} grid")
-        return
+    delay = reference_delay(cell_results, timing_type, related, sense, slew)
     if abs(measured - delay) > rebuilt_tolerance(delay):
         failures.append(f"{what} reference delay {measured * 1e12:.2f} ps differs from "
                         f"{sense} {delay * 1e12:.2f} ps at {related} {slew} ns")
 
 
-def release_against_library(points, cell_results, reference, notes):
-    """rerun recovery and removal against the library's rise_constraint tables; the
-    recovery reference is compared with its delay table where the grid has the slew"""
+def release_against_library(points, cell_results, reference):
+    """rerun recovery and removal against the library's rise_constraint tables, and the
+    recovery reference against its delay table"""
     failures = []
     for (kind, clk, reset), measured in sorted(_largest_release(points).items()):
         group = _group(cell_results, "RESET_B", f"{kind}_rising")
@@ -287,12 +276,12 @@ def release_against_library(points, cell_results, reference, notes):
         clk, reset = point["clk_slew"], point["reset_slew"]
         what = f"{point['kind']} at CLK {clk} ns, RESET_B {reset} ns"
         if point["kind"] == "recovery":
-            _compare_reference(failures, notes, cell_results, reference["rise"], what,
+            _compare_reference(failures, cell_results, reference["rise"], what,
                                point["reference"], clk)
     return failures
 
 
-def pulses_against_library(points, cell_results, pin, reference, notes):
+def pulses_against_library(points, cell_results, pin, reference):
     """rerun pulse widths of pin against its min_pulse_width tables: each written width is
     the larger over the output edges searched"""
     group = _group(cell_results, pin, "min_pulse_width")
@@ -312,7 +301,7 @@ def pulses_against_library(points, cell_results, pin, reference, notes):
         value = group[sense][0][index.index(round(slew, 9))] * 1e-9
         _compare(failures, f"{pin} {pulse} pulse at {slew} ns", measured, value)
     for point in points:
-        _compare_reference(failures, notes, cell_results, reference[point["arc"]],
+        _compare_reference(failures, cell_results, reference[point["arc"]],
                            f"{pin} {point['pulse']} pulse, Q {point['arc']}", point["reference"],
                            point["clk_slew"])
     return failures
@@ -352,8 +341,10 @@ def _at(group, sense, clk, data):
     return group[sense][row][column]
 
 
-def _reference_delay(cell_results, timing_type, related, sense, slew):
-    """the table entry at the related slew and the first load, or None off its grid"""
+def reference_delay(cell_results, timing_type, related, sense, slew):
+    """the delay table read at the related slew and the first load (0.0005 pF), in
+    seconds; between index points it is a straight line along the slew axis, as
+    OpenSTA reads the table there"""
     groups = [group for group in cell_results["timing"]
               if group["timing_type"] == timing_type and group["related_pin"] == related]
     if len(groups) != 1:
@@ -361,9 +352,25 @@ def _reference_delay(cell_results, timing_type, related, sense, slew):
     (group,) = groups
     if sense not in group:
         raise CheckFailed(f"the {timing_type} group from {related} has no {sense} table")
-    rows = [round(x, 9) for x in group["index_1"]]
-    if round(slew, 9) not in rows:
-        return None
     if round(group["index_2"][0], 9) != 0.0005:
         raise CheckFailed("the first load of the delay table is not 0.0005 pF")
-    return group[sense][rows.index(round(slew, 9))][0] * 1e-9
+    slews = [round(x, 9) for x in group["index_1"]]
+    column = [row[0] for row in group[sense]]
+    if len(column) != len(slews):
+        raise CheckFailed(f"the {timing_type} {sense} table from {related} has {len(column)} "
+                          f"rows for {len(slews)} slews")
+    if any(b <= a for a, b in zip(slews, slews[1:])):
+        raise CheckFailed(f"the {timing_type} slews from {related} do not ascend: "
+                          f"{group['index_1']}")
+
+    # OpenSTA extrapolates past the ends of the axis, which reads no entry of the
+    # table, so a slew there stops the check
+    slew = round(slew, 9)
+    if not slews[0] <= slew <= slews[-1]:
+        raise CheckFailed(f"{related} slew {slew} ns is outside the {timing_type} {sense} "
+                          f"table ({slews[0]} to {slews[-1]} ns)")
+    if slew in slews:
+        return column[slews.index(slew)] * 1e-9
+    high = next(k for k, x in enumerate(slews) if x > slew)
+    fraction = (slew - slews[high - 1]) / (slews[high] - slews[high - 1])
+    return (column[high - 1] + fraction * (column[high] - column[high - 1])) * 1e-9

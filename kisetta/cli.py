@@ -400,7 +400,7 @@ def _pulse_check(cell, args):
     print(f"the written pulse widths at CLK {CLK_SLEW} ns pass and fail 1 ps short")
 
 
-def _other_arcs_against_library(target, args, results, notes):
+def _other_arcs_against_library(target, args, results):
     """recovery, removal and pulse widths rerun at the slews of the given pairs, after
     the library's axes are compared with the cell's grids"""
     from .checks import (CLOCK_TO_Q, axes_against_cell, pulses_against_library,
@@ -415,7 +415,7 @@ def _other_arcs_against_library(target, args, results, notes):
     out = flow.pulse_widths(target, index=slews, workers=1, tag="pulse_knees", chain=False,
                             progress=False, seeding=seeding)
     pulse_points = common.read_json(out)["points"]
-    failures += pulses_against_library(pulse_points, results, facts.clock, CLOCK_TO_Q, notes)
+    failures += pulses_against_library(pulse_points, results, facts.clock, CLOCK_TO_Q)
     for point in pulse_points:
         print(f"{facts.clock} {point['pulse']} pulse, D {point['arc']} at {point['clk_slew']} ns: "
               f"{point['width'] * 1e12:.2f} ps")
@@ -424,7 +424,7 @@ def _other_arcs_against_library(target, args, results, notes):
                                   chain=False, progress=False, seeding=seeding)
         release_points = common.read_json(out)["points"]
         failures += release_against_library(release_points, results,
-                                            facts.arc("recovery").reference, notes)
+                                            facts.arc("recovery").reference)
         for point in release_points:
             print(f"{point['kind']} at CLK {point['clk_slew']} ns, RESET_B "
                   f"{point['reset_slew']} ns: {point['value'] * 1e12:.2f} ps")
@@ -434,7 +434,7 @@ def _other_arcs_against_library(target, args, results, notes):
                                  chain=False, progress=False, seeding=seeding)
         reset_points = common.read_json(out)["points"]
         failures += pulses_against_library(reset_points, results, "RESET_B",
-                                           {"fall": ("clear", "RESET_B", "cell_fall")}, notes)
+                                           {"fall": ("clear", "RESET_B", "cell_fall")})
         for point in reset_points:
             print(f"RESET_B low pulse at {point['clk_slew']} ns: {point['width'] * 1e12:.2f} ps")
     return failures
@@ -471,10 +471,9 @@ def command_knees(args):
                       f"hold {point['knee_hold'] * 1e12:.2f} ps, "
                       f"reference {point['reference'] * 1e12:.2f} ps")
         largest = flow.largest_over_states(points, arc.name)
-        failures += knee_against_library(largest, results, reference=arc.reference,
-                                         notes=notes, arc=arc)
+        failures += knee_against_library(largest, results, reference=arc.reference, arc=arc)
     if args.all_arcs:
-        failures += _other_arcs_against_library(target, args, results, notes)
+        failures += _other_arcs_against_library(target, args, results)
     for note in notes:
         print(note)
     if failures:

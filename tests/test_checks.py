@@ -287,8 +287,11 @@ def test_pair_off_the_grid(clk, data, message):
         knee_against_library([point], library())
 
 
-def test_reference_off_the_delay_grid_is_noted():
-    # CLK 0.5 ns is a constraint grid point that the delay grid lacks
+@pytest.mark.parametrize("reference, ok", [(391.82, True), (380.0, False), (400.0, False)])
+def test_reference_between_delay_slews(reference, ok):
+    # CLK 0.5 ns is a constraint grid point that the delay grid lacks, so the
+    # cell_rise entries 380 ps at 0.282 ns and 400 ps at 0.651 ns are read at
+    # 0.590786 of the interval, 391.82 ps
     point = rerun("rise", 0.01, 0.5)
     setup = library()["timing"][1]
     point["clk_slew"] = 0.5
@@ -296,10 +299,12 @@ def test_reference_off_the_delay_grid_is_noted():
     column = setup["index_2"].index(0.5)
     point["knee_setup"] = setup["rise_constraint"][row][column] * 1e-9
     point["knee_hold"] = library()["timing"][2]["fall_constraint"][row][column] * 1e-9
-    notes = []
-    assert knee_against_library([point], library(), notes=notes) == []
-    assert notes == ["D rise pulse reference delay not compared: CLK slew 0.5 ns is not on the "
-                     "rising_edge cell_rise grid"]
+    point["reference"] = reference * PS
+    failures = knee_against_library([point], library())
+    assert (failures == []) is ok
+    if not ok:
+        assert failures == [f"D rise pulse reference delay {reference:.2f} ps differs from "
+                            f"cell_rise 391.82 ps at CLK 0.5 ns"]
 
 
 def test_reference_table_from_the_arc():
@@ -424,29 +429,30 @@ def release_rerun(kind, value, reference=0.36e-9, clk=1.5, reset=0.5):
                                        (-0.29701, True), (-0.29699, False)])
 def test_release_rerun_tolerance(value, ok):
     # the recovery entry at CLK 1.5 ns, RESET_B 0.5 ns is -0.3 ns, so 1 % is 3 ps
-    notes = []
     failures = release_against_library([release_rerun("recovery", value)], other_library(),
-                                       RESET_REFERENCE, notes)
+                                       RESET_REFERENCE)
     assert (failures == []) is ok
-    assert notes == []
 
 
-def test_release_rerun_reads_each_arc_and_notes_the_delay_grid():
-    notes = []
+def test_release_rerun_reads_each_arc_and_the_delay_between_slews():
+    # cell_rise at CLK 0.5 ns, between 340 and 350 ps, is 345.91 ps
     points = [release_rerun("removal", 0.47, clk=0.5, reset=0.5),
-              release_rerun("recovery", -0.2, clk=0.5, reset=0.5)]
-    assert release_against_library(points, other_library(), RESET_REFERENCE, notes) == []
-    assert notes == ["recovery at CLK 0.5 ns, RESET_B 0.5 ns reference delay not compared: "
-                     "CLK slew 0.5 ns is not on the rising_edge cell_rise grid"]
+              release_rerun("recovery", -0.2, reference=345.91 * PS, clk=0.5, reset=0.5)]
+    assert release_against_library(points, other_library(), RESET_REFERENCE) == []
     points[0]["value"] = -0.2e-9
-    failures = release_against_library(points, other_library(), RESET_REFERENCE, [])
+    failures = release_against_library(points, other_library(), RESET_REFERENCE)
     assert len(failures) == 1 and failures[0].startswith("removal at CLK 0.5 ns")
+    points[0]["value"] = 0.47e-9
+    points[1]["reference"] = 0.36e-9
+    assert release_against_library(points, other_library(), RESET_REFERENCE) == [
+        "recovery at CLK 0.5 ns, RESET_B 0.5 ns reference delay 360.00 ps differs from "
+        "cell_rise 345.91 ps at CLK 0.5 ns"]
 
 
 def test_release_rerun_reference():
     points = [release_rerun("recovery", -0.3, reference=0.40e-9)]
     # the cell_rise entry at CLK 1.5 ns and the first load is 0.36 ns
-    failures = release_against_library(points, other_library(), RESET_REFERENCE, [])
+    failures = release_against_library(points, other_library(), RESET_REFERENCE)
     assert failures == ["recovery at CLK 1.5 ns, RESET_B 0.5 ns reference delay 400.00 ps "
                         "differs from cell_rise 360.00 ps at CLK 1.5 ns"]
 
@@ -459,36 +465,152 @@ def pulse_rerun(pulse, arc, width, slew=1.5, reference=0.36e-9):
 @pytest.mark.parametrize("rise, fall", [(1390.0, 1300.0), (1300.0, 1390.0)])
 def test_pulse_rerun_takes_the_larger_edge(rise, fall):
     points = [pulse_rerun("high", "rise", rise), pulse_rerun("high", "fall", fall, reference=0.41e-9)]
-    assert pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q, []) == []
+    assert pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q) == []
     points[0]["width"] = points[1]["width"] = 1300e-12
-    failures = pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q, [])
+    failures = pulses_against_library(points, other_library(), "CLK", CLOCK_TO_Q)
     assert failures == ["CLK high pulse at 1.5 ns: rerun 1300.00 ps, library 1390.00 ps"]
 
 
 def test_reset_pulse_rerun_and_its_reference():
-    notes = []
-    points = [pulse_rerun("low", "fall", 764.0, slew=0.5, reference=0.7e-9)]
+    # RESET_B 0.5 ns is not a clear slew: cell_fall reads 445.91 ps between 440 and 450 ps
     reference = {"fall": ("clear", "RESET_B", "cell_fall")}
-    assert pulses_against_library(points, other_library(), "RESET_B", reference, notes) == []
-    assert notes == ["RESET_B low pulse, Q fall reference delay not compared: RESET_B slew 0.5 ns "
-                     "is not on the clear cell_fall grid"]
+    points = [pulse_rerun("low", "fall", 764.0, slew=0.5, reference=445.91 * PS)]
+    assert pulses_against_library(points, other_library(), "RESET_B", reference) == []
+    points[0]["reference"] = 0.7e-9
+    assert pulses_against_library(points, other_library(), "RESET_B", reference) == [
+        "RESET_B low pulse, Q fall reference delay 700.00 ps differs from cell_fall 445.91 ps "
+        "at RESET_B 0.5 ns"]
     points = [pulse_rerun("low", "fall", 1857.0, slew=1.5, reference=0.46e-9)]
-    assert pulses_against_library(points, other_library(), "RESET_B", reference, []) == []
+    assert pulses_against_library(points, other_library(), "RESET_B", reference) == []
     points[0]["reference"] = 0.5e-9
-    assert len(pulses_against_library(points, other_library(), "RESET_B", reference, [])) == 1
+    assert len(pulses_against_library(points, other_library(), "RESET_B", reference)) == 1
 
 
 def test_pulse_rerun_refusals():
     with pytest.raises(CheckFailed, match="RESET_B slew 0.3 ns is not an index point"):
         pulses_against_library([pulse_rerun("low", "fall", 600.0, slew=0.3)], other_library(),
-                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")}, [])
+                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")})
     with pytest.raises(CheckFailed, match="has no rise_constraint"):
         pulses_against_library([pulse_rerun("high", "fall", 600.0)], other_library(),
-                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")}, [])
+                               "RESET_B", {"fall": ("clear", "RESET_B", "cell_fall")})
     library = other_library()
     library["timing"] = library["timing"][:-1]
     with pytest.raises(CheckFailed, match="0 min_pulse_width groups on RESET_B"):
-        pulses_against_library([], library, "RESET_B", {}, [])
+        pulses_against_library([], library, "RESET_B", {})
+
+
+# the reference delay read from the written table
+
+from kisetta.checks import rebuilt_tolerance, reference_delay  # noqa: E402
+
+CLEAR = {"fall": ("clear", "RESET_B", "cell_fall")}
+CLEAR_COLUMN = [0.2, 0.23, 0.35, 0.71]
+
+
+def clear_library(column=CLEAR_COLUMN):
+    """a clear group whose entries all differ, with a RESET_B pulse group at 0.2 and
+    1.25 ns"""
+    table = [[value + 0.1 * j + 0.004 * i * j for j in range(3)]
+             for i, value in enumerate(column)]
+    return {"timing": [
+        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+         "index_1": [0.01, 0.1, 0.5, 1.5], "index_2": [0.0005, 0.005, 0.05],
+         "cell_fall": table},
+        {"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+         "index_1": [0.2, 1.25], "fall_constraint": [[0.6, 1.4]]},
+    ]}
+
+
+def read_clear(library, slew):
+    return reference_delay(library, "clear", "RESET_B", "cell_fall", slew)
+
+
+# 0.055 ns is half of the first interval, 0.2 ns a quarter of 0.1 to 0.5 ns and
+# 1.25 ns three quarters of the last interval
+@pytest.mark.parametrize("slew, delay", [(0.01, 200.0), (0.1, 230.0), (0.5, 350.0),
+                                         (1.5, 710.0), (0.055, 215.0), (0.2, 260.0),
+                                         (1.25, 620.0)])
+def test_reference_delay_along_the_slew_axis(slew, delay):
+    assert read_clear(clear_library(), slew) == pytest.approx(delay * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [0.0099, 1.5001])
+def test_reference_delay_outside_the_table_fails(slew):
+    with pytest.raises(CheckFailed, match=rf"RESET_B slew {slew} ns is outside the clear "
+                                          rf"cell_fall table \(0.01 to 1.5 ns\)"):
+        read_clear(clear_library(), slew)
+
+
+def garbled(change):
+    library = clear_library()
+    change(library["timing"][0], library)
+    return library
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda group, library: group.pop("cell_fall"), "the clear group from RESET_B has no cell_fall"),
+    (lambda group, library: library["timing"].pop(0), "the library has 0 clear groups from RESET_B"),
+    (lambda group, library: library["timing"].append(dict(group)), "has 2 clear groups"),
+    (lambda group, library: group["cell_fall"].pop(), "cell_fall table from RESET_B has 3 rows for 4"),
+    (lambda group, library: group["cell_fall"].append([0.8, 0.9, 1.0]),
+     "cell_fall table from RESET_B has 5 rows for 4"),
+    (lambda group, library: group["index_1"].reverse(), "slews from RESET_B do not ascend"),
+    (lambda group, library: group["index_2"].pop(0), "first load of the delay table is not 0.0005"),
+])
+def test_reference_delay_missing_or_garbled_table_fails(change, message):
+    with pytest.raises(CheckFailed, match=message):
+        read_clear(garbled(change), 0.2)
+
+
+# read at 0.2 ns the table gives 260 ps (1 % is 2.6 ps), at 1.25 ns 620 ps (6.2 ps),
+# and a table ten times faster gives 26 ps at 0.2 ns, where the 0.5 ps floor holds
+@pytest.mark.parametrize("scale, slew, delay, margin", [(1.0, 0.2, 260.0, 2.6),
+                                                        (1.0, 1.25, 620.0, 6.2),
+                                                        (0.1, 0.2, 26.0, 0.5)])
+@pytest.mark.parametrize("excess, ok", [(-0.01, True), (0.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_interpolated_reference_against_the_tolerance(scale, slew, delay, margin, excess, ok,
+                                                      sign):
+    library = clear_library([value * scale for value in CLEAR_COLUMN])
+    width = {0.2: 600.0, 1.25: 1400.0}[slew]
+    measured = delay + sign * (margin + excess)
+    point = pulse_rerun("low", "fall", width, slew=slew, reference=measured * PS)
+    failures = pulses_against_library([point], library, "RESET_B", CLEAR)
+    assert (failures == []) is ok
+    if not ok:
+        assert failures == [f"RESET_B low pulse, Q fall reference delay {measured:.2f} ps "
+                            f"differs from cell_fall {delay:.2f} ps at RESET_B {slew} ns"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_exactly_at_the_tolerance_passes(sign):
+    # 317 ps is an entry whose 1 % is represented exactly on both sides
+    library = clear_library([0.2, 0.317, 0.35, 0.71])
+    delay = 0.317 * 1e-9
+    measured = delay + sign * rebuilt_tolerance(delay)
+    assert abs(measured - delay) == rebuilt_tolerance(delay)
+    library["timing"][1]["index_1"] = [0.1]
+    library["timing"][1]["fall_constraint"] = [[0.6]]
+    point = pulse_rerun("low", "fall", 600.0, slew=0.1, reference=measured)
+    assert pulses_against_library([point], library, "RESET_B", CLEAR) == []
+
+
+# the CLK pulses' reference delays against CLK to Q at the first load: at CLK 1.5 ns
+# the entries 360 ps (cell_rise) and 410 ps (cell_fall), at 0.5 ns the readings
+# 345.9085 and 395.9085 ps between DELAY_GRID's 0.282311 and 0.650743 ns
+@pytest.mark.parametrize("arc, slew, delay", [("rise", 1.5, 360.0), ("fall", 1.5, 410.0),
+                                              ("rise", 0.5, 345.9085), ("fall", 0.5, 395.9085)])
+@pytest.mark.parametrize("fraction, ok", [(0.0099, True), (0.0101, False), (-0.0099, True),
+                                          (-0.0101, False)])
+def test_clock_pulse_reference_against_clock_to_q(arc, slew, delay, fraction, ok):
+    width = {1.5: 1390.0, 0.5: 510.0}[slew]
+    measured = delay * (1 + fraction)
+    point = pulse_rerun("high", arc, width, slew=slew, reference=measured * PS)
+    failures = pulses_against_library([point], other_library(), "CLK", CLOCK_TO_Q)
+    assert (failures == []) is ok
+    if not ok:
+        assert failures == [f"CLK high pulse, Q {arc} reference delay {measured:.2f} ps differs "
+                            f"from cell_{arc} {delay:.2f} ps at CLK {slew} ns"]
 
 
 # off-grid pairs of a cell whose axes differ
