@@ -16,7 +16,8 @@ def _pwl(points):
 
 
 def _edges(vdd, start, rising_times, falling_times, ramp_time, high_first=False):
-    """a piecewise-linear wave with full-swing ramps centred on the given times"""
+    """a piecewise-linear wave with full-swing ramps centred on the given times; with
+    no edges, one point that ngspice holds as a constant level"""
     events = [(t, 1) for t in rising_times] + [(t, 0) for t in falling_times]
     events.sort()
     level = vdd if high_first else 0.0
@@ -26,8 +27,12 @@ def _edges(vdd, start, rising_times, falling_times, ramp_time, high_first=False)
         points.append((time - ramp_time / 2, level))
         points.append((time + ramp_time / 2, target))
         level = target
-    if points[1][0] <= start:
-        raise DeckError("the first edge of a stimulus starts before time zero")
+
+    # a ramp from time zero puts two points of the wave at 0 s, where ngspice only
+    # warns of non-increasing PWL times and the log check lets that through
+    if len(points) > 1 and points[1][0] <= start:
+        raise DeckError(f"the first edge of a stimulus starts at {points[1][0]:.3e} s, not "
+                        f"after {start:.3e} s")
     return points
 
 

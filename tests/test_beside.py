@@ -140,6 +140,33 @@ def test_decision_needs_tables_apart(gap, passes):
         assert "closer than the 0.5 ps tolerance" in failures[0]
 
 
+# a hold of 2 ps, where a shift of 0.5 ps is exact in floating point
+EXACT = dict(HIGH, hold_fall=0.002)
+
+
+@pytest.mark.parametrize("offset", [0.5 * PS, -0.5 * PS])
+def test_decision_tolerance_is_inclusive(offset):
+    figure = EXACT["hold_fall"] + offset
+    assert abs(figure - EXACT["hold_fall"]) == stacheck.BESIDE_TOLERANCE
+    rows, failures = beside_decision(runs(dict(EXACT, hold_fall=figure), LOW),
+                                     {"kisetta": EXACT, "kit": LOW})
+    assert failures == []
+    assert [row["used"] for row in rows if row["value"] == "hold_fall"] == ["kisetta", "kit"]
+
+
+def test_tables_exactly_the_tolerance_apart():
+    # the tables pass as apart, but a figure on one of them then matches both
+    close = dict(LOW, hold_fall=EXACT["hold_fall"] - 0.5 * PS)
+    assert EXACT["hold_fall"] - close["hold_fall"] == stacheck.BESIDE_TOLERANCE
+    _, failures = beside_decision(runs(EXACT, close), {"kisetta": EXACT, "kit": close})
+    assert not any("closer than" in failure for failure in failures)
+    assert failures == [f"{order}: OpenSTA gave hold_fall {figure:.6f} ns, which matches both "
+                        f"tables, not {table}"
+                        for order, figure, table in (
+                            ("kit, then Kisetta", 0.002, "Kisetta's table"),
+                            ("Kisetta, then kit", 0.0015, "the kit's table"))]
+
+
 # library tables
 
 def test_kisetta_values_at_grid_point_only():

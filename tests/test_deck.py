@@ -8,7 +8,7 @@ from kisetta import deck as decks
 from kisetta.cells import DelayArc
 from kisetta.deck import ConstraintDeck, DeckError, DeckTemplate, Job, relaxed_skew, render, template
 from kisetta.ngspice import run_deck
-from kisetta.tables import DelayDeck
+from kisetta.tables import DelayDeck, _edges, _pwl
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 NETLIST = f"/nonexistent/{CELL}.spice"
@@ -610,6 +610,57 @@ def test_template_missing_file():
 def test_template_keeps_nutmeg_values():
     text = DeckTemplate('echo "%{name} = $&x at 100%%"').substitute(name="s")
     assert text == 'echo "s = $&x at 100%"'
+
+
+# stimulus edges
+
+def test_edges_centre_each_ramp_on_its_time():
+    points = _edges(1.8, 0.0, [2e-9], [4e-9], 1e-9)
+    assert [level for _, level in points] == [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert [time for time, _ in points] == pytest.approx([0.0, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9])
+
+
+# a ramp from exactly zero would give the wave two points at time 0
+@pytest.mark.parametrize("rises, falls, high_first", [([0.5e-9], [], False), ([0.4e-9], [], False),
+                                                      ([], [0.5e-9], True)])
+def test_edges_refuse_a_ramp_from_time_zero_or_before(rises, falls, high_first):
+    with pytest.raises(DeckError, match=r"first edge of a stimulus starts at .* s, not after "
+                                        r"0\.000e\+00 s"):
+        _edges(1.8, 0.0, rises, falls, 1e-9, high_first=high_first)
+
+
+def test_edges_take_a_ramp_just_after_time_zero():
+    points = _edges(1.8, 0.0, [0.501e-9], [], 1e-9)
+    assert [level for _, level in points] == [0.0, 0.0, 1.8]
+    assert points[1][0] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("high_first, level", [(False, 0.0), (True, 1.8)])
+def test_edges_without_an_edge_hold_one_level(high_first, level):
+    assert _edges(1.8, 0.0, [], [], 1e-9, high_first=high_first) == [(0.0, level)]
+
+
+def test_one_point_wave_holds_its_level_in_ngspice(tmp_path):
+    wave = _pwl(_edges(1.8, 0.0, [], [], 1e-9, high_first=True))
+    bench = "\n".join([
+        "* one-point wave", "va a 0 pwl(0 0 1n 0)", "ra a 0 1k", ".control", "set noaskquit",
+        f"alter @va[pwl] = [ {wave} ]", "tran 10p 5n", "meas tran v_start find v(a) at=0",
+        "meas tran v_end find v(a) at=5n", 'echo "v_start = $&v_start"',
+        'echo "v_end = $&v_end"', 'echo "kisetta_done"', ".endc", ".end", ""])
+    result = run_deck(bench, tmp_path, use_cache=False, required=["v_start", "v_end"])
+    assert result.get("v_start") == result.get("v_end") == 1.8
+    assert "warning" not in result.log.lower()
+
+
+def test_output_rise_loads_d_low_with_a_constant_wave(monkeypatch):
+    # a clear arc whose output rises, as a set pin's would, stores Q low first
+    clock = cells.DFRTP_4.delays[0]
+    changed_cell(monkeypatch, delays=(clock, DelayArc("Q", "RESET_B", "clear", "negative_unate",
+                                                      ("cell_rise", "rise_transition"))))
+    lines = run_sections(reset_deck().text(), "clr_")["clr_2_3"]
+    assert pwl(lines, "vd") == [(0.0, 0.0)]
+    # the related pin falls from high, as an active-low set pin would
+    assert [level for _, level in pwl(lines, "vrb")] == [1.8, 1.8, 0.0]
 
 
 # delay deck

@@ -191,6 +191,26 @@ def test_both_edges_passing_short_fail_the_check():
                         "CLK low pulse still passes 1 ps short of its written 235.00 ps"]
 
 
+def test_short_runs_are_the_one_picosecond_that_the_messages_state():
+    # the margin is fixed here by value, not read from the module
+    from kisetta.pulsecheck import verdict_over_states
+    runs = plan(dict(WRITTEN, reset=345e-12), VDD)
+    short = {run.name: run for arc in runs.values() for run in arc if run.name.endswith("_short")}
+    assert sorted(short) == ["high_fall_short", "high_rise_short", "low_fall_short",
+                             "low_rise_short", "reset_fall_short"]
+    for name, run in short.items():
+        written = dict(WRITTEN, reset=345e-12)[run.pulse]
+        assert written - run.width == pytest.approx(1e-12, abs=1e-18), name
+    crossings = midpoints(short["high_rise_short"].clock, 0.9)
+    assert crossings[3] - crossings[2] == pytest.approx(161e-12, abs=1e-18)
+    crossings = midpoints(short["low_fall_short"].clock, 0.9)
+    assert crossings[2] - crossings[1] == pytest.approx(234e-12, abs=1e-18)
+    for failures in (verdict(results(True, True), WRITTEN),
+                     verdict_over_states({(): results(True, True)}, WRITTEN)):
+        assert [failure.split(" still passes ")[1] for failure in failures] == [
+            "1 ps short of its written 162.00 ps", "1 ps short of its written 235.00 ps"]
+
+
 @pytest.mark.parametrize("written_rise, written_fall", [(False, True), (True, False)])
 def test_either_edge_failing_at_the_written_width(written_rise, written_fall):
     failures = verdict(results(False, True, written_rise, written_fall), WRITTEN)
