@@ -1,7 +1,10 @@
 * the search sets e_ts; in a reset pulse deck it is the width of the RESET_B
-* low pulse, whose falling 50% point is the judged edge
+* low pulse, whose falling 50% point is the judged edge; that edge comes a fixed
+* wait after the start, so the reference run at a doubled width moves the rising
+* edge alone (with CLK high and D low a floating master node drifts by about
+* 0.2 ps of clear delay each time the wait doubles)
 let e_pw = e_ts
-let e_tclk = e_t0 + e_rel
+let e_tclk = e_t0 + e_wait
 let e_edge = e_tclk
 let e_r0 = e_tclk - e_rh
 let e_r1 = e_tclk + e_rh

@@ -184,7 +184,8 @@ class ResetPulseDeck(PulseDeck):
         t0 = b1 + self.init_gap
         d0 = b1 + self.init_gap / 2 - INIT_RAMP / 2
         values = {"e_rh": ramp(job.clk_slew) / 2, "e_a0": a0, "e_a1": a1, "e_b0": b0,
-                  "e_b1": b1, "e_t0": t0, "e_rel": job.relaxed, "e_v0": self.vdd,
+                  "e_b1": b1, "e_t0": t0, "e_rel": job.relaxed,
+                  "e_wait": relaxed_skew(job.clk_slew, job.data_slew), "e_v0": self.vdd,
                   "e_half": self.vdd / 2, "e_ck": self.levels["CLK"] * self.vdd,
                   "e_d0": d0, "e_d1": d0 + INIT_RAMP, "e_dv": self.levels["D"] * self.vdd}
         return self._constants(values)

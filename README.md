@@ -24,7 +24,7 @@ kisetta/cells.py holds one table of cell facts, which the deck renderers, the fl
 | Cell | Storage | Constrained arcs (rule) | Held while measured | Pulse widths | Delay arcs | Stored-value net |
 |---|---|---|---|---|---|---|
 | dfxtp_1 | flip-flop, CLK rising | D rise and D fall pulses (capture) | | CLK high and low | CLK to Q rising_edge | a_891_413 |
-| dfrtp_4 | flip-flop, CLK rising, clear "!RESET_B" | D rise and D fall pulses (capture); RESET_B recovery_rising (capture) and removal_rising (block) | RESET_B high for D, CLK to Q and the CLK pulses; D high for recovery, removal and the RESET_B pulse | CLK high and low, RESET_B low | CLK to Q rising_edge, RESET_B to Q clear | a_1108_47 |
+| dfrtp_4 | flip-flop, CLK rising, clear "!RESET_B" | D rise and D fall pulses (capture); RESET_B recovery_rising (capture) and removal_rising (block) | RESET_B high for D, CLK to Q and the CLK pulses; D high for recovery and removal; CLK and D each low and high for the RESET_B pulse and RESET_B to Q | CLK high and low, RESET_B low | CLK to Q rising_edge, RESET_B to Q clear | a_1108_47 |
 | sdfxtp_1 | flip-flop, CLK rising, next_state "(D&!SCE) \| (SCD&SCE)" | D when !SCE, SCD when SCE, SCE when D&!SCD and when !D&SCD, each a rise and a fall pulse (capture) | SCE low for D, SCE high for SCD, D and SCD at the levels of each SCE condition; SCD low and high for D, D low and high for SCD; SCE and SCD low for CLK to Q | CLK high and low | CLK to Q rising_edge | a_1349_413 |
 
 Each constrained arc names the delay group and table that its reference delay is compared with in reruns (CLK to Q for the D pulses, the CLK pulses and recovery; RESET_B to Q for the RESET_B pulse). dfrtp_4's setup and hold are written without `when`, as the kit writes them, so that its groups pair with the kit's when both libraries are read; they are measured with RESET_B high. Its D axis adds 0.125, 0.15 and 0.175 ns to the constraint index and its RESET_B pulse axis adds 0.375, 0.625 and 1.25 ns to the pulse index, because its hold and its RESET_B pulse bend there and the shared indexes missed the off-grid bound (3.49 ps and 5.86 ps).
@@ -91,7 +91,18 @@ The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the 
 
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
-Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of its recovery twin. The block rule's figure is Q's largest distance from 0 V over that window. Each deck first checks that the stored-value net is cleared before the first of the two edges. Both arcs depend on the clock during the reset: recovery is searched after one CLK pulse during the reset and after a clock held low, and the larger is written; removal is searched after a clock held low, which gave it 63 to 135 ps larger than the pulse did at five probed pairs. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high with CLK low, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, on the kit's 7 by 7 grid of RESET_B slew and load.
+Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of the recovery twin of its history. The block rule's figure is Q's largest distance from 0 V over that window. Both arcs depend on the history of the reset, so each is searched after four histories and the larger value is written. Every history starts in operation: a fast CLK pulse with D and RESET_B high stores Q high, and RESET_B then falls at its own slew, because a start in reset leaves the node between the RESET_B nfet and the master's feedback pull-down at 0 V where a falling RESET_B leaves it near -65 mV for microseconds.
+
+| History | Clock between the assertion and the judged edge |
+|---|---|
+| still | low, for as long as the one pulse of the next history takes |
+| pulse | one fast pulse, 0.5 ns high |
+| pulsing | four fast pulses of a 1.03 ns period, the judged edge following as the next |
+| shortest | low; RESET_B is asserted one written RESET_B min_pulse_width before the earlier of its release and the CLK edge |
+
+The shortest reset reads the written width at the job's RESET_B slew, interpolated along the pulse index where the slew lies between its points, from the build's own RESET_B pulse results, or from the seed table in a seeded run, whose widths are those of the committed library. Every run of a release deck stops with an error when the stored-value net is not high as RESET_B starts to fall, when RESET_B is asserted after the clock edge or is above half swing at the clock edge before its release, and, except after the shortest reset, when the stored-value net is not cleared before the first of the judged edges. The RESET_B pulse width is the narrowest RESET_B low pulse, built from two ramps, after which Q, stored high, has crossed 50% within 1.1 RESET_B to Q reference delays and stays within 10% of 0 V to the window end. It is searched, from the same operating start, at every side state that the reset allows (CLK low and high, D low and high, each set after the loading edge), and the widest is written. RESET_B to Q clear is measured from RESET_B's 50% falling point after a clock pulse has stored Q high, at the same four side states, on the kit's 7 by 7 grid of RESET_B slew and load, and each table holds the slowest of the four.
+
+Where doubling the relaxed skew moves a point's reference delay by 0.1 ps or more, the point is run again in a deck of its own at twice and then four times its relaxed skew, and it is given up, with the moves in its error, only when the last doubling still moves it that far (DR-29). A retried record names its first-pass deck and every run, and `kisetta transients` counts the transients of all of them.
 
 ### Seed tables
 
