@@ -174,9 +174,10 @@ def references(figures, job, relaxed="skew"):
     doubled = _figure(figures, f"{job}_ref2")
     if not reference > 0:
         raise SearchError(f"{job}: reference delay {reference} is not positive")
-    if not math.isfinite(doubled):
-        raise SearchError(f"{job}: reference delay {doubled} at the doubled relaxed {relaxed} "
-                          f"is not a number")
+    for value, where in ((reference, "relaxed"), (doubled, "doubled relaxed")):
+        if not math.isfinite(value):
+            raise SearchError(f"{job}: reference delay {value} at the {where} {relaxed} is "
+                              f"not a number")
     moved = abs(doubled - reference)
     if moved >= RELAXED_TOLERANCE:
         raise RelaxedMiss(f"{job}: doubling the relaxed {relaxed} moved the reference delay by "

@@ -111,24 +111,21 @@ def given_up(outcome, describe=_describe):
     return SearchError(f"{describe(outcome.entry, outcome.job)}: the reference delay moved by "
                        f"{moved} and {runs[-1]['moved'] * 1e12:.3f} ps as the relaxed "
                        f"{relaxed} was doubled from {factors} and {runs[-1]['relax']} times "
-                       f"its first value, each at least {RELAXED_TOLERANCE * 1e12:.1f} ps, so the point "
-                       f"is given up")
+                       f"its first value, each at least {RELAXED_TOLERANCE * 1e12:.1f} ps, so "
+                       f"the point is given up")
 
 
 def search_relaxed(entries, collect, run, render=relaxed_deck, strict=True, describe=_describe):
-    """run the first-pass decks, then each job whose reference delay moved by 0.1 ps or
-    more when its relaxed skew doubled again at twice its relax factor, at most twice
+    """run the first-pass decks, then every job whose reference delay moved by 0.1 ps or
+    more when its relaxed skew doubled, again at twice its relax factor, at most twice
     (DR-29); one outcome per job of every entry, in order
 
-    entries: the runner's deck entries, each a tuple that starts with its deck and its jobs
-    collect(entry, result, job): the job's point from a finished deck; it raises RelaxedMiss
-        where the reference moved and SearchError on any other miss
-    run(decks): one result per deck, in order
-    render(entry, jobs): a deck like the entry's holding copies of the jobs at twice their
-        relax factor under the same names, and the copies
-
-    A strict run stops on the first miss, and on a point given up after the last doubling.
-    Otherwise an outcome keeps its error and the others are kept.
+    Each entry is a tuple that starts with its deck and its jobs. collect(entry, result, job)
+    gives the job's point and raises RelaxedMiss where the reference moved; run(decks) gives
+    one result per deck; render(entry, jobs) gives a deck like the entry's that holds copies
+    of the jobs at twice their relax factor under the same names, and the copies. A strict
+    run stops on the first other miss and on a point given up; otherwise an outcome keeps
+    its error.
     """
     results = run([entry[0] for entry in entries])
     if len(results) != len(entries):

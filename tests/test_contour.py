@@ -521,6 +521,15 @@ def test_misses_reach_the_widest_bracket(tmp_path):
     assert run.phases.count(0) == run.figures["s_misses"] + 1
 
 
+def test_misses_reach_the_widest_bracket_at_four_times_the_relaxed_skew(tmp_path):
+    run = run_search(tmp_path, 0.05 * PS, -0.05 * PS, 4 * 2.99e-9,
+                     limits=(4 * HALF, -4 * HALF), max_steps=deck.max_steps(4),
+                     max_misses=deck.max_misses(4))
+    check_converged(run, 4 * 2.99e-9)
+    assert run.figures["s_misses"] <= deck.max_misses(4)
+    assert run.figures["s_steps"] <= deck.max_steps(4)
+
+
 def test_narrower_start_runs_out_of_misses(tmp_path):
     # kisetta.deck refuses a seed this narrow, the deck alone does not
     with pytest.raises(RunError, match=f"never valid after {deck.MAX_MISSES + 1} misses"):
@@ -623,6 +632,31 @@ def test_step_cap_covers_the_worst_case():
     assert deck.WIDEST == 2 * deck.relaxed_skew(deck.MAX_SLEW, deck.MAX_SLEW)
     for slews in [(0.01, 0.01), (1.5, 0.01), (0.01, 1.5), (0.5, 1.5)]:
         assert 2 * deck.relaxed_skew(*slews) <= deck.WIDEST
+
+
+@pytest.mark.parametrize("relax, steps, misses", [(1, 48, 16), (2, 51, 17), (4, 54, 18)])
+def test_caps_cover_the_widest_bracket_at_each_relax_factor(relax, steps, misses):
+    # a retried point's brackets lie inside plus or minus its wider relaxed skew
+    assert deck.max_steps(relax) == steps and deck.max_misses(relax) == misses
+    needed = worst_case_steps(relax * deck.WIDEST)
+    assert deck.max_steps(relax) - 3 <= needed <= deck.max_steps(relax)
+    # a start bracket of 0.1 ps doubled this often spans the widest bracket, and no
+    # fewer doublings do
+    assert deck.MAX_BRACKET * 2 ** misses >= relax * deck.WIDEST
+    assert deck.MAX_BRACKET * 2 ** (misses - 1) < relax * deck.WIDEST
+    assert 2 * Job("j", "rise", deck.MAX_SLEW, deck.MAX_SLEW, relax=relax).relaxed == \
+        pytest.approx(relax * deck.WIDEST)
+
+
+def test_caps_are_rendered_at_the_jobs_relax_factor():
+    for relax, steps, misses in [(1, 48, 16), (4, 54, 18)]:
+        held = ConstraintDeck("sky130_fd_sc_hd__dfxtp_1", "tt", "plain", "x.spice", 1.8, 25,
+                              "tt", "/opt/pdk", "rise", "a_891_413", title="caps")
+        held.add(Job("r00", "rise", 1.5, 1.5, relax=relax))
+        text = held.text()
+        assert f"if b_k ge {steps}\n" in text and f"step cap {steps} reached" in text
+        assert f"if b_misses gt {misses}\n" in text
+        assert f"let b_plim = {3e-9 * relax:.6e}" in text
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -954,6 +988,13 @@ def test_full_contour():
     assert (pytest.approx(relaxed), HA) in found.contour
     assert found.largest_rise == 0
     assert found.knee_excess == 0
+
+
+def test_full_contour_at_four_times_the_relaxed_skew():
+    # the traced asymptote points sit at the relaxed skew that the job ran at
+    found = arc_point(job_figures(full=True), "r00", "rise", 0.01, 0.5, True, relax=4)
+    assert (SA, pytest.approx(4 * 1.3333333e-9)) in found.contour
+    assert (pytest.approx(4 * 1.3333333e-9), HA) in found.contour
 
 
 @pytest.mark.parametrize("excess, accepted", [(0.9, True), (1.1, False)])

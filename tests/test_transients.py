@@ -49,3 +49,18 @@ def test_no_results_fail(results, capsys):
 def test_an_empty_result_file_fails(results, capsys):
     common.write_json(results / "cell.grid.json", {"points": []})
     assert main(["transients"]) == 1
+
+
+def test_a_retried_job_counts_every_deck_it_ran_in(results, capsys):
+    # transients hold every run's count; the brackets are the last run's, so the misses
+    # of the runs before it are added from its runs
+    retried = {**record("c", 12 + 30 + 33, misses=1), "first_deck": "a", "relax": 4,
+               "relaxed_runs": [{"relax": 1, "deck": "a", "transients": 12, "misses": 3},
+                                {"relax": 2, "deck": "b", "transients": 30, "misses": 2},
+                                {"relax": 4, "deck": "c", "transients": 33, "misses": 1}]}
+    common.write_json(results / "cell.kit.json",
+                      {"points": [record("a", 18), retried], "failed": []})
+    assert main(["transients"]) == 0
+    kit = next(line for line in capsys.readouterr().out.splitlines()
+               if "cell.kit.json" in line).split()
+    assert kit[2:] == ["3", "2", "93", "46.5", "6"]
