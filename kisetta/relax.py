@@ -60,12 +60,12 @@ def relaxed_deck(entry, jobs):
     names another of the jobs (a removal's recovery twin) names that one's copy"""
     deck = entry[0]
     copies = [relaxed_copy(job) for job in jobs]
-    moved = {id(job): copy for job, copy in zip(jobs, copies)}
+    copied = {id(job): copy for job, copy in zip(jobs, copies)}
     for copy in copies:
         for item in fields(copy):
             linked = getattr(copy, item.name)
-            if item.name != "neighbour" and id(linked) in moved:
-                setattr(copy, item.name, moved[id(linked)])
+            if item.name != "neighbour" and id(linked) in copied:
+                setattr(copy, item.name, copied[id(linked)])
     fresh = deck.emptied(f"{deck.title}, at {copies[0].relax} times the relaxed skew")
     for copy in copies:
         fresh.add(copy)
