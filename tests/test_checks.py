@@ -332,9 +332,11 @@ def test_delay_table_first_load():
 from kisetta.checks import release_off_grid_errors, reset_pulse_off_grid_errors  # noqa: E402
 
 
-def release_points(recovery=-200e-12, removal=450e-12, pair=(0.3, 0.2)):
-    return [{"kind": "recovery", "clk_slew": pair[0], "reset_slew": pair[1], "value": recovery},
-            {"kind": "removal", "clk_slew": pair[0], "reset_slew": pair[1], "value": removal}]
+def release_points(recovery=-200e-12, removal=450e-12, pair=(0.3, 0.2), history="still"):
+    return [{"kind": "recovery", "history": history, "clk_slew": pair[0], "reset_slew": pair[1],
+             "value": recovery},
+            {"kind": "removal", "history": history, "clk_slew": pair[0], "reset_slew": pair[1],
+             "value": removal}]
 
 
 @pytest.mark.parametrize("shift, passed", [(2.99, True), (3.01, False), (-3.01, False)])
@@ -360,8 +362,39 @@ def test_release_missing_and_garbled():
         release_off_grid_errors(release_points(), [{"recovery_rise": -0.2}], [(0.3, 0.2)])
     with pytest.raises(CheckFailed, match="2 results for 1 pairs"):
         release_off_grid_errors(release_points(), [{}, {}], [(0.3, 0.2)])
-    with pytest.raises(CheckFailed, match="measured twice"):
+    with pytest.raises(CheckFailed, match="after the still reset was measured twice"):
         release_off_grid_errors(release_points() * 2, [{}], [(0.3, 0.2)])
+    points = release_points()
+    del points[1]["history"]
+    with pytest.raises(KeyError, match="history"):
+        release_off_grid_errors(points, [{"recovery_rise": -0.2, "removal_rise": 0.45}],
+                                [(0.3, 0.2)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_direct_value_is_the_largest_history(order):
+    # the shortest reset gives the written recovery and the still clock the written
+    # removal; the others lie 3.5 ps and more below, past the bound
+    points = (release_points(-200e-12, 450e-12, history="still")
+              + release_points(-203.5e-12, 440e-12, history="pulse")
+              + release_points(-210e-12, 446.5e-12, history="pulsing")
+              + release_points(-196.5e-12, 420e-12, history="shortest"))[::order]
+    written = [{"recovery_rise": -0.1965, "removal_rise": 0.45}]
+    rows, worst, ok = release_off_grid_errors(points, written, [(0.3, 0.2)])
+    assert ok
+    assert [(row["kind"], row["direct"]) for row in rows] == [
+        ("recovery", pytest.approx(-196.5e-12)), ("removal", pytest.approx(450e-12))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_pulse_off_grid_takes_the_widest_state(order):
+    points = [{"clk_slew": 0.3, "width": 577.0e-12, "state": [["CLK", 0], ["D", 1]]},
+              {"clk_slew": 0.3, "width": 580.0e-12, "state": [["CLK", 1], ["D", 1]]},
+              {"clk_slew": 0.3, "width": 576.5e-12, "state": [["CLK", 1], ["D", 0]]}][::order]
+    rows, worst, passed = reset_pulse_off_grid_errors(points, [{"low": 0.58}], [0.3])
+    assert rows[0]["direct"] == pytest.approx(580.0e-12) and passed
+    with pytest.raises(CheckFailed, match="measured twice at one side state"):
+        reset_pulse_off_grid_errors(points + points[:1], [{"low": 0.58}], [0.3])
 
 
 def test_reset_pulse_off_grid():
@@ -415,9 +448,23 @@ def other_library():
 RESET_REFERENCE = {"rise": ("rising_edge", "CLK", "cell_rise")}
 
 
-def release_rerun(kind, value, reference=0.36e-9, clk=1.5, reset=0.5):
-    return {"kind": kind, "clk_slew": clk, "reset_slew": reset, "value": value * 1e-9,
-            "reference": reference}
+def release_rerun(kind, value, reference=0.36e-9, clk=1.5, reset=0.5, history="still"):
+    return {"kind": kind, "history": history, "clk_slew": clk, "reset_slew": reset,
+            "value": value * 1e-9, "reference": reference}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_rerun_compares_the_largest_history(order):
+    # the library's -0.3 ns is the larger of two histories; the other alone would fail
+    points = [release_rerun("recovery", -0.3), release_rerun("recovery", -0.31,
+                                                             history="pulse")][::order]
+    assert release_against_library(points, other_library(), RESET_REFERENCE, []) == []
+    points = [release_rerun("recovery", -0.31), release_rerun("recovery", -0.32,
+                                                              history="pulse")][::order]
+    assert len(release_against_library(points, other_library(), RESET_REFERENCE, [])) == 1
+    with pytest.raises(CheckFailed, match="after the pulse reset was measured twice"):
+        release_against_library(points + [release_rerun("recovery", -0.3, history="pulse")],
+                                other_library(), RESET_REFERENCE, [])
 
 
 @pytest.mark.parametrize("value, ok", [(-0.30299, True), (-0.30301, False),
@@ -476,6 +523,27 @@ def test_reset_pulse_rerun_and_its_reference():
     assert pulses_against_library(points, other_library(), "RESET_B", reference, []) == []
     points[0]["reference"] = 0.5e-9
     assert len(pulses_against_library(points, other_library(), "RESET_B", reference, [])) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_pulse_reference_is_the_slowest_state(order):
+    # the clear cell_fall at RESET_B 1.5 ns and the first load is 460 ps, so 1% is 4.6 ps
+    reference = {"fall": ("clear", "RESET_B", "cell_fall")}
+
+    def points(slowest):
+        delays = [0.441e-9, slowest, 0.452e-9, 0.430e-9]
+        return [{**pulse_rerun("low", "fall", 1857.0, slew=1.5, reference=delay),
+                 "state": [["CLK", k // 2], ["D", k % 2]]} for k, delay in enumerate(delays)][::order]
+
+    assert pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference, [],
+                                  slowest=True) == []
+    assert pulses_against_library(points(0.4647e-9), other_library(), "RESET_B", reference, [],
+                                  slowest=True) == [
+        "RESET_B low pulse, Q fall reference delay 464.70 ps differs from cell_fall 460.00 ps "
+        "at RESET_B 1.5 ns"]
+    # compared one by one, the faster states miss
+    assert len(pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference,
+                                      [])) == 3
 
 
 def test_pulse_rerun_refusals():

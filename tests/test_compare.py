@@ -689,3 +689,89 @@ def test_every_point_missed_raises():
     failed = [miss("rise", data) for data in (0.01, 0.5, 1.5)]
     with pytest.raises(CompareError, match="every kit slew pair was missed"):
         constraint_errors(points, three_point_setup_kit([0.1, 0.002, -0.05]), failed=failed)
+
+
+# recovery and removal after several reset histories
+
+from kisetta.compare import release_errors  # noqa: E402
+
+RELEASE_INDEX = [0.01, 0.5]
+RELEASE_KIT = {"recovery": [[-0.2, -0.1], [-0.3, -0.2]], "removal": [[0.3, 0.4], [0.4, 0.5]]}
+HISTORIES = ("still", "pulse", "pulsing", "shortest")
+
+
+def release_kit():
+    return {"timing": [
+        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": f"{kind}_rising",
+         "tables": {"rise_constraint": {"index_1": RELEASE_INDEX, "index_2": RELEASE_INDEX,
+                                        "values": values}}}
+        for kind, values in RELEASE_KIT.items()]}
+
+
+def release_points(largest="shortest"):
+    """every history at every kit pair, 20 ps above the kit after the largest history
+    and 30 to 50 ps below it after the others"""
+    points = []
+    for kind, values in RELEASE_KIT.items():
+        for i, clk in enumerate(RELEASE_INDEX):
+            for j, reset in enumerate(RELEASE_INDEX):
+                below = iter((30e-12, 40e-12, 50e-12))
+                for history in HISTORIES:
+                    shift = 20e-12 if history == largest else -next(below)
+                    points.append({"kind": kind, "history": history, "clk_slew": clk,
+                                   "reset_slew": reset, "value": values[i][j] * 1e-9 + shift})
+    return points
+
+
+@pytest.mark.parametrize("largest", HISTORIES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_errors_take_the_largest_history(largest, order):
+    errors = release_errors(release_points(largest)[::order], release_kit())
+    for kind in ("recovery", "removal"):
+        arc = errors[kind]
+        assert [row["signed_ps"] for row in arc["points"]] == [pytest.approx(20.0)] * 4
+        assert arc["missed"] == [] and arc["meets"] is not None
+    # 20 ps over a kit recovery of -0.1 ns is 20%
+    assert errors["recovery"]["points"][1]["error"] == pytest.approx(0.2)
+
+
+def test_a_missed_history_makes_the_pair_missed():
+    points = [point for point in release_points()
+              if (point["kind"], point["history"], point["clk_slew"], point["reset_slew"])
+              != ("removal", "pulsing", 0.5, 0.01)]
+    failed = [{"kind": "removal", "history": "pulsing", "clk_slew": 0.5, "reset_slew": 0.01,
+               "error": "rmc1_0: doubling the relaxed skew moved the reference delay"}]
+    errors = release_errors(points, release_kit(), failed=failed)
+    removal = errors["removal"]
+    # the other three histories at that pair are measured, but the largest is not known
+    assert removal["missed"] == [{"clk_slew": 0.5, "reset_slew": 0.01,
+                                  "error": failed[0]["error"]}]
+    assert [(row["clk_slew"], row["reset_slew"]) for row in removal["points"]] == [
+        (0.01, 0.01), (0.01, 0.5), (0.5, 0.5)]
+    assert removal["meets"] is None
+    assert errors["recovery"]["missed"] == [] and errors["recovery"]["meets"] is not None
+
+
+def test_release_pair_without_a_point_or_a_miss():
+    points = [point for point in release_points()
+              if (point["kind"], point["clk_slew"], point["reset_slew"])
+              != ("recovery", 0.01, 0.5)]
+    with pytest.raises(CompareError, match="no recovery point at CLK 0.01 ns, RESET_B 0.5 ns"):
+        release_errors(points, release_kit())
+
+
+def test_release_history_twice_or_missing():
+    points = release_points()
+    with pytest.raises(CompareError, match="after the pulsing reset appears twice"):
+        release_errors(points + [dict(points[2])], release_kit())
+    del points[5]["history"]
+    with pytest.raises(KeyError, match="history"):
+        release_errors(points, release_kit())
+
+
+def test_release_every_pair_missed():
+    points = [point for point in release_points() if point["kind"] == "removal"]
+    failed = [{"kind": "recovery", "history": "still", "clk_slew": clk, "reset_slew": reset,
+               "error": "moved"} for clk in RELEASE_INDEX for reset in RELEASE_INDEX]
+    with pytest.raises(CompareError, match="recovery: every kit slew pair was missed"):
+        release_errors(points, release_kit(), failed=failed)

@@ -8,7 +8,7 @@ from kisetta import deck as decks
 from kisetta.cells import DelayArc
 from kisetta.deck import ConstraintDeck, DeckError, DeckTemplate, Job, relaxed_skew, render, template
 from kisetta.ngspice import run_deck
-from kisetta.tables import DelayDeck
+from kisetta.tables import DelayDeck, slowest
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 NETLIST = f"/nonexistent/{CELL}.spice"
@@ -706,12 +706,19 @@ def reset_deck(slews=SLEWS, loads=LOADS):
     return DelayDeck(RESET_CELL, "tt", "plain", NETLIST, 1.8, 25, "tt", "/opt/pdk", slews, loads)
 
 
+# the side states of the clear arc as the figure names spell them, CLK's level then D's
+STATES = ["00", "01", "10", "11"]
+# CLK high slows the clear, and D's level moves it by less
+SLOWER = {"00": 0.0, "01": 0.5e-12, "10": 10e-12, "11": 9.5e-12}
+
+
 def reset_figures(deck):
     figures = delay_figures(deck)
-    for i in range(7):
-        for j in range(7):
-            figures[f"clr_{i}_{j}_cell_fall"] = (600 + 10 * i + j) * 1e-12
-            figures[f"clr_{i}_{j}_fall_transition"] = (70 + 10 * i + j) * 1e-12
+    for state in STATES:
+        for i in range(7):
+            for j in range(7):
+                figures[f"clr{state}_{i}_{j}_cell_fall"] = (600 + 10 * i + j) * 1e-12 + SLOWER[state]
+                figures[f"clr{state}_{i}_{j}_fall_transition"] = (70 + 10 * i + j) * 1e-12
     figures["cap_RESET_B_rise_capacitance"] = 3.71e-15
     figures["cap_RESET_B_fall_capacitance"] = 3.62e-15
     return figures
@@ -743,10 +750,12 @@ def test_reset_deck_runs_and_sources():
     assert "%{" not in text
     lines = text.splitlines()
     assert lines[lines.index("cq q 0 1f") + 1] == "vrb rb 0 pwl(0 0 1n 0)"
-    assert text.count("\ntran ") == 3 + 2 * 49
+    assert text.count("\ntran ") == 3 + 49 + 4 * 49
     assert "* cap_RESET_B: RESET_B rises and falls through a 0.1 ns ramp" in text
-    runs = {prefix: run_sections(text, prefix) for prefix in ("cap_", "dly_", "clr_")}
-    assert [len(found) for found in runs.values()] == [3, 49, 49]
+    runs = {prefix: run_sections(text, prefix) for prefix in ("cap_", "dly_", "clr")}
+    assert [len(found) for found in runs.values()] == [3, 49, 4 * 49]
+    assert sorted({name.split("_")[0] for name in runs["clr"]}) == [f"clr{state}"
+                                                                    for state in STATES]
     # every run drives all three inputs
     for found in runs.values():
         for lines in found.values():
@@ -767,11 +776,13 @@ def test_reset_held_high_for_clock_arc():
             assert {level for _, level in pwl(lines, "vrb")} == {1.8}, name
 
 
+@pytest.mark.parametrize("state", STATES)
 @pytest.mark.parametrize("i, j", [(0, 0), (3, 5), (6, 6), (6, 0)])
-def test_clear_run_edges(i, j):
+def test_clear_run_edges(i, j, state):
     deck = reset_deck()
-    lines = run_sections(deck.text(), "clr_")[f"clr_{i}_{j}"]
-    assert lines[0] == f"* clr_{i}_{j}: RESET_B fall slew {SLEWS[i]:g} ns, load {LOADS[j]:g} pF"
+    name = f"clr{state}_{i}_{j}"
+    lines = run_sections(deck.text(), "clr")[name]
+    assert lines[0] == f"* {name}: RESET_B fall slew {SLEWS[i]:g} ns, load {LOADS[j]:g} pF"
     reset = pwl(lines, "vrb")
     clock = pwl(lines, "vclk")
     data = pwl(lines, "vd")
@@ -780,10 +791,21 @@ def test_clear_run_edges(i, j):
     start, end = reset[1][0], reset[2][0]
     assert end - start == pytest.approx(SLEWS[i] / 0.6 * 1e-9, rel=1e-6)
     edge = (start + end) / 2
-    # D is high before a CLK pulse that ends before RESET_B moves
-    assert data[-1][1] == 1.8 and data[-1][0] < clock[1][0]
-    assert [level for _, level in clock] == [0, 0, 1.8, 1.8, 0]
-    assert clock[-1][0] < start
+    # D is high at a fast CLK pulse, or edge, that stores Q high; CLK then falls or stays
+    # high and D falls or stays high, both before RESET_B moves
+    rise = clock[1][0]
+    assert data[:3] == [(0.0, 0.0), (data[1][0], 0.0), (data[2][0], 1.8)]
+    assert data[2][0] < rise
+    if state[0] == "0":
+        assert [level for _, level in clock] == [0, 0, 1.8, 1.8, 0]
+    else:
+        assert [level for _, level in clock] == [0, 0, 1.8]
+    if state[1] == "0":
+        assert [level for _, level in data] == [0, 0, 1.8, 1.8, 0]
+        assert data[3][0] > clock[2][0]
+    else:
+        assert [level for _, level in data] == [0, 0, 1.8]
+    assert clock[-1][0] < start and data[-1][0] < start
     # delay from RESET_B's 50% point, Q high checked where RESET_B starts to fall
     (subtracted,) = [float(line.split(" - ")[-1]) for line in lines
                      if line.startswith("let d_value = d_out50 - ")]
@@ -811,9 +833,61 @@ def test_reset_tables_and_arcs():
     assert (clear["index_1"], clear["index_2"]) == (SLEWS, LOADS)
     assert set(clear) - {"pin", "related_pin", "timing_type", "timing_sense", "index_1",
                          "index_2"} == {"cell_fall", "fall_transition"}
-    assert clear["cell_fall"][4][1] == pytest.approx(0.641)
+    # the slowest state, CLK high and D low, is written
+    assert clear["cell_fall"][4][1] == pytest.approx(0.651)
     assert clear["fall_transition"][1][4] == pytest.approx(0.084)
     assert deck.arcs(list(figures.items()))["clear"] == clear
+
+
+def test_each_side_state_of_the_clear_arc_is_kept():
+    deck = reset_deck()
+    figures = reset_figures(deck)
+    (states,) = deck.arc_states(figures).values()
+    assert [entry["state"] for entry in states] == [[["CLK", int(state[0])],
+                                                     ["D", int(state[1])]] for state in STATES]
+    for entry, state in zip(states, STATES):
+        assert set(entry) == {"state", "cell_fall", "fall_transition"}
+        assert entry["cell_fall"][4][1] == pytest.approx(0.641 + SLOWER[state] * 1e9)
+
+
+@pytest.mark.parametrize("slow", STATES)
+def test_clear_arc_takes_the_slowest_state_at_each_entry(slow):
+    # one state is slowest at one entry and another at the next, in every order
+    deck = reset_deck()
+    figures = reset_figures(deck)
+    figures[f"clr{slow}_0_0_cell_fall"] = 700e-12
+    other = STATES[(STATES.index(slow) + 1) % 4]
+    figures[f"clr{other}_0_1_cell_fall"] = 701e-12
+    figures[f"clr{slow}_6_6_fall_transition"] = 1e-9
+    clear = deck.arcs(figures)["clear"]
+    assert clear["cell_fall"][0][0] == pytest.approx(0.7)
+    assert clear["cell_fall"][0][1] == pytest.approx(0.701)
+    assert clear["fall_transition"][6][6] == pytest.approx(1.0)
+    assert clear["cell_fall"][6][6] == pytest.approx(0.666 + 0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_of_unequal_tables(order):
+    grids = [[[1.0, 5.0], [3.0, 0.5]], [[2.0, 4.0], [3.5, 0.25]], [[0.5, 6.0], [1.0, 0.75]]]
+    assert slowest(grids[::order]) == [[2.0, 6.0], [3.5, 0.75]]
+    assert slowest(grids[:1]) == grids[0]
+
+
+@pytest.mark.parametrize("grids", [
+    [[[1.0, 2.0]], [[1.0, 2.0, 3.0]]],
+    [[[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0]]],
+    [[[1.0], [2.0, 3.0]], [[1.0, 2.0], [3.0]]],
+])
+def test_slowest_of_tables_on_different_grids(grids):
+    with pytest.raises(DeckError, match="different grids"):
+        slowest(grids)
+    with pytest.raises(DeckError, match="different grids"):
+        slowest(grids[::-1])
+
+
+def test_slowest_of_no_table():
+    with pytest.raises(DeckError, match="no table to take the slowest of"):
+        slowest([])
 
 
 def test_clock_only_cell_has_no_other_arcs():
@@ -822,8 +896,8 @@ def test_clock_only_cell_has_no_other_arcs():
     assert not any(name.startswith(("clr_", "cap_RESET_B")) for name in deck.required())
 
 
-@pytest.mark.parametrize("name", ["clr_6_6_fall_transition", "clr_0_0_cell_fall",
-                                  "cap_RESET_B_rise_capacitance"])
+@pytest.mark.parametrize("name", ["clr11_6_6_fall_transition", "clr00_0_0_cell_fall",
+                                  "clr10_3_2_cell_fall", "cap_RESET_B_rise_capacitance"])
 def test_reset_missing_figure(name):
     deck = reset_deck()
     figures = reset_figures(deck)
@@ -837,9 +911,10 @@ def test_reset_missing_figure(name):
 def test_clear_delay_not_positive(value):
     deck = reset_deck()
     figures = reset_figures(deck)
-    figures["clr_2_5_cell_fall"] = value
-    with pytest.raises(DeckError, match="cell_fall at slew 0.053 ns, load 0.149 pF"):
-        deck.arcs(figures)
+    figures["clr01_2_5_cell_fall"] = value
+    for read in (deck.arcs, deck.arc_states):
+        with pytest.raises(DeckError, match="cell_fall at slew 0.053 ns, load 0.149 pF"):
+            read(figures)
 
 
 def test_delay_deck_unknown_cell():
@@ -909,8 +984,9 @@ def test_input_without_level_refused(monkeypatch):
         reset_deck().text()
 
 
-@pytest.mark.parametrize("i, j", [(0, 0), (4, 2)])
-def test_clear_run_in_ngspice(tmp_path, i, j):
+@pytest.mark.parametrize("i, j, state", [(0, 0, (("CLK", 0), ("D", 1))),
+                                         (4, 2, (("CLK", 1), ("D", 0)))])
+def test_clear_run_in_ngspice(tmp_path, i, j, state):
     """a matched line of 100 ps stands in for the cell, so the delay is 100 ps and the
     fall transition the input slew"""
     deck = reset_deck()
@@ -920,9 +996,9 @@ def test_clear_run_in_ngspice(tmp_path, i, j):
         "vd d 0 pwl(0 0 1n 0)", "rclk clk 0 1k", "rd d 0 1k",
         "tline rb 0 q 0 z0=50 td=100p", "rterm q 0 50", "cq q 0 1f", ".control",
         "set noaskquit", "set num_threads=1", "let vdd = 1.8", "let tmax = 5e-12",
-        "let d_value = 0", "let d_tlast = 0", deck._edge_run(arc, i, j), 'echo "kisetta_done"',
-        ".endc", ".end", ""])
-    name = f"clr_{i}_{j}"
+        "let d_value = 0", "let d_tlast = 0", deck._edge_run(arc, state, i, j),
+        'echo "kisetta_done"', ".endc", ".end", ""])
+    name = f"clr{state[0][1]}{state[1][1]}_{i}_{j}"
     result = run_deck(bench, tmp_path, use_cache=False,
                       required=[f"{name}_cell_fall", f"{name}_fall_transition"])
     assert result.get(f"{name}_cell_fall") == pytest.approx(100e-12, abs=0.5e-12)
@@ -936,6 +1012,7 @@ def test_clear_run_stops_when_q_is_not_stored(tmp_path):
         "vd d 0 pwl(0 0 1n 0)", "rclk clk 0 1k", "rd d 0 1k", "rb rb 0 1k", "vq q 0 0",
         "cq q 0 1f", ".control", "set noaskquit", "set num_threads=1", "let vdd = 1.8",
         "let tmax = 5e-12", "let d_value = 0", "let d_tlast = 0",
-        deck._edge_run(deck.other_arcs[0], 0, 0), 'echo "kisetta_done"', ".endc", ".end", ""])
+        deck._edge_run(deck.other_arcs[0], (("CLK", 1), ("D", 1)), 0, 0), 'echo "kisetta_done"',
+        ".endc", ".end", ""])
     with pytest.raises(Exception, match="Q holds 0 V before the RESET_B edge"):
         run_deck(bench, tmp_path, use_cache=False)

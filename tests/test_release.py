@@ -1,21 +1,35 @@
 import dataclasses
+import json
 import random
+from types import SimpleNamespace
 
 import pytest
 
+from kisetta import common, kit, release
 from kisetta import deck as decks
 from kisetta.cells import DFRTP_4, DFXTP_1, CellError
-from kisetta.contour import SearchError
-from kisetta.deck import DeckError, relaxed_skew, render, template
 from kisetta.common import FlowError
+from kisetta.contour import SearchError
+from kisetta.deck import (INIT_GAP, INIT_HIGH, INIT_RAMP, DeckError, ramp, relaxed_skew, render,
+                          template)
 from kisetta.ngspice import RunError, run_deck
-from kisetta.release import (ReleaseDeck, ReleaseJob, release_jobs, release_point,
-                             release_rules, release_tables)
+from kisetta.release import (HISTORIES, ReleaseDeck, ReleaseJob, ResetWidths, history_clock,
+                             largest, release_constraints, release_decks, release_jobs,
+                             release_point, release_rules, release_tables)
 from test_deck import control_lines, declarations, job_sections, search_starts, vector_uses
+from test_pulse import job_constants
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 NETLIST = f"/nonexistent/{CELL}.spice"
+PORTS = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
 RULES = {"recovery": "capture", "removal": "block"}
+WIDTHS = ResetWidths({0.01: 345.2e-12, 0.5: 763.8e-12, 1.5: 1856.6e-12}, "the test widths")
+LETTERS = {"still": "s", "pulse": "p", "pulsing": "c", "shortest": "n"}
+# clock pulses that each history runs while RESET_B is low
+PULSES = {"still": 0, "pulse": 1, "pulsing": 4, "shortest": 0}
+# the loading clock pulse ends here, and a fast pulse lasts this long
+LOADED = 0.1e-9 + 2 * INIT_RAMP + INIT_HIGH
+FAST_PULSE = 2 * INIT_RAMP + INIT_HIGH
 
 
 def release_deck(**options):
@@ -25,10 +39,18 @@ def release_deck(**options):
 
 def row_deck(clk=0.01, resets=(0.01, 0.5, 1.5)):
     deck = release_deck()
-    ((_, jobs),) = release_jobs([(clk, reset) for reset in resets], RULES)
+    ((_, jobs),) = release_jobs([(clk, reset) for reset in resets], RULES, WIDTHS)
     for job in jobs:
         deck.add(job)
     return deck
+
+
+def constants(text, job):
+    values = {}
+    for line in job_constants(text, job):
+        name, _, value = line[len("let "):].partition(" = ")
+        values[name] = float(value)
+    return values
 
 
 # deck
@@ -39,11 +61,15 @@ def test_release_deck_text():
     assert text.startswith(f"* kisetta {CELL} tt plain release search")
     lines = text.splitlines()
     assert f"xdut clk d rb 0 0 vpwr vpwr q {CELL}" in lines
-    # D is held high by a DC source, RESET_B and CLK are rewritten before every run
+    # D is held high by a DC source; CLK and the two ramps of RESET_B are rewritten
+    # before every run
     assert "vd d 0 1.8" in lines
-    assert "vrb rb 0 pwl(0 0 1n 0)" in lines
     assert "vclk clk 0 pwl(0 0 1n 0)" in lines
-    assert ".nodeset v(xdut.a_1108_47)=0" in lines
+    assert "vrb1 rb rm pwl(0 0 1n 0)" in lines
+    assert "vrb2 rm 0 pwl(0 0 1n 0)" in lines
+    assert not any(line.startswith("vrb rb 0") for line in lines)
+    # the slave latch starts high, the level that the loading pulse stores again
+    assert ".nodeset v(xdut.a_1108_47)=1.8" in lines
     assert text.rstrip().endswith(".end")
     assert decks.ConstraintDeck.deck_template == "dff_constraint.sp"
 
@@ -60,50 +86,85 @@ def test_every_vector_declared_before_use():
 
 
 def test_dropped_release_declaration_is_found():
-    lines = [line for line in control_lines(row_deck().text())
-             if line not in ("let e_lead = 0", "let e_dep = 0")]
+    dropped = ("let e_lead = 0", "let e_dep = 0", "let e_fa = 0", "let e_rbclk = 0")
+    lines = [line for line in control_lines(row_deck().text()) if line not in dropped]
     uses, _ = vector_uses(lines)
     declared = declarations(lines)
-    assert {"e_lead", "e_dep"} <= {name for _, name in uses if name not in declared}
+    assert {"e_lead", "e_dep", "e_fa", "e_rbclk"} <= {name for _, name in uses
+                                                      if name not in declared}
 
 
 def test_jobs_along_a_row():
     pairs = [(clk, reset) for clk in (0.5, 0.01) for reset in (1.5, 0.01, 0.5)]
-    groups = release_jobs(pairs, RULES)
+    groups = release_jobs(pairs, RULES, WIDTHS)
     assert [clk for clk, _ in groups] == [0.01, 0.5]
     jobs = groups[1][1]
-    assert [job.name for job in jobs] == ["rec10", "rem10", "rcs10", "rec11", "rem11", "rcs11",
-                                          "rec12", "rem12", "rcs12"]
-    assert [job.reset_slew for job in jobs[::3]] == [0.01, 0.5, 1.5]
-    assert [job.kind for job in jobs[:3]] == ["recovery", "removal", "recovery"]
-    assert [job.start for job in jobs[:3]] == ["pulse", "still", "still"]
-    assert [job.arc for job in jobs[:3]] == ["rise", "block", "rise"]
-    assert all(job.neighbour is None for job in jobs[:3])
-    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[3:]))
-    assert all(removal.twin is recovery for recovery, removal in zip(jobs[::3], jobs[1::3]))
+    assert [job.name for job in jobs] == [f"{kind}{letter}1_{column}" for column in range(3)
+                                          for letter in "spcn" for kind in ("rc", "rm")]
+    assert [job.reset_slew for job in jobs[::8]] == [0.01, 0.5, 1.5]
+    assert [job.history for job in jobs[:8]] == [history for history in HISTORIES
+                                                 for _ in range(2)]
+    assert HISTORIES == ("still", "pulse", "pulsing", "shortest")
+    assert [job.kind for job in jobs[:8]] == ["recovery", "removal"] * 4
+    assert [job.arc for job in jobs[:8]] == ["rise", "block"] * 4
+    assert all(job.neighbour is None for job in jobs[:8])
+    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[8:]))
+    assert all(removal.twin is recovery for recovery, removal in zip(jobs[::2], jobs[1::2]))
     assert all(job.clk_slew == 0.5 for job in jobs)
+    # only the shortest reset carries a pulse width, the written one at its RESET_B slew
+    assert [job.mpw for job in jobs if job.history != "shortest"] == [None] * 18
+    assert [job.mpw for job in jobs if job.history == "shortest"] == [
+        pytest.approx(width, abs=1e-20) for width in (345.2e-12, 345.2e-12, 763.8e-12,
+                                                      763.8e-12, 1856.6e-12, 1856.6e-12)]
+
+
+def test_jobs_after_some_histories():
+    ((_, jobs),) = release_jobs([(0.01, 0.5)], RULES, WIDTHS, histories=("pulsing",))
+    assert [job.name for job in jobs] == ["rcc0_0", "rmc0_0"]
+    # no width is read where no shortest reset is searched
+    ((_, jobs),) = release_jobs([(0.01, 0.5)], RULES, lambda slew: 1 / 0,
+                                histories=("still", "pulse"))
+    assert [job.mpw for job in jobs] == [None] * 4
 
 
 def test_scattered_pairs_in_one_deck():
-    ((clk, jobs),) = release_jobs([(0.5, 0.5), (0.01, 1.5)], RULES, chain=False)
+    ((clk, jobs),) = release_jobs([(0.5, 0.5), (0.01, 1.5)], RULES, WIDTHS, chain=False)
     assert clk is None
-    assert [job.name for job in jobs] == ["recx0", "remx0", "rcsx0", "recx1", "remx1", "rcsx1"]
+    assert [job.name for job in jobs[:8]] == ["rcsx0", "rmsx0", "rcpx0", "rmpx0", "rccx0",
+                                              "rmcx0", "rcnx0", "rmnx0"]
+    assert [job.name for job in jobs[8:10]] == ["rcsx1", "rmsx1"]
     assert all(job.neighbour is None for job in jobs)
-    assert (jobs[3].clk_slew, jobs[3].reset_slew) == (0.01, 1.5)
+    assert (jobs[8].clk_slew, jobs[8].reset_slew) == (0.01, 1.5)
+    assert jobs[15].mpw == pytest.approx(1856.6e-12, abs=1e-20)
+
+
+def test_scattered_pairs_in_decks_of_at_most_four_pairs():
+    pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(10)]
+    groups = release_jobs(pairs, RULES, WIDTHS, chain=False)
+    assert [len(jobs) for _, jobs in groups] == [32, 32, 16]
+    names = [job.name for _, jobs in groups for job in jobs]
+    assert names[64:66] == ["rcsx8", "rmsx8"]
+    assert all(job.twin is jobs[k - 1] for _, jobs in groups
+               for k, job in enumerate(jobs) if job.kind == "removal")
 
 
 def test_search_brackets_along_the_row():
     starts = search_starts(row_deck().text())
     relaxed = "1.000000e-09"
-    for name in ("rec00_skew", "rem00_skew"):
-        assert starts[name][:4] == (relaxed, f"-{relaxed}", relaxed, f"-{relaxed}")
-    # RESET_B ramps of 16.67 and 833.33 ps: a quarter of the step widens the 40 ps half-width
-    assert starts["rem01_skew"][:4] == ("(r_rem00_skew) + 2.442e-10",
-                                        "(r_rem00_skew) - 2.442e-10",
-                                        "1.333333e-09", "-1.333333e-09")
-    line = "(r_rec01_skew + (r_rec01_skew - r_rec00_skew) * 2.04082)"
-    assert starts["rec02_skew"][:2] == (f"({line}) + 4.567e-10", f"({line}) - 4.567e-10")
-    assert starts["rec02_skew"][2:4] == ("3.000000e-09", "-3.000000e-09")
+    for letter in LETTERS.values():
+        for kind in ("rc", "rm"):
+            assert starts[f"{kind}{letter}0_0_skew"][:4] == (relaxed, f"-{relaxed}", relaxed,
+                                                             f"-{relaxed}")
+        # RESET_B ramps of 16.67 and 833.33 ps: a quarter of the step widens the 40 ps
+        # half-width
+        assert starts[f"rm{letter}0_1_skew"][:4] == (f"(r_rm{letter}0_0_skew) + 2.442e-10",
+                                                     f"(r_rm{letter}0_0_skew) - 2.442e-10",
+                                                     "1.333333e-09", "-1.333333e-09")
+        line = (f"(r_rc{letter}0_1_skew + (r_rc{letter}0_1_skew - r_rc{letter}0_0_skew) "
+                f"* 2.04082)")
+        assert starts[f"rc{letter}0_2_skew"][:2] == (f"({line}) + 4.567e-10",
+                                                     f"({line}) - 4.567e-10")
+        assert starts[f"rc{letter}0_2_skew"][2:4] == ("3.000000e-09", "-3.000000e-09")
 
 
 def search_lines(text, search):
@@ -112,8 +173,10 @@ def search_lines(text, search):
     return lines[start:lines.index(f'echo "{search}_width = $&b_width"', start)]
 
 
-@pytest.mark.parametrize("search, setup, hold", [("rec01_skew", "b_x", "0"),
-                                                 ("rem01_skew", "0", "b_x")])
+@pytest.mark.parametrize("search, setup, hold", [("rcs0_1_skew", "b_x", "0"),
+                                                 ("rms0_1_skew", "0", "b_x"),
+                                                 ("rcn0_1_skew", "b_x", "0"),
+                                                 ("rmn0_1_skew", "0", "b_x")])
 def test_recovery_sets_the_lead_and_removal_the_lag(search, setup, hold):
     lines = search_lines(row_deck().text(), search)
     assert lines.count(f"let e_ts = {setup}") == 1
@@ -121,7 +184,8 @@ def test_recovery_sets_the_lead_and_removal_the_lag(search, setup, hold):
     assert "let e_lead = e_ts - e_th" in lines
 
 
-@pytest.mark.parametrize("search, judge", [("rec01_skew", "rise"), ("rem01_skew", "block")])
+@pytest.mark.parametrize("search, judge", [("rcs0_1_skew", "rise"), ("rms0_1_skew", "block"),
+                                           ("rcc0_1_skew", "rise"), ("rmc0_1_skew", "block")])
 def test_each_rule_has_its_judge(search, judge):
     lines = search_lines(row_deck().text(), search)
     judged = [line.strip() for line in template(f"judge_{judge}.inc").template.splitlines()]
@@ -133,21 +197,22 @@ def test_each_rule_has_its_judge(search, judge):
 
 def test_removal_borrows_its_twins_reference():
     sections = job_sections(row_deck().text())
-    assert sorted(sections) == ["rcs00", "rcs01", "rcs02", "rec00", "rec01", "rec02", "rem00",
-                                "rem01", "rem02"]
-    for column in range(3):
-        removal = [line.strip() for line in sections[f"rem0{column}"]]
-        assert f"let e_ref = r_rec0{column}_ref" in removal
-        assert not any(line.startswith("* reference delay") for line in removal)
-        recovery = [line.strip() for line in sections[f"rec0{column}"]]
-        references = [line for line in recovery if line.startswith("* reference delay")]
-        assert references == [f"* reference delay rec0{column}_ref with skews e_ts, e_th relaxed",
-                              f"* reference delay rec0{column}_ref2 with skews e_ts, e_th "
-                              f"relaxed"]
-        relaxed = relaxed_skew(0.01, [0.01, 0.5, 1.5][column])
-        at = recovery.index(references[1])
-        assert recovery[at - 3:at] == [f"let e_ts = {2 * relaxed:.6e}", "let e_th = 0",
-                                       "let e_settle = 3e-9"]
+    assert sorted(sections) == sorted(f"{kind}{letter}0_{column}" for kind in ("rc", "rm")
+                                      for letter in "spcn" for column in range(3))
+    for letter in LETTERS.values():
+        for column in range(3):
+            removal = [line.strip() for line in sections[f"rm{letter}0_{column}"]]
+            assert f"let e_ref = r_rc{letter}0_{column}_ref" in removal
+            assert not any(line.startswith("* reference delay") for line in removal)
+            recovery = [line.strip() for line in sections[f"rc{letter}0_{column}"]]
+            references = [line for line in recovery if line.startswith("* reference delay")]
+            assert references == [
+                f"* reference delay rc{letter}0_{column}_ref with skews e_ts, e_th relaxed",
+                f"* reference delay rc{letter}0_{column}_ref2 with skews e_ts, e_th relaxed"]
+            relaxed = relaxed_skew(0.01, [0.01, 0.5, 1.5][column])
+            at = recovery.index(references[1])
+            assert recovery[at - 3:at] == [f"let e_ts = {2 * relaxed:.6e}", "let e_th = 0",
+                                           "let e_settle = 3e-9"]
 
 
 def test_every_job_counts_its_own_transients():
@@ -161,21 +226,33 @@ def test_every_job_counts_its_own_transients():
 
 def test_refused_jobs():
     deck = release_deck()
-    recovery = deck.add(ReleaseJob("rec00", "recovery", "capture", 0.01, 0.01))
+    recovery = deck.add(ReleaseJob("rcs0_0", "recovery", "capture", 0.01, 0.01))
     with pytest.raises(DeckError, match="appears twice"):
-        deck.add(ReleaseJob("rec00", "recovery", "capture", 0.01, 0.01))
+        deck.add(ReleaseJob("rcs0_0", "recovery", "capture", 0.01, 0.01))
     with pytest.raises(DeckError, match="unknown release arc 'hold'"):
         deck.add(ReleaseJob("h00", "hold", "capture", 0.01, 0.01))
     with pytest.raises(DeckError, match="rule 'latch'"):
-        deck.add(ReleaseJob("rec01", "recovery", "latch", 0.01, 0.01))
+        deck.add(ReleaseJob("rcs0_1", "recovery", "latch", 0.01, 0.01))
+    with pytest.raises(DeckError, match="reset history 'held'"):
+        deck.add(ReleaseJob("rch0_0", "recovery", "capture", 0.01, 0.01, history="held"))
     with pytest.raises(DeckError, match="needs its recovery twin"):
-        deck.add(ReleaseJob("rem00", "removal", "block", 0.01, 0.01))
-    stranger = ReleaseJob("rec99", "recovery", "capture", 0.01, 0.01)
+        deck.add(ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01))
+    stranger = ReleaseJob("rcs9_9", "recovery", "capture", 0.01, 0.01)
     with pytest.raises(DeckError, match="needs its recovery twin"):
-        deck.add(ReleaseJob("rem00", "removal", "block", 0.01, 0.01, twin=stranger))
-    with pytest.raises(DeckError, match="different slews"):
-        deck.add(ReleaseJob("rem00", "removal", "block", 0.01, 0.5, twin=recovery))
-    deck.add(ReleaseJob("rem00", "removal", "block", 0.01, 0.01, twin=recovery))
+        deck.add(ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01, twin=stranger))
+    for clk, reset, history in ((0.01, 0.5, "still"), (0.5, 0.01, "still"),
+                                (0.01, 0.01, "pulse")):
+        with pytest.raises(DeckError, match="differ in slews or history"):
+            deck.add(ReleaseJob("rms0_0", "removal", "block", clk, reset, twin=recovery,
+                                history=history))
+    deck.add(ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01, twin=recovery))
+
+
+@pytest.mark.parametrize("mpw", [None, 0.0, -1e-12, float("nan")])
+def test_shortest_reset_without_a_width_is_refused(mpw):
+    with pytest.raises(DeckError, match="needs the written RESET_B pulse width"):
+        release_deck().add(ReleaseJob("rcn0_0", "recovery", "capture", 0.01, 0.01,
+                                      history="shortest", mpw=mpw))
 
 
 def test_deck_without_jobs():
@@ -183,81 +260,243 @@ def test_deck_without_jobs():
         release_deck().text()
 
 
+# the reset histories
+
+def test_history_clock():
+    end = 2e-9
+    edges, still = history_clock("still", end)
+    assert edges == []
+    # the still clock waits as long as the one pulse takes
+    assert still == pytest.approx(end + INIT_GAP + FAST_PULSE + INIT_GAP)
+    edges, start = history_clock("pulse", end)
+    assert edges == [(pytest.approx(end + INIT_GAP), pytest.approx(end + INIT_GAP + FAST_PULSE))]
+    assert start == still
+    edges, start = history_clock("pulsing", end)
+    period = FAST_PULSE + INIT_GAP
+    assert edges == [(pytest.approx(end + INIT_GAP + n * period),
+                      pytest.approx(end + INIT_GAP + n * period + FAST_PULSE))
+                     for n in range(4)]
+    assert start == pytest.approx(edges[-1][1] + INIT_GAP)
+    assert history_clock("shortest", end)[0] == []
+    with pytest.raises(DeckError, match="unknown reset history 'held'"):
+        history_clock("held", end)
+
+
+def clock_points(lines):
+    """the fixed points of the CLK wave before the judged edge, from a job's alter lines"""
+    (line,) = {line.strip() for line in lines if line.strip().startswith("alter @vclk[pwl]")}
+    words = line.split("[", 2)[2].split("$&e_c0")[0].split()
+    return [(float(time), level) for time, level in zip(words[0::2], words[1::2])]
+
+
+def test_each_history_in_its_job_constants():
+    text = row_deck(resets=(0.5,)).text()
+    sections = job_sections(text)
+    rh = ramp(0.5) / 2
+    # RESET_B falls a gap after the loading pulse and stays low through the history
+    assertion = LOADED + INIT_GAP + rh
+    for history, letter in LETTERS.items():
+        for kind in ("rc", "rm"):
+            name = f"{kind}{letter}0_0"
+            values = constants(text, name)
+            assert values["e_ch"] == pytest.approx(ramp(0.01) / 2)
+            assert values["e_rh"] == pytest.approx(rh)
+            assert (values["e_rail"], values["e_half"]) == (0.0, 0.9)
+            points = clock_points(sections[name])
+            rises = [time for (time, level), (_, after) in zip(points, points[1:])
+                     if (level, after) == ("0", "$&vdd")]
+            assert len(rises) == 1 + PULSES[history], name
+            if history == "shortest":
+                assert (values["e_short"], values["e_assert"]) == (1.0, -1.0)
+                assert values["e_mpw"] == pytest.approx(763.8e-12, abs=1e-20)
+                # the first judged edge may come as early as one width past the
+                # assertion, which then falls a gap after the loading pulse
+                assert values["e_t0"] == pytest.approx(LOADED + INIT_GAP + 763.8e-12 + rh)
+                continue
+            assert (values["e_short"], values["e_mpw"]) == (0.0, 0.0)
+            assert values["e_assert"] == pytest.approx(assertion)
+            # every pulse of the history runs after RESET_B has fallen, and the first
+            # judged edge comes a gap after the last
+            assert all(rise >= assertion + rh + INIT_GAP - 1e-15 for rise in rises[1:])
+            if PULSES[history]:
+                assert values["e_t0"] == pytest.approx(points[-1][0] + INIT_GAP)
+    still = constants(text, "rcs0_0")["e_t0"]
+    assert still == pytest.approx(assertion + rh + 2 * INIT_GAP + FAST_PULSE)
+    assert constants(text, "rcp0_0")["e_t0"] == still
+
+
 # stimulus
 
-def stimulus_run(folder, clk_slew, reset_slew, leads, q_level=0.0):
-    """50% crossings of the judged CLK edge and of RESET_B in each run, with resistors
-    in place of the cell and Q held by a source"""
+def stimulus_run(folder, job, leads, gain=1.0, offset=0.0, changes=None):
+    """for each pair of skews, e_t0 and the 50% crossings of the judged CLK edge and of
+    RESET_B's fall and rise after it, RESET_B at the 50% point of each clock pulse of the
+    history, and the start of the judged edges after e_t0, with resistors in place of the
+    cell; the stored-value net follows RESET_B, times gain plus offset"""
     deck = release_deck()
-    deck.add(ReleaseJob("rec00", "recovery", "capture", clk_slew, reset_slew))
+    if job.twin is not None:
+        deck.add(job.twin)
+    deck.add(job)
     text = deck.text()
+    clock = deck._clock_points(job)[0]
+    pulses = PULSES[job.history]
     wiring = [line for line in template("dff_release.sp").template.splitlines()
-              if line.split()[:1] in (["vclk"], ["vrb"])]
-    assert len(wiring) == 2
-    lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("* job rec00:"))
-    constants = lines[start + 1:lines.index("let e_count = 0", start)]
+              if line.split()[:1] in (["vclk"], ["vrb1"], ["vrb2"])]
+    assert len(wiring) == 3
+    values = {**constants(text, job.name), **(changes or {})}
     runs = []
     for number, (setup, hold) in enumerate(leads):
         runs += [f"let e_ts = {setup:.6e}", f"let e_th = {hold:.6e}",
-                 render("release.inc", search=f"w{number}", tstep=decks.TSTEP, state_net="x"),
-                 "meas tran w_clk when v(clk)=0.9 rise=2",
-                 "meas tran w_rb when v(rb)=0.9 rise=1",
-                 "meas tran w_low find v(rb) at=$&e_b1",
-                 "let w_lead = w_clk - w_rb",
-                 f'echo "lead{number} = $&w_lead"',
+                 render("release.inc", search=f"w{number}", tstep=decks.TSTEP, state_net="x",
+                        clock=clock),
+                 f"meas tran w_clk when v(clk)=0.9 rise={pulses + 2}",
+                 "meas tran w_fall when v(rb)=0.9 fall=1",
+                 "meas tran w_rise when v(rb)=0.9 rise=1",
                  "let w_start = e_c0",
                  "if e_r0 lt w_start",
                  "  let w_start = e_r0",
                  "end",
                  "let w_start = w_start - e_t0",
-                 f'echo "start{number} = $&w_start"',
-                 f'echo "low{number} = $&w_low"', "destroy all"]
+                 # times from e_t0, because echo prints six digits
+                 "let w_clk = w_clk - e_t0", "let w_fall = w_fall - e_t0",
+                 "let w_rise = w_rise - e_t0",
+                 f'echo "clk{number} = $&w_clk"', f'echo "fall{number} = $&w_fall"',
+                 f'echo "rise{number} = $&w_rise"', f'echo "start{number} = $&w_start"',
+                 f'echo "origin{number} = $&e_t0"']
+        for k in range(pulses):
+            runs += [f"meas tran w_p{k} when v(clk)=0.9 rise={k + 2}",
+                     f"meas tran w_low{k} find v(rb) at=$&w_p{k}",
+                     f'echo "low{number}_{k} = $&w_low{k}"']
+        runs.append("destroy all")
     control = "\n".join([f"let {name} = 0" for name in deck.vectors]
-                        + ["let w_lead = 0", "let w_start = 0", "let vdd = 1.8",
-                           f"let tmax = {decks.TMAX:.3e}", "let e_settle = 0.3e-9"]
-                        + constants + runs)
+                        + ["let w_start = 0", "let vdd = 1.8", f"let tmax = {decks.TMAX:.3e}",
+                           "let e_settle = 0.3e-9"]
+                        + [f"let {name} = {value:.9e}" for name, value in values.items()]
+                        + runs)
     # the stored-value net is node x of a stub in place of the cell
     bench = "\n".join(["* release stimulus on resistors", *wiring, "rclk clk 0 1k",
-                       "rrb rb 0 1k", ".subckt stub", f"vx x 0 {q_level:g}", "rx x 0 1k",
-                       ".ends", "xdut stub", ".control",
-                       "set noaskquit", "set num_threads=1", control, 'echo "kisetta_done"',
-                       ".endc", ".end", ""])
+                       "rrb rb 0 1k", ".subckt stub r", f"ex x y r 0 {gain:g}",
+                       f"vy y 0 {offset:g}", "rx x 0 1k", ".ends", "xdut rb stub",
+                       ".control", "set noaskquit", "set num_threads=1", control,
+                       'echo "kisetta_done"', ".endc", ".end", ""])
     result = run_deck(bench, folder, use_cache=False)
-    return [(result.get(f"lead{n}"), result.get(f"start{n}"), result.get(f"low{n}"))
+    return [{name: result.get(f"{name}{n}") for name in ("clk", "fall", "rise", "start",
+                                                           "origin")}
+            | {"low": [result.get(f"low{n}_{k}") for k in range(pulses)]}
             for n in range(len(leads))]
+
+
+def single_job(history, clk_slew, reset_slew, kind="recovery"):
+    ((_, jobs),) = release_jobs([(clk_slew, reset_slew)], RULES, WIDTHS, histories=(history,))
+    return jobs[0] if kind == "recovery" else jobs[1]
 
 
 LEADS = [(1e-9, 0), (50e-12, 0), (-200e-12, 0), (0, 300e-12), (0, -40e-12), (0, 2e-9)]
 
 
+@pytest.mark.parametrize("history", HISTORIES)
 @pytest.mark.parametrize("clk_slew, reset_slew", [(0.01, 0.01), (1.5, 0.5), (0.25, 1.5)])
-def test_release_lead_between_the_50_percent_points(tmp_path, clk_slew, reset_slew):
-    runs = stimulus_run(tmp_path, clk_slew, reset_slew, LEADS)
-    for (setup, hold), (lead, start, low) in zip(LEADS, runs):
-        assert lead == pytest.approx(setup - hold, abs=0.05e-12), (setup, hold)
-        # both edges start 10 ps after the first clock pulse's gap, RESET_B low through it
-        assert start == pytest.approx(1e-11, abs=1e-15), (setup, hold)
-        assert low == 0.0
+def test_release_lead_between_the_50_percent_points(tmp_path, history, clk_slew, reset_slew):
+    job = single_job(history, clk_slew, reset_slew)
+    runs = stimulus_run(tmp_path, job, LEADS)
+    for (setup, hold), run in zip(LEADS, runs):
+        assert run["rise"] - run["clk"] == pytest.approx(hold - setup, abs=0.05e-12)
+        # both edges start 10 ps after e_t0
+        assert run["start"] == pytest.approx(1e-11, abs=1e-15), (setup, hold)
+        # RESET_B is low at every clock pulse of the history
+        assert run["low"] == [pytest.approx(0.0, abs=1e-9)] * PULSES[history]
+        if history == "shortest":
+            # asserted one written width before the earlier of the release and the clock
+            assert run["fall"] == pytest.approx(min(run["clk"], run["rise"]) - job.mpw,
+                                                abs=0.05e-12), (setup, hold)
+        else:
+            assert run["fall"] + run["origin"] == pytest.approx(
+                LOADED + INIT_GAP + ramp(reset_slew) / 2, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("gain", [1.09, 0.91])
+def test_stored_value_just_inside_its_band(tmp_path, gain):
+    assert len(stimulus_run(tmp_path, single_job("still", 0.01, 0.01), LEADS[:1],
+                            gain=gain)) == 1
+
+
+@pytest.mark.parametrize("gain", [1.11, 0.89])
+def test_stored_value_outside_its_band_stops_the_deck(tmp_path, gain):
+    with pytest.raises(RunError, match="stored-value net holds .* when RESET_B starts to fall, "
+                                       "not the stored 1.8 V"):
+        stimulus_run(tmp_path, single_job("pulse", 0.01, 0.01), LEADS[:1], gain=gain)
 
 
 @pytest.mark.parametrize("level", [0.09 * 1.8, -0.09 * 1.8])
 def test_q_just_inside_the_cleared_band(tmp_path, level):
-    assert len(stimulus_run(tmp_path, 0.01, 0.01, LEADS[:1], q_level=level)) == 1
+    assert len(stimulus_run(tmp_path, single_job("still", 0.01, 0.01), LEADS[:1],
+                            gain=1 - level / 1.8, offset=level)) == 1
 
 
 @pytest.mark.parametrize("level", [0.11 * 1.8, -0.11 * 1.8])
 def test_q_outside_the_cleared_band_stops_the_deck(tmp_path, level):
-    with pytest.raises(RunError, match="stored-value net holds .* before the first edge, not the cleared"):
-        stimulus_run(tmp_path, 0.01, 0.01, LEADS[:1], q_level=level)
+    with pytest.raises(RunError, match="stored-value net holds .* before the first edge, not "
+                                       "the cleared"):
+        stimulus_run(tmp_path, single_job("pulsing", 0.01, 0.01), LEADS[:1],
+                     gain=1 - level / 1.8, offset=level)
+
+
+def test_shortest_reset_is_not_held_to_the_cleared_band(tmp_path):
+    level = 0.11 * 1.8
+    assert len(stimulus_run(tmp_path, single_job("shortest", 0.01, 0.01), LEADS[:1],
+                            gain=1 - level / 1.8, offset=level)) == 1
+
+
+# at a RESET_B slew of 0.6 ns (ramps of 1 ns) and a release 100 ps after the clock, RESET_B
+# stands at 1 - (width + 100 ps) / 1 ns of the swing at the clock edge
+@pytest.mark.parametrize("width", [410e-12, 500e-12])
+def test_reset_just_below_half_swing_at_the_clock_edge(tmp_path, width):
+    job = single_job("shortest", 0.01, 0.6)
+    assert len(stimulus_run(tmp_path, job, [(0, 100e-12)], changes={"e_mpw": width})) == 1
+
+
+@pytest.mark.parametrize("width", [390e-12, 100e-12])
+def test_reset_above_half_swing_at_the_clock_edge_stops_the_deck(tmp_path, width):
+    job = single_job("shortest", 0.01, 0.6)
+    with pytest.raises(RunError, match="RESET_B is at .* V at the clock edge, before its "
+                                       "release"):
+        stimulus_run(tmp_path, job, [(0, 100e-12)], changes={"e_mpw": width})
+
+
+def test_reset_above_half_swing_is_allowed_after_the_release(tmp_path):
+    # a release 100 ps before the clock edge leaves RESET_B at 60% of the swing there
+    job = single_job("shortest", 0.01, 0.6)
+    assert len(stimulus_run(tmp_path, job, [(100e-12, 0)], changes={"e_mpw": 600e-12})) == 1
+
+
+def test_assertion_at_the_clock_edge_stops_the_deck(tmp_path):
+    # a release 1 ns after the clock edge: asserted 5 ps before the edge, RESET_B is just
+    # below half swing there; asserted at the edge, the deck stops
+    job = single_job("shortest", 0.01, 0.6)
+    assert len(stimulus_run(tmp_path, job, [(0, 1e-9)], changes={"e_mpw": 5e-12})) == 1
+    with pytest.raises(RunError, match="RESET_B is asserted at .*, after the clock edge at"):
+        stimulus_run(tmp_path, job, [(0, 1e-9)], changes={"e_mpw": 0.0})
+
+
+def test_assertion_after_the_clock_edge_stops_the_deck(tmp_path):
+    job = single_job("still", 0.01, 0.6)
+    deck = release_deck()
+    deck.add(job)
+    start = constants(deck.text(), job.name)["e_t0"]
+    # the clock edge comes 18.3 ps after e_t0 and the release 1 ns after it, so an
+    # assertion 250 ps after e_t0 starts to fall while RESET_B is still high
+    with pytest.raises(RunError, match="RESET_B is asserted at .*, after the clock edge at"):
+        stimulus_run(tmp_path, job, [(0, 1e-9)], changes={"e_assert": start + 0.25e-9})
 
 
 # figures
 
-def recovery_and_removal(clk=0.01, reset=0.5):
-    """the recovery after a clock pulse and the removal that borrows its reference"""
-    ((_, jobs),) = release_jobs([(clk, reset)], RULES)
-    return jobs[:2]
+REC, REM = "rcs0_0", "rms0_0"
+
+
+def recovery_and_removal(clk=0.01, reset=0.5, history="still"):
+    """the recovery and the removal that borrows its reference, after one history"""
+    ((_, jobs),) = release_jobs([(clk, reset)], RULES, WIDTHS, histories=(history,))
+    return jobs
 
 
 def search_figures(search, passing, failing, width=None, valid=1):
@@ -266,11 +505,12 @@ def search_figures(search, passing, failing, width=None, valid=1):
             f"{search}_misses": 0, f"{search}_steps": 9, f"{search}_width": width}
 
 
-def figures(recovery=-176e-12, removal=212e-12, reference=370.55e-12, doubled=370.56e-12):
-    values = {"rec00_ref": reference, "rec00_ref2": doubled, "rec00_count": 14,
-              "rem00_count": 24}
-    values.update(search_figures("rec00_skew", recovery, recovery - 0.08e-12))
-    values.update(search_figures("rem00_skew", removal, removal - 0.09e-12))
+def figures(recovery=-176e-12, removal=212e-12, reference=370.55e-12, doubled=370.56e-12,
+            rec=REC, rem=REM):
+    values = {f"{rec}_ref": reference, f"{rec}_ref2": doubled, f"{rec}_count": 14,
+              f"{rem}_count": 24}
+    values.update(search_figures(f"{rec}_skew", recovery, recovery - 0.08e-12))
+    values.update(search_figures(f"{rem}_skew", removal, removal - 0.09e-12))
     return values
 
 
@@ -280,19 +520,30 @@ def test_points_from_the_figures():
     second = release_point(list(figures().items()), removal)
     assert (first.kind, first.value, first.transients) == ("recovery", -176e-12, 14)
     assert (second.kind, second.value, second.transients) == ("removal", 212e-12, 24)
+    assert first.history == second.history == "still"
     assert second.reference == first.reference == 370.55e-12
     assert second.reference_doubled == 370.56e-12
     assert (second.clk_slew, second.reset_slew) == (0.01, 0.5)
     assert second.search.failing == 212e-12 - 0.09e-12
 
 
+def test_points_carry_their_history():
+    recovery, removal = recovery_and_removal(history="shortest")
+    values = figures(rec="rcn0_0", rem="rmn0_0")
+    assert release_point(values, recovery).history == "shortest"
+    assert release_point(values, removal).history == "shortest"
+    # a still job does not read the shortest reset's figures
+    with pytest.raises(SearchError, match=f"{REC}_ref is missing"):
+        release_point(values, recovery_and_removal()[0])
+
+
 def test_removal_reads_only_its_twins_reference():
     _, removal = recovery_and_removal()
     values = figures()
-    values["rem00_ref"] = -1.0
+    values[f"{REM}_ref"] = -1.0
     assert release_point(values, removal).reference == 370.55e-12
-    del values["rec00_ref2"]
-    with pytest.raises(SearchError, match="rec00_ref2 is missing"):
+    del values[f"{REC}_ref2"]
+    with pytest.raises(SearchError, match=f"{REC}_ref2 is missing"):
         release_point(values, removal)
 
 
@@ -307,12 +558,13 @@ def test_doubled_reference_either_side_of_its_bound(moved, ok):
                 release_point(values, job)
 
 
-@pytest.mark.parametrize("name", ["rec00_skew_pass", "rem00_skew_width", "rem00_count",
-                                  "rec00_ref"])
+@pytest.mark.parametrize("name", [f"{REC}_skew_pass", f"{REM}_skew_width", f"{REM}_count",
+                                  f"{REC}_ref"])
 def test_missing_figure(name):
     values = figures()
     del values[name]
-    job = next(job for job in recovery_and_removal() if name.startswith(job.name[:3]))
+    recovery, removal = recovery_and_removal()
+    job = recovery if name.startswith(REC) else removal
     with pytest.raises(SearchError, match=f"{name} is missing"):
         release_point(values, job)
 
@@ -320,10 +572,10 @@ def test_missing_figure(name):
 def test_bracket_never_valid_or_too_wide():
     recovery, removal = recovery_and_removal()
     values = figures()
-    values.update(search_figures("rec00_skew", -176e-12, -176.08e-12, valid=0))
+    values.update(search_figures(f"{REC}_skew", -176e-12, -176.08e-12, valid=0))
     with pytest.raises(SearchError, match="never valid"):
         release_point(values, recovery)
-    values.update(search_figures("rem00_skew", 212e-12, 211.89e-12))
+    values.update(search_figures(f"{REM}_skew", 212e-12, 211.89e-12))
     with pytest.raises(SearchError, match="wider than 0.1 ps"):
         release_point(values, removal)
 
@@ -344,14 +596,14 @@ def test_value_inside_the_relaxed_skew(value, ok):
 
 # tables
 
-def grid_points():
+def grid_points(history="still"):
     points = []
     for kind, sign in (("recovery", -1), ("removal", 1)):
         for row, clk in enumerate([0.01, 0.5, 1.5]):
             for column, reset in enumerate([0.01, 0.5, 1.5]):
                 value = sign * (100 + 10 * row + column) * 1e-12
-                points.append({"kind": kind, "clk_slew": clk, "reset_slew": reset,
-                               "value": value})
+                points.append({"kind": kind, "history": history, "clk_slew": clk,
+                               "reset_slew": reset, "value": value})
     return points
 
 
@@ -367,7 +619,7 @@ def test_tables_rows_of_clk_by_columns_of_reset():
 
 
 def test_tables_do_not_depend_on_the_point_order():
-    points = grid_points()
+    points = grid_points() + grid_points("pulsing")
     shuffled = points[::-1]
     random.Random(7).shuffle(shuffled)
     assert release_tables(shuffled) == release_tables(points)
@@ -378,8 +630,96 @@ def test_tables_refuse_a_missing_or_repeated_point():
     with pytest.raises(SearchError, match="no removal point at CLK 0.5 ns, RESET_B 1.5 ns"):
         release_tables([p for p in points if (p["kind"], p["clk_slew"], p["reset_slew"])
                         != ("removal", 0.5, 1.5)])
-    with pytest.raises(SearchError, match="appears twice"):
-        release_tables(points + [dict(points[4])])
+    with pytest.raises(SearchError, match="removal after the still reset at CLK 0.01 ns, "
+                                          "RESET_B 0.01 ns appears twice"):
+        release_tables(points + [dict(points[9])])
+
+
+def test_a_point_without_its_history_is_refused():
+    points = grid_points()
+    del points[3]["history"]
+    with pytest.raises(KeyError, match="history"):
+        largest(points)
+
+
+@pytest.mark.parametrize("written", HISTORIES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_value_is_the_largest_over_the_histories(written, order):
+    recovery = {"still": -207e-12, "pulse": -190e-12, "pulsing": -188.6e-12,
+                "shortest": -195e-12, written: -176e-12}
+    removal = {"still": 550.8e-12, "pulse": 467.7e-12, "pulsing": 462.5e-12,
+               "shortest": 500e-12, written: 560e-12}
+    points = [{"kind": kind, "history": history, "clk_slew": 0.01, "reset_slew": 0.01,
+               "value": value} for kind, values in (("recovery", recovery),
+                                                    ("removal", removal))
+              for history, value in values.items()][::order]
+    found = largest(points)
+    assert found[("recovery", 0.01, 0.01)]["history"] == written
+    assert found[("removal", 0.01, 0.01)]["history"] == written
+    tables = release_tables(points)
+    assert tables["recovery"]["rise_constraint"] == [[pytest.approx(-0.176)]]
+    assert tables["removal"]["rise_constraint"] == [[pytest.approx(0.56)]]
+
+
+# the written RESET_B pulse widths that place the shortest reset
+
+def test_reset_widths_on_the_points_and_between_them():
+    widths = ResetWidths({1.5: 1856.6e-12, 0.01: 345.2e-12, 0.5: 763.8e-12}, "the table")
+    assert widths(0.01) == pytest.approx(345.2e-12, abs=1e-20)
+    assert widths(0.5) == pytest.approx(763.8e-12, abs=1e-20)
+    assert widths(1.5) == pytest.approx(1856.6e-12, abs=1e-20)
+    # a straight line between the points around the slew, in the first and last interval
+    assert widths(0.255) == pytest.approx((345.2 + (763.8 - 345.2) * 0.245 / 0.49) * 1e-12,
+                                          abs=1e-16)
+    assert widths(1.0) == pytest.approx((763.8 + 1856.6) / 2 * 1e-12, abs=1e-20)
+    # read with the axis in any order
+    assert ResetWidths({0.5: 763.8e-12, 0.01: 345.2e-12}, "two")(0.255) == widths(0.255)
+
+
+def test_reset_widths_keep_four_decimals_of_ps():
+    widths = ResetWidths({0.01: 345.20004e-12, 1.5: 1856.60006e-12}, "the table")
+    assert widths.points == [(0.01, 345.2), (1.5, 1856.6001)]
+    assert widths(0.01) == pytest.approx(345.2e-12, abs=1e-20)
+    # 345.2 + 1511.4001 * 0.49 / 1.49 ps is 842.23762 ps, kept as 842.2376 ps
+    assert widths(0.5) == pytest.approx(842.2376e-12, abs=1e-20)
+
+
+@pytest.mark.parametrize("slew, ok", [(1.5 + 0.9e-9, True), (1.5 + 1.1e-9, False),
+                                      (0.01 - 0.9e-9, True), (0.01 - 1.1e-9, False),
+                                      (2.0, False), (0.0, False)])
+def test_reset_widths_outside_their_range(slew, ok):
+    widths = ResetWidths({0.01: 345.2e-12, 1.5: 1856.6e-12}, "the table")
+    if ok:
+        assert 345.2e-12 - 1e-20 <= widths(slew) <= 1856.6e-12 + 1e-20
+    else:
+        with pytest.raises(FlowError, match=f"RESET_B slew {slew} ns lies outside the pulse "
+                                            r"widths of the table \(0.01 to 1.5 ns\)"):
+            widths(slew)
+
+
+@pytest.mark.parametrize("given, message", [
+    ({}, "holds 0 RESET_B pulse widths"),
+    ({0.5: 763.8e-12}, "holds 1 RESET_B pulse widths"),
+    ({0.01: 0.0, 1.5: 1856.6e-12}, "not positive"),
+    ({0.01: 345.2e-12, 1.5: -1e-12}, "not positive"),
+    # below the kept decimals a width is zero
+    ({0.01: 0.00004e-12, 1.5: 1856.6e-12}, "not positive"),
+    ({0.01: float("nan"), 1.5: 1856.6e-12}, "not positive"),
+])
+def test_reset_widths_refused(given, message):
+    with pytest.raises(FlowError, match=message):
+        ResetWidths(given, "the table")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_widths_from_points_take_the_larger(order):
+    points = [{"clk_slew": 0.01, "width": 340.1e-12, "state": [["CLK", 0], ["D", 1]]},
+              {"clk_slew": 0.01, "width": 345.2e-12, "state": [["CLK", 1], ["D", 1]]},
+              {"clk_slew": 1.5, "width": 1856.6e-12, "state": [["CLK", 0], ["D", 1]]},
+              {"clk_slew": 1.5, "width": 1801.0e-12, "state": [["CLK", 1], ["D", 1]]}][::order]
+    widths = ResetWidths.from_points(points, "results")
+    assert widths(0.01) == pytest.approx(345.2e-12, abs=1e-20)
+    assert widths(1.5) == pytest.approx(1856.6e-12, abs=1e-20)
 
 
 # cell facts
@@ -406,33 +746,108 @@ def test_release_arcs_that_the_decks_cannot_run(name, changes, message):
         release_rules(changed_arc(name, **changes))
 
 
-def test_scattered_pairs_in_decks_of_at_most_eight_pairs():
-    pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(10)]
-    groups = release_jobs(pairs, RULES, chain=False)
-    assert [len(jobs) for _, jobs in groups] == [24, 6]
-    names = [job.name for _, jobs in groups for job in jobs]
-    assert names[24:] == ["recx8", "remx8", "rcsx8", "recx9", "remx9", "rcsx9"]
-    assert all(job.twin is jobs[k - 1] for _, jobs in groups
-               for k, job in enumerate(jobs) if job.kind == "removal")
+# the stage, with the run replaced by printed figures
+
+PAIRS = [(0.01, 0.01), (0.01, 0.5), (0.5, 0.01), (0.5, 0.5)]
 
 
-def test_each_start_in_its_job_constants():
-    sections = job_sections(row_deck().text())
-    assert "let e_pulse = 1.000000000e+00" in [line.strip() for line in sections["rec00"]]
-    assert "let e_pulse = 0.000000000e+00" in [line.strip() for line in sections["rem00"]]
-    assert "let e_pulse = 0.000000000e+00" in [line.strip() for line in sections["rcs00"]]
+def printed_figures(text, changed=None):
+    """figures of every job of a deck as a finished run prints them, with some changed"""
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("* job "):
+            continue
+        name = line.split()[2].rstrip(":")
+        if name.startswith("rc"):
+            values.update({f"{name}_ref": 370.55e-12, f"{name}_ref2": 370.56e-12,
+                           f"{name}_count": 14})
+            values.update(search_figures(f"{name}_skew", -176e-12, -176.08e-12))
+        else:
+            values[f"{name}_count"] = 24
+            values.update(search_figures(f"{name}_skew", 212e-12, 212e-12 - 0.09e-12))
+    values.update({name: value for name, value in (changed or {}).items() if name in values})
+    return values
 
 
-def test_written_value_is_the_larger_start():
-    from kisetta.release import largest, release_tables
-    points = [{"kind": "recovery", "start": start, "clk_slew": 0.01, "reset_slew": 0.01,
-               "value": value} for start, value in (("pulse", -176e-12), ("still", -207e-12))]
-    points.append({"kind": "removal", "start": "still", "clk_slew": 0.01, "reset_slew": 0.01,
-                   "value": 276e-12})
-    assert largest(points)[("recovery", 0.01, 0.01)]["start"] == "pulse"
-    tables = release_tables(points)
-    assert tables["recovery"]["rise_constraint"] == [[pytest.approx(-0.176)]]
-    points[0]["value"], points[1]["value"] = -207e-12, -176e-12
-    assert release_tables(points)["recovery"]["rise_constraint"] == [[pytest.approx(-0.176)]]
-    with pytest.raises(SearchError, match="after a still clock .* appears twice"):
-        largest(points + points[1:2])
+def fake_stage(monkeypatch, tmp_path, changed=None):
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    monkeypatch.setattr(common, "netlist", lambda cell, view: tmp_path / f"{cell}.spice")
+    monkeypatch.setattr(common, "state_net", lambda cell, view: "a_1108_47")
+    monkeypatch.setattr(common, "ports", lambda cell, view: PORTS)
+    monkeypatch.setattr(kit, "kit_root", lambda: tmp_path / "sky130A")
+    decks_run = []
+
+    def run_many(jobs, workers=None, progress=True):
+        jobs = list(jobs)
+        decks_run.extend(job["deck_text"] for job in jobs)
+        return [SimpleNamespace(figures=list(printed_figures(job["deck_text"], changed).items()),
+                                key=f"k{n}") for n, job in enumerate(jobs)]
+
+    monkeypatch.setattr(release, "run_many", run_many)
+    return common.resolve(CELL, "tt", "plain"), decks_run
+
+
+def test_stage_writes_every_history(monkeypatch, tmp_path):
+    target, _ = fake_stage(monkeypatch, tmp_path)
+    out = release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS)
+    assert out == tmp_path / "results" / "tt" / "plain" / f"{CELL}.release.json"
+    data = json.loads(out.read_text())
+    assert data["failed"] == []
+    assert len(data["points"]) == 32
+    assert {(p["kind"], p["history"]) for p in data["points"]} == {
+        (kind, history) for kind in ("recovery", "removal") for history in HISTORIES}
+    shortest = [p for p in data["points"] if p["history"] == "shortest"]
+    assert sorted({p["mpw"] for p in shortest}) == [pytest.approx(345.2e-12, abs=1e-20),
+                                                    pytest.approx(763.8e-12, abs=1e-20)]
+    assert not any("mpw" in p for p in data["points"] if p["history"] != "shortest")
+
+
+def test_stage_groups_decks_by_clock_row_and_chains_them(monkeypatch, tmp_path):
+    target, decks_run = fake_stage(monkeypatch, tmp_path)
+    release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS)
+    assert [text.splitlines()[0] for text in decks_run] == [
+        f"* kisetta {CELL} tt plain release search CLK 0.01 ns",
+        f"* kisetta {CELL} tt plain release search CLK 0.5 ns"]
+    starts = search_starts(decks_run[1])
+    for letter in LETTERS.values():
+        assert starts[f"rc{letter}1_1_skew"][0] == f"(r_rc{letter}1_0_skew) + 2.442e-10"
+
+
+def test_stage_stops_on_a_failing_job(monkeypatch, tmp_path):
+    target, _ = fake_stage(monkeypatch, tmp_path, {"rmp1_1_skew_width": 0.2e-12})
+    with pytest.raises(SearchError, match="rmp1_1_skew: final bracket 0.2000 ps"):
+        release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS)
+    assert not (tmp_path / "results" / "tt" / "plain" / f"{CELL}.release.json").exists()
+
+
+def test_stage_lists_the_failing_jobs_when_not_strict(monkeypatch, tmp_path):
+    # a removal past its relaxed skew of 1.333 ns, and a recovery reference that moved,
+    # which its removal twin borrows
+    changed = {"rmp1_1_skew_pass": 1.4e-9, "rmp1_1_skew_fail": 1.4e-9 - 0.09e-12,
+               "rcs0_0_ref2": 370.7e-12}
+    target, _ = fake_stage(monkeypatch, tmp_path, changed)
+    out = release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS,
+                              strict=False)
+    data = json.loads(out.read_text())
+    assert len(data["points"]) == 29
+    failed = {(miss["kind"], miss["history"], miss["clk_slew"], miss["reset_slew"]): miss
+              for miss in data["failed"]}
+    assert sorted(failed) == [("recovery", "still", 0.01, 0.01),
+                              ("removal", "pulse", 0.5, 0.5),
+                              ("removal", "still", 0.01, 0.01)]
+    removal = failed[("removal", "pulse", 0.5, 0.5)]
+    assert "lies outside the relaxed skew" in removal["error"]
+    # the search ended, so its ends are kept, though the point failed a later check
+    assert removal["brackets"] == {"skew": [pytest.approx(1.4e-9 - 0.09e-12), 1.4e-9, 0, 9]}
+    assert (removal["transients"], removal["deck"]) == (24, "k1")
+    assert all("doubling the relaxed skew" in failed[key]["error"]
+               for key in (("recovery", "still", 0.01, 0.01), ("removal", "still", 0.01, 0.01)))
+
+
+def test_stage_needs_the_written_widths(monkeypatch, tmp_path):
+    target, decks_run = fake_stage(monkeypatch, tmp_path)
+    with pytest.raises(FlowError, match="need the written RESET_B pulse widths"):
+        release_constraints(target, pairs=PAIRS, progress=False)
+    with pytest.raises(FlowError, match="no slew pairs to search"):
+        release_decks(target, pairs=[], widths=WIDTHS)
+    assert decks_run == []

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from types import SimpleNamespace
 
@@ -8,8 +9,10 @@ from kisetta import common, kit, pulse
 from kisetta.contour import SearchError
 from kisetta.deck import INIT_GAP, INIT_HIGH, INIT_RAMP, DeckError, relaxed_skew, render, template
 from kisetta.ngspice import run_deck
+from kisetta.cells import DFRTP_4, DFXTP_1, CellError
 from kisetta.pulse import (DATA_SLEW, RESET, PulseDeck, PulseJob, ResetPulseDeck, pulse_point,
-                           pulse_record, reset_pulse_jobs, reset_pulse_widths)
+                           pulse_record, reset_pulse_decks, reset_pulse_jobs, reset_pulse_widths,
+                           reset_states)
 from test_deck import control_lines, declarations, search_starts, vector_uses
 from test_pulse import job_constants
 
@@ -17,6 +20,8 @@ CELL = "sky130_fd_sc_hd__dfrtp_4"
 NETLIST = f"/nonexistent/{CELL}.spice"
 PORTS = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
 INDEX = [0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5]
+STATES = [(("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 0)),
+          (("CLK", 1), ("D", 1))]
 
 
 def reset_deck(**options):
@@ -24,8 +29,8 @@ def reset_deck(**options):
                           ports=PORTS, **options)
 
 
-def chained_deck(slews=(0.01, 0.5, 1.5)):
-    deck = reset_deck()
+def chained_deck(slews=(0.01, 0.5, 1.5), **options):
+    deck = reset_deck(**options)
     for job in reset_pulse_jobs(slews):
         deck.add(job)
     return deck
@@ -39,8 +44,10 @@ def test_reset_deck_text():
     assert text.startswith(f"* kisetta {CELL} tt plain reset pulse width search")
     assert f"xdut clk d rb 0 0 vpwr vpwr q {CELL}" in text
     lines = text.splitlines()
-    # D is held high by a DC source, RESET_B is the sum of two ramps
-    assert "vd d 0 1.8" in lines
+    # D and CLK move to the side state after the loading pulse, RESET_B is the sum of two
+    # ramps
+    assert "vd d 0 pwl(0 0 1n 0)" in lines
+    assert not any(line.startswith("vd d 0 1.8") for line in lines)
     assert "vclk clk 0 pwl(0 0 1n 0)" in lines
     assert "vrb1 rb rm pwl(0 0 1n 0)" in lines
     assert "vrb2 rm 0 pwl(0 0 1n 0)" in lines
@@ -148,20 +155,93 @@ def test_reset_job_of_the_other_edge_or_pulse():
 
 
 def test_side_inputs_are_the_deck_own():
-    with pytest.raises(DeckError, match="sets its own side inputs"):
+    with pytest.raises(DeckError, match=r"sets its own side inputs \(CLK and D\)"):
         reset_deck(sides=(("D", 0),))
+
+
+@pytest.mark.parametrize("state", [(("CLK", 0),), (("CLK", 0), ("D", 2)),
+                                   (("CLK", 0), ("D", 1), ("SCE", 0)), (("D", 1), ("SCD", 0)),
+                                   ()])
+def test_side_state_refused(state):
+    with pytest.raises(DeckError, match="needs CLK and D levels of 0 or 1"):
+        reset_deck(state=state)
+
+
+@pytest.mark.parametrize("state", STATES)
+def test_side_state_in_the_job_constants_and_heading(state):
+    levels = dict(state)
+    text = chained_deck((0.5,), state=state).text()
+    constants = job_constants(text, "rl0")
+    # CLK stays at its level after the loading pulse, D moves halfway through the gap
+    # after it, with a fast ramp
+    loaded = 0.1e-9 + 2 * INIT_RAMP + INIT_HIGH
+    start = loaded + INIT_GAP / 2 - INIT_RAMP / 2
+    assert f"let e_ck = {1.8 * levels['CLK']:.9e}" in constants
+    assert f"let e_dv = {1.8 * levels['D']:.9e}" in constants
+    assert f"let e_d0 = {start:.9e}" in constants
+    assert f"let e_d1 = {start + INIT_RAMP:.9e}" in constants
+    words = {0: "low", 1: "high"}
+    assert (f"* job rl0: RESET_B low pulse, Q stored high, CLK {words[levels['CLK']]} and D "
+            f"{words[levels['D']]}, RESET_B slew 0.5 ns, relaxed with a D slew of 0.01 ns"
+            in text.splitlines())
+    lines = control_lines(text)
+    assert ("alter @vclk[pwl] = [ 0 0 $&e_a0 0 $&e_a1 $&vdd $&e_b0 $&vdd $&e_b1 $&e_ck ]"
+            in lines)
+    assert "alter @vd[pwl] = [ 0 $&vdd $&e_d0 $&vdd $&e_d1 $&e_dv ]" in lines
+
+
+def test_side_states_of_the_clear_arc():
+    assert reset_states(DFRTP_4) == STATES
+    with pytest.raises(common.FlowError, match="has 0 clear arcs"):
+        reset_states(DFXTP_1)
+    clock, clear = DFRTP_4.delays
+    for free, message in (((("CLK",)), "side states are not CLK and D"),
+                          (("CLK", "D", "RESET_B"), "side states are not CLK and D")):
+        changed = dataclasses.replace(DFRTP_4, delays=(clock, dataclasses.replace(clear, free=free)))
+        with pytest.raises(common.FlowError, match=message):
+            reset_states(changed)
+    changed = dataclasses.replace(DFRTP_4, delays=(clock, clear, clear))
+    with pytest.raises(common.FlowError, match="has 2 clear arcs"):
+        reset_states(changed)
+
+
+def test_free_inputs_that_are_also_held_are_refused():
+    _, clear = DFRTP_4.delays
+    with pytest.raises(CellError, match="a free input is also held or repeated"):
+        dataclasses.replace(clear, sides=(("D", 1),)).states()
+    with pytest.raises(CellError, match="a free input is also held or repeated"):
+        dataclasses.replace(clear, free=("CLK", "CLK")).states()
+    assert dataclasses.replace(clear, free=()).states() == [()]
+
+
+def test_one_deck_for_each_side_state(monkeypatch, tmp_path):
+    target = fake_target(monkeypatch, tmp_path)
+    decks = reset_pulse_decks(target, [0.01, 1.5])
+    assert [state for _, _, state in decks] == STATES
+    words = {0: "low", 1: "high"}
+    for deck, jobs, state in decks:
+        levels = dict(state)
+        assert deck.state == state
+        assert deck.title == (f"RESET_B low pulse, Q stored high, CLK {words[levels['CLK']]}, "
+                              f"D {words[levels['D']]}")
+        assert [job.name for job in jobs] == ["rl0", "rl1"]
+        text = deck.text()
+        assert f"let e_ck = {1.8 * levels['CLK']:.9e}" in text.splitlines()
+        assert f"let e_dv = {1.8 * levels['D']:.9e}" in text.splitlines()
+    assert len({deck.text() for deck, _, _ in decks}) == 4
 
 
 # the stimulus on resistors, against a hand calculation of the two ramps
 
-def stimulus_run(folder, slew, widths):
-    """RESET_B's 50% points and trough and CLK's levels after the loading pulse"""
-    deck = reset_deck()
+def stimulus_run(folder, slew, widths, state=STATES[1]):
+    """RESET_B's 50% points and trough, the least and greatest CLK after the loading pulse,
+    D at its end and the least and greatest D from its move to the end of the run"""
+    deck = reset_deck(state=state)
     deck.add(reset_pulse_jobs([slew])[0])
     text = deck.text()
     wiring = [line for line in template("dff_reset_pulse.sp").template.splitlines()
-              if line.split()[:1] in (["vclk"], ["vrb1"], ["vrb2"])]
-    assert len(wiring) == 3
+              if line.split()[:1] in (["vclk"], ["vd"], ["vrb1"], ["vrb2"])]
+    assert len(wiring) == 4
     runs = []
     for number, width in enumerate(widths):
         runs += [f"let e_ts = {width:.6e}", "let e_th = 0",
@@ -169,9 +249,17 @@ def stimulus_run(folder, slew, widths):
                  "let e_after = time gt e_t0",
                  "let e_bottom = vecmin(v(rb) + 10 * (1 - e_after))",
                  "let e_late = time gt e_b1",
-                 "let e_clock = vecmax(abs(v(clk)) * e_late)",
+                 "let e_clock = vecmax(v(clk) * e_late)",
+                 "let e_clock0 = vecmin(v(clk) + 10 * (1 - e_late))",
+                 "let e_moved = time ge e_d1",
+                 "let e_data = vecmax(v(d) * e_moved)",
+                 "let e_data0 = vecmin(v(d) + 10 * (1 - e_moved))",
+                 "meas tran e_loaded find v(d) at=$&e_b1",
                  "let e_stop = time[length(time)-1]",
                  f'echo "bottom{number} = $&e_bottom"', f'echo "clock{number} = $&e_clock"',
+                 f'echo "clocklow{number} = $&e_clock0"', f'echo "data{number} = $&e_data"',
+                 f'echo "datalow{number} = $&e_data0"', f'echo "loaded{number} = $&e_loaded"',
+                 f'echo "moved{number} = $&e_d1"', f'echo "fall{number} = $&e_r0"',
                  f'echo "edge{number} = $&e_edge"', f'echo "stop{number} = $&e_stop"']
         # at width 0 RESET_B never crosses its midpoint
         if width > 0:
@@ -188,17 +276,19 @@ def stimulus_run(folder, slew, widths):
                         + job_constants(text, "rl0") + runs)
     # Q sits at the stored level, which the stimulus checks before the pulse
     bench = "\n".join(["* reset pulse stimulus on resistors", *wiring, "rclk clk 0 1k",
-                       "rrb rb 0 1k", "rrm rm 0 1k", "vq q 0 1.8", "rq q 0 1k", ".control",
-                       "set noaskquit", "set num_threads=1", control, 'echo "kisetta_done"',
-                       ".endc", ".end", ""])
+                       "rd d 0 1k", "rrb rb 0 1k", "rrm rm 0 1k", "vq q 0 1.8", "rq q 0 1k",
+                       ".control", "set noaskquit", "set num_threads=1", control,
+                       'echo "kisetta_done"', ".endc", ".end", ""])
     return run_deck(bench, folder, use_cache=False)
 
 
-def test_reset_pulse_waveform(tmp_path):
+@pytest.mark.parametrize("state", STATES)
+def test_reset_pulse_waveform(tmp_path, state):
     # RESET_B slew 0.5 ns: a full ramp of 833.3 ps; 1.0 ns is a whole pulse, 0.6 ns a runt
     # whose trough lies 0.6 / 0.8333 of the swing down, and at width 0 the ramps cancel
     widths = [1.0e-9, 0.6e-9, 0.0]
-    result = stimulus_run(tmp_path, 0.5, widths)
+    result = stimulus_run(tmp_path, 0.5, widths, state)
+    levels = {pin: 1.8 * level for pin, level in state}
     full = 0.5 / 0.6 * 1e-9
     # the loading pulse ends 0.1 ns + two fast ramps + its high time after zero, and the
     # falling 50% point comes the gap and a relaxed width of 1.3333 ns later
@@ -209,8 +299,14 @@ def test_reset_pulse_waveform(tmp_path):
         assert result.get(f"edge{number}") == pytest.approx(edge, abs=10e-15)
         assert result.get(f"stop{number}") == pytest.approx(edge + width + full / 2 + 0.3e-9,
                                                             abs=10e-15)
-        # CLK stays low from the end of the loading pulse
-        assert result.get(f"clock{number}") <= 1e-6
+        # CLK stays at its level from the end of the loading pulse, and D, high while the
+        # pulse loads Q, moves to its level before RESET_B starts to fall
+        assert result.get(f"clock{number}") == pytest.approx(levels["CLK"], abs=1e-6)
+        assert result.get(f"clocklow{number}") == pytest.approx(levels["CLK"], abs=1e-6)
+        assert result.get(f"loaded{number}") == pytest.approx(1.8, abs=1e-6)
+        assert result.get(f"data{number}") == pytest.approx(levels["D"], abs=1e-6)
+        assert result.get(f"datalow{number}") == pytest.approx(levels["D"], abs=1e-6)
+        assert result.get(f"moved{number}") < result.get(f"fall{number}")
     for number, width in enumerate(widths[:2]):
         assert result.get(f"down{number}") == pytest.approx(edge, abs=0.5e-12)
         assert result.get(f"up{number}") - result.get(f"down{number}") == pytest.approx(
@@ -218,6 +314,8 @@ def test_reset_pulse_waveform(tmp_path):
     assert result.get("bottom0") == pytest.approx(0.0, abs=1e-6)
     assert result.get("bottom1") == pytest.approx(1.8 * (1 - 0.6 / (0.5 / 0.6)), abs=1e-3)
     assert result.get("bottom2") == pytest.approx(1.8, abs=1e-6)
+
+
 
 
 # figures of a finished deck
@@ -299,45 +397,75 @@ def test_record_names_the_pin():
 
 # the flow function, with the run replaced by printed figures
 
-def fake_flow(monkeypatch, tmp_path, printed):
+def fake_target(monkeypatch, tmp_path):
     monkeypatch.setattr(common, "BUILD", tmp_path)
     monkeypatch.setattr(common, "netlist", lambda cell, view: tmp_path / f"{cell}.spice")
     monkeypatch.setattr(common, "state_net", lambda cell, view: "a_1108_47")
     monkeypatch.setattr(common, "ports", lambda cell, view: PORTS)
     monkeypatch.setattr(kit, "kit_root", lambda: tmp_path / "sky130A")
+    return common.resolve(CELL, "tt", "plain")
+
+
+def fake_flow(monkeypatch, tmp_path, printed):
+    """the target, and the decks that the run was given; printed gives the figures of a
+    deck from its text"""
+    target = fake_target(monkeypatch, tmp_path)
     decks_run = []
 
     def run_many(jobs, workers=None, progress=True):
+        jobs = list(jobs)
         decks_run.extend(job["deck_text"] for job in jobs)
-        return [SimpleNamespace(figures=list(printed.items()), key="k1")]
+        return [SimpleNamespace(figures=list(printed(job["deck_text"]).items()), key=f"k{n}")
+                for n, job in enumerate(jobs)]
 
     monkeypatch.setattr(pulse, "run_many", run_many)
-    return decks_run
+    return target, decks_run
+
+
+def clock_high(text):
+    return "CLK high" in text.splitlines()[0]
 
 
 def test_results_written_in_the_form_of_the_clock_pulses(monkeypatch, tmp_path):
-    printed = {**figures("rl0"), **figures("rl1", reference=402.0e-12, doubled=402.05e-12,
-                                           passing=1.1e-9, failing=1.09995e-9, count=12)}
-    run = fake_flow(monkeypatch, tmp_path, printed)
-    out = reset_pulse_widths(common.resolve(CELL, "tt", "plain"), index=[1.5, 0.01], workers=2,
-                             progress=False)
+    # CLK high slows the clear by 10 ps and widens the pulse by 2 ps
+    def printed(text):
+        slower = 10e-12 if clock_high(text) else 0.0
+        wider = 2e-12 if clock_high(text) else 0.0
+        return {**figures("rl0", reference=301.5e-12 + slower, doubled=301.5e-12 + slower,
+                          passing=243.07e-12 + wider, failing=242.99e-12 + wider),
+                **figures("rl1", reference=402.0e-12, doubled=402.05e-12, passing=1.1e-9,
+                          failing=1.09995e-9, count=12)}
+
+    target, run = fake_flow(monkeypatch, tmp_path, printed)
+    out = reset_pulse_widths(target, index=[1.5, 0.01], workers=2, progress=False)
     assert out == tmp_path / "results" / "tt" / "plain" / f"{CELL}.reset_pulse.json"
     data = json.loads(out.read_text())
-    assert len(run) == 1 and "reset pulse width search" in run[0]
+    assert len(run) == 4 and all("reset pulse width search" in text for text in run)
     assert {key: data[key] for key in ("cell", "corner", "view", "pushout", "index")} == {
         "cell": CELL, "corner": "tt", "view": "plain", "pushout": 0.10, "index": [1.5, 0.01]}
-    assert [(p["pin"], p["pulse"], p["arc"], p["clk_slew"], p["width"], p["transients"])
-            for p in data["points"]] == [("RESET_B", "low", "fall", 0.01, 243.07e-12, 15),
-                                         ("RESET_B", "low", "fall", 1.5, 1.1e-9, 12)]
+    expected = []
+    for n, state in enumerate(STATES):
+        wider = 2e-12 if dict(state)["CLK"] else 0.0
+        expected += [("RESET_B", "low", "fall", 0.01, pytest.approx(243.07e-12 + wider), 15,
+                      [list(item) for item in state], f"k{n}"),
+                     ("RESET_B", "low", "fall", 1.5, 1.1e-9, 12,
+                      [list(item) for item in state], f"k{n}")]
+    assert [(p["pin"], p["pulse"], p["arc"], p["clk_slew"], p["width"], p["transients"],
+             p["state"], p["deck"]) for p in data["points"]] == expected
+    assert [p["reference"] for p in data["points"] if p["clk_slew"] == 0.01] == [
+        pytest.approx(value) for value in (301.5e-12, 301.5e-12, 311.5e-12, 311.5e-12)]
 
 
 def test_flow_stops_on_a_bad_point(monkeypatch, tmp_path):
-    printed = {**figures("rl0"), **figures("rl1", reference=402.0e-12, doubled=402.2e-12,
-                                           passing=1.1e-9, failing=1.09995e-9)}
-    fake_flow(monkeypatch, tmp_path, printed)
+    # the doubled reference misses at one side state only
+    def printed(text):
+        doubled = 402.2e-12 if clock_high(text) else 402.05e-12
+        return {**figures("rl0"), **figures("rl1", reference=402.0e-12, doubled=doubled,
+                                            passing=1.1e-9, failing=1.09995e-9)}
+
+    target, _ = fake_flow(monkeypatch, tmp_path, printed)
     with pytest.raises(SearchError, match="rl1: doubling the relaxed width"):
-        reset_pulse_widths(common.resolve(CELL, "tt", "plain"), index=[0.01, 1.5],
-                           progress=False)
+        reset_pulse_widths(target, index=[0.01, 1.5], progress=False)
     assert not (tmp_path / "results" / "tt" / "plain" / f"{CELL}.reset_pulse.json").exists()
 
 

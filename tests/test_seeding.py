@@ -101,31 +101,71 @@ def test_pulse_jobs_start_from_their_records(targets, table):
             assert passing == f"let b_pass = ({value:.9e}) + 3.000e-13"
 
 
+RESET_CELL = "sky130_fd_sc_hd__dfrtp_4"
+HISTORIES = ("still", "pulse", "pulsing", "shortest")
+RESET_STATES = [(("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 0)),
+                (("CLK", 1), ("D", 1))]
+
+
 def release_table():
-    table = SeedTable(cell="sky130_fd_sc_hd__dfrtp_4", corner="tt", view="plain")
+    """release records 100 ps apart for each kind and history, and RESET_B pulse widths
+    that are 5 ps wider with CLK high"""
+    table = SeedTable(cell=RESET_CELL, corner="tt", view="plain")
+    searches = [(kind, history) for history in HISTORIES for kind in ("recovery", "removal")]
     for i, clk in enumerate((0.01, 1.5)):
         for j, reset in enumerate((0.01, 1.5)):
-            for k, (kind, start) in enumerate((("recovery", "pulse"), ("removal", "still"),
-                                              ("recovery", "still"))):
-                table.releases[("plain", kind, start, clk, reset)] = (100 * k + 10 * i + j) * PS
-    table.pulses[("plain", "RESET_B", "low", "fall", (), 0.01)] = 300 * PS
-    table.pulses[("plain", "RESET_B", "low", "fall", (), 1.5)] = 400 * PS
+            for k, (kind, history) in enumerate(searches):
+                table.releases[("plain", kind, history, clk, reset)] = (100 * k + 10 * i + j) * PS
+    for state in RESET_STATES:
+        wider = 5 * PS * dict(state)["CLK"]
+        table.pulses[("plain", "RESET_B", "low", "fall", state, 0.01)] = 300 * PS + wider
+        table.pulses[("plain", "RESET_B", "low", "fall", state, 1.5)] = 400 * PS + wider
+    # another view's widths are not the written ones
+    table.pulses[("extracted", "RESET_B", "low", "fall", RESET_STATES[0], 1.5)] = 900 * PS
     return table
 
 
 def test_release_and_reset_pulse_jobs_are_seeded():
-    target = common.resolve("sky130_fd_sc_hd__dfrtp_4", "tt", "plain")
+    target = common.resolve(RESET_CELL, "tt", "plain")
     seeding = Seeding(release_table())
+    widths = flow.seeded_widths(target, seeding)
     decks = release.release_decks(target, pairs=[(0.01, 1.5), (0.75, 0.75)], chain=False,
-                                  seeding=seeding)
-    jobs = {(job.kind, job.start, job.clk_slew): job for _, group in decks for job in group}
+                                  seeding=seeding, widths=widths)
+    jobs = {(job.kind, job.history, job.clk_slew): job for _, group in decks for job in group}
+    assert len(jobs) == 16
     assert jobs[("removal", "still", 0.01)].seeds == {"skew": (pytest.approx(101 * PS),
                                                                seeds.COMMITTED_HALF_WIDTH)}
-    middle = jobs[("recovery", "still", 0.75)].seeds["skew"]
+    assert jobs[("recovery", "shortest", 0.01)].seeds == {
+        "skew": (pytest.approx(601 * PS), seeds.COMMITTED_HALF_WIDTH)}
+    middle = jobs[("recovery", "pulse", 0.75)].seeds["skew"]
     assert middle == (pytest.approx(205.5 * PS), seeds.INTERPOLATED_HALF_WIDTH)
-    ((rendered, (job,)),) = pulse.reset_pulse_decks(target, [1.5], seeding=seeding)
-    assert job.seeds == {"pw": (pytest.approx(400 * PS), seeds.COMMITTED_HALF_WIDTH)}
-    assert "let b_pass = (4.000000000e-10) + 3.000e-13" in rendered.text()
+    assert all(job.neighbour is None for job in jobs.values())
+    # the shortest reset is one written width long, the larger over the side states
+    assert jobs[("recovery", "shortest", 0.01)].mpw == pytest.approx(405 * PS, abs=1e-20)
+    assert jobs[("removal", "shortest", 0.75)].mpw == pytest.approx(
+        (305 + 100 * 0.74 / 1.49) * PS, abs=1e-16)
+    reset_decks = pulse.reset_pulse_decks(target, [1.5], seeding=seeding)
+    assert [state for _, _, state in reset_decks] == RESET_STATES
+    for rendered, (job,), state in reset_decks:
+        width = (400 + 5 * dict(state)["CLK"]) * PS
+        assert job.seeds == {"pw": (pytest.approx(width), seeds.COMMITTED_HALF_WIDTH)}
+        assert f"let b_pass = ({width:.9e}) + 3.000e-13" in rendered.text()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_widths_of_a_seed_table_are_the_widest_state(order):
+    table = release_table()
+    table.pulses = dict(list(table.pulses.items())[::order])
+    assert Seeding(table).reset_widths() == {0.01: pytest.approx(305 * PS),
+                                             1.5: pytest.approx(405 * PS)}
+    table.pulses = {key: value for key, value in table.pulses.items() if key[0] != "plain"}
+    with pytest.raises(SeedError, match="holds no RESET_B low pulse width of the plain view"):
+        Seeding(table).reset_widths()
+
+
+def test_a_cell_without_reset_pulses_has_no_seeded_widths(targets, table):
+    chosen, _ = targets
+    assert flow.seeded_widths(chosen, Seeding(table)) is None
 
 
 def test_a_missing_record_on_the_grid_stops_the_decks(targets, table):
