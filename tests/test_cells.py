@@ -11,8 +11,8 @@ from kisetta.cells import CELLS, CellError, cell_facts, side_sources
 CASES = Path(__file__).parent / "cases" / "decks"
 
 
-def legacy_module():
-    spec = importlib.util.spec_from_file_location("render_dfxtp_1", CASES / "render_dfxtp_1.py")
+def legacy_module(name="render_dfxtp_1"):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -56,6 +56,54 @@ def test_stage_decks_render_alone(monkeypatch, tmp_path):
     recorded = json.loads((CASES / "dfxtp_1_keys.json").read_text())
     assert len(rendered) == 4
     assert module.keys(rendered) == {name: recorded[name] for name in rendered}
+    assert not any(tmp_path.iterdir())
+
+
+def test_dfrtp_4_reset_decks_unchanged():
+    recorded = json.loads((CASES / "dfrtp_4_keys.json").read_text())
+    module = legacy_module("render_dfrtp_4")
+    assert module.keys(module.decks()) == recorded
+
+
+@pytest.mark.parametrize("line, changed", [
+    # the Q 50% level of the reference delays and the judges
+    ("let e_half = 9.000000000e-01", "let e_half = 8.100000000e-01"),
+    ("let e_rail = 0.000000000e+00", "let e_rail = 1.000000000e-02"),
+])
+def test_a_changed_constant_changes_the_dfrtp_4_keys(line, changed):
+    module = legacy_module("render_dfrtp_4")
+    decks = module.decks()
+    recorded = json.loads((CASES / "dfrtp_4_keys.json").read_text())
+    for name, text in decks.items():
+        if line in text.splitlines():
+            decks[name] = text.replace(line, changed)
+            assert module.keys(decks)[name] != recorded[name]
+    assert any(line in text.splitlines() for text in module.decks().values())
+
+
+def test_dfrtp_4_stage_decks_render_alone(monkeypatch, tmp_path):
+    from kisetta import common, flow, kit, pulse, release
+    from kisetta.release import ResetWidths
+
+    def refused(*args, **options):
+        raise AssertionError("a render part started ngspice")
+
+    for module in (flow, pulse, release):
+        monkeypatch.setattr(module, "run_many", refused)
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    monkeypatch.setattr(kit, "kit_root", lambda: Path("/opt/pdk/sky130A"))
+    script = legacy_module("render_dfrtp_4")
+    target = common.Target(cell_facts(script.CELL), kit.corner("tt"), "extracted",
+                           Path(script.NETLIST), tuple(script.PORTS), script.STATE_NET)
+    widths = ResetWidths(script.WIDTHS, "the render script")
+    ((deck, _),) = release.release_decks(target, pairs=[(0.01, 0.05), (0.01, 0.01)],
+                                         widths=widths)
+    rendered = {"release": deck.text()}
+    for deck, _, state in pulse.reset_pulse_decks(target, [0.05, 0.01]):
+        if state == script.STATE:
+            rendered["reset_pulse"] = deck.text()
+    recorded = json.loads((CASES / "dfrtp_4_keys.json").read_text())
+    assert script.keys(rendered) == recorded
     assert not any(tmp_path.iterdir())
 
 
