@@ -259,3 +259,78 @@ def test_scattered_pairs_in_decks_of_at_most_eight():
         ("rise", 8), ("rise", 8), ("rise", 4), ("fall", 8), ("fall", 8), ("fall", 4)]
     names = [job.name for _, _, jobs in groups for job in jobs]
     assert len(set(names)) == 40 and names[8] == "rx8"
+
+
+# the written RESET_B pulse widths that place the shortest reset
+
+RESET_CELL = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def width_library():
+    return {"timing": [
+        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+         "index_1": [0.01, 1.5], "rise_constraint": [[0.19, 1.39]],
+         "fall_constraint": [[0.23, 1.46]]},
+        {"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+         "index_1": [0.01, 0.5, 1.5], "fall_constraint": [[0.345207, 0.763789, 1.85658]]}]}
+
+
+def test_widths_of_a_library():
+    widths = flow.library_widths(width_library(), "the library")
+    assert widths(0.01) == pytest.approx(345.207 * PS, abs=1e-20)
+    assert widths(1.5) == pytest.approx(1856.58 * PS, abs=1e-20)
+    assert widths(1.0) == pytest.approx((763.789 + 1856.58) / 2 * PS, abs=1e-16)
+    assert widths.source == "the library"
+
+
+@pytest.mark.parametrize("change", ["drop", "twice", "no fall"])
+def test_widths_of_a_library_without_one_reset_group(change):
+    library = width_library()
+    group = library["timing"][1]
+    if change == "drop":
+        library["timing"] = library["timing"][:1]
+    elif change == "twice":
+        library["timing"].append(dict(group))
+    else:
+        group["rise_constraint"] = group.pop("fall_constraint")
+    with pytest.raises(FlowError, match="the library has no single RESET_B min_pulse_width "
+                                        "fall_constraint"):
+        flow.library_widths(library, "the library")
+
+
+def test_build_widths_are_read_when_first_needed(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    chosen = common.resolve(RESET_CELL, "tt", "extracted")
+    widths = flow.BuildWidths(chosen)
+    path = tmp_path / "results" / "tt" / "extracted" / f"{RESET_CELL}.reset_pulse.json"
+    assert not path.exists()
+    points = [{"clk_slew": slew, "width": width * PS, "state": state}
+              for slew, width, state in ((0.01, 340.0, [["CLK", 0], ["D", 1]]),
+                                         (0.01, 345.2, [["CLK", 1], ["D", 1]]),
+                                         (1.5, 1856.6, [["CLK", 0], ["D", 1]]),
+                                         (1.5, 1850.0, [["CLK", 1], ["D", 1]]))]
+    common.write_json(path, {"points": points})
+    assert widths(0.01) == pytest.approx(345.2 * PS, abs=1e-20)
+    # read once: a later file is not seen
+    common.write_json(path, {"points": []})
+    assert widths(1.5) == pytest.approx(1856.6 * PS, abs=1e-20)
+    with pytest.raises(FlowError, match="reset_pulse.json is missing"):
+        flow.BuildWidths(common.resolve(RESET_CELL, "tt", "plain"))(0.5)
+
+
+def test_the_reset_pulse_is_searched_before_the_release():
+    chosen = common.resolve(RESET_CELL, "tt", "extracted")
+    other = common.resolve(RESET_CELL, "tt", "plain")
+    stages = flow.build_stages(chosen, other)
+    assert [stage.tag for stage in stages] == ["grid", "pulse", "kit", "reset_pulse", "release",
+                                               "release_kit"]
+    release, release_kit = stages[4:]
+    assert isinstance(release.options["widths"], flow.BuildWidths)
+    assert release_kit.options["widths"] is release.options["widths"]
+    assert release.options["widths"].chosen is chosen
+    assert release_kit.run_options == {"strict": False}
+    given = flow.library_widths(width_library(), "the library")
+    assert flow.build_stages(chosen, other, widths=given)[4].options["widths"] is given
+    assert [stage.tag for stage in flow.build_stages(
+        common.resolve(CELL, "tt", "extracted"), common.resolve(CELL, "tt", "plain"))] == [
+        "grid", "pulse", "kit"]
