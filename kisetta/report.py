@@ -222,8 +222,9 @@ def _offgrid(offgrid, lines):
     lines.append("")
     if "release_rows" in offgrid:
         lines.append("Recovery and removal were searched directly at the same slew pairs as "
-                     "the knees, with RESET_B's slew in place of D's, and compared with the "
-                     "values OpenSTA reads from the written library.")
+                     "the knees, with RESET_B's slew in place of D's, after every reset "
+                     "history, and the largest was compared with the value OpenSTA reads from "
+                     "the written library.")
         lines.append("")
         lines.append("| CLK slew (ns) | RESET_B slew (ns) | arc | direct (ps) | library (ps) | "
                      "error (ps) |")
@@ -241,8 +242,9 @@ def _offgrid(offgrid, lines):
         lines.append("")
     if "reset_pulse_rows" in offgrid:
         lines.append("RESET_B low pulse widths were searched directly at the same slews as the "
-                     "CLK pulses and compared with the written table read between its points by "
-                     "a straight line, because OpenSTA checks pulse widths on clock pins only.")
+                     "CLK pulses, at every side state, and the widest was compared with the "
+                     "written table read between its points by a straight line, because "
+                     "OpenSTA checks pulse widths on clock pins only.")
         lines.append("")
         lines.append("| RESET_B slew (ns) | direct (ps) | library (ps) | error (ps) |")
         lines.append("|---|---|---|---|")
@@ -374,11 +376,35 @@ def _release(compare, release, lines):
                  "the window; the block rule reads Q only, and the master latch can still be "
                  "resolving at that point.")
     lines.append("")
+    lines.append("Every search starts in operation. A fast CLK pulse with D and RESET_B high "
+                 "stores Q high, and RESET_B then falls through a ramp of its own slew, so the "
+                 "cell enters the reset as it does in use. One of four reset histories follows "
+                 "before the judged edges, and each arc is searched after every history:")
+    lines.append("")
+    lines.append("| History | CLK while RESET_B is low | RESET_B falls |")
+    lines.append("|---|---|---|")
+    lines.append("| still | held low | from 0.5 ns after the loading pulse |")
+    lines.append("| pulse | one fast pulse | from 0.5 ns after the loading pulse |")
+    lines.append("| pulsing | four fast pulses | from 0.5 ns after the loading pulse |")
+    lines.append("| shortest | held low | with its 50% point one written RESET_B "
+                 "min_pulse_width before the earlier of the release and the CLK edge |")
+    lines.append("")
+    lines.append("The written value at each slew pair is the largest over the histories. A deck "
+                 "stops where the stored-value net is not within 10% of VDD as RESET_B starts "
+                 "to fall, where RESET_B falls at or after the clock edge, or where RESET_B is "
+                 "above half swing at the clock edge before its release. After every history "
+                 "but the shortest, the stored-value net must also be within 10% of 0 V before "
+                 "the first judged edge.")
+    lines.append("")
     decks = sorted({_short(point["deck"]) for point in release["points"]})
     index = sorted({point["reset_slew"] for point in release["points"]})
     from .release import largest
 
+    if any("history" not in point for point in release["points"]):
+        raise common.FlowError(f"the {release['view']} recovery and removal results hold a "
+                               "point without its reset history; run kisetta all")
     lookup = largest(release["points"])
+    _written_histories(release["points"], lines)
     for kind in ("recovery", "removal"):
         lines.append(f"{kind.capitalize()} in ns from the {release['view']} view, rows of CLK "
                      f"slew by columns of RESET_B slew (ns), decks {', '.join(decks)}:")
@@ -412,6 +438,74 @@ def _release(compare, release, lines):
     lines.append("")
 
 
+def _written_histories(points, lines):
+    """the number of slew pairs at which each history gives the written value"""
+    from .release import HISTORIES, KINDS
+
+    values = {}
+    for point in points:
+        key = (point["kind"], point["clk_slew"], point["reset_slew"])
+        values.setdefault(key, {})[point["history"]] = point["value"]
+    histories = [history for history in HISTORIES
+                 if any(history in found for found in values.values())]
+    lines.append("Slew pairs at which each history gives the written value (a pair where "
+                 "two histories give the same value counts for both):")
+    lines.append("")
+    lines.append("| Arc | pairs | " + " | ".join(histories) + " |")
+    lines.append("|---|---|" + "---|" * len(histories))
+    for kind in KINDS:
+        found = [entry for key, entry in values.items() if key[0] == kind]
+        counts = {history: 0 for history in histories}
+        for entry in found:
+            top = max(entry.values())
+            for history, value in entry.items():
+                if value == top:
+                    counts[history] += 1
+        lines.append(f"| {kind} | {len(found)} | " +
+                     " | ".join(str(counts[history]) for history in histories) + " |")
+    lines.append("")
+
+
+def _state_key(point):
+    return tuple(tuple(item) for item in point.get("state", ()))
+
+
+def _clear_states(delays, lines):
+    """how often each side state of the clear arc gives the written entry"""
+    lines += ["### Side states of the clear arc", ""]
+    states = (delays or {}).get("arc_states", {}).get("clear")
+    if not states:
+        lines.append("The delay results hold no side states of the clear arc; run "
+                     "`kisetta delays`.")
+        lines.append("")
+        return
+    names = [flow.state_text(entry["state"]) or "none" for entry in states]
+    tables = [name for name in ("cell_fall", "fall_transition") if name in states[0]]
+    lines.append(f"RESET_B to Q is measured in the {delays['view']} view after Q was stored "
+                 "high, with CLK and D each held low and high, and each entry of the written "
+                 "clear tables is the slowest of the side states. The table counts the entries "
+                 "at which each state is the slowest (a tie counts for each) and gives the "
+                 "largest difference between the slowest and the fastest state at one entry.")
+    lines.append("")
+    lines.append("| Table | entries | " + " | ".join(names) + " | largest spread (ps) |")
+    lines.append("|---|---|" + "---|" * (len(names) + 1))
+    for table in tables:
+        grids = [entry[table] for entry in states]
+        counts = [0] * len(grids)
+        spread, entries = 0.0, 0
+        for i, row in enumerate(grids[0]):
+            for j in range(len(row)):
+                column = [grid[i][j] for grid in grids]
+                entries += 1
+                spread = max(spread, max(column) - min(column))
+                for k, value in enumerate(column):
+                    if value == max(column):
+                        counts[k] += 1
+        lines.append(f"| {table} | {entries} | " + " | ".join(str(c) for c in counts) +
+                     f" | {spread * 1e3:.2f} |")
+    lines.append("")
+
+
 def _reset_pulse(compare, reset_pulse, lines):
     lines += ["## RESET_B pulse width", ""]
     if reset_pulse is None:
@@ -422,20 +516,46 @@ def _reset_pulse(compare, reset_pulse, lines):
                  "points and built from two ramps, that clears Q under the capture rule: Q, "
                  "stored high, must cross 50% within 1.1 times the RESET_B to Q reference "
                  "delay after RESET_B's falling edge and stay within 10% of 0 V to the window "
-                 "end across the rising edge, with CLK low and D high. It is written as "
-                 "min_pulse_width fall_constraint on RESET_B.")
+                 "end across the rising edge. A fast CLK pulse with D high stores Q, and CLK "
+                 "and D then move to one side state of the clear arc: CLK stays high after the "
+                 "loading edge or low after the loading pulse, and D stays high or falls, so "
+                 "no clock edge captures D. The width is searched at every side state and the "
+                 "widest is written as min_pulse_width fall_constraint on RESET_B. The rerun "
+                 "compares the slowest reference delay over the side states with the clear "
+                 "cell_fall table, which holds the slowest state.")
     lines.append("")
     decks = sorted({_short(point["deck"]) for point in reset_pulse["points"]})
-    lines.append(f"Widths from the {reset_pulse['view']} view, deck {', '.join(decks)}:")
+    lines.append(f"Widths from the {reset_pulse['view']} view, "
+                 f"deck{'s' if len(decks) > 1 else ''} {', '.join(decks)}:")
     lines.append("")
-    lines.append("| RESET_B slew (ns) | width (ps) | full ramp (ps) | peak share | "
-                 "RESET_B to Q reference (ps) |")
-    lines.append("|---|---|---|---|---|")
-    for point in sorted(reset_pulse["points"], key=lambda point: point["clk_slew"]):
-        full = point["clk_slew"] / 0.6 * 1e-9
-        lines.append(f"| {point['clk_slew']:g} | {_ps(point['width'])} | {_ps(full)} | "
-                     f"{_pct(min(1.0, point['width'] / full))} | {_ps(point['reference'])} |")
+    by_slew = {}
+    for point in reset_pulse["points"]:
+        by_slew.setdefault(point["clk_slew"], []).append(point)
+    lines.append("| RESET_B slew (ns) | width (ps) | side state | full ramp (ps) | peak share | "
+                 "slowest RESET_B to Q reference (ps) |")
+    lines.append("|---|---|---|---|---|---|")
+    for slew in sorted(by_slew):
+        found = by_slew[slew]
+        widest = max(found, key=lambda point: point["width"])
+        full = slew / 0.6 * 1e-9
+        reference = max(point["reference"] for point in found)
+        lines.append(f"| {slew:g} | {_ps(widest['width'])} | "
+                     f"{flow.state_text(widest.get('state', ())) or 'none'} | {_ps(full)} | "
+                     f"{_pct(min(1.0, widest['width'] / full))} | {_ps(reference)} |")
     lines.append("")
+    states = sorted({_state_key(point) for point in reset_pulse["points"]})
+    if len(states) > 1:
+        lines.append("Widths in ps at each side state:")
+        lines.append("")
+        lines.append("| RESET_B slew (ns) | " +
+                     " | ".join(flow.state_text(state) for state in states) + " |")
+        lines.append("|---|" + "---|" * len(states))
+        for slew in sorted(by_slew):
+            widths = {_state_key(point): point["width"] for point in by_slew[slew]}
+            lines.append(f"| {slew:g} | " + " | ".join(
+                _ps(widths[state]) if state in widths else "not searched" for state in states)
+                + " |")
+        lines.append("")
     section = compare["views"].get(reset_pulse["view"], {}).get("reset_pulse")
     if section is None:
         lines.append("The comparison holds no RESET_B pulse widths; run `kisetta compare`.")
@@ -645,6 +765,8 @@ def write_report(cell, corner, out=None):
         lines.append(f"They are measured with {held} and written {written}.")
     lines.append("")
     _views(compare, lines)
+    if any(arc.free for arc in facts.delays):
+        _clear_states(_load(results / view / f"{cell}.delays.json"), lines)
     _constraints(compare, lines)
     _contours(grid, lines)
     if "recovery" in arcs:
