@@ -532,8 +532,9 @@ def test_reset_pulse_reference_is_the_slowest_state(order):
 
     def points(slowest):
         delays = [0.441e-9, slowest, 0.452e-9, 0.430e-9]
-        return [{**pulse_rerun("low", "fall", 1857.0, slew=1.5, reference=delay),
-                 "state": [["CLK", k // 2], ["D", k % 2]]} for k, delay in enumerate(delays)][::order]
+        points = [{**pulse_rerun("low", "fall", 1857.0, slew=1.5, reference=delay),
+                   "state": [["CLK", k // 2], ["D", k % 2]]} for k, delay in enumerate(delays)]
+        return points[::order]
 
     assert pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference, [],
                                   slowest=True) == []

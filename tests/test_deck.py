@@ -717,7 +717,8 @@ def reset_figures(deck):
     for state in STATES:
         for i in range(7):
             for j in range(7):
-                figures[f"clr{state}_{i}_{j}_cell_fall"] = (600 + 10 * i + j) * 1e-12 + SLOWER[state]
+                figures[f"clr{state}_{i}_{j}_cell_fall"] = ((600 + 10 * i + j) * 1e-12
+                                                            + SLOWER[state])
                 figures[f"clr{state}_{i}_{j}_fall_transition"] = (70 + 10 * i + j) * 1e-12
     figures["cap_RESET_B_rise_capacitance"] = 3.71e-15
     figures["cap_RESET_B_fall_capacitance"] = 3.62e-15

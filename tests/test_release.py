@@ -224,6 +224,27 @@ def test_every_job_counts_its_own_transients():
         assert len(resets) == 1 and resets[0] < trans[0] and trans[-1] < count, name
 
 
+def test_every_transient_is_guarded():
+    # after each transient of every job the deck reads the stored value as RESET_B starts
+    # to fall, the assertion against the clock edge and RESET_B at the clock edge, and
+    # after every history but the shortest the cleared value before the first edge
+    guards = ["let e_tq0 = e_f0",
+              "meas tran e_q0 find v(xdut.a_1108_47) at=$&e_tq0",
+              "if abs(e_q0 - vdd) gt (0.1 * vdd)",
+              "if e_fa ge e_tclk",
+              "meas tran e_rbclk find v(rb) at=$&e_tclk",
+              "if (e_lead lt 0) * (e_rbclk gt (0.5 * vdd))",
+              "if e_short lt 0.5",
+              "meas tran e_q0 find v(xdut.a_1108_47) at=$&e_tq0",
+              "if abs(e_q0 - e_rail) gt (0.1 * vdd)"]
+    for name, lines in job_sections(row_deck().text()).items():
+        lines = [line.strip() for line in lines]
+        trans = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+        for start, end in zip(trans, trans[1:] + [len(lines)]):
+            found = [line for line in lines[start:end] if line in guards]
+            assert found == guards, (name, start)
+
+
 def test_refused_jobs():
     deck = release_deck()
     recovery = deck.add(ReleaseJob("rcs0_0", "recovery", "capture", 0.01, 0.01))

@@ -197,7 +197,8 @@ def test_side_states_of_the_clear_arc():
     clock, clear = DFRTP_4.delays
     for free, message in (((("CLK",)), "side states are not CLK and D"),
                           (("CLK", "D", "RESET_B"), "side states are not CLK and D")):
-        changed = dataclasses.replace(DFRTP_4, delays=(clock, dataclasses.replace(clear, free=free)))
+        changed = dataclasses.replace(DFRTP_4,
+                                      delays=(clock, dataclasses.replace(clear, free=free)))
         with pytest.raises(common.FlowError, match=message):
             reset_states(changed)
     changed = dataclasses.replace(DFRTP_4, delays=(clock, clear, clear))
