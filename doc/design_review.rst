@@ -247,8 +247,8 @@ Findings DR-15 to DR-19 were raised against the plan's changes to the search and
    * - DR-20
      - The knee rerun compared every reference delay with the first rising_edge table at the CLK slew, and stopped at a CLK slew that the delay grid lacks.
      - medium
-     - Each constrained arc of the table of cell facts (``kisetta.cells``) names the delay group, related pin and table that its reference delay is compared with; a rerun compares each reference with its own table (CLK to Q for the D pulses, the CLK pulses and recovery, RESET_B to Q clear for the RESET_B pulse) and prints a note where that table's grid lacks the related slew.
-     - tests/test_checks.py (``test_reference_table_from_the_arc``, ``test_reference_off_the_delay_grid_is_noted``, ``test_release_rerun_reference``, ``test_reset_pulse_rerun_and_its_reference``); the dfrtp_4 rerun of ``make checks``.
+     - Each constrained arc of the table of cell facts (``kisetta.cells``) names the delay group, related pin and table that its reference delay is compared with; a rerun compares each reference with its own table (CLK to Q for the D pulses, the CLK pulses and recovery, RESET_B to Q clear for the RESET_B pulse). Between the table's slews the entry is read by linear interpolation along the slew axis at the first load, as OpenSTA reads it, and a slew outside the table fails the rerun (issue 22, item 3: the RESET_B pulse rerun at 0.5 ns used to print that it was not compared).
+     - tests/test_checks.py (``test_reference_table_from_the_arc``, ``test_reference_delay_along_the_slew_axis``, ``test_reference_delay_outside_the_table_fails``, ``test_interpolated_reference_against_the_tolerance``, ``test_release_rerun_reference``, ``test_reset_pulse_rerun_and_its_reference``); the dfrtp_4 rerun of ``make checks``.
    * - DR-21
      - Where a condition leaves an input free, the written value is the larger over its levels, so a rerun that compares each level's value with the library fails on the smaller one.
      - medium
@@ -604,13 +604,13 @@ The change of start histories was given with the plan to a reviewer who had no p
    * - D-2
      - A RESET_B assertion edge 0.6 ns before the window, with CLK low, pulled the master's stack node to -0.14 V and gave removal 12.9 ps (0.01/0.01) and 13.0 ps (0.375/0.5) above the still start; the node recovers over tens of microseconds.
      - medium
-     - Not built: that history is not searched.
-     - signoff/pending kisetta:dfrtp_4:reset_history.
+     - Built in issue 22: the shortest reset, placed by DR-31 (Reset histories and side states, below).
+     - DR-28 and DR-31 below.
    * - D-3
      - Four CLK pulses during the reset gave recovery 1.38 and 0.49 ps above one pulse.
      - low
-     - Not built.
-     - signoff/pending kisetta:dfrtp_4:reset_history.
+     - Built in issue 22: the pulsing history (DR-35 below).
+     - DR-35 below.
    * - D-4
      - Borrowing the pulse-start reference for the still-start removal: the references of six histories agreed within 0.008 ps, and the master had settled at the window end.
      - none
