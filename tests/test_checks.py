@@ -463,13 +463,13 @@ def test_release_rerun_compares_the_largest_history(order):
     # the library's -0.3 ns is the larger of two histories; the other alone would fail
     points = [release_rerun("recovery", -0.3), release_rerun("recovery", -0.31,
                                                              history="pulse")][::order]
-    assert release_against_library(points, other_library(), RESET_REFERENCE, []) == []
+    assert release_against_library(points, other_library(), RESET_REFERENCE) == []
     points = [release_rerun("recovery", -0.31), release_rerun("recovery", -0.32,
                                                               history="pulse")][::order]
-    assert len(release_against_library(points, other_library(), RESET_REFERENCE, [])) == 1
+    assert len(release_against_library(points, other_library(), RESET_REFERENCE)) == 1
     with pytest.raises(CheckFailed, match="after the pulse reset was measured twice"):
         release_against_library(points + [release_rerun("recovery", -0.3, history="pulse")],
-                                other_library(), RESET_REFERENCE, [])
+                                other_library(), RESET_REFERENCE)
 
 
 @pytest.mark.parametrize("value, ok", [(-0.30299, True), (-0.30301, False),
@@ -544,15 +544,14 @@ def test_reset_pulse_reference_is_the_slowest_state(order):
                    "state": [["CLK", k // 2], ["D", k % 2]]} for k, delay in enumerate(delays)]
         return points[::order]
 
-    assert pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference, [],
+    assert pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference,
                                   slowest=True) == []
-    assert pulses_against_library(points(0.4647e-9), other_library(), "RESET_B", reference, [],
+    assert pulses_against_library(points(0.4647e-9), other_library(), "RESET_B", reference,
                                   slowest=True) == [
         "RESET_B low pulse, Q fall reference delay 464.70 ps differs from cell_fall 460.00 ps "
         "at RESET_B 1.5 ns"]
     # compared one by one, the faster states miss
-    assert len(pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference,
-                                      [])) == 3
+    assert len(pulses_against_library(points(0.4645e-9), other_library(), "RESET_B", reference)) == 3
 
 
 def test_pulse_rerun_refusals():

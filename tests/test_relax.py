@@ -252,7 +252,7 @@ def test_a_removal_copy_names_its_recoverys_copy():
                        "a_1108_47", title="CLK 1.5 ns", sides=(("D", 1),))
     twin = held.add(ReleaseJob("rec20", "recovery", "capture", 1.5, 0.01))
     removal = held.add(ReleaseJob("rem20", "removal", "block", 1.5, 0.01, twin=twin,
-                                  start="still"))
+                                  history="still"))
     retry, (recovery, copy) = relaxed_deck((held, [twin, removal]), [twin, removal])
     assert copy.twin is recovery and recovery.relax == copy.relax == 2
     assert removal.twin is twin

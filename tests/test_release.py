@@ -861,8 +861,11 @@ def test_stage_lists_the_failing_jobs_when_not_strict(monkeypatch, tmp_path):
     # the search ended, so its ends are kept, though the point failed a later check
     assert removal["brackets"] == {"skew": [pytest.approx(1.4e-9 - 0.09e-12), 1.4e-9, 0, 9]}
     assert (removal["transients"], removal["deck"]) == (24, "k1")
-    assert all("doubling the relaxed skew" in failed[key]["error"]
-               for key in (("recovery", "still", 0.01, 0.01), ("removal", "still", 0.01, 0.01)))
+    # the fake prints the moved reference in the retry decks too, so both doublings miss
+    for key in (("recovery", "still", 0.01, 0.01), ("removal", "still", 0.01, 0.01)):
+        assert "the reference delay moved by" in failed[key]["error"]
+        assert "so the point is given up" in failed[key]["error"]
+        assert [run["relax"] for run in failed[key]["relaxed_runs"]] == [1, 2, 4]
 
 
 def test_stage_needs_the_written_widths(monkeypatch, tmp_path):

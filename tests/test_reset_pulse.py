@@ -60,8 +60,9 @@ def test_judged_on_q_fall_from_the_reset_edge():
     lines = control_lines(chained_deck().text())
     assert "let e_in = (time ge e_tclk) * (v(q) le 0.1 * vdd)" in lines
     assert "meas tran e_tq when v(q)=$&e_half fall=1 td=$&e_tclk" in lines
-    # the judged edge is RESET_B's falling 50% point, a relaxed width after the check of Q
-    assert "let e_tclk = e_t0 + e_rel" in lines
+    # the judged edge is RESET_B's falling 50% point, a fixed wait after the check of Q
+    # that does not grow with the relaxed width
+    assert "let e_tclk = e_t0 + e_wait" in lines
     assert "let e_edge = e_tclk" in lines
     assert "let e_v0 = 1.800000000e+00" in lines
 
@@ -465,7 +466,9 @@ def test_flow_stops_on_a_bad_point(monkeypatch, tmp_path):
                                             passing=1.1e-9, failing=1.09995e-9)}
 
     target, _ = fake_flow(monkeypatch, tmp_path, printed)
-    with pytest.raises(SearchError, match="rl1: doubling the relaxed width"):
+    with pytest.raises(SearchError, match="rl1, RESET_B low pulse at 1.5 ns, .*CLK high.*: "
+                                          "the reference delay moved by 0.200, 0.200 and "
+                                          "0.200 ps as the relaxed width was doubled"):
         reset_pulse_widths(target, index=[0.01, 1.5], progress=False)
     assert not (tmp_path / "results" / "tt" / "plain" / f"{CELL}.reset_pulse.json").exists()
 
