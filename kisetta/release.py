@@ -23,9 +23,10 @@ class ReleaseJob:
     slew pair
 
     The recovery skew runs from RESET_B's 50% rising point to CLK's, the removal
-    skew from CLK's to RESET_B's. A removal job borrows the reference delay of the
-    recovery twin of its history, which must come before it in the same deck. A job
-    after the shortest reset needs the written RESET_B pulse width at its slew (mpw).
+    skew from CLK's to RESET_B's. A job with a twin borrows the reference delay of the
+    twin's reference job, which must come before it in the same deck: a removal job
+    the recovery of its history, and the shortest reset's recovery the still one's. A
+    job after the shortest reset needs the written RESET_B pulse width at its slew (mpw).
     """
     name: str
     kind: str
@@ -44,6 +45,14 @@ class ReleaseJob:
     @property
     def arc(self):
         return JUDGES[self.rule]
+
+    @property
+    def owner(self):
+        """the job whose reference delay this job reads"""
+        job = self
+        while job.twin is not None:
+            job = job.twin
+        return job
 
     @property
     def data_slew(self):
@@ -114,14 +123,21 @@ class ReleaseDeck(ConstraintDeck):
                             f"RESET_B pulse width, not {job.mpw!r}")
         if any(j.name == job.name for j in self.jobs):
             raise DeckError(f"job {job.name} appears twice")
-        if job.kind == "removal":
-            if not any(j is job.twin for j in self.jobs) or job.twin.kind != "recovery":
-                raise DeckError(f"removal job {job.name} needs its recovery twin earlier in "
-                                f"the deck")
-            if ((job.twin.clk_slew, job.twin.reset_slew, job.twin.history)
-                    != (job.clk_slew, job.reset_slew, job.history)):
-                raise DeckError(f"removal job {job.name} and its twin {job.twin.name} differ "
-                                f"in slews or history")
+        if job.kind == "removal" and job.twin is None:
+            raise DeckError(f"removal job {job.name} needs its recovery twin")
+        if job.kind == "recovery" and (job.twin is None) != (job.history != "shortest"):
+            raise DeckError(f"recovery job {job.name} after the {job.history} reset must "
+                            f"{'borrow' if job.history == 'shortest' else 'measure'} its "
+                            f"reference delay")
+        if job.twin is not None:
+            twin = job.twin
+            if not any(j is twin for j in self.jobs) or twin.kind != "recovery":
+                raise DeckError(f"job {job.name} needs its recovery twin earlier in the deck")
+            history = "still" if job.kind == "recovery" else job.history
+            if ((twin.clk_slew, twin.reset_slew, twin.history)
+                    != (job.clk_slew, job.reset_slew, history)):
+                raise DeckError(f"job {job.name} and its twin {twin.name} differ in slews or "
+                                f"history")
         self.jobs.append(job)
         return job
 
@@ -183,12 +199,10 @@ class ReleaseDeck(ConstraintDeck):
             self.vector(name)
 
         # reference delay of the capture, and the same with the relaxed skew doubled
-        if job.kind == "recovery":
+        if job.twin is None:
             parts.append(self._reference(job, "ref", job.relaxed))
             parts.append(self._reference(job, "ref2", 2 * job.relaxed))
-            parts.append(f"let e_ref = r_{job.name}_ref")
-        else:
-            parts.append(f"let e_ref = r_{job.twin.name}_ref")
+        parts.append(f"let e_ref = r_{job.owner.name}_ref")
         parts.append("let e_settle = 4 * e_ref")
 
         if "skew" in job.seeds:
@@ -207,28 +221,40 @@ class ReleaseDeck(ConstraintDeck):
 
 
 SCATTERED_PAIRS = 4
+# the histories searched in one deck: the shortest reset borrows the still reset's
+# reference delay, so the two share a deck
+DECK_HISTORIES = (("still", "shortest"), ("pulse",), ("pulsing",))
 
 
 def release_jobs(pairs, rules, widths, histories=HISTORIES, chain=True):
-    """jobs grouped into decks: at each pair, after each history, recovery and then the
-    removal that borrows its reference delay
+    """jobs grouped into decks by the histories that share one: at each pair, after each
+    history, recovery and then the removal that borrows its reference delay
 
     On a grid each deck holds one CLK slew row, and each search starts from the one
     of its kind and history before it along the RESET_B slews. Scattered pairs (chain
     false) start from brackets at the limits, in decks of at most SCATTERED_PAIRS
     pairs so that they spread over the workers.
     """
-    def pair_jobs(tag, clk, reset, before):
-        jobs = []
-        for history in histories:
+    unknown = [history for history in histories if history not in HISTORIES]
+    if unknown or not histories:
+        raise FlowError(f"unknown reset histories {unknown or '(none given)'}")
+    if "shortest" in histories and "still" not in histories:
+        raise FlowError("the shortest reset borrows the still reset's reference delay, so "
+                        "it needs the still reset in the same run")
+
+    def pair_jobs(tag, clk, reset, before, group):
+        jobs, measured = [], {}
+        for history in group:
             letter = HISTORY_TAGS[history]
             mpw = widths(reset) if history == "shortest" else None
             recovery = ReleaseJob(f"rc{letter}{tag}", "recovery", rules["recovery"], clk, reset,
                                   neighbour=before.get(("recovery", history)), history=history,
-                                  mpw=mpw)
+                                  mpw=mpw, twin=measured.get("still") if history == "shortest"
+                                  else None)
             removal = ReleaseJob(f"rm{letter}{tag}", "removal", rules["removal"], clk, reset,
                                  neighbour=before.get(("removal", history)), twin=recovery,
                                  history=history, mpw=mpw)
+            measured[history] = recovery
             jobs += [recovery, removal]
         return jobs
 
@@ -236,23 +262,27 @@ def release_jobs(pairs, rules, widths, histories=HISTORIES, chain=True):
         return {(job.kind, job.history): job for job in jobs}
 
     groups = []
-    if not chain:
-        for start in range(0, len(pairs), SCATTERED_PAIRS):
-            jobs = []
-            for n, (clk, reset) in enumerate(pairs[start:start + SCATTERED_PAIRS], start):
-                jobs += pair_jobs(f"x{n}", clk, reset, {})
-            groups.append((None, jobs))
-        return groups
-    rows = {}
-    for clk, reset in pairs:
-        rows.setdefault(clk, []).append(reset)
-    for row, clk in enumerate(sorted(rows)):
-        jobs, before = [], {}
-        for column, reset in enumerate(sorted(rows[clk])):
-            made = pair_jobs(f"{row}_{column}", clk, reset, before)
-            jobs += made
-            before = keyed(made)
-        groups.append((clk, jobs))
+    for group in DECK_HISTORIES:
+        group = [history for history in group if history in histories]
+        if not group:
+            continue
+        if not chain:
+            for start in range(0, len(pairs), SCATTERED_PAIRS):
+                jobs = []
+                for n, (clk, reset) in enumerate(pairs[start:start + SCATTERED_PAIRS], start):
+                    jobs += pair_jobs(f"x{n}", clk, reset, {}, group)
+                groups.append((None, tuple(group), jobs))
+            continue
+        rows = {}
+        for clk, reset in pairs:
+            rows.setdefault(clk, []).append(reset)
+        for row, clk in enumerate(sorted(rows)):
+            jobs, before = [], {}
+            for column, reset in enumerate(sorted(rows[clk])):
+                made = pair_jobs(f"{row}_{column}", clk, reset, before, group)
+                jobs += made
+                before = keyed(made)
+            groups.append((clk, tuple(group), jobs))
     return groups
 
 
@@ -275,8 +305,7 @@ def release_point(figures, job):
     """collect one job's figures from a finished deck and check them"""
     if isinstance(figures, list):
         figures = dict(figures)
-    owner = job.name if job.kind == "recovery" else job.twin.name
-    reference, doubled = references(figures, owner)
+    reference, doubled = references(figures, job.owner.name)
     search = _search(figures, job.name, "skew")
     if not -job.relaxed < search.passing <= job.relaxed * (1 + 1e-6):
         raise SearchError(f"{job.name}: {job.kind} skew {search.passing} lies outside the "
@@ -379,8 +408,10 @@ def release_decks(target, pairs=None, chain=True, seeding=None, widths=None,
     if not pairs:
         raise FlowError(f"{target.cell}: no slew pairs to search")
     decks = []
-    for clk, group in release_jobs(pairs, rules, widths, histories=histories, chain=chain):
-        title = f"CLK {clk} ns" if clk is not None else "scattered pairs"
+    for clk, group_histories, group in release_jobs(pairs, rules, widths, histories=histories,
+                                                    chain=chain):
+        title = (f"CLK {clk} ns" if clk is not None else "scattered pairs") + \
+            f", {' and '.join(group_histories)} reset"
         deck = ReleaseDeck(**target.deck_options(), title=title, sides=sides)
         for job in group:
             if seeding is not None:
