@@ -59,6 +59,14 @@ class DelayArc:
 
 
 @dataclass(frozen=True)
+class AddedSlews:
+    """one round of slews added to a constraint grid: pin slews, searched from wide
+    brackets, and CLK slews, each a chained row of its own over the first pin slews"""
+    data: tuple = ()
+    clock: tuple = ()
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     # pin name and direction, in the order of the kit's subcircuit
@@ -82,14 +90,21 @@ class Cell:
     pulse_index: dict = field(default_factory=dict)
     # CLK and RESET_B slews of the recovery and removal tables, on both axes
     release_index: tuple = None
-    # pin slews added to the constraint grid after its first run, each searched from
-    # wide brackets in decks of its own so that the chained decks keep their keys
-    added_data: tuple = ()
-    # CLK slews added to the constraint grid in the same way, each a row of its own
-    added_clock: tuple = ()
+    # rounds of slews added to the constraint grid after its first run, in the order
+    # they were added; each round is searched in decks of its own, so that the decks of
+    # the grid before it keep their keys
+    added: tuple = ()
     # pulse arcs that are searched and compared with the kit but left out of the written
     # library, because their off-grid error misses the bound (signoff/pending names each)
     withheld: tuple = ()
+
+    @property
+    def added_data(self):
+        return tuple(slew for added in self.added for slew in added.data)
+
+    @property
+    def added_clock(self):
+        return tuple(slew for added in self.added for slew in added.clock)
 
     @property
     def directions(self):
@@ -222,14 +237,17 @@ SDFXTP_1 = Cell(
                      sides=(("SCD", 0), ("SCE", 0))),),
     pulses={"CLK": ("high", "low")},
     capacitance_pins=("CLK", "D", "SCD", "SCE"),
-    # on the constraint index the off-grid check missed by up to 6.74 ps at pin slew
-    # 0.175 ns, 4.50 ps at 0.375 ns and 3.16 ps at 1.25 ns, so those slews were added
-    added_data=(0.175, 0.375, 1.25),
-    # at pin slew 0.01 ns the setup missed the written value by up to 3.23 ps at CLK
-    # 0.175 ns, between the CLK slews 0.1 and 0.25 ns (review K-1)
-    added_clock=(0.175,),
-    # SCE when D&!SCD missed the off-grid bound by up to 4.22 ps (setup rise at CLK
-    # 0.375 ns, SCE 0.2125 ns) on these axes
+    added=(
+        # on the constraint index the off-grid check missed by up to 6.74 ps at pin slew
+        # 0.175 ns, 4.50 ps at 0.375 ns and 3.16 ps at 1.25 ns. At pin slew 0.01 ns the
+        # setup missed the written value by up to 3.23 ps at CLK 0.175 ns, between the CLK
+        # slews 0.1 and 0.25 ns (review K-1).
+        AddedSlews(data=(0.175, 0.375, 1.25), clock=(0.175,)),
+        # SCE when D&!SCD then missed by up to 4.22 ps (setup rise at CLK 0.375 ns, SCE
+        # 0.2125 ns), 3.18 to 3.47 ps at SCE 0.2125 ns over CLK 0.03 to 1.25 ns and 3.37 ps
+        # at CLK 0.375 ns, SCE 0.1375 ns
+        AddedSlews(data=(0.2125,), clock=(0.375,)),
+    ),
     withheld=("SCE_D",),
 )
 

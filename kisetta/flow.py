@@ -134,19 +134,26 @@ def constraint_jobs(cell, pairs, full_pairs, arcs=ARCS, chain=True, knee=True):
 
 def grid_groups(cell):
     """the slew pairs of the constraint grid as (pairs, chained) groups, each searched in
-    decks of its own: the first grid row by row, each CLK row added later row by row, and
-    the pin slews added later from wide brackets, so that adding slews leaves the decks
-    that were run before, and their cache keys, as they were"""
+    decks of its own: the first grid row by row, then each round of added slews, whose CLK
+    slews are rows over the first pin slews and whose other new pairs start from wide
+    brackets, so that a round leaves the decks run before it, and their cache keys, as
+    they were"""
     facts = check_cell(cell)
-    extra = set(facts.added_data)
-    base = [d for d in data_index(cell) if d not in extra]
+    base = [d for d in data_index(cell) if d not in set(facts.added_data)]
     groups = [([(c, d) for c in CONSTRAINT_INDEX for d in base], True)]
-    for clk in facts.added_clock:
-        groups.append(([(clk, d) for d in base], True))
-    if extra:
-        groups.append(([(c, d) for c in CONSTRAINT_INDEX for d in sorted(extra)], False))
-        if facts.added_clock:
-            groups.append(([(c, d) for c in facts.added_clock for d in sorted(extra)], False))
+    clocks, added_data = list(CONSTRAINT_INDEX), []
+    for added in facts.added:
+        for clk in added.clock:
+            groups.append(([(clk, d) for d in base], True))
+        # the new pin slews at the CLK slews before the round
+        if added.data:
+            groups.append(([(c, d) for c in sorted(clocks) for d in sorted(added.data)],
+                           False))
+        added_data += added.data
+        # the new CLK slews at every pin slew added so far
+        if added.clock and added_data:
+            groups.append(([(c, d) for c in added.clock for d in sorted(added_data)], False))
+        clocks += added.clock
     return groups
 
 

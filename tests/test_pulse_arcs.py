@@ -608,22 +608,46 @@ def test_arc_label_of_a_plain_name():
 def test_added_slews_run_apart_from_the_chained_grid():
     from kisetta import common, flow
     groups = flow.grid_groups("sky130_fd_sc_hd__sdfxtp_1")
-    assert common.data_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25,
-                                                              0.375, 0.5, 0.75, 1.0, 1.25, 1.5]
+    assert common.data_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.2125,
+                                                              0.25, 0.375, 0.5, 0.75, 1.0,
+                                                              1.25, 1.5]
     assert common.clock_index("sky130_fd_sc_hd__sdfxtp_1") == [0.01, 0.05, 0.1, 0.175, 0.25,
-                                                               0.5, 0.75, 1.0, 1.5]
-    (base, chained), (row, row_chained), (added, scattered), (corner, last) = groups
-    assert chained and row_chained and not scattered and not last
+                                                               0.375, 0.5, 0.75, 1.0, 1.5]
+    assert [chained for _, chained in groups] == [True, True, False, False, True, False, False]
+    (base, _), (row, _), (added, _), (corner, _), (second_row, _), (second, _), (last, _) = groups
     assert {c for c, _ in base} == set(common.CONSTRAINT_INDEX)
     assert {d for _, d in base} == set(common.CONSTRAINT_INDEX)
     assert {c for c, _ in row} == {0.175} and {d for _, d in row} == set(common.CONSTRAINT_INDEX)
     assert {d for _, d in added} == {0.175, 0.375, 1.25}
     assert corner == [(0.175, 0.175), (0.175, 0.375), (0.175, 1.25)]
+    # the second round: a CLK row over the first pin slews, its pin slew at every CLK
+    # slew before it, and its CLK slew at every added pin slew
+    assert second_row == [(0.375, d) for d in common.CONSTRAINT_INDEX]
+    assert second == [(c, 0.2125) for c in (0.01, 0.05, 0.1, 0.175, 0.25, 0.5, 0.75, 1.0, 1.5)]
+    assert last == [(0.375, 0.175), (0.375, 0.2125), (0.375, 0.375), (0.375, 1.25)]
     every = [pair for pairs, _ in groups for pair in pairs]
-    assert len(every) == len(set(every)) == 9 * 11
+    assert len(every) == len(set(every)) == 10 * 12
     # a cell with nothing added keeps its whole grid in one chained group
     ((pairs, chained),) = flow.grid_groups("sky130_fd_sc_hd__dfrtp_4")
     assert chained and len(pairs) == 8 * 11
+
+
+@pytest.mark.parametrize("data, clock", [((1.125,), ()), ((), (1.125,)),
+                                         ((0.625, 1.125), (0.625,))])
+def test_a_round_of_added_slews_appends_groups_and_changes_none(data, clock, monkeypatch):
+    import dataclasses
+    from kisetta import cells, common, flow
+    from kisetta.cells import AddedSlews
+    facts = cell_facts(CELL)
+    before = flow.grid_groups(CELL)
+    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(
+        facts, added=facts.added + (AddedSlews(data=data, clock=clock),)))
+    after = flow.grid_groups(CELL)
+    assert after[:len(before)] == before
+    every = [pair for pairs, _ in after for pair in pairs]
+    assert len(every) == len(set(every))
+    assert set(every) == {(c, d) for c in common.clock_index(CELL)
+                          for d in common.data_index(CELL)}
 
 
 def test_clock_midpoints_next_to_an_added_clock_slew_meet_every_pin_midpoint():
@@ -633,13 +657,14 @@ def test_clock_midpoints_next_to_an_added_clock_slew_meet_every_pin_midpoint():
     data = common.data_index("sky130_fd_sc_hd__sdfxtp_1")
     pairs = set(off_grid_pairs(clk, data, base=common.CONSTRAINT_INDEX,
                                clock_base=common.CONSTRAINT_INDEX))
-    for middle in (0.1375, 0.2125):
+    for middle in (0.1375, 0.2125, 0.3125, 0.4375):
         assert {(middle, d) for d in midpoints(data)} <= pairs
-    # the fastest pin midpoint meets a CLK midpoint away from the added slew only on
+    # the fastest pin midpoint meets a CLK midpoint away from the added slews only on
     # the diagonals
-    assert (0.375, 0.03) not in pairs
+    assert (0.625, 0.03) not in pairs
     without = set(off_grid_pairs(clk, data, base=common.CONSTRAINT_INDEX))
     assert (0.1375, 0.03) in pairs - without
+    assert (0.4375, 0.03) in pairs - without
 
 
 def test_yosys_fails_on_an_unconnected_input():

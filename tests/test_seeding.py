@@ -206,10 +206,53 @@ def test_the_pdk_root_is_not_part_of_a_key():
 def test_a_table_for_another_grid_is_refused(targets, monkeypatch):
     import dataclasses
     from kisetta import cells
-    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(cell_facts(CELL),
-                                                                added_data=(0.175,)))
+    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(
+        cell_facts(CELL), added=(cells.AddedSlews(data=(0.175,)),)))
     with pytest.raises(SeedError, match="has the data axis"):
         flow.load_seeding(*targets)
+
+
+# a round of added slews and the decks before it
+
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+
+
+def first_round_keys():
+    """deck key and label of every deck of sdfxtp_1's build before its second round of
+    added slews, copied from its committed seed table"""
+    lines = (ROOT / "tests" / "cases" / "decks" / "sdfxtp_1_first_round.decks").read_text()
+    keys = {}
+    for line in lines.splitlines():
+        if line.startswith("deck "):
+            _, key, label = line.split(" ", 2)
+            keys[key] = label
+    assert len(keys) == 200
+    return keys
+
+
+@pytest.fixture(scope="module")
+def scan_targets():
+    return (common.resolve(SCAN, "tt", "extracted"), common.resolve(SCAN, "tt", "plain"))
+
+
+def test_the_decks_before_a_round_of_added_slews_keep_their_keys(scan_targets):
+    earlier = first_round_keys()
+    keys = flow.stage_keys(flow.build_stages(*scan_targets))
+    assert set(earlier) <= set(keys)
+    # the new decks are the second round's grid decks of each arc, state and edge: the
+    # CLK 0.375 ns row, two decks of the new pin slew and one of the new CLK slew
+    new = sorted(label for key, label in keys.items() if key not in earlier)
+    assert len(new) == 12 * 4
+    assert len([label for label in new if " CLK 0.375 ns " in label]) == 12
+    assert all(label.startswith("grid extracted: ") for label in new)
+
+
+def test_without_its_last_round_the_grid_renders_the_earlier_decks(scan_targets, monkeypatch):
+    import dataclasses
+    from kisetta import cells
+    facts = cell_facts(SCAN)
+    monkeypatch.setitem(cells.CELLS, SCAN, dataclasses.replace(facts, added=facts.added[:1]))
+    assert flow.stage_keys(flow.build_stages(*scan_targets)) == first_round_keys()
 
 
 # writing a table from results
