@@ -248,7 +248,6 @@ SDFXTP_1 = Cell(
         # at CLK 0.375 ns, SCE 0.1375 ns
         AddedSlews(data=(0.2125,), clock=(0.375,)),
     ),
-    withheld=("SCE_D",),
 )
 
 CELLS = {cell.name: cell for cell in (DFXTP_1, DFRTP_4, SDFXTP_1)}

@@ -160,10 +160,12 @@ def test_when_names_the_held_levels():
 
 
 def test_withheld_arcs_are_left_out_of_the_written_ones():
-    cell = cell_facts("sky130_fd_sc_hd__sdfxtp_1")
-    assert [arc.name for arc in cell.written_arcs()] == ["D", "SCD", "SCE_SCD"]
-    assert [arc.name for arc in cell_facts("sky130_fd_sc_hd__dfxtp_1").written_arcs()] == ["D"]
     import dataclasses
+    cell = cell_facts("sky130_fd_sc_hd__sdfxtp_1")
+    assert [arc.name for arc in cell.written_arcs()] == ["D", "SCD", "SCE_D", "SCE_SCD"]
+    withheld = dataclasses.replace(cell, withheld=("SCE_D",))
+    assert [arc.name for arc in withheld.written_arcs()] == ["D", "SCD", "SCE_SCD"]
+    assert [arc.name for arc in cell_facts("sky130_fd_sc_hd__dfxtp_1").written_arcs()] == ["D"]
     wrong = dataclasses.replace(cell, withheld=("SCE_nokit",))
     with pytest.raises(CellError, match="withholds unknown arcs"):
         wrong.written_arcs()
