@@ -142,7 +142,14 @@ def grid_groups(cell):
     base = [d for d in data_index(cell) if d not in set(facts.added_data)]
     groups = [([(c, d) for c in CONSTRAINT_INDEX for d in base], True)]
     clocks, added_data = list(CONSTRAINT_INDEX), []
+    first = list(facts.data_index or CONSTRAINT_INDEX)
     for added in facts.added:
+        # a slew already on its axis would be searched twice
+        repeated = sorted({c for c in added.clock if c in clocks or added.clock.count(c) > 1}
+                          | {d for d in added.data if d in first + added_data
+                             or added.data.count(d) > 1})
+        if repeated:
+            raise FlowError(f"{cell}: the added slews {repeated} ns are on the grid already")
         for clk in added.clock:
             groups.append(([(clk, d) for d in base], True))
         # the new pin slews at the CLK slews before the round

@@ -650,6 +650,19 @@ def test_a_round_of_added_slews_appends_groups_and_changes_none(data, clock, mon
                           for d in common.data_index(CELL)}
 
 
+@pytest.mark.parametrize("data, clock", [((0.2125,), ()), ((), (0.375,)), ((0.5,), ()),
+                                         ((), (1.5,)), ((1.125, 1.125), ())])
+def test_a_round_that_adds_a_slew_on_the_grid_is_refused(data, clock, monkeypatch):
+    import dataclasses
+    from kisetta import cells, flow
+    from kisetta.cells import AddedSlews
+    facts = cell_facts(CELL)
+    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(
+        facts, added=facts.added + (AddedSlews(data=data, clock=clock),)))
+    with pytest.raises(FlowError, match=r"the added slews \[[0-9.]+\] ns are on the grid"):
+        flow.grid_groups(CELL)
+
+
 def test_clock_midpoints_next_to_an_added_clock_slew_meet_every_pin_midpoint():
     from kisetta import common
     from kisetta.checks import midpoints, off_grid_pairs
