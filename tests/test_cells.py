@@ -96,9 +96,12 @@ def test_dfrtp_4_stage_decks_render_alone(monkeypatch, tmp_path):
     target = common.Target(cell_facts(script.CELL), kit.corner("tt"), "extracted",
                            Path(script.NETLIST), tuple(script.PORTS), script.STATE_NET)
     widths = ResetWidths(script.WIDTHS, "the render script")
-    ((deck, _),) = release.release_decks(target, pairs=[(0.01, 0.05), (0.01, 0.01)],
-                                         widths=widths)
-    rendered = {"release": deck.text()}
+    made = release.release_decks(target, pairs=[(0.01, 0.05), (0.01, 0.01)], widths=widths)
+    rendered = {}
+    for deck, jobs in made:
+        histories = tuple(dict.fromkeys(job.history for job in jobs))
+        rendered[script.release_name(histories)] = deck.text()
+    assert len(rendered) == len(made) == 3
     for deck, _, state in pulse.reset_pulse_decks(target, [0.05, 0.01]):
         if state == script.STATE:
             rendered["reset_pulse"] = deck.text()

@@ -258,6 +258,30 @@ def test_a_removal_copy_names_its_recoverys_copy():
     assert removal.twin is twin
 
 
+def test_shortest_copies_name_the_still_recoverys_copy():
+    held = ReleaseDeck(CELL, "tt", "plain", "x.spice", 1.8, 25, "tt", "/opt/pdk",
+                       "a_1108_47", title="CLK 1.5 ns, still and shortest reset",
+                       sides=(("D", 1),))
+    still = held.add(ReleaseJob("rcs20", "recovery", "capture", 1.5, 0.01))
+    removal = held.add(ReleaseJob("rms20", "removal", "block", 1.5, 0.01, twin=still))
+    shortest = held.add(ReleaseJob("rcn20", "recovery", "capture", 1.5, 0.01, twin=still,
+                                   history="shortest", mpw=345.2 * PS))
+    borrowed = held.add(ReleaseJob("rmn20", "removal", "block", 1.5, 0.01, twin=shortest,
+                                   history="shortest", mpw=345.2 * PS))
+    jobs = [still, removal, shortest, borrowed]
+    retry, copies = relaxed_deck((held, jobs), jobs)
+    assert retry.jobs == copies and [copy.relax for copy in copies] == [2] * 4
+    assert copies[0].twin is None
+    assert copies[1].twin is copies[0] and copies[2].twin is copies[0]
+    assert copies[3].twin is copies[2]
+    assert all(copy.owner is copies[0] for copy in copies)
+    text = retry.text()
+    assert text.count("let e_ref = r_rcs20_ref") == 4
+    assert retry.title == "CLK 1.5 ns, still and shortest reset, at 2 times the relaxed skew"
+    # the first-pass jobs keep their own links
+    assert shortest.twin is still and borrowed.twin is shortest and still.relax == 1
+
+
 def test_a_render_that_loses_a_job_is_refused():
     runs = Runs({"r20": [PAST, 0.0], "r21": [PAST, 0.0]})
 

@@ -9,7 +9,7 @@ from kisetta import common, kit, release
 from kisetta import deck as decks
 from kisetta.cells import DFRTP_4, DFXTP_1, CellError
 from kisetta.common import FlowError
-from kisetta.contour import SearchError
+from kisetta.contour import RelaxedMiss, SearchError
 from kisetta.deck import (INIT_GAP, INIT_HIGH, INIT_RAMP, DeckError, ramp, relaxed_skew, render,
                           template)
 from kisetta.ngspice import RunError, run_deck
@@ -37,12 +37,33 @@ def release_deck(**options):
                        sides=(("D", 1),), **options)
 
 
-def row_deck(clk=0.01, resets=(0.01, 0.5, 1.5)):
-    deck = release_deck()
-    ((_, jobs),) = release_jobs([(clk, reset) for reset in resets], RULES, WIDTHS)
-    for job in jobs:
-        deck.add(job)
-    return deck
+def row_decks(clk=0.01, resets=(0.01, 0.5, 1.5)):
+    """the decks of one CLK row, one for each group of histories that share a deck"""
+    decks = []
+    for _, _, jobs in release_jobs([(clk, reset) for reset in resets], RULES, WIDTHS):
+        deck = release_deck()
+        for job in jobs:
+            deck.add(job)
+        decks.append(deck)
+    return decks
+
+
+def row_texts(clk=0.01, resets=(0.01, 0.5, 1.5)):
+    return [deck.text() for deck in row_decks(clk, resets)]
+
+
+def row_sections(clk=0.01, resets=(0.01, 0.5, 1.5)):
+    """the lines of every job of a CLK row, by job name"""
+    sections = {}
+    for text in row_texts(clk, resets):
+        sections.update(job_sections(text))
+    return sections
+
+
+def text_of(texts, name):
+    """the text of the deck that holds a job"""
+    (text,) = [text for text in texts if f"\n* job {name}:" in text]
+    return text
 
 
 def constants(text, job):
@@ -56,7 +77,7 @@ def constants(text, job):
 # deck
 
 def test_release_deck_text():
-    text = row_deck().text()
+    text = row_texts()[0]
     assert "%{" not in text
     assert text.startswith(f"* kisetta {CELL} tt plain release search")
     lines = text.splitlines()
@@ -74,8 +95,9 @@ def test_release_deck_text():
     assert decks.ConstraintDeck.deck_template == "dff_constraint.sp"
 
 
-def test_every_vector_declared_before_use():
-    lines = control_lines(row_deck().text())
+@pytest.mark.parametrize("group", range(3))
+def test_every_vector_declared_before_use(group):
+    lines = control_lines(row_texts()[group])
     uses, measured = vector_uses(lines)
     declared = declarations(lines)
     undeclared = sorted({name for _, name in uses if name not in declared
@@ -87,7 +109,7 @@ def test_every_vector_declared_before_use():
 
 def test_dropped_release_declaration_is_found():
     dropped = ("let e_lead = 0", "let e_dep = 0", "let e_fa = 0", "let e_rbclk = 0")
-    lines = [line for line in control_lines(row_deck().text()) if line not in dropped]
+    lines = [line for line in control_lines(row_texts()[0]) if line not in dropped]
     uses, _ = vector_uses(lines)
     declared = declarations(lines)
     assert {"e_lead", "e_dep", "e_fa", "e_rbclk"} <= {name for _, name in uses
@@ -97,59 +119,131 @@ def test_dropped_release_declaration_is_found():
 def test_jobs_along_a_row():
     pairs = [(clk, reset) for clk in (0.5, 0.01) for reset in (1.5, 0.01, 0.5)]
     groups = release_jobs(pairs, RULES, WIDTHS)
-    assert [clk for clk, _ in groups] == [0.01, 0.5]
-    jobs = groups[1][1]
-    assert [job.name for job in jobs] == [f"{kind}{letter}1_{column}" for column in range(3)
-                                          for letter in "spcn" for kind in ("rc", "rm")]
-    assert [job.reset_slew for job in jobs[::8]] == [0.01, 0.5, 1.5]
-    assert [job.history for job in jobs[:8]] == [history for history in HISTORIES
-                                                 for _ in range(2)]
+    # one deck of each CLK row for each group of histories that share a reference delay
+    assert [(clk, histories) for clk, histories, _ in groups] == [
+        (0.01, ("still", "shortest")), (0.5, ("still", "shortest")), (0.01, ("pulse",)),
+        (0.5, ("pulse",)), (0.01, ("pulsing",)), (0.5, ("pulsing",))]
     assert HISTORIES == ("still", "pulse", "pulsing", "shortest")
-    assert [job.kind for job in jobs[:8]] == ["recovery", "removal"] * 4
-    assert [job.arc for job in jobs[:8]] == ["rise", "block"] * 4
-    assert all(job.neighbour is None for job in jobs[:8])
-    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[8:]))
+    assert all(job.history in histories for _, histories, jobs in groups for job in jobs)
+    assert all(job.clk_slew == clk for clk, _, jobs in groups for job in jobs)
+    found = sorted((job.kind, job.history, job.clk_slew, job.reset_slew)
+                   for _, _, jobs in groups for job in jobs)
+    assert found == sorted((kind, history, clk, reset) for kind in ("recovery", "removal")
+                           for history in HISTORIES for clk, reset in pairs)
+    names = [job.name for _, _, jobs in groups for job in jobs]
+    assert len(set(names)) == len(names) == 48
+
+    jobs = groups[1][2]
+    assert [job.name for job in jobs] == [f"{kind}{letter}1_{column}" for column in range(3)
+                                          for letter in "sn" for kind in ("rc", "rm")]
+    assert [job.reset_slew for job in jobs[::4]] == [0.01, 0.5, 1.5]
+    assert [job.history for job in jobs[:4]] == ["still", "still", "shortest", "shortest"]
+    assert [job.kind for job in jobs[:4]] == ["recovery", "removal"] * 2
+    assert [job.arc for job in jobs[:4]] == ["rise", "block"] * 2
+    assert all(job.neighbour is None for job in jobs[:4])
+    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[4:]))
+    # each removal borrows its recovery's reference, and the shortest recovery the
+    # still recovery's
     assert all(removal.twin is recovery for recovery, removal in zip(jobs[::2], jobs[1::2]))
-    assert all(job.clk_slew == 0.5 for job in jobs)
+    assert all(jobs[k].twin is None and jobs[k + 2].twin is jobs[k] for k in range(0, 12, 4))
     # only the shortest reset carries a pulse width, the written one at its RESET_B slew
-    assert [job.mpw for job in jobs if job.history != "shortest"] == [None] * 18
+    assert [job.mpw for job in jobs if job.history != "shortest"] == [None] * 6
     assert [job.mpw for job in jobs if job.history == "shortest"] == [
         pytest.approx(width, abs=1e-20) for width in (345.2e-12, 345.2e-12, 763.8e-12,
                                                       763.8e-12, 1856.6e-12, 1856.6e-12)]
 
+    jobs = groups[3][2]
+    assert [job.name for job in jobs] == [f"{kind}p1_{column}" for column in range(3)
+                                          for kind in ("rc", "rm")]
+    assert all(job.neighbour is None for job in jobs[:2])
+    assert all(later.neighbour is earlier for earlier, later in zip(jobs, jobs[2:]))
+    assert [job.twin for job in jobs[::2]] == [None] * 3
+    assert all(removal.twin is recovery for recovery, removal in zip(jobs[::2], jobs[1::2]))
+    assert [job.mpw for job in jobs] == [None] * 6
+
 
 def test_jobs_after_some_histories():
-    ((_, jobs),) = release_jobs([(0.01, 0.5)], RULES, WIDTHS, histories=("pulsing",))
+    ((clk, histories, jobs),) = release_jobs([(0.01, 0.5)], RULES, WIDTHS,
+                                             histories=("pulsing",))
+    assert (clk, histories) == (0.01, ("pulsing",))
     assert [job.name for job in jobs] == ["rcc0_0", "rmc0_0"]
     # no width is read where no shortest reset is searched
-    ((_, jobs),) = release_jobs([(0.01, 0.5)], RULES, lambda slew: 1 / 0,
-                                histories=("still", "pulse"))
-    assert [job.mpw for job in jobs] == [None] * 4
+    groups = release_jobs([(0.01, 0.5)], RULES, lambda slew: 1 / 0,
+                          histories=("pulse", "still"))
+    assert [histories for _, histories, _ in groups] == [("still",), ("pulse",)]
+    assert [job.name for _, _, jobs in groups for job in jobs] == ["rcs0_0", "rms0_0",
+                                                                   "rcp0_0", "rmp0_0"]
+    assert [job.mpw for _, _, jobs in groups for job in jobs] == [None] * 4
 
 
-def test_scattered_pairs_in_one_deck():
-    ((clk, jobs),) = release_jobs([(0.5, 0.5), (0.01, 1.5)], RULES, WIDTHS, chain=False)
-    assert clk is None
-    assert [job.name for job in jobs[:8]] == ["rcsx0", "rmsx0", "rcpx0", "rmpx0", "rccx0",
-                                              "rmcx0", "rcnx0", "rmnx0"]
-    assert [job.name for job in jobs[8:10]] == ["rcsx1", "rmsx1"]
-    assert all(job.neighbour is None for job in jobs)
-    assert (jobs[8].clk_slew, jobs[8].reset_slew) == (0.01, 1.5)
-    assert jobs[15].mpw == pytest.approx(1856.6e-12, abs=1e-20)
+@pytest.mark.parametrize("histories", [("shortest", "still"), ("still", "shortest"),
+                                       ("shortest", "pulsing", "still")])
+def test_the_still_reset_comes_first_in_its_deck(histories):
+    (_, shared, jobs), *others = release_jobs([(0.01, 0.5)], RULES, WIDTHS,
+                                              histories=histories)
+    assert shared == ("still", "shortest")
+    assert [job.name for job in jobs] == ["rcs0_0", "rms0_0", "rcn0_0", "rmn0_0"]
+    assert jobs[2].twin is jobs[0] and jobs[3].twin is jobs[2]
+    assert [shared for _, shared, _ in others] == [("pulsing",)] * ("pulsing" in histories)
+
+
+@pytest.mark.parametrize("histories, message", [
+    (("still", "held"), r"unknown reset histories \['held'\]"),
+    (("Still",), r"unknown reset histories \['Still'\]"),
+    ((), r"unknown reset histories \(none given\)"),
+    (("shortest",), "needs the still reset in the same run"),
+    (("shortest", "pulse", "pulsing"), "needs the still reset in the same run"),
+])
+@pytest.mark.parametrize("chain", [True, False])
+def test_histories_that_cannot_be_searched(histories, message, chain):
+    with pytest.raises(FlowError, match=message):
+        release_jobs([(0.01, 0.5)], RULES, WIDTHS, histories=histories, chain=chain)
+
+
+def test_scattered_pairs_in_one_deck_per_group():
+    groups = release_jobs([(0.5, 0.5), (0.01, 1.5)], RULES, WIDTHS, chain=False)
+    assert [(clk, histories) for clk, histories, _ in groups] == [
+        (None, ("still", "shortest")), (None, ("pulse",)), (None, ("pulsing",))]
+    jobs = groups[0][2]
+    assert [job.name for job in jobs] == ["rcsx0", "rmsx0", "rcnx0", "rmnx0", "rcsx1",
+                                          "rmsx1", "rcnx1", "rmnx1"]
+    assert [job.name for job in groups[1][2]] == ["rcpx0", "rmpx0", "rcpx1", "rmpx1"]
+    assert [job.name for job in groups[2][2]] == ["rccx0", "rmcx0", "rccx1", "rmcx1"]
+    assert all(job.neighbour is None for _, _, jobs in groups for job in jobs)
+    assert (jobs[4].clk_slew, jobs[4].reset_slew) == (0.01, 1.5)
+    assert jobs[7].mpw == pytest.approx(1856.6e-12, abs=1e-20)
+    assert jobs[2].twin is jobs[0] and jobs[6].twin is jobs[4]
 
 
 def test_scattered_pairs_in_decks_of_at_most_four_pairs():
     pairs = [(0.01 * (n + 1), 0.02 * (n + 1)) for n in range(10)]
     groups = release_jobs(pairs, RULES, WIDTHS, chain=False)
-    assert [len(jobs) for _, jobs in groups] == [32, 32, 16]
-    names = [job.name for _, jobs in groups for job in jobs]
-    assert names[64:66] == ["rcsx8", "rmsx8"]
-    assert all(job.twin is jobs[k - 1] for _, jobs in groups
+    assert [(histories, len(jobs)) for _, histories, jobs in groups] == [
+        (("still", "shortest"), 16), (("still", "shortest"), 16), (("still", "shortest"), 8),
+        (("pulse",), 8), (("pulse",), 8), (("pulse",), 4),
+        (("pulsing",), 8), (("pulsing",), 8), (("pulsing",), 4)]
+    # every group spreads the same chunks of pairs over its decks
+    assert [[job.name[3:] for job in jobs if job.kind == "recovery"][::len(histories)]
+            for _, histories, jobs in groups] == 3 * [[f"x{n}" for n in range(start, end)]
+                                                      for start, end in ((0, 4), (4, 8),
+                                                                         (8, 10))]
+    names = [job.name for _, _, jobs in groups for job in jobs]
+    assert names[32:36] == ["rcsx8", "rmsx8", "rcnx8", "rmnx8"]
+    assert names[40:42] == ["rcpx0", "rmpx0"] and names[-2:] == ["rccx9", "rmcx9"]
+    assert all(job.twin is jobs[k - 1] for _, _, jobs in groups
                for k, job in enumerate(jobs) if job.kind == "removal")
+    for _, _, jobs in groups:
+        for k, job in enumerate(jobs):
+            if (job.kind, job.history) == ("recovery", "shortest"):
+                assert job.twin is jobs[k - 2] and job.twin.history == "still"
+            elif job.kind == "recovery":
+                assert job.twin is None
 
 
 def test_search_brackets_along_the_row():
-    starts = search_starts(row_deck().text())
+    starts = {}
+    for text in row_texts():
+        starts.update(search_starts(text))
     relaxed = "1.000000e-09"
     for letter in LETTERS.values():
         for kind in ("rc", "rm"):
@@ -167,8 +261,8 @@ def test_search_brackets_along_the_row():
         assert starts[f"rc{letter}0_2_skew"][2:4] == ("3.000000e-09", "-3.000000e-09")
 
 
-def search_lines(text, search):
-    lines = control_lines(text)
+def search_lines(texts, search):
+    lines = control_lines(text_of(texts, search.rsplit("_", 1)[0]))
     start = lines.index(f"* search {search}")
     return lines[start:lines.index(f'echo "{search}_width = $&b_width"', start)]
 
@@ -178,7 +272,7 @@ def search_lines(text, search):
                                                  ("rcn0_1_skew", "b_x", "0"),
                                                  ("rmn0_1_skew", "0", "b_x")])
 def test_recovery_sets_the_lead_and_removal_the_lag(search, setup, hold):
-    lines = search_lines(row_deck().text(), search)
+    lines = search_lines(row_texts(), search)
     assert lines.count(f"let e_ts = {setup}") == 1
     assert lines.count(f"let e_th = {hold}") == 1
     assert "let e_lead = e_ts - e_th" in lines
@@ -187,7 +281,7 @@ def test_recovery_sets_the_lead_and_removal_the_lag(search, setup, hold):
 @pytest.mark.parametrize("search, judge", [("rcs0_1_skew", "rise"), ("rms0_1_skew", "block"),
                                            ("rcc0_1_skew", "rise"), ("rmc0_1_skew", "block")])
 def test_each_rule_has_its_judge(search, judge):
-    lines = search_lines(row_deck().text(), search)
+    lines = search_lines(row_texts(), search)
     judged = [line.strip() for line in template(f"judge_{judge}.inc").template.splitlines()]
     first = lines.index(judged[0])
     assert lines[first:first + len(judged)] == judged
@@ -196,15 +290,16 @@ def test_each_rule_has_its_judge(search, judge):
 
 
 def test_removal_borrows_its_twins_reference():
-    sections = job_sections(row_deck().text())
+    sections = row_sections()
     assert sorted(sections) == sorted(f"{kind}{letter}0_{column}" for kind in ("rc", "rm")
                                       for letter in "spcn" for column in range(3))
-    for letter in LETTERS.values():
+    for letter in "spc":
         for column in range(3):
             removal = [line.strip() for line in sections[f"rm{letter}0_{column}"]]
             assert f"let e_ref = r_rc{letter}0_{column}_ref" in removal
             assert not any(line.startswith("* reference delay") for line in removal)
             recovery = [line.strip() for line in sections[f"rc{letter}0_{column}"]]
+            assert f"let e_ref = r_rc{letter}0_{column}_ref" in recovery
             references = [line for line in recovery if line.startswith("* reference delay")]
             assert references == [
                 f"* reference delay rc{letter}0_{column}_ref with skews e_ts, e_th relaxed",
@@ -215,8 +310,44 @@ def test_removal_borrows_its_twins_reference():
                                            "let e_settle = 3e-9"]
 
 
+def test_shortest_reset_borrows_the_still_reference():
+    texts = row_texts()
+    sections = row_sections()
+    for column in range(3):
+        for kind in ("rc", "rm"):
+            name = f"{kind}n0_{column}"
+            lines = [line.strip() for line in sections[name]]
+            assert [line for line in lines if line.startswith("let e_ref = ")] == [
+                f"let e_ref = r_rcs0_{column}_ref"], name
+            assert not any(line.startswith("* reference delay") for line in lines), name
+            # the still recovery measures it earlier in the same deck
+            text = text_of(texts, name)
+            assert text.index(f"* reference delay rcs0_{column}_ref2 ") < text.index(
+                f"* job {name}:")
+    # no reference vector of the shortest reset is declared or read
+    assert not any(f"rcn0_{column}_ref" in text for text in texts for column in range(3))
+
+
+def test_owner_follows_the_twins():
+    still = ReleaseJob("rcs0_0", "recovery", "capture", 0.01, 0.01)
+    removal = ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01, twin=still)
+    shortest = ReleaseJob("rcn0_0", "recovery", "capture", 0.01, 0.01, twin=still,
+                          history="shortest", mpw=345.2e-12)
+    borrowed = ReleaseJob("rmn0_0", "removal", "block", 0.01, 0.01, twin=shortest,
+                          history="shortest", mpw=345.2e-12)
+    assert still.owner is still
+    assert removal.owner is still and shortest.owner is still
+    # two links away
+    assert borrowed.owner is still and borrowed.twin is shortest
+    deck = release_deck()
+    for job in (still, removal, shortest, borrowed):
+        deck.add(job)
+    assert [job.owner.name for job in deck.jobs] == ["rcs0_0"] * 4
+
+
 def test_every_job_counts_its_own_transients():
-    sections = job_sections(row_deck().text())
+    sections = row_sections()
+    assert len(sections) == 24
     for name, lines in sections.items():
         resets = [i for i, line in enumerate(lines) if line == "let e_count = 0"]
         trans = [i for i, line in enumerate(lines) if line.strip().startswith("tran ")]
@@ -237,7 +368,9 @@ def test_every_transient_is_guarded():
               "if e_short lt 0.5",
               "meas tran e_q0 find v(xdut.a_1108_47) at=$&e_tq0",
               "if abs(e_q0 - e_rail) gt (0.1 * vdd)"]
-    for name, lines in job_sections(row_deck().text()).items():
+    sections = row_sections()
+    assert len(sections) == 24
+    for name, lines in sections.items():
         lines = [line.strip() for line in lines]
         trans = [i for i, line in enumerate(lines) if line.startswith("tran ")]
         for start, end in zip(trans, trans[1:] + [len(lines)]):
@@ -267,6 +400,87 @@ def test_refused_jobs():
             deck.add(ReleaseJob("rms0_0", "removal", "block", clk, reset, twin=recovery,
                                 history=history))
     deck.add(ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01, twin=recovery))
+
+
+MPW = 345.2e-12
+
+
+def still_deck():
+    """a deck of the still recovery and removal and a pulse recovery at CLK and RESET_B
+    0.01 ns, and still recoveries at RESET_B 0.5 ns and at CLK 0.5 ns"""
+    deck = release_deck()
+    still = deck.add(ReleaseJob("rcs0_0", "recovery", "capture", 0.01, 0.01))
+    deck.add(ReleaseJob("rms0_0", "removal", "block", 0.01, 0.01, twin=still))
+    deck.add(ReleaseJob("rcp0_0", "recovery", "capture", 0.01, 0.01, history="pulse"))
+    deck.add(ReleaseJob("rcs0_1", "recovery", "capture", 0.01, 0.5))
+    deck.add(ReleaseJob("rcs1_0", "recovery", "capture", 0.5, 0.01))
+    return deck, {job.name: job for job in deck.jobs}
+
+
+def shortest(name="rcn0_0", kind="recovery", twin=None, clk=0.01, reset=0.01):
+    rule = "capture" if kind == "recovery" else "block"
+    return ReleaseJob(name, kind, rule, clk, reset, twin=twin, history="shortest", mpw=MPW)
+
+
+def test_shortest_jobs_with_their_twins_are_added():
+    deck, jobs = still_deck()
+    recovery = deck.add(shortest(twin=jobs["rcs0_0"]))
+    deck.add(shortest("rmn0_0", "removal", twin=recovery))
+    assert [job.name for job in deck.jobs][-2:] == ["rcn0_0", "rmn0_0"]
+    assert "let e_ref = r_rcs0_0_ref" in job_sections(deck.text())["rmn0_0"]
+
+
+def test_shortest_recovery_without_a_twin_is_refused():
+    deck, _ = still_deck()
+    with pytest.raises(DeckError, match="recovery job rcn0_0 after the shortest reset must "
+                                        "borrow its reference delay"):
+        deck.add(shortest())
+
+
+@pytest.mark.parametrize("history", ["still", "pulse", "pulsing"])
+def test_other_recovery_with_a_twin_is_refused(history):
+    deck, jobs = still_deck()
+    with pytest.raises(DeckError, match=f"recovery job rc90_0 after the {history} reset must "
+                                        f"measure its reference delay"):
+        deck.add(ReleaseJob("rc90_0", "recovery", "capture", 0.01, 0.01, history=history,
+                            twin=jobs["rcs0_0"]))
+
+
+@pytest.mark.parametrize("twin", ["absent", "copy", "self", "removal"])
+def test_shortest_recovery_needs_its_twin_earlier_in_the_deck(twin):
+    deck, jobs = still_deck()
+    job = shortest()
+    # a still recovery at the same pair that the deck does not hold, an equal copy of
+    # the one it holds, the job itself, and the still removal
+    job.twin = {"absent": ReleaseJob("rcs9_9", "recovery", "capture", 0.01, 0.01),
+                "copy": dataclasses.replace(jobs["rcs0_0"]), "self": job,
+                "removal": jobs["rms0_0"]}[twin]
+    with pytest.raises(DeckError, match="job rcn0_0 needs its recovery twin earlier in the "
+                                        "deck"):
+        deck.add(job)
+
+
+@pytest.mark.parametrize("twin", ["rcs0_1", "rcs1_0", "rcp0_0", "rcn0_1"])
+def test_shortest_recovery_twin_at_other_slews_or_history_is_refused(twin):
+    # the RESET_B slew, the CLK slew, the pulse history, and a shortest recovery
+    deck, jobs = still_deck()
+    jobs["rcn0_1"] = deck.add(shortest("rcn0_1", twin=jobs["rcs0_0"]))
+    with pytest.raises(DeckError, match=f"job rcn0_0 and its twin {twin} differ in slews or "
+                                        f"history"):
+        deck.add(shortest(twin=jobs[twin]))
+
+
+def test_shortest_removal_twin_is_the_shortest_recovery():
+    deck, jobs = still_deck()
+    with pytest.raises(DeckError, match="job rmn0_0 and its twin rcs0_0 differ in slews or "
+                                        "history"):
+        deck.add(shortest("rmn0_0", "removal", twin=jobs["rcs0_0"]))
+    recovery = deck.add(shortest(twin=jobs["rcs0_0"]))
+    with pytest.raises(DeckError, match="job rmn0_1 and its twin rcn0_0 differ in slews or "
+                                        "history"):
+        deck.add(shortest("rmn0_1", "removal", twin=recovery, reset=0.5))
+    with pytest.raises(DeckError, match="removal job rmn0_0 needs its recovery twin"):
+        deck.add(shortest("rmn0_0", "removal"))
 
 
 @pytest.mark.parametrize("mpw", [None, 0.0, -1e-12, float("nan")])
@@ -311,15 +525,15 @@ def clock_points(lines):
 
 
 def test_each_history_in_its_job_constants():
-    text = row_deck(resets=(0.5,)).text()
-    sections = job_sections(text)
+    texts = row_texts(resets=(0.5,))
+    sections = row_sections(resets=(0.5,))
     rh = ramp(0.5) / 2
     # RESET_B falls a gap after the loading pulse and stays low through the history
     assertion = LOADED + INIT_GAP + rh
     for history, letter in LETTERS.items():
         for kind in ("rc", "rm"):
             name = f"{kind}{letter}0_0"
-            values = constants(text, name)
+            values = constants(text_of(texts, name), name)
             assert values["e_ch"] == pytest.approx(ramp(0.01) / 2)
             assert values["e_rh"] == pytest.approx(rh)
             assert (values["e_rail"], values["e_half"]) == (0.0, 0.9)
@@ -341,9 +555,9 @@ def test_each_history_in_its_job_constants():
             assert all(rise >= assertion + rh + INIT_GAP - 1e-15 for rise in rises[1:])
             if PULSES[history]:
                 assert values["e_t0"] == pytest.approx(points[-1][0] + INIT_GAP)
-    still = constants(text, "rcs0_0")["e_t0"]
+    still = constants(texts[0], "rcs0_0")["e_t0"]
     assert still == pytest.approx(assertion + rh + 2 * INIT_GAP + FAST_PULSE)
-    assert constants(text, "rcp0_0")["e_t0"] == still
+    assert constants(texts[1], "rcp0_0")["e_t0"] == still
 
 
 # stimulus
@@ -354,9 +568,13 @@ def stimulus_run(folder, job, leads, gain=1.0, offset=0.0, changes=None):
     history, and the start of the judged edges after e_t0, with resistors in place of the
     cell; the stored-value net follows RESET_B, times gain plus offset"""
     deck = release_deck()
-    if job.twin is not None:
-        deck.add(job.twin)
-    deck.add(job)
+    # the jobs whose reference it borrows come first
+    earlier, twin = [], job.twin
+    while twin is not None:
+        earlier.insert(0, twin)
+        twin = twin.twin
+    for added in earlier + [job]:
+        deck.add(added)
     text = deck.text()
     clock = deck._clock_points(job)[0]
     pulses = PULSES[job.history]
@@ -406,9 +624,18 @@ def stimulus_run(folder, job, leads, gain=1.0, offset=0.0, changes=None):
             for n in range(len(leads))]
 
 
+def pair_jobs(clk, reset, history):
+    """the jobs of one history at one pair, after those of the still reset where the
+    history borrows its reference delay"""
+    histories = ("still", history) if history == "shortest" else (history,)
+    ((_, _, jobs),) = release_jobs([(clk, reset)], RULES, WIDTHS, histories=histories)
+    return jobs
+
+
 def single_job(history, clk_slew, reset_slew, kind="recovery"):
-    ((_, jobs),) = release_jobs([(clk_slew, reset_slew)], RULES, WIDTHS, histories=(history,))
-    return jobs[0] if kind == "recovery" else jobs[1]
+    (job,) = [job for job in pair_jobs(clk_slew, reset_slew, history)
+              if (job.kind, job.history) == (kind, history)]
+    return job
 
 
 LEADS = [(1e-9, 0), (50e-12, 0), (-200e-12, 0), (0, 300e-12), (0, -40e-12), (0, 2e-9)]
@@ -516,8 +743,7 @@ REC, REM = "rcs0_0", "rms0_0"
 
 def recovery_and_removal(clk=0.01, reset=0.5, history="still"):
     """the recovery and the removal that borrows its reference, after one history"""
-    ((_, jobs),) = release_jobs([(clk, reset)], RULES, WIDTHS, histories=(history,))
-    return jobs
+    return [job for job in pair_jobs(clk, reset, history) if job.history == history]
 
 
 def search_figures(search, passing, failing, width=None, valid=1):
@@ -548,14 +774,55 @@ def test_points_from_the_figures():
     assert second.search.failing == 212e-12 - 0.09e-12
 
 
+def shortest_figures(reference=370.55e-12, doubled=370.56e-12):
+    """figures of a deck of the still and the shortest reset at CLK 0.01 ns, RESET_B
+    0.5 ns, where only the still recovery measures the reference delay"""
+    values = figures(reference=reference, doubled=doubled)
+    values.update({"rcn0_0_count": 12, "rmn0_0_count": 22})
+    values.update(search_figures("rcn0_0_skew", -150e-12, -150.08e-12))
+    values.update(search_figures("rmn0_0_skew", 230e-12, 230e-12 - 0.09e-12))
+    return values
+
+
 def test_points_carry_their_history():
-    recovery, removal = recovery_and_removal(history="shortest")
-    values = figures(rec="rcn0_0", rem="rmn0_0")
-    assert release_point(values, recovery).history == "shortest"
-    assert release_point(values, removal).history == "shortest"
+    still, _, recovery, removal = pair_jobs(0.01, 0.5, "shortest")
+    values = shortest_figures()
+    first = release_point(values, recovery)
+    second = release_point(values, removal)
+    assert (first.history, first.value, first.transients) == ("shortest", -150e-12, 12)
+    assert (second.history, second.value, second.transients) == ("shortest", 230e-12, 22)
+    assert (first.job, second.job) == ("rcn0_0", "rmn0_0")
     # a still job does not read the shortest reset's figures
     with pytest.raises(SearchError, match=f"{REC}_ref is missing"):
-        release_point(values, recovery_and_removal()[0])
+        release_point(figures(rec="rcn0_0", rem="rmn0_0"), still)
+
+
+def test_shortest_jobs_read_the_still_reference():
+    jobs = pair_jobs(0.01, 0.5, "shortest")
+    assert [job.name for job in jobs] == ["rcs0_0", "rms0_0", "rcn0_0", "rmn0_0"]
+    values = shortest_figures()
+    # figures under the shortest jobs' own names, far apart, are not read
+    values.update({"rcn0_0_ref": 300e-12, "rcn0_0_ref2": 310e-12, "rmn0_0_ref": -1.0,
+                   "rmn0_0_ref2": float("nan")})
+    for job in jobs:
+        point = release_point(values, job)
+        assert (point.reference, point.reference_doubled) == (370.55e-12, 370.56e-12), job.name
+    del values[f"{REC}_ref2"]
+    for job in jobs:
+        with pytest.raises(SearchError, match=f"{REC}_ref2 is missing"):
+            release_point(values, job)
+
+
+@pytest.mark.parametrize("moved, ok", [(0.099e-12, True), (0.101e-12, False)])
+def test_a_moved_still_reference_fails_the_shortest_jobs(moved, ok):
+    values = shortest_figures(reference=370e-12, doubled=370e-12 + moved)
+    for job in pair_jobs(0.01, 0.5, "shortest"):
+        if ok:
+            assert release_point(values, job).reference_doubled == 370e-12 + moved
+        else:
+            with pytest.raises(RelaxedMiss, match=f"{REC}: doubling the relaxed skew moved "
+                                                  f"the reference delay by 0.101 ps"):
+                release_point(values, job)
 
 
 def test_removal_reads_only_its_twins_reference():
@@ -773,15 +1040,17 @@ PAIRS = [(0.01, 0.01), (0.01, 0.5), (0.5, 0.01), (0.5, 0.5)]
 
 
 def printed_figures(text, changed=None):
-    """figures of every job of a deck as a finished run prints them, with some changed"""
+    """figures of every job of a deck as a finished run prints them, with some changed;
+    the reference delays only of the jobs that run them"""
     values = {}
     for line in text.splitlines():
         if not line.startswith("* job "):
             continue
         name = line.split()[2].rstrip(":")
+        if f"* reference delay {name}_ref " in text:
+            values.update({f"{name}_ref": 370.55e-12, f"{name}_ref2": 370.56e-12})
         if name.startswith("rc"):
-            values.update({f"{name}_ref": 370.55e-12, f"{name}_ref2": 370.56e-12,
-                           f"{name}_count": 14})
+            values[f"{name}_count"] = 14
             values.update(search_figures(f"{name}_skew", -176e-12, -176.08e-12))
         else:
             values[f"{name}_count"] = 24
@@ -827,11 +1096,30 @@ def test_stage_groups_decks_by_clock_row_and_chains_them(monkeypatch, tmp_path):
     target, decks_run = fake_stage(monkeypatch, tmp_path)
     release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS)
     assert [text.splitlines()[0] for text in decks_run] == [
-        f"* kisetta {CELL} tt plain release search CLK 0.01 ns",
-        f"* kisetta {CELL} tt plain release search CLK 0.5 ns"]
-    starts = search_starts(decks_run[1])
+        f"* kisetta {CELL} tt plain release search CLK {clk} ns, {histories} reset"
+        for histories in ("still and shortest", "pulse", "pulsing") for clk in (0.01, 0.5)]
+    starts = {}
+    for text in decks_run[1::2]:
+        starts.update(search_starts(text))
     for letter in LETTERS.values():
         assert starts[f"rc{letter}1_1_skew"][0] == f"(r_rc{letter}1_0_skew) + 2.442e-10"
+    # the shortest reset reads the reference of the still recovery in its own deck
+    assert "let e_ref = r_rcs1_1_ref" in job_sections(decks_run[1])["rmn1_1"]
+
+
+@pytest.mark.parametrize("chain, histories, titles", [
+    (False, HISTORIES, ["scattered pairs, still and shortest reset",
+                        "scattered pairs, pulse reset", "scattered pairs, pulsing reset"]),
+    (True, ("pulsing", "still"), ["CLK 0.01 ns, still reset", "CLK 0.5 ns, still reset",
+                                  "CLK 0.01 ns, pulsing reset", "CLK 0.5 ns, pulsing reset"]),
+    (True, ("pulse",), ["CLK 0.01 ns, pulse reset", "CLK 0.5 ns, pulse reset"]),
+])
+def test_deck_titles_name_their_histories(monkeypatch, tmp_path, chain, histories, titles):
+    target, _ = fake_stage(monkeypatch, tmp_path)
+    made = release_decks(target, pairs=PAIRS, chain=chain, widths=WIDTHS,
+                         histories=histories)
+    assert [deck.title for deck, _ in made] == titles
+    assert all(deck.jobs == jobs for deck, jobs in made)
 
 
 def test_stage_stops_on_a_failing_job(monkeypatch, tmp_path):
@@ -842,30 +1130,41 @@ def test_stage_stops_on_a_failing_job(monkeypatch, tmp_path):
 
 
 def test_stage_lists_the_failing_jobs_when_not_strict(monkeypatch, tmp_path):
-    # a removal past its relaxed skew of 1.333 ns, and a recovery reference that moved,
-    # which its removal twin borrows
+    # a removal past its relaxed skew of 1.333 ns, and a still recovery reference that
+    # moved, which its removal and both shortest jobs borrow
     changed = {"rmp1_1_skew_pass": 1.4e-9, "rmp1_1_skew_fail": 1.4e-9 - 0.09e-12,
                "rcs0_0_ref2": 370.7e-12}
-    target, _ = fake_stage(monkeypatch, tmp_path, changed)
+    target, decks_run = fake_stage(monkeypatch, tmp_path, changed)
     out = release_constraints(target, pairs=PAIRS, progress=False, widths=WIDTHS,
                               strict=False)
     data = json.loads(out.read_text())
-    assert len(data["points"]) == 29
+    assert len(data["points"]) == 27
     failed = {(miss["kind"], miss["history"], miss["clk_slew"], miss["reset_slew"]): miss
               for miss in data["failed"]}
-    assert sorted(failed) == [("recovery", "still", 0.01, 0.01),
-                              ("removal", "pulse", 0.5, 0.5),
-                              ("removal", "still", 0.01, 0.01)]
+    moved = [(kind, history, 0.01, 0.01) for kind in ("recovery", "removal")
+             for history in ("shortest", "still")]
+    assert sorted(failed) == sorted(moved + [("removal", "pulse", 0.5, 0.5)])
     removal = failed[("removal", "pulse", 0.5, 0.5)]
     assert "lies outside the relaxed skew" in removal["error"]
     # the search ended, so its ends are kept, though the point failed a later check
     assert removal["brackets"] == {"skew": [pytest.approx(1.4e-9 - 0.09e-12), 1.4e-9, 0, 9]}
-    assert (removal["transients"], removal["deck"]) == (24, "k1")
+    assert (removal["transients"], removal["deck"]) == (24, "k3")
     # the fake prints the moved reference in the retry decks too, so both doublings miss
-    for key in (("recovery", "still", 0.01, 0.01), ("removal", "still", 0.01, 0.01)):
+    for key in moved:
         assert "the reference delay moved by" in failed[key]["error"]
         assert "so the point is given up" in failed[key]["error"]
         assert [run["relax"] for run in failed[key]["relaxed_runs"]] == [1, 2, 4]
+        assert failed[key]["first_deck"] == "k0"
+    # the four jobs of the pair share each retry deck, the shortest ones after the still
+    # recovery whose reference they read
+    retries = decks_run[6:]
+    assert [text.splitlines()[0] for text in retries] == [
+        f"* kisetta {CELL} tt plain release search CLK 0.01 ns, still and shortest reset, "
+        f"at {relax} times the relaxed skew" for relax in (2, 4)]
+    for text in retries:
+        sections = job_sections(text)
+        assert list(sections) == ["rcs0_0", "rms0_0", "rcn0_0", "rmn0_0"]
+        assert all("let e_ref = r_rcs0_0_ref" in lines for lines in sections.values())
 
 
 def test_stage_needs_the_written_widths(monkeypatch, tmp_path):

@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 from kisetta import common, flow
-from kisetta.contour import RelaxedMiss
 from kisetta.liberty import read_library
 from kisetta.ngspice import RunError, run_deck, run_many
 from kisetta.release import HISTORIES, ReleaseDeck, release_decks, release_point
@@ -64,28 +63,38 @@ def guarded_runs(log):
 
 @pytest.fixture(scope="module")
 def run():
-    """one deck of every history at one pair, run once on the extracted view"""
+    """the decks of every history at one pair, each run once on the extracted view"""
     target = extracted()
-    ((deck, jobs),) = release_decks(target, pairs=[PAIR], chain=False,
-                                    widths=committed_widths())
-    text = deck.text()
-    (result,) = run_many([{"deck_text": with_guard_figures(text), "files": [target.netlist],
-                           "use_cache": False}], workers=2, progress=False)
-    return {"text": text, "jobs": jobs, "result": result,
-            "runs": guarded_runs(result.log)}
+    made = release_decks(target, pairs=[PAIR], chain=False, widths=committed_widths())
+    texts = [deck.text() for deck, _ in made]
+    results = run_many([{"deck_text": with_guard_figures(text), "files": [target.netlist],
+                         "use_cache": False} for text in texts], workers=2, progress=False)
+    assert len(results) == len(made)
+    return {"titles": [deck.title for deck, _ in made], "texts": texts,
+            "groups": [jobs for _, jobs in made],
+            "jobs": [job for _, jobs in made for job in jobs],
+            "result": {job.name: result for (_, jobs), result in zip(made, results)
+                       for job in jobs},
+            "runs": [run for result in results for run in guarded_runs(result.log)]}
 
 
-def test_every_history_of_the_pair_is_in_the_deck(run):
-    assert [(job.name, job.history) for job in run["jobs"]] == [
-        (f"{kind}{letter}x0", history) for letter, history in zip("spcn", HISTORIES)
-        for kind in ("rc", "rm")]
+def test_every_history_of_the_pair_is_in_a_deck(run):
+    assert run["titles"] == ["scattered pairs, still and shortest reset",
+                             "scattered pairs, pulse reset", "scattered pairs, pulsing reset"]
+    assert [[(job.name, job.history) for job in jobs] for jobs in run["groups"]] == [
+        [(f"{kind}{letter}x0", history) for letter, history in letters
+         for kind in ("rc", "rm")]
+        for letters in ((("s", "still"), ("n", "shortest")), (("p", "pulse"),),
+                        (("c", "pulsing"),))]
+    assert sorted(job.history for job in run["jobs"]) == sorted(2 * HISTORIES)
     assert all((job.clk_slew, job.reset_slew) == PAIR for job in run["jobs"])
 
 
 def test_the_echoes_are_all_that_was_added(run):
-    lines = with_guard_figures(run["text"]).splitlines()
-    kept = [line for line in lines if not line.strip().startswith('echo "guard_')]
-    assert "\n".join(kept) + "\n" == run["text"].rstrip("\n") + "\n"
+    for text in run["texts"]:
+        lines = with_guard_figures(text).splitlines()
+        kept = [line for line in lines if not line.strip().startswith('echo "guard_')]
+        assert "\n".join(kept) + "\n" == text.rstrip("\n") + "\n"
 
 
 def test_every_transient_echoed_its_guard_figures(run):
@@ -95,7 +104,7 @@ def test_every_transient_echoed_its_guard_figures(run):
         job = search.split("_")[0]
         counts[job] = counts.get(job, 0) + 1
     for job in run["jobs"]:
-        assert counts[job.name] == run["result"].get(f"{job.name}_count"), job.name
+        assert counts[job.name] == run["result"][job.name].get(f"{job.name}_count"), job.name
 
 
 def test_stored_value_is_high_when_reset_falls(run):
@@ -133,25 +142,31 @@ def test_shortest_reset_is_one_width_before_the_earlier_edge(run):
     assert {figures["lead"] > 0 for _, figures in shortest} == {True, False}
 
 
-@pytest.mark.parametrize("history", ["still", "pulse", "pulsing"])
+@pytest.mark.parametrize("history", HISTORIES)
 def test_points_of_each_history(run, history):
-    figures = run["result"].figures
     for job in run["jobs"]:
         if job.history == history:
-            point = release_point(figures, job)
+            point = release_point(run["result"][job.name].figures, job)
             assert point.history == history
 
 
-def test_shortest_reset_needs_a_doubled_relaxed_skew(run):
-    # at CLK and RESET_B 0.5 ns doubling the relaxed skew moved the shortest reset's
-    # reference delay by 0.147 ps (extracted view, commit 1380e86), so its first pass is
-    # a relaxed-skew miss that release_constraints runs again at twice the skew
-    figures = run["result"].figures
+def test_shortest_reset_reads_the_still_reference(run):
+    # at CLK and RESET_B 0.5 ns doubling the relaxed skew moved the shortest reset's own
+    # reference delay by 0.147 ps (extracted view, commit 1380e86); it now runs no
+    # reference of its own and its points carry the still recovery's, which moved by
+    # 0.033 ps (498.599 to 498.632 ps at commit cb04370)
+    figures = run["result"]["rcsx0"].figures
+    still = release_point(figures, run["jobs"][0])
+    assert run["jobs"][0].name == "rcsx0"
     for job in run["jobs"]:
         if job.history == "shortest":
-            with pytest.raises(RelaxedMiss) as missed:
-                release_point(figures, job)
-            assert missed.value.moved >= 0.1e-12
+            assert job.owner is run["jobs"][0]
+            for suffix in ("ref", "ref2"):
+                with pytest.raises(RunError, match="not printed"):
+                    run["result"][job.name].get(f"{job.name}_{suffix}")
+            point = release_point(run["result"][job.name].figures, job)
+            assert (point.reference, point.reference_doubled) == (
+                still.reference, still.reference_doubled)
 
 
 # the guards stop a deck

@@ -1,11 +1,13 @@
-"""Renders one release deck and one RESET_B pulse deck of dfrtp_4 and prints their
-SHA-256 as JSON.
+"""Renders the three release decks of one CLK row and one RESET_B pulse deck of
+dfrtp_4 and prints their SHA-256 as JSON.
 
-dfrtp_4_keys.json holds the output of this script at commit 9acb69a, which placed the
-RESET_B pulse's falling edge a fixed wait after the start (the release deck's key is
-that of commit 1380e86, the first with the four reset histories); tests/test_cells.py
-renders the same decks and compares, so that no constant of either deck (the Q 50%
-level among them) changes unseen.
+dfrtp_4_keys.json holds the output of this script. The release decks' keys are those of
+commit cb04370, which put the still and the shortest reset in one deck, so that the
+shortest reset reads the still reset's reference delay, and the pulse and pulsing resets
+in a deck each. The RESET_B pulse deck's key is that of commit 9acb69a, which placed
+its falling edge a fixed wait after the start. tests/test_cells.py renders the same
+decks and compares, so that no constant of any deck (the Q 50% level among them)
+changes unseen.
 """
 import hashlib
 import json
@@ -24,19 +26,26 @@ WIDTHS = {0.01: 345.207e-12, 0.05: 369.158e-12, 0.1: 406.594e-12}
 STATE = (("CLK", 1), ("D", 0))
 
 
+def release_name(histories):
+    return "release_" + "_".join(histories)
+
+
 def decks():
-    release = ReleaseDeck(CELL, "tt", "extracted", NETLIST, 1.8, 25, "tt", "/opt/pdk",
-                          STATE_NET, ports=PORTS, sides=(("D", 1),), title="CLK 0.01 ns")
+    texts = {}
     widths = ResetWidths(WIDTHS, "the render script")
-    ((_, jobs),) = release_jobs([(0.01, 0.01), (0.01, 0.05)], RULES, widths)
-    for job in jobs:
-        release.add(job)
+    for clk, histories, jobs in release_jobs([(0.01, 0.01), (0.01, 0.05)], RULES, widths):
+        release = ReleaseDeck(CELL, "tt", "extracted", NETLIST, 1.8, 25, "tt", "/opt/pdk",
+                              STATE_NET, ports=PORTS, sides=(("D", 1),),
+                              title=f"CLK {clk} ns, {' and '.join(histories)} reset")
+        for job in jobs:
+            release.add(job)
+        texts[release_name(histories)] = release.text()
     pulse = ResetPulseDeck(CELL, "tt", "extracted", NETLIST, 1.8, 25, "tt", "/opt/pdk",
                            STATE_NET, ports=PORTS, state=STATE,
                            title="RESET_B low pulse, Q stored high, CLK high, D low")
     for job in reset_pulse_jobs([0.01, 0.05]):
         pulse.add(job)
-    return {"release": release.text(), "reset_pulse": pulse.text()}
+    return {**texts, "reset_pulse": pulse.text()}
 
 
 def keys(texts):
