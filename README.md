@@ -91,7 +91,7 @@ The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the 
 
 The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
 
-Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of the recovery twin of its history. The block rule's figure is Q's largest distance from 0 V over that window. Both arcs depend on the history of the reset, so each is searched after four histories and the larger value is written. Every history starts in operation: a fast CLK pulse with D and RESET_B high stores Q high, and RESET_B then falls at its own slew, because a start in reset leaves the node between the RESET_B nfet and the master's feedback pull-down at 0 V where a falling RESET_B leaves it near -65 mV for microseconds.
+Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of the recovery twin of its history; after the shortest reset both borrow the still reset's recovery reference at the same pair, because the shortest reset's own reference run moves its assertion with the release and never settles. The block rule's figure is Q's largest distance from 0 V over that window. Both arcs depend on the history of the reset, so each is searched after four histories and the larger value is written. Every history starts in operation: a fast CLK pulse with D and RESET_B high stores Q high, and RESET_B then falls at its own slew, because a start in reset leaves the node between the RESET_B nfet and the master's feedback pull-down at 0 V where a falling RESET_B leaves it near -65 mV for microseconds.
 
 | History | Clock between the assertion and the judged edge |
 |---|---|
