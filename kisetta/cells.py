@@ -102,6 +102,9 @@ class Cell:
     pulse_index: dict = field(default_factory=dict)
     # CLK and RESET_B slews of the recovery and removal tables, on both axes
     release_index: tuple = None
+    # slews added to a pulsed pin's table after its first run, each searched in decks of
+    # its own so that the chained decks keep their keys and values
+    added_pulse: dict = field(default_factory=dict)
     # rounds of slews added to the constraint grid after its first run, in the order
     # they were added; each round is searched in decks of its own, so that the decks of
     # the grid before it keep their keys
@@ -210,6 +213,9 @@ DFRTP_4 = Cell(
     # there, where the slope steps from 0.94 to 1.09 ps per ps
     pulse_index={"RESET_B": (0.01, 0.05, 0.1, 0.125, 0.15, 0.175, 0.25, 0.375, 0.5, 0.5625,
                              0.625, 0.75, 1.0, 1.25, 1.5)},
+    # the widest RESET_B pulse over the side states turns from CLK high to CLK low near
+    # 1.0 ns, where the off-grid check missed by 3.05 ps at 0.875 ns
+    added_pulse={"RESET_B": (0.875,)},
     # recovery and removal bend on both axes between 0.1 and 0.5 ns, where the
     # constraint index missed the off-grid bound by up to 7.27 ps
     release_index=(0.01, 0.05, 0.1, 0.175, 0.25, 0.375, 0.5, 0.75, 1.0, 1.25, 1.5),

@@ -26,8 +26,10 @@ def check_cell(cell):
 
 
 def pulse_index(cell, pin):
-    """the slews of a pulsed pin's min_pulse_width table"""
-    return list(check_cell(cell).pulse_index.get(pin) or PULSE_INDEX)
+    """the slews of a pulsed pin's min_pulse_width table, the added ones with them"""
+    facts = check_cell(cell)
+    base = facts.pulse_index.get(pin) or PULSE_INDEX
+    return sorted(set(base) | set(facts.added_pulse.get(pin, ())))
 
 
 def release_index(cell):

@@ -207,12 +207,12 @@ def pulse_jobs(index, arcs=("rise", "fall"), pulses=PULSES, chain=True):
     return groups
 
 
-def reset_pulse_jobs(index, chain=True):
+def reset_pulse_jobs(index, chain=True, prefix="rl"):
     """one job per RESET_B slew, all in one deck, chained along the slews unless each
     search is to start from its own limits"""
     jobs, previous = [], None
     for column, slew in enumerate(sorted(index)):
-        job = PulseJob(f"rl{column}", "fall", "low", slew, pin=RESET,
+        job = PulseJob(f"{prefix}{column}", "fall", "low", slew, pin=RESET,
                        neighbour=previous if chain else None)
         jobs.append(job)
         previous = job
@@ -289,22 +289,30 @@ def reset_states(facts):
 
 def reset_pulse_decks(target, index, pushout=0.10, chain=True, seeding=None):
     """the decks of the RESET_B pulse width search, one for each side state, with its
-    jobs and state"""
+    jobs and state; slews added to the cell's table after its first run are searched
+    from their own limits in decks of their own"""
     if "low" not in target.facts.pulses.get(RESET, ()):
         raise FlowError(f"{target.cell} has no {RESET} low pulse in its cell facts")
+    added = set(target.facts.added_pulse.get(RESET, ()))
+    groups = [([slew for slew in index if slew not in added], chain, "")]
+    if added & set(index):
+        groups.append(([slew for slew in index if slew in added], False, ", added slews"))
     decks = []
     for state in reset_states(target.facts):
         levels = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state)
-        deck = ResetPulseDeck(**target.deck_options(), pushout=pushout, state=state,
-                              title=f"{RESET} low pulse, Q stored high, {levels}")
-        jobs = reset_pulse_jobs(index, chain=chain)
-        for job in jobs:
-            if seeding is not None:
-                job.neighbour = None
-                job.seeds = seeding.pulse(target.view, RESET, job.pulse, job.arc, state,
-                                          job.clk_slew)
-            deck.add(job)
-        decks.append((deck, jobs, state))
+        for slews, chained, label in groups:
+            if not slews:
+                continue
+            deck = ResetPulseDeck(**target.deck_options(), pushout=pushout, state=state,
+                                  title=f"{RESET} low pulse, Q stored high, {levels}{label}")
+            jobs = reset_pulse_jobs(slews, chain=chained, prefix="rla" if label else "rl")
+            for job in jobs:
+                if seeding is not None:
+                    job.neighbour = None
+                    job.seeds = seeding.pulse(target.view, RESET, job.pulse, job.arc, state,
+                                              job.clk_slew)
+                deck.add(job)
+            decks.append((deck, jobs, state))
     return decks
 
 
