@@ -671,7 +671,7 @@ The pulse arcs of any pin, the side states of D and SCD, the ``when`` and ``sdf_
    * - K-1
      - The CLK axis misses the 3 ps off-grid bound at fast pin slews, where no checked pair looks. At CLK 0.175 ns and pin slew 0.01 ns OpenSTA reads a D setup rise (when !SCE) of 145.11 ps from the library against 141.94 ps direct (+3.17 ps), and an SCE setup rise (when !D&SCD) of 159.67 ps against 156.44 ps (+3.23 ps). The hold fall at the same pairs is 1.66 and 1.69 ps below the direct value. At CLK 0.375 ns the setup error is +2.12 to +2.22 ps at pin slews 0.01 and 0.05 ns. ``off_grid_pairs`` with ``base=`` pairs the CLK midpoint 0.175 ns only with pin midpoints from 0.1375 to 1.375 ns, and the pin midpoints 0.03 and 0.075 ns only with CLK 0.03, 1.25, 0.075 and 0.875 ns.
      - medium
-     - sdfxtp_1's CLK axis adds 0.175 ns (``added_clock`` in the table of cell facts), searched as a row of its own so that the decks run before keep their keys, and ``off_grid_pairs`` meets every pin midpoint at the CLK midpoints next to an added CLK slew (0.1375 and 0.2125 ns, with the fast pin midpoints among them). 0.375 ns was not added, because the probe's +2.22 ps lies within the bound. The rule that every CLK midpoint meets the fast pin midpoints was not applied to dfxtp_1 and dfrtp_4, which were not probed there (closing note of issue 11).
+     - sdfxtp_1's CLK axis adds 0.175 ns (``added_clock`` in the table of cell facts), searched as a row of its own so that the decks run before keep their keys, and ``off_grid_pairs`` meets every pin midpoint at the CLK midpoints next to an added CLK slew (0.1375 and 0.2125 ns, with the fast pin midpoints among them). 0.375 ns was not added then, because the probe's +2.22 ps lies within the bound; it was added in issue 22, with pin 0.2125 ns, after SCE when D&!SCD missed by 4.22 ps at CLK 0.375 ns. The rule that every CLK midpoint meets the fast pin midpoints was not applied to dfxtp_1 and dfrtp_4, which were not probed there (closing note of issue 11).
      - probes/clock_axis.py, probes/clock_axis_report.py, probes/clock_axis_sta.py (5 knees, 197 transients). The D arc was run at SCD low only; SCD moves its knees by at most 0.07 ps on the grid.
    * - K-2
      - The start of SCE_D leaves the scan-leg stack node a_657_47, which floats while SCE and SCD are low, at its operating point (0 V). Started at 1.2 V, the level that SCE high with SCD low leaves behind, the SCE rise setup asymptote at CLK 0.01 ns and SCE 0.01 ns drops from 275.43 to 266.27 ps (9.16 ps). The hold asymptote moves from -152.57 to -152.64 ps and the reference stays at 285.80 ps. The operating point is the slow case, so the library is on the safe side. The choice is not recorded, and no test holds it, so a start that loads with SCE high would lower the written setup by up to 9 ps and pass every check. a_640_369 floats the same way in SCE_SCD (not simulated).

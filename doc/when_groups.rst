@@ -115,4 +115,4 @@ The written library behaves the same way. ``kisetta when-groups`` was run on the
      - held
      - 0.999160 (``when "!D&SCD"``)
 
-That library leaves out the SCE pair with ``when "D&!SCD"``, so with D held at 1 and SCD at 0 OpenSTA checks SCE against nothing, and with D and SCD free it applies the ``!D&SCD`` pair alone. Only OpenSTA 3.1.0 was run.
+That library leaves out the SCE pair with ``when "D&!SCD"``, so with D held at 1 and SCD at 0 OpenSTA checks SCE against nothing, and with D and SCD free it applies the ``!D&SCD`` pair alone. The library of issue 22 writes that pair again; ``make report`` runs the same command on it and reports/sdfxtp_1_tt.md gives the groups applied in each case. Only OpenSTA 3.1.0 was run.

@@ -29,7 +29,7 @@ kisetta/cells.py holds one table of cell facts, which the deck renderers, the fl
 
 Each constrained arc names the delay group and table that its reference delay is compared with in reruns (CLK to Q for the D pulses, the CLK pulses and recovery; RESET_B to Q for the RESET_B pulse). dfrtp_4's setup and hold are written without `when`, as the kit writes them, so that its groups pair with the kit's when both libraries are read; they are measured with RESET_B high. Its D axis adds 0.125, 0.15 and 0.175 ns to the constraint index and its RESET_B pulse axis adds 0.375, 0.625 and 1.25 ns to the pulse index, because its hold and its RESET_B pulse bend there and the shared indexes missed the off-grid bound (3.49 ps and 5.86 ps).
 
-sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constrained pin: D when !SCE, SCD when SCE, and two pairs on SCE, when D&!SCD and when !D&SCD. Each arc is a pulse of its pin with the other inputs held at the levels that its `when` names. An input that the condition leaves free (SCD for D, D for SCD) is measured low and high, and the larger setup and the larger hold are written (DR-21). A rising SCE pulse with D high and SCD low selects SCD's low level, so it captures a Q fall: the start check then compares Q with SCE's pulse level, and the reference delay is compared with cell_fall. The CLK pulse widths are searched with SCE low at both SCD levels; a probe of the scan states (SCE high, SCD the data) at CLK 0.01, 0.15 and 1.5 ns found no width more than 0.09 ps above these (review K-4 in doc/design_review.rst). Its pin axis adds 0.175, 0.375 and 1.25 ns to the constraint index, because on the shared index the off-grid check missed by up to 6.74 ps, and those slews are searched from wide brackets in decks of their own, so the chained decks of the other slews kept their cache keys. OpenSTA 3.1 applies a group with `when` only where the case analysis makes it true, and takes the larger of several groups where it leaves them undecided (doc/when_groups.rst).
+sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constrained pin: D when !SCE, SCD when SCE, and two pairs on SCE, when D&!SCD and when !D&SCD. Each arc is a pulse of its pin with the other inputs held at the levels that its `when` names. An input that the condition leaves free (SCD for D, D for SCD) is measured low and high, and the larger setup and the larger hold are written (DR-21). A rising SCE pulse with D high and SCD low selects SCD's low level, so it captures a Q fall: the start check then compares Q with SCE's pulse level, and the reference delay is compared with cell_fall. The CLK pulse widths are searched with SCE low at both SCD levels; a probe of the scan states (SCE high, SCD the data) at CLK 0.01, 0.15 and 1.5 ns found no width more than 0.09 ps above these (review K-4 in doc/design_review.rst). Its pin axis adds 0.175, 0.375 and 1.25 ns to the constraint index, because on the shared index the off-grid check missed by up to 6.74 ps, and a second round adds pin 0.2125 ns and CLK 0.375 ns for SCE when D&!SCD (4.22 ps). Each round's slews are searched in decks of their own, so the decks of the earlier slews kept their cache keys. dfrtp_4's RESET_B pulse table adds 0.875 ns in the same way, in decks of its own, after a 3.05 ps miss where the widest side state changes. OpenSTA 3.1 applies a group with `when` only where the case analysis makes it true, and takes the larger of several groups where it leaves them undecided (doc/when_groups.rst).
 
 ## Tools
 
@@ -152,45 +152,44 @@ The written setup belongs to a first clock pulse that stays high 0.5 ns before t
 
 ## Results of dfrtp_4
 
-The figures below come from `make lib report` at commit e53d971 on this machine (`kisetta all` with both cells, then `kisetta report`); reports/dfrtp_4_tt.md holds the full tables and the deck keys.
+The figures below come from `kisetta all --unseeded` for dfrtp_4, with the committed dfxtp_1 and sdfxtp_1 libraries merged beside it, at commit cb04370 (every search of the grid, the reset histories and the kit's pairs) and again at commit 9137ac2 (the added RESET_B slew 0.875 ns and the off-grid check, every other deck read from the cache), then `kisetta report` at commit 9137ac2 on this machine; reports/dfrtp_4_tt.md holds the full tables and the deck keys. The off-grid searches of an unseeded build start from the seed table that the build has just written.
 
 | Figure | Result | Bound |
 |---|---|---|
-| pooled median error of the six delay and slew tables against the kit (CLK to Q and RESET_B to Q clear), extracted view | 2.8% (clear cell_fall 0.8%, clear fall_transition 5.6%) | 10% |
+| pooled median error of the six delay and slew tables against the kit (CLK to Q and RESET_B to Q clear, the clear tables the slowest of four side states), extracted view | 2.8% (clear cell_fall 0.9%, clear fall_transition 6.9%) | 10% |
 | the same, plain view | 20.1% | 25% |
 | netlist view the library is written from | extracted | |
-| worst off-grid knee against OpenSTA's reading of the library, 40 pairs | 2.55 ps (setup rise_constraint at CLK 0.175 ns, D 0.1125 ns) | 3 ps |
-| worst off-grid CLK pulse width, 10 slews | 1.99 ps (high pulse at CLK 0.2125 ns) | 3 ps |
-| worst off-grid recovery or removal, 68 pairs | 2.74 ps (recovery at CLK 0.625 ns, RESET_B 0.1375 ns) | 3 ps |
-| worst off-grid RESET_B pulse width, 14 slews | 1.13 ps (at 0.03 ns) | 3 ps |
+| worst off-grid knee against OpenSTA's reading of the library, 40 pairs | 2.58 ps (setup rise_constraint at CLK 0.175 ns, D 0.1125 ns) | 3 ps |
+| worst off-grid CLK pulse width, 10 slews | 2.03 ps (high pulse at CLK 0.2125 ns) | 3 ps |
+| worst off-grid recovery or removal, 68 pairs, each the largest over four histories | 2.67 ps (recovery at CLK 0.625 ns, RESET_B 0.3125 ns) | 3 ps |
+| worst off-grid RESET_B pulse width, 15 slews, the widest over four side states | 1.54 ps (at 0.53125 ns) | 3 ps |
+| removal at CLK and RESET_B 0.5 ns: still, pulse, pulsing, shortest reset | 550.90, 467.66, 462.46, 547.40 ps (written before issue 22 from a start in reset: 545.02 ps) | |
+| history that gives the written value, of 121 grid pairs | recovery: pulsing 118, pulse 2, still 1; removal: still 97, shortest 24 | |
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 18.9%, setup fall 9.2%, hold rise 20.3%, hold fall 5.8% | reported against 25% |
-| recovery and removal against the kit, extracted view | 15.7% and 4.1% | reported against 25% |
+| recovery and removal against the kit, extracted view | 16.1% and 3.1% | reported against 25% |
 | pulse widths at 0.01 ns: CLK high, CLK low, RESET_B low (kit) | 194.36, 234.28, 345.21 ps (197.25, 210.43, 321.38 ps) | |
-| reading order beside the kit's library | Kisetta's setup and hold in use with the kit's library read first, the kit's with it read second, no warning in either order | |
-| transients: 8 by 11 constraint grid, 11 by 11 release grid (three searches a pair), CLK and RESET_B pulses | 8,337 in 16 decks, 4,675 in 11 decks, 517 and 203 | |
-| `signoff run signoff/kisetta_tt.toml` on both committed libraries, at commit e53d971 | SIGNOFF PASS, with the four planted faults caught (fault checks 154 s) | |
+| RESET_B to Q clear at 1.5 ns and 0.5 fF, CLK low and CLK high (D high) | 913.3 and 922.9 ps reference delays of the RESET_B pulse; CLK high is the slowest state at 36 of the 49 cell_fall entries | |
+| transients: 8 by 11 constraint grid, 11 by 11 release grid (eight searches a pair), RESET_B pulses at four states, off-grid release pairs | 8,337 in 16 decks, 14,201 in 33 decks, 794 in 8 decks, 5,572 in 51 decks | |
 
-Removal lies on the point where Q first stays cleared; the block rule reads Q only (review Q-4 in doc/design_review.rst). The histories of the reset that are not searched, the side states of the RESET_B arcs and the plain view's one relaxed-skew miss stand on signoff/pending.
+Removal lies on the point where Q first stays cleared; the block rule reads Q only (review Q-4 in doc/design_review.rst). The plain view's recovery and removal at CLK 1.5 ns, RESET_B 0.01 ns still move by 0.100 ps after both doublings of the relaxed skew and stand on signoff/pending (kisetta:plain:release_relaxed_skew).
 
 ## Results of sdfxtp_1
 
-The figures below come from the runs of `make lib report` for sdfxtp_1 between commits f06895a and 88f1f18 on this machine (the first grid's decks ran at f06895a, the added slews and the off-grid check later, and the cache keys show that the deck texts did not change in between) (`kisetta all --cell sky130_fd_sc_hd__sdfxtp_1` with the committed dfxtp_1 and dfrtp_4 libraries merged beside it, then `kisetta lib`, `offgrid`, `path --path scan`, `when-groups` and `report`); reports/sdfxtp_1_tt.md holds the full tables and the deck keys. dfxtp_1 and dfrtp_4 were not rebuilt for this cell, and their committed libraries were merged as they are.
+The figures below come from `kisetta all --unseeded --cell sky130_fd_sc_hd__sdfxtp_1` with the committed dfxtp_1 and dfrtp_4 libraries merged beside it, at commit 2fe2a24 (the second round of added slews and the off-grid check of every written arc, the other decks read from the cache), and from `kisetta all --unseeded` of dfxtp_1 and sdfxtp_1 at commit f33faf6 (the plain view's kit pairs with the relaxed-skew retry, the library and the seed table), then `kisetta path --path scan`, `when-groups` and `report` at commit 9137ac2 on this machine; reports/sdfxtp_1_tt.md holds the full tables and the deck keys.
 
 | Figure | Result | Bound |
 |---|---|---|
 | pooled median error of the four CLK to Q delay and slew tables against the kit, extracted view | 4.8% (rise_transition 14.3%) | 10% |
 | the same, plain view | 24.8% | 25% |
 | netlist view the library is written from | extracted | |
-| worst off-grid knee against OpenSTA's reading of the library, 62 pairs, per written arc | D 2.89 ps, SCD 2.89 ps, SCE when !D&SCD 2.83 ps (each setup rise_constraint at CLK 0.375 ns, pin 0.1375 ns) | 3 ps |
-| SCE when D&!SCD, searched and left out of the library | 4.22 ps (setup rise_constraint at CLK 0.375 ns, SCE 0.2125 ns) | 3 ps |
+| worst off-grid knee against OpenSTA's reading of the library, 85 pairs, per written arc | D 2.42 ps, SCD 2.02 ps, SCE when !D&SCD 2.26 ps (setup rise_constraint at CLK 1.25 ns, pin 0.1375 ns), SCE when D&!SCD 2.97 ps (setup rise_constraint at CLK 1.25 ns, SCE 0.3125 ns) | 3 ps |
 | worst off-grid CLK pulse width, 10 slews | 1.78 ps (low pulse at CLK 0.375 ns) | 3 ps |
 | timed path from dfxtp_1 into SCD with SCE held high, OpenSTA against ngspice | 1.63% worst (transition of the rising data at CLK 0.05 ns) | 10% |
 | constraint asymptotes against the kit, extracted view, setup rise, setup fall, hold rise, hold fall | D 34.3%, 4.9%, 17.0%, 8.1%; SCD 9.7%, 9.5%, 4.5%, 9.0%; SCE when D&!SCD 7.8%, 10.5%, 23.3%, 19.7%; SCE when !D&SCD 17.3%, 2.6%, 10.0%, 17.3% | reported against 25% |
 | pulse widths at 0.01 ns: CLK high, CLK low (kit) | 160.50, 262.86 ps (167.6, 240.1 ps) | |
-| transients: 9 by 11 constraint grid of four arcs at six side states, CLK pulses at two states, off-grid knees of the written arcs | 60,935 in 156 decks, 1,068 in 8 decks, 29,198 | |
-| `signoff run --only logic,liberty,arcs,reference` on the three committed libraries at commit 664abdd | all four groups pass (66 arcs items) | |
+| transients: 10 by 12 constraint grid of four arcs at six side states, CLK pulses at two states, off-grid knees of the written arcs | 71,876 in 204 decks, 1,068 in 8 decks, 48,096 in 132 decks | |
 
-The kit writes its sdfxtp_1 groups without `when`, so each kit value is compared with the arc on the same pin: the kit's D groups with D when !SCE, its SCD groups with SCD when SCE, and its SCE groups with both SCE conditions. OpenSTA 3.1 applies each written group where the case analysis makes its `when` true (doc/when_groups.rst): with SCE held high it times SCD from the SCD group and drops the check on D, and with SCE held low the reverse. The report gives the groups that it applied to the merged library in each case.
+The pin axis adds 0.2125 ns and the CLK axis 0.375 ns in a second round of added slews, each round searched in decks of its own so that the decks of the earlier grid kept their cache keys, because SCE when D&!SCD missed the off-grid bound by up to 4.22 ps on the first round's axes (setup rise_constraint at CLK 0.375 ns, SCE 0.2125 ns). It is written again. The kit writes its sdfxtp_1 groups without `when`, so each kit value is compared with the arc on the same pin: the kit's D groups with D when !SCE, its SCD groups with SCD when SCE, and its SCE groups with both SCE conditions. OpenSTA 3.1 applies each written group where the case analysis makes its `when` true (doc/when_groups.rst): with SCE held high it times SCD from the SCD group and drops the check on D, and with SCE held low the reverse. The report gives the groups that it applied to the merged library in each case.
 
 ## Search cost
 
@@ -233,7 +232,7 @@ The parts are those of the CI plan. The transients of the built parts were count
 | default sample: pulse widths on the grid and at the off-grid slews, seeded | yes | | 8 | 640 (counted) | 0.336 | 2.2 |
 | default sample: delay tables, direct pulse runs, the reading order, timed paths, `signoff run` with its faults | yes | | | | | in the measured time |
 | dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker, seeded | yes | 2 | 8 | 88 (counted) | 0.293 | 1.3 |
-| sdfxtp_1: the knees of its three written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 10 | 18 | 232 (counted) | 0.293 | 1.6 |
+| sdfxtp_1: the knees of its four written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 10 | 18 | 232 (counted) | 0.293 | 1.6 |
 | the three cells not built: one grid pair per constrained arc, unseeded | no | 12 | 12 (one an arc) | 570 (47.5 a knee) | 0.293 | 2.1 |
 | mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 3,920 (10 a sample knee) | 0.293 | 12.3 |
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | 3.7, the rest of the plan's 16 minutes for the mismatch part |
