@@ -764,12 +764,12 @@ DR-28, DR-29, DR-31 and DR-35 of the plan's review, and review cases Q-3, D-2 an
      - The release decks started in reset, from an operating point taken with RESET_B low, so removal at CLK and RESET_B 0.5 ns with the clock held low was written as 545.02 ps where a reset asserted in operation gives 550.86 ps.
      - high
      - Every release deck starts in operation: a fast CLK pulse with D and RESET_B high stores Q high, and RESET_B then falls at the job's slew. Recovery and removal are searched after four histories (still, pulse, pulsing, shortest) and the largest is written. Each transient stops the deck when the stored-value net is not high as RESET_B starts to fall, when RESET_B is asserted after the clock edge or is above half swing at the edge before its release, and, except after the shortest reset, when the stored-value net is not cleared before the first judged edge.
-     - tests/test_release.py (deck text, job constants, guards on resistors just inside and past each band), tests/test_release_run.py (one ngspice run of every history at CLK and RESET_B 0.5 ns with the guard figures echoed at every transient, and decks that the guards stop). A probe at commit 1380e86 gave removal 550.85 ps after the still history at CLK and RESET_B 0.5 ns; the rebuilt figure is in RUN-REMOVAL.
+     - tests/test_release.py (deck text, job constants, guards on resistors just inside and past each band), tests/test_release_run.py (one ngspice run of every history at CLK and RESET_B 0.5 ns with the guard figures echoed at every transient, and decks that the guards stop). The rebuild of dfrtp_4 (``kisetta all --unseeded`` at commits cb04370 and 9137ac2) gave removal at CLK and RESET_B 0.5 ns of 550.90 ps after the still reset, 467.66 ps after one pulse, 462.46 ps after four and 547.40 ps after the shortest reset, against 545.02 ps written before from a start in reset; all 968 grid jobs passed at the first relaxed skew.
    * - DR-29
      - Doubling the relaxed skew moved the reference delay by 0.101 to 0.109 ps at seven pairs of the plain view, so those pairs were dropped and four medians read undecided.
      - low
      - A point whose reference moves by 0.1 ps or more is run again in a deck of its own at twice and then four times the relaxed skew (kisetta/relax.py); it is given up, with every move in its error, when the last doubling still misses. The search caps follow the factor (48, 51 and 54 steps; 16, 17 and 18 misses), and relax 1 renders as before, so no cache key or seed table changed. Retried records name their first-pass deck and every run.
-     - tests/test_relax.py (the limit exclusive and just inside and past it in both directions, one and two doublings, a point given up in strict and listed runs, the seeded retry, seed tables from builds with retried points), tests/test_contour.py (the caps at 2 and 4 times). In the plain view's kit stages, at commit 90ad00b: dfxtp_1 D rise at CLK 1.5 ns and D 0.01 ns passed at four times (0.102, 0.112, 0.060 ps) and at D 0.5 ns at twice (0.102, 0.081 ps); sdfxtp_1 SCD rise at SCD 0.01 and 0.5 ns passed at four and two times, SCE_D fall at SCE 0.5 and 1.5 ns at twice. The medians are decided (reports of each cell).
+     - tests/test_relax.py (the limit exclusive and just inside and past it in both directions, one and two doublings, a point given up in strict and listed runs, the seeded retry, seed tables from builds with retried points), tests/test_contour.py (the caps at 2 and 4 times). In the plain view's kit stages, at commit 90ad00b: dfxtp_1 D rise at CLK 1.5 ns and D 0.01 ns passed at four times (0.102, 0.112, 0.060 ps) and at D 0.5 ns at twice (0.102, 0.081 ps); sdfxtp_1 SCD rise at SCD 0.01 and 0.5 ns passed at four and two times, SCE_D fall at SCE 0.5 and 1.5 ns at twice. The medians are decided (reports of each cell). The plain view of dfrtp_4 at CLK 1.5 ns, RESET_B 0.01 ns still moved by 0.100 ps after both doublings and stands on signoff/pending. Not checked by the rule: the hold asymptote moved by 0.13 to 0.86 ps between the first relaxed skew and the one that passed (sdfxtp_1 SCD hold at CLK 1.5 ns, SCD 0.01 ns: -63.64 to -64.50 ps), because the rule reads the reference delay alone.
    * - DR-31
      - The shortest legal reset placed one min_pulse_width before the release left RESET_B high at the clock edge at removal's passing end.
      - high
@@ -779,12 +779,12 @@ DR-28, DR-29, DR-31 and DR-35 of the plan's review, and review cases Q-3, D-2 an
      - Four CLK pulses during the reset gave recovery 1.38 and 0.49 ps above one pulse, and no history searched it.
      - low
      - The pulsing history runs four fast CLK pulses of a 1.03 ns period between the assertion and the judged edge.
-     - tests/test_release.py (the clock points of each history); RUN-HISTORIES.
+     - tests/test_release.py (the clock points of each history). In the rebuild the pulsing reset gives the written recovery at 118 of the 121 grid pairs (pulse 2, still 1), and the still reset the written removal at 97 (shortest 24).
    * - Q-3
      - The RESET_B pulse and the clear arc were measured with CLK low and D high only; with CLK high the clear delay at RESET_B 1.5 ns and 0.5 fF was 923.3 ps against 913.3 ps written.
      - medium
      - The clear arc and the RESET_B pulse are measured at CLK low and high and D low and high, each set after the loading edge; the clear tables hold the slowest state at each entry, the pulse the widest, and the rerun compares the slowest reference delay over the states with the clear table.
-     - tests/test_deck.py (the clear runs of every state, ``slowest`` in both orders), tests/test_reset_pulse.py (four decks, each state's CLK and D waves), tests/test_checks.py (``test_reset_pulse_reference_is_the_slowest_state``). RUN-SIDES.
+     - tests/test_deck.py (the clear runs of every state, ``slowest`` in both orders), tests/test_reset_pulse.py (four decks, each state's CLK and D waves), tests/test_checks.py (``test_reset_pulse_reference_is_the_slowest_state``). In the rebuild CLK high is the slowest state at 36 of the 49 clear cell_fall entries (up to 49.77 ps between states), the RESET_B pulse with CLK high is up to 13.4 ps wider from 0.5625 to 0.75 ns and narrower below, and the off-grid check of the widest state missed by 3.05 ps at 0.875 ns until that slew was added in decks of its own (1.54 ps after, at 0.53125 ns).
    * - RC-1
      - With the RESET_B pulse's falling edge a relaxed width after the start, the reference at CLK high and D low moved by 0.196, 0.226 and 0.177 ps as the relaxed width doubled three times (RESET_B 1.0 ns), because a master node floats there and drifts with the wait, so the rule gave the point up.
      - medium
@@ -794,4 +794,4 @@ DR-28, DR-29, DR-31 and DR-35 of the plan's review, and review cases Q-3, D-2 an
      - After the shortest reset the assertion moves with the release, so the reference run's own reset history changes when the relaxed skew doubles: at CLK 0.01 ns, RESET_B 0.25 ns its reference moved by 0.869, 0.134 and 0.104 ps and the rule gave the point up.
      - medium
      - The shortest reset's recovery and removal borrow the reference delay of the still reset's recovery at the same pair, which shares their deck. The capture after the shortest reset is then judged against the delay of a cell whose reset has settled.
-     - tests/test_release.py (the borrowed reference and the refusals of a job without its twin); RUN-HISTORIES.
+     - tests/test_release.py (the borrowed reference and the refusals of a job without its twin), tests/test_release_run.py (no reference run of the shortest reset in ngspice). In the rebuild no shortest job needed a doubling.
