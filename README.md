@@ -231,8 +231,8 @@ The parts are those of the CI plan. The transients of the built parts were count
 | default sample: constraint grid, other view's asymptotes, off-grid pairs, seeded | yes | 128 + 18 + 26 | 26 | 4,019 (counted; 3,142 + 189 + 688) | 0.336 | 12.7 |
 | default sample: pulse widths on the grid and at the off-grid slews, seeded | yes | | 8 | 640 (counted) | 0.336 | 2.2 |
 | default sample: delay tables, direct pulse runs, the reading order, timed paths, `signoff run` with its faults | yes | | | | | in the measured time |
-| dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal at CLK 1.5 ns and RESET_B 0.5 ns, its CLK and RESET_B pulses there, one worker, seeded | yes | 2 | 8 | 88 (counted) | 0.293 | 1.3 |
-| sdfxtp_1: the knees of its four written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 10 | 18 | 232 (counted) | 0.293 | 1.6 |
+| dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal after four reset histories at CLK 1.5 ns and RESET_B 0.5 ns, its CLK pulses and its RESET_B pulses at four side states there, two workers, seeded | yes | 2 | 13 | 139 (counted in the run of cea143f) | 0.293 | 1.1 |
+| sdfxtp_1: the knees of its four written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 12 | 20 | 269 (counted in the run of cea143f) | 0.293 | 1.8 |
 | the three cells not built: one grid pair per constrained arc, unseeded | no | 12 | 12 (one an arc) | 570 (47.5 a knee) | 0.293 | 2.1 |
 | mismatch: sensitivities of 24 devices at plus and minus 1 sigma and pools of 50, both pulses, both configurations | no | 392 | 49 (8 knees a deck) | 3,920 (10 a sample knee) | 0.293 | 12.3 |
 | mismatch: device sigmas and the Id-Vg proof | no | | | not planned in transients yet | | 3.7, the rest of the plan's 16 minutes for the mismatch part |
@@ -240,7 +240,7 @@ The parts are those of the CI plan. The transients of the built parts were count
 
 `.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. A second clean-clone run, of commit d962157 (documents only after 3df7b84), passed in 27 min 18 s with the same figures and counts and the faults caught in 162 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
 
-Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, within the plan's 50 minutes on 2 cores. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
+After issue 22 (the reset histories and side states of dfrtp_4, the fourth written arc of sdfxtp_1, the relaxed-skew retry and about 300 more tests, among them one ngspice run of every release history), `.ci/run` in a fresh clone of commit cea143f on 2 cores passed in 32 min 9 s: 1,776 tests in 6 min 4 s, the seeded rebuild of dfxtp_1 with the same 3 misses and 18 transients per grid knee, worst off-grid errors 2.85 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their rebuilt libraries, SIGNOFF PASS with the four faults caught in 175 s, 5,096 transients in all. Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, and to the 32 min 9 s of commit cea143f about 50 minutes, at the plan's 50 minutes on 2 cores with no margin for the spread between runs. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
 
 ## Layout
 
