@@ -10,7 +10,7 @@ CELL_FLAGS = $(addprefix --cell ,$(CELLS))
 SAMPLE_FLAGS = --cell $(SAMPLE) $(addprefix --committed ,$(OTHERS))
 PACKAGES = numpy scipy matplotlib liberty-parser pytest
 
-.PHONY: all setup tools sample library lib merge pulse-check report unit checks signoff test pending clean
+.PHONY: all setup tools sample library lib merge merge-sample pulse-check report unit checks signoff test pending clean
 
 all: setup sample
 
@@ -31,11 +31,17 @@ sample:
 library:
 	$(KISETTA) all --unseeded $(CELL_FLAGS) --corner $(CORNER)
 
+# the full and the beside library of the corner from the committed cell libraries in
+# lib/, without simulating
 merge:
+	$(KISETTA) merge --all-committed --corner $(CORNER)
+
+# the same with the sample's library as built in build/lib
+merge-sample:
 	$(KISETTA) merge $(SAMPLE_FLAGS) --corner $(CORNER)
 
 # direct runs at the written pulse widths of the sample's library in build/lib
-pulse-check: merge
+pulse-check: merge-sample
 	$(KISETTA) pulse-check --cell $(SAMPLE) --corner $(CORNER)
 
 # refresh the committed Liberty files and seed tables from a fresh build of every cell

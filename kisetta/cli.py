@@ -113,7 +113,25 @@ def command_seeds(args):
 
 
 def command_merge(args):
-    print(flow.merge(args.corner, _cells(args), committed=args.committed or ()))
+    if getattr(args, "all_committed", False):
+        if args.cell or args.committed:
+            raise common.FlowError("--all-committed merges every committed library; give "
+                                   "neither --cell nor --committed with it")
+        cells, committed = [], flow.committed_cells(args.corner)
+    else:
+        cells, committed = _cells(args), args.committed or ()
+    full, beside, summary = flow.merge(args.corner, cells, committed=committed)
+    print(f"full library: {full}")
+    print(f"beside library: {beside}, read after the kit's library")
+    for cell in summary["written"]:
+        print(f"    {cell}: written with the kit's timing groups")
+    for cell, reasons in summary["left_out"].items():
+        print(f"    {cell}: left out of the beside library")
+        for reason in reasons:
+            print(f"        {reason}")
+    for cell, groups in summary["dropped"].items():
+        print(f"    {cell}: not carried, the kit's cell has no such group or table: "
+              + "; ".join(groups))
 
 
 def command_check_lib(args):
@@ -123,8 +141,12 @@ def command_check_lib(args):
     path = flow.merged_path(args.corner)
     if not path.is_file():
         raise common.FlowError(f"{path} is missing; run kisetta merge first")
-    sta_read([path])
-    print(f"OpenSTA read {path} with no warning")
+    beside = flow.beside_path(args.corner)
+    if not beside.is_file():
+        raise common.FlowError(f"{beside} is missing; run kisetta merge first")
+    for library in (path, beside):
+        sta_read([library])
+        print(f"OpenSTA read {library} with no warning")
     # every cell of the library must serve one of the small designs
     used = {}
     for design in ("sta/regs.v", "sta/regs_reset.v"):
@@ -150,47 +172,32 @@ def command_check_lib(args):
 
 
 def command_beside(args):
-    from .stacheck import BESIDE_DESIGNS
+    from .stacheck import BESIDE_ORDERS, ORDER_NAMES, beside_check
 
-    for cell in _cells(args):
-        if cell not in BESIDE_DESIGNS and any(arc.when for arc in
-                                              common.check_cell(cell).pulse_arcs()):
-            # the kit's groups carry no when, so this cell's cannot pair with them
-            print(f"reading order beside the kit's library not checked for {cell}: its setup "
-                  f"and hold groups carry when; pending row kisetta:beside:when_pairing")
-            stale = common.BUILD / "results" / args.corner / f"{cell}.beside.json"
-            stale.unlink(missing_ok=True)
-            continue
-        _beside(cell, args)
-
-
-def _beside(cell, args):
-    from .stacheck import BESIDE_ORDERS, ORDER_NAMES, beside_kit
-
-    library = flow.merged_path(args.corner)
+    library = flow.beside_path(args.corner)
     if not library.is_file():
         raise common.FlowError(f"{library} is missing; run kisetta merge first")
-    summary = beside_kit(library, cell, args.corner,
-                         out=common.BUILD / "results" / args.corner / f"{cell}.beside.json")
+    merged = common.read_json(flow.beside_summary_path(args.corner))
+    summary = beside_check(library, args.corner,
+                           out=common.BUILD / "results" / args.corner / "beside.json")
     for row in summary["rows"]:
-        print(f"{ORDER_NAMES[row['order']]:18s} {row['value']:10s} OpenSTA {row['opensta']:+.6f} ns  "
+        print(f"{ORDER_NAMES[row['order']]:18s} {row['figure']:32s} OpenSTA {row['opensta']:+.6f} ns  "
               f"Kisetta {row['kisetta']:+.6f} ns  kit {row['kit']:+.6f} ns  used {row['used']}")
     for order in BESIDE_ORDERS:
         warnings = summary["orders"][order]["warnings"]
-        aside = summary["orders"][order]["set_aside"]
-        if aside:
-            print(f"{ORDER_NAMES[order]}: {len(aside)} warning lines about other cells whose "
-                  f"groups carry when, left to signoff/pending (kisetta:beside:when_pairing)")
         print(f"{ORDER_NAMES[order]}: warning lines {len(warnings)}")
         for line in warnings:
             print(f"    {line}")
+    for cell, reasons in merged.get("left_out", {}).items():
+        print(f"{cell} is not in {library} and was not checked: {'; '.join(reasons)}")
     if not summary["passed"]:
         for failure in summary["failures"]:
             print(failure)
         raise CheckFailed(f"beside check failed with {library} read beside the kit's "
                           "library (failures above)")
-    print(f"OpenSTA timed {cell} from {library} when it was read after the kit's library, "
-          "with no warning about it")
+    print(f"OpenSTA timed {', '.join(summary['cells'])} from {library} when it was read after "
+          "the kit's library, and from the kit's library when it was read first, with no "
+          "warning in either order")
 
 
 def command_offgrid(args):
@@ -719,11 +726,16 @@ def parser():
     sub.add_argument("--view", choices=flow.VIEWS)
     add("compare", command_compare, "errors against the kit tables and the view choice")
     add("lib", command_lib, "write the Liberty file of each cell")
-    sub = add("merge", command_merge, "merge the cell libraries of a corner")
+    sub = add("merge", command_merge, "write the full and the beside library of a corner")
     sub.add_argument("--committed", action="append",
                      help="a cell whose committed library in lib/ is merged as it is")
+    sub.add_argument("--all-committed", action="store_true",
+                     help="merge every committed library in lib/CORNER and no built one")
     add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
-    add("beside", command_beside, "OpenSTA times dfxtp_1 with the library read beside the kit's")
+    sub = commands.add_parser("beside", help="OpenSTA times every cell of the beside library "
+                                             "read after the kit's library and before it")
+    sub.add_argument("--corner", default="tt")
+    sub.set_defaults(function=command_beside)
     sub = add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
     seeded(sub)
     add("seeds", command_seeds, "write the seed table of each cell from its unseeded build")

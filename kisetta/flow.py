@@ -380,6 +380,16 @@ def merged_path(corner_name):
     return lib_dir(corner_name) / f"kisetta_sky130_fd_sc_hd__{corner_name}.lib"
 
 
+def beside_path(corner_name):
+    return lib_dir(corner_name) / f"kisetta_sky130_fd_sc_hd__{corner_name}_beside.lib"
+
+
+def beside_summary_path(corner_name):
+    from . import common
+
+    return common.BUILD / "results" / corner_name / "beside_library.json"
+
+
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
                           text=True)
@@ -495,10 +505,14 @@ def cell_results(cell, corner_name, view, grid_tag="grid", pushout=0.10):
 
 
 def write_cell_library(cell, corner_name, view=None):
-    from .liberty import write_library
+    from .liberty import input_limits, write_library
 
     view = view or chosen_view(cell, corner_name)
     results = cell_results(cell, corner_name, view)
+    try:
+        results["pins"] = input_limits(results, kit.read_kit_cell(cell, corner_name))
+    except ValueError as error:
+        raise FlowError(str(error)) from error
     header = kit.read_header(corner_name)
     path = lib_dir(corner_name) / f"{cell}.lib"
     write_library(results, header, path,
@@ -509,20 +523,47 @@ def write_cell_library(cell, corner_name, view=None):
 COMMITTED = Path("lib")
 
 
-def merge(corner_name, cells, committed=()):
-    """merge the built libraries of cells with the committed libraries of the cells
-    that this build does not write"""
-    from .liberty import merge_libraries
+def committed_cells(corner_name):
+    """every cell whose library lib/CORNER holds"""
+    cells = sorted(path.stem for path in (COMMITTED / corner_name).glob("*.lib"))
+    if not cells:
+        raise FlowError(f"{COMMITTED / corner_name} holds no cell library")
+    return cells
+
+
+def merge(corner_name, cells, committed=(), kit_library=None):
+    """the full and the beside library of the built libraries of cells and the
+    committed libraries of the cells that this build does not write; the return value
+    is the two paths and what the beside library holds"""
+    from .common import write_json
+    from .liberty import beside_text, merged_text
 
     paths = [lib_dir(corner_name) / f"{cell}.lib" for cell in cells]
     paths += [COMMITTED / corner_name / f"{cell}.lib" for cell in committed]
+    full, beside = merged_path(corner_name), beside_path(corner_name)
+    summary_path = beside_summary_path(corner_name)
+    # a merge that cannot finish leaves neither library of an earlier one behind
+    for path in (full, beside, summary_path):
+        path.unlink(missing_ok=True)
     for path in paths:
         if not path.is_file():
             raise FlowError(f"{path} is missing; write the cell library first")
     command = f"kisetta merge --corner {corner_name}"
     if committed:
         command += " with the committed " + ", ".join(committed)
-    return merge_libraries(paths, merged_path(corner_name), generator(command))
+    try:
+        kit_library = kit_library or kit.liberty_path(corner_name)
+        full_text = merged_text(paths, generator(command))
+        beside_library, summary = beside_text(paths, kit_library,
+                                              generator(command + ", beside the kit's library"))
+    except ValueError as error:
+        raise FlowError(str(error)) from error
+    full.write_text(full_text)
+    beside.write_text(beside_library)
+    summary = {"corner": corner_name, "library": str(beside), "kit_library": str(kit_library),
+               "sources": [str(path) for path in paths], **summary}
+    write_json(summary_path, summary)
+    return full, beside, summary
 
 
 def convergence_decks(target, steps, pairs, gaps, highs):

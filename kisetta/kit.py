@@ -531,6 +531,13 @@ def cell_facts(group, source):
         if group.get_groups(kind):
             raise KitError(f"{source} has {kind} groups, which are not read")
     facts = {"area": _float(group, "area", source), "pins": {}, "timing": []}
+    states = group.get_groups("ff")
+    if len(states) > 1:
+        raise KitError(f"{source} has {len(states)} ff groups")
+    if states:
+        facts["ff"] = {key: _text(states[0], key, source)
+                       for key in ("clocked_on", "next_state", "clear", "preset")
+                       if states[0].get_attributes(key)}
 
     for pin in group.get_groups("pin"):
         if not pin.args:
@@ -543,6 +550,8 @@ def cell_facts(group, source):
                     entry[key] = _float(pin, key, where)
             if pin.get_attributes("clock"):
                 entry["clock"] = _boolean(pin, "clock", where)
+            if pin.get_attributes("max_transition"):
+                entry["max_transition"] = _float(pin, "max_transition", where)
             if name in facts["pins"]:
                 raise KitError(f"{source} has pin {name} twice")
             facts["pins"][name] = entry
@@ -552,8 +561,9 @@ def cell_facts(group, source):
                        "related_pin": _text(timing, "related_pin", where),
                        "timing_type": _text(timing, "timing_type", where)}
                 where_arc = f"{arc['timing_type']} arc {arc['related_pin']} to {where}"
-                if timing.get_attributes("timing_sense"):
-                    arc["timing_sense"] = _text(timing, "timing_sense", where_arc)
+                for key in ("timing_sense", "related_output_pin", "when", "sdf_cond"):
+                    if timing.get_attributes(key):
+                        arc[key] = _text(timing, key, where_arc)
                 tables = {}
                 for kind in TABLES:
                     found = timing.get_groups(kind)

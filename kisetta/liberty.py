@@ -606,33 +606,7 @@ def _same(block_a, block_b):
 
 
 def merge_libraries(paths, out_path, generator):
-    paths = [Path(path) for path in paths]
-    if not paths:
-        _fail("merge", "no libraries given")
-    library = None
-    head = tail = None
-    templates = {}
-    cells = {}
-    for path in paths:
-        text = path.read_text()
-        _parse(text, path)
-        name, statements = _statements(text, path)
-        file_head, file_templates, file_tail, file_cells = _classify(statements, path)
-        if library is None:
-            library, head, tail = name, file_head, file_tail
-        elif name != library:
-            _fail(path, f"library {name} does not match {library}")
-        elif not (_same("\n".join(file_head), "\n".join(head)) and _same("\n".join(file_tail), "\n".join(tail))):
-            _fail(path, f"header differs from {paths[0]}")
-        for template, block in file_templates.items():
-            if template in templates and not _same(templates[template], block):
-                _fail(path, f"template {template} differs from an earlier library")
-            templates[template] = block
-        for cell, block in file_cells.items():
-            if cell in cells:
-                _fail(path, f"cell {cell} already merged from an earlier library")
-            cells[cell] = block
-    text = _assemble(generator, library, head, templates, tail, list(cells.values()))
+    text = merged_text(paths, generator)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
@@ -793,3 +767,361 @@ def read_library(path, cell=None):
     results["pins"] = pins
     results["timing"] = timing
     return results
+
+
+# the beside library
+
+TRUTH_OPERATORS = {"!", "&", "|", "^", "(", ")"}
+
+
+def _truth_tokens(text, where):
+    tokens = []
+    position = 0
+    while text[position:].strip():
+        match = CONDITION_TOKEN.match(text, position)
+        token = match.group(match.lastgroup) if match else None
+        if (token is None or match.lastgroup == "operator" and token not in TRUTH_OPERATORS
+                or match.lastgroup == "constant" and token not in ("0", "1")):
+            _fail(where, f"{text!r} is garbled at {text[position:].strip()!r}")
+        tokens.append((match.lastgroup, token))
+        position = match.end()
+    return tokens
+
+
+def condition_names(text, where):
+    """the pin names of a when or next_state expression"""
+    return {token for kind, token in _truth_tokens(text, where) if kind == "name"}
+
+
+def condition_holds(text, levels, where):
+    """whether a when or next_state expression is true at the levels (0 or 1) of its pins"""
+    tokens = _truth_tokens(text, where)
+
+    def operand(i):
+        if i >= len(tokens):
+            _fail(where, f"{text!r} ends without an operand")
+        kind, token = tokens[i]
+        if token == "!":
+            value, i = operand(i + 1)
+            return not value, i
+        if token == "(":
+            value, i = either(i + 1)
+            if i >= len(tokens) or tokens[i][1] != ")":
+                _fail(where, f"{text!r} has an unclosed parenthesis")
+            return value, i + 1
+        if kind == "constant":
+            return token == "1", i + 1
+        if kind == "name":
+            if token not in levels:
+                _fail(where, f"{text!r} names {token}, which has no level")
+            return bool(levels[token]), i + 1
+        _fail(where, f"{text!r} has {token!r} where an operand belongs")
+
+    def both(i):
+        value, i = operand(i)
+        while i < len(tokens) and tokens[i][1] == "&":
+            other, i = operand(i + 1)
+            value = value and other
+        return value, i
+
+    def differ(i):
+        value, i = both(i)
+        while i < len(tokens) and tokens[i][1] == "^":
+            other, i = both(i + 1)
+            value = value != other
+        return value, i
+
+    def either(i):
+        value, i = differ(i)
+        while i < len(tokens) and tokens[i][1] == "|":
+            other, i = differ(i + 1)
+            value = value or other
+        return value, i
+
+    value, end = either(0)
+    if end != len(tokens):
+        _fail(where, f"{text!r} has {tokens[end][1]!r} after a whole expression")
+    return value
+
+
+def _states(names):
+    names = sorted(names)
+    for levels in range(2 ** len(names)):
+        yield {name: (levels >> bit) & 1 for bit, name in enumerate(reversed(names))}
+
+
+def _minterm(levels):
+    return "&".join(name if level else f"!{name}" for name, level in sorted(levels.items()))
+
+
+def _label(group):
+    label = f"{group['pin']} {group['timing_type']} from {group['related_pin']}"
+    if group.get("when"):
+        label += f" when {group['when']}"
+    return label
+
+
+def _spaceless(text):
+    return "".join(text.split()) if text else None
+
+
+def _covered_states(kit_group, candidates, next_state, where):
+    """the candidate groups whose when holds in a state that the kit group covers, or
+    the reason that the group cannot be carried"""
+    pin = kit_group["pin"]
+    if next_state is None:
+        return None, "the cell has no next_state to decide which states the kit's group covers"
+    kit_when = kit_group.get("when") or "1"
+    conditions = [group.get("when") or "1" for _, group in candidates]
+    state_names = condition_names(next_state, where)
+    if pin not in state_names:
+        return None, (f"{pin} is not named by next_state {next_state!r}, so the states that "
+                      f"the kit's group covers are not decided")
+    names = state_names | condition_names(kit_when, where)
+    for condition in conditions:
+        names |= condition_names(condition, where)
+    if pin in condition_names(kit_when, where) or any(
+            pin in condition_names(condition, where) for condition in conditions):
+        return None, f"a when names {pin}, the constrained pin itself"
+    names.discard(pin)
+
+    covered = []
+    for levels in _states(names):
+        if not condition_holds(kit_when, levels, where):
+            continue
+        low = condition_holds(next_state, {**levels, pin: 0}, where)
+        high = condition_holds(next_state, {**levels, pin: 1}, where)
+        if low != high:
+            covered.append(levels)
+    if not covered:
+        return None, f"the kit's group covers no state in which {pin} sets the next state"
+    missing = [levels for levels in covered
+               if not any(condition_holds(condition, levels, where) for condition in conditions)]
+    if missing:
+        return None, (f"the kit's group covers {' | '.join(_minterm(levels) for levels in missing)}, "
+                      f"where no written group's when holds")
+    chosen = [(position, group) for (position, group), condition in zip(candidates, conditions)
+              if any(condition_holds(condition, levels, where) for levels in covered)]
+    return chosen, None
+
+
+def _largest(chosen, kinds, where):
+    """index and tables of the chosen groups, each table the largest value point by point"""
+    first = chosen[0][1]
+    for _, group in chosen[1:]:
+        if group["index_1"] != first["index_1"] or group.get("index_2") != first.get("index_2"):
+            _fail(where, f"{_label(group)} and {_label(first)} have other indices, so they "
+                         f"cannot be merged point by point")
+    tables = {"index_1": list(first["index_1"])}
+    if "index_2" in first:
+        tables["index_2"] = list(first["index_2"])
+    for kind in kinds:
+        rows = [group[kind] for _, group in chosen]
+        tables[kind] = [[max(values) for values in zip(*row)] for row in zip(*rows)]
+    return tables
+
+
+def input_limits(results, kit_cell):
+    """the cell's pins with the max_transition of the kit's pin on every input
+
+    OpenSTA 3.1 applies default_max_transition to outputs only and takes an input pin's
+    limit from the library read last, so a library read after the kit's without these
+    would remove the kit's own input limits."""
+    where = f"cell {results['cell']}"
+    pins = {}
+    for name, pin in results["pins"].items():
+        pins[name] = dict(pin)
+        if pin.get("direction") != "input":
+            continue
+        limit = kit_cell["pins"].get(name, {}).get("max_transition")
+        if limit is None:
+            _fail(where, f"the kit's cell has no max_transition on input {name}")
+        if "max_transition" in pin and pin["max_transition"] != limit:
+            _fail(where, f"pin {name} has max_transition {pin['max_transition']:g}, not the "
+                         f"kit's {limit:g}")
+        pins[name]["max_transition"] = limit
+    return pins
+
+
+def beside_cell(results, kit_cell):
+    """The cell as the beside library holds it, or the reasons it is left out.
+
+    Returns (results or None, reasons, dropped), where dropped names the written groups
+    and tables that the beside cell does not carry. Each timing group of the kit's cell
+    is matched by pin, related pin and timing type. A written group with the kit's when
+    and sdf_cond (both absent included) is carried as it is. Otherwise a constraint
+    group of the kit covers every state in which its when holds (every state where it
+    has none) and the pin changes the next state, that is where next_state differs
+    between the pin low and high. For sdfxtp_1, whose next_state is
+    (D&!SCE) | (SCD&SCE), the kit's when-less groups cover !SCE on D, SCE on SCD, and
+    D&!SCD and !D&SCD on SCE. The group is carried only when the written groups' when
+    conditions hold in every covered state, and each of its tables then holds, point by
+    point, the largest value of the written groups whose when holds in a covered state.
+    Delay groups, and groups on a pin that next_state does not name, are carried only
+    on an exact match. Every beside group has the kit's when, sdf_cond and set of
+    tables, and every input pin the kit's max_transition.
+    """
+    cell = results["cell"]
+    where = f"cell {cell}"
+    ours = {name: pin["direction"] for name, pin in results["pins"].items()}
+    theirs = {name: pin["direction"] for name, pin in kit_cell["pins"].items()}
+    if ours != theirs:
+        _fail(where, f"pins {ours} differ from the kit's {theirs}")
+    next_state = results.get("ff", {}).get("next_state")
+    kit_state = kit_cell.get("ff", {}).get("next_state")
+    if (next_state is None) != (kit_state is None):
+        _fail(where, "only one of the written and the kit's cell has a next_state")
+    if next_state is not None:
+        names = condition_names(next_state, where) | condition_names(kit_state, where)
+        if any(condition_holds(next_state, levels, where) != condition_holds(kit_state, levels, where)
+               for levels in _states(names)):
+            _fail(where, f"next_state {next_state!r} is not the kit's {kit_state!r}")
+
+    pins = input_limits(results, kit_cell)
+    reasons, dropped, placed, used = [], [], [], set()
+    seen = set()
+    for kit_group in kit_cell["timing"]:
+        key = (kit_group["pin"], kit_group["related_pin"], kit_group["timing_type"])
+        identity = key + (_spaceless(kit_group.get("when")), _spaceless(kit_group.get("sdf_cond")))
+        label = _label(kit_group)
+        if identity in seen:
+            _fail(where, f"the kit's cell has the group {label} twice")
+        seen.add(identity)
+        kinds = sorted(kit_group["tables"])
+        candidates = [(position, group) for position, group in enumerate(results["timing"])
+                      if (group["pin"], group["related_pin"], group["timing_type"]) == key]
+        exact = [(position, group) for position, group in candidates
+                 if (_spaceless(group.get("when")), _spaceless(group.get("sdf_cond")))
+                 == identity[3:]]
+        if len(exact) > 1:
+            _fail(where, f"the group {label} is written {len(exact)} times")
+        if exact:
+            chosen = exact
+        elif not candidates:
+            reasons.append(f"lacks the kit's group {label}")
+            continue
+        elif key[2] not in CONSTRAINT_TYPES:
+            reasons.append(f"no written group matches the kit's {label} with its when, and "
+                           f"delay groups are not merged over conditions")
+            continue
+        else:
+            chosen, reason = _covered_states(kit_group, candidates, next_state, where)
+            if reason:
+                reasons.append(f"{label}: {reason}")
+                continue
+        lacking = sorted({kind for _, group in chosen for kind in kinds if kind not in group})
+        if lacking:
+            reasons.append(f"{label}: the written groups lack {', '.join(lacking)}")
+            continue
+        attributes = {}
+        for name in ("related_output_pin", "timing_sense"):
+            values = {group.get(name) for _, group in chosen}
+            if values != {kit_group.get(name)}:
+                reasons.append(f"{label}: {name} {sorted(map(str, values))} is not the kit's "
+                               f"{kit_group.get(name)}")
+            elif kit_group.get(name) is not None:
+                attributes[name] = kit_group[name]
+        if any(reason.startswith(f"{label}: ") for reason in reasons):
+            continue
+        group = {"pin": key[0], "related_pin": key[1], "timing_type": key[2], **attributes}
+        for name in ("when", "sdf_cond"):
+            if kit_group.get(name):
+                group[name] = kit_group[name]
+        group.update(_largest(chosen, kinds, f"{where} {label}"))
+        for _, written in chosen:
+            extra = [kind for kind in CONSTRAINT_TABLES + DELAY_TABLES
+                     if kind in written and kind not in kinds]
+            if extra:
+                dropped.append(f"{_label(written)}: {', '.join(extra)}")
+        used.update(position for position, _ in chosen)
+        placed.append((min(position for position, _ in chosen), group))
+    if reasons:
+        return None, reasons, []
+    dropped += [_label(group) for position, group in enumerate(results["timing"])
+                if position not in used]
+    beside = dict(results, pins=pins, timing=[group for _, group in sorted(placed, key=lambda item: item[0])])
+    return beside, [], dropped
+
+
+def _file_parts(path):
+    text = Path(path).read_text()
+    _parse(text, path)
+    name, statements = _statements(text, path)
+    return (name,) + _classify(statements, path)
+
+
+def merged_text(paths, generator):
+    """the full library of the cells in the libraries at paths, every group as written"""
+    paths = [Path(path) for path in paths]
+    if not paths:
+        _fail("merge", "no libraries given")
+    library = None
+    head = tail = None
+    templates = {}
+    cells = {}
+    for path in paths:
+        name, file_head, file_templates, file_tail, file_cells = _file_parts(path)
+        if library is None:
+            library, head, tail = name, file_head, file_tail
+        elif name != library:
+            _fail(path, f"library {name} does not match {library}")
+        elif not (_same("\n".join(file_head), "\n".join(head)) and _same("\n".join(file_tail), "\n".join(tail))):
+            _fail(path, f"header differs from {paths[0]}")
+        for template, block in file_templates.items():
+            if template in templates and not _same(templates[template], block):
+                _fail(path, f"template {template} differs from an earlier library")
+            templates[template] = block
+        for cell, block in file_cells.items():
+            if cell in cells:
+                _fail(path, f"cell {cell} already merged from an earlier library")
+            cells[cell] = block
+    return _assemble(generator, library, head, templates, tail, list(cells.values()))
+
+
+def beside_text(paths, kit_library, generator):
+    """The beside library of the cells in the libraries at paths, and what it holds.
+
+    The header is rendered from the kit's Liberty at kit_library and must equal the
+    header of every file at paths. Returns the text and a summary with the cells
+    written, the cells left out with their reasons and the groups not carried.
+    """
+    from . import kit
+
+    paths = [Path(path) for path in paths]
+    if not paths:
+        _fail("beside", "no libraries given")
+    try:
+        header = kit.read_header_file(kit_library)
+    except kit.KitError as error:
+        raise ValueError(str(error)) from error
+    head, templates, tail, waveform_name = _header_blocks(header)
+    library = None
+    summary = {"written": [], "left_out": {}, "dropped": {}}
+    cells = []
+    for path in paths:
+        name, file_head, _, file_tail, file_cells = _file_parts(path)
+        if library is None:
+            library = name
+        elif name != library:
+            _fail(path, f"library {name} does not match {library}")
+        if not (_same("\n".join(file_head), "\n".join(head))
+                and _same("\n".join(file_tail), "\n".join(tail))):
+            _fail(path, f"header differs from the one rendered from {kit_library}")
+        for cell in file_cells:
+            if cell in summary["written"] or cell in summary["left_out"]:
+                _fail(path, f"cell {cell} already read from an earlier library")
+            try:
+                kit_cell = kit.read_kit_cell_file(kit_library, cell)
+            except kit.KitError as error:
+                raise ValueError(str(error)) from error
+            beside, reasons, dropped = beside_cell(read_library(path, cell), kit_cell)
+            if dropped:
+                summary["dropped"][cell] = dropped
+            if beside is None:
+                summary["left_out"][cell] = reasons
+                continue
+            block, cell_templates = _cell_block(beside, header, waveform_name)
+            templates.update(cell_templates)
+            cells.append(block)
+            summary["written"].append(cell)
+    return _assemble(generator, library, head, templates, tail, cells), summary

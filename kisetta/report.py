@@ -543,38 +543,49 @@ def _when_groups(found, lines):
     lines.append("")
 
 
-def _beside(beside, lines):
+def _beside(cell, beside, library, lines):
+    """the section on use beside the kit's library, from the results of kisetta beside
+    (beside) and of kisetta merge (library)"""
     lines += ["## Use beside the kit's library", ""]
-    if beside is None:
-        lines.append("No result of the check beside the kit's library was found; run "
-                     "`kisetta beside`.")
+    left_out = (library or {}).get("left_out", {})
+    if cell in left_out:
+        lines.append("The cell is left out of the beside library, so the kit's groups time it "
+                     "when both libraries are read:")
+        lines.append("")
+        lines += [f"- {reason}" for reason in left_out[cell]]
+        lines.append("")
+        return
+    if beside is None or cell not in beside.get("cells", []):
+        lines.append("No result of the check beside the kit's library was found for this cell; "
+                     "run `kisetta merge` and `kisetta beside`.")
         lines.append("")
         return
     from .stacheck import BESIDE_ORDERS, ORDER_NAMES
 
     used = {"kisetta": "Kisetta's", "kit": "kit's", "both": "both", "neither": "neither"}
-    lines.append(f"OpenSTA read the kit's library and the merged library in both orders and "
-                 f"timed {beside.get('design', 'the 4-register design')}, mapped to the kit's cells, at CLK {beside['clock_slew']} ns "
-                 f"and D {beside['data_slew']} ns, a grid point of both libraries. A figure is "
-                 f"taken from the table that it matches within {beside['tolerance'] * 1e3:g} ps. "
-                 "Read after the kit's library, Kisetta's tables must give all four figures, and "
-                 "read before it, the kit's tables must. Neither order may print a warning, "
-                 "because a timing group that only one of the two cells has draws warning 1111 "
-                 "in both orders.")
+    lines.append(f"OpenSTA read the kit's library and the beside library in both orders and "
+                 f"timed {beside['design']}, which holds one instance of each characterised "
+                 f"cell, with CLK at {beside['clock_slew']} ns and every other input at "
+                 f"{beside['pin_slew']} ns, a grid point of both libraries. Each pulse width is "
+                 "read at the slew of its own pin. A figure is taken from the table that it "
+                 f"matches within {beside['tolerance'] * 1e3:g} ps. Read after the kit's "
+                 "library, Kisetta's tables must give every figure, and read before it, the "
+                 "kit's tables must. Neither order may print a warning, because a timing group "
+                 "that only one of the two cells has draws warning 1111 in both orders.")
     lines.append("")
     lines.append("| Order read | figure | OpenSTA (ns) | Kisetta's table (ns) | kit's table (ns) | "
                  "used |")
     lines.append("|---|---|---|---|---|---|")
     for row in beside["rows"]:
-        lines.append(f"| {ORDER_NAMES[row['order']]} | {row['value']} | {row['opensta']:.6f} | "
+        if row["cell"] != cell:
+            continue
+        lines.append(f"| {ORDER_NAMES[row['order']]} | {row['figure']} | {row['opensta']:.6f} | "
                      f"{row['kisetta']:.6f} | {row['kit']:.6f} | {used[row['used']]} |")
     lines.append("")
-    lines.append("| Order read | warning lines | set aside: about other cells whose groups carry when |")
-    lines.append("|---|---|---|")
+    lines.append("| Order read | warning lines |")
+    lines.append("|---|---|")
     for order in BESIDE_ORDERS:
-        aside = len(beside["orders"][order].get("set_aside", []))
-        lines.append(f"| {ORDER_NAMES[order]} | {len(beside['orders'][order]['warnings'])} | "
-                     f"{aside} |")
+        lines.append(f"| {ORDER_NAMES[order]} | {len(beside['orders'][order]['warnings'])} |")
     lines.append("")
     if beside["passed"]:
         lines.append("The check passed.")
@@ -599,7 +610,8 @@ def write_report(cell, corner, out=None):
     path = _load(results / f"{cell}.path.json")
     pulse = _load(results / view / f"{cell}.pulse.json")
     pulse_check = _load(results / f"{cell}.pulsecheck.json")
-    beside = _load(results / f"{cell}.beside.json")
+    beside = _load(results / "beside.json")
+    beside_library = _load(results / "beside_library.json")
     release = _load(results / view / f"{cell}.release.json")
     reset_pulse = _load(results / view / f"{cell}.reset_pulse.json")
     scan_path = _load(results / f"{cell}.scan_path.json")
@@ -667,15 +679,7 @@ def write_report(cell, corner, out=None):
         _scan_path(scan_path, lines)
     if when_groups is not None or cell == SCAN_CELL:
         _when_groups(when_groups, lines)
-    if beside is not None:
-        _beside(beside, lines)
-    else:
-        lines += ["## Use beside the kit's library", ""]
-        lines.append("The reading order beside the kit's library was not checked on this cell. "
-                     "Its setup and hold groups carry `when`, which the kit's groups lack, so "
-                     "OpenSTA cannot pair them; the item stands on signoff/pending as "
-                     "kisetta:beside:when_pairing.")
-        lines.append("")
+    _beside(cell, beside, beside_library, lines)
     out = Path(out or Path("reports") / f"{short}_{corner}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")

@@ -19,18 +19,16 @@ COMPLAINT = re.compile(r"warning|error", re.IGNORECASE)
 NUMBER = r"(-?\d+\.\d+)"
 INTERNAL_FLOP = re.compile(r"\$_?(\w*dff\w*|\w*dlatch\w*|sr_\w*|ff_?)\Z", re.IGNORECASE)
 
-BESIDE_CELL = "sky130_fd_sc_hd__dfxtp_1"
-# the 4-register design of each cell, whose first stage's D is the input port d
-BESIDE_DESIGNS = {"sky130_fd_sc_hd__dfxtp_1": "sta/regs.v",
-                  "sky130_fd_sc_hd__dfrtp_4": "sta/regs_clear.v"}
-# CLK and D slew in ns, a grid point of both libraries. It lies off the
-# diagonal, so a table read with its two indices swapped matches neither library.
+# one instance of every characterised cell, each constrained pin on an input port
+BESIDE_DESIGN = STA_DIR / "beside.v"
+# CLK slew and the slew of every other input in ns, a grid point of both libraries. It
+# lies off the diagonal, so a table read with its two indices swapped matches neither.
 BESIDE_PAIR = (0.5, 1.5)
 BESIDE_TOLERANCE = 0.5e-3
-BESIDE_VALUES = {"setup_rise": ("setup_rising", "rise_constraint"),
-                 "setup_fall": ("setup_rising", "fall_constraint"),
-                 "hold_rise": ("hold_rising", "rise_constraint"),
-                 "hold_fall": ("hold_rising", "fall_constraint")}
+BESIDE_CHECKS = {"setup_rising": ("setup", "max"), "hold_rising": ("hold", "min"),
+                 "recovery_rising": ("recovery", "max"), "removal_rising": ("removal", "min")}
+BESIDE_EDGES = {"rise_constraint": "rise", "fall_constraint": "fall"}
+BESIDE_PULSES = {"rise_constraint": "high", "fall_constraint": "low"}
 # each order of reading, and the library whose tables OpenSTA must then use
 BESIDE_ORDERS = {"kit_first": (("kit", "kisetta"), "kisetta"),
                  "kisetta_first": (("kisetta", "kit"), "kit")}
@@ -389,46 +387,7 @@ def yosys_instances(libs, design, top):
     return linked
 
 
-# the dfxtp_1 checks with Kisetta's library read beside the kit's
-
-def map_netlist(libs, folder, cell, design="sta/regs.v", flop_libs=None):
-    """a design mapped to library cells in folder, every flip-flop mapped to cell; the
-    flip-flops are taken from flop_libs where given"""
-    libs = _existing(libs)
-    flop_libs = _existing(flop_libs) if flop_libs else libs
-    design = Path(design)
-    if not design.is_absolute() and not design.exists():
-        design = ROOT / design
-    (design,) = _existing([design])
-    folder = Path(folder)
-    before = folder / "before.json"
-    after = folder / "after.json"
-    netlist = folder / "regs_mapped.v"
-    liberty = " ".join(f'-liberty "{lib}"' for lib in libs)
-    flop_liberty = " ".join(f'-liberty "{lib}"' for lib in flop_libs)
-    script = folder / "map_netlist.ys"
-    script.write_text(
-        f'read_verilog "{design}"\n'
-        "synth -auto-top\n"
-        f'tee -q -o "{before}" stat -json\n'
-        f"dfflibmap {flop_liberty}\n"
-        f"abc {liberty}\n"
-        "opt_clean\n"
-        "rename -enumerate -pattern flop%\n"
-        f'tee -q -o "{after}" stat -json\n'
-        f'write_verilog -noattr "{netlist}"\n')
-    _run(["yosys", "-q", "-s", str(script)], {"TMPDIR": "/tmp"}, cwd=folder)
-    flops = sum(count for name, count in _cell_counts(before).items() if INTERNAL_FLOP.match(name))
-    mapped = _cell_counts(after)
-    if flops == 0:
-        raise CheckError(f"{design} has no flip-flops to map")
-    if mapped.get(cell, 0) != flops:
-        raise CheckError(f"{flops} flip-flops in {design} but {mapped.get(cell, 0)} {cell} "
-                         f"after mapping ({', '.join(sorted(mapped))})")
-    if not netlist.is_file():
-        raise CheckError(f"Yosys wrote no netlist {netlist}")
-    return netlist
-
+# the beside library read with the kit's
 
 def _sta_output(script, variables):
     """the output and exit code of an OpenSTA run, warnings or not"""
@@ -445,6 +404,10 @@ REPORT_LINE = re.compile(
     r"\s*(?:|Startpoint: .+|Endpoint: .+|Path Group: .+|Path Type: (?:max|min)"
     r"|Slew\s+Delay\s+Time\s+Description|-+"
     rf"|(?:{NUMBER}\s+){{1,3}}(?:[\^v]\s+)?\S.*)\s*")
+PULSE_LINE = re.compile(
+    r"\s*(?:|Pin: \S+|Check: sequential_clock_pulse_width|Delay\s+Time\s+Description|-+"
+    rf"|(?:{NUMBER}\s+){{1,2}}\S.*)\s*")
+INSTANCE_LINE = re.compile(r"\s*(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\(")
 
 
 def _single(lines, pattern, where, what):
@@ -459,31 +422,48 @@ def _same_slew(found, wanted, where, what):
         raise CheckError(f"{where}: OpenSTA saw a {what} slew of {found} ns, not the {wanted:g} ns set")
 
 
-def _beside_section(lines, check, edge, endpoint, cell, slews, where):
+def design_instances(design=BESIDE_DESIGN):
+    """the instance of each kit cell in the beside design"""
+    (design,) = _existing([design])
+    instances = {}
+    for line in design.read_text().splitlines():
+        match = INSTANCE_LINE.match(line)
+        if match:
+            cell, instance = match.groups()
+            if cell in instances:
+                raise CheckError(f"{design} has two instances of {cell}")
+            instances[cell] = instance
+    return instances
+
+
+def _check_section(lines, figure, cell, slews, where):
+    """the library time of one check report, after its path is checked"""
     for line in lines:
         if not REPORT_LINE.fullmatch(line):
             raise CheckError(f"{where}: unparsed line {line!r}")
     start = _single(lines, "Startpoint:", where, "Startpoint")
-    if not start.strip().startswith("Startpoint: d (input port"):
-        raise CheckError(f"{where}: the path does not start at the input port d: {start.strip()!r}")
-    instance = endpoint.rsplit("/", 1)[0]
+    if not start.strip().startswith(f"Startpoint: {figure['port']} (input port"):
+        raise CheckError(f"{where}: the path does not start at the input port {figure['port']}: "
+                         f"{start.strip()!r}")
+    pin = figure["pin"]
+    instance = pin.rsplit("/", 1)[0]
     end = _single(lines, "Endpoint:", where, "Endpoint")
-    if not end.strip().startswith(f"Endpoint: {instance} (rising edge-triggered flip-flop"):
+    if not end.strip().startswith(f"Endpoint: {instance} ("):
         raise CheckError(f"{where}: the path does not end at {instance}: {end.strip()!r}")
     kind = _single(lines, "Path Type:", where, "Path Type").split(":")[1].strip()
-    if kind != {"setup": "max", "hold": "min"}[check]:
+    if kind != BESIDE_CHECKS[figure["timing_type"]][1]:
         raise CheckError(f"{where}: the report is a {kind} path")
 
-    arrival = _single(lines, f" {endpoint} (", where, f"arrival at {endpoint}")
+    arrival = _single(lines, f" {pin} (", where, f"arrival at {pin}")
     match = re.fullmatch(rf"\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+([\^v])\s+"
-                         rf"{re.escape(endpoint)} \((\S+)\)\s*", arrival)
+                         rf"{re.escape(pin)} \((\S+)\)\s*", arrival)
     if not match:
         raise CheckError(f"{where}: cannot parse {arrival!r}")
-    if match.group(4) != {"rise": "^", "fall": "v"}[edge]:
+    if match.group(4) != {"rise": "^", "fall": "v"}[figure["edge"]]:
         raise CheckError(f"{where}: the report is for the other edge: {arrival!r}")
     if match.group(5) != cell:
-        raise CheckError(f"{where}: {endpoint} is a {match.group(5)}, not a {cell}")
-    _same_slew(match.group(1), slews[1], where, "D")
+        raise CheckError(f"{where}: {pin} is a {match.group(5)}, not a {cell}")
+    _same_slew(match.group(1), slews[1], where, figure["port"])
 
     clocks = [line for line in lines if "clock clk (" in line]
     if len(clocks) != 2:
@@ -493,14 +473,48 @@ def _beside_section(lines, check, edge, endpoint, cell, slews, where):
         if not match:
             raise CheckError(f"{where}: cannot parse {line!r}")
         _same_slew(match.group(1), slews[0], where, "clock")
-    return _section_value(lines, check, where)
+    return _section_value(lines, figure["check"], where)
 
 
-def parse_beside_report(report, cell, slews):
-    """endpoint, the four figures (ns) and the warning or error lines of one beside_kit.tcl run"""
+def _pulse_section(lines, figure, where):
+    """the required width of one pulse at one pin from a report of every pulse on a clock"""
+    for line in lines:
+        if not PULSE_LINE.fullmatch(line):
+            raise CheckError(f"{where}: unparsed line {line!r}")
+    blocks = []
+    for line in lines:
+        if line.startswith("Pin: "):
+            blocks.append([line])
+        elif blocks:
+            blocks[-1].append(line)
+        elif line.strip():
+            raise CheckError(f"{where}: {line!r} comes before the first pin")
+    widths = []
+    for block in blocks:
+        if block[0] != f"Pin: {figure['pin']}":
+            continue
+        found = [line for line in block if "required pulse width" in line]
+        if len(found) != 1:
+            raise CheckError(f"{where}: a report of {figure['pin']} has {len(found)} required "
+                             f"pulse width lines")
+        match = re.fullmatch(rf"\s*{NUMBER}\s+required pulse width \((high|low)\)\s*", found[0])
+        if not match:
+            raise CheckError(f"{where}: cannot parse {found[0]!r}")
+        if match.group(2) == figure["edge"]:
+            widths.append(float(match.group(1)))
+    if len(widths) != 1:
+        raise CheckError(f"{where}: {len(widths)} reports of the {figure['edge']} pulse at "
+                         f"{figure['pin']}")
+    return widths[0]
+
+
+def parse_beside_report(report, figures, slews):
+    """the figures (ns) and the warning or error lines of one beside_cells.tcl run
+
+    figures is the list from beside_figures; each must have exactly one section."""
     sections = {}
     current = None
-    libraries = endpoint = None
+    libraries = None
     done = False
     complaints = []
     for line in report.splitlines():
@@ -511,46 +525,50 @@ def parse_beside_report(report, cell, slews):
             if done:
                 raise CheckError(f"marker after the end of the report: {text!r}")
             current = None
-            check = re.fullmatch(r"kisetta beside check (setup|hold) (rise|fall)", text)
+            check = re.fullmatch(r"kisetta beside check (\S+) (setup|hold|recovery|removal) "
+                                 r"(rise|fall) (\S+)", text)
+            pulse = re.fullmatch(r"kisetta beside pulse (\S+) (high|low) (\S+)", text)
             libraries_read = re.fullmatch(r"kisetta beside libraries: (\d+)", text)
-            endpoint_found = re.fullmatch(r"kisetta beside endpoint (\S+) (\S+) (\S+)", text)
-            if check:
-                key = f"{check.group(1)}_{check.group(2)}"
-                if endpoint is None:
-                    raise CheckError(f"report section {key} comes before the endpoint")
+            if check or pulse:
+                match = check or pulse
+                key = (match.group(1), "pulse" if pulse else match.group(2),
+                       match.group(2) if pulse else match.group(3))
                 if key in sections:
-                    raise CheckError(f"report section {key} appears twice")
-                current = sections[key] = []
+                    raise CheckError(f"report section {' '.join(key)} appears twice")
+                current = sections[key] = {"port": match.groups()[-1], "lines": []}
             elif libraries_read and libraries is None:
                 libraries = int(libraries_read.group(1))
-            elif endpoint_found and endpoint is None:
-                endpoint, pin, reference = endpoint_found.groups()
-                if pin != "D" or reference != cell:
-                    raise CheckError(f"the first stage is pin {pin} of a {reference}, "
-                                     f"not pin D of a {cell}")
             elif text == "kisetta beside done":
                 done = True
             else:
                 raise CheckError(f"unexpected marker {text!r}")
         elif current is not None:
-            current.append(line)
+            current["lines"].append(line)
         elif text:
             raise CheckError(f"unparsed line {line!r}")
     if libraries is None:
         raise CheckError("the report does not say how many libraries were read")
-    if endpoint is None:
-        raise CheckError("the report names no endpoint")
     if not done:
         raise CheckError("the report is incomplete")
-    figures = {}
-    for key in BESIDE_VALUES:
+    values = {}
+    for figure in figures:
+        key = (figure["pin"], figure["check"], figure["edge"])
+        where = " ".join(key)
         if key not in sections:
-            raise CheckError(f"{key.replace('_', ' ')}: no report")
-        check, edge = key.split("_")
-        figures[key] = _beside_section(sections[key], check, edge, endpoint, cell, slews,
-                                       key.replace("_", " "))
-    return {"libraries": libraries, "endpoint": endpoint, "figures": figures,
-            "warnings": complaints}
+            raise CheckError(f"{where}: no report")
+        section = sections.pop(key)
+        if figure["check"] == "pulse":
+            values[figure["key"]] = _pulse_section(section["lines"], figure, where)
+        else:
+            if section["port"] != figure["port"]:
+                raise CheckError(f"{where}: the report names port {section['port']}, not "
+                                 f"{figure['port']}")
+            values[figure["key"]] = _check_section(section["lines"], figure, figure["cell"],
+                                                   slews, where)
+    if sections:
+        raise CheckError(f"report sections not asked for: "
+                         f"{', '.join(' '.join(key) for key in sections)}")
+    return {"libraries": libraries, "figures": values, "warnings": complaints}
 
 
 def _grid_value(index_1, index_2, values, pair, where):
@@ -558,88 +576,108 @@ def _grid_value(index_1, index_2, values, pair, where):
         row = [round(x, 9) for x in index_1].index(round(pair[0], 9))
         column = [round(x, 9) for x in index_2].index(round(pair[1], 9))
     except ValueError:
-        raise CheckError(f"{where}: CLK {pair[0]} ns, D {pair[1]} ns is not a grid point") from None
+        raise CheckError(f"{where}: CLK {pair[0]} ns, pin {pair[1]} ns is not a grid point") from None
     return values[row][column]
 
 
-def _constraint_arc(arcs, pins, timing_type, where):
-    found = [arc for arc in arcs if arc["pin"] == pins["data"]
-             and arc["related_pin"] == pins["clock"] and arc["timing_type"] == timing_type]
+def _line_value(index, values, slew, where):
+    try:
+        column = [round(x, 9) for x in index].index(round(slew, 9))
+    except ValueError:
+        raise CheckError(f"{where}: {slew} ns is not a point of the pulse index") from None
+    return values[0][column]
+
+
+def _kit_group(kit_cell, group, where):
+    identity = tuple(group.get(key) for key in ("pin", "related_pin", "timing_type", "when",
+                                                 "sdf_cond"))
+    found = [arc for arc in kit_cell["timing"]
+             if tuple(arc.get(key) for key in ("pin", "related_pin", "timing_type", "when",
+                                               "sdf_cond")) == identity]
     if len(found) != 1:
-        raise CheckError(f"{where}: {len(found)} {timing_type} groups on {pins['data']}")
+        raise CheckError(f"{where}: the kit's cell has {len(found)} groups like "
+                         f"{group['pin']} {group['timing_type']} from {group['related_pin']}")
     return found[0]
 
 
-def kit_values(kit_cell, pins, pair, where):
-    """the kit cell's setup and hold at one slew pair (ns), as read by kit.read_kit_cell_file"""
-    values = {}
-    for key, (timing_type, sense) in BESIDE_VALUES.items():
-        arc = _constraint_arc(kit_cell["timing"], pins, timing_type, where)
-        if sense not in arc["tables"] or "index_2" not in arc["tables"][sense]:
-            raise CheckError(f"{where}: {timing_type} has no two-index {sense}")
-        table = arc["tables"][sense]
-        values[key] = _grid_value(table["index_1"], table["index_2"], table["values"], pair,
-                                  f"{where} {timing_type} {sense}")
-    return values
+def beside_figures(results, kit_cell, instance, ports, pair=BESIDE_PAIR):
+    """every constraint figure of one cell of the beside library, with the value of
+    Kisetta's table and of the kit's at the slews of the check (ns)
+
+    ports maps each pin of the instance to the port that drives it. The constraint
+    groups are read at (CLK slew, pin slew) and the pulse widths at the slew of the
+    pulsed pin, the CLK slew for a clock pin and the pin slew for any other."""
+    cell = results["cell"]
+    figures = []
+    for group in results["timing"]:
+        timing_type = group["timing_type"]
+        if timing_type not in BESIDE_CHECKS and timing_type != "min_pulse_width":
+            continue
+        where = f"{cell} {group['pin']} {timing_type}"
+        kit_group = _kit_group(kit_cell, group, where)
+        pin = f"{instance}/{group['pin']}"
+        if group["pin"] not in ports:
+            raise CheckError(f"{where}: no port drives {pin} in the beside design")
+        for table, edge in BESIDE_EDGES.items():
+            if table not in group:
+                continue
+            if table not in kit_group["tables"]:
+                raise CheckError(f"{where}: the kit's group has no {table}")
+            kit_table = kit_group["tables"][table]
+            figure = {"cell": cell, "pin": pin, "port": ports[group["pin"]],
+                      "timing_type": timing_type}
+            if timing_type == "min_pulse_width":
+                slew = pair[0] if results["pins"][group["pin"]].get("clock") else pair[1]
+                figure.update(check="pulse", edge=BESIDE_PULSES[table], slew=slew,
+                              kisetta=_line_value(group["index_1"], group[table], slew,
+                                                  f"{where} {table}"),
+                              kit=_line_value(kit_table["index_1"], kit_table["values"], slew,
+                                              f"kit's {where} {table}"))
+            else:
+                if "index_2" not in kit_table:
+                    raise CheckError(f"{where}: the kit's {table} has one index")
+                figure.update(check=BESIDE_CHECKS[timing_type][0], edge=edge,
+                              kisetta=_grid_value(group["index_1"], group["index_2"],
+                                                  group[table], pair, f"{where} {table}"),
+                              kit=_grid_value(kit_table["index_1"], kit_table["index_2"],
+                                              kit_table["values"], pair,
+                                              f"kit's {where} {table}"))
+            figure["key"] = f"{pin} {figure['check']} {figure['edge']}"
+            figures.append(figure)
+    if not figures:
+        raise CheckError(f"{cell} has no constraint group to check")
+    return figures
 
 
-def kisetta_values(results, pins, pair, where):
-    """the same from a written library, as read by liberty.read_library"""
-    values = {}
-    for key, (timing_type, sense) in BESIDE_VALUES.items():
-        arc = _constraint_arc(results["timing"], pins, timing_type, where)
-        if sense not in arc:
-            raise CheckError(f"{where}: {timing_type} has no {sense}")
-        values[key] = _grid_value(arc["index_1"], arc["index_2"], arc[sense], pair,
-                                  f"{where} {timing_type} {sense}")
-    return values
+def beside_decision(runs, figures, tolerance=BESIDE_TOLERANCE):
+    """which library's tables OpenSTA used for each figure in each order
 
-
-WARNING_CELL = re.compile(r"/(\w+)\b")
-
-
-def set_aside(warnings, cell, others):
-    """the warnings 1111 that name only cells of others (cells whose groups carry when,
-    which stand on signoff/pending), and the rest, which fail the check of cell"""
-    kept, aside = [], []
-    for line in warnings:
-        named = set(WARNING_CELL.findall(line))
-        if line.startswith("Warning 1111") and named and named <= set(others) and cell not in named:
-            aside.append(line)
-        else:
-            kept.append(line)
-    return kept, aside
-
-
-def beside_decision(runs, tables, tolerance=BESIDE_TOLERANCE):
-    """which library's tables OpenSTA used for each figure of each order
-
-    runs maps each order of BESIDE_ORDERS to its parsed report, tables maps kit
-    and kisetta to their four values, all in ns. Returns the rows and the list
-    of failures; the check passes when that list is empty.
+    runs maps each order of BESIDE_ORDERS to its parsed report, figures is the list
+    from beside_figures, all in ns. Returns the rows and the list of failures; the
+    check passes when that list is empty.
     """
     failures = []
-    for key in BESIDE_VALUES:
-        gap = abs(tables["kisetta"][key] - tables["kit"][key])
+    for figure in figures:
+        gap = abs(figure["kisetta"] - figure["kit"])
         if gap < tolerance:
-            failures.append(f"{key}: the two libraries' tables are {gap * 1e3:.3f} ps apart, "
-                            f"closer than the {tolerance * 1e3:g} ps tolerance")
+            failures.append(f"{figure['key']}: the two libraries' tables are {gap * 1e3:.3f} ps "
+                            f"apart, closer than the {tolerance * 1e3:g} ps tolerance")
     rows = []
     for order, (_, expected) in BESIDE_ORDERS.items():
         if order not in runs:
             raise CheckError(f"no OpenSTA run for order {order}")
-        run = runs[order]
-        for key in BESIDE_VALUES:
-            figure = run["figures"][key]
+        for figure in figures:
+            value = runs[order]["figures"][figure["key"]]
             matches = [name for name in ("kisetta", "kit")
-                       if abs(figure - tables[name][key]) <= tolerance]
+                       if abs(value - figure[name]) <= tolerance]
             used = matches[0] if len(matches) == 1 else ("both" if matches else "neither")
-            rows.append({"order": order, "value": key, "opensta": figure,
-                         "kisetta": tables["kisetta"][key], "kit": tables["kit"][key],
+            rows.append({"order": order, "cell": figure["cell"], "figure": figure["key"],
+                         "opensta": value, "kisetta": figure["kisetta"], "kit": figure["kit"],
                          "used": used})
             if used != expected:
-                failures.append(f"{ORDER_NAMES[order]}: OpenSTA gave {key} {figure:.6f} ns, "
-                                f"which matches {MATCHED[used]}, not {MATCHED[expected]}")
+                failures.append(f"{ORDER_NAMES[order]}: OpenSTA gave {figure['key']} "
+                                f"{value:.6f} ns, which matches {MATCHED[used]}, not "
+                                f"{MATCHED[expected]}")
     # a timing group that the two cells do not share draws warning 1111 in either
     # order, and OpenSTA then keeps the earlier library's group, so both must be clean
     for order in BESIDE_ORDERS:
@@ -650,50 +688,50 @@ def beside_decision(runs, tables, tolerance=BESIDE_TOLERANCE):
     return rows, failures
 
 
-def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
-               pair=BESIDE_PAIR, tolerance=BESIDE_TOLERANCE, out=None):
-    """OpenSTA on a small register design of the cell with library read after the kit's
-    and before it"""
-    if cell not in BESIDE_DESIGNS:
-        raise CheckError(f"no design of {cell} for the reading-order check "
-                         f"(built for {', '.join(BESIDE_DESIGNS)})")
-    design = BESIDE_DESIGNS[cell]
+def beside_check(library, corner="tt", kit_name=kit.DEFAULT_KIT, pair=BESIDE_PAIR,
+                 tolerance=BESIDE_TOLERANCE, design=BESIDE_DESIGN, out=None):
+    """OpenSTA on the beside design with the beside library read after the kit's and
+    before it, every constraint figure of every cell of the library"""
     if out is not None:
         # a run that cannot finish leaves no figures of an older one behind
         Path(out).unlink(missing_ok=True)
     (library,) = _existing([library])
-    try:
-        facts = cell_facts(cell)
-    except CellError as error:
-        raise CheckError(str(error)) from None
-    pins = {"clock": facts.clock, "data": facts.data, "output": facts.output}
     try:
         kit_library = kit.liberty_path(corner, kit_name)
         for path in (kit_library, library):
             unit = kit.read_header_file(path)["time_unit"]
             if unit != "1ns":
                 raise CheckError(f"{path} has time_unit {unit}, not 1ns")
-        kit_cell = kit.read_kit_cell_file(kit_library, cell)
-        ours = read_library(library, cell)
+        cells = library_cells(library)
+        if not cells:
+            raise CheckError(f"{library} holds no cell to check")
+        instances = design_instances(design)
+        figures = []
+        for cell in cells:
+            if cell not in instances:
+                raise CheckError(f"{design} has no instance of {cell}")
+            ours = read_library(library, cell)
+            ports = _design_ports(design, instances[cell], ours["pins"])
+            figures += beside_figures(ours, kit.read_kit_cell_file(kit_library, cell),
+                                      instances[cell], ports, pair)
     except (kit.KitError, ValueError) as error:
         raise CheckError(str(error)) from error
-    tables = {"kit": kit_values(kit_cell, pins, pair, f"{cell} of {kit_library}"),
-              "kisetta": kisetta_values(ours, pins, pair, f"{cell} of {library}")}
     paths = {"kit": kit_library, "kisetta": library}
+    checks = [f"{figure['pin']} {figure['check']} {figure['edge']}" for figure in figures
+              if figure["check"] != "pulse"]
+    pulses = [f"{figure['pin']} {figure['edge']} {figure['slew']!r}" for figure in figures
+              if figure["check"] == "pulse"]
 
     outputs = {}
-    with tempfile.TemporaryDirectory(prefix="kisetta_beside_", dir="/tmp") as folder:
-        # the kit offers several drive strengths, so a cell of one is taken from
-        # Kisetta's library, which has only that one
-        netlist = map_netlist([kit_library], folder, cell, design=design,
-                              flop_libs=[library] if design != "sta/regs.v" else None)
-        for order, (names, _) in BESIDE_ORDERS.items():
-            outputs[order] = _sta_output("beside_kit.tcl", {
-                "KISETTA_LIBERTY": "\n".join(str(paths[name]) for name in names),
-                "KISETTA_NETLIST": str(netlist),
-                "KISETTA_CLOCK_SLEW": repr(float(pair[0])),
-                "KISETTA_DATA_SLEW": repr(float(pair[1])),
-            })
+    for order, (names, _) in BESIDE_ORDERS.items():
+        outputs[order] = _sta_output("beside_cells.tcl", {
+            "KISETTA_LIBERTY": "\n".join(str(paths[name]) for name in names),
+            "KISETTA_NETLIST": str(design),
+            "KISETTA_CLOCK_SLEW": repr(float(pair[0])),
+            "KISETTA_PIN_SLEW": repr(float(pair[1])),
+            "KISETTA_CHECKS": "\n".join(checks),
+            "KISETTA_PULSES": "\n".join(pulses),
+        })
     broken = [f"{order}: sta exited with {code}:\n{output}"
               for order, (output, code) in outputs.items() if code != 0]
     if broken:
@@ -702,7 +740,7 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
     runs = {}
     for order, (output, _) in outputs.items():
         try:
-            runs[order] = parse_beside_report(output, cell, pair)
+            runs[order] = parse_beside_report(output, figures, pair)
         except CheckError as error:
             raise CheckError(f"{order}: {error}") from None
         errors = [line for line in runs[order]["warnings"] if line.lower().startswith("error")]
@@ -710,28 +748,37 @@ def beside_kit(library, cell=BESIDE_CELL, corner="tt", kit_name=kit.DEFAULT_KIT,
             raise CheckError(f"{order}: OpenSTA reported errors:\n" + "\n".join(errors))
         if runs[order]["libraries"] != 2:
             raise CheckError(f"{order}: OpenSTA read {runs[order]['libraries']} libraries, not 2")
-    # warnings about another cell whose groups carry when belong to that cell's pending
-    # row, so they are kept apart and reported, not judged here
-    others = [name for name in library_cells(library) if name != cell
-              and name in CELLS and any(arc.when for arc in CELLS[name].pulse_arcs())]
-    aside = {}
-    for order in runs:
-        runs[order]["warnings"], aside[order] = set_aside(runs[order]["warnings"], cell, others)
-    rows, failures = beside_decision(runs, tables, tolerance)
+    rows, failures = beside_decision(runs, figures, tolerance)
 
     summary = {
-        "cell": cell, "corner": corner, "library": str(library), "kit_library": str(kit_library),
-        "design": design, "clock_slew": pair[0], "data_slew": pair[1], "tolerance": tolerance,
-        "endpoint": runs["kit_first"]["endpoint"], "tables": tables,
+        "corner": corner, "library": str(library), "kit_library": str(kit_library),
+        "design": str(Path(design).relative_to(ROOT)) if Path(design).is_relative_to(ROOT)
+        else str(design),
+        "cells": cells, "clock_slew": pair[0], "pin_slew": pair[1], "tolerance": tolerance,
         "orders": {order: {"read": [str(paths[name]) for name in names], "expected": expected,
-                           "figures": runs[order]["figures"], "warnings": runs[order]["warnings"],
-                           "set_aside": aside[order]}
+                           "figures": runs[order]["figures"], "warnings": runs[order]["warnings"]}
                    for order, (names, expected) in BESIDE_ORDERS.items()},
         "rows": rows, "failures": failures, "passed": not failures,
     }
     if out is not None:
         common.write_json(out, summary)
     return summary
+
+
+def _design_ports(design, instance, pins):
+    """the port that drives each input pin of an instance of the beside design"""
+    text = Path(design).read_text()
+    match = re.search(rf"\s{re.escape(instance)}\s*\(([^;]*)\);", text)
+    if not match:
+        raise CheckError(f"{design}: cannot read the connections of {instance}")
+    connections = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", match.group(1)))
+    inputs = re.findall(r"^\s*input\s+([^;]+);", text, re.M)
+    ports = {name.strip() for line in inputs for name in line.split(",")}
+    wanted = {pin for pin, facts in pins.items() if facts["direction"] == "input"}
+    missing = sorted(pin for pin in wanted if connections.get(pin) not in ports)
+    if missing:
+        raise CheckError(f"{design}: {instance} has no input port on {', '.join(missing)}")
+    return {pin: connections[pin] for pin in wanted}
 
 
 WHEN_CELL = "sky130_fd_sc_hd__sdfxtp_1"

@@ -1,330 +1,476 @@
 import json
-import shutil
+import re
 from pathlib import Path
 
 import pytest
 
-from kisetta import cli, common, flow, stacheck
-from kisetta.cells import cell_facts
-from kisetta.liberty import read_library
+from kisetta import cli, common, flow, kit, stacheck
+from kisetta.cells import CELLS
+from kisetta.liberty import beside_text, library_cells, read_library
 from kisetta.report import _beside
-from kisetta.stacheck import (BESIDE_CELL, BESIDE_PAIR, CheckError, beside_decision, beside_kit,
-                              kisetta_values, parse_beside_report)
+from kisetta.stacheck import (BESIDE_DESIGN, BESIDE_PAIR, CheckError, beside_check,
+                              beside_decision, beside_figures, design_instances,
+                              parse_beside_report)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "beside"
-REPORT = (CASES / "kit_first.txt").read_text()
-COMMITTED = ROOT / "lib" / "tt" / f"{BESIDE_CELL}.lib"
-FACTS = cell_facts(BESIDE_CELL)
-PINS = {"clock": FACTS.clock, "data": FACTS.data, "output": FACTS.output}
+REPORTS = {order: (CASES / f"{order}.txt").read_text() for order in stacheck.BESIDE_ORDERS}
+COMMITTED = ROOT / "lib" / "tt"
+PLAIN = "sky130_fd_sc_hd__dfxtp_1"
+CLEAR = "sky130_fd_sc_hd__dfrtp_4"
 PS = 1e-3
 
-# made-up tables in ns, every value of one library above the other's
-HIGH = {"setup_rise": 0.30, "setup_fall": 0.42, "hold_rise": 0.11, "hold_fall": 0.05}
-LOW = {"setup_rise": 0.10, "setup_fall": 0.21, "hold_rise": -0.12, "hold_fall": -0.23}
+
+def figure(cell, pin, port, timing_type, check, edge, kisetta=0.0, kit_value=0.0):
+    entry = {"cell": cell, "pin": pin, "port": port, "timing_type": timing_type,
+             "check": check, "edge": edge, "kisetta": kisetta, "kit": kit_value}
+    entry["key"] = f"{pin} {check} {edge}"
+    return entry
 
 
-def runs(kit_first, kisetta_first, kit_first_warnings=(), kisetta_first_warnings=()):
-    return {"kit_first": {"figures": dict(kit_first), "warnings": list(kit_first_warnings)},
-            "kisetta_first": {"figures": dict(kisetta_first),
-                              "warnings": list(kisetta_first_warnings)}}
-
-
-def shifted(values, key, offset):
-    moved = dict(values)
-    moved[key] += offset
-    return moved
+def case_figures():
+    """the figures of the report cases: dfrtp_4 and dfxtp_1 of the libraries at commit c1e14b5"""
+    figures = []
+    for cell, instance, data in ((CLEAR, "clear", "d_clear"), (PLAIN, "plain", "d_plain")):
+        for timing_type, check in (("setup_rising", "setup"), ("hold_rising", "hold")):
+            for edge in ("rise", "fall"):
+                figures.append(figure(cell, f"{instance}/D", data, timing_type, check, edge))
+        if cell == CLEAR:
+            figures.append(figure(cell, "clear/RESET_B", "rst_n", "recovery_rising", "recovery",
+                                  "rise"))
+            figures.append(figure(cell, "clear/RESET_B", "rst_n", "removal_rising", "removal",
+                                  "rise"))
+            figures.append(figure(cell, "clear/RESET_B", "rst_n", "min_pulse_width", "pulse",
+                                  "low"))
+        for pulse in ("high", "low"):
+            figures.append(figure(cell, f"{instance}/CLK", "clk", "min_pulse_width", "pulse",
+                                  pulse))
+    return figures
 
 
 # the report of one order
 
 def test_report_parses():
-    parsed = parse_beside_report(REPORT, BESIDE_CELL, BESIDE_PAIR)
-    assert parsed["libraries"] == 2
-    assert parsed["endpoint"] == "flop0/D"
-    assert parsed["figures"] == {"setup_rise": 0.873912, "setup_fall": 1.089404,
-                                 "hold_rise": 0.435914, "hold_fall": 0.294197}
-    assert len(parsed["warnings"]) == 2
-    assert all(line.startswith("Warning 1111:") for line in parsed["warnings"])
+    parsed = parse_beside_report(REPORTS["kit_first"], case_figures(), BESIDE_PAIR)
+    assert parsed["libraries"] == 2 and parsed["warnings"] == []
+    figures = parsed["figures"]
+    assert len(figures) == 15
+    assert figures["plain/D setup rise"] == 0.873912
+    assert figures["plain/D hold fall"] == 0.294197
+    assert figures["clear/RESET_B recovery rise"] == 0.158726
+    assert figures["clear/RESET_B removal rise"] == 0.815603
+    assert figures["clear/RESET_B pulse low"] == 1.85658
+    assert figures["plain/CLK pulse high"] == 0.521871
+    assert figures["clear/CLK pulse low"] == 0.581622
+    other = parse_beside_report(REPORTS["kisetta_first"], case_figures(), BESIDE_PAIR)
+    assert other["figures"]["plain/CLK pulse high"] == 0.833333
+    assert other["figures"]["clear/RESET_B recovery rise"] == 0.16354
 
 
 @pytest.mark.parametrize("marker", [
     "kisetta beside libraries: 2",
-    "kisetta beside endpoint flop0/D D sky130_fd_sc_hd__dfxtp_1",
-    "kisetta beside check hold fall",
-    "kisetta beside check setup rise",
+    "kisetta beside check plain/D hold fall d_plain",
+    "kisetta beside check clear/RESET_B removal rise rst_n",
+    "kisetta beside pulse clear/RESET_B low rst_n",
     "kisetta beside done",
 ])
 def test_report_missing_marker_raises(marker):
-    assert marker + "\n" in REPORT
+    report = REPORTS["kit_first"]
+    assert marker + "\n" in report
     with pytest.raises(CheckError):
-        parse_beside_report(REPORT.replace(marker + "\n", "", 1), BESIDE_CELL, BESIDE_PAIR)
+        parse_beside_report(report.replace(marker + "\n", "", 1), case_figures(), BESIDE_PAIR)
 
 
 @pytest.mark.parametrize("old, new", [
     ("-0.873912    9.126088   library setup time", "-0.87x912    9.126088   library setup time"),
-    ("   1.500000    0.000000    0.000000 v flop0/D", "   1.5000O0    0.000000    0.000000 v flop0/D"),
-    ("   0.500000   10.000000   10.000000   clock clk", "   0.5,0000   10.000000   10.000000   clock clk"),
-    ("kisetta beside check hold rise\n", "kisetta beside check hold rise\nNo paths found.\n"),
-    ("kisetta beside done\n", "kisetta beside done\nkisetta beside check hold rise\n"),
-    ("kisetta beside check setup fall", "kisetta beside check setup rise"),
+    ("   1.500000    0.000000    0.000000 ^ plain/D", "   1.5000O0    0.000000    0.000000 ^ plain/D"),
+    ("   1.500000    0.000000    0.000000 ^ plain/D", "   0.500000    0.000000    0.000000 ^ plain/D"),
+    ("   0.500000   10.000000   10.000000   clock clk", "   1.500000   10.000000   10.000000   clock clk"),
+    ("kisetta beside check plain/D hold rise d_plain\n",
+     "kisetta beside check plain/D hold rise d_plain\nNo paths found.\n"),
+    ("kisetta beside done\n", "kisetta beside done\nkisetta beside check plain/D hold rise d_plain\n"),
+    ("kisetta beside check plain/D setup fall d_plain", "kisetta beside check plain/D setup rise d_plain"),
+    ("kisetta beside check plain/D setup fall d_plain", "kisetta beside check plain/D setup fall d_clear"),
     ("kisetta beside libraries: 2\n", "kisetta beside libraries: 2\nread 2 files\n"),
-    ("D sky130_fd_sc_hd__dfxtp_1\n", "D sky130_fd_sc_hd__dfxtp_2\n"),
-    ("^ flop0/D (sky130_fd_sc_hd__dfxtp_1)", "v flop0/D (sky130_fd_sc_hd__dfxtp_1)"),
+    ("^ plain/D (sky130_fd_sc_hd__dfxtp_1)", "v plain/D (sky130_fd_sc_hd__dfxtp_1)"),
+    ("^ plain/D (sky130_fd_sc_hd__dfxtp_1)", "^ plain/D (sky130_fd_sc_hd__dfxtp_2)"),
     ("Path Type: min", "Path Type: max"),
-    ("Startpoint: d (input port", "Startpoint: flop3 (input port"),
+    ("Startpoint: d_plain (input port", "Startpoint: d_clear (input port"),
+    ("1.856580   required pulse width (low)", "1.856580   required pulse width (high)"),
+    ("Pin: clear/RESET_B", "Pin: clear/RESET"),
+    ("0.521871   required pulse width (high)", "0.52l871   required pulse width (high)"),
 ])
 def test_report_garbled_raises(old, new):
-    assert old in REPORT
+    report = REPORTS["kit_first"]
+    assert old in report
     with pytest.raises(CheckError):
-        parse_beside_report(REPORT.replace(old, new, 1), BESIDE_CELL, BESIDE_PAIR)
+        parse_beside_report(report.replace(old, new, 1), case_figures(), BESIDE_PAIR)
 
 
-@pytest.mark.parametrize("slews, what", [((0.5, 0.5), "D slew"), ((1.5, 1.5), "clock slew")])
+def test_report_with_a_section_not_asked_for_raises():
+    figures = [entry for entry in case_figures() if entry["key"] != "plain/D hold fall"]
+    with pytest.raises(CheckError, match="not asked for: plain/D hold fall"):
+        parse_beside_report(REPORTS["kit_first"], figures, BESIDE_PAIR)
+
+
+@pytest.mark.parametrize("slews, what", [((0.5, 0.5), "d_clear slew"), ((1.5, 1.5), "clock slew")])
 def test_report_at_other_slews_raises(slews, what):
     with pytest.raises(CheckError, match=what):
-        parse_beside_report(REPORT, BESIDE_CELL, slews)
+        parse_beside_report(REPORTS["kit_first"], case_figures(), slews)
+
+
+def test_report_warnings_are_collected():
+    report = REPORTS["kit_first"].replace(
+        "kisetta beside libraries: 2\n",
+        "Warning 1111: cell x/y CLK -> D timing group setup not found in cell z/y.\n"
+        "kisetta beside libraries: 2\n")
+    parsed = parse_beside_report(report, case_figures(), BESIDE_PAIR)
+    assert parsed["warnings"] == ["Warning 1111: cell x/y CLK -> D timing group setup not "
+                                  "found in cell z/y."]
 
 
 # which library's tables OpenSTA used
 
-@pytest.mark.parametrize("kisetta, kit", [(HIGH, LOW), (LOW, HIGH)])
-def test_decision_passes_on_the_right_tables(kisetta, kit):
-    rows, failures = beside_decision(runs(kisetta, kit), {"kisetta": kisetta, "kit": kit})
+def tables(high_is_kisetta):
+    figures = case_figures()[:3]
+    for number, entry in enumerate(figures):
+        high, low = 0.5 + number / 10, 0.1 + number / 10
+        entry["kisetta"], entry["kit"] = (high, low) if high_is_kisetta else (low, high)
+    return figures
+
+
+def runs(figures, kit_first, kisetta_first, kit_first_warnings=(), kisetta_first_warnings=()):
+    return {"kit_first": {"figures": {entry["key"]: entry[kit_first] for entry in figures},
+                          "warnings": list(kit_first_warnings)},
+            "kisetta_first": {"figures": {entry["key"]: entry[kisetta_first] for entry in figures},
+                              "warnings": list(kisetta_first_warnings)}}
+
+
+@pytest.mark.parametrize("high_is_kisetta", [True, False])
+def test_decision_passes_on_the_right_tables(high_is_kisetta):
+    figures = tables(high_is_kisetta)
+    rows, failures = beside_decision(runs(figures, "kisetta", "kit"), figures)
     assert failures == []
     assert [(row["order"], row["used"]) for row in rows] == \
-        [("kit_first", "kisetta")] * 4 + [("kisetta_first", "kit")] * 4
+        [("kit_first", "kisetta")] * 3 + [("kisetta_first", "kit")] * 3
 
 
-@pytest.mark.parametrize("kisetta, kit", [(HIGH, LOW), (LOW, HIGH)])
-def test_decision_fails_on_the_wrong_tables(kisetta, kit):
-    tables = {"kisetta": kisetta, "kit": kit}
-    _, failures = beside_decision(runs(kit, kit), tables)
-    assert len(failures) == 4
-    assert all("kit, then Kisetta" in failure for failure in failures)
-    _, failures = beside_decision(runs(kisetta, dict(kit, hold_fall=kisetta["hold_fall"])), tables)
-    assert failures == ["Kisetta, then kit: OpenSTA gave hold_fall "
-                        f"{kisetta['hold_fall']:.6f} ns, which matches Kisetta's table, "
-                        "not the kit's table"]
+@pytest.mark.parametrize("high_is_kisetta", [True, False])
+def test_decision_fails_on_the_wrong_tables(high_is_kisetta):
+    figures = tables(high_is_kisetta)
+    _, failures = beside_decision(runs(figures, "kit", "kit"), figures)
+    assert len(failures) == 3 and all("kit, then Kisetta" in failure for failure in failures)
+    _, failures = beside_decision(runs(figures, "kisetta", "kisetta"), figures)
+    assert len(failures) == 3 and all("Kisetta, then kit" in failure for failure in failures)
+    assert failures[0] == (f"Kisetta, then kit: OpenSTA gave clear/D setup rise "
+                           f"{figures[0]['kisetta']:.6f} ns, which matches Kisetta's table, not "
+                           "the kit's table")
 
 
 @pytest.mark.parametrize("order", ["kit_first", "kisetta_first"])
 def test_decision_fails_on_warnings_in_either_order(order):
-    tables = {"kisetta": HIGH, "kit": LOW}
-    _, failures = beside_decision(runs(HIGH, LOW, **{f"{order}_warnings":
-                                                     ["Warning 1111: width"]}), tables)
-    assert len(failures) == 1
-    assert "1111" in failures[0]
+    figures = tables(True)
+    _, failures = beside_decision(runs(figures, "kisetta", "kit",
+                                       **{f"{order}_warnings": ["Warning 1111: width"]}), figures)
+    assert len(failures) == 1 and "1111" in failures[0]
 
 
 @pytest.mark.parametrize("offset, passes", [(0.49 * PS, True), (-0.49 * PS, True),
                                             (0.51 * PS, False), (-0.51 * PS, False)])
 def test_decision_tolerance(offset, passes):
-    tables = {"kisetta": HIGH, "kit": LOW}
-    rows, failures = beside_decision(runs(shifted(HIGH, "setup_fall", offset),
-                                          shifted(LOW, "hold_rise", offset)), tables)
+    figures = tables(True)
+    found = runs(figures, "kisetta", "kit")
+    found["kit_first"]["figures"]["clear/D setup fall"] += offset
+    found["kisetta_first"]["figures"]["clear/D hold rise"] += offset
+    rows, failures = beside_decision(found, figures)
     assert (failures == []) == passes
     if not passes:
         assert len(failures) == 2
-        assert [row["used"] for row in rows if row["value"] in ("setup_fall", "hold_rise")
-                and row["used"] == "neither"] == ["neither", "neither"]
+        assert [row["used"] for row in rows].count("neither") == 2
 
 
 @pytest.mark.parametrize("gap, passes", [(0.49 * PS, False), (0.51 * PS, True)])
 def test_decision_needs_tables_apart(gap, passes):
-    close = dict(LOW, hold_fall=HIGH["hold_fall"] - gap)
-    tables = {"kisetta": HIGH, "kit": close}
-    _, failures = beside_decision(runs(HIGH, close), tables)
+    figures = tables(True)
+    figures[2]["kit"] = figures[2]["kisetta"] - gap
+    _, failures = beside_decision(runs(figures, "kisetta", "kit"), figures)
     assert (failures == []) == passes
     if not passes:
         assert "closer than the 0.5 ps tolerance" in failures[0]
 
 
-# library tables
+# the design and the figures of each cell
 
-def test_kisetta_values_at_grid_point_only():
-    results = read_library(COMMITTED, BESIDE_CELL)
-    values = kisetta_values(results, PINS, BESIDE_PAIR, "committed")
-    setup = next(arc for arc in results["timing"] if arc["timing_type"] == "setup_rising")
-    assert values["setup_rise"] == setup["rise_constraint"][4][7]
+def test_design_uses_every_characterised_cell():
+    instances = design_instances()
+    assert set(CELLS) <= set(instances)
+    for cell, instance in instances.items():
+        if cell not in CELLS:
+            continue
+        pins = {name: {"direction": direction} for name, direction in CELLS[cell].pins}
+        ports = stacheck._design_ports(BESIDE_DESIGN, instance, pins)
+        # each input on a port of its own, so its slew is the one set
+        assert set(ports) == {name for name, direction in CELLS[cell].pins
+                              if direction == "input"}
+        data = [port for pin, port in ports.items() if pin != CELLS[cell].clock]
+        assert len(set(data)) == len(data) and "clk" not in data
+
+
+def test_design_with_two_instances_of_a_cell_fails(tmp_path):
+    design = tmp_path / "two.v"
+    design.write_text(BESIDE_DESIGN.read_text().replace(
+        "    sky130_fd_sc_hd__inv_1", f"    {PLAIN} again (.CLK(clk), .D(d_plain), .Q());\n"
+                                     "    sky130_fd_sc_hd__inv_1"))
+    with pytest.raises(CheckError, match="two instances"):
+        design_instances(design)
+
+
+def test_figures_of_each_cell(committed_beside):
+    path, _ = committed_beside
+    instances = design_instances()
+    for cell, count in ((PLAIN, 6), (CLEAR, 9)):
+        ours = read_library(path, cell)
+        ports = stacheck._design_ports(BESIDE_DESIGN, instances[cell], ours["pins"])
+        figures = beside_figures(ours, kit.read_kit_cell(cell, "tt"), instances[cell], ports)
+        assert len(figures) == count
+        pulse = [entry for entry in figures if entry["key"].endswith("CLK pulse high")][0]
+        assert pulse["slew"] == BESIDE_PAIR[0]
+        kit_pulse = next(group for group in kit.read_kit_cell(cell, "tt")["timing"]
+                         if group["timing_type"] == "min_pulse_width" and group["pin"] == "CLK")
+        assert pulse["kit"] == kit_pulse["tables"]["rise_constraint"]["values"][0][1]
+    reset = [entry for entry in figures if entry["key"] == "clear/RESET_B pulse low"][0]
+    assert reset["slew"] == BESIDE_PAIR[1]
+
+
+def test_figures_off_the_grid_fail(committed_beside):
+    path, _ = committed_beside
+    ours = read_library(path, PLAIN)
     with pytest.raises(CheckError, match="not a grid point"):
-        kisetta_values(results, PINS, (0.3, 1.5), "committed")
+        beside_figures(ours, kit.read_kit_cell(PLAIN, "tt"), "plain", {"CLK": "clk", "D": "d"},
+                       (0.5, 0.3))
 
 
-def test_kit_values_need_both_groups():
-    table = {"index_1": [0.01, 0.5], "index_2": [0.5, 1.5], "values": [[0.1, 0.2], [0.3, 0.4]]}
-    setup = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
-             "tables": {"rise_constraint": table, "fall_constraint": table}}
-    assert stacheck._constraint_arc([setup], PINS, "setup_rising", "made-up cell") is setup
-    with pytest.raises(CheckError, match="0 hold_rising groups"):
-        stacheck.kit_values({"timing": [setup]}, PINS, BESIDE_PAIR, "made-up cell")
-    one_index = {"index_1": [0.01, 0.5], "values": [[0.1, 0.2]]}
-    hold = dict(setup, timing_type="hold_rising",
-                tables={"rise_constraint": one_index, "fall_constraint": one_index})
-    with pytest.raises(CheckError, match="no two-index rise_constraint"):
-        stacheck.kit_values({"timing": [setup, hold]}, PINS, BESIDE_PAIR, "made-up cell")
+# real runs of OpenSTA
+
+@pytest.fixture(scope="module")
+def committed_beside(tmp_path_factory):
+    paths = sorted(COMMITTED.glob("*.lib"))
+    text, summary = beside_text(paths, kit.liberty_path("tt"), "pytest")
+    path = tmp_path_factory.mktemp("beside") / "kisetta_sky130_fd_sc_hd__tt_beside.lib"
+    path.write_text(text)
+    return path, summary
 
 
-# runs that cannot finish
-
-def test_wrong_kit_fails():
-    with pytest.raises(CheckError, match="nokit"):
-        beside_kit(COMMITTED, kit_name="nokit")
-
-
-def test_missing_library_fails(tmp_path):
-    with pytest.raises(CheckError, match="missing"):
-        beside_kit(tmp_path / "missing.lib")
+@pytest.fixture(scope="module")
+def committed_check(committed_beside):
+    path, _ = committed_beside
+    return beside_check(path)
 
 
-@pytest.mark.parametrize("output, code, match", [
-    ("Error: cannot read file x.lib.\n", 1, "exited with 1"),
-    (REPORT + "Error: something\n", 0, "errors"),
-    (REPORT.replace("kisetta beside done\n", ""), 0, "incomplete"),
-])
-def test_broken_runs_fail(tmp_path, monkeypatch, output, code, match):
-    monkeypatch.setattr(stacheck, "map_netlist", lambda libs, folder, cell, **options: tmp_path / "regs.v")
-    monkeypatch.setattr(stacheck, "_sta_output", lambda script, variables: (output, code))
-    out = tmp_path / "beside.json"
-    out.write_text("{}\n")
-    with pytest.raises(CheckError, match=match):
-        beside_kit(COMMITTED, out=out)
-    assert not out.exists()
+def test_committed_beside_library_passes_in_both_orders(committed_beside, committed_check):
+    path, summary = committed_beside
+    assert committed_check["failures"] == []
+    assert committed_check["cells"] == library_cells(path) == summary["written"]
+    assert all(not order["warnings"] for order in committed_check["orders"].values())
+    for cell in committed_check["cells"]:
+        rows = [row for row in committed_check["rows"] if row["cell"] == cell]
+        checks = {row["figure"].split(" ", 1)[1] for row in rows}
+        assert {"setup rise", "setup fall", "hold rise", "hold fall", "pulse high",
+                "pulse low"} <= checks
+        if cell == CLEAR:
+            assert {"recovery rise", "removal rise"} <= checks
+        assert {row["used"] for row in rows if row["order"] == "kit_first"} == {"kisetta"}
+        assert {row["used"] for row in rows if row["order"] == "kisetta_first"} == {"kit"}
 
 
-# real runs of Yosys and OpenSTA
-
-def without_width(text):
-    """the library text with every min_pulse_width timing group taken out"""
-    while 'timing_type : "min_pulse_width";' in text:
-        middle = text.index('timing_type : "min_pulse_width";')
-        start = text.rindex("timing () {", 0, middle)
-        start = text.rindex("\n", 0, start) + 1
-        depth, end = 0, start
+def without_width(text, cell):
+    """the library text with the min_pulse_width groups of one cell taken out"""
+    start = text.index(f'cell ("{cell}")')
+    end = text.find('    cell ("', start + 1)
+    end = len(text) if end < 0 else end
+    body = text[start:end]
+    while 'timing_type : "min_pulse_width";' in body:
+        middle = body.index('timing_type : "min_pulse_width";')
+        first = body.rindex("timing () {", 0, middle)
+        first = body.rindex("\n", 0, first) + 1
+        depth, last = 0, first
         while True:
-            character = text[end]
+            character = body[last]
             depth += {"{": 1, "}": -1}.get(character, 0)
-            end += 1
+            last += 1
             if character == "}" and depth == 0:
                 break
-        text = text[:start] + text[end + 1:]
-    return text
+        body = body[:first] + body[last + 1:]
+    return text[:start] + body + text[end:]
 
 
-def test_without_width_leaves_the_rest():
-    text = without_width(COMMITTED.read_text())
-    assert "min_pulse_width\"" not in text
-    assert text.count("timing () {") == 3
-    assert read_library_text(text)
-
-
-def read_library_text(text):
-    from liberty.parser import parse_liberty
-    return parse_liberty(text)
-
-
-def test_library_without_width_fails_on_warning_1111(tmp_path, monkeypatch, capsys):
+@pytest.fixture()
+def merged(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "BUILD", tmp_path)
-    merged = flow.merged_path("tt")
-    merged.write_text(without_width(COMMITTED.read_text()))
+    monkeypatch.setattr(flow, "COMMITTED", ROOT / "lib")
+    flow.merge("tt", [], committed=flow.committed_cells("tt"))
+    return flow.beside_path("tt")
+
+
+def test_beside_command_fails_on_warning_1111(merged, tmp_path, capsys):
+    merged.write_text(without_width(merged.read_text(), PLAIN))
     assert cli.main(["beside", "--corner", "tt"]) == 1
     printed = capsys.readouterr()
     assert "beside check failed" in printed.err
     assert "Warning 1111" in printed.out
-    summary = json.loads((tmp_path / "results" / "tt" / f"{BESIDE_CELL}.beside.json").read_text())
+    summary = json.loads((tmp_path / "results" / "tt" / "beside.json").read_text())
     assert not summary["passed"]
-    assert [(row["order"], row["used"]) for row in summary["rows"]] == \
-        [("kit_first", "kisetta")] * 4 + [("kisetta_first", "kit")] * 4
-    # both orders print the warning
-    assert len(summary["failures"]) == 2
-    assert all("Warning 1111" in failure and "width not found" in failure
-               for failure in summary["failures"])
+    # both orders print the warning, and every figure left is still placed
+    warnings = [failure for failure in summary["failures"] if "Warning 1111" in failure]
+    assert len(warnings) == 2 and all("width not found" in failure for failure in warnings)
+    assert {row["used"] for row in summary["rows"] if row["order"] == "kit_first"} == {"kisetta"}
 
 
-def clock_width_library(folder):
-    text = without_width(COMMITTED.read_text())
-    template = (CASES / "width_template.lib").read_text()
-    group = (CASES / "clk_min_pulse_width.lib").read_text()
-    text = text.replace('    lu_table_template ("vio_8_8_1")',
-                        template + '    lu_table_template ("vio_8_8_1")', 1)
-    clock = text.index('pin ("CLK")')
-    end = text.index('            related_ground_pin : "VGND";\n', clock)
-    end += len('            related_ground_pin : "VGND";\n')
-    library = folder / "kisetta_sky130_fd_sc_hd__tt.lib"
-    library.write_text(text[:end] + group + text[end:])
-    return library
+def test_beside_command_passes_and_names_left_out_cells(merged, capsys):
+    assert cli.main(["beside", "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out
+    assert "kit, then Kisetta: warning lines 0" in printed
+    assert "Kisetta, then kit: warning lines 0" in printed
+    left_out = json.loads(flow.beside_summary_path("tt").read_text())["left_out"]
+    for cell in left_out:
+        assert f"{cell} is not in {merged} and was not checked" in printed
 
 
-def test_library_with_clock_width_passes(tmp_path):
-    summary = beside_kit(clock_width_library(tmp_path))
-    assert summary["failures"] == []
-    assert summary["passed"]
-    assert all(not run["warnings"] for run in summary["orders"].values())
+def test_beside_command_without_the_library_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(common, "BUILD", tmp_path)
+    assert cli.main(["beside", "--corner", "tt"]) == 1
+    assert "run kisetta merge first" in capsys.readouterr().err
 
 
-def test_committed_library_passes(tmp_path):
-    library = tmp_path / "kisetta_sky130_fd_sc_hd__tt.lib"
-    shutil.copy(COMMITTED, library)
-    summary = beside_kit(library)
-    assert summary["failures"] == []
+def test_beside_check_of_an_empty_library_fails(tmp_path, committed_beside):
+    path, _ = committed_beside
+    text = path.read_text()
+    empty = tmp_path / "empty.lib"
+    empty.write_text(text[:text.index('    cell ("')] + "}\n")
+    with pytest.raises(CheckError, match="holds no cell"):
+        beside_check(empty)
+
+
+def test_beside_check_of_a_cell_outside_the_design_fails(tmp_path, committed_beside):
+    path, _ = committed_beside
+    design = tmp_path / "beside.v"
+    design.write_text("\n".join(line for line in BESIDE_DESIGN.read_text().splitlines()
+                                if PLAIN not in line) + "\n")
+    with pytest.raises(CheckError, match=f"no instance of {PLAIN}"):
+        beside_check(path, design=design)
+
+
+def test_wrong_kit_fails(committed_beside):
+    path, _ = committed_beside
+    with pytest.raises(CheckError, match="nokit"):
+        beside_check(path, kit_name="nokit")
+
+
+@pytest.mark.parametrize("output, code, match", [
+    ("Error: cannot read file x.lib.\n", 1, "exited with 1"),
+    (REPORTS["kit_first"] + "Error: something\n", 0, "errors"),
+    (REPORTS["kit_first"].replace("kisetta beside done\n", ""), 0, "incomplete"),
+])
+def test_broken_runs_fail(tmp_path, monkeypatch, committed_beside, output, code, match):
+    path, _ = committed_beside
+    monkeypatch.setattr(stacheck, "_sta_output", lambda script, variables: (output, code))
+    out = tmp_path / "beside.json"
+    out.write_text("{}\n")
+    with pytest.raises(CheckError, match=match):
+        beside_check(path, out=out)
+    assert not out.exists()
+
+
+# input slew limits
+
+def max_slew_report(text):
+    """pin: (limit, slew, status) of a report_check_types -max_slew -verbose run"""
+    lines = text.splitlines()
+    start, end = lines.index("kisetta max_transition"), lines.index("kisetta max_transition done")
+    found = {}
+    pin = None
+    for line in lines[start + 1:end]:
+        match = re.fullmatch(r"Pin (\S+) [\^v]", line.strip())
+        if match:
+            pin = match.group(1)
+            found[pin] = {}
+        elif pin is None:
+            assert line.strip() in ("", "max slew"), line
+        elif line.startswith("max slew"):
+            found[pin]["limit"] = float(line.split()[-1])
+        elif line.startswith("slew"):
+            found[pin]["slew"] = float(line.split()[-1])
+        elif line.startswith("Slack"):
+            found[pin]["status"] = line.split("(")[1].rstrip(")")
+    return found
+
+
+def input_limits_removed(text):
+    """the library text without max_transition on input pins"""
+    lines, kept, direction = text.split("\n"), [], None
+    for number, line in enumerate(lines):
+        if line.strip().startswith('pin ("'):
+            direction = lines[number + 1].strip()
+        if line.strip().startswith("max_transition") and direction == 'direction : "input";':
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def max_transition_run(libraries):
+    output, code = stacheck._sta_output("max_transition.tcl", {
+        "KISETTA_LIBERTY": "\n".join(str(path) for path in libraries),
+        "KISETTA_NETLIST": str(CASES / "input_slew.v"), "KISETTA_TOP": "input_slew",
+        "KISETTA_SLEW": "2.0"})
+    assert code == 0, output
+    assert not re.search("warning|error", output, re.IGNORECASE), output
+    return max_slew_report(output)
+
+
+def test_input_slew_limit_in_the_beside_order(committed_beside, tmp_path):
+    path, _ = committed_beside
+    limit = kit.read_kit_cell(PLAIN, "tt")["pins"]["CLK"]["max_transition"]
+    found = max_transition_run([kit.liberty_path("tt"), path, CASES / "default_limit.lib"])
+    for pin in ("flop/CLK", "flop/D"):
+        assert found[pin] == {"limit": limit, "slew": 2.0, "status": "VIOLATED"}
+    # the made-up buffer's library gives only default_max_transition, which OpenSTA
+    # applies to its output and not to its input, whose slew is 2.0 ns too
+    assert found["buffer/Y"] == {"limit": 1.5, "slew": 2.0, "status": "VIOLATED"}
+    assert "buffer/A" not in found
+
+    # a library read last without input limits removes the kit's (DR-34)
+    bare = tmp_path / "bare.lib"
+    bare.write_text(input_limits_removed(path.read_text()))
+    assert bare.read_text().count("max_transition") < path.read_text().count("max_transition")
+    found = max_transition_run([kit.liberty_path("tt"), bare, CASES / "default_limit.lib"])
+    assert "flop/CLK" not in found and "flop/D" not in found
+    assert found["buffer/Y"]["status"] == "VIOLATED"
 
 
 # report section
 
 def test_report_section():
-    tables = {"kisetta": HIGH, "kit": LOW}
-    rows, failures = beside_decision(runs(HIGH, LOW, kisetta_first_warnings=["Warning 1: x"]),
-                                     tables)
-    summary = {"clock_slew": 0.5, "data_slew": 1.5, "tolerance": 0.5e-3, "rows": rows,
+    figures = tables(True)
+    rows, failures = beside_decision(runs(figures, "kisetta", "kit",
+                                          kisetta_first_warnings=["Warning 1: x"]), figures)
+    summary = {"clock_slew": 0.5, "pin_slew": 1.5, "tolerance": 0.5e-3, "rows": rows,
+               "design": "sta/beside.v", "cells": [CLEAR],
                "failures": failures, "passed": not failures,
                "orders": {"kit_first": {"warnings": []},
                           "kisetta_first": {"warnings": ["Warning 1: x"]}}}
     lines = []
-    _beside(summary, lines)
+    _beside(CLEAR, summary, {"left_out": {}}, lines)
     text = "\n".join(lines)
     assert lines[0] == "## Use beside the kit's library"
-    assert "| kit, then Kisetta | setup_rise | 0.300000 | 0.300000 | 0.100000 | Kisetta's |" in text
-    assert "| Kisetta, then kit | hold_fall | -0.230000 | 0.050000 | -0.230000 | kit's |" in text
-    assert "| kit, then Kisetta | 0 |" in text
-    assert "| Kisetta, then kit | 1 |" in text
-    assert "The check failed:" in text
+    assert "| kit, then Kisetta | clear/D setup rise | 0.500000 | 0.500000 | 0.100000 | Kisetta's |" in text
+    assert "| Kisetta, then kit | clear/D hold rise | 0.300000 | 0.700000 | 0.300000 | kit's |" in text
+    assert "| kit, then Kisetta | 0 |" in text and "| Kisetta, then kit | 1 |" in text
     assert "- Kisetta, then kit: OpenSTA printed 1 warning lines: Warning 1: x" in text
-    rows, failures = beside_decision(runs(HIGH, LOW), tables)
-    summary.update(rows=rows, failures=failures, passed=not failures,
-                   orders={"kit_first": {"warnings": []}, "kisetta_first": {"warnings": []}})
     lines = []
-    _beside(summary, lines)
-    assert "The check passed." in "\n".join(lines)
+    _beside("sky130_fd_sc_hd__sdfxtp_1", summary,
+            {"left_out": {"sky130_fd_sc_hd__sdfxtp_1": ["SCE setup_rising from CLK: reason"]}},
+            lines)
+    assert "- SCE setup_rising from CLK: reason" in "\n".join(lines)
     lines = []
-    _beside(None, lines)
+    _beside(PLAIN, None, None, lines)
     assert "kisetta beside" in "\n".join(lines)
-
-
-def test_a_cell_without_a_design_is_refused():
-    with pytest.raises(CheckError, match="no design of sky130_fd_sc_hd__nokit"):
-        beside_kit(COMMITTED, "sky130_fd_sc_hd__nokit")
-
-
-SCAN_WARNING = ("Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__sdfxtp_1 CLK -> "
-                "D timing group setup not found in cell "
-                "kisetta_sky130_fd_sc_hd__tt/sky130_fd_sc_hd__sdfxtp_1.")
-OWN_WARNING = SCAN_WARNING.replace("sdfxtp_1", "dfxtp_1")
-
-
-def test_warnings_about_a_cell_with_when_are_set_aside():
-    from kisetta.stacheck import set_aside
-    kept, aside = set_aside([SCAN_WARNING, OWN_WARNING], "sky130_fd_sc_hd__dfxtp_1",
-                            ["sky130_fd_sc_hd__sdfxtp_1"])
-    assert kept == [OWN_WARNING] and aside == [SCAN_WARNING]
-
-
-def test_warnings_about_the_cell_under_test_or_another_cell_are_kept():
-    from kisetta.stacheck import set_aside
-    # the cell under test, a cell not set aside, and a warning of another number
-    other = SCAN_WARNING.replace("sdfxtp_1", "nokit_dff")
-    number = SCAN_WARNING.replace("Warning 1111", "Warning 1110")
-    kept, aside = set_aside([SCAN_WARNING, other, number], "sky130_fd_sc_hd__sdfxtp_1",
-                            ["sky130_fd_sc_hd__sdfxtp_1"])
-    assert kept == [SCAN_WARNING, other, number] and aside == []
-    kept, aside = set_aside([other], "sky130_fd_sc_hd__dfxtp_1", ["sky130_fd_sc_hd__sdfxtp_1"])
-    assert kept == [other]

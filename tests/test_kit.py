@@ -367,8 +367,10 @@ def test_kit_cell_pins(kit_cell):
     assert pins["D"]["clock"] is False
     assert pins["D"]["direction"] == "input"
     assert set(pins["D"]) == {"direction", "capacitance", "rise_capacitance",
-                              "fall_capacitance", "clock"}
-    assert pins["Q"] == {"direction": "output"}
+                              "fall_capacitance", "clock", "max_transition"}
+    assert pins["CLK"]["max_transition"] == pins["D"]["max_transition"] == 1.5
+    assert pins["Q"] == {"direction": "output", "max_transition": pytest.approx(1.497951)}
+    assert kit_cell["ff"] == {"clocked_on": "CLK", "next_state": "D"}
     assert json.loads(json.dumps(kit_cell)) == kit_cell
 
 
@@ -385,6 +387,8 @@ def test_kit_cell_timing(kit_cell):
     assert table["index_1"] == table["index_2"] == [0.01, 0.5, 1.5]
     assert len(table["values"]) == 3 and all(len(row) == 3 for row in table["values"])
 
+    assert "when" not in setup and "sdf_cond" not in setup
+    assert arcs[("CLK", "min_pulse_width")]["related_output_pin"] == "Q"
     pulse = arcs[("CLK", "min_pulse_width")]["tables"]["rise_constraint"]
     assert "index_2" not in pulse
     assert len(pulse["values"]) == 1 and len(pulse["values"][0]) == 3
