@@ -135,23 +135,27 @@ def command_merge(args):
 
 
 def command_check_lib(args):
+    full = flow.merged_path(args.corner)
+    beside = flow.beside_path(args.corner)
+    for path in (full, beside):
+        if not path.is_file():
+            raise common.FlowError(f"{path} is missing; run kisetta merge first")
+    for path in (full, beside):
+        _check_library(path)
+
+
+def _check_library(path):
     from .liberty import library_cells
     from .stacheck import sta_read, yosys_instances, yosys_map
 
-    path = flow.merged_path(args.corner)
-    if not path.is_file():
-        raise common.FlowError(f"{path} is missing; run kisetta merge first")
-    beside = flow.beside_path(args.corner)
-    if not beside.is_file():
-        raise common.FlowError(f"{beside} is missing; run kisetta merge first")
-    for library in (path, beside):
-        sta_read([library])
-        print(f"OpenSTA read {library} with no warning")
+    sta_read([path])
+    print(f"OpenSTA read {path} with no warning")
+    cells = library_cells(path)
     # every cell of the library must serve one of the small designs
     used = {}
     for design in ("sta/regs.v", "sta/regs_reset.v"):
         if design == "sta/regs_reset.v" and not any(
-                "clear" in common.check_cell(cell).ff for cell in library_cells(path)):
+                "clear" in common.check_cell(cell).ff for cell in cells):
             print(f"{design} not mapped: no cell of {path} has an asynchronous clear")
             continue
         mapped = yosys_map([path], design=design)
@@ -160,13 +164,13 @@ def command_check_lib(args):
         for name, count in mapped.items():
             used[name] = used.get(name, 0) + count
     # dfflibmap infers no scan multiplexer, so the scan chain instantiates its cells
-    if "sky130_fd_sc_hd__sdfxtp_1" in library_cells(path):
+    if "sky130_fd_sc_hd__sdfxtp_1" in cells:
         linked = yosys_instances([path], "sta/scan_chain.v", "scan_chain")
         print("Yosys linked sta/scan_chain.v with " + str(path) + ": "
               + ", ".join(f"{count} {name}" for name, count in sorted(linked.items())))
         for name, count in linked.items():
             used[name] = used.get(name, 0) + count
-    unused = sorted(set(library_cells(path)) - set(used))
+    unused = sorted(set(cells) - set(used))
     if unused:
         raise CheckFailed(f"no small design uses {', '.join(unused)} from {path}")
 
@@ -731,7 +735,8 @@ def parser():
                      help="a cell whose committed library in lib/ is merged as it is")
     sub.add_argument("--all-committed", action="store_true",
                      help="merge every committed library in lib/CORNER and no built one")
-    add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the merged library")
+    add("check-lib", command_check_lib, "OpenSTA reads and Yosys maps the full and the beside "
+                                        "library")
     sub = commands.add_parser("beside", help="OpenSTA times every cell of the beside library "
                                              "read after the kit's library and before it")
     sub.add_argument("--corner", default="tt")

@@ -384,25 +384,29 @@ def test_broken_runs_fail(tmp_path, monkeypatch, committed_beside, output, code,
 # input slew limits
 
 def max_slew_report(text):
-    """pin: (limit, slew, status) of a report_check_types -max_slew -verbose run"""
-    lines = text.splitlines()
-    start, end = lines.index("kisetta max_transition"), lines.index("kisetta max_transition done")
-    found = {}
-    pin = None
-    for line in lines[start + 1:end]:
+    """pin: {limit, slew, status} of each clock section of a max_transition.tcl run"""
+    sections = {}
+    current = pin = None
+    for line in text.splitlines():
+        marker = re.fullmatch(r"kisetta max_transition (ideal|propagated|done)", line.strip())
+        if marker:
+            current = sections[marker.group(1)] = {}
+            pin = None
+            continue
         match = re.fullmatch(r"Pin (\S+) [\^v]", line.strip())
         if match:
             pin = match.group(1)
-            found[pin] = {}
+            current[pin] = {}
         elif pin is None:
             assert line.strip() in ("", "max slew"), line
         elif line.startswith("max slew"):
-            found[pin]["limit"] = float(line.split()[-1])
+            current[pin]["limit"] = float(line.split()[-1])
         elif line.startswith("slew"):
-            found[pin]["slew"] = float(line.split()[-1])
+            current[pin]["slew"] = float(line.split()[-1])
         elif line.startswith("Slack"):
-            found[pin]["status"] = line.split("(")[1].rstrip(")")
-    return found
+            current[pin]["status"] = line.split("(")[1].rstrip(")")
+    assert list(sections) == ["ideal", "propagated", "done"]
+    return sections
 
 
 def input_limits_removed(text):
@@ -431,20 +435,23 @@ def test_input_slew_limit_in_the_beside_order(committed_beside, tmp_path):
     path, _ = committed_beside
     limit = kit.read_kit_cell(PLAIN, "tt")["pins"]["CLK"]["max_transition"]
     found = max_transition_run([kit.liberty_path("tt"), path, CASES / "default_limit.lib"])
-    for pin in ("flop/CLK", "flop/D"):
-        assert found[pin] == {"limit": limit, "slew": 2.0, "status": "VIOLATED"}
+    violated = {"limit": limit, "slew": 2.0, "status": "VIOLATED"}
+    assert found["propagated"]["flop/CLK"] == found["propagated"]["flop/D"] == violated
+    # the pins of an ideal clock are not checked, whatever their transition
+    assert found["ideal"]["flop/D"] == violated and "flop/CLK" not in found["ideal"]
     # the made-up buffer's library gives only default_max_transition, which OpenSTA
     # applies to its output and not to its input, whose slew is 2.0 ns too
-    assert found["buffer/Y"] == {"limit": 1.5, "slew": 2.0, "status": "VIOLATED"}
-    assert "buffer/A" not in found
+    for section in ("ideal", "propagated"):
+        assert found[section]["buffer/Y"] == {"limit": 1.5, "slew": 2.0, "status": "VIOLATED"}
+        assert "buffer/A" not in found[section]
 
     # a library read last without input limits removes the kit's (DR-34)
     bare = tmp_path / "bare.lib"
     bare.write_text(input_limits_removed(path.read_text()))
     assert bare.read_text().count("max_transition") < path.read_text().count("max_transition")
     found = max_transition_run([kit.liberty_path("tt"), bare, CASES / "default_limit.lib"])
-    assert "flop/CLK" not in found and "flop/D" not in found
-    assert found["buffer/Y"]["status"] == "VIOLATED"
+    assert not {"flop/CLK", "flop/D"} & set(found["propagated"])
+    assert found["propagated"]["buffer/Y"]["status"] == "VIOLATED"
 
 
 # report section
@@ -474,3 +481,17 @@ def test_report_section():
     lines = []
     _beside(PLAIN, None, None, lines)
     assert "kisetta beside" in "\n".join(lines)
+
+
+def test_check_lib_reads_and_maps_both_libraries(merged, capsys):
+    assert cli.main(["check-lib", "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out
+    for path in (flow.merged_path("tt"), merged):
+        assert f"OpenSTA read {path} with no warning" in printed
+        assert f"Yosys mapped sta/regs.v with {path}: 4 {PLAIN}" in printed
+
+
+def test_check_lib_without_the_beside_library_fails(merged, capsys):
+    merged.unlink()
+    assert cli.main(["check-lib", "--corner", "tt"]) == 1
+    assert f"{merged} is missing" in capsys.readouterr().err
