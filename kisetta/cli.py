@@ -185,7 +185,8 @@ def command_beside(args):
     summary = beside_check(library, args.corner,
                            out=common.BUILD / "results" / args.corner / "beside.json")
     for row in summary["rows"]:
-        print(f"{ORDER_NAMES[row['order']]:18s} {row['figure']:32s} OpenSTA {row['opensta']:+.6f} ns  "
+        print(f"{ORDER_NAMES[row['order']]:18s} {row['cell'].replace('sky130_fd_sc_hd__', ''):9s} "
+              f"{row['figure']:28s} OpenSTA {row['opensta']:+.6f} ns  "
               f"Kisetta {row['kisetta']:+.6f} ns  kit {row['kit']:+.6f} ns  used {row['used']}")
     for order in BESIDE_ORDERS:
         warnings = summary["orders"][order]["warnings"]

@@ -8,7 +8,6 @@ import tempfile
 from pathlib import Path
 
 from kisetta import common, kit
-from kisetta.cells import CELLS, CellError, cell_facts
 from kisetta.liberty import library_cells, read_library
 
 ROOT = Path(__file__).resolve().parent.parent
