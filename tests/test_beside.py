@@ -283,6 +283,29 @@ def test_committed_beside_library_passes_in_both_orders(committed_beside, commit
         assert {row["used"] for row in rows if row["order"] == "kisetta_first"} == {"kit"}
 
 
+def test_full_library_draws_warning_1111_where_the_beside_library_draws_none(
+        committed_beside, tmp_path):
+    from kisetta.liberty import merged_text
+
+    path, _ = committed_beside
+    full = tmp_path / "full.lib"
+    full.write_text(merged_text(sorted(COMMITTED.glob("*.lib")), "pytest"))
+    warnings = {}
+    for name, library in (("full", full), ("beside", path)):
+        output, code = stacheck._sta_output("read_liberty.tcl", {
+            "KISETTA_LIBERTY": f"{kit.liberty_path('tt')}\n{library}"})
+        assert code == 0, output
+        warnings[name] = [line for line in output.splitlines() if "Warning" in line]
+    assert warnings["beside"] == []
+    # every group of a cell written with when lacks its pair among the kit's
+    with_when = {cell for cell in library_cells(full)
+                 if any(group.get("when") for group in read_library(full, cell)["timing"])}
+    assert with_when
+    assert warnings["full"]
+    assert all(line.startswith("Warning 1111") and
+               any(f"/{cell} " in line for cell in with_when) for line in warnings["full"])
+
+
 def without_width(text, cell):
     """the library text with the min_pulse_width groups of one cell taken out"""
     start = text.index(f'cell ("{cell}")')
