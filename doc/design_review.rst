@@ -489,7 +489,7 @@ The per-cell D slews, the reading of the RESET_B pulse for the off-grid check an
    * - B-1
      - With ``when`` on dfrtp_4's setup and hold, read beside the kit's library at CLK 0.5 ns and D 1.5 ns with the kit first, OpenSTA printed warning 1111 eight times and kept the kit's setup rise (0.153774 ns, not Kisetta's 0.874713 ns) and hold fall, while it took Kisetta's recovery, removal and RESET_B width: the cell was timed from two libraries, with its setup 721 ps optimistic. The specification asks for ``when`` on the scan and enable cells only.
      - high
-     - dfrtp_4's setup and hold are written without ``when`` and ``sdf_cond``, as the kit writes them, and measured with RESET_B high. This departs from the issue's item that asked for ``when "RESET_B"``; the reason is this case. The reading-order check runs on dfrtp_4 with sta/regs_clear.v.
+     - dfrtp_4's setup and hold are written without ``when`` and ``sdf_cond``, as the kit writes them, and measured with RESET_B high. This departs from the issue's item that asked for ``when "RESET_B"``; the reason is this case. The reading-order check ran on dfrtp_4 with sta/regs_clear.v; since issue 23 it runs on every cell of the beside library with sta/beside.v.
      - tests/test_beside.py; ``kisetta beside`` in ``make library`` (README, section Reading Kisetta's library beside the kit's).
    * - B-2
      - The RESET_B low pulse bends between 0.25 and 0.75 ns, where it grows narrower than its full ramp: on the pulse index the direct search at 0.625 ns gave 890.50 ps against 896.37 ps on the straight line, 5.86 ps past the off-grid bound.
@@ -795,3 +795,33 @@ DR-28, DR-29, DR-31 and DR-35 of the plan's review, and review cases Q-3, D-2 an
      - medium
      - The shortest reset's recovery and removal borrow the reference delay of the still reset's recovery at the same pair, which shares their deck. The capture after the shortest reset is then judged against the delay of a cell whose reset has settled.
      - tests/test_release.py (the borrowed reference and the refusals of a job without its twin), tests/test_release_run.py (no reference run of the shortest reset in ngspice). In the rebuild no shortest job needed a doubling.
+
+The beside library and input slew limits
+----------------------------------------
+
+DR-30, DR-33 and DR-34 of the plan's review were answered in issue 23. The plan's text was not changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - A design of about 13,000 cells read with the kit's library and then the merged library drew warning 1111 24 times, all about sdfxtp_1, and no reading order gave Kisetta's tables for all three cells; ``kisetta merge`` could not run from the committed files.
+     - high
+     - ``kisetta merge`` writes a full library and a beside library whose cells carry exactly the kit's timing groups, the larger over the states that a kit group covers (``liberty.beside_cell``, ``liberty.beside_text``, ``flow.merge``). ``make merge`` (``--all-committed``) writes both from lib/tt and runs no ngspice. ``kisetta beside`` checks every cell of the beside library on sta/beside.v in both orders and sets no warning aside.
+     - tests/test_beside_library.py (a kit group split by two conditions with unequal values in both orders, a withheld condition, a kit group and a kit table that the cell lacks, a garbled kit library with nothing written, ``make merge`` in a fresh clone with an ngspice that records being run), tests/test_beside.py (the check in both orders on the beside library of the committed files, warning 1111 when a group is taken out, the report parser). ``kisetta beside`` after ``make merge`` at commit 7b9c4b5: every figure of the three cells from Kisetta's tables with the kit's library read first and from the kit's with it read second, no warning in either order (README).
+   * - DR-33
+     - The beside SCE group would carry the value of !D&SCD alone for both states of the kit's when-less group while SCE when D&!SCD was withheld.
+     - medium
+     - A kit group is carried only when the written groups' ``when`` holds in every state that it covers, the states where its pin changes next_state. sdfxtp_1 was left out of the beside library until issue 22 wrote SCE when D&!SCD again; it is now carried with the larger of the two SCE conditions at each point.
+     - tests/test_beside_library.py (withheld and partly covered conditions leave the cell out; the test of the committed libraries reads which SCE conditions lib/tt holds).
+   * - DR-34
+     - default_max_transition limits no input pin in OpenSTA 3.1, and a pin's limit comes from the library read last, so the beside order removed the kit's input limit.
+     - medium
+     - Every input pin written by ``kisetta lib`` and by the beside writer carries the max_transition of the kit's pin (``liberty.input_limits``). The committed libraries were written again from their results by ``kisetta lib`` at commit 7b9c4b5, which added only those lines and the first line.
+     - tests/test_beside.py with sta/max_transition.tcl (the kit's library, then the beside library, then a made-up library with default_max_transition only: a 2.0 ns transition violates the 1.5 ns limit at CLK and D of dfxtp_1 once the clock is propagated, the pins of an ideal clock are not checked, the made-up cell's output is limited and its input is not, and with the input limits taken out of the beside library no violation is reported), tests/test_beside_library.py (``test_committed_inputs_carry_the_kit_s_max_transition``).

@@ -472,8 +472,6 @@ def test_committed_cells_without_when_differ_only_by_input_limits(committed_besi
                             for name in sorted(inputs)])
 
 
-@pytest.mark.xfail(strict=True, reason="lib/tt at commit c1e14b5 was written before inputs "
-                                       "carried max_transition; kisetta lib rewrites them")
 @pytest.mark.parametrize("path", committed_paths(), ids=lambda path: path.stem)
 def test_committed_inputs_carry_the_kit_s_max_transition(path):
     results = read_library(path)

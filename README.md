@@ -13,9 +13,9 @@ On a fresh machine, from the repository root:
 | all set-up, then the main job on the default sample (dfxtp_1 at tt) | `make` |
 | the tests: unit tests, the project's own checks and `signoff run` | `make test` |
 
-`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 and sdfxtp_1 libraries into build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib, and writes the results under build/results/tt. Every search of that build starts from the committed seed table of dfxtp_1 (see Seed tables below). `make test` also reruns dfrtp_4 and sdfxtp_1 at one grid pair of each constrained arc against their committed libraries, seeded from their own tables, and times the paths of dfxtp_1 and into the scan pin of sdfxtp_1. `make lib` builds every cell afresh from unseeded searches and refreshes the committed libraries and seed tables in lib/, `make report` writes reports/dfxtp_1_tt.md, reports/dfrtp_4_tt.md and reports/sdfxtp_1_tt.md, and `.ci/run` is what CI runs.
+`make` installs the Python packages (numpy, scipy, matplotlib, liberty-parser, pytest) and checks that the tools below are on PATH. It then writes build/lib/tt/sky130_fd_sc_hd__dfxtp_1.lib, merges it with the committed dfrtp_4 and sdfxtp_1 libraries into the full library build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib and the beside library build/lib/tt/kisetta_sky130_fd_sc_hd__tt_beside.lib, and writes the results under build/results/tt. Every search of that build starts from the committed seed table of dfxtp_1 (see Seed tables below). `make test` also reruns dfrtp_4 and sdfxtp_1 at one grid pair of each constrained arc against their committed libraries, seeded from their own tables, and times the paths of dfxtp_1 and into the scan pin of sdfxtp_1. `make merge` writes both merged libraries of tt from the committed files in lib/tt and runs no ngspice, `make lib` builds every cell afresh from unseeded searches and refreshes the committed libraries and seed tables in lib/, `make report` writes reports/dfxtp_1_tt.md, reports/dfrtp_4_tt.md and reports/sdfxtp_1_tt.md, and `.ci/run` is what CI runs.
 
-The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, seeds, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, transients, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees. `all`, `knees` and `offgrid` read the cell's committed seed table unless given `--unseeded` (or `--seeds FILE` for another table of one cell), and `all --unseeded` writes a fresh table to build/lib/CORNER/CELL.seeds at its end.
+The stages can also be run one at a time with `python3 -m kisetta STAGE` (extract, delays, constraints, pulse, compare, lib, seeds, merge, check-lib, pulse-check, beside, offgrid, path, knees, convergence, report, transients, all, bench); `--cell` names a cell (dfxtp_1 unless given), `--workers N` or KISETTA_WORKERS sets the number of ngspice processes, one thread each, `merge` and `all` take `--committed CELL` to merge a cell's committed library as it is, `merge --all-committed` merges every committed library of the corner and no built one, and `knees --all-arcs` reruns recovery, removal and the pulse widths besides the knees. `all`, `knees` and `offgrid` read the cell's committed seed table unless given `--unseeded` (or `--seeds FILE` for another table of one cell), and `all --unseeded` writes a fresh table to build/lib/CORNER/CELL.seeds at its end.
 
 ## Cells
 
@@ -46,31 +46,73 @@ sdfxtp_1's setup and hold groups carry `when` and `sdf_cond` on every constraine
 
 ## Reading Kisetta's library beside the kit's
 
-Kisetta's library holds only the sequential cells that it characterises, so a design is timed with the kit's library for every other cell. The kit's library must be read first and Kisetta's merged library second, because OpenSTA times a cell that both define from the library read last:
+Each corner has two merged libraries, written together by `kisetta merge` from the cell libraries.
+
+| Library | Groups | Use |
+|---|---|---|
+| build/lib/CORNER/kisetta_sky130_fd_sc_hd__CORNER.lib (full) | every group as written, with its `when` and `sdf_cond` | read on its own, for example with case analysis on the scan cell (doc/when_groups.rst), and judged by `signoff run` |
+| build/lib/CORNER/kisetta_sky130_fd_sc_hd__CORNER_beside.lib (beside) | the kit's timing groups of each cell | read after the kit's library to time a design |
+
+`make merge` writes both libraries of tt from the committed files in lib/tt and runs no ngspice. `make` writes them from the freshly built dfxtp_1 and the committed dfrtp_4 and sdfxtp_1. Both libraries are named kisetta_sky130_fd_sc_hd__CORNER inside the file.
+
+Kisetta's libraries hold only the sequential cells that it characterises, so a design is timed with the kit's library for every other cell. The kit's library must be read first and the beside library second, because OpenSTA times a cell that both define from the library read last:
 
 ```
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_liberty build/lib/tt/kisetta_sky130_fd_sc_hd__tt.lib
+read_liberty build/lib/tt/kisetta_sky130_fd_sc_hd__tt_beside.lib
 read_verilog design.v
 link_design top
 ```
 
-The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. Where one definition of a cell has a timing group that the other lacks, OpenSTA prints warning 1111 ("timing group ... not found") as the second library is read. OpenSTA 3.1.0 prints it in both orders.
+The instance still links to the cell of the library read first (its liberty_cell property names that library), but its timing arcs come from the cell read last. OpenSTA 3.1 pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree. A group of either cell without its pair draws warning 1111 ("timing group ... not found") in both orders, and OpenSTA then keeps the earlier library's group. The full library must therefore not be read beside the kit's: read after the kit's library, the full library draws warning 1111 about sdfxtp_1, whose groups carry `when`, and the beside library draws none.
 
-OpenSTA pairs a timing group of the cell read last with the earlier cell's only where the pin, related pin, timing type, `when`, `sdf_cond` and the set of rise and fall tables agree; a group of either cell without its pair draws warning 1111 in both orders, and OpenSTA then keeps the earlier library's group. Each Kisetta cell therefore carries the timing groups that the kit's has, with no `when` where the kit's has none: for dfxtp_1 CLK to Q, setup and hold on D and min_pulse_width on CLK, and for dfrtp_4 also RESET_B to Q clear, recovery_rising and removal_rising on RESET_B and min_pulse_width on RESET_B. The reading order is checked for tt only, the one corner built. sdfxtp_1's groups carry `when`, which the kit's lack, so read after the kit's library they drew warning 1111 24 times (which groups were then in use was not checked); `kisetta beside` does not run on it, and the case stands on signoff/pending (kisetta:beside:when_pairing).
+Each cell of the beside library carries exactly the kit's timing groups, read from the kit's Liberty of the corner. A written group with the kit's `when` and `sdf_cond` is carried as it is. A group or table that the kit's cell lacks is not carried, and `kisetta merge` lists it. Where the full library splits a kit group by `when`, the beside group holds, point by point, the larger value of the written groups over the states that the kit's group covers. A kit group without `when` on a pin covers every state in which that pin changes next_state:
 
-`kisetta beside` checks this use on the merged library, for each cell. Yosys maps a 4-register design of the cell to the kit's cells in a temporary folder: sta/regs.v for dfxtp_1, and for dfrtp_4 sta/regs_clear.v, whose flip-flops are taken from Kisetta's library because the kit offers several drive strengths. sta/beside_kit.tcl reads both libraries in each order and reports the setup and hold checks, rise and fall, at the D pin of the first stage, whose D is the input port. The clock transition is 0.5 ns and the D transition 1.5 ns, a grid point of both libraries that lies off the diagonal, so a table read with swapped indices would match neither library. The D and clock slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when all four figures come from Kisetta's tables with the kit's library read first, all four come from the kit's tables with Kisetta's read first, and neither order prints a warning. Warnings 1111 that name only another cell whose groups carry `when` (sdfxtp_1) are set aside, counted in the report and left to that cell's pending row; any other warning fails the check. `kisetta all` runs it after check-lib.
+| Pin of sdfxtp_1 | States that the kit's group covers | Written groups merged |
+|---|---|---|
+| D | !SCE | D when !SCE |
+| SCD | SCE | SCD when SCE |
+| SCE | D&!SCD and !D&SCD | SCE when D&!SCD and SCE when !D&SCD |
 
-The figures below (ns) come from `python3 -m kisetta beside` in `make lib report` at commit e53d971, on the libraries that lib/ holds.
+A kit group is carried only when the written groups' `when` holds in every state that it covers. A cell that lacks one of the kit's groups, or one of the states of a group, is left out of the beside library, `kisetta merge` prints the reason, and the cell stands on signoff/pending by name. Delay groups, and groups on a pin that next_state does not name (CLK, RESET_B), are carried only where a written group matches the kit's exactly. All three built cells are written to the beside library.
 
-| Cell | Order read | setup rise | setup fall | hold rise | hold fall | tables used | warning lines |
-|---|---|---|---|---|---|---|---|
-| dfxtp_1 | kit, then Kisetta | 0.873912 | 1.089404 | 0.435914 | 0.294197 | Kisetta's | 0 |
-| dfxtp_1 | Kisetta, then kit | 0.147671 | 0.498012 | -0.114374 | -0.414667 | kit's | 0 |
-| dfrtp_4 | kit, then Kisetta | 0.874711 | 1.099204 | 0.428784 | 0.301796 | Kisetta's | 0 |
-| dfrtp_4 | Kisetta, then kit | 0.153774 | 0.502895 | -0.113153 | -0.384149 | kit's | 0 |
+Every input pin carries max_transition at the value of the kit's pin (1.5 ns), written by `kisetta lib` and by the beside writer. OpenSTA 3.1 applies default_max_transition to outputs only and takes an input pin's limit from the library read last, so a library without these would remove the kit's own input limits in the beside order. Note that OpenSTA checks no slew at the pins of an ideal clock: with a 2.0 ns transition on the clock port, the violation at CLK is reported only once the clock is propagated (`set_propagated_clock`). sta/max_transition.tcl shows both, and that default_max_transition limits the output and not the input of a made-up cell.
 
-The library of commit d013b0b, which had no min_pulse_width group, drew warning 1111 twice in each order ("timing group width not found"), and OpenSTA then kept the pulse width check of the library read first.
+`kisetta beside` checks the beside library. sta/beside.v holds one instance of each characterised cell, with every input on a port of its own and a kit inverter on an output. sta/beside_cells.tcl reads both libraries in each order, sets the CLK transition to 0.5 ns and every other input to 1.5 ns, and reports every setup, hold, recovery and removal check of each cell of the beside library at its pin. It then makes the port of each pulsed pin the only clock in turn and reports its pulse widths, at 0.5 ns for CLK and 1.5 ns for RESET_B. 0.5 and 1.5 ns are grid points of both libraries off the diagonal, so a table read with swapped indices would match neither library. The slews in the report must equal those set. Each figure must match the table of one library within 0.5 ps and not the other's. The check passes when every figure comes from Kisetta's tables with the kit's library read first, every figure comes from the kit's tables with Kisetta's read first, and neither order prints a warning of any kind. `kisetta all` runs it after check-lib, which also has OpenSTA read and Yosys map the beside library. The reading order is checked for tt only, the one corner built.
+
+The figures below (ns) come from `python3 -m kisetta beside` after `make merge` at commit 7b9c4b5, on the libraries that lib/tt holds after issue 22 with the input limits written. Neither order printed a warning.
+
+| Cell | Figure | kit, then Kisetta | Kisetta's table | Kisetta, then kit | kit's table |
+|---|---|---|---|---|---|
+| dfrtp_4 | CLK pulse high | 0.513889 | 0.513889 | 0.833333 | 0.833333 |
+| dfrtp_4 | CLK pulse low | 0.581622 | 0.581622 | 0.833333 | 0.833333 |
+| dfrtp_4 | D setup rise | 0.874711 | 0.874711 | 0.153774 | 0.153774 |
+| dfrtp_4 | D setup fall | 1.099204 | 1.099204 | 0.502895 | 0.502895 |
+| dfrtp_4 | D hold rise | 0.428784 | 0.428784 | -0.113153 | -0.113153 |
+| dfrtp_4 | D hold fall | 0.301796 | 0.301796 | -0.384149 | -0.384149 |
+| dfrtp_4 | RESET_B recovery rise | 0.158994 | 0.158994 | 0.163540 | 0.163540 |
+| dfrtp_4 | RESET_B removal rise | 0.823274 | 0.823274 | 0.829230 | 0.829230 |
+| dfrtp_4 | RESET_B pulse low | 1.856570 | 1.856570 | 2.500000 | 2.500000 |
+| dfxtp_1 | CLK pulse high | 0.521871 | 0.521871 | 0.833333 | 0.833333 |
+| dfxtp_1 | CLK pulse low | 0.578350 | 0.578350 | 0.833333 | 0.833333 |
+| dfxtp_1 | D setup rise | 0.873912 | 0.873912 | 0.147671 | 0.147671 |
+| dfxtp_1 | D setup fall | 1.089404 | 1.089404 | 0.498012 | 0.498012 |
+| dfxtp_1 | D hold rise | 0.435914 | 0.435914 | -0.114374 | -0.114374 |
+| dfxtp_1 | D hold fall | 0.294197 | 0.294197 | -0.414667 | -0.414667 |
+| sdfxtp_1 | CLK pulse high | 0.521154 | 0.521154 | 0.833333 | 0.833333 |
+| sdfxtp_1 | CLK pulse low | 0.580279 | 0.580279 | 0.833333 | 0.833333 |
+| sdfxtp_1 | D setup rise | 0.995735 | 0.995735 | 0.234341 | 0.234341 |
+| sdfxtp_1 | D setup fall | 1.186513 | 1.186513 | 0.605434 | 0.605434 |
+| sdfxtp_1 | D hold rise | 0.327951 | 0.327951 | -0.204706 | -0.204706 |
+| sdfxtp_1 | D hold fall | 0.223640 | 0.223640 | -0.520868 | -0.520868 |
+| sdfxtp_1 | SCD setup rise | 1.038531 | 1.038531 | 0.317348 | 0.317348 |
+| sdfxtp_1 | SCD setup fall | 1.228446 | 1.228446 | 0.602993 | 0.602993 |
+| sdfxtp_1 | SCD hold rise | 0.302190 | 0.302190 | -0.280389 | -0.280389 |
+| sdfxtp_1 | SCD hold fall | 0.206379 | 0.206379 | -0.511102 | -0.511102 |
+| sdfxtp_1 | SCE setup rise | 0.999160 | 0.999160 | 0.274624 | 0.274624 |
+| sdfxtp_1 | SCE setup fall | 1.163811 | 1.163811 | 0.578579 | 0.578579 |
+| sdfxtp_1 | SCE hold rise | 0.355298 | 0.355298 | -0.243768 | -0.243768 |
+| sdfxtp_1 | SCE hold fall | 0.237073 | 0.237073 | -0.498895 | -0.498895 |
 
 ## Method
 
@@ -139,7 +181,7 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 | worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.83 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
 | worst off-grid pulse width against OpenSTA's reading of the library, 10 CLK slews | 1.55 ps (high pulse at CLK 1.25 ns) | 3 ps |
 | written pulse widths at CLK 0.01 ns, high and low (kit 168.7 and 208.2 ps) | 162.02 and 235.21 ps; both pass in the direct runs and fail 1 ps short | |
-| reading order beside the kit's library | Kisetta's setup and hold in use with the kit's library read first, the kit's with it read second, no warning in either order | |
+| reading order beside the kit's library | Kisetta's setup, hold, recovery, removal and pulse widths in use with the kit's library read first, the kit's with it read second, no warning in either order (beside library) | |
 | worst timed-path error, OpenSTA against ngspice | 3.2% (rise transition at the capture D pin) | 10% |
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.8%, hold fall 5.7% | reported against 25% |
 | transients of the 8 by 8 constraint grid, both pulses | 6,994 in 16 decks (9,352 with the plain bisection of commit 029211b) | |
