@@ -297,6 +297,16 @@ def committed_beside(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def two_cell_beside(tmp_path_factory):
+    # the cells of the report cases, whose beside library at commit c1e14b5 held these two
+    paths = [COMMITTED / f"{cell}.lib" for cell in (CLEAR, PLAIN)]
+    text, summary = beside_text(paths, kit.liberty_path("tt"), "pytest")
+    path = tmp_path_factory.mktemp("beside_two") / "kisetta_sky130_fd_sc_hd__tt_beside.lib"
+    path.write_text(text)
+    return path, summary
+
+
+@pytest.fixture(scope="module")
 def committed_check(committed_beside):
     path, _ = committed_beside
     return beside_check(path)
@@ -429,8 +439,8 @@ def test_wrong_kit_fails(committed_beside):
     (REPORTS["kit_first"] + "Error: something\n", 0, "errors"),
     (REPORTS["kit_first"].replace("kisetta beside done\n", ""), 0, "incomplete"),
 ])
-def test_broken_runs_fail(tmp_path, monkeypatch, committed_beside, output, code, match):
-    path, _ = committed_beside
+def test_broken_runs_fail(tmp_path, monkeypatch, two_cell_beside, output, code, match):
+    path, _ = two_cell_beside
     monkeypatch.setattr(stacheck, "_sta_output", lambda script, variables: (output, code))
     out = tmp_path / "beside.json"
     out.write_text("{}\n")
