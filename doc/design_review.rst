@@ -360,7 +360,7 @@ The pulse width definition, its Liberty group and the use beside the kit's libra
      - OpenSTA pairs timing groups by pin, related pin, timing type, ``when``, ``sdf_cond`` and the set of tables, and warns in both orders otherwise. A dfxtp_1 setup group given a ``when`` drew four warnings 1111 in each order and left the kit's setup (0.083787 ns at CLK 0.5, D 0.5 ns) in use with the kit read first. The kit's sdfxtp_1, edfxtp_1 and dfrtp_4 groups have no ``when``.
      - high
      - The pairing rule is in the plan (Use beside the kit's library, DR-22). dfxtp_1 has no ``when``, and its groups pair with the kit's. For the cells whose plan writes a ``when`` the kit lacks, the cell's issue decides.
-     - tests/test_beside.py and ``kisetta beside`` on dfxtp_1; pending row kisetta:beside:when_pairing for the other cells.
+     - tests/test_beside.py and ``kisetta beside`` on dfxtp_1; since issue 23 on every cell of the beside library (DR-30).
    * - P-2
      - The definition covered flip-flop CLK pulses only: dfrtp_4's RESET_B low pulse, dlxtp_1's GATE high pulse and dlclkp_1's CLK low pulse had no judged edge, delay or data.
      - high
@@ -574,8 +574,8 @@ The added recovery, removal and RESET_B pulse slews were given with the plan to 
    * - C-5
      - Past 1.5 ns OpenSTA extrapolates: at CLK 2.0 ns, RESET_B 0.5 ns the recovery read from the library was 10.35 ps optimistic.
      - low
-     - Not built: no default_max_transition is written.
-     - signoff/pending kisetta:liberty:default_max_transition.
+     - Built in issue 23: every input pin carries the kit's max_transition of 1.5 ns, so OpenSTA reports a violation where a slew passes the table's end instead of reading an extrapolated value unflagged (DR-34).
+     - DR-34 under The beside library and input slew limits.
    * - C-6
      - The stated cause of the RESET_B pulse bend was misplaced: the pulse equals its full ramp near 0.41 ns, where the slope is smooth, and the step from 0.94 to 1.09 lies near 0.565 ns.
      - low
