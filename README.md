@@ -282,7 +282,7 @@ The parts are those of the CI plan. The transients of the built parts were count
 
 `.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. A second clean-clone run, of commit d962157 (documents only after 3df7b84), passed in 27 min 18 s with the same figures and counts and the faults caught in 162 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
 
-After issue 22 (the reset histories and side states of dfrtp_4, the fourth written arc of sdfxtp_1, the relaxed-skew retry and about 300 more tests, among them one ngspice run of every release history), `.ci/run` in a fresh clone of commit cea143f on 2 cores passed in 32 min 9 s: 1,776 tests in 6 min 4 s, the seeded rebuild of dfxtp_1 with the same 3 misses and 18 transients per grid knee, worst off-grid errors 2.85 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their rebuilt libraries, SIGNOFF PASS with the four faults caught in 175 s, 5,096 transients in all. Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, and to the 32 min 9 s of commit cea143f about 50 minutes, at the plan's 50 minutes on 2 cores with no margin for the spread between runs. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
+After issue 22 (the reset histories and side states of dfrtp_4, the fourth written arc of sdfxtp_1, the relaxed-skew retry and about 300 more tests, among them one ngspice run of every release history), `.ci/run` in a fresh clone of commit cea143f on 2 cores passed in 32 min 9 s: 1,776 tests in 6 min 4 s, the seeded rebuild of dfxtp_1 with the same 3 misses and 18 transients per grid knee, worst off-grid errors 2.85 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their rebuilt libraries, SIGNOFF PASS with the four faults caught in 175 s, 5,096 transients in all. After issue 23 (the beside library and its checks) a clean-clone run of commit 133d924 passed in 29 min 20 s with 1,840 tests in 6 min 58 s, the same transients, and the faults caught in 168 s. Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, and to the 32 min 9 s of commit cea143f about 50 minutes, at the plan's 50 minutes on 2 cores with no margin for the spread between runs. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
 
 ## Layout
 
