@@ -445,8 +445,9 @@ def _other_arcs_against_library(target, args, results):
         failures += release_against_library(release_points, results,
                                             facts.arc("recovery").reference)
         for point in release_points:
-            print(f"{point['kind']} at CLK {point['clk_slew']} ns, RESET_B "
-                  f"{point['reset_slew']} ns: {point['value'] * 1e12:.2f} ps")
+            print(f"{point['kind']} after the {point['history']} reset at CLK "
+                  f"{point['clk_slew']} ns, RESET_B {point['reset_slew']} ns: "
+                  f"{point['value'] * 1e12:.2f} ps")
     if "RESET_B" in facts.pulses:
         slews = sorted({reset for _, reset in args.pair})
         out = reset_pulse_widths(target, index=slews, workers=args.workers or 1,
