@@ -112,6 +112,9 @@ class Cell:
     # pulse arcs that are searched and compared with the kit but left out of the written
     # library, because their off-grid error misses the bound (signoff/pending names each)
     withheld: tuple = ()
+    # (CLK, D) slew pairs that the off-grid check runs beside the midpoint pairs, each a
+    # pair where a direct knee once missed the written value by more than the bound
+    offgrid_pairs: tuple = ()
 
     @property
     def added_data(self):
@@ -171,6 +174,7 @@ DFXTP_1 = Cell(
                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),),
     pulses={"CLK": ("high", "low")},
     capacitance_pins=("CLK", "D"),
+    offgrid_pairs=((1.25, 0.175), (0.175, 0.03)),
 )
 
 DFRTP_4 = Cell(

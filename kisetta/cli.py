@@ -233,8 +233,7 @@ def _offgrid(cell, args):
 
     # knees of both pulses of every pulse arc at each side state, the larger state
     # against the arc's own groups read through OpenSTA with the held pins at their levels
-    pairs = off_grid_pairs(common.clock_index(cell), common.data_index(cell),
-                           base=common.CONSTRAINT_INDEX, clock_base=common.CONSTRAINT_INDEX)
+    pairs = common.offgrid_pairs(cell)
     written_arcs = facts.written_arcs()
     for name in facts.withheld:
         print(f"{name} is left out of the library, so it is not read back here "

@@ -48,6 +48,15 @@ def clock_index(cell):
     return sorted(set(CONSTRAINT_INDEX) | set(check_cell(cell).added_clock))
 
 
+def offgrid_pairs(cell):
+    """the (CLK, D) slew pairs of the cell's off-grid knee check: the midpoint pairs of its
+    grid and the pairs that the cell keeps"""
+    facts = check_cell(cell)
+    pairs = checks.off_grid_pairs(clock_index(cell), data_index(cell), base=CONSTRAINT_INDEX,
+                                  clock_base=CONSTRAINT_INDEX)
+    return sorted(set(pairs) | set(facts.offgrid_pairs))
+
+
 def extracted_dir():
     return BUILD / "extracted"
 
