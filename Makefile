@@ -22,12 +22,14 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # the default sample: dfxtp_1 at tt, from the kit to a checked library, every search
-# seeded from the committed seed table
+# seeded from the committed seed table; its off-grid knees are checked at the diagonal
+# midpoint pairs and the kept pairs, and make library checks every off-grid pair
 sample:
-	$(KISETTA) all $(SAMPLE_FLAGS) --corner $(CORNER)
+	$(KISETTA) all $(SAMPLE_FLAGS) --corner $(CORNER) --diagonal
 
 # every cell at tt from unseeded searches, from the kit to checked libraries with the
-# off-grid check of each, and the seed table of each from its own grid
+# off-grid check of each at every off-grid pair, and the seed table of each from its own
+# grid
 library:
 	$(KISETTA) all --unseeded $(CELL_FLAGS) --corner $(CORNER)
 

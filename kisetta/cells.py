@@ -113,7 +113,8 @@ class Cell:
     # library, because their off-grid error misses the bound (signoff/pending names each)
     withheld: tuple = ()
     # (CLK, D) slew pairs that the off-grid check runs beside the midpoint pairs, each a
-    # pair where a direct knee once missed the written value by more than the bound
+    # pair where a direct knee once missed the written value by more than the bound; a
+    # pair where slews were added since lies on the grid and is checked there
     offgrid_pairs: tuple = ()
 
     @property
@@ -174,6 +175,11 @@ DFXTP_1 = Cell(
                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),),
     pulses={"CLK": ("high", "low")},
     capacitance_pins=("CLK", "D"),
+    # on the constraint index the knee bends between CLK 1.0 and 1.5 ns and between D 0.1
+    # and 0.25 ns, where the off-grid check missed by up to 5.58 ps at CLK 1.25 ns, D
+    # 0.175 ns, and between CLK 0.1 and 0.25 ns, where it missed by up to 3.22 ps at CLK
+    # 0.175 ns, D 0.03 ns
+    added=(AddedSlews(data=(0.175,), clock=(0.175, 1.25)),),
     offgrid_pairs=((1.25, 0.175), (0.175, 0.03)),
 )
 

@@ -233,7 +233,12 @@ def _offgrid(cell, args):
 
     # knees of both pulses of every pulse arc at each side state, the larger state
     # against the arc's own groups read through OpenSTA with the held pins at their levels
-    pairs = common.offgrid_pairs(cell)
+    every = not getattr(args, "diagonal", False)
+    pairs = common.offgrid_pairs(cell, every=every)
+    summary["pairs"] = "every" if every else "diagonal"
+    print(f"{cell}: knees at {len(pairs)} off-grid pairs, "
+          + ("with every midpoint of the other axis beside each added slew" if every
+             else "the diagonal midpoints and the kept pairs only"))
     written_arcs = facts.written_arcs()
     for name in facts.withheld:
         print(f"{name} is left out of the library, so it is not read back here "
@@ -768,8 +773,15 @@ def parser():
                                              "read after the kit's library and before it")
     sub.add_argument("--corner", default="tt")
     sub.set_defaults(function=command_beside)
+    def diagonal(sub):
+        sub.add_argument("--diagonal", action="store_true",
+                         help="check the knees at the midpoint pairs on the diagonal and the "
+                              "anti-diagonal and at the pairs that the cell keeps, without the "
+                              "rows that meet every midpoint beside an added slew")
+
     sub = add("offgrid", command_offgrid, "direct bisection at off-grid slew pairs")
     seeded(sub)
+    diagonal(sub)
     add("seeds", command_seeds, "write the seed table of each cell from its unseeded build")
     sub = add("knees", command_knees, "rerun both knees at one slew pair against a library")
     sub.add_argument("--pair", type=_pair, action="append", required=True)
@@ -789,6 +801,7 @@ def parser():
     sub.add_argument("--view", choices=flow.VIEWS)
     sub = add("all", command_all, "the default sample, from the kit to a checked library")
     seeded(sub)
+    diagonal(sub)
     sub.add_argument("--committed", action="append",
                      help="a cell whose committed library in lib/ is merged as it is")
 

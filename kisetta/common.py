@@ -48,12 +48,15 @@ def clock_index(cell):
     return sorted(set(CONSTRAINT_INDEX) | set(check_cell(cell).added_clock))
 
 
-def offgrid_pairs(cell):
+def offgrid_pairs(cell, every=True):
     """the (CLK, D) slew pairs of the cell's off-grid knee check: the midpoint pairs of its
-    grid and the pairs that the cell keeps"""
+    grid on the diagonal and the anti-diagonal, with every midpoint of the other axis at
+    each interval next to an added slew unless every is false, and the pairs that the
+    cell keeps"""
     facts = check_cell(cell)
-    pairs = checks.off_grid_pairs(clock_index(cell), data_index(cell), base=CONSTRAINT_INDEX,
-                                  clock_base=CONSTRAINT_INDEX)
+    base = CONSTRAINT_INDEX if every else None
+    pairs = checks.off_grid_pairs(clock_index(cell), data_index(cell), base=base,
+                                  clock_base=base)
     return sorted(set(pairs) | set(facts.offgrid_pairs))
 
 

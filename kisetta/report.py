@@ -159,9 +159,24 @@ def _offgrid(offgrid, lines):
         lines.append("No off-grid result was found; run `kisetta offgrid`.")
         lines.append("")
         return
-    lines.append("Knees were bisected directly at slew pairs that the grid never saw and "
-                 "compared with the values OpenSTA reads from the written library at the same "
-                 "slews. The bound is 3 ps.")
+    lines.append("Knees were bisected directly at slew pairs off the grid and compared with "
+                 "the values OpenSTA reads from the written library at the same slews. The "
+                 "bound is 3 ps.")
+    lines.append("")
+    pairs = sorted({(row["clk_slew"], row["data_slew"]) for row in offgrid["rows"]})
+    if offgrid.get("pairs") == "diagonal":
+        lines.append(f"The {len(pairs)} pairs are the interval midpoints of both axes on the "
+                     "diagonal and the anti-diagonal and the pairs that the cell keeps, which "
+                     "may lie on the grid where slews were added after they missed; the rows "
+                     "that meet every midpoint beside an added slew were left out.")
+    elif offgrid.get("pairs") == "every":
+        lines.append(f"The {len(pairs)} pairs are the interval midpoints of both axes on the "
+                     "diagonal and the anti-diagonal, every midpoint of the other axis at each "
+                     "interval next to an added slew, and the pairs that the cell keeps, which "
+                     "may lie on the grid where slews were added after they missed.")
+    else:
+        raise common.FlowError("the off-grid result does not say which pairs it checked; run "
+                               "`kisetta offgrid` again")
     lines.append("")
     if any(row.get("when") for row in offgrid["rows"]):
         lines.append("Each arc was read from a copy of the library in which its pin keeps only "

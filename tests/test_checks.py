@@ -735,3 +735,39 @@ def test_axes_against_cell():
                                  lambda pin: index if pin == "CLK" else [0.01, 1.5])
     assert failures == ["min_pulse_width on RESET_B has the index [0.01, 0.5, 1.5], not the "
                         "cell's"]
+
+
+# the off-grid pairs of dfxtp_1, whose grid gained slews where its knee bends
+
+def test_dfxtp_1_keeps_its_missed_pairs_in_both_sets():
+    from kisetta import common
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    every, diagonal = common.offgrid_pairs(cell), common.offgrid_pairs(cell, every=False)
+    assert {(1.25, 0.175), (0.175, 0.03)} <= set(diagonal) <= set(every)
+    assert len(diagonal) == 20 and len(every) == 51
+
+
+def test_dfxtp_1_intervals_next_to_its_bends_meet_every_midpoint():
+    from kisetta import common
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    clk, data = common.clock_index(cell), common.data_index(cell)
+    assert {0.175, 1.25} <= set(clk) and 0.175 in data
+    every, diagonal = set(common.offgrid_pairs(cell)), set(common.offgrid_pairs(cell, False))
+    for middle in (0.1375, 0.2125, 1.125, 1.375):
+        assert {d for c, d in every if c == middle} >= set(midpoints(data))
+        assert {d for c, d in diagonal if c == middle} < set(midpoints(data))
+    for middle in (0.1375, 0.2125):
+        assert {c for c, d in every if d == middle} >= set(midpoints(clk))
+    # the wide set adds pairs beside the added slews only
+    assert all(c in (0.1375, 0.2125, 1.125, 1.375) or d in (0.1375, 0.2125)
+               for c, d in every - diagonal)
+
+
+def test_the_other_cells_keep_no_pairs():
+    from kisetta import common
+    for cell in ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_1"):
+        facts = common.check_cell(cell)
+        assert facts.offgrid_pairs == ()
+        assert common.offgrid_pairs(cell) == off_grid_pairs(
+            common.clock_index(cell), common.data_index(cell), base=CONSTRAINT_INDEX,
+            clock_base=CONSTRAINT_INDEX)

@@ -62,7 +62,7 @@ def test_pulse_check_section():
 
 
 def offgrid(with_pulses=True):
-    data = {"rows": [], "passed": True,
+    data = {"rows": [], "passed": True, "pairs": "every",
             "worst": {"error": 1e-12, "figure": "setup_rise", "clk_slew": 0.03,
                       "data_slew": 0.03}}
     if with_pulses:
@@ -81,6 +81,24 @@ def test_offgrid_pulse_rows():
     lines = []
     _offgrid(offgrid(False), lines)
     assert "holds no pulse widths" in "\n".join(lines)
+
+
+def test_offgrid_names_its_pairs():
+    data = offgrid()
+    data["rows"] = [{"clk_slew": clk, "data_slew": d, "pulse": "rise", "figure": "setup_rise",
+                     "direct": 1e-10, "library": 1e-10, "error": 0.0}
+                    for clk, d in ((0.03, 0.03), (0.03, 0.03), (1.25, 0.175))]
+    for pairs, said in (("every", "every midpoint of the other axis at each interval"),
+                        ("diagonal", "the rows that meet every midpoint beside an added slew "
+                                     "were left out")):
+        lines = []
+        _offgrid({**data, "pairs": pairs}, lines)
+        text = " ".join(lines)
+        assert "The 2 pairs are the interval midpoints" in text
+        assert said in text
+    data.pop("pairs")
+    with pytest.raises(FlowError, match="which pairs"):
+        _offgrid(data, [])
 
 
 # recovery and removal after the reset histories

@@ -295,6 +295,21 @@ def test_without_its_last_round_the_grid_renders_the_earlier_decks(scan_targets,
     assert flow.stage_keys(flow.build_stages(*scan_targets)) == first_round_keys()
 
 
+def test_dfxtp_1_decks_before_its_added_slews_keep_their_keys(targets):
+    lines = (ROOT / "tests" / "cases" / "decks" / "dfxtp_1_first_grid.decks").read_text()
+    earlier = dict(line.split(" ", 2)[1:] for line in lines.splitlines()
+                   if line.startswith("deck "))
+    assert len(earlier) == 26
+    keys = flow.stage_keys(flow.build_stages(*targets))
+    assert set(earlier) <= set(keys)
+    # a row of each new CLK slew over the first D slews, then the new D slew at the first
+    # CLK slews and the new CLK slews at the new D slew, for each D edge
+    new = sorted(label for key, label in keys.items() if key not in earlier)
+    assert new == sorted(f"grid extracted: D {edge} {part}" for edge in ("fall", "rise")
+                         for part in ("CLK 0.175 ns", "CLK 1.25 ns", "scattered pairs",
+                                      "scattered pairs"))
+
+
 # writing a table from results
 
 def made_up_results(folder, targets):
