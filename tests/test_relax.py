@@ -452,8 +452,8 @@ def test_a_seed_table_is_written_from_a_build_with_retried_points(targets, retri
         data = common.read_json(retried / view / f"{FLOW_CELL}.{tag}.json")
         assert len([p for p in data["points"] if p.get("relax")]) == count, tag
     table = flow.seed_table(*targets)
-    assert len(table.knees) == 128 + 18 and len(table.pulses) == 44
-    assert len(table.decks) == 26
+    assert len(table.knees) == 2 * 90 + 18 and len(table.pulses) == 44
+    assert len(table.decks) == 34
     assert sorted(table.decks) == sorted(flow.stage_keys(flow.build_stages(*targets)))
 
 

@@ -224,7 +224,7 @@ def test_a_changed_search_makes_the_table_stale(targets, decks_copy):
     path = decks_copy / "stimulus.inc"
     path.write_text(path.read_text().replace("let e_edge = e_tclk\n",
                                              "let e_edge = e_tclk - e_ch\n"))
-    with pytest.raises(SeedError, match=r"is stale: 22 of the 26 decks .* run make lib"):
+    with pytest.raises(SeedError, match=r"is stale: 30 of the 34 decks .* run make lib"):
         flow.load_seeding(*targets)
 
 
@@ -246,8 +246,9 @@ def test_the_pdk_root_is_not_part_of_a_key():
 def test_a_table_for_another_grid_is_refused(targets, monkeypatch):
     import dataclasses
     from kisetta import cells
-    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(
-        cell_facts(CELL), added=(cells.AddedSlews(data=(0.175,)),)))
+    facts = cell_facts(CELL)
+    added = cells.AddedSlews(data=facts.added_data + (0.375,), clock=facts.added_clock)
+    monkeypatch.setitem(cells.CELLS, CELL, dataclasses.replace(facts, added=(added,)))
     with pytest.raises(SeedError, match="has the data axis"):
         flow.load_seeding(*targets)
 
@@ -355,9 +356,10 @@ def results(made_up, tmp_path, monkeypatch):
 
 def test_a_table_is_written_from_results_of_the_current_decks(targets, results):
     table = flow.seed_table(*targets)
-    assert len(table.knees) == 128 + 18
+    # both D edges at 10 CLK by 9 D slews, and the other view's at the kit's 9 pairs
+    assert len(table.knees) == 2 * 90 + 18
     assert len(table.pulses) == 44
-    assert len(table.decks) == 26
+    assert len(table.decks) == 34
     assert table.axes == flow.seed_axes(cell_facts(CELL))
 
 
