@@ -516,6 +516,11 @@ The per-cell D slews, the reading of the RESET_B pulse for the off-grid check an
      - low
      - The check refuses a library whose setup_rising axes are not the cell's grid.
      - ``kisetta offgrid``.
+   * - AX-1
+     - dfxtp_1's knee bends between its CLK slews 1.0 and 1.5 ns: off-grid error 5.58 ps at CLK 1.25, D 0.175 ns.
+     - high
+     - Added D 0.175, CLK 0.175 and 1.25 ns; bends met at every midpoint.
+     - tests/test_checks.py; ``make library``.
 
 Signoff's removal run of dfrtp_4
 --------------------------------

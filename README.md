@@ -131,7 +131,9 @@ A search starts from the bracket that its caller gives: the unseeded bracket (pl
 
 The CLK pulse width is the narrowest CLK pulse, at its 50% points, at which the cell still works under the capture rule. The pulse is the sum of two ramps of the CLK slew, so a pulse narrower than its full ramp (slew / 0.6) is a runt that never reaches the rail, and not a pulse with moved edges. A high pulse is judged at the rising edge that starts it, and Q must hold its captured level across the falling edge to the window end. A low pulse is judged at the rising edge that ends it, with CLK high from the loading edge and D changed a relaxed skew before the falling edge that starts the pulse. D's edge has a 0.01 ns slew and comes a relaxed skew before the pulse, and it holds its new level. Each width is searched in the deck for D rise and D fall, from width 0 (the two ramps cancel) to the relaxed width, to a bracket of 0.1 ps, and the library holds the larger of the two as the min_pulse_width group on CLK: rise_constraint for the high pulse, fall_constraint for the low pulse. The pulse index is the constraint index with 0.125, 0.15 and 0.175 ns added, because the width bends where it grows as wide as its full ramp. `kisetta pulse-check` reads the written widths at CLK 0.01 ns back from the merged library and runs them again in decks of their own, with CLK driven by one source of plain corners and the saved Q waveforms judged in Python: each pulse must pass at its written width for both D edges and fail 1 ps short of it for at least one.
 
-The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other 55.
+The written setup and hold of each D pulse are the knee of its contour, bisected on the diagonal from the corner of the setup and hold asymptotes. A rising D pulse gives setup rise_constraint and hold fall_constraint, a falling pulse the reverse. The constraint tables use the kit's index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.75 and 1.0 ns added on both axes. dfxtp_1 adds D 0.175 ns and CLK 0.175 and 1.25 ns in a round of decks of its own, because its knee bends between CLK 0.1 and 0.25 ns, between CLK 1.0 and 1.5 ns and between D 0.1 and 0.25 ns, where the constraint index missed the off-grid bound by up to 5.58 ps. Full contours are traced at the kit's 9 slew pairs, and knees alone at the other grid pairs (81 of dfxtp_1).
+
+The off-grid check bisects knees directly at the midpoint of every interval of both axes, paired on the diagonal and the anti-diagonal; at each interval next to a slew that a cell adds to the constraint index, at every midpoint of the other axis; and at the pairs that a cell keeps because a direct knee once missed there (dfxtp_1: CLK 1.25 ns, D 0.175 ns, which is now on its grid, and CLK 0.175 ns, D 0.03 ns). Each figure is compared with OpenSTA's reading of the written library at the same slews. `make library`, and so `make report`, checks every pair (51 of dfxtp_1). CI's sample (`make sample`, `kisetta all --diagonal`) checks the diagonal pairs and the kept pairs only (20 of dfxtp_1), because every pair does not fit the CI plan (the CI plan below).
 
 Recovery and removal of dfrtp_4 are single searches of RESET_B's release edge, with D held high, on the grid of CLK slew by RESET_B slew. Recovery is the least time from RESET_B's 50% rising point to CLK's 50% rising point at which the flip-flop still captures D under the capture rule; removal is the least time from CLK's 50% rising point to RESET_B's at which Q stays within 10% of 0 V from the clock edge to the window end (the block rule), with the reference delay of the recovery twin of its history; after the shortest reset both borrow the still reset's recovery reference at the same pair, because the shortest reset's own reference run moves its assertion with the release and never settles. The block rule's figure is Q's largest distance from 0 V over that window. Both arcs depend on the history of the reset, so each is searched after four histories and the larger value is written. Every history starts in operation: a fast CLK pulse with D and RESET_B high stores Q high, and RESET_B then falls at its own slew, because a start in reset leaves the node between the RESET_B nfet and the master's feedback pull-down at 0 V where a falling RESET_B leaves it near -65 mV for microseconds.
 
@@ -171,21 +173,23 @@ The deck key is the SHA-256 of a deck's text without its title and comment lines
 
 ## Results of the default sample
 
-The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` (through `make lib report`) on this machine, at commit d013b0b for the rows that commit cdb5be6 left unchanged and at commit cdb5be6 for the pulse widths, the reading order and signoff; reports/dfxtp_1_tt.md holds the full tables and the deck keys.
+The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `kisetta path` and `kisetta report` (through `make lib report`) on this machine, at commit d013b0b for the rows that later commits left unchanged, at commit cdb5be6 for the reading order and signoff, and from `kisetta all --unseeded` of dfxtp_1 at commit 8ed8434 (the added slews, with the committed dfrtp_4 and sdfxtp_1 libraries merged beside it), then `kisetta convergence`, `path` and `report` at commit 3a91fe7, for the off-grid rows, the pulse widths, the timed path and the grid's transients; reports/dfxtp_1_tt.md holds the full tables and the deck keys.
 
 | Figure | Result | Bound |
 |---|---|---|
 | pooled median error of the CLK to Q delay and slew tables against the kit, extracted view | 5.6% (cell_rise 3.1%, cell_fall 3.8%, rise_transition 14.6%, fall_transition 4.5%) | 10% |
 | the same, plain view | 23.9% (28.4%, 37.9%, 13.6%, 15.0%) | 25% |
 | netlist view the library is written from | extracted | |
-| worst off-grid knee against OpenSTA's reading of the library, 13 pairs | 2.83 ps (hold fall_constraint at CLK 0.625 ns, D 0.175 ns) | 3 ps |
-| worst off-grid pulse width against OpenSTA's reading of the library, 10 CLK slews | 1.55 ps (high pulse at CLK 1.25 ns) | 3 ps |
+| worst off-grid knee against OpenSTA's reading of the library, 51 pairs | 2.66 ps (setup rise_constraint at CLK 1.125 ns, D 0.1375 ns) | 3 ps |
+| the same at the pairs that the cell keeps | 1.10 ps (setup fall_constraint at CLK 0.175 ns, D 0.03 ns), 0.03 ps at CLK 1.25 ns, D 0.175 ns | 3 ps |
+| worst off-grid pulse width against OpenSTA's reading of the library, 10 CLK slews | 1.56 ps (high pulse at CLK 1.25 ns) | 3 ps |
 | written pulse widths at CLK 0.01 ns, high and low (kit 168.7 and 208.2 ps) | 162.02 and 235.21 ps; both pass in the direct runs and fail 1 ps short | |
 | reading order beside the kit's library | Kisetta's setup, hold, recovery, removal and pulse widths in use with the kit's library read first, the kit's with it read second, no warning in either order (beside library) | |
 | worst timed-path error, OpenSTA against ngspice | 3.2% (rise transition at the capture D pin) | 10% |
 | constraint asymptotes against the kit, extracted view, per arc | setup rise 22.3%, setup fall 12.4%, hold rise 10.8%, hold fall 5.7% | reported against 25% |
-| transients of the 8 by 8 constraint grid, both pulses | 6,994 in 16 decks (9,352 with the plain bisection of commit 029211b) | |
-| transients of the pulse widths, 11 CLK slews, high and low, both D edges | 544 in 4 decks, and 627 in 4 decks at the 10 off-grid slews | |
+| transients of the 10 by 9 constraint grid, both pulses | 9,135 in 24 decks; the 64 pairs of the constraint index take 6,994 in 16 of them (9,352 with the plain bisection of commit 029211b) | |
+| transients of the off-grid knees, 51 pairs, searched from the seed table that the build wrote | 2,699 | |
+| transients of the pulse widths, 11 CLK slews, high and low, both D edges | 544 in 4 decks, and 367 in 4 decks at the 10 off-grid slews, searched from the seed table that the build wrote | |
 | `signoff run signoff/kisetta_tt.toml` at commit cdb5be6 | SIGNOFF PASS, with the four planted faults caught (fault checks 159 s); its pulse runs at CLK 0.01 ns found the cell working at 170.6 and 247.0 ps and disturbed at 113.4 and 164.6 ps (high, low) | |
 
 signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
