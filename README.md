@@ -192,7 +192,7 @@ The figures below come from `python3 -m kisetta all`, `kisetta convergence`, `ki
 | transients of the pulse widths, 11 CLK slews, high and low, both D edges | 544 in 4 decks, and 367 in 4 decks at the 10 off-grid slews, searched from the seed table that the build wrote | |
 | `signoff run signoff/kisetta_tt.toml` at commit cdb5be6 | SIGNOFF PASS, with the four planted faults caught (fault checks 159 s); its pulse runs at CLK 0.01 ns found the cell working at 170.6 and 247.0 ps and disturbed at 113.4 and 164.6 ps (high, low) | |
 
-signoff computes the kit median of the delay and slew tables on its own (5.56%, the same as ours) and prints, unjudged, a 182% median of our constraint tables against the kit's. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
+signoff computes the kit median of the delay and slew tables on its own: 5.56% for dfxtp_1 alone at commit cdb5be6, the same as ours, and 4.18% over the three committed libraries in the clean-clone CI run of commit 2b63fce. It prints, unjudged, a median of our constraint tables against the kit's: 182% for dfxtp_1 alone at cdb5be6 and 110% over the three libraries at 2b63fce. That figure compares the knees that the library holds with the kit's values, which lie near our asymptotes; at slow data slews the knee lies up to 720 ps above them.
 
 The written setup belongs to a first clock pulse that stays high 0.5 ns before the data pulse. A register clocked high for 5 ns needs up to 0.64 ps more setup (signoff/pending).
 
@@ -274,8 +274,8 @@ The parts are those of the CI plan. The transients of the built parts were count
 
 | CI part | Built | Knees | Decks | Transients | CPU-s per transient | Projected minutes on 2 cores |
 |---|---|---|---|---|---|---|
-| default sample: constraint grid, other view's asymptotes, off-grid pairs, seeded | yes | 128 + 18 + 26 | 26 | 4,019 (counted; 3,142 + 189 + 688) | 0.336 | 12.7 |
-| default sample: pulse widths on the grid and at the off-grid slews, seeded | yes | | 8 | 640 (counted) | 0.336 | 2.2 |
+| default sample: constraint grid, other view's asymptotes, the diagonal and kept off-grid pairs, seeded | yes | 180 + 18 + 40 | 38 | 5,354 (counted in the run of 2b63fce; 4,101 + 218 + 1,035) | 0.336 | 17.1 |
+| default sample: pulse widths on the grid and at the off-grid slews, seeded | yes | | 8 | 640 (counted in the run of 2b63fce; 273 + 367) | 0.336 | 2.2 |
 | default sample: delay tables, direct pulse runs, the reading order, timed paths, `signoff run` with its faults | yes | | | | | in the measured time |
 | dfrtp_4: both knees at CLK 1.5 ns and D 0.5 ns, recovery and removal after four reset histories at CLK 1.5 ns and RESET_B 0.5 ns, its CLK pulses and its RESET_B pulses at four side states there, two workers, seeded | yes | 2 | 13 | 139 (counted in the run of cea143f) | 0.293 | 1.1 |
 | sdfxtp_1: the knees of its four written arcs at CLK 1.5 ns and pin 0.5 ns at every side state, its CLK pulses there at both states, two workers, seeded | yes | 12 | 20 | 269 (counted in the run of cea143f) | 0.293 | 1.8 |
@@ -286,7 +286,7 @@ The parts are those of the CI plan. The transients of the built parts were count
 
 `.ci/run` in a fresh clone of commit 3df7b84, started with an empty cache and limited to 2 cores by `taskset -c 0,1` while the other six cores were idle, passed in 25 min 58 s: 1,470 tests in 3 min 49 s, the seeded rebuild of dfxtp_1 with 3 misses over its 762 searches (all three at contour points) and a median of 18 transients per grid knee, its library within 0.151 ps of the committed one, worst off-grid error 2.85 ps and 1.56 ps for the pulse widths, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS on the three libraries with the four faults caught in 148 s. A second clean-clone run, of commit d962157 (documents only after 3df7b84), passed in 27 min 18 s with the same figures and counts and the faults caught in 162 s. The same work before the seed tables took 47 min 20 s (commit 860f8cb, while cores 2 to 7 rebuilt dfrtp_4), and clean-clone runs of earlier commits took 41 min 51 s (ab18758), 36 min 10 s (d9d0423) and 29 min 45 s (aa5a8ae, the same work as d9d0423 with its documents), so the machine's own spread is several minutes.
 
-After issue 22 (the reset histories and side states of dfrtp_4, the fourth written arc of sdfxtp_1, the relaxed-skew retry and about 300 more tests, among them one ngspice run of every release history), `.ci/run` in a fresh clone of commit cea143f on 2 cores passed in 32 min 9 s: 1,776 tests in 6 min 4 s, the seeded rebuild of dfxtp_1 with the same 3 misses and 18 transients per grid knee, worst off-grid errors 2.85 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their rebuilt libraries, SIGNOFF PASS with the four faults caught in 175 s, 5,096 transients in all. After issue 23 (the beside library and its checks) a clean-clone run of commit 133d924 passed in 29 min 20 s with 1,840 tests in 6 min 58 s, the same transients, and the faults caught in 168 s. Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, and to the 32 min 9 s of commit cea143f about 50 minutes, at the plan's 50 minutes on 2 cores with no margin for the spread between runs. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
+After issue 22 (the reset histories and side states of dfrtp_4, the fourth written arc of sdfxtp_1, the relaxed-skew retry and about 300 more tests, among them one ngspice run of every release history), `.ci/run` in a fresh clone of commit cea143f on 2 cores passed in 32 min 9 s: 1,776 tests in 6 min 4 s, the seeded rebuild of dfxtp_1 with the same 3 misses and 18 transients per grid knee, worst off-grid errors 2.85 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their rebuilt libraries, SIGNOFF PASS with the four faults caught in 175 s, 5,096 transients in all. After issue 23 (the beside library and its checks) a clean-clone run of commit 133d924 passed in 29 min 20 s with 1,840 tests in 6 min 58 s, the same transients, and the faults caught in 168 s. Adding the parts not yet built to the 25 min 58 s and 27 min 18 s (the three other cells, 2.1 minutes, and the mismatch part, 16 minutes) gives about 44 and 45 minutes, and to the 32 min 9 s of commit cea143f about 50 minutes, at the plan's 50 minutes on 2 cores with no margin for the spread between runs. After issue 31 (dfxtp_1's added slews: 90 grid pairs where there were 64, and 20 off-grid pairs where there were 13), a clean-clone run of commit 2b63fce on 2 cores passed in 24 min 39 s: 1,845 tests in 4 min 36 s, the seeded rebuild of dfxtp_1 with 3 misses over its searches and a median of 18 transients per grid knee, worst off-grid errors 2.54 ps and 1.56 ps, the dfrtp_4 and sdfxtp_1 reruns in agreement with their committed libraries, SIGNOFF PASS with the four faults caught in 117 s, 6,402 transients in all. The sample's projected minutes grew from 12.7 to 17.1, so the same machine state as the run of cea143f would give about 36.5 minutes, and the parts not built bring that to about 55 minutes, past the plan's 50 (signoff/pending); from the run of 2b63fce they bring it to about 43 minutes. Every off-grid pair of dfxtp_1 (51) would add about 5 projected minutes more, so CI checks the 20 diagonal and kept pairs and `make library` checks all 51. The mismatch figure rests on the plan's sample knee of 10 transients, which `kisetta bench` has not measured yet (its seeded knee with all 12 fixed transients took a median of 22).
 
 ## Layout
 
