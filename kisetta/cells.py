@@ -114,7 +114,7 @@ class Cell:
     withheld: tuple = ()
     # (CLK, D) slew pairs that the off-grid check runs beside the midpoint pairs, each a
     # pair where a direct knee once missed the written value by more than the bound; a
-    # pair where slews were added since lies on the grid and is checked there
+    # pair whose two slews were both added to the grid since lies on it and is checked there
     offgrid_pairs: tuple = ()
 
     @property

@@ -55,8 +55,14 @@ def offgrid_pairs(cell, every=True):
     cell keeps"""
     facts = check_cell(cell)
     base = CONSTRAINT_INDEX if every else None
-    pairs = checks.off_grid_pairs(clock_index(cell), data_index(cell), base=base,
-                                  clock_base=base)
+    clocks, data = clock_index(cell), data_index(cell)
+    pairs = checks.off_grid_pairs(clocks, data, base=base, clock_base=base)
+    for kept in facts.offgrid_pairs:
+        # outside the grid OpenSTA extrapolates, which is not what the check compares
+        if (len(kept) != 2 or not clocks[0] <= kept[0] <= clocks[-1]
+                or not data[0] <= kept[1] <= data[-1]):
+            raise FlowError(f"{cell}: the kept off-grid pair {kept} is not a (CLK, D) pair "
+                            f"within the grid's slews")
     return sorted(set(pairs) | set(facts.offgrid_pairs))
 
 

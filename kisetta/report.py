@@ -164,16 +164,16 @@ def _offgrid(offgrid, lines):
                  "bound is 3 ps.")
     lines.append("")
     pairs = sorted({(row["clk_slew"], row["data_slew"]) for row in offgrid["rows"]})
+    kept = ("the pairs that the cell keeps, which may lie on the grid where slews were "
+            "added after they missed")
     if offgrid.get("pairs") == "diagonal":
         lines.append(f"The {len(pairs)} pairs are the interval midpoints of both axes on the "
-                     "diagonal and the anti-diagonal and the pairs that the cell keeps, which "
-                     "may lie on the grid where slews were added after they missed; the rows "
-                     "that meet every midpoint beside an added slew were left out.")
+                     f"diagonal and the anti-diagonal and {kept}; the rows that meet every "
+                     "midpoint beside an added slew were left out.")
     elif offgrid.get("pairs") == "every":
         lines.append(f"The {len(pairs)} pairs are the interval midpoints of both axes on the "
                      "diagonal and the anti-diagonal, every midpoint of the other axis at each "
-                     "interval next to an added slew, and the pairs that the cell keeps, which "
-                     "may lie on the grid where slews were added after they missed.")
+                     f"interval next to an added slew, and {kept}.")
     else:
         raise common.FlowError("the off-grid result does not say which pairs it checked; run "
                                "`kisetta offgrid` again")

@@ -771,3 +771,20 @@ def test_the_other_cells_keep_no_pairs():
         assert common.offgrid_pairs(cell) == off_grid_pairs(
             common.clock_index(cell), common.data_index(cell), base=CONSTRAINT_INDEX,
             clock_base=CONSTRAINT_INDEX)
+
+
+@pytest.mark.parametrize("kept, refused", [((1.5, 1.5), False), ((0.01, 0.01), False),
+                                           ((1.5001, 0.175), True), ((1.25, 1.5001), True),
+                                           ((0.0099, 0.03), True), ((1.25,), True),
+                                           ((1.25, 0.175, 0.1), True)])
+def test_a_kept_pair_outside_the_grid_is_refused(monkeypatch, kept, refused):
+    import dataclasses
+    from kisetta import cells, common
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    monkeypatch.setitem(cells.CELLS, cell, dataclasses.replace(
+        cells.CELLS[cell], offgrid_pairs=(kept,)))
+    if refused:
+        with pytest.raises(common.FlowError, match="not a .CLK, D. pair within"):
+            common.offgrid_pairs(cell)
+    else:
+        assert kept in common.offgrid_pairs(cell)
